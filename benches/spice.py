@@ -79,7 +79,12 @@ def read_table(path, names):
     """Columns written by wrdata: each vector comes as a (scale, value) pair."""
     if not os.path.isfile(path):
         raise SimulationError(f"missing simulation output {path}")
-    data = np.loadtxt(path, ndmin=2)
+    try:
+        data = np.loadtxt(path, ndmin=2)
+    except ValueError as garbled:
+        raise SimulationError(f"{path}: {garbled}") from None
+    if data.size == 0 or not np.all(np.isfinite(data)) or np.any(np.diff(data[:, 0]) <= 0):
+        raise SimulationError(f"{path}: empty, non-finite or unsorted")
     if data.shape[1] != 2 * len(names):
         raise SimulationError(f"{path}: {data.shape[1]} columns for {len(names)} vectors")
     table = {"time": data[:, 0]}
@@ -98,3 +103,36 @@ def measured(text, name):
             except (ValueError, IndexError):
                 break
     raise SimulationError(f"no value for {name} in the simulation log")
+
+
+def read_raw(path):
+    """Vectors of a binary ngspice raw file of one real transient analysis."""
+    if not os.path.isfile(path):
+        raise SimulationError(f"missing simulation output {path}")
+    with open(path, "rb") as handle:
+        blob = handle.read()
+    marker = blob.find(b"Binary:\n")
+    if marker < 0:
+        raise SimulationError(f"{path} is not a binary raw file")
+    header = blob[:marker].decode(errors="replace").splitlines()
+    count = points = None
+    names = []
+    in_variables = False
+    for line in header:
+        if line.startswith("No. Variables:"):
+            count = int(line.split(":")[1])
+        elif line.startswith("No. Points:"):
+            points = int(line.split(":")[1])
+        elif line.startswith("Flags:") and "real" not in line:
+            raise SimulationError(f"{path} holds complex data")
+        elif line.startswith("Variables:"):
+            in_variables = True
+        elif in_variables and line.startswith("\t"):
+            names.append(line.split("\t")[2].lower())
+    if count is None or points is None or len(names) != count:
+        raise SimulationError(f"{path}: unreadable header")
+    data = np.frombuffer(blob[marker + 8:], dtype="<f8")
+    if data.size < count * points:
+        raise SimulationError(f"{path}: {data.size // count} of {points} points")
+    data = data[:count * points].reshape(points, count)
+    return {name: data[:, index] for index, name in enumerate(names)}

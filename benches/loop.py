@@ -1,0 +1,258 @@
+import os
+import resource
+import sys
+
+import numpy as np
+
+from benches import measure, spice
+from model import loop as loop_model
+
+F_REF = 250e6
+T_REF = 1.0 / F_REF
+N = 16
+F_TARGET = N * F_REF
+EDGE = 20e-12
+HOLD_RELEASE = 0.5e-9
+PHASE_ERROR = 25e-12
+REFERENCE_STEP = 40e-12
+VCTRL_TOLERANCE = 2e-3
+LOCKED_CYCLES = 32
+STEP_CYCLES = 32
+LEAD_CYCLES = 2
+FORCED_START = 3e-9
+FORCED_STOP = 11e-9
+LEVELS = ("ring", "vco", "divider", "lizard_quad")
+
+# Preset band for 4.0 GHz at each corner, from the osc bench's band table.
+PRESET_BAND = {"tt": 7, "ss": 10, "ff": 4}
+BAND_STEP_HZ = 0.28e9
+KVCO_GUESS = 2.0e9
+
+
+# DECK
+
+def bits(value, width):
+    return [(value >> k) & 1 for k in reversed(range(width))]
+
+
+def reference_pwl(first_edge, cycles, vdd, step_after=None, step=0.0):
+    """Reference at the pad: rising edges at first_edge + k T_REF, 20 ps ramps."""
+    points = [(0.0, 0.0)]
+    for k in range(cycles):
+        start = first_edge + k * T_REF - EDGE / 2
+        if step_after is not None and k >= step_after:
+            start += step
+        high_end = start + T_REF / 2
+        points += [(start, 0.0), (start + EDGE, vdd), (high_end, vdd), (high_end + EDGE, 0.0)]
+    return " ".join(f"{t:.6e} {v:.4g}" for t, v in points)
+
+
+def deck(corner, band, reference, tstop, tmax, raw, vforce=None, vpreset=None, vectors=None):
+    vdd = corner["vdd"]
+    lines = ["* lizard_quad whole loop at 4.0 GHz", spice.netlist_includes()]
+    lines += [spice.circuit_include(level) for level in LEVELS]
+    lines += [
+        "Vdd vdd 0 {vdd}",
+        f"Vref ref_src 0 PWL({reference})",
+        "Rref ref_src ref_in 200",
+    ]
+    controls = {
+        "en": [1],
+        "b": bits(band, 4),
+        "ds": bits(2, 2),
+        "ti": bits(8, 4),
+        "tq": bits(8, 4),
+    }
+    for name, values in controls.items():
+        for index, value in enumerate(values):
+            node = f"{name}{len(values) - 1 - index}" if len(values) > 1 else name
+            lines.append(f"V{node} {node}_src 0 {vdd * value}")
+            lines.append(f"R{node} {node}_src {node} 1k")
+    # both hold bits high until the PFD has been reset once; vctrl is preset, so the v_mid switch barely moves it
+    hold = f"PWL(0 {vdd} {HOLD_RELEASE:.3e} {vdd} {HOLD_RELEASE + EDGE:.3e} 0)"
+    lines += [f"Vvh0 vh0_src 0 {hold}", "Rvh0 vh0_src vh0 1k", "Vvh1 vh1_src 0 0", "Rvh1 vh1_src vh1 1k"]
+    lines += [
+        "Xdut ref_in clk_i clk_ib clk_q clk_qb fb_clk vctrl en b3 b2 b1 b0 ds1 ds0 vh1 vh0 "
+        "ti3 ti2 ti1 ti0 tq3 tq2 tq1 tq0 vdd 0 lizard_quad",
+        "Cload_i clk_i 0 10f", "Cload_ib clk_ib 0 10f", "Cload_q clk_q 0 10f", "Cload_qb clk_qb 0 10f",
+        "Cload_fb fb_clk 0 1f",
+    ]
+    if vforce is not None:
+        lines += [f"Vforce vforce 0 {vforce:.6f}", "Rforce vforce vctrl 1"]
+    initial = dict(START_NODES)
+    if vpreset is not None:
+        initial.update({node: vpreset for node in PRESET_NODES})
+    conditions = " ".join(f"v({node})={value.format(vdd=vdd) if isinstance(value, str) else value}"
+                          for node, value in initial.items())
+    lines.append(f".ic {conditions}")
+    saved = vectors or ["v(xdut.ref)", "v(fb_clk)", "v(clk_i)", "i(vdd)", "v(vctrl)"]
+    lines += [
+        ".options method=trap",
+        ".control",
+        "set num_threads=1",
+        "set filetype=binary",
+        f"save {' '.join(saved)}",
+        f"tran 0.5p {tstop:.6e} 0 {tmax:.3e}",
+        f"write {raw} {' '.join(saved)}",
+        "echo deck_finished",
+        ".endc",
+        ".end",
+    ]
+    return "\n".join(lines) + "\n"
+
+
+# Ring start-up kick and the filter nodes that take the vctrl preset.
+START_NODES = {"xdut.xvco.s1p": "{vdd}", "xdut.xvco.s1n": 0.3}
+PRESET_NODES = ("vctrl", "xdut.xlf.zero")
+
+
+# FORCED-VCTRL RUNS
+
+def forced_run(corner, folder, band, vctrl, tag):
+    raw = os.path.join(folder, f"forced_{tag}.raw")
+    reference = reference_pwl(1e-9, int(FORCED_STOP / T_REF) + 1, corner["vdd"])
+    text = deck(corner, band, reference, FORCED_STOP, 2.5e-12, raw, vforce=vctrl,
+                vectors=["v(xdut.ref)", "v(ref_in)", "v(fb_clk)", "v(clk_i)"])
+    spice.run(text, f"forced_{tag}", folder)
+    waves = spice.read_raw(raw)
+    level = corner["vdd"] / 2
+    clock = measure.crossings(waves["time"], waves["v(clk_i)"], level)
+    window = clock[(clock > FORCED_START) & (clock < FORCED_STOP)]
+    if window.size < 8:
+        raise spice.SimulationError(f"forced run {tag}: the ring gave {window.size} edges")
+    frequency = (window.size - 1) / (window[-1] - window[0])
+    return {
+        "frequency": frequency,
+        "fb": measure.crossings(waves["time"], waves["v(fb_clk)"], level),
+        "buffer_delay": buffer_delay(waves, level),
+    }
+
+
+def buffer_delay(waves, level):
+    pad = measure.crossings(waves["time"], waves["v(ref_in)"], level)
+    inner = measure.crossings(waves["time"], waves["v(xdut.ref)"], level)
+    if pad.size == 0 or inner.size == 0:
+        raise spice.SimulationError("no reference edge through ref_buf")
+    return float(inner[0] - pad[0])
+
+
+def find_preset(corner, folder):
+    """Band and vctrl that give exactly 4.0 GHz, from forced runs of the whole deck."""
+    vdd = corner["vdd"]
+    v_mid = vdd / 2
+    band = PRESET_BAND[corner["name"]]
+    runs = 0
+    for _ in range(4):
+        result = forced_run(corner, folder, band, v_mid, f"band{band}")
+        runs += 1
+        offset = round((F_TARGET - result["frequency"]) / BAND_STEP_HZ)
+        if offset == 0 or not 0 <= band + offset <= 15:
+            break
+        band += offset
+    points = [(v_mid, result)]
+    vctrl = v_mid + (F_TARGET - result["frequency"]) / KVCO_GUESS
+    for attempt in range(6):
+        result = forced_run(corner, folder, band, vctrl, f"v{attempt}")
+        runs += 1
+        points.append((vctrl, result))
+        (v_a, r_a), (v_b, r_b) = points[-2], points[-1]
+        kvco = (r_b["frequency"] - r_a["frequency"]) / (v_b - v_a)
+        if kvco <= 0:
+            raise spice.SimulationError(f"oscillator gain {kvco:.3g} Hz/V is not positive")
+        error = (F_TARGET - r_b["frequency"]) / kvco
+        if abs(error) < VCTRL_TOLERANCE / 4:
+            return band, vctrl, kvco, result, runs
+        vctrl += error
+    raise spice.SimulationError(f"vctrl for 4.0 GHz not found within {VCTRL_TOLERANCE * 1e3:.0f} mV")
+
+
+def first_reference(forced, phase_error):
+    """Pad edge time that puts the reference phase_error ahead of a feedback edge."""
+    fb = forced["fb"][forced["fb"] > 1.0e-9 + HOLD_RELEASE]
+    if fb.size == 0:
+        raise spice.SimulationError("no feedback edge in the forced run")
+    return fb[0] - phase_error - forced["buffer_delay"]
+
+
+# BENCHES
+
+def run_lock(corner, folder):
+    band, vctrl, kvco, forced, runs = find_preset(corner, folder)
+    loop = loop_model.design(N, corner["rscale"], corner["cscale"], kvco=kvco)
+    settle = loop_model.settle_cycles(loop, PHASE_ERROR, VCTRL_TOLERANCE)
+    cycles = settle + LOCKED_CYCLES
+    start = first_reference(forced, PHASE_ERROR)
+    tstop = start + (cycles + 0.5) * T_REF
+    raw = os.path.join(folder, "lock.raw")
+    text = deck(corner, band, reference_pwl(start, cycles + 1, corner["vdd"]), tstop, 2.5e-12, raw,
+                vpreset=vctrl)
+    spice.run(text, "lock", folder)
+    waves = spice.read_raw(raw)
+    level = corner["vdd"] / 2
+    ref = measure.crossings(waves["time"], waves["v(xdut.ref)"], level)
+    fb = measure.crossings(waves["time"], waves["v(fb_clk)"], level)
+    _, errors = measure.phase_errors(ref, fb)
+    phase_ps, drift_ps = measure.settle_figures(errors, LOCKED_CYCLES, LOCKED_CYCLES // 2)
+    print(f"band = {band}")
+    print(f"vctrl_preset_v = {vctrl:.4f}")
+    print(f"kvco_ghz_per_v = {kvco / 1e9:.3f}")
+    print(f"forced_runs = {runs}")
+    print(f"settle_cycles = {settle}")
+    print(f"vctrl_end_v = {waves['v(vctrl)'][-1]:.4f}")
+    print(f"phase_ps = {phase_ps:.3f}")
+    print(f"drift_ps = {abs(drift_ps):.3f}")
+
+
+def run_loop(corner, folder):
+    band, vctrl, kvco, forced, runs = find_preset(corner, folder)
+    cycles = LEAD_CYCLES + LOCKED_CYCLES + STEP_CYCLES
+    start = first_reference(forced, 0.0)
+    tstop = start + (cycles + 0.5) * T_REF
+    raw = os.path.join(folder, "loop.raw")
+    reference = reference_pwl(start, cycles + 1, corner["vdd"], LEAD_CYCLES + LOCKED_CYCLES, REFERENCE_STEP)
+    text = deck(corner, band, reference, tstop, 1.25e-12, raw, vpreset=vctrl)
+    spice.run(text, "loop", folder)
+    waves = spice.read_raw(raw)
+    level = corner["vdd"] / 2
+    t = waves["time"]
+    ref = measure.crossings(t, waves["v(xdut.ref)"], level)
+    fb = measure.crossings(t, waves["v(fb_clk)"], level)
+    clock = measure.crossings(t, waves["v(clk_i)"], level)
+    ref_times, errors = measure.phase_errors(ref, fb)
+    window_start, window_end = ref[LEAD_CYCLES], ref[LEAD_CYCLES + LOCKED_CYCLES]
+    locked = (ref_times >= window_start) & (ref_times < window_end)
+    stepped = ref_times >= window_end
+    edges = clock[(clock >= window_start) & (clock < window_end)][:LOCKED_CYCLES * N]
+    power = -np.mean(waves["i(vdd)"][(t >= window_start) & (t < window_end)]) * corner["vdd"]
+    print(f"band = {band}")
+    print(f"vctrl_preset_v = {vctrl:.4f}")
+    print(f"kvco_ghz_per_v = {kvco / 1e9:.3f}")
+    print(f"count_error = {measure.count_error(clock, ref[LEAD_CYCLES:], N)}")
+    print(f"correction_sign = {measure.correction_sign(errors[locked], errors[stepped], REFERENCE_STEP)}")
+    print(f"spur_dbc = {measure.spur_dbc(edges, F_REF):.2f}")
+    print(f"dj_pp_ps = {measure.deterministic_jitter(edges, N):.3f}")
+    print(f"power_mw = {power * 1e3:.3f}")
+    print(f"static_phase_ps = {np.mean(errors[locked]) * 1e12:.2f}")
+
+
+def main(argv):
+    if len(argv) != 2 or argv[1] not in ("lock", "loop"):
+        print("usage: python3 -m benches.loop lock|loop", file=sys.stderr)
+        return 2
+    corner = spice.corner()
+    folder = spice.work_dir()
+    try:
+        if argv[1] == "lock":
+            run_lock(corner, folder)
+        else:
+            run_loop(corner, folder)
+    except (spice.SimulationError, ValueError) as failure:
+        print(f"loop bench failed: {failure}", file=sys.stderr)
+        return 1
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    print(f"spice_cpu_s = {usage.ru_utime + usage.ru_stime:.1f}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv))

@@ -1,0 +1,37 @@
+* lizard_quad top level
+* Ports: ref_in, outputs, fb_clk, vctrl (analog test point), enable, band, div_sel, vc_hold, trims, supplies.
+.subckt lizard_quad ref_in clk_i clk_ib clk_q clk_qb fb_clk vctrl enable b3 b2 b1 b0 ds1 ds0 vh1 vh0
++ ti3 ti2 ti1 ti0 tq3 tq2 tq1 tq0 vdd vss
+
+* REFERENCE AND PHASE DETECTOR
+Xref ref_in ref vdd vss ref_buf
+Xpfd ref fb_clk vh1 vh0 up upb dn dnb vdd vss pfd
+
+* PUMP, FILTER AND BIAS
+Xcp up upb dn dnb ds1 ds0 icp vctrl vdd vss charge_pump
+Xlf vctrl vh1 vh0 v_lo v_mid v_hi vdd vss loop_filter
+Xbias enable nbias icp vswing v_lo v_mid v_hi icmp vdd vss bias_gen
+* comparator bias load until the duty path and vc_monitor use it
+Ncmp icmp icmp vss vss nmos_lvt l=40n nfin=1
+
+* OSCILLATOR, OUTPUTS AND DIVIDER
+Xvco vctrl v_mid nbias vswing b3 b2 b1 b0 ti3 ti2 ti1 ti0 tq3 tq2 tq1 tq0 clk_i clk_ib clk_q clk_qb div_clk
++ vdd vss vco
+Xdiv div_clk ds1 ds0 fb_clk vdd vss divider
+
+Cw_ref ref vss {cwire}
+Cw_up up vss {cwire}
+Cw_upb upb vss {cwire}
+Cw_dn dn vss {cwire}
+Cw_dnb dnb vss {cwire}
+Cw_icp icp vss {cwire}
+Cw_vctrl vctrl vss {cwire}
+Cw_lo v_lo vss {cwire}
+Cw_mid v_mid vss {cwire}
+Cw_hi v_hi vss {cwire}
+Cw_nbias nbias vss {cwire}
+Cw_vswing vswing vss {cwire}
+Cw_icmp icmp vss {cwire}
+Cw_div div_clk vss {cwire}
+Cw_fb fb_clk vss {cwire}
+.ends lizard_quad

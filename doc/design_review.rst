@@ -1,0 +1,141 @@
+Design review
+=============
+
+The plan was reviewed before circuit design by readers who had only the requirements and the plan.
+They worked concrete cases by hand and reported faults they could show. A second reading of the plan
+added cases 13 to 16. The table keeps each failing case, how severe it is, the fix taken and the run or
+test that covers it. Status says what has been run in this release; a row marked open is on the
+pending list.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 16 8
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Status
+   * - 1
+     - A settling run of 32 cycles from 50 ps does not settle: the mean error still moves 3 to 5 ps between
+       the last two blocks of 16, and a preset vctrl 10 mV off leaves 61 to 92 ps in the measured window.
+     - high
+     - Run length from the model's settling time at the corner, at least 96 cycles, then 32 measured. vctrl is
+       preset from forced-vctrl runs of the same deck within 2 mV.
+     - Rows lock_typical and lock_typical_held (bench lock); model test of the drift left by the preset error.
+     - run at tt
+   * - 2
+     - The whole transistor loop at three corners, plus fault reruns, takes 60 to 90 minutes of CI.
+     - high
+     - Whole-transistor settling at tt only. Every corner uses a settling run with behavioural oscillator and
+       dividers and a short transistor run started in lock. Faults aim at short benches.
+     - CPU time of lock and loop in the README's results table.
+     - lock and loop run; settle open
+   * - 3
+     - Band search decides at mid-window while coverage is planned at the window ends, so at ff with N = 12 it
+       ends at band 0 with a false calibration failure, and at ss it can end a band low.
+     - high
+     - Binary search, then bands b and b+1 counted over 256 cycles and the nearer kept. Calibration fails only
+       when band 0 at v_lo counts fast or band 15 at v_hi counts slow. Row window_margin.
+     - Row window_margin; logic bench cases for N = 12 at ff and a target beyond every band.
+     - open (logic)
+   * - 4
+     - Ring currents are V/R currents, so frequency moves as 1/rscale and the planned range leaves no margin
+       at ss and misses 2.85 GHz at ff.
+     - high
+     - Typical range about 2.05 to 6.2 GHz with 10% beyond both ends at ss and ff.
+     - Rows band_low, band_high and band_overlap (bench osc).
+     - run at tt, ss, ff
+   * - 5
+     - A cascode pump at 0.665 V has about 0.2 V of headroom at the window top, so Icp falls and the ss
+       bandwidth drops below 4 MHz.
+     - high
+     - Cascodes at the edge of saturation, source-side switches, a replica amplifier equalising up and down,
+       a rail-to-rail buffer on the off side. The window is set by the pump bench at ss and slow-cold.
+     - Pump bench at tt, ss and slow-cold; rows bandwidth_low and window_margin.
+     - pump bench run; model rows open
+   * - 6
+     - A single degenerated NMOS in tune_vi conducts only above VGS, so at slow-cold v_mid lies outside its
+       range, and a band chosen cold needs more than the half-window when hot.
+     - high
+     - tune_vi is a differential pair against v_mid. vc_monitor alarms near the window ends and the logic
+       searches again.
+     - osc bench at every corner; logic bench case with a -40 to 125 C drift.
+     - tune_vi run; drift case open
+   * - 7
+     - Phase margin leaves out the sampling delay (T_ref/2) and the replica loop's pole; with a 30 MHz
+       replica pole the margin is 39.8 deg at ff.
+     - medium
+     - The linear model holds the sampling delay and the replica pole. The replica loop is designed above
+       100 MHz at ff.
+     - Row phase_margin.
+     - model row open
+   * - 8
+     - nbias reaches frequency with about 27 times Kvco and the replica input with 9 times; unfiltered they
+       give 5.7 and 3.9 ps rms at ss against 4 ps.
+     - high
+     - nbias and vswing filtered near 100 kHz; replica amplifier with 6 mS or more per input device.
+     - Row random_jitter, with jitter by source in the datasheet.
+     - filters built; row open
+   * - 9
+     - After trim the duty error is the comparator offset; 4-fin inputs give 1.8 to 2% at the worst of 32
+       draws, ripple locked to the strobe becomes an offset, and a seed past the trim range never toggles.
+     - high
+     - Chopping on alternate strobes, RC of 20 ns or more, trim step 0.7% or less, saturation with a status
+       bit.
+     - Row duty_trimmed; logic bench case for trim saturation.
+     - open (duty path)
+   * - 10
+     - The divider loads only the I converter, which adds up to 7 deg of quadrature error.
+     - high
+     - div_buf after each converter and a clocked dummy tspc_div2 on Q.
+     - Row quadrature.
+     - built; row open (iq bench)
+   * - 11
+     - Quadrature is set by ring stages 2 and 3 as much as by the converters; 8-fin pairs give 4.9 deg at the
+       worst of 16 seeds, and the planned bench held only converters.
+     - medium
+     - The iq bench holds ring, replica, converters, buffers, dummy and detectors with every device
+       mismatched. Delay-cell pairs sized for quadrature.
+     - Row quadrature.
+     - open (iq bench)
+   * - 12
+     - A faster filter (5.2 kOhm, 15 pF) gives 14.4 MHz at ff once Kvco's 1/rscale is counted.
+     - medium
+     - Bandwidth centred at typical, 4.7 to 11.7 MHz over corners.
+     - Rows bandwidth_low and bandwidth_high.
+     - model rows open
+   * - 13
+     - While vctrl is held for band search the pump cannot be turned off, so up to 80 uA flows into the hold
+       switch and the v_mid divider and moves the held vctrl by more than a band. Both neighbouring bands
+       then count alike and the search can keep one outside the window.
+     - high
+     - The PFD takes both hold bits and keeps its flip-flops reset while either is high.
+     - Row hold_vctrl of our configuration (bench hold: held vctrl with the reference running and the
+       feedback far off frequency).
+     - fixed
+   * - 14
+     - The window alarm sits 30 mV inside the window ends while the search may leave the locked vctrl about
+       100 mV from v_mid; at ss a correct lock at 90 mV trips the alarm, searches again and finds the same
+       band, for ever.
+     - high
+     - Alarm levels at the window ends, and monitor offset below the margin the search guarantees (about 12 mV
+       at ss).
+     - vc_monitor bench and a logic case of a lock near the window end.
+     - open (vc_monitor not built)
+   * - 15
+     - Acting only on agreeing chopped decisions turns comparator offset into a dead zone: a 3-sigma offset of
+       20 mV leaves duty 1.4% off, and a pair that disagrees from the start never ends the trim.
+     - high
+     - Offset trim of the comparator with both inputs on one average before duty trimming; a disagreeing pair
+       ends the trim.
+     - iq bench at the worst seed; logic case with a large comparator offset.
+     - open (duty path not built)
+   * - 16
+     - The duty loop stops at its first toggle, so trims set cold stay cold as the die warms to 125 C, and the
+       1.5% row has only 0.25% to spare.
+     - medium
+     - The duty loop keeps running after lock, one code per several agreeing decisions.
+     - iq case trimmed at one temperature and tracked to the other.
+     - open (duty path not built)

@@ -1,0 +1,42 @@
+import numpy as np
+import pytest
+
+from model import loop as loop_model
+
+CORNERS = {"tt": (1.0, 1.0), "ss": (1.2, 1.2), "ff": (0.8, 0.8)}
+
+
+@pytest.mark.parametrize("name", sorted(CORNERS))
+def test_preset_error_leaves_under_1ps_drift(name):
+    rscale, cscale = CORNERS[name]
+    loop = loop_model.design(16, rscale, cscale, kvco=2.0e9 / rscale)
+    cycles = loop_model.settle_cycles(loop, 25e-12, 2e-3) + 32
+    assert abs(loop_model.drift_after(loop, cycles, 25e-12, 2e-3)) < 1e-12
+
+
+def test_short_run_does_not_settle():
+    loop = loop_model.design(16)
+    assert abs(loop_model.drift_after(loop, 32, 50e-12, 10e-3)) > 2e-12
+
+
+def test_settling_has_a_floor_of_96_cycles():
+    assert loop_model.settle_cycles(loop_model.design(16)) >= 96
+
+
+def test_crossover_matches_hand_figure():
+    # Icp R Kvco / N = 80 uA * 4 kOhm * 1.5 GHz/V / 16 = 30 Mrad/s, 4.8 MHz without the poles
+    loop = loop_model.design(16, kvco=1.5e9)
+    assert 4.0e6 < loop_model.crossover(loop) < 4.9e6
+
+
+def test_phase_margin_counts_the_sampling_delay():
+    loop = loop_model.design(16, kvco=1.5e9)
+    slow_reference = loop_model.Loop(**{**loop.__dict__, "f_ref": 50e6})
+    assert loop_model.phase_margin_deg(slow_reference) < loop_model.phase_margin_deg(loop) - 5
+
+
+def test_error_sign_follows_the_step():
+    loop = loop_model.design(16)
+    t = np.arange(0, 8) * loop.t_ref
+    assert loop_model.phase_error(loop, t, 25e-12, 0.0)[1] > 0
+    assert loop_model.phase_error(loop, t, -25e-12, 0.0)[1] < 0
