@@ -29,12 +29,12 @@ Xtune vctrl v_mid nbias vfine vdd 0 tune_vi
 Ncmp icmp icmp 0 0 nmos_lvt l=40n nfin=1
 
 .options method=trap
-.tran 2p 400n
-.meas tran vmid avg v(v_mid) from=200n to=400n
-.meas tran vhigh max v(vctrl) from=200n to=400n
-.meas tran vlow min v(vctrl) from=200n to=400n
-.meas tran up_high max v(up) from=200n to=400n
-.meas tran dn_high max v(dn) from=200n to=400n
+.tran 2p 160n 0 5p
+.meas tran vmid avg v(v_mid) from=60n to=160n
+.meas tran vhigh max v(vctrl) from=60n to=160n
+.meas tran vlow min v(vctrl) from=60n to=160n
+.meas tran up_high max v(up) from=60n to=160n
+.meas tran dn_high max v(dn) from=60n to=160n
 .meas tran vctrl_error_mv param='1000*max(abs(vhigh-vmid), abs(vlow-vmid))'
 .meas tran pump_pulses_v param='max(up_high, dn_high)'
 .end

@@ -12,7 +12,7 @@ T_REF = 1.0 / F_REF
 N = 16
 F_TARGET = N * F_REF
 EDGE = 20e-12
-HOLD_RELEASE = 0.5e-9
+HOLD_RELEASE = 0.12e-9
 PHASE_ERROR = 25e-12
 REFERENCE_STEP = 40e-12
 VCTRL_TOLERANCE = 2e-3
@@ -23,10 +23,14 @@ FORCED_START = 3e-9
 FORCED_STOP = 11e-9
 LEVELS = ("ring", "vco", "divider", "lizard_quad")
 
+# Largest time steps. Above 4 ps the transistor deck stalls on convergence.
+SETTLE_STEP = 3e-12
+MEASURE_STEP = 2.5e-12
+
 # Preset band for 4.0 GHz at each corner, from the osc bench's band table.
-PRESET_BAND = {"tt": 7, "ss": 10, "ff": 4}
-BAND_STEP_HZ = 0.28e9
-KVCO_GUESS = 2.0e9
+PRESET_BAND = {"tt": 8, "ss": 9, "ff": 7}
+BAND_STEP_HZ = 0.23e9
+KVCO_GUESS = 1.8e9
 
 
 # DECK
@@ -47,7 +51,8 @@ def reference_pwl(first_edge, cycles, vdd, step_after=None, step=0.0):
     return " ".join(f"{t:.6e} {v:.4g}" for t, v in points)
 
 
-def deck(corner, band, reference, tstop, tmax, raw, vforce=None, vpreset=None, vectors=None):
+def deck(corner, band, reference, tstop, tmax, raw, vforce=None, vpreset=None, vectors=None,
+         release=HOLD_RELEASE):
     vdd = corner["vdd"]
     lines = ["* lizard_quad whole loop at 4.0 GHz", spice.netlist_includes()]
     lines += [spice.circuit_include(level) for level in LEVELS]
@@ -63,14 +68,17 @@ def deck(corner, band, reference, tstop, tmax, raw, vforce=None, vpreset=None, v
         "ti": bits(8, 4),
         "tq": bits(8, 4),
     }
+    # static control levels
     for name, values in controls.items():
         for index, value in enumerate(values):
             node = f"{name}{len(values) - 1 - index}" if len(values) > 1 else name
-            lines.append(f"V{node} {node}_src 0 {vdd * value}")
-            lines.append(f"R{node} {node}_src {node} 1k")
-    # both hold bits high until the PFD has been reset once; vctrl is preset, so the v_mid switch barely moves it
-    hold = f"PWL(0 {vdd} {HOLD_RELEASE:.3e} {vdd} {HOLD_RELEASE + EDGE:.3e} 0)"
+            lines.append(f"V{node} {node} 0 {vdd * value}")
+    # Hold keeps the PFD reset while the divider leaves its power-up state.
+    hold = f"PWL(0 {vdd} {release:.4e} {vdd} {release + EDGE:.4e} 0)"
     lines += [f"Vvh0 vh0_src 0 {hold}", "Rvh0 vh0_src vh0 1k", "Vvh1 vh1_src 0 0", "Rvh1 vh1_src vh1 1k"]
+    # Pad capacitance on the driven inputs. Without it the 1 fs time constants of source
+    # resistance and gate stall the time step.
+    lines += [f"Cpad_{node} {node} 0 5f" for node in ("ref_in", "vh0", "vh1")]
     lines += [
         "Xdut ref_in clk_i clk_ib clk_q clk_qb fb_clk vctrl en b3 b2 b1 b0 ds1 ds0 vh1 vh0 "
         "ti3 ti2 ti1 ti0 tq3 tq2 tq1 tq0 vdd 0 lizard_quad",
@@ -79,15 +87,15 @@ def deck(corner, band, reference, tstop, tmax, raw, vforce=None, vpreset=None, v
     ]
     if vforce is not None:
         lines += [f"Vforce vforce 0 {vforce:.6f}", "Rforce vforce vctrl 1"]
-    initial = dict(START_NODES)
+    # A step through 1 fF starts the ring. An .ic split on a stage stalls the operating point.
+    lines += [f"Vkick kick 0 PULSE(0 {vdd} 5p 15p 15p 1 2)", "Ckickp kick xdut.xvco.s1p 1f",
+              "Ckickn vdd xdut.xvco.s1n 1f"]
     if vpreset is not None:
-        initial.update({node: vpreset for node in PRESET_NODES})
-    conditions = " ".join(f"v({node})={value.format(vdd=vdd) if isinstance(value, str) else value}"
-                          for node, value in initial.items())
-    lines.append(f".ic {conditions}")
+        lines.append(".ic " + " ".join(f"v({node})={vpreset:.6f}" for node in PRESET_NODES))
     saved = vectors or ["v(xdut.ref)", "v(fb_clk)", "v(clk_i)", "i(vdd)", "v(vctrl)"]
     lines += [
-        ".options method=trap",
+        # floating inner nodes of MOS capacitors and dynamic divider nodes need rshunt
+        ".options method=trap klu rshunt=1e9",
         ".control",
         "set num_threads=1",
         "set filetype=binary",
@@ -101,9 +109,9 @@ def deck(corner, band, reference, tstop, tmax, raw, vforce=None, vpreset=None, v
     return "\n".join(lines) + "\n"
 
 
-# Ring start-up kick and the filter nodes that take the vctrl preset.
-START_NODES = {"xdut.xvco.s1p": "{vdd}", "xdut.xvco.s1n": 0.3}
-PRESET_NODES = ("vctrl", "xdut.xlf.zero")
+# The preset goes on C1 alone and vctrl follows through R. With vctrl fixed as well, the
+# transient's operating point fails at ff.
+PRESET_NODES = ("xdut.xlf.zero",)
 
 
 # FORCED-VCTRL RUNS
@@ -111,7 +119,7 @@ PRESET_NODES = ("vctrl", "xdut.xlf.zero")
 def forced_run(corner, folder, band, vctrl, tag):
     raw = os.path.join(folder, f"forced_{tag}.raw")
     reference = reference_pwl(1e-9, int(FORCED_STOP / T_REF) + 1, corner["vdd"])
-    text = deck(corner, band, reference, FORCED_STOP, 2.5e-12, raw, vforce=vctrl,
+    text = deck(corner, band, reference, FORCED_STOP, SETTLE_STEP, raw, vforce=vctrl,
                 vectors=["v(xdut.ref)", "v(ref_in)", "v(fb_clk)", "v(clk_i)"])
     spice.run(text, f"forced_{tag}", folder)
     waves = spice.read_raw(raw)
@@ -166,35 +174,70 @@ def find_preset(corner, folder):
     raise spice.SimulationError(f"vctrl for 4.0 GHz not found within {VCTRL_TOLERANCE * 1e3:.0f} mV")
 
 
-def first_reference(forced, phase_error):
-    """Pad edge time that puts the reference phase_error ahead of a feedback edge."""
-    fb = forced["fb"][forced["fb"] > 1.0e-9 + HOLD_RELEASE]
-    if fb.size == 0:
-        raise spice.SimulationError("no feedback edge in the forced run")
-    return fb[0] - phase_error - forced["buffer_delay"]
+def regular_start(edges, count=2, tolerance=0.01):
+    """First feedback edge after which the divider gives whole reference periods."""
+    periods = np.diff(edges)
+    for index in range(len(periods) - count + 1):
+        if np.all(np.abs(periods[index:index + count] - T_REF) < tolerance * T_REF):
+            return edges[index]
+    raise spice.SimulationError("the divider gave no regular feedback in the forced run")
+
+
+def start_timing(forced, phase_error):
+    """Hold release and the pad edge that puts the reference phase_error ahead of the feedback."""
+    feedback = regular_start(forced["fb"])
+    release = max(HOLD_RELEASE, feedback - 4 * HOLD_RELEASE)
+    return release, feedback - phase_error - forced["buffer_delay"]
+
+
+def compensated_preset(corner, folder, band, vctrl, release):
+    """C1 preset that reaches vctrl when hold ends.
+
+    While hold is on, the v_mid switch pulls C1 towards v_mid, so the preset is moved by what a
+    short run of the same deck shows at the release.
+    """
+    preset = vctrl
+    for attempt in range(2):
+        raw = os.path.join(folder, f"preset_{attempt}.raw")
+        text = deck(corner, band, reference_pwl(release + T_REF, 1, corner["vdd"]), release, SETTLE_STEP, raw,
+                    vpreset=preset, vectors=["v(xdut.xlf.zero)"], release=release)
+        spice.run(text, f"preset_{attempt}", folder)
+        held = spice.read_raw(raw)["v(xdut.xlf.zero)"][-1]
+        preset += vctrl - held
+    return preset
 
 
 # BENCHES
+
+def after_start(fb, ref):
+    """Feedback edges from a quarter period before the first reference edge on.
+
+    Earlier edges are the divider leaving its power-up state while the PFD is held.
+    """
+    return fb[fb > ref[0] - T_REF / 4]
+
 
 def run_lock(corner, folder):
     band, vctrl, kvco, forced, runs = find_preset(corner, folder)
     loop = loop_model.design(N, corner["rscale"], corner["cscale"], kvco=kvco)
     settle = loop_model.settle_cycles(loop, PHASE_ERROR, VCTRL_TOLERANCE)
     cycles = settle + LOCKED_CYCLES
-    start = first_reference(forced, PHASE_ERROR)
+    release, start = start_timing(forced, PHASE_ERROR)
+    preset = compensated_preset(corner, folder, band, vctrl, release)
     tstop = start + (cycles + 0.5) * T_REF
     raw = os.path.join(folder, "lock.raw")
-    text = deck(corner, band, reference_pwl(start, cycles + 1, corner["vdd"]), tstop, 2.5e-12, raw,
-                vpreset=vctrl)
+    text = deck(corner, band, reference_pwl(start, cycles + 1, corner["vdd"]), tstop, SETTLE_STEP, raw,
+                vpreset=preset, release=release)
     spice.run(text, "lock", folder)
     waves = spice.read_raw(raw)
     level = corner["vdd"] / 2
     ref = measure.crossings(waves["time"], waves["v(xdut.ref)"], level)
-    fb = measure.crossings(waves["time"], waves["v(fb_clk)"], level)
+    fb = after_start(measure.crossings(waves["time"], waves["v(fb_clk)"], level), ref)
     _, errors = measure.phase_errors(ref, fb)
     phase_ps, drift_ps = measure.settle_figures(errors, LOCKED_CYCLES, LOCKED_CYCLES // 2)
     print(f"band = {band}")
     print(f"vctrl_preset_v = {vctrl:.4f}")
+    print(f"hold_release_ns = {release * 1e9:.3f}")
     print(f"kvco_ghz_per_v = {kvco / 1e9:.3f}")
     print(f"forced_runs = {runs}")
     print(f"settle_cycles = {settle}")
@@ -206,17 +249,18 @@ def run_lock(corner, folder):
 def run_loop(corner, folder):
     band, vctrl, kvco, forced, runs = find_preset(corner, folder)
     cycles = LEAD_CYCLES + LOCKED_CYCLES + STEP_CYCLES
-    start = first_reference(forced, 0.0)
+    release, start = start_timing(forced, 0.0)
+    preset = compensated_preset(corner, folder, band, vctrl, release)
     tstop = start + (cycles + 0.5) * T_REF
     raw = os.path.join(folder, "loop.raw")
     reference = reference_pwl(start, cycles + 1, corner["vdd"], LEAD_CYCLES + LOCKED_CYCLES, REFERENCE_STEP)
-    text = deck(corner, band, reference, tstop, 1.25e-12, raw, vpreset=vctrl)
+    text = deck(corner, band, reference, tstop, MEASURE_STEP, raw, vpreset=preset, release=release)
     spice.run(text, "loop", folder)
     waves = spice.read_raw(raw)
     level = corner["vdd"] / 2
     t = waves["time"]
     ref = measure.crossings(t, waves["v(xdut.ref)"], level)
-    fb = measure.crossings(t, waves["v(fb_clk)"], level)
+    fb = after_start(measure.crossings(t, waves["v(fb_clk)"], level), ref)
     clock = measure.crossings(t, waves["v(clk_i)"], level)
     ref_times, errors = measure.phase_errors(ref, fb)
     window_start, window_end = ref[LEAD_CYCLES], ref[LEAD_CYCLES + LOCKED_CYCLES]
@@ -226,6 +270,7 @@ def run_loop(corner, folder):
     power = -np.mean(waves["i(vdd)"][(t >= window_start) & (t < window_end)]) * corner["vdd"]
     print(f"band = {band}")
     print(f"vctrl_preset_v = {vctrl:.4f}")
+    print(f"hold_release_ns = {release * 1e9:.3f}")
     print(f"kvco_ghz_per_v = {kvco / 1e9:.3f}")
     print(f"count_error = {measure.count_error(clock, ref[LEAD_CYCLES:], N)}")
     print(f"correction_sign = {measure.correction_sign(errors[locked], errors[stepped], REFERENCE_STEP)}")

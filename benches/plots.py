@@ -1,0 +1,91 @@
+import glob
+import os
+import re
+import sys
+
+import matplotlib
+
+matplotlib.use("Agg")
+import matplotlib.pyplot as plt
+import numpy as np
+
+from benches import measure, spice
+
+BUILD = os.path.join("build", "signoff")
+OUT = os.path.join("doc", "plots")
+WINDOW_EDGE = 0.22
+
+
+def figures(log_path):
+    """Lines 'name = number' of a bench's log."""
+    values = {}
+    with open(log_path) as handle:
+        for line in handle:
+            match = re.match(r"^\s*([A-Za-z_][\w]*)\s*=\s*([-+0-9.eE]+)\s*$", line)
+            if match:
+                values[match.group(1)] = float(match.group(2))
+    return values
+
+
+def run_folder(bench, corner):
+    """Newest run folder of a bench at a corner, from signoff sim or signoff run."""
+    pattern = os.path.join(BUILD, "*", "spec", bench, corner)
+    folders = sorted(glob.glob(pattern), key=os.path.getmtime)
+    if not folders:
+        raise FileNotFoundError(f"no run of bench {bench} at {corner} under {BUILD}")
+    return folders[-1]
+
+
+# TUNING CURVES
+
+def tuning(path):
+    corners = {"tt": 0.7, "ss": 0.665, "ff": 0.735}
+    fig, axes = plt.subplots(1, 3, figsize=(11, 3.6), sharey=True)
+    for axis, (corner, vdd) in zip(axes, corners.items()):
+        values = figures(os.path.join(run_folder("osc", corner), "command.log"))
+        ends = [WINDOW_EDGE, vdd - WINDOW_EDGE]
+        for band in range(16):
+            low = values.get(f"band_{band:02d}_low_ghz")
+            high = values.get(f"band_{band:02d}_high_ghz")
+            if low is None or high is None:
+                raise KeyError(f"osc at {corner} printed no ends for band {band}")
+            axis.plot(ends, [low, high], color=plt.cm.viridis(band / 15), linewidth=1)
+        axis.axhspan(2.85, 4.2, color="0.9", zorder=0)
+        axis.set_title(f"{corner}, {vdd} V")
+        axis.set_xlabel("vctrl (V)")
+    axes[0].set_ylabel("output (GHz)")
+    fig.suptitle("Band ends over the control window (osc bench, schematic; lines join the two ends)")
+    fig.tight_layout()
+    fig.savefig(path, dpi=90)
+
+
+# LOCK TRANSIENT
+
+def lock(path):
+    folder = run_folder("lock", "tt")
+    waves = spice.read_raw(os.path.join(folder, "lock.raw"))
+    level = 0.35
+    ref = measure.crossings(waves["time"], waves["v(xdut.ref)"], level)
+    fb = measure.crossings(waves["time"], waves["v(fb_clk)"], level)
+    ref_times, errors = measure.phase_errors(ref, fb)
+    fig, (top, bottom) = plt.subplots(2, 1, figsize=(7, 5), sharex=True)
+    top.plot(ref_times * 1e9, errors * 1e12, ".-", markersize=3)
+    top.axhline(0, color="0.6", linewidth=0.8)
+    top.set_ylabel("fb - ref (ps)")
+    bottom.plot(waves["time"] * 1e9, waves["v(vctrl)"] * 1e3, linewidth=0.8)
+    bottom.set_ylabel("vctrl (mV)")
+    bottom.set_xlabel("time (ns)")
+    fig.suptitle("Whole transistor loop settling at 4.0 GHz, tt (lock bench, schematic)")
+    fig.tight_layout()
+    fig.savefig(path, dpi=90)
+
+
+def main():
+    os.makedirs(OUT, exist_ok=True)
+    tuning(os.path.join(OUT, "tuning_curves.png"))
+    lock(os.path.join(OUT, "lock_transient.png"))
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

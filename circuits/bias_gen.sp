@@ -1,0 +1,136 @@
+.subckt bias_gen enable nbias ibias_cp vswing v_lo v_mid v_hi ibias_cmp vdd vss
+
+* ENABLE
+* The pin drives one minimum inverter and a second one drives the disable switches. With the
+* switches on the pin the start-up transient stopped at -40 C on a time step too small.
+Npen enb enable vdd vdd pmos_lvt l=20n nfin=1 $ minimum inverter, the only load on the pin
+Nen enb enable vss vss nmos_lvt l=20n nfin=1 $ minimum inverter, the only load on the pin
+Npon on enb vdd vdd pmos_lvt l=20n nfin=1 $ minimum inverter, drives gates only
+Non on enb vss vss nmos_lvt l=20n nfin=1 $ minimum inverter, drives gates only
+
+* LADDER
+* The taps are bypassed to hold them while a hold switch closes and to keep the resistors' noise
+* out of tune_vi, whose reference is v_mid. v_lo, the reference of the current, gets less so that
+* it leaves vdd quickly at enable and the start-up overshoot stays small.
+Rl1 vdd v_hi {11.2k*rscale}
+Rl2 v_hi v_mid {6.3k*rscale}
+Rl3 v_mid v_lo {6.3k*rscale}
+Rl4 v_lo lbot {10.8k*rscale} $ 0.4 kOhm short of 0.32 of 35 kOhm for the switch below
+Clb lbot vss {5f*cscale} $ drain of the 12-fin switch
+Nld lbot on vss vss nmos_lvt l=20n nfin=12 $ about 0.4 kOhm on, 1% of the ladder
+Cl_hi v_hi vss {5p*cscale}
+Cl_mid v_mid vss {5p*cscale}
+Cl_lo v_lo vss {1p*cscale}
+
+* REFERENCE
+* The amplifier holds vx at v_lo, so the current is 0.32 vdd / Rref. A fraction of vdd moves only
+* with the supply, where a VGS would also move with process and temperature (the unit diode alone
+* spans 0.346 to 0.380 V over the corners). The currents follow vdd, and so does the ring's swing.
+* Rshift lifts the drain of the reference leg to about the pump diode's voltage so that the mirrors
+* copy at equal Vds.
+Npr1 pr1 vbp vdd vdd pmos_lvt l=40n nfin=10 $ unit leg: 3 x L40 in series, 10 uA at 1 uA/fin, gm/ID 19 tt
+Npr2 pr2 vbp pr1 vdd pmos_lvt l=40n nfin=10 $ unit leg
+Npr3 vd vbp pr2 vdd pmos_lvt l=40n nfin=10 $ unit leg
+Rshift vd vx {13.6k*rscale}
+Rref vx vss {22.4k*rscale}
+
+* AMPLIFIER
+Npt1 pt1 vbp vdd vdd pmos_lvt l=40n nfin=4 $ tail, 0.4 of a unit leg (4 uA)
+Npt2 pt2 vbp pt1 vdd pmos_lvt l=40n nfin=4 $ tail
+Npt3 tail vbp pt2 vdd pmos_lvt l=40n nfin=4 $ tail
+Npa1 pa1 vx tail vdd pmos_lvt l=40n nfin=2 $ 2 uA at 1 uA/fin, weak inversion for headroom at v_lo
+Npa2 oa vx pa1 vdd pmos_lvt l=40n nfin=2 $ two in series halve gds, for low offset at 125 C
+Npb1 pb1 v_lo tail vdd pmos_lvt l=40n nfin=2 $ matches Npa1
+Npb2 vbp v_lo pb1 vdd pmos_lvt l=40n nfin=2 $ matches Npa2
+Na1 oa oa na1 vss nmos_lvt l=40n nfin=1 $ one fin and two in series lift oa near vbp
+Na2 na1 oa vss vss nmos_lvt l=40n nfin=1 $ so that the pair sees equal Vds
+Nb1 vbp oa nb1 vss nmos_lvt l=40n nfin=1 $ matches Na1
+Nb2 nb1 oa vss vss nmos_lvt l=40n nfin=1 $ matches Na2
+Cc vbp vdd {2p*cscale}
+
+* START-UP AND DISABLE
+* While nraw is low the detector pulls kick high and Nst draws vbp down. Csu, Ckick and Clb
+* slow the fastest nodes at the enable edge; with wire load alone the start-up transient stopped on
+* a time step too small at some corners.
+Npoff vbp on vdd vdd pmos_lvt l=40n nfin=1 $ holds the mirrors off, long for low leakage
+Npsu1 su1 enb vdd vdd pmos_lvt l=40n nfin=1 $ detector supply switch
+Npsu2 kick nraw su1 vdd pmos_lvt l=40n nfin=1 $ weak pull-up, about 2 uA once nraw is up
+Nsu kick nraw vss vss nmos_lvt l=40n nfin=2 $ strong pull-down skews the detector threshold low
+Nko kick enb vss vss nmos_lvt l=40n nfin=1 $ keeps Nst off while disabled
+Nst vbp kick vss vss nmos_lvt l=40n nfin=1 $ start-up kick, about 30 uA at full gate drive
+Csu su1 vss {2f*cscale}
+Ckick kick vss {2f*cscale}
+
+* NBIAS
+Npn1 pn1 vbp vdd vdd pmos_lvt l=40n nfin=10 $ unit leg
+Npn2 pn2 vbp pn1 vdd pmos_lvt l=40n nfin=10 $ unit leg
+Npn3 nraw vbp pn2 vdd pmos_lvt l=40n nfin=10 $ unit leg
+Nd nraw nraw vss vss nmos_lvt l=40n nfin=2 $ the unit diode of the ring's tail mirrors
+Nnoff1 nraw enb vss vss nmos_lvt l=40n nfin=1 $ pull-down while disabled
+Rfn nraw nbias {80k*rscale}
+Cfn nbias vss {20p*cscale}
+Nnoff2 nbias enb vss vss nmos_lvt l=40n nfin=1 $ pull-down while disabled
+
+* PUMP AND COMPARATOR CURRENTS
+Npc1 pc1 vbp vdd vdd pmos_lvt l=40n nfin=10 $ unit leg
+Npc2 pc2 vbp pc1 vdd pmos_lvt l=40n nfin=10 $ unit leg
+Npc3 ibias_cp vbp pc2 vdd pmos_lvt l=40n nfin=10 $ unit leg
+Npm1 pm1 vbp vdd vdd pmos_lvt l=40n nfin=2 $ one fifth of a unit leg, 2 uA
+Npm2 pm2 vbp pm1 vdd pmos_lvt l=40n nfin=2 $ one fifth of a unit leg
+Npm3 ibias_cmp vbp pm2 vdd pmos_lvt l=40n nfin=2 $ one fifth of a unit leg
+
+* VSWING
+* A degenerated mirror of its own keeps the flicker noise of nbias out of the drop. Rsw is
+* 24.8 kOhm and not 25 kOhm to take up the remaining mirror error at tt.
+Npw1 pw1 vbp vdd vdd pmos_lvt l=40n nfin=10 $ unit leg
+Npw2 pw2 vbp pw1 vdd pmos_lvt l=40n nfin=10 $ unit leg
+Npw3 nsd vbp pw2 vdd pmos_lvt l=40n nfin=10 $ unit leg
+Nsd nsd nsd sd vss nmos_lvt l=40n nfin=8 $ 10 uA at gm/ID 23, sets nsd near vd so the leg copies at equal Vds
+Rsd sd vss {7.5k*rscale}
+Nsw swraw nsd ss vss nmos_lvt l=40n nfin=8 $ matches Nsd
+Rss ss vss {7.5k*rscale}
+Rsw vdd swraw {24.8k*rscale}
+Rfs swraw vswing {80k*rscale}
+Cfs vswing vdd {20p*cscale}
+Npsoff vswing on vdd vdd pmos_lvt l=40n nfin=1 $ pull-up to vdd while disabled
+
+* WIRE LOAD
+Cw_enb enb vss {cwire}
+Cw_on on vss {cwire}
+Cw_v_hi v_hi vss {cwire}
+Cw_v_mid v_mid vss {cwire}
+Cw_v_lo v_lo vss {cwire}
+Cw_lbot lbot vss {cwire}
+Cw_pr1 pr1 vss {cwire}
+Cw_vbp vbp vss {cwire}
+Cw_pr2 pr2 vss {cwire}
+Cw_vd vd vss {cwire}
+Cw_vx vx vss {cwire}
+Cw_pt1 pt1 vss {cwire}
+Cw_pt2 pt2 vss {cwire}
+Cw_tail tail vss {cwire}
+Cw_pa1 pa1 vss {cwire}
+Cw_oa oa vss {cwire}
+Cw_pb1 pb1 vss {cwire}
+Cw_na1 na1 vss {cwire}
+Cw_nb1 nb1 vss {cwire}
+Cw_su1 su1 vss {cwire}
+Cw_kick kick vss {cwire}
+Cw_nraw nraw vss {cwire}
+Cw_pn1 pn1 vss {cwire}
+Cw_pn2 pn2 vss {cwire}
+Cw_nbias nbias vss {cwire}
+Cw_pc1 pc1 vss {cwire}
+Cw_pc2 pc2 vss {cwire}
+Cw_ibias_cp ibias_cp vss {cwire}
+Cw_pm1 pm1 vss {cwire}
+Cw_pm2 pm2 vss {cwire}
+Cw_ibias_cmp ibias_cmp vss {cwire}
+Cw_pw1 pw1 vss {cwire}
+Cw_pw2 pw2 vss {cwire}
+Cw_nsd nsd vss {cwire}
+Cw_sd sd vss {cwire}
+Cw_swraw swraw vss {cwire}
+Cw_ss ss vss {cwire}
+Cw_vswing vswing vss {cwire}
+.ends

@@ -1,0 +1,42 @@
+import numpy as np
+import pytest
+
+from benches import loop, spice
+
+T = loop.T_REF
+
+
+def test_regular_start_skips_the_divider_power_up():
+    edges = np.array([0.17e-9, 1.12e-9, 2.625e-9, 2.625e-9 + T, 2.625e-9 + 2 * T])
+    assert loop.regular_start(edges) == pytest.approx(2.625e-9)
+
+
+def test_regular_start_needs_whole_periods():
+    edges = np.array([0.0, 1.0e-9, 2.0e-9, 3.0e-9, 4.5e-9])
+    with pytest.raises(spice.SimulationError):
+        loop.regular_start(edges)
+
+
+def test_start_timing_puts_the_reference_ahead_by_the_phase_error():
+    forced = {"fb": np.array([0.2e-9, 2.6e-9, 2.6e-9 + T, 2.6e-9 + 2 * T]), "buffer_delay": 15e-12}
+    release, pad = loop.start_timing(forced, 25e-12)
+    assert pad == pytest.approx(2.6e-9 - 25e-12 - 15e-12)
+    assert loop.HOLD_RELEASE <= release < pad
+
+
+def test_reference_steps_later_after_the_given_cycle():
+    text = loop.reference_pwl(1e-9, 4, 0.7, step_after=2, step=40e-12)
+    values = np.array(text.split(), dtype=float).reshape(-1, 2)
+    rising = values[1::4, 0] + loop.EDGE / 2
+    assert np.diff(rising) == pytest.approx([T, T + 40e-12, T])
+
+
+def test_band_bits_most_significant_first():
+    assert loop.bits(8, 4) == [1, 0, 0, 0]
+    assert loop.bits(3, 4) == [0, 0, 1, 1]
+
+
+def test_after_start_keeps_edges_near_the_first_reference():
+    fb = np.array([0.1e-9, 1.1e-9, 2.6e-9, 6.6e-9])
+    ref = np.array([2.58e-9, 6.58e-9])
+    assert list(loop.after_start(fb, ref)) == [2.6e-9, 6.6e-9]
