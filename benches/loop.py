@@ -109,6 +109,20 @@ def deck(corner, band, reference, tstop, tmax, raw, vforce=None, vpreset=None, v
     return "\n".join(lines) + "\n"
 
 
+def simulate(text, name, folder):
+    """Run a deck; an operating point that fails with KLU is tried once with the sparse solver.
+
+    At ff the transient's operating point with an .ic fails with KLU for some preset values
+    and converges for others a millivolt away; the sparse solver finds it.
+    """
+    try:
+        return spice.run(text, name, folder)
+    except spice.SimulationError as failure:
+        if "op failed" not in str(failure):
+            raise
+    return spice.run(text.replace("method=trap klu ", "method=trap "), f"{name}_sparse", folder)
+
+
 # The preset goes on C1 alone and vctrl follows through R. With vctrl fixed as well, the
 # transient's operating point fails at ff.
 PRESET_NODES = ("xdut.xlf.zero",)
@@ -121,7 +135,7 @@ def forced_run(corner, folder, band, vctrl, tag):
     reference = reference_pwl(1e-9, int(FORCED_STOP / T_REF) + 1, corner["vdd"])
     text = deck(corner, band, reference, FORCED_STOP, SETTLE_STEP, raw, vforce=vctrl,
                 vectors=["v(xdut.ref)", "v(ref_in)", "v(fb_clk)", "v(clk_i)"])
-    spice.run(text, f"forced_{tag}", folder)
+    simulate(text, f"forced_{tag}", folder)
     waves = spice.read_raw(raw)
     level = corner["vdd"] / 2
     clock = measure.crossings(waves["time"], waves["v(clk_i)"], level)
@@ -201,7 +215,7 @@ def compensated_preset(corner, folder, band, vctrl, release):
         raw = os.path.join(folder, f"preset_{attempt}.raw")
         text = deck(corner, band, reference_pwl(release + T_REF, 1, corner["vdd"]), release, SETTLE_STEP, raw,
                     vpreset=preset, vectors=["v(xdut.xlf.zero)"], release=release)
-        spice.run(text, f"preset_{attempt}", folder)
+        simulate(text, f"preset_{attempt}", folder)
         held = spice.read_raw(raw)["v(xdut.xlf.zero)"][-1]
         preset += vctrl - held
     return preset
@@ -228,7 +242,7 @@ def run_lock(corner, folder):
     raw = os.path.join(folder, "lock.raw")
     text = deck(corner, band, reference_pwl(start, cycles + 1, corner["vdd"]), tstop, SETTLE_STEP, raw,
                 vpreset=preset, release=release)
-    spice.run(text, "lock", folder)
+    simulate(text, "lock", folder)
     waves = spice.read_raw(raw)
     level = corner["vdd"] / 2
     ref = measure.crossings(waves["time"], waves["v(xdut.ref)"], level)
@@ -255,7 +269,7 @@ def run_loop(corner, folder):
     raw = os.path.join(folder, "loop.raw")
     reference = reference_pwl(start, cycles + 1, corner["vdd"], LEAD_CYCLES + LOCKED_CYCLES, REFERENCE_STEP)
     text = deck(corner, band, reference, tstop, MEASURE_STEP, raw, vpreset=preset, release=release)
-    spice.run(text, "loop", folder)
+    simulate(text, "loop", folder)
     waves = spice.read_raw(raw)
     level = corner["vdd"] / 2
     t = waves["time"]

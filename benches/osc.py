@@ -1,4 +1,5 @@
 import os
+import resource
 import sys
 
 import numpy as np
@@ -335,6 +336,8 @@ def main(arguments):
         report_lock(corner, folder, [int(band) for band in arguments[1:]] or [STEP_BAND])
     else:
         raise spice.SimulationError(f"unknown mode {mode}; use bands, step or lock BAND...")
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    print(f"spice_cpu_s = {usage.ru_utime + usage.ru_stime:.1f}")
 
 
 if __name__ == "__main__":

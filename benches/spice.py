@@ -132,7 +132,7 @@ def read_raw(path):
     if count is None or points is None or len(names) != count:
         raise SimulationError(f"{path}: unreadable header")
     data = np.frombuffer(blob[marker + 8:], dtype="<f8")
-    if data.size < count * points:
-        raise SimulationError(f"{path}: {data.size // count} of {points} points")
+    if data.size != count * points:
+        raise SimulationError(f"{path}: {data.size} values for {points} points of {count} vectors")
     data = data[:count * points].reshape(points, count)
     return {name: data[:, index] for index, name in enumerate(names)}

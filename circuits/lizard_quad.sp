@@ -12,7 +12,7 @@ Xcp up upb dn dnb ds1 ds0 icp vctrl vdd vss charge_pump
 Xlf vctrl vh1 vh0 v_lo v_mid v_hi vdd vss loop_filter
 Xbias enable nbias icp vswing v_lo v_mid v_hi icmp vdd vss bias_gen
 * comparator bias load until the duty path and vc_monitor use it
-Ncmp icmp icmp vss vss nmos_lvt l=40n nfin=1
+Ncmp icmp icmp vss vss nmos_lvt l=40n nfin=1          $ diode load, 2 uA on one fin
 
 * OSCILLATOR, OUTPUTS AND DIVIDER
 Xvco vctrl v_mid nbias vswing b3 b2 b1 b0 ti3 ti2 ti1 ti0 tq3 tq2 tq1 tq0 clk_i clk_ib clk_q clk_qb div_clk

@@ -11,42 +11,42 @@ C2 vctrl vss {c2filt}
 * HOLD DECODE
 * Pass-gate decode, so that no stack node is left to leakage at -40 C
 Nph1b h1b h1 vdd vdd pmos_lvt l=20n nfin=1            $ minimum logic
-Nnh1b h1b h1 vss vss nmos_lvt l=20n nfin=1
-Nph0b h0b h0 vdd vdd pmos_lvt l=20n nfin=1
-Nnh0b h0b h0 vss vss nmos_lvt l=20n nfin=1
+Nnh1b h1b h1 vss vss nmos_lvt l=20n nfin=1            $ minimum logic
+Nph0b h0b h0 vdd vdd pmos_lvt l=20n nfin=1            $ minimum logic
+Nnh0b h0b h0 vss vss nmos_lvt l=20n nfin=1            $ minimum logic
 
 Nnmid midsel h1b h0 vss nmos_lvt l=20n nfin=1         $ 01 selects v_mid
-Npmid midsel h1 h0 vdd pmos_lvt l=20n nfin=1
-Nzmid midsel h1 vss vss nmos_lvt l=20n nfin=1
+Npmid midsel h1 h0 vdd pmos_lvt l=20n nfin=1          $ pass gate of the v_mid decode
+Nzmid midsel h1 vss vss nmos_lvt l=20n nfin=1         $ pull-down of the v_mid decode
 Nnlo losel h0b h1 vss nmos_lvt l=20n nfin=1           $ 10 selects v_lo
-Nplo losel h0 h1 vdd pmos_lvt l=20n nfin=1
-Nzlo losel h0 vss vss nmos_lvt l=20n nfin=1
+Nplo losel h0 h1 vdd pmos_lvt l=20n nfin=1            $ pass gate of the v_lo decode
+Nzlo losel h0 vss vss nmos_lvt l=20n nfin=1           $ pull-down of the v_lo decode
 Nnhi hisel h1 h0 vss nmos_lvt l=20n nfin=1            $ 11 selects v_hi
-Nphi hisel h1b h0 vdd pmos_lvt l=20n nfin=1
-Nzhi hisel h1b vss vss nmos_lvt l=20n nfin=1
+Nphi hisel h1b h0 vdd pmos_lvt l=20n nfin=1           $ pass gate of the v_hi decode
+Nzhi hisel h1b vss vss nmos_lvt l=20n nfin=1          $ pull-down of the v_hi decode
 
-Npmidb midb midsel vdd vdd pmos_lvt l=20n nfin=1
-Nnmidb midb midsel vss vss nmos_lvt l=20n nfin=1
-Nplob lob losel vdd vdd pmos_lvt l=20n nfin=1
-Nnlob lob losel vss vss nmos_lvt l=20n nfin=1
-Nphib hib hisel vdd vdd pmos_lvt l=20n nfin=1
-Nnhib hib hisel vss vss nmos_lvt l=20n nfin=1
-Npmidon midon midb vdd vdd pmos_lvt l=20n nfin=2
-Nnmidon midon midb vss vss nmos_lvt l=20n nfin=2
-Nploon loon lob vdd vdd pmos_lvt l=20n nfin=2
-Nnloon loon lob vss vss nmos_lvt l=20n nfin=2
-Nphion hion hib vdd vdd pmos_lvt l=20n nfin=2
-Nnhion hion hib vss vss nmos_lvt l=20n nfin=2
+Npmidb midb midsel vdd vdd pmos_lvt l=20n nfin=1      $ minimum logic
+Nnmidb midb midsel vss vss nmos_lvt l=20n nfin=1      $ minimum logic
+Nplob lob losel vdd vdd pmos_lvt l=20n nfin=1         $ minimum logic
+Nnlob lob losel vss vss nmos_lvt l=20n nfin=1         $ minimum logic
+Nphib hib hisel vdd vdd pmos_lvt l=20n nfin=1         $ minimum logic
+Nnhib hib hisel vss vss nmos_lvt l=20n nfin=1         $ minimum logic
+Npmidon midon midb vdd vdd pmos_lvt l=20n nfin=2      $ drives the 48-fin Nnsmid gate
+Nnmidon midon midb vss vss nmos_lvt l=20n nfin=2      $ as Npmidon
+Nploon loon lob vdd vdd pmos_lvt l=20n nfin=2         $ as Npmidon
+Nnloon loon lob vss vss nmos_lvt l=20n nfin=2         $ as Nnmidon
+Nphion hion hib vdd vdd pmos_lvt l=20n nfin=2         $ as Npmidon
+Nnhion hion hib vss vss nmos_lvt l=20n nfin=2         $ as Nnmidon
 
 * HOLD SWITCHES
 * The switches drive the C1 node, and vctrl follows through R with the time constant of R and C2.
 * Off, each gate sits at least 0.2 V beyond its channel, so a switch leaks tens of pA per fin at 125 C.
 Nnsmid v_mid midon zero vss nmos_lvt l=20n nfin=48    $ 300 Ohm at 0.68 vdd ss, 10 ns with C1
-Npsmid v_mid midb zero vdd pmos_lvt l=20n nfin=48
-Nnslo v_lo loon zero vss nmos_lvt l=20n nfin=48
-Npslo v_lo lob zero vdd pmos_lvt l=20n nfin=48
-Nnshi v_hi hion zero vss nmos_lvt l=20n nfin=48
-Npshi v_hi hib zero vdd pmos_lvt l=20n nfin=48
+Npsmid v_mid midb zero vdd pmos_lvt l=20n nfin=48     $ PMOS half of the v_mid switch
+Nnslo v_lo loon zero vss nmos_lvt l=20n nfin=48       $ v_lo switch, as Nnsmid
+Npslo v_lo lob zero vdd pmos_lvt l=20n nfin=48        $ as Npsmid
+Nnshi v_hi hion zero vss nmos_lvt l=20n nfin=48       $ v_hi switch, as Nnsmid
+Npshi v_hi hib zero vdd pmos_lvt l=20n nfin=48        $ as Npsmid
 
 * WIRE LOAD
 Cw_vctrl vctrl vss {cwire}

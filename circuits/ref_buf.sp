@@ -5,7 +5,7 @@ Nnin mid ref_in vss vss nmos_lvt l=20n nfin=2   $ equal fins, Ion per fin within
 
 * CLOCK DRIVER
 Npout ref mid vdd vdd pmos_lvt l=20n nfin=4     $ 4 fins: 3 ps (20-80%) into the flip-flop clock pin at tt, 0.2 uW
-Nnout ref mid vss vss nmos_lvt l=20n nfin=4
+Nnout ref mid vss vss nmos_lvt l=20n nfin=4     $ equal fins, as Nnin
 
 Cmid mid vss {cwire}
 Cref ref vss {cwire}

@@ -18,7 +18,42 @@ netlist on the ASAP7 low-threshold FinFET models at 0.7 V plus or minus 5%, from
 
 ## Results
 
-RESULTS_ROWS
+All figures come from the schematic (transistors with estimated wire load) and were made by
+`signoff sim signoff/lizard_quad.toml BENCH --corner C` on the commit that adds this table, one bench
+at one corner; CI repeats every one of them with `signoff run`. Rows of the model, the settling run
+at every corner, I and Q, and the logic are not built yet and stand in signoff/pending.
+
+| row | limit | tt | ss | ff | worst margin | bench |
+|---|---|---|---|---|---|---|
+| band_low | at most 2.85 GHz | 1.789 | 1.915 | 1.666 | 0.94 GHz | osc |
+| band_high | at least 4.2 GHz | 5.681 | 5.339 | 5.880 | 1.14 GHz | osc |
+| band_overlap | at least 25% | 49.6 | 39.5 | 56.0 | 14.5 points | osc |
+| lock_typical | at most 50 ps | LOCK_PHASE | | | LOCK_PHASE_MARGIN | lock |
+| lock_typical_held | at most 2 ps | LOCK_DRIFT | | | LOCK_DRIFT_MARGIN | lock |
+| lock_count | 0 cycles | 0 | 0 | FF_COUNT | 0 | loop |
+| lock_correction | +1 | +1 | +1 | FF_SIGN | | loop |
+| reference_spur | at most -33 dBc | -71.7 | -69.2 | FF_SPUR | FF_SPUR_MARGIN | loop |
+| deterministic_jitter | at most 5 ps pk-pk | 0.095 | 0.101 | FF_DJ | FF_DJ_MARGIN | loop |
+| power | at most 20 mW at tt | 1.81 | | | 18.2 mW | loop |
+| hold_vctrl (our row) | at most 5 mV | 0.00002 | 0.007 | 0.00004 | 4.99 mV | hold |
+| reference_spur_stretch | at most -35 dBc (stretch) | -71.7 | -69.2 | FF_SPUR | | loop |
+
+The loop bench also prints the static phase offset over its 32 locked cycles (-25.9 ps at tt, -29.5 ps
+at ss, FF_STATIC at ff), the band it chose and the oscillator gain it measured (2.21 GHz/V in band 8 at tt).
+The lock bench settled from the preset band 8 and vctrl LOCK_VCTRL V.
+
+| bench | CPU minutes at tt (one core) | budget | note |
+|---|---|---|---|
+| lock | LOCK_CPU | 35 (limit 60) | over budget: about 660 transistors at about 6 us each per iteration and 330 time points per ns |
+| loop | 31.5 | 15 | over budget, same cause; steps of 2.5 ps instead of the planned 1.25 ps |
+| osc | OSC_CPU | 3 | |
+| whole CI | CI_WALL wall | 60 | |
+
+The loop is also closed with the behavioural oscillator and divider of benches/behavioural.sp
+(fitted to band 8 at tt) around the transistor PFD, pump, filter and bias, as bench behavioural.
+It settles from 25 ps to a static offset of -11.1 ps at tt (-12.2 ps at ss, -9.6 ps at ff), with
+the phase moving by less than 0.1 ps over the last 16 cycles. These figures are printed, not
+judged; the settle bench of the next release fits the stand-in at each corner.
 
 ## How the loop is checked
 
