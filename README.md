@@ -28,23 +28,26 @@ at every corner, I and Q, and the logic are not built yet and stand in signoff/p
 | band_low | at most 2.85 GHz | 1.789 | 1.915 | 1.666 | 0.94 GHz | osc |
 | band_high | at least 4.2 GHz | 5.681 | 5.339 | 5.880 | 1.14 GHz | osc |
 | band_overlap | at least 25% | 49.6 | 39.5 | 56.0 | 14.5 points | osc |
-| lock_typical | at most 50 ps | LOCK_PHASE | | | LOCK_PHASE_MARGIN | lock |
-| lock_typical_held | at most 2 ps | LOCK_DRIFT | | | LOCK_DRIFT_MARGIN | lock |
-| lock_count | 0 cycles | 0 | 0 | FF_COUNT | 0 | loop |
-| lock_correction | +1 | +1 | +1 | FF_SIGN | | loop |
-| reference_spur | at most -33 dBc | -71.7 | -69.2 | FF_SPUR | FF_SPUR_MARGIN | loop |
-| deterministic_jitter | at most 5 ps pk-pk | 0.095 | 0.101 | FF_DJ | FF_DJ_MARGIN | loop |
+| lock_typical | at most 50 ps | 10.06 | | | 39.9 ps | lock |
+| lock_typical_held | at most 2 ps | 0.58 | | | 1.42 ps | lock |
+| lock_count | 0 cycles | 0 | 0 | 1 (missed) | missed at ff | loop |
+| lock_correction | +1 | +1 | +1 | +1 | | loop |
+| reference_spur | at most -33 dBc | -71.7 | -69.2 | -38.5 | 5.5 dB | loop |
+| deterministic_jitter | at most 5 ps pk-pk | 0.095 | 0.101 | 2.17 | 2.83 ps | loop |
 | power | at most 20 mW at tt | 1.81 | | | 18.2 mW | loop |
 | hold_vctrl (our row) | at most 5 mV | 0.00002 | 0.007 | 0.00004 | 4.99 mV | hold |
-| reference_spur_stretch | at most -35 dBc (stretch) | -71.7 | -69.2 | FF_SPUR | | loop |
+| reference_spur_stretch | at most -35 dBc (stretch) | -71.7 | -69.2 | -38.5 | | loop |
 
 The loop bench also prints the static phase offset over its 32 locked cycles (-25.9 ps at tt, -29.5 ps
-at ss, FF_STATIC at ff), the band it chose and the oscillator gain it measured (2.21 GHz/V in band 8 at tt).
-The lock bench settled from the preset band 8 and vctrl LOCK_VCTRL V.
+at ss, -207.7 ps at ff), the band it chose and the oscillator gain it measured (2.21 GHz/V in band 8 at tt).
+The lock bench settled from the preset band 8 and vctrl 0.3523 V over 96 + 32 reference cycles.
+At ff the loop bench does not start in lock: its oscillator runs about 70 MHz faster than the
+forced-vctrl runs found, so the loop pulls vctrl 40 mV down, drifts to -300 ps and slips one
+output cycle. The ff spur and jitter above come from that run (doc/notes/loop-ff-preset.md).
 
-| bench | CPU minutes at tt (one core) | budget | note |
+| bench | CPU minutes at tt (one core, machine shared with other runs) | budget | note |
 |---|---|---|---|
-| lock | LOCK_CPU | 35 (limit 60) | over budget: about 660 transistors at about 6 us each per iteration and 330 time points per ns |
+| lock | 48.4 | 35 (limit 60) | over budget: about 660 transistors at about 6 us each per iteration and 330 time points per ns |
 | loop | 31.5 | 15 | over budget, same cause; steps of 2.5 ps instead of the planned 1.25 ps |
 | osc | OSC_CPU | 3 | |
 | whole CI | CI_WALL wall | 60 | |
