@@ -19,8 +19,8 @@ netlist on the ASAP7 low-threshold FinFET models at 0.7 V plus or minus 5%, from
 ## Results
 
 All figures come from the schematic (transistors with estimated wire load) and were made by
-`signoff sim signoff/lizard_quad.toml BENCH --corner C` on the commit that adds this table, one bench
-at one corner; CI repeats every one of them with `signoff run`. Rows of the model, the settling run
+`signoff sim signoff/lizard_quad.toml BENCH --corner C`, one bench at one corner, on the circuits of
+this release; `signoff run` in CI repeats every one of them. Rows of the model, the settling run
 at every corner, I and Q, and the logic are not built yet and stand in signoff/pending.
 
 | row | limit | tt | ss | ff | worst margin | bench |
@@ -45,12 +45,12 @@ At ff the loop bench does not start in lock: its oscillator runs about 70 MHz fa
 forced-vctrl runs found, so the loop pulls vctrl 40 mV down, drifts to -300 ps and slips one
 output cycle. The ff spur and jitter above come from that run (doc/notes/loop-ff-preset.md).
 
-| bench | CPU minutes at tt (one core, machine shared with other runs) | budget | note |
+| bench | CPU minutes at tt (one core), from .ci/run on a clean clone | budget | note |
 |---|---|---|---|
-| lock | 48.4 | 35 (limit 60) | over budget: about 660 transistors at about 6 us each per iteration and 330 time points per ns |
-| loop | 31.5 | 15 | over budget, same cause; steps of 2.5 ps instead of the planned 1.25 ps |
-| osc | OSC_CPU | 3 | |
-| whole CI | CI_WALL wall | 60 | |
+| lock | 45.4 | 35 (limit 60) | over budget: about 660 transistors at about 6 us each per iteration and 330 time points per ns |
+| loop | 30.0 | 15 | over budget, same cause; steps of 2.5 ps instead of the planned 1.25 ps |
+| osc | 8.0 | 3 | over budget: 32 runs of 23 cycles at steps of 3 ps or less, which the converters need |
+| whole CI | 45 wall minutes on 8 cores | 60 | SIGNOFF OPEN: every failure is on the pending list |
 
 The loop is also closed with the behavioural oscillator and divider of benches/behavioural.sp
 (fitted to band 8 at tt) around the transistor PFD, pump, filter and bias, as bench behavioural.
@@ -77,7 +77,9 @@ every local net carries 0.15 fF of estimated wire load.
   converters, buffers and divider buffer as load.
 - **hold** (every corner) holds vctrl at v_mid with the reference running and the feedback far off
   frequency; the pump must stay off.
-- Block benches (pump, pfd, div, bias, outpath) print their figures at every corner and judge no row.
+- Block benches (pump, pfd, div, bias, outpath) and the behavioural loop judge no row, so `signoff run`
+  skips them. They are run one corner at a time with `signoff sim` while designing and for the
+  corner crossings.
 
 Random jitter is not simulated in this release, and no figure here is random jitter. The edge
 model, band search logic, duty correction and the settling run at every corner come in later
