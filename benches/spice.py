@@ -93,18 +93,6 @@ def read_table(path, names):
     return table
 
 
-def measured(text, name):
-    """A value printed by the deck as 'name = value'."""
-    for line in text.splitlines():
-        parts = line.split("=")
-        if len(parts) >= 2 and parts[0].strip() == name:
-            try:
-                return float(parts[1].split()[0])
-            except (ValueError, IndexError):
-                break
-    raise SimulationError(f"no value for {name} in the simulation log")
-
-
 def read_raw(path):
     """Vectors of a binary ngspice raw file of one real transient analysis."""
     if not os.path.isfile(path):

@@ -112,12 +112,3 @@ def drift_after(loop, cycles, phase_step=25e-12, vctrl_error=2e-3, block=16):
     t = np.arange(0, cycles) * loop.t_ref
     error = phase_error(loop, t, phase_step, vctrl_error)
     return np.mean(error[-block:]) - np.mean(error[-2 * block:-block])
-
-
-def summary(loop):
-    return {
-        "crossover_mhz": crossover(loop) / 1e6,
-        "bw_mhz": closed_loop_bandwidth(loop) / 1e6,
-        "pm_deg": phase_margin_deg(loop),
-        "settle_cycles": settle_cycles(loop),
-    }
