@@ -4,7 +4,7 @@ Design review
 The plan was reviewed before circuit design by readers who had only the requirements and the plan.
 They worked concrete cases by hand and reported faults they could show. A second reading of the plan
 added cases 13 to 16. The table keeps each failing case, how severe it is, the fix taken and the run or
-test that covers it. Status says what has been run in this release; a row marked open is on the
+test that covers it. A status of met means the row passed on the schematic in `signoff run`. Status says what has been run in this release; a row marked open is on the
 pending list.
 
 .. list-table::
@@ -144,7 +144,8 @@ Changes made during design
 --------------------------
 
 These departures from the plan were made while the blocks were designed. Each one needs the same
-review before the next release, and each has a design note.
+review before the next release, and each has a design note. Their figures come from the named
+block benches run on the schematic with `signoff sim`.
 
 .. list-table::
    :header-rows: 1
