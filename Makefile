@@ -1,27 +1,37 @@
 CONFIG := signoff/lizard_quad.toml
 PYTHON ?= python3
 
-.PHONY: test lock loop osc pump signoff sizing plots clean
+APT_TOOLS := make verilator iverilog
+
+.PHONY: setup test lock loop osc pump signoff sizing plots clean
+
+# SET-UP
+# The pinned Python packages go into whichever python3 runs make, which is also the one the
+# command benches start. The tools come from apt where the machine does not have them.
+setup:
+	@for tool in $(APT_TOOLS); do command -v $$tool >/dev/null || missing="$$missing $$tool"; done; \
+	if [ -n "$$missing" ]; then apt-get update -q && apt-get install -y -q $$missing; fi
+	$(PYTHON) -m pip install --quiet --no-cache-dir --disable-pip-version-check -r requirements.txt
 
 # TESTS
-test:
+test: setup
 	$(PYTHON) -m pytest -q tests
 
 # MAIN JOB: whole transistor loop settling at typical
-lock:
+lock: setup
 	signoff sim $(CONFIG) lock --corner tt
 
-loop:
+loop: setup
 	signoff sim $(CONFIG) loop --corner tt
 
-osc:
+osc: setup
 	signoff sim $(CONFIG) osc --corner tt
 
-pump:
+pump: setup
 	signoff sim $(CONFIG) pump --corner tt
 
 # SIGN-OFF: every bench at every corner
-signoff:
+signoff: setup
 	signoff run $(CONFIG)
 
 # GENERATED
