@@ -9,12 +9,15 @@ from benches import measure, spice
 BANDS = range(16)
 WINDOW_EDGE = 0.22          # V from either rail
 SETTLE_CYCLES = 3
-MEASURE_CYCLES = 20
+MEASURE_CYCLES = 6
 STEPS_PER_CYCLE = 50
 MAX_STEP = 3e-12            # s; larger steps stall on convergence with the converters in the deck
 GUESS_SPREAD = 0.15         # run length and step cover the guessed frequency within this share
 MIN_SWING = 0.08            # V, differential peak to peak at stage 1
 MAX_PERIOD_SPREAD = 0.02    # of the mean period, over the measured cycles
+MAX_DRIFT = 5e-4            # frequency change between the halves of the measured cycles
+MAX_BIAS_SHIFT = 20e-6      # V, nbias and vswing over the measured cycles against the operating point
+COLUMNS = ["s1p", "s1n", "iring", "iconv", "nbias", "vswing"]
 RETRY_STEP_DIVISOR = 2
 
 
@@ -32,7 +35,6 @@ def ring_deck(vdd, runs, vctrl_source=None, method="trap"):
     Each run is (name, band, vctrl, stop time, step). vctrl_source replaces the DC control
     source, and a run's vctrl of None leaves it as it is.
     """
-    swing_ratio = (vdd - 0.25) / vdd
     lines = [
         "osc: ring with converters and buffers, vctrl forced",
         spice.netlist_includes().rstrip(),
@@ -45,17 +47,19 @@ def ring_deck(vdd, runs, vctrl_source=None, method="trap"):
         f"vbias vdda 0 {vdd}",
         "",
         "* BIAS",
-        # filtered as the bias generator filters its outputs
-        "ibias vdda nraw {10u/rscale}",
-        "Nbias nraw nraw 0 0 nmos_lvt l=40n nfin=2",
-        "rnbias nraw nbias {80k*rscale}",
-        "cnbias nbias 0 {20p*cscale}",
-        f"rsw1 vdda swraw {{25k*{1 - swing_ratio:.6f}}}",
-        f"rsw2 swraw 0 {{25k*{swing_ratio:.6f}}}",
-        "rswing swraw vswing {80k*rscale}",
-        "cswing vswing vdda {20p*cscale}",
-        "rmid1 vdda v_mid 20k",
-        "rmid2 v_mid 0 20k",
+        "ven ensrc 0 {vdd}",
+        "ren ensrc enable 1k",
+        "xbias enable nbias ibias_cp vswing v_lo v_mid v_hi ibias_cmp vdda 0 bias_gen",
+        "Ncp ibias_cp ibias_cp 0 0 nmos_lvt l=40n nfin=4",    # the pump's input leg
+        "Ncmp ibias_cmp ibias_cmp 0 0 nmos_lvt l=40n nfin=1",  # the comparator diode of the top level
+        "cwenable enable 0 {cwire}",
+        "cwnbias nbias 0 {cwire}",
+        "cwvswing vswing 0 {cwire}",
+        "cwvlo v_lo 0 {cwire}",
+        "cwvmid v_mid 0 {cwire}",
+        "cwvhi v_hi 0 {cwire}",
+        "cwicp ibias_cp 0 {cwire}",
+        "cwicmp ibias_cmp 0 {cwire}",
         "",
         "* CONTROL",
         vctrl_source or f"vctl vctls 0 {WINDOW_EDGE}",
@@ -105,10 +109,10 @@ def ring_deck(vdd, runs, vctrl_source=None, method="trap"):
             lines.append(f"alter vctl dc={vctrl:.4f}")
         lines += [
             f"tran {step:.4e} {fstop:.4e} 0 {step:.4e}",
-            f"wrdata {name}.txt v(s1p) v(s1n) i(vring) i(vconv)",
+            f"wrdata {name}.txt v(s1p) v(s1n) i(vring) i(vconv) v(nbias) v(vswing)",
             "destroy all",
         ]
-    lines += ["echo deck_finished", ".endc", ".end", ""]
+    lines += ["rusage all", "echo deck_finished", ".endc", ".end", ""]
     return "\n".join(lines)
 
 
@@ -123,7 +127,7 @@ def rising_crossings(time, signal):
 
 
 def oscillation(table, vdd):
-    """Frequency over the last measured cycles and the mean ring and converter power."""
+    """Frequency over the last measured cycles, its drift, the bias shift and the mean powers."""
     time = table["time"]
     differential = table["s1p"] - table["s1n"]
     crossings = rising_crossings(time, differential)
@@ -133,13 +137,27 @@ def oscillation(table, vdd):
     periods = np.diff(window)
     if periods.max() - periods.min() > MAX_PERIOD_SPREAD * periods.mean():
         raise spice.SimulationError("period not settled over the measured cycles")
+    half = MEASURE_CYCLES // 2
+    early = half / (window[half] - window[0])
+    late = (MEASURE_CYCLES - half) / (window[-1] - window[half])
+    drift = late / early - 1
+    if abs(drift) > MAX_DRIFT:
+        raise spice.SimulationError(f"frequency drifts by {100 * drift:.3f}% over the measured cycles")
     inside = (time >= window[0]) & (time <= window[-1])
     if np.ptp(differential[inside]) < MIN_SWING:
         raise spice.SimulationError("stage 1 swing below the converter's reach")
+
+    # The bias filters settle in microseconds, so the run starts at their operating point and
+    # must leave them there.
+    shift = max(abs(table[node][inside].mean() - table[node][0]) for node in ("nbias", "vswing"))
+    if shift > MAX_BIAS_SHIFT:
+        raise spice.SimulationError(f"bias moved {1e6 * shift:.1f} uV from its operating point")
+
     span = window[-1] - window[0]
     ring = -vdd * np.trapezoid(table["iring"][inside], time[inside]) / span
     conv = -vdd * np.trapezoid(table["iconv"][inside], time[inside]) / span
-    return {"f_ghz": MEASURE_CYCLES / span / 1e9, "ring_mw": ring * 1e3, "conv_mw": conv * 1e3}
+    return {"f_ghz": MEASURE_CYCLES / span / 1e9, "drift": drift, "bias_shift_v": shift,
+            "ring_mw": ring * 1e3, "conv_mw": conv * 1e3}
 
 
 def overlap_pct(lower, upper):
@@ -171,11 +189,45 @@ def finished(folder, run):
     return len(time) > 1 and time[-1] >= 0.999 * run[3]
 
 
+SOLVER_COUNTS = {
+    "timepoints": "Transient timepoints",
+    "iterations": "Transient iterations",
+    "rejected": "Rejected timepoints",
+    "analysis_s": "Total analysis time (seconds)",
+}
+
+
+def solver_counts(text):
+    """ngspice's own counts from the last `rusage all` of a session, which sums all its runs."""
+    counts = {}
+    for line in text.splitlines():
+        label, _, value = line.partition(" = ")
+        for key, name in SOLVER_COUNTS.items():
+            if label.strip() == name:
+                try:
+                    counts[key] = float(value)
+                except ValueError:
+                    raise spice.SimulationError(f"unreadable count: {line.strip()}") from None
+    missing = [name for key, name in SOLVER_COUNTS.items() if key not in counts]
+    if missing:
+        raise spice.SimulationError(f"no solver count for {', '.join(missing)}")
+    return counts
+
+
+def deck_counts(folder, name):
+    with open(os.path.join(folder, f"{name}.log")) as handle:
+        try:
+            return solver_counts(handle.read())
+        except spice.SimulationError as error:
+            raise spice.SimulationError(f"{name}: {error}") from None
+
+
 def run_with_retry(vdd, runs, folder, name):
     """Run every point; a point whose transient stops early is run again, finer and with gear.
 
     The converters' output nodes are stiff, and with trap at 50 steps a cycle a transient now and
     then ends in "timestep too small". Only the second deck must finish without an error.
+    Returns the number of points run again and the solver counts of both decks together.
     """
     for run in runs:
         path = os.path.join(folder, f"{run[0]}.txt")
@@ -185,13 +237,16 @@ def run_with_retry(vdd, runs, folder, name):
         spice.run(ring_deck(vdd, runs), name, folder)
     except spice.SimulationError:
         pass
+    counts = deck_counts(folder, name)
     again = [run[:4] + (run[4] / RETRY_STEP_DIVISOR,) for run in runs if not finished(folder, run)]
     if again:
         spice.run(ring_deck(vdd, again, method="gear"), f"{name}_retry", folder)
         missing = [run[0] for run in again if not finished(folder, run)]
         if missing:
             raise spice.SimulationError(f"no complete transient for {', '.join(missing)}")
-    return len(again)
+        for key, value in deck_counts(folder, f"{name}_retry").items():
+            counts[key] += value
+    return len(again), counts
 
 
 def band_ranges(corner, folder):
@@ -203,23 +258,23 @@ def band_ranges(corner, folder):
         for high, vctrl in enumerate(ends):
             name = f"band{band:02d}_{'high' if high else 'low'}"
             runs.append((name, band, vctrl) + plan(band, high))
-    retried = run_with_retry(vdd, runs, folder, "osc")
+    retried, counts = run_with_retry(vdd, runs, folder, "osc")
 
     ranges = {}
     power = {}
     for name, band, vctrl, _, _ in runs:
-        table = spice.read_table(os.path.join(folder, f"{name}.txt"), ["s1p", "s1n", "iring", "iconv"])
+        table = spice.read_table(os.path.join(folder, f"{name}.txt"), COLUMNS)
         try:
             result = oscillation(table, vdd)
         except spice.SimulationError as error:
             raise spice.SimulationError(f"{name}: {error}") from None
         ranges.setdefault(band, [None, None])[vctrl > vdd / 2] = result["f_ghz"]
         power[name] = result
-    return ranges, power, ends, retried
+    return ranges, power, ends, retried, counts
 
 
 def report_bands(corner, folder):
-    ranges, power, ends, retried = band_ranges(corner, folder)
+    ranges, power, ends, retried, counts = band_ranges(corner, folder)
     kvco = {band: (high - low) / (ends[1] - ends[0]) for band, (low, high) in ranges.items()}
     overlaps = [overlap_pct(ranges[band], ranges[band + 1]) for band in BANDS if band + 1 in ranges]
     top = power[f"band{max(BANDS):02d}_high"]
@@ -238,7 +293,13 @@ def report_bands(corner, folder):
     # the two dummy converters inside the ring draw what the I and Q converters draw
     print(f"ring_power_mw = {top['ring_mw'] - top['conv_mw']:.4f}")
     print(f"converter_power_mw = {top['conv_mw']:.4f}")
+    print(f"drift_max_pct = {100 * max(abs(run['drift']) for run in power.values()):.4f}")
+    print(f"bias_shift_max_uv = {1e6 * max(run['bias_shift_v'] for run in power.values()):.2f}")
     print(f"retried_runs = {retried}")
+    print(f"spice_timepoints = {counts['timepoints']:.0f}")
+    print(f"spice_iterations = {counts['iterations']:.0f}")
+    print(f"spice_rejected_timepoints = {counts['rejected']:.0f}")
+    print(f"spice_analysis_s = {counts['analysis_s']:.1f}")
 
 
 # VCTRL STEP
@@ -278,7 +339,7 @@ def report_step(corner, folder):
     step = 1 / (STEP_STEPS_PER_CYCLE * (1 + GUESS_SPREAD) * guess)
     runs = [("step", STEP_BAND, None, STEP_AT + STEP_AFTER, step)]
     spice.run(ring_deck(vdd, runs, vctrl_source=source), "step", folder)
-    table = spice.read_table(os.path.join(folder, "step.txt"), ["s1p", "s1n", "iring", "iconv"])
+    table = spice.read_table(os.path.join(folder, "step.txt"), COLUMNS)
     before, first, after, settle = step_response(*cycle_frequencies(table), STEP_AT)
     print(f"step_band = {STEP_BAND}")
     print(f"step_kvco_ghz_per_v = {(after - before) / STEP_SIZE / 1e9:.4f}")
@@ -297,7 +358,7 @@ def frequency_at(corner, folder, band, vctrl, tag):
     vdd = corner["vdd"]
     fstop, step = plan(band, vctrl > vdd / 2)
     run_with_retry(vdd, [(tag, band, vctrl, fstop, step)], folder, tag)
-    table = spice.read_table(os.path.join(folder, f"{tag}.txt"), ["s1p", "s1n", "iring", "iconv"])
+    table = spice.read_table(os.path.join(folder, f"{tag}.txt"), COLUMNS)
     return oscillation(table, vdd)["f_ghz"]
 
 

@@ -1,20 +1,26 @@
+from pathlib import Path
+
 import numpy as np
 import pytest
 
 from benches import osc, spice
 
 VDD = 0.7
+CASES = Path(__file__).parent / "cases"
 
 
-def ring_table(frequency, cycles=30, swing=0.2, current=1e-3, steps=200, drift=0.0):
+def ring_table(frequency, cycles=30, swing=0.2, current=1e-3, steps=200, drift=0.0, bias_step=0.0):
     time = np.arange(int(cycles * steps)) / (steps * frequency)
     phase = 2 * np.pi * frequency * time * (1 + drift * time / time[-1])
+    moved = np.where(time > 0, bias_step, 0.0)
     return {
         "time": time,
         "s1p": VDD - swing / 2 + swing / 2 * np.sin(phase),
         "s1n": VDD - swing / 2 - swing / 2 * np.sin(phase),
         "iring": -current * np.ones_like(time),
         "iconv": -current / 4 * np.ones_like(time),
+        "nbias": 0.37 + moved,
+        "vswing": 0.45 - moved,
     }
 
 
@@ -38,6 +44,30 @@ def test_oscillation_frequency_and_power():
     assert result["conv_mw"] == pytest.approx(0.175, rel=1e-3)
 
 
+def test_oscillation_drift_of_a_slow_chirp():
+    # The frequency rises as 1 + 2 d t / T over 30 cycles, and the centres of the two halves of
+    # the measured cycles lie half a window apart.
+    expected = 2 * 1e-3 * (osc.MEASURE_CYCLES / 2) / 30
+    rising = osc.oscillation(ring_table(4.0e9, drift=1e-3), VDD)
+    assert rising["drift"] == pytest.approx(expected, rel=0.05)
+    falling = osc.oscillation(ring_table(4.0e9, drift=-1e-3), VDD)
+    assert falling["drift"] == pytest.approx(-expected, rel=0.05)
+
+
+def test_oscillation_rejects_a_drift_inside_the_period_spread():
+    with pytest.raises(spice.SimulationError, match="drifts"):
+        osc.oscillation(ring_table(4.0e9, drift=6e-3), VDD)
+
+
+def test_oscillation_bias_shift_against_the_operating_point():
+    steady = osc.oscillation(ring_table(4.0e9), VDD)
+    assert steady["bias_shift_v"] == pytest.approx(0.0, abs=1e-12)
+    small = osc.oscillation(ring_table(4.0e9, bias_step=5e-6), VDD)
+    assert small["bias_shift_v"] == pytest.approx(5e-6, rel=1e-6)
+    with pytest.raises(spice.SimulationError, match="bias moved"):
+        osc.oscillation(ring_table(4.0e9, bias_step=-50e-6), VDD)
+
+
 def test_oscillation_rejects_a_small_swing():
     with pytest.raises(spice.SimulationError):
         osc.oscillation(ring_table(4.0e9, swing=0.02), VDD)
@@ -49,8 +79,10 @@ def test_oscillation_rejects_a_drifting_period():
 
 
 def test_oscillation_rejects_too_few_cycles():
-    with pytest.raises(spice.SimulationError):
-        osc.oscillation(ring_table(4.0e9, cycles=10), VDD)
+    needed = osc.SETTLE_CYCLES + osc.MEASURE_CYCLES + 1
+    osc.oscillation(ring_table(4.0e9, cycles=needed + 1), VDD)
+    with pytest.raises(spice.SimulationError, match="cycles"):
+        osc.oscillation(ring_table(4.0e9, cycles=needed - 1), VDD)
 
 
 def test_rising_crossings_of_a_differential_sine():
@@ -66,3 +98,17 @@ def test_step_response_sign_and_settling():
     assert before == pytest.approx(4.0e9)
     assert after > before
     assert 0.25e-9 <= settle <= 1.0e-9
+
+
+def test_solver_counts_take_the_session_totals():
+    counts = osc.solver_counts((CASES / "osc_rusage_two_runs.log").read_text())
+    assert counts == {"timepoints": 362, "iterations": 1400, "rejected": 3, "analysis_s": 1.99949}
+
+
+def test_solver_counts_fail_on_a_missing_or_garbled_count():
+    with pytest.raises(spice.SimulationError, match="Rejected timepoints"):
+        osc.solver_counts((CASES / "osc_rusage_no_rejected.log").read_text())
+    with pytest.raises(spice.SimulationError, match="unreadable"):
+        osc.solver_counts((CASES / "osc_rusage_garbled.log").read_text())
+    with pytest.raises(spice.SimulationError):
+        osc.solver_counts("")
