@@ -25,8 +25,8 @@ RETRY_STEP_DIVISOR = 2
 
 def guess_ghz(band, vctrl_high):
     """A rough band plan, within GUESS_SPREAD at every corner; it only sizes the run."""
-    low = 1.6 + 0.25 * band
-    return low + 0.55 if vctrl_high else low
+    low = 1.8 + 0.225 * band
+    return low + 0.5 if vctrl_high else low
 
 
 def ring_deck(vdd, runs, vctrl_source=None, method="trap"):
@@ -385,6 +385,38 @@ def report_lock(corner, folder, bands):
         print(f"lock_band_{band:02d}_f_ghz = {frequency:.4f}")
 
 
+# SETTLING CHECK
+
+LONG_MEASURE_CYCLES = 40
+
+
+def report_settling(corner, folder, band, end, cycles):
+    """The bench's own run of one band end against a run of `cycles` cycles, in one deck."""
+    vdd = corner["vdd"]
+    high = end == "high"
+    vctrl = vdd - WINDOW_EDGE if high else WINDOW_EDGE
+    fstop, step = plan(band, high)
+    long_stop = cycles / ((1 - GUESS_SPREAD) * guess_ghz(band, high) * 1e9)
+    runs = [("short", band, vctrl, fstop, step), ("long", band, vctrl, long_stop, step)]
+    run_with_retry(vdd, runs, folder, "settling")
+    short = oscillation(spice.read_table(os.path.join(folder, "short.txt"), COLUMNS), vdd)
+    table = spice.read_table(os.path.join(folder, "long.txt"), COLUMNS)
+
+    crossings = rising_crossings(table["time"], table["s1p"] - table["s1n"])
+    if len(crossings) < 2 * LONG_MEASURE_CYCLES:
+        raise spice.SimulationError(f"{len(crossings)} cycles in the long run")
+    final = LONG_MEASURE_CYCLES / (crossings[-1] - crossings[-1 - LONG_MEASURE_CYCLES])
+    print(f"settling_band = {band}")
+    print(f"settling_vctrl_v = {vctrl:.4f}")
+    print(f"settling_long_cycles = {len(crossings) - 1}")
+    print(f"settling_bench_ghz = {short['f_ghz']:.5f}")
+    print(f"settling_long_ghz = {final / 1e9:.5f}")
+    print(f"settling_error_pct = {100 * (short['f_ghz'] * 1e9 / final - 1):.4f}")
+    print(f"settling_drift_pct = {100 * short['drift']:.4f}")
+    for index, period in enumerate(np.diff(crossings)[:SETTLE_CYCLES + MEASURE_CYCLES + 2]):
+        print(f"settling_cycle_{index:02d}_ppm = {1e6 * (1 / period / final - 1):.0f}")
+
+
 def main(arguments):
     corner = spice.corner()
     folder = spice.work_dir()
@@ -395,8 +427,11 @@ def main(arguments):
         report_step(corner, folder)
     elif mode == "lock":
         report_lock(corner, folder, [int(band) for band in arguments[1:]] or [STEP_BAND])
+    elif mode == "settling" and len(arguments) == 4 and arguments[2] in ("low", "high"):
+        report_settling(corner, folder, int(arguments[1]), arguments[2], int(arguments[3]))
     else:
-        raise spice.SimulationError(f"unknown mode {mode}; use bands, step or lock BAND...")
+        raise spice.SimulationError(f"unknown mode {' '.join(arguments)}; use bands, step, "
+                                    "lock BAND... or settling BAND low|high CYCLES")
     usage = resource.getrusage(resource.RUSAGE_CHILDREN)
     print(f"spice_cpu_s = {usage.ru_utime + usage.ru_stime:.1f}")
 
