@@ -12,5 +12,6 @@ band ends of the first release therefore did not come from the bias the ring rea
 - nbias and vswing are filtered at about 1.6 us, so every run starts from the operating point.
   The bench prints how far nbias and vswing move from it over the measured cycles and fails
   above 20 uV. They moved by at most 3.5 uV (ff).
-- With bias_gen the band ends moved by -0.3% at tt, -1.5% at ss and up to +0.7% at ff. At ss the
-  lower current is largely offset by the smaller swing.
+- With bias_gen the lowest and highest band ends moved by -0.3% and -0.2% at tt, -1.7% and
+  -1.5% at ss, and +0.3% and +0.7% at ff. At ss the lower current is largely offset by the
+  smaller swing.
