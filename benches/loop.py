@@ -12,20 +12,24 @@ T_REF = 1.0 / F_REF
 N = 16
 F_TARGET = N * F_REF
 EDGE = 20e-12
-HOLD_RELEASE = 0.12e-9
+HOLD_MARGIN = 0.1e-9
 PHASE_ERROR = 25e-12
 REFERENCE_STEP = 40e-12
 VCTRL_TOLERANCE = 2e-3
+VCTRL_AIM = 1e-3
 LOCKED_CYCLES = 32
-STEP_CYCLES = 32
-LEAD_CYCLES = 2
-FORCED_START = 3e-9
-FORCED_STOP = 11e-9
+WINDOW_CYCLES = 24
+STEP_CYCLES = 24
+LEAD_CYCLES = 4
+HELD_DRIFT = 2e-12
+FORCED_START = 2e-9
+FORCED_STOP = 7e-9
 LEVELS = ("ring", "vco", "divider", "lizard_quad")
 
-# Largest time steps. Above 4 ps the transistor deck stalls on convergence.
-SETTLE_STEP = 3e-12
-MEASURE_STEP = 2.5e-12
+# Largest time steps. Above 4 ps the transistor deck stalls on convergence, and a run that stalls at
+# 4 ps is run again at 3 ps.
+MAX_STEP = 4e-12
+FALLBACK_STEP = 3e-12
 
 # Preset band for 4.0 GHz at each corner, from the osc bench's band table.
 PRESET_BAND = {"tt": 8, "ss": 9, "ff": 7}
@@ -52,7 +56,7 @@ def reference_pwl(first_edge, cycles, vdd, step_after=None, step=0.0):
 
 
 def deck(corner, band, reference, tstop, tmax, raw, vforce=None, vpreset=None, vectors=None,
-         release=HOLD_RELEASE):
+         hold=None, state=None, op_only=False):
     vdd = corner["vdd"]
     lines = ["* lizard_quad whole loop at 4.0 GHz", spice.netlist_includes()]
     lines += [spice.circuit_include(level) for level in LEVELS]
@@ -73,9 +77,15 @@ def deck(corner, band, reference, tstop, tmax, raw, vforce=None, vpreset=None, v
         for index, value in enumerate(values):
             node = f"{name}{len(values) - 1 - index}" if len(values) > 1 else name
             lines.append(f"V{node} {node} 0 {vdd * value}")
-    # Hold keeps the PFD reset while the divider leaves its power-up state.
-    hold = f"PWL(0 {vdd} {release:.4e} {vdd} {release + EDGE:.4e} 0)"
-    lines += [f"Vvh0 vh0_src 0 {hold}", "Rvh0 vh0_src vh0 1k", "Vvh1 vh1_src 0 0", "Rvh1 vh1_src vh1 1k"]
+    # The hold keeps the PFD reset over the divider's power-up edges alone, since it also ties C1
+    # to v_mid. The operating point is solved with it open, as in the locked loop.
+    level = "0"
+    if op_only:
+        level = f"{vdd}"
+    elif hold is not None:
+        on, off = hold
+        level = f"PWL(0 0 {on:.4e} 0 {on + EDGE:.4e} {vdd} {off:.4e} {vdd} {off + EDGE:.4e} 0)"
+    lines += [f"Vvh0 vh0_src 0 {level}", "Rvh0 vh0_src vh0 1k", "Vvh1 vh1_src 0 0", "Rvh1 vh1_src vh1 1k"]
     # Pad capacitance on the driven inputs. Without it the 1 fs time constants of source
     # resistance and gate stall the time step.
     lines += [f"Cpad_{node} {node} 0 5f" for node in ("ref_in", "vh0", "vh1")]
@@ -90,18 +100,28 @@ def deck(corner, band, reference, tstop, tmax, raw, vforce=None, vpreset=None, v
     # A step through 1 fF starts the ring. An .ic split on a stage stalls the operating point.
     lines += [f"Vkick kick 0 PULSE(0 {vdd} 5p 15p 15p 1 2)", "Ckickp kick xdut.xvco.s1p 1f",
               "Ckickn vdd xdut.xvco.s1n 1f"]
+    if state:
+        lines += state_lines(state)
     if vpreset is not None:
         lines.append(".ic " + " ".join(f"v({node})={vpreset:.6f}" for node in PRESET_NODES))
-    saved = vectors or ["v(xdut.ref)", "v(fb_clk)", "v(clk_i)", "i(vdd)", "v(vctrl)"]
+    saved = vectors or ["v(xdut.ref)", "v(xdut.fb)", "v(clk_i)", "i(vdd)", "v(vctrl)"]
     lines += [
         # floating inner nodes of MOS capacitors and dynamic divider nodes need rshunt
         ".options method=trap klu rshunt=1e9",
         ".control",
         "set num_threads=1",
         "set filetype=binary",
-        f"save {' '.join(saved)}",
-        f"tran 0.5p {tstop:.6e} 0 {tmax:.3e}",
-        f"write {raw} {' '.join(saved)}",
+    ]
+    if op_only:
+        lines += ["op", f"write {raw}"]
+    else:
+        lines += [
+            f"save {' '.join(saved)}",
+            f"tran 0.5p {tstop:.6e} 0 {tmax:.3e}",
+            "rusage all",
+            f"write {raw} {' '.join(saved)}",
+        ]
+    lines += [
         "echo deck_finished",
         ".endc",
         ".end",
@@ -110,17 +130,48 @@ def deck(corner, band, reference, tstop, tmax, raw, vforce=None, vpreset=None, v
 
 
 def simulate(text, name, folder):
-    """Run a deck; an operating point that fails with KLU is tried once with the sparse solver.
-
-    At ff the transient's operating point with an .ic fails with KLU for some preset values
-    and converges for others a millivolt away; the sparse solver finds it.
-    """
+    """Run a deck; a run that stalls at the largest step is run again at the fallback step."""
     try:
         return spice.run(text, name, folder)
     except spice.SimulationError as failure:
-        if "op failed" not in str(failure):
+        if "timestep too small" not in str(failure).lower():
             raise
-    return spice.run(text.replace("method=trap klu ", "method=trap "), f"{name}_sparse", folder)
+    slower = text.replace(f" 0 {MAX_STEP:.3e}\n", f" 0 {FALLBACK_STEP:.3e}\n")
+    if slower == text:
+        raise spice.SimulationError(f"{name}: stalled at its largest step")
+    return spice.run(slower, f"{name}_fallback", folder)
+
+
+# START STATE
+# With the hold open the flip-flops of the PFD and the divider, the latches and the ring give
+# Newton several DC solutions to choose from, and it often finds none. With the hold closed to
+# v_mid and vctrl at v_mid no current flows through the hold switch, so that operating point has
+# the bias of the open loop, and it converges. Its node voltages are then set as initial conditions
+# of the run with the hold open. The filter, the hold decode, the PFD's reset path and the nodes
+# that follow vctrl (tune_vi and the replica) are left to the circuit.
+STATE_SKIP = ("xdut.xlf.", "xdut.xpfd.run", "xdut.xpfd.held", "xdut.xpfd.resetn", "xdut.xpfd.xhold",
+              "xdut.xpfd.xreset", "xdut.xvco.xring.xtune.", "xdut.xvco.xring.xrep.",
+              "xdut.xvco.xring.vfine", "xdut.xvco.xring.vbp", "vh0", "vh1", "vctrl", "vforce", "ref_src")
+
+
+def start_state(corner, folder, band):
+    raw = os.path.join(folder, f"state_band{band}.raw")
+    text = deck(corner, band, "0 0 1 0", 0.0, MAX_STEP, raw, op_only=True)
+    spice.run(text, f"state_band{band}", folder)
+    state = {}
+    for name, values in spice.read_raw(raw).items():
+        node = name[2:-1] if name.startswith("v(") else name
+        if "#" in node or "(" in node or node.startswith(STATE_SKIP):
+            continue
+        state[node] = float(values[0])
+    if not state:
+        raise spice.SimulationError(f"state_band{band}: no node voltages in the operating point")
+    return state
+
+
+def state_lines(state, per_line=6):
+    items = [f"v({node})={value:.6f}" for node, value in sorted(state.items())]
+    return [".ic " + " ".join(items[k:k + per_line]) for k in range(0, len(items), per_line)]
 
 
 # The preset goes on C1 alone and vctrl follows through R. With vctrl fixed as well, the
@@ -130,11 +181,11 @@ PRESET_NODES = ("xdut.xlf.zero",)
 
 # FORCED-VCTRL RUNS
 
-def forced_run(corner, folder, band, vctrl, tag):
+def forced_run(corner, folder, band, vctrl, tag, state):
     raw = os.path.join(folder, f"forced_{tag}.raw")
     reference = reference_pwl(1e-9, int(FORCED_STOP / T_REF) + 1, corner["vdd"])
-    text = deck(corner, band, reference, FORCED_STOP, SETTLE_STEP, raw, vforce=vctrl,
-                vectors=["v(xdut.ref)", "v(ref_in)", "v(fb_clk)", "v(clk_i)"])
+    text = deck(corner, band, reference, FORCED_STOP, MAX_STEP, raw, vforce=vctrl,
+                vectors=["v(xdut.ref)", "v(ref_in)", "v(xdut.fb)", "v(clk_i)"], state=state)
     simulate(text, f"forced_{tag}", folder)
     waves = spice.read_raw(raw)
     level = corner["vdd"] / 2
@@ -145,7 +196,7 @@ def forced_run(corner, folder, band, vctrl, tag):
     frequency = (window.size - 1) / (window[-1] - window[0])
     return {
         "frequency": frequency,
-        "fb": measure.crossings(waves["time"], waves["v(fb_clk)"], level),
+        "fb": measure.crossings(waves["time"], waves["v(xdut.fb)"], level),
         "buffer_delay": buffer_delay(waves, level),
     }
 
@@ -165,7 +216,8 @@ def find_preset(corner, folder):
     band = PRESET_BAND[corner["name"]]
     runs = 0
     for _ in range(4):
-        result = forced_run(corner, folder, band, v_mid, f"band{band}")
+        state = start_state(corner, folder, band)
+        result = forced_run(corner, folder, band, v_mid, f"band{band}", state)
         runs += 1
         offset = round((F_TARGET - result["frequency"]) / BAND_STEP_HZ)
         if offset == 0 or not 0 <= band + offset <= 15:
@@ -174,7 +226,7 @@ def find_preset(corner, folder):
     points = [(v_mid, result)]
     vctrl = v_mid + (F_TARGET - result["frequency"]) / KVCO_GUESS
     for attempt in range(6):
-        result = forced_run(corner, folder, band, vctrl, f"v{attempt}")
+        result = forced_run(corner, folder, band, vctrl, f"v{attempt}", state)
         runs += 1
         points.append((vctrl, result))
         (v_a, r_a), (v_b, r_b) = points[-2], points[-1]
@@ -182,13 +234,13 @@ def find_preset(corner, folder):
         if kvco <= 0:
             raise spice.SimulationError(f"oscillator gain {kvco:.3g} Hz/V is not positive")
         error = (F_TARGET - r_b["frequency"]) / kvco
-        if abs(error) < VCTRL_TOLERANCE / 4:
-            return band, vctrl, kvco, result, runs
+        if abs(error) < VCTRL_AIM:
+            return band, vctrl, kvco, result, runs, state
         vctrl += error
     raise spice.SimulationError(f"vctrl for 4.0 GHz not found within {VCTRL_TOLERANCE * 1e3:.0f} mV")
 
 
-def regular_start(edges, count=2, tolerance=0.01):
+def regular_start(edges, count=1, tolerance=0.01):
     """First feedback edge after which the divider gives whole reference periods."""
     periods = np.diff(edges)
     for index in range(len(periods) - count + 1):
@@ -198,23 +250,33 @@ def regular_start(edges, count=2, tolerance=0.01):
 
 
 def start_timing(forced, phase_error):
-    """Hold release and the pad edge that puts the reference phase_error ahead of the feedback."""
+    """Hold window over the divider's power-up edges, and the pad edge that puts the reference
+    phase_error ahead of the first regular feedback edge."""
     feedback = regular_start(forced["fb"])
-    release = max(HOLD_RELEASE, feedback - 4 * HOLD_RELEASE)
-    return release, feedback - phase_error - forced["buffer_delay"]
+    early = forced["fb"][forced["fb"] < feedback]
+    hold = None
+    if early.size:
+        hold = (max(EDGE, early[0] - HOLD_MARGIN), early[-1] + HOLD_MARGIN)
+    pad = feedback - phase_error - forced["buffer_delay"]
+    if hold is not None and hold[1] + EDGE > pad - EDGE:
+        raise spice.SimulationError("the divider's power-up edges run into the first reference edge")
+    return hold, pad
 
 
-def compensated_preset(corner, folder, band, vctrl, release):
-    """C1 preset that reaches vctrl when hold ends.
+def compensated_preset(corner, folder, band, vctrl, hold, state):
+    """C1 preset that reaches vctrl when the hold ends.
 
-    While hold is on, the v_mid switch pulls C1 towards v_mid, so the preset is moved by what a
+    While the hold is on, the v_mid switch pulls C1 towards v_mid, so the preset is moved by what a
     short run of the same deck shows at the release.
     """
+    if hold is None:
+        return vctrl
+    release = hold[1] + EDGE
     preset = vctrl
     for attempt in range(2):
         raw = os.path.join(folder, f"preset_{attempt}.raw")
-        text = deck(corner, band, reference_pwl(release + T_REF, 1, corner["vdd"]), release, SETTLE_STEP, raw,
-                    vpreset=preset, vectors=["v(xdut.xlf.zero)"], release=release)
+        text = deck(corner, band, reference_pwl(release + T_REF, 1, corner["vdd"]), release, MAX_STEP, raw,
+                    vpreset=preset, vectors=["v(xdut.xlf.zero)"], hold=hold, state=state)
         simulate(text, f"preset_{attempt}", folder)
         held = spice.read_raw(raw)["v(xdut.xlf.zero)"][-1]
         preset += vctrl - held
@@ -232,26 +294,26 @@ def after_start(fb, ref):
 
 
 def run_lock(corner, folder):
-    band, vctrl, kvco, forced, runs = find_preset(corner, folder)
+    band, vctrl, kvco, forced, runs, state = find_preset(corner, folder)
     loop = loop_model.design(N, corner["rscale"], corner["cscale"], kvco=kvco)
     settle = loop_model.settle_cycles(loop, PHASE_ERROR, VCTRL_TOLERANCE)
     cycles = settle + LOCKED_CYCLES
-    release, start = start_timing(forced, PHASE_ERROR)
-    preset = compensated_preset(corner, folder, band, vctrl, release)
+    hold, start = start_timing(forced, PHASE_ERROR)
+    preset = compensated_preset(corner, folder, band, vctrl, hold, state)
     tstop = start + (cycles + 0.5) * T_REF
     raw = os.path.join(folder, "lock.raw")
-    text = deck(corner, band, reference_pwl(start, cycles + 1, corner["vdd"]), tstop, SETTLE_STEP, raw,
-                vpreset=preset, release=release)
+    text = deck(corner, band, reference_pwl(start, cycles + 1, corner["vdd"]), tstop, MAX_STEP, raw,
+                vpreset=preset, hold=hold, state=state)
     simulate(text, "lock", folder)
     waves = spice.read_raw(raw)
     level = corner["vdd"] / 2
     ref = measure.crossings(waves["time"], waves["v(xdut.ref)"], level)
-    fb = after_start(measure.crossings(waves["time"], waves["v(fb_clk)"], level), ref)
+    fb = after_start(measure.crossings(waves["time"], waves["v(xdut.fb)"], level), ref)
     _, errors = measure.phase_errors(ref, fb)
     phase_ps, drift_ps = measure.settle_figures(errors, LOCKED_CYCLES, LOCKED_CYCLES // 2)
     print(f"band = {band}")
     print(f"vctrl_preset_v = {vctrl:.4f}")
-    print(f"hold_release_ns = {release * 1e9:.3f}")
+    print(f"hold_release_ns = {(hold[1] if hold else 0.0) * 1e9:.3f}")
     print(f"kvco_ghz_per_v = {kvco / 1e9:.3f}")
     print(f"forced_runs = {runs}")
     print(f"settle_cycles = {settle}")
@@ -261,31 +323,34 @@ def run_lock(corner, folder):
 
 
 def run_loop(corner, folder):
-    band, vctrl, kvco, forced, runs = find_preset(corner, folder)
-    cycles = LEAD_CYCLES + LOCKED_CYCLES + STEP_CYCLES
-    release, start = start_timing(forced, 0.0)
-    preset = compensated_preset(corner, folder, band, vctrl, release)
+    band, vctrl, kvco, forced, runs, state = find_preset(corner, folder)
+    cycles = LEAD_CYCLES + WINDOW_CYCLES + STEP_CYCLES
+    hold, start = start_timing(forced, 0.0)
+    preset = compensated_preset(corner, folder, band, vctrl, hold, state)
     tstop = start + (cycles + 0.5) * T_REF
     raw = os.path.join(folder, "loop.raw")
-    reference = reference_pwl(start, cycles + 1, corner["vdd"], LEAD_CYCLES + LOCKED_CYCLES, REFERENCE_STEP)
-    text = deck(corner, band, reference, tstop, MEASURE_STEP, raw, vpreset=preset, release=release)
+    reference = reference_pwl(start, cycles + 1, corner["vdd"], LEAD_CYCLES + WINDOW_CYCLES, REFERENCE_STEP)
+    text = deck(corner, band, reference, tstop, MAX_STEP, raw, vpreset=preset, hold=hold, state=state)
     simulate(text, "loop", folder)
     waves = spice.read_raw(raw)
     level = corner["vdd"] / 2
     t = waves["time"]
     ref = measure.crossings(t, waves["v(xdut.ref)"], level)
-    fb = after_start(measure.crossings(t, waves["v(fb_clk)"], level), ref)
+    fb = after_start(measure.crossings(t, waves["v(xdut.fb)"], level), ref)
     clock = measure.crossings(t, waves["v(clk_i)"], level)
     ref_times, errors = measure.phase_errors(ref, fb)
-    window_start, window_end = ref[LEAD_CYCLES], ref[LEAD_CYCLES + LOCKED_CYCLES]
+    window_start, window_end = ref[LEAD_CYCLES], ref[LEAD_CYCLES + WINDOW_CYCLES]
     locked = (ref_times >= window_start) & (ref_times < window_end)
     stepped = ref_times >= window_end
-    edges = clock[(clock >= window_start) & (clock < window_end)][:LOCKED_CYCLES * N]
+    _, window_drift = measure.settle_figures(errors[locked], WINDOW_CYCLES, WINDOW_CYCLES // 2)
+    edges = clock[(clock >= window_start) & (clock < window_end)][:WINDOW_CYCLES * N]
     power = -np.mean(waves["i(vdd)"][(t >= window_start) & (t < window_end)]) * corner["vdd"]
     print(f"band = {band}")
     print(f"vctrl_preset_v = {vctrl:.4f}")
-    print(f"hold_release_ns = {release * 1e9:.3f}")
+    print(f"hold_release_ns = {(hold[1] if hold else 0.0) * 1e9:.3f}")
     print(f"kvco_ghz_per_v = {kvco / 1e9:.3f}")
+    print(f"forced_runs = {runs}")
+    print(f"window_drift_ps = {abs(window_drift):.3f}")
     print(f"count_error = {measure.count_error(clock, ref[LEAD_CYCLES:], N)}")
     print(f"correction_sign = {measure.correction_sign(errors[locked], errors[stepped], REFERENCE_STEP)}")
     print(f"spur_dbc = {measure.spur_dbc(edges, F_REF):.2f}")

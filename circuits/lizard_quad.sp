@@ -5,7 +5,11 @@
 
 * REFERENCE AND PHASE DETECTOR
 Xref ref_in ref vdd vss ref_buf
-Xpfd ref fb_clk vh1 vh0 up upb dn dnb vdd vss pfd
+* The divider's flip-flop gives the feedback a 33 ps edge against 4 ps from ref_buf, and the
+* flip-flop clock pins trigger later on the slower edge, which put the locked feedback 10 ps
+* ahead at tt. The same receiver on both inputs gives both pins the same edge.
+Xfbbuf fb_clk fb vdd vss ref_buf
+Xpfd ref fb vh1 vh0 up upb dn dnb vdd vss pfd
 
 * PUMP, FILTER AND BIAS
 Xcp up upb dn dnb ds1 ds0 icp vctrl vdd vss charge_pump
@@ -20,6 +24,7 @@ Xvco vctrl v_mid nbias vswing b3 b2 b1 b0 ti3 ti2 ti1 ti0 tq3 tq2 tq1 tq0 clk_i 
 Xdiv div_clk ds1 ds0 fb_clk vdd vss divider
 
 Cw_ref ref vss {cwire}
+Cw_fbpfd fb vss {cwire}
 Cw_up up vss {cwire}
 Cw_upb upb vss {cwire}
 Cw_dn dn vss {cwire}

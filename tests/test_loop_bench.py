@@ -19,9 +19,27 @@ def test_regular_start_needs_whole_periods():
 
 def test_start_timing_puts_the_reference_ahead_by_the_phase_error():
     forced = {"fb": np.array([0.2e-9, 2.6e-9, 2.6e-9 + T, 2.6e-9 + 2 * T]), "buffer_delay": 15e-12}
-    release, pad = loop.start_timing(forced, 25e-12)
+    hold, pad = loop.start_timing(forced, 25e-12)
     assert pad == pytest.approx(2.6e-9 - 25e-12 - 15e-12)
-    assert loop.HOLD_RELEASE <= release < pad
+    assert hold[0] < 0.2e-9 < hold[1] < pad
+
+
+def test_start_timing_holds_over_every_power_up_edge():
+    forced = {"fb": np.array([0.5e-9, 1.1e-9, 2.6e-9, 2.6e-9 + T]), "buffer_delay": 15e-12}
+    hold, _ = loop.start_timing(forced, 0.0)
+    assert hold[0] < 0.5e-9 and 1.1e-9 < hold[1] < 2.6e-9
+
+
+def test_start_timing_needs_no_hold_without_power_up_edges():
+    forced = {"fb": np.array([2.6e-9, 2.6e-9 + T, 2.6e-9 + 2 * T]), "buffer_delay": 15e-12}
+    hold, _ = loop.start_timing(forced, 0.0)
+    assert hold is None
+
+
+def test_start_timing_fails_when_power_up_edges_reach_the_reference():
+    forced = {"fb": np.array([2.55e-9, 2.6e-9, 2.6e-9 + T, 2.6e-9 + 2 * T]), "buffer_delay": 15e-12}
+    with pytest.raises(spice.SimulationError):
+        loop.start_timing(forced, 0.0)
 
 
 def test_reference_steps_later_after_the_given_cycle():
