@@ -1,0 +1,216 @@
+// Control logic of the PLL, clocked by the reference.
+module lq_ctrl #(
+    parameter int BIAS_WAIT    = 256,
+    parameter int HOLD_WAIT    = 64,
+    parameter int COARSE       = 64,
+    parameter int FINE         = 256,
+    parameter int LOCK_WINDOW  = 32,
+    parameter int LOCK_WINDOWS = 4,
+    parameter int LOSS_ERROR   = 1,
+    parameter int EDGE_WIDTH   = 6
+) (
+    input  logic       ref_clk,
+    input  logic       reset_n,      // asynchronous
+    input  logic       fb_clk,
+
+    // ANALOG
+    input  logic       vc_low,
+    input  logic       vc_high,
+    input  logic       duty_i_hi,
+    input  logic       duty_q_hi,
+    output logic       enable,
+    output logic [3:0] band,
+    output logic [1:0] div_sel,
+    output logic [1:0] vc_hold,
+    output logic [3:0] trim_i,
+    output logic [3:0] trim_q,
+    output logic       duty_strobe,
+    output logic       duty_chop,
+
+    // REGISTERS
+    input  logic       reg_write,
+    input  logic [2:0] reg_address,
+    input  logic [7:0] reg_write_data,
+    output logic [7:0] reg_read_data
+);
+
+    localparam logic [3:0] TRIM_NEUTRAL = 4'd8;
+
+    // RESET SYNCHRONISER
+    logic [1:0] reset_sync;
+    logic       rst_n;
+
+    always_ff @(posedge ref_clk or negedge reset_n)
+        if (!reset_n) reset_sync <= '0;
+        else          reset_sync <= {reset_sync[0], 1'b1};
+
+    assign rst_n = reset_sync[1];
+
+    // INPUT SYNCHRONISERS
+    logic [3:0] async_in, meta, sync;
+    logic       alarm, duty_i_sync, duty_q_sync;
+
+    assign async_in = {duty_q_hi, duty_i_hi, vc_high, vc_low};
+
+    always_ff @(posedge ref_clk or negedge rst_n)
+        if (!rst_n) begin
+            meta <= '0;
+            sync <= '0;
+        end else begin
+            meta <= async_in;
+            sync <= meta;
+        end
+
+    assign alarm       = sync[0] | sync[1];
+    assign duty_i_sync = sync[2];
+    assign duty_q_sync = sync[3];
+
+    // REGISTERS
+    logic       enable_reg, restart, manual;
+    logic       band_override, hold_override, div_override;
+    logic [1:0] div_sel_reg, manual_hold, manual_div;
+    logic [3:0] manual_band;
+    logic       locked, cal_fail, alarm_masked;
+    logic [2:0] state;
+
+    assign manual = band_override | hold_override | div_override;
+
+    lq_regs regs (
+        .clk           (ref_clk),
+        .rst_n,
+        .write         (reg_write),
+        .address       (reg_address),
+        .write_data    (reg_write_data),
+        .read_data     (reg_read_data),
+        .enable        (enable_reg),
+        .div_sel       (div_sel_reg),
+        .restart,
+        .band_override,
+        .hold_override,
+        .div_override,
+        .manual_band,
+        .manual_hold,
+        .manual_div,
+        .locked,
+        .cal_fail,
+        .alarm_masked,
+        .state,
+        .band,
+        .vc_hold,
+        .div_sel_out   (div_sel),
+        .trim_i,
+        .trim_q,
+        .duty_i_hi     (duty_i_sync),
+        .duty_q_hi     (duty_q_sync)
+    );
+
+    // FEEDBACK COUNT
+    logic [EDGE_WIDTH-1:0] edges;
+
+    lq_fb_counter #(.WIDTH(EDGE_WIDTH)) fb_counter (
+        .ref_clk,
+        .rst_n,
+        .fb_clk,
+        .edges
+    );
+
+    // BAND SEARCH
+    logic       search_start, search_done, search_fail;
+    logic [3:0] search_band;
+    logic [1:0] search_hold;
+
+    lq_band_search #(
+        .EDGE_WIDTH (EDGE_WIDTH),
+        .HOLD_WAIT  (HOLD_WAIT),
+        .COARSE     (COARSE),
+        .FINE       (FINE)
+    ) band_search (
+        .clk      (ref_clk),
+        .rst_n,
+        .start    (search_start),
+        .edges,
+        .band     (search_band),
+        .vc_hold  (search_hold),
+        .done     (search_done),
+        .cal_fail (search_fail)
+    );
+
+    // LOCK DETECT
+    logic lock_run, lost;
+
+    lq_lock_detect #(
+        .EDGE_WIDTH   (EDGE_WIDTH),
+        .LOCK_WINDOW  (LOCK_WINDOW),
+        .LOCK_WINDOWS (LOCK_WINDOWS),
+        .LOSS_ERROR   (LOSS_ERROR)
+    ) lock_detect (
+        .clk    (ref_clk),
+        .rst_n,
+        .run    (lock_run),
+        .edges,
+        .locked,
+        .lost
+    );
+
+    // SEQUENCER
+    logic [1:0] sequence_hold;
+
+    lq_sequencer #(.BIAS_WAIT(BIAS_WAIT)) sequencer (
+        .clk          (ref_clk),
+        .rst_n,
+        .enable       (enable_reg),
+        .div_sel      (div_sel_reg),
+        .restart,
+        .manual,
+        .alarm,
+        .search_start,
+        .search_done,
+        .search_fail,
+        .search_band,
+        .search_hold,
+        .lock_run,
+        .locked,
+        .lost,
+        .vc_hold      (sequence_hold),
+        .state,
+        .cal_fail,
+        .alarm_masked
+    );
+
+    // ANALOG CONTROLS
+    // Registered so that the analog never sees a glitch from the override multiplexers.
+    always_ff @(posedge ref_clk or negedge rst_n)
+        if (!rst_n) begin
+            enable  <= 1'b0;
+            band    <= 4'd8;
+            div_sel <= 2'd2;
+            vc_hold <= 2'd1;
+        end else begin
+            enable  <= enable_reg;
+            band    <= band_override ? manual_band : search_band;
+            div_sel <= div_override ? manual_div : div_sel_reg;
+            vc_hold <= hold_override ? manual_hold : sequence_hold;
+        end
+
+    // DUTY LOOP PORTS
+    // Trims stay neutral until the duty loop drives them. The comparator still runs on a strobe
+    // of the reference divided by 4, chopped on alternate strobes, so its decisions can be read.
+    logic [1:0] strobe_divider;
+
+    always_ff @(posedge ref_clk or negedge rst_n)
+        if (!rst_n) begin
+            strobe_divider <= '0;
+            duty_chop      <= 1'b0;
+        end else if (!enable_reg) begin
+            strobe_divider <= '0;
+            duty_chop      <= 1'b0;
+        end else begin
+            strobe_divider <= strobe_divider + 1'b1;
+            if (strobe_divider == 2'b11) duty_chop <= ~duty_chop;
+        end
+
+    assign duty_strobe = strobe_divider[1];
+    assign trim_i      = TRIM_NEUTRAL;
+    assign trim_q      = TRIM_NEUTRAL;
+
+endmodule
