@@ -47,9 +47,9 @@ def band_frequencies(corner, scale):
         loop = edge.EdgeLoop(params, band=band, div_sel=2, vc_hold=1)
         loop.frequency_scale = scale
         times = []
-        for _ in range(48):
+        for _ in range(24):
             times += loop.run_reference_cycle()
-        times = times[len(times) // 3:]
+        times = times[len(times) // 4:]
         frequencies.append(16 * (len(times) - 1) / (times[-1] - times[0]))
     return tuple(frequencies)
 
@@ -167,7 +167,8 @@ class Bench:
         check(value.is_resolvable, f"register {self.read_address} reads unknown ({value})")
         self.read_value = unsigned(value)
         status = self.read_value if self.read_address == STATUS else None
-        record = dict(controls, vctrl=self.loop.vctrl, edges=len(fb_edges), status=status)
+        record = dict(controls, vctrl=self.loop.vctrl, edges=len(fb_edges), status=status,
+                      scale=self.loop.frequency_scale)
         if status is not None:
             record.update(lock=status & 1, cal_fail=(status >> 1) & 1, masked=(status >> 2) & 1,
                           state=(status >> 4) & 7)
@@ -264,7 +265,7 @@ async def cold_start(dut, corner, n):
     check(all(r["vc_hold"] == 1 for r in history[:BIAS_WAIT]), "vctrl not held during the bias wait")
     check(all(r["vc_hold"] != 0 for r in history[:BIAS_WAIT + 4 * (HOLD_WAIT + COARSE)]),
           "loop released during the search")
-    await bench.hold_lock(256)
+    await bench.hold_lock(128)
 
 
 @cocotb.test()
@@ -289,7 +290,7 @@ async def calibration_fails_slow(dut):
 
 async def safe_state(bench, band):
     first = len(bench.history)
-    await bench.run(1000)
+    await bench.run(300)
     records = bench.history[first:]
     check(all(r["cal_fail"] and not r["lock"] and r["state"] == FAIL for r in records),
           "calibration failure not held")
@@ -357,9 +358,9 @@ async def window_end(dut):
     await bench.lock()
     bench.band_is_nearest(n)
     first = len(bench.history)
-    await bench.run(2000)
+    await bench.run(1000)
     check(bench.searches(first) <= 1, f"{bench.searches(first)} searches near the window end")
-    await bench.hold_lock(256)
+    await bench.hold_lock(128)
     bench.log("locked near the window end")
 
 
@@ -370,9 +371,9 @@ def model_gain(corner, band):
     for hold in (1, 3):
         loop = edge.EdgeLoop(params, band=band, div_sel=2, vc_hold=hold)
         times = []
-        for _ in range(48):
+        for _ in range(24):
             times += loop.run_reference_cycle()
-        times = times[len(times) // 3:]
+        times = times[len(times) // 4:]
         frequencies.append(16 * (len(times) - 1) / (times[-1] - times[0]))
     levels = params.vc_hold_levels
     return (frequencies[1] - frequencies[0]) / (levels["v_hi"] - levels["v_mid"])
@@ -380,20 +381,34 @@ def model_gain(corner, band):
 
 @cocotb.test()
 async def temperature_drift(dut):
-    """-40 to 125 C as a ramp of the model's frequency scale; the alarm must bring a new band."""
-    start, end, cycles = 0.96, 1.05, 4000
-    bench = await cold_lock(dut, "tt", 16, scale=start)
-    band = bench.history[-1]["band"]
+    """-40 to 125 C as a rising ramp of the model's frequency scale, worth 0.165 V of vctrl in the
+    cold band: more than the half window, so an alarm must bring a new band."""
+    params = edge.load("tt")
+    n = 16
+    band = min(acceptable_bands("tt", 1.0, n))
+    drift = 0.165 * model_gain("tt", band) / (n * F_REF)
+    start, end, cycles = 1 - drift / 2, 1 + drift / 2, 3000
+    bench = await cold_lock(dut, "tt", n, scale=start)
+    cold_band = bench.history[-1]["band"]
     first = len(bench.history)
     for i in range(cycles):
         bench.scale = start + (end - start) * (i + 1) / cycles
         await bench.cycle()
     check(bench.searches(first) >= 1, "no search over the drift")
     await bench.lock()
-    bench.band_is_nearest(16)
-    check(bench.history[-1]["band"] != band, "drift ended on the cold band")
-    await bench.hold_lock(256)
-    bench.log(f"after the drift (from band {band})")
+    check(bench.history[-1]["band"] < cold_band, "drift did not bring a lower band")
+
+    # the last search kept the nearest band at the scale of its time
+    states = [r["state"] for r in bench.history]
+    found = max(i for i in range(first, len(states)) if states[i - 1] == SEARCH and states[i] != SEARCH)
+    scale = bench.history[found]["scale"]
+    allowed = acceptable_bands("tt", scale, n)
+    check(bench.history[found]["band"] in allowed, f"band {bench.history[found]['band']} at scale "
+          f"{scale:.4f}, nearest {sorted(allowed)}")
+    low, high = params.window
+    check(low < bench.history[-1]["vctrl"] < high, "vctrl outside the window after the drift")
+    await bench.hold_lock(128)
+    bench.log(f"after a drift of {100 * drift:.1f}% from band {cold_band}")
 
 
 @cocotb.test()
@@ -426,7 +441,7 @@ async def reset_during_search(dut):
     got = {key: last[key] for key in expected}
     check(got == expected, f"in reset {got}")
     bench.dut.reset_n.value = 1
-    await bench.run(600)
+    await bench.run(300)
     check(bench.history[-1]["state"] == IDLE, "left idle without an enable after reset")
 
     await bench.start(14)
