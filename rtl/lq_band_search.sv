@@ -37,7 +37,7 @@ module lq_band_search #(
     logic [COUNT_WIDTH-1:0] count, total, count_low;
     logic [COUNT_WIDTH-1:0] error_low, error_high;
     logic [3:0]             coarse_band, chosen;
-    logic                   fast, slow;
+    logic                   fast, slow, beyond;
 
     function automatic logic [COUNT_WIDTH-1:0] distance(input logic [COUNT_WIDTH-1:0] value,
                                                         input logic [COUNT_WIDTH-1:0] target);
@@ -48,6 +48,7 @@ module lq_band_search #(
     assign total       = count + COUNT_WIDTH'(edges);
     assign fast        = count > COUNT_WIDTH'(COARSE);
     assign slow        = count < COUNT_WIDTH'(COARSE);
+    assign beyond      = (band == 4'd0) ? fast : slow;
     assign coarse_band = fast ? band & ~(4'b0001 << bit_index) : band;
     assign error_low   = distance(count_low, COUNT_WIDTH'(FINE));
     assign error_high  = distance(count, COUNT_WIDTH'(FINE));
@@ -136,8 +137,10 @@ module lq_band_search #(
                             end
 
                             CHECK: begin
-                                cal_fail <= (band == 4'd0) ? fast : slow;
-                                vc_hold  <= HOLD_MID;
+                                // On a pass the loop is released from the check level, which
+                                // lies nearer the lock than v_mid.
+                                cal_fail <= beyond;
+                                if (beyond) vc_hold <= HOLD_MID;
                                 step     <= IDLE;
                                 done     <= 1'b1;
                             end

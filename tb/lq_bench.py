@@ -216,10 +216,10 @@ class Bench:
 
     def searches(self, since=0):
         """Searches started after a cycle of the history."""
-        states = [r.get("state") for r in self.history[since:] if r.get("state") is not None]
+        states = [r.get("state") for r in self.history[max(0, since - 1):] if r.get("state") is not None]
         return sum(1 for a, b in zip(states, states[1:]) if b == SEARCH and a != SEARCH)
 
-    async def hold_lock(self, cycles):
+    async def hold_lock(self, cycles, window=True):
         """The loop stays locked, closed and inside the window, and counts one edge a cycle."""
         first = len(self.history)
         await self.run(cycles)
@@ -232,7 +232,7 @@ class Bench:
         check(abs(edges - cycles) <= 1, f"{edges} feedback edges in {cycles} locked cycles")
         low, high = self.params.window
         vctrl = records[-1]["vctrl"]
-        check(low < vctrl < high, f"locked vctrl {vctrl:.3f} V outside the window")
+        check(low < vctrl < high or not window, f"locked vctrl {vctrl:.3f} V outside the window")
 
     def band_is_nearest(self, n):
         band = self.history[-1]["band"]
@@ -343,25 +343,32 @@ async def window_alarm(dut):
 
 @cocotb.test()
 async def window_end(dut):
-    """Target reached only near the top of the window in band 15: lock, at most one alarm search."""
+    """A target that band 15 reaches only past the top window end, below v_hi where the
+    calibration check holds it: one alarm search, then the lock must stay."""
     params = edge.load("tt")
     low, high = params.window
-    top = band_frequencies("tt", 1.0)[15]
-    kvco = model_gain("tt", 15)
-    target_vctrl = high - 0.010
-    v_mid = params.vc_hold_levels["v_mid"]
+    v_mid, v_hi = params.vc_hold_levels["v_mid"], params.vc_hold_levels["v_hi"]
+    beyond = v_hi > high + 0.010
+    target_vctrl = (high + v_hi) / 2 if beyond else high - 0.010
     n = 16
-    scale = n * F_REF / (top + kvco * (target_vctrl - v_mid))
+    scale = n * F_REF / (band_frequencies("tt", 1.0)[15] + model_gain("tt", 15) * (target_vctrl - v_mid))
     bench = Bench(dut, "tt", scale)
     await bench.reset()
     await bench.start(n)
     await bench.lock()
-    bench.band_is_nearest(n)
-    first = len(bench.history)
-    await bench.run(1000)
-    check(bench.searches(first) <= 1, f"{bench.searches(first)} searches near the window end")
-    await bench.hold_lock(128)
-    bench.log("locked near the window end")
+    check(bench.history[-1]["band"] == 15, f"band {bench.history[-1]['band']} for a target above band 15")
+
+    if beyond:
+        first = len(bench.history)
+        await bench.run(16)
+        check(bench.searches(first) == 1, "no search on the alarm of the first lock")
+        await bench.lock()
+        last = bench.history[-1]
+        check(last["band"] == 15 and last["masked"], "alarm not masked after the same band came back")
+
+    # no further search however long the alarm stays
+    await bench.hold_lock(600, window=not beyond)
+    bench.log(f"locked with the target at {target_vctrl:.3f} V, window top {high:.3f} V")
 
 
 def model_gain(corner, band):
