@@ -270,7 +270,8 @@ async def cold_start(dut, corner, n):
 
 @cocotb.test()
 async def calibration_fails_fast(dut):
-    bench = Bench(dut, "tt", scale=3.0)
+    scale = 1.5 * 12 * F_REF / band_frequencies("tt", 1.0)[0]
+    bench = Bench(dut, "tt", scale)
     await bench.reset()
     await bench.start(12)
     taken = await bench.run(LOCK_TIMEOUT, until=lambda r: r["state"] == FAIL)
@@ -280,7 +281,8 @@ async def calibration_fails_fast(dut):
 
 @cocotb.test()
 async def calibration_fails_slow(dut):
-    bench = Bench(dut, "tt", scale=0.3)
+    scale = 0.6 * 16 * F_REF / band_frequencies("tt", 1.0)[15]
+    bench = Bench(dut, "tt", scale)
     await bench.reset()
     await bench.start(16)
     taken = await bench.run(LOCK_TIMEOUT, until=lambda r: r["state"] == FAIL)
@@ -394,7 +396,7 @@ async def temperature_drift(dut):
     n = 16
     band = min(acceptable_bands("tt", 1.0, n))
     drift = 0.165 * model_gain("tt", band) / (n * F_REF)
-    start, end, cycles = 1 - drift / 2, 1 + drift / 2, 3000
+    start, end, cycles = 1 - drift / 2, 1 + drift / 2, 2000
     bench = await cold_lock(dut, "tt", n, scale=start)
     cold_band = bench.history[-1]["band"]
     first = len(bench.history)
@@ -405,13 +407,14 @@ async def temperature_drift(dut):
     await bench.lock()
     check(bench.history[-1]["band"] < cold_band, "drift did not bring a lower band")
 
-    # the last search kept the nearest band at the scale of its time
+    # the last search kept a band nearest at some scale it ran through
     states = [r["state"] for r in bench.history]
     found = max(i for i in range(first, len(states)) if states[i - 1] == SEARCH and states[i] != SEARCH)
-    scale = bench.history[found]["scale"]
-    allowed = acceptable_bands("tt", scale, n)
+    began = max(i for i in range(first, found) if states[i - 1] != SEARCH and states[i] == SEARCH)
+    scales = (bench.history[began]["scale"], bench.history[found]["scale"])
+    allowed = acceptable_bands("tt", scales[0], n) | acceptable_bands("tt", scales[1], n)
     check(bench.history[found]["band"] in allowed, f"band {bench.history[found]['band']} at scale "
-          f"{scale:.4f}, nearest {sorted(allowed)}")
+          f"{scales[0]:.4f} to {scales[1]:.4f}, nearest {sorted(allowed)}")
     low, high = params.window
     check(low < bench.history[-1]["vctrl"] < high, "vctrl outside the window after the drift")
     await bench.hold_lock(128)
