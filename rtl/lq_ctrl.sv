@@ -7,6 +7,7 @@ module lq_ctrl #(
     parameter int LOCK_WINDOW  = 32,
     parameter int LOCK_WINDOWS = 4,
     parameter int LOSS_ERROR   = 1,
+    parameter int LOCK_TIMEOUT = 4096,
     parameter int EDGE_WIDTH   = 6
 ) (
     input  logic       ref_clk,
@@ -155,7 +156,10 @@ module lq_ctrl #(
     // SEQUENCER
     logic [1:0] sequence_hold;
 
-    lq_sequencer #(.BIAS_WAIT(BIAS_WAIT)) sequencer (
+    lq_sequencer #(
+        .BIAS_WAIT    (BIAS_WAIT),
+        .LOCK_TIMEOUT (LOCK_TIMEOUT)
+    ) sequencer (
         .clk          (ref_clk),
         .rst_n,
         .enable       (enable_reg),

@@ -1,6 +1,7 @@
 // Start-up and run sequence: bias wait, band search, loop release, lock and re-search.
 module lq_sequencer #(
-    parameter int BIAS_WAIT = 256
+    parameter int BIAS_WAIT    = 256,
+    parameter int LOCK_TIMEOUT = 4096
 ) (
     input  logic       clk,
     input  logic       rst_n,
@@ -31,7 +32,7 @@ module lq_sequencer #(
 
     localparam logic [1:0] HOLD_OPEN = 2'd0;
     localparam logic [1:0] HOLD_MID  = 2'd1;
-    localparam int         TIMER_WIDTH = $clog2(BIAS_WAIT);
+    localparam int         TIMER_WIDTH = $clog2(BIAS_WAIT > LOCK_TIMEOUT ? BIAS_WAIT : LOCK_TIMEOUT);
 
     typedef enum logic [2:0] {
         IDLE    = 3'd0,
@@ -115,6 +116,7 @@ module lq_sequencer #(
                         if (search_done) begin
                             if (search_fail) current <= FAIL;
                             else             current <= LOCKING;
+                            timer <= TIMER_WIDTH'(LOCK_TIMEOUT - 1);
                             cal_fail <= search_fail;
                             // A second alarm search that lands on the same band means the lock
                             // is right and merely near a window end, so its alarms are ignored.
@@ -122,8 +124,17 @@ module lq_sequencer #(
                             alarm_search <= 1'b0;
                         end
 
+                    // A loop that does not lock in time is searched again.
                     LOCKING:
-                        if (locked) current <= LOCKED;
+                        if (locked) begin
+                            current <= LOCKED;
+                        end else if (timer == '0) begin
+                            current      <= SEARCH;
+                            search_start <= 1'b1;
+                            alarm_masked <= 1'b0;
+                        end else begin
+                            timer <= timer - 1'b1;
+                        end
 
                     LOCKED:
                         if (lost) begin

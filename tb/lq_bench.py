@@ -19,9 +19,9 @@ CONTROL, STATUS, READBACK, OVERRIDE, MANUAL = 0, 1, 2, 3, 4
 IDLE, BIAS, SEARCH, LOCKING, LOCKED, FAIL, MANUAL_STATE = range(7)
 
 # LOGIC CONSTANTS
-BIAS_WAIT, HOLD_WAIT, COARSE, FINE, LOCK_WINDOW = 256, 64, 64, 256, 32
+BIAS_WAIT, HOLD_WAIT, COARSE, FINE, LOCK_WINDOW, LOCK_TIMEOUT = 256, 64, 64, 256, 32, 4096
 SEARCH_CYCLES = 4 * (HOLD_WAIT + COARSE) + 2 * (HOLD_WAIT + FINE) + HOLD_WAIT + COARSE + 64
-LOCK_TIMEOUT = BIAS_WAIT + SEARCH_CYCLES + 3000
+LOCK_LIMIT = BIAS_WAIT + SEARCH_CYCLES + 3000
 
 
 class CheckFailure(AssertionError):
@@ -206,7 +206,7 @@ class Bench:
     async def start(self, n):
         await self.write(CONTROL, 1 | DIV_SEL[n] << 1)
 
-    async def lock(self, timeout=LOCK_TIMEOUT):
+    async def lock(self, timeout=LOCK_LIMIT):
         taken = await self.run(timeout, until=lambda r: r["state"] in (LOCKED, FAIL))
         check(taken is not None, f"no lock within {timeout} cycles")
         last = self.history[-1]
@@ -274,7 +274,7 @@ async def calibration_fails_fast(dut):
     bench = Bench(dut, "tt", scale)
     await bench.reset()
     await bench.start(12)
-    taken = await bench.run(LOCK_TIMEOUT, until=lambda r: r["state"] == FAIL)
+    taken = await bench.run(LOCK_LIMIT, until=lambda r: r["state"] == FAIL)
     check(taken is not None, "no calibration failure with every band too fast")
     await safe_state(bench, band=0)
 
@@ -285,7 +285,7 @@ async def calibration_fails_slow(dut):
     bench = Bench(dut, "tt", scale)
     await bench.reset()
     await bench.start(16)
-    taken = await bench.run(LOCK_TIMEOUT, until=lambda r: r["state"] == FAIL)
+    taken = await bench.run(LOCK_LIMIT, until=lambda r: r["state"] == FAIL)
     check(taken is not None, "no calibration failure with every band too slow")
     await safe_state(bench, band=15)
 
@@ -319,6 +319,23 @@ async def loss_of_lock(dut):
     check(bench.searches(first) == 1, f"{bench.searches(first)} searches after one loss")
     check(bench.history[-1]["band"] == band, "relocked on another band")
     await bench.hold_lock(128)
+
+
+@cocotb.test()
+async def lock_timeout(dut):
+    """No feedback clock after the release: the loop is searched again after the lock time-out."""
+    bench = Bench(dut, "tt")
+    await bench.reset()
+    await bench.start(16)
+    taken = await bench.run(LOCK_LIMIT, until=lambda r: r["state"] == LOCKING)
+    check(taken is not None, "loop never released")
+    bench.dropout = LOCK_TIMEOUT + 64
+    taken = await bench.run(LOCK_TIMEOUT + 8, until=lambda r: r["state"] != LOCKING)
+    check(taken is not None, f"still waiting for lock after {LOCK_TIMEOUT + 8} cycles")
+    last = bench.history[-1]
+    check(last["state"] == SEARCH and taken >= LOCK_TIMEOUT - 1,
+          f"state {last['state']} after {taken} cycles without lock")
+    bench.log(f"searched again after {taken} cycles without lock")
 
 
 @cocotb.test()
@@ -407,14 +424,15 @@ async def temperature_drift(dut):
     await bench.lock()
     check(bench.history[-1]["band"] < cold_band, "drift did not bring a lower band")
 
-    # the last search kept a band nearest at some scale it ran through
+    # the last search kept a band nearest at some scale it ran through; a record's status is read
+    # after its reference edge and its controls before, so the kept band shows one record later
     states = [r["state"] for r in bench.history]
     found = max(i for i in range(first, len(states)) if states[i - 1] == SEARCH and states[i] != SEARCH)
     began = max(i for i in range(first, found) if states[i - 1] != SEARCH and states[i] == SEARCH)
     scales = (bench.history[began]["scale"], bench.history[found]["scale"])
     allowed = acceptable_bands("tt", scales[0], n) | acceptable_bands("tt", scales[1], n)
-    check(bench.history[found]["band"] in allowed, f"band {bench.history[found]['band']} at scale "
-          f"{scales[0]:.4f} to {scales[1]:.4f}, nearest {sorted(allowed)}")
+    kept = bench.history[found + 1]["band"]
+    check(kept in allowed, f"band {kept} at scale {scales[0]:.4f} to {scales[1]:.4f}, nearest {sorted(allowed)}")
     low, high = params.window
     check(low < bench.history[-1]["vctrl"] < high, "vctrl outside the window after the drift")
     await bench.hold_lock(128)
@@ -440,7 +458,7 @@ async def reset_during_search(dut):
     bench = Bench(dut, "ss")
     await bench.reset()
     await bench.start(14)
-    taken = await bench.run(LOCK_TIMEOUT, until=lambda r: r["state"] == SEARCH)
+    taken = await bench.run(LOCK_LIMIT, until=lambda r: r["state"] == SEARCH)
     check(taken is not None, "search never started")
     await bench.run(300)
 

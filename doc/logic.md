@@ -42,7 +42,7 @@ Every analog control leaves a flip-flop, so an override never glitches the analo
 | IDLE | 0 | 1 | enable is set |
 | BIAS | 1 | 1 | 256 reference cycles have passed |
 | SEARCH | 2 | from the search | the search ends: LOCKING, or FAIL on a calibration failure |
-| LOCKING | 3 | 0 | 4 windows in a row count exactly 32 |
+| LOCKING | 3 | 0 | 4 windows in a row count exactly 32: LOCKED, or 4096 cycles without lock: SEARCH |
 | LOCKED | 4 | 0 | a window misses by more than 1, or an alarm comes: SEARCH |
 | FAIL | 5 | 1 | restart, a div_sel change, an override or enable cleared |
 | MANUAL | 6 | 0 | every override is cleared: SEARCH |
@@ -97,6 +97,7 @@ the nearest to the target, or within one fine count of it.
 | cold_start, N = 12, 14, 16 at tt, ss, ff | one search, vctrl held through bias wait and search, nearest band, lock held 128 cycles inside the window |
 | calibration_fails_fast, calibration_fails_slow | target beyond every band: cal_fail, parked at v_mid in band 0 or 15, no new search |
 | loss_of_lock | feedback lost for two windows: search, relock on the same band |
+| lock_timeout | no feedback after the release: a new search after 4096 cycles |
 | window_alarm | an alarm while locked: one search, same band, alarms masked, a second alarm ignored |
 | window_end | band 15 locks past the top window end: one alarm search, then the lock stays |
 | temperature_drift | frequency ramp worth 0.165 V of vctrl: a search, a lower band, nearest at the scale of its time |
