@@ -79,7 +79,6 @@ class Bench:
         self.history = []
         self.dropout = 0
         self.forced_alarm = 0
-        self.reset_held = False
 
         dut.reset_n.value = 1
         dut.fb_clk.value = 0
@@ -362,16 +361,20 @@ async def window_alarm(dut):
 
 @cocotb.test()
 async def window_end(dut):
-    """A target that band 15 reaches only past the top window end, below v_hi where the
-    calibration check holds it: one alarm search, then the lock must stay."""
-    params = edge.load("tt")
-    low, high = params.window
-    v_mid, v_hi = params.vc_hold_levels["v_mid"], params.vc_hold_levels["v_hi"]
-    beyond = v_hi > high + 0.010
-    target_vctrl = (high + v_hi) / 2 if beyond else high - 0.010
+    """Band 15 locked near the top window end. Where v_hi lies far enough past that end, the target
+    is put between them: the calibration check passes, the first lock alarms and finds band 15
+    again, and the lock must then stay."""
+    def gap(corner):
+        params = edge.load(corner)
+        return params.vc_hold_levels["v_hi"] - params.window[1]
+
+    corner = max(("tt", "ss", "ff"), key=gap)
+    beyond = gap(corner) > 0.004
+    params = edge.load(corner)
+    high = params.window[1]
+    target_vctrl = high + gap(corner) / 2 if beyond else high - 0.010
     n = 16
-    scale = n * F_REF / (band_frequencies("tt", 1.0)[15] + model_gain("tt", 15) * (target_vctrl - v_mid))
-    bench = Bench(dut, "tt", scale)
+    bench = Bench(dut, corner, n * F_REF / held_frequency(corner, 15, target_vctrl))
     await bench.reset()
     await bench.start(n)
     await bench.lock()
@@ -387,22 +390,28 @@ async def window_end(dut):
 
     # no further search however long the alarm stays
     await bench.hold_lock(600, window=not beyond)
-    bench.log(f"locked with the target at {target_vctrl:.3f} V, window top {high:.3f} V")
+    bench.log(f"locked at {corner} with the target at {target_vctrl:.3f} V, window top {high:.3f} V")
 
 
-def model_gain(corner, band):
-    """Oscillator gain of one band between v_mid and v_hi, from the model's held edges."""
+def held_frequency(corner, band, vctrl):
+    """Band frequency at vctrl from the parabola through the model's edges held at v_lo, v_mid, v_hi."""
     params = edge.load(corner)
-    frequencies = []
-    for hold in (1, 3):
+    points = []
+    for hold, name in ((2, "v_lo"), (1, "v_mid"), (3, "v_hi")):
         loop = edge.EdgeLoop(params, band=band, div_sel=2, vc_hold=hold)
         times = []
         for _ in range(24):
             times += loop.run_reference_cycle()
         times = times[len(times) // 4:]
-        frequencies.append(16 * (len(times) - 1) / (times[-1] - times[0]))
-    levels = params.vc_hold_levels
-    return (frequencies[1] - frequencies[0]) / (levels["v_hi"] - levels["v_mid"])
+        points.append((params.vc_hold_levels[name], 16 * (len(times) - 1) / (times[-1] - times[0])))
+    total = 0.0
+    for i, (vi, fi) in enumerate(points):
+        term = fi
+        for j, (vj, _) in enumerate(points):
+            if j != i:
+                term *= (vctrl - vj) / (vi - vj)
+        total += term
+    return total
 
 
 @cocotb.test()
@@ -412,7 +421,9 @@ async def temperature_drift(dut):
     params = edge.load("tt")
     n = 16
     band = min(acceptable_bands("tt", 1.0, n))
-    drift = 0.165 * model_gain("tt", band) / (n * F_REF)
+    v_mid = params.vc_hold_levels["v_mid"]
+    gain = (held_frequency("tt", band, v_mid + 0.05) - held_frequency("tt", band, v_mid - 0.05)) / 0.1
+    drift = 0.165 * gain / (n * F_REF)
     start, end, cycles = 1 - drift / 2, 1 + drift / 2, 2000
     bench = await cold_lock(dut, "tt", n, scale=start)
     cold_band = bench.history[-1]["band"]
