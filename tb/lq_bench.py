@@ -13,7 +13,7 @@ DIV_SEL = {12: 0, 14: 1, 16: 2}
 FB_HIGH_PS = 250
 
 # REGISTERS
-CONTROL, STATUS, READBACK, OVERRIDE, MANUAL = 0, 1, 2, 3, 4
+CONTROL, STATUS, READBACK, OVERRIDE, MANUAL, TRIM, DUTY = range(7)
 
 # SEQUENCER STATES
 IDLE, BIAS, SEARCH, LOCKING, LOCKED, FAIL, MANUAL_STATE = range(7)
@@ -508,6 +508,11 @@ async def register_overrides(dut):
     readback = await bench.read(READBACK)
     check(readback == other | DIV_SEL[14] << 4 | 3 << 6, f"read back {readback:#04x}")
     check(await bench.read(OVERRIDE) == 0b111, "override register does not read back")
+    check(await bench.read(CONTROL) == 1 | DIV_SEL[16] << 1, "control register does not read back")
+    check(await bench.read(TRIM) == 0x88, "trims not at the neutral code")
+    bench.dut.duty_q_hi.value = 1
+    check(await bench.read(DUTY) == 0b10, "duty comparator decisions not read")
+    bench.dut.duty_q_hi.value = 0
 
     # band alone forced: the loop closes on it
     await bench.write(MANUAL, band | 1 << 4 | DIV_SEL[16] << 6)

@@ -103,7 +103,7 @@ the nearest to the target, or within one fine count of it.
 | temperature_drift | frequency ramp worth 0.165 V of vctrl: a search, a lower band, nearest at the scale of its time |
 | divider_change | N = 16 to 12 while locked: one search, nearest band for N = 12 |
 | reset_during_search | reset values during reset, idle until enabled, then lock |
-| register_overrides | outputs and read-back follow the overrides, lock on a forced band, search on release |
+| register_overrides | outputs and read-back follow the overrides, control, trim and duty registers read back, lock on a forced band, search on release |
 
 The planted fault tests/faults/search_keeps_farther.patch makes the search keep the farther of b
 and b+1, which the bench must catch.
