@@ -42,10 +42,10 @@ def cocotb_bench(work, selection=None):
 
     tool("iverilog")
     runner = get_runner("icarus")
-    runner.build(sources=SOURCES, hdl_toplevel="lq_ctrl", build_dir=work / "sim_build",
-                 timescale=("1ps", "1ps"), always=True)
     results = work / "results.xml"
     try:
+        runner.build(sources=SOURCES, hdl_toplevel="lq_ctrl", build_dir=work / "sim_build",
+                     timescale=("1ps", "1ps"), always=True)
         runner.test(test_module="tb.lq_bench", hdl_toplevel="lq_ctrl", build_dir=work / "sim_build",
                     test_dir=work, results_xml=str(results), test_filter=selection,
                     extra_env={"COCOTB_RANDOM_SEED": "1"})
@@ -54,12 +54,20 @@ def cocotb_bench(work, selection=None):
 
     if not results.is_file():
         raise BenchError("cocotb wrote no results")
+    # A failed check is a result; any other exception, error or skip is a broken bench.
     cases = failures = 0
     for case in ElementTree.parse(results).iter("testcase"):
         cases += 1
-        failed = any(case.find(tag) is not None for tag in ("failure", "error", "skipped"))
-        failures += failed
-        print(f"case {case.get('name')}: {'FAILED' if failed else 'passed'}")
+        name = case.get("name")
+        for tag in ("error", "skipped"):
+            if case.find(tag) is not None:
+                raise BenchError(f"case {name}: {tag}")
+        failure = case.find("failure")
+        if failure is not None and failure.get("type") != "CheckFailure":
+            raise BenchError(f"case {name} crashed: {failure.get('type')}: {failure.get('message')}")
+        failures += failure is not None
+        detail = f"FAILED: {failure.get('message')}" if failure is not None else "passed"
+        print(f"case {name}: {detail}")
     if cases == 0:
         raise BenchError("cocotb ran no cases")
     return cases, failures
