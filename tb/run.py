@@ -27,7 +27,9 @@ def reset_test(work):
     subprocess.run([tool("iverilog"), "-g2012", "-o", str(binary), "-s", "lq_reset_tb",
                     *map(str, SOURCES), str(ROOT / "tb" / "lq_reset_tb.sv")], check=True)
     result = subprocess.run([tool("vvp"), "-n", str(binary)], capture_output=True, text=True)
-    print(result.stdout, end="")
+    for line in result.stdout.splitlines():
+        if not line.startswith("unknown_outputs"):
+            print(f"reset test: {line}")
     if result.returncode != 0:
         raise BenchError(f"reset test exited with {result.returncode}: {result.stderr}")
     found = re.findall(r"^unknown_outputs = (\d+)$", result.stdout, re.MULTILINE)
