@@ -361,36 +361,26 @@ async def window_alarm(dut):
 
 @cocotb.test()
 async def window_end(dut):
-    """Band 15 locked near the top window end. Where v_hi lies far enough past that end, the target
-    is put between them: the calibration check passes, the first lock alarms and finds band 15
-    again, and the lock must then stay."""
-    def gap(corner):
-        params = edge.load(corner)
-        return params.vc_hold_levels["v_hi"] - params.window[1]
-
-    corner = max(("tt", "ss", "ff"), key=gap)
-    beyond = gap(corner) > 0.004
-    params = edge.load(corner)
-    high = params.window[1]
-    target_vctrl = high + gap(corner) / 2 if beyond else high - 0.010
-    n = 16
-    bench = Bench(dut, corner, n * F_REF / held_frequency(corner, 15, target_vctrl))
+    """The correct lock farthest from v_mid: at ss, where the window is narrowest, the target sits
+    near the middle of two bands, so the kept band locks about half a band step off v_mid. No
+    alarm may come and no search may follow."""
+    corner, n = "ss", 16
+    frequencies = band_frequencies(corner, 1.0)
+    target = n * F_REF
+    low = max(band for band in range(15) if frequencies[band] < target)
+    middle = frequencies[low] + 0.45 * (frequencies[low + 1] - frequencies[low])
+    bench = Bench(dut, corner, target / middle)
     await bench.reset()
     await bench.start(n)
     await bench.lock()
-    check(bench.history[-1]["band"] == 15, f"band {bench.history[-1]['band']} for a target above band 15")
+    bench.band_is_nearest(n)
 
-    if beyond:
-        first = len(bench.history)
-        await bench.run(16)
-        check(bench.searches(first) == 1, "no search on the alarm of the first lock")
-        await bench.lock()
-        last = bench.history[-1]
-        check(last["band"] == 15 and last["masked"], "alarm not masked after the same band came back")
-
-    # no further search however long the alarm stays
-    await bench.hold_lock(600, window=not beyond)
-    bench.log(f"locked at {corner} with the target at {target_vctrl:.3f} V, window top {high:.3f} V")
+    await bench.hold_lock(600)
+    check(bench.searches(len(bench.history) - 600) == 0, "searched again near the window end")
+    window_low, window_high = bench.params.window
+    vctrl = bench.history[-1]["vctrl"]
+    margin = min(vctrl - window_low, window_high - vctrl)
+    bench.log(f"locked {1000 * margin:.0f} mV inside the window at {corner}")
 
 
 def held_frequency(corner, band, vctrl):

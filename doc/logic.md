@@ -99,7 +99,7 @@ the nearest to the target, or within one fine count of it.
 | loss_of_lock | feedback lost for two windows: search, relock on the same band |
 | lock_timeout | no feedback after the release: a new search after 4096 cycles |
 | window_alarm | an alarm while locked: one search, same band, alarms masked, a second alarm ignored |
-| window_end | band 15 locks past the top window end: one alarm search, then the lock stays |
+| window_end | at ss, target near the middle of two bands: the correct lock farthest from v_mid, no alarm and no search over 600 cycles |
 | temperature_drift | frequency ramp worth 0.165 V of vctrl: a search, a lower band, nearest at the scale of its time |
 | divider_change | N = 16 to 12 while locked: one search, nearest band for N = 12 |
 | reset_during_search | reset values during reset, idle until enabled, then lock |
