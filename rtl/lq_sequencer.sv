@@ -116,10 +116,11 @@ module lq_sequencer #(
                         if (search_done) begin
                             if (search_fail) current <= FAIL;
                             else             current <= LOCKING;
-                            timer <= TIMER_WIDTH'(LOCK_TIMEOUT - 1);
+                            timer    <= TIMER_WIDTH'(LOCK_TIMEOUT - 1);
                             cal_fail <= search_fail;
-                            // A second alarm search that lands on the same band means the lock
-                            // is right and merely near a window end, so its alarms are ignored.
+                            // An alarm search that keeps the band it started from means the
+                            // lock is right and merely past a window end, so later alarms are
+                            // ignored.
                             if (alarm_search) alarm_masked <= search_band == alarm_band;
                             alarm_search <= 1'b0;
                         end
