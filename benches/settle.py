@@ -287,10 +287,7 @@ RELEASE = 0.5e-9            # PFD hold ends
 FIRST_EDGE = 1.0e-9         # first reference edge at the pad
 FEEDBACK_SOURCE = 200       # Ohm, as the reference's source
 FEEDBACK_SHARPNESS = 70     # tanh gain that gives 20 ps feedback edges
-SETTLE_STEP = 100e-12       # s, largest step between the reference edges
-PACE_STEP = 10e-12          # s, breakpoint spacing around the edges
-PACE_RISE = (-150e-12, 300e-12)   # window around a reference rise: feedback edge and PFD reset
-PACE_FALL = (-150e-12, 150e-12)   # window around a reference fall: both flip-flops' falling clocks
+SETTLE_STEP = 100e-12       # s, largest step; the truncation error sets it near the edges
 PRERUN_CYCLES = 1
 SAVED = ["v(ref)", "v(fb)", "v(vctrl)", "v(xlf.zero)"] + [f"v({node})" for node in BIAS_NODES]
 
@@ -357,20 +354,17 @@ def settle_deck(corner, fit, phase0, cycles, tstop, raw, extra=()):
         "Cload_fb fb 0 1f",
         f".ic v(xlf.zero)={fit['vctrl']:.6f}",
         "",
-        # Breakpoints every 10 ps around each reference edge keep the step small while the
-        # flip-flops switch. With 10 ps steps or more there, the run stops on a time step too small.
-        f"Vpace pace 0 PWL({pace_points(cycles)})",
-        "Rpace pace 0 1k",
-        "",
         "* WIRE LOAD",
     ]
     lines += [f"Cw_{node} {node} 0 {{cwire}}" for node in
               ("ref", "up", "upb", "dn", "dnb", "icp", "vctrl", "v_lo", "v_mid", "v_hi", "nbias", "vswing",
                "icmp", "fb")]
     lines += [
-        # Gear, because with trap some runs stopped on a time step too small just after a PFD reset
-        # and others with a slightly different phase did not. Floating inner nodes need rshunt.
-        ".options method=gear klu rshunt=1e9",
+        # The default chgtol of 10 fC hides every femtofarad node from the truncation error, so
+        # steps of 5 ps and more crossed the PFD's 5 ps edges and the run stopped on a time step
+        # too small. At 0.01 fC the edges set the step and it grows between them.
+        # Floating inner nodes need rshunt.
+        ".options method=trap klu rshunt=1e9 chgtol=1e-17",
         ".control",
         "set num_threads=1",
         "set filetype=binary",
@@ -385,15 +379,6 @@ def settle_deck(corner, fit, phase0, cycles, tstop, raw, extra=()):
         "",
     ]
     return "\n".join(lines)
-
-
-def pace_points(cycles):
-    times = []
-    for k in range(cycles + 1):
-        for edge, (before, after) in ((FIRST_EDGE, PACE_RISE), (FIRST_EDGE + T_REF / 2, PACE_FALL)):
-            count = int(round((after - before) / PACE_STEP))
-            times += list(edge + k * T_REF + before + PACE_STEP * np.arange(count + 1))
-    return " ".join(f"{t:.5e} {1e-3 * (index % 2):g}" for index, t in enumerate(times))
 
 
 FILTER_VALUES = ("@r.xlf.rz[resistance]", "@c.xlf.c1[capacitance]", "@c.xlf.c2[capacitance]")
