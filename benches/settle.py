@@ -5,8 +5,6 @@ import resource
 import sys
 
 import numpy as np
-from scipy import optimize
-
 from benches import measure, spice
 from model import loop as loop_model
 
@@ -22,8 +20,8 @@ BLOCK_CYCLES = 16
 
 # Preset band for 4.0 GHz at each corner, from the whole-loop forced runs.
 PRESET_BAND = {"tt": 8, "ss": 9, "ff": 7}
-BAND_STEP_HZ = 0.23e9
 KVCO_GUESS = 2.0e9
+BIAS_TOLERANCE = 1e-3       # V, largest move of a bias node between the fit and the settling run
 
 
 def bits(value, width):
@@ -118,6 +116,7 @@ def ring_edges(table):
 
 def window_phase(edges, start, stop):
     """Frequency and phase line (cycles = frequency * t + offset) of the edges in a window."""
+    edges = np.asarray(edges, dtype=float)
     inside = np.flatnonzero((edges >= start) & (edges <= stop))
     if inside.size < 8:
         raise spice.SimulationError(f"{inside.size} ring cycles between {start * 1e9:.2f} and {stop * 1e9:.2f} ns")
@@ -132,66 +131,75 @@ def window_phase(edges, start, stop):
     return frequency, offset
 
 
+def step_lag(edges, step_at, stop):
+    """Frequencies before and after a vctrl step, and the lag of a first-order response.
+
+    A first-order lag of tau falls behind an ideal frequency step by (after - before) * tau
+    cycles, so the lag is read from where the phase line after the step meets the one before.
+    """
+    before, before_offset = window_phase(edges, RING_SKIP, step_at)
+    after, after_offset = window_phase(edges, stop - RING_SPAN, stop)
+    if abs(after - before) < 1e-4 * before:
+        raise spice.SimulationError("the vctrl step did not move the ring frequency")
+    shortfall = (before - after) * step_at + before_offset - after_offset
+    return before, after, shortfall / (after - before)
+
+
 def ring_run(corner, folder, band, vctrl, tag, step=0.0):
-    """Frequency at vctrl, and with a step the frequency after it and the replica lag."""
+    """Frequency at vctrl; with a step also the frequency after it and the replica lag."""
     stop = STEP_AT + (STEP_SETTLE + RING_SPAN if step else 0.0)
     path = os.path.join(folder, f"{tag}.txt")
     spice.run(ring_deck(corner, band, vctrl, vctrl + step, stop, tag), tag, folder)
     table = spice.read_table(path, ["s1p", "s1n"] + list(BIAS_NODES))
     edges = ring_edges(table)
-    before, before_offset = window_phase(edges, RING_SKIP, STEP_AT)
-    result = {"vctrl": vctrl, "frequency": before, "bias": {node: table[node][0] for node in BIAS_NODES}}
+    result = {"bias": {node: table[node][0] for node in BIAS_NODES}}
     if step:
-        after, after_offset = window_phase(edges, stop - RING_SPAN, stop)
-        # A first-order lag of tau falls behind an ideal step by (after - before) * tau cycles.
-        moment = STEP_AT + EDGE / 2
-        ideal = before * moment + before_offset - after * moment
-        result["stepped"] = (vctrl + step, after)
-        result["lag"] = (ideal - after_offset) / (after - before)
+        before, after, lag = step_lag(edges, STEP_AT + EDGE / 2, stop)
+        result["points"] = [(vctrl, before), (vctrl + step, after)]
+        result["lag"] = lag
+    else:
+        result["points"] = [(vctrl, window_phase(edges, RING_SKIP, stop)[0])]
     return result
 
 
 def fit_ring(corner, folder):
     """Band, vctrl for 4.0 GHz, gain and replica lag from forced-vctrl runs of the ring."""
     vdd = corner["vdd"]
+    v_mid = vdd / 2
     band = PRESET_BAND[corner["name"]]
     runs = 0
     for _ in range(3):
-        first = ring_run(corner, folder, band, vdd / 2, f"ring_band{band}", STEP_SIZE)
+        middle = ring_run(corner, folder, band, v_mid, f"ring_band{band}")
         runs += 1
-        kvco = (first["stepped"][1] - first["frequency"]) / STEP_SIZE
-        if kvco <= 0:
-            raise spice.SimulationError(f"oscillator gain {kvco:.3g} Hz/V is not positive")
-        guess = vdd / 2 + (F_TARGET - first["frequency"]) / kvco
+        guess = v_mid + (F_TARGET - middle["points"][0][1]) / KVCO_GUESS
         if WINDOW_EDGE < guess < vdd - WINDOW_EDGE:
             break
-        band += 1 if guess > vdd / 2 else -1
+        band += 1 if guess > v_mid else -1
         if not 0 <= band <= 15:
             raise spice.SimulationError("no band reaches 4.0 GHz inside the control window")
     else:
         raise spice.SimulationError("no band puts 4.0 GHz inside the control window")
 
-    points = [(first["vctrl"], first["frequency"]), first["stepped"]]
-    vctrl = guess
+    # the step starts near the locking point, so the replica lag is taken there
+    stepped = ring_run(corner, folder, band, guess, "ring_step", STEP_SIZE)
+    runs += 1
+    points = middle["points"] + stepped["points"]
     for index in range(FIT_RUNS):
-        result = ring_run(corner, folder, band, vctrl, f"ring_fit{index}")
-        runs += 1
-        points.append((vctrl, result["frequency"]))
-        error = (F_TARGET - result["frequency"]) / kvco
-        if abs(error) < VCTRL_TOLERANCE / 4:
+        preset, kvco = curve_root(points)
+        if min(abs(v - preset) for v, _ in points) < VCTRL_TOLERANCE / 4:
             break
-        vctrl, kvco = curve_root(points)
+        points += ring_run(corner, folder, band, preset, f"ring_fit{index}")["points"]
+        runs += 1
     else:
         raise spice.SimulationError(f"vctrl for 4.0 GHz not found within {VCTRL_TOLERANCE / 4 * 1e3:.1f} mV")
-    preset, kvco = curve_root(points)
     return {
         "band": band,
         "vctrl": preset,
         "kvco": kvco,
-        "lag": first["lag"],
+        "lag": stepped["lag"],
         "points": points,
         "nearest_mv": min(abs(v - preset) for v, _ in points) * 1e3,
-        "bias": result["bias"],
+        "bias": stepped["bias"],
         "runs": runs,
     }
 
@@ -270,15 +278,23 @@ def divider_delay(corner, folder):
     spice.run(divider_deck(corner, stop), "divider", folder)
     table = spice.read_table(os.path.join(folder, "divider.txt"), ["in", "half", "fb"])
     level = corner["vdd"] / 2
-    clock = measure.crossings(table["time"], table["in"], level)
-    half = measure.crossings(table["time"], table["half"], level)
-    fb = measure.crossings(table["time"], table["fb"], level)
-    if fb.size < 3 or not np.allclose(np.diff(fb[-3:]), N / F_TARGET, rtol=0.01):
+    return causal_delay(*(measure.crossings(table["time"], table[name], level) for name in ("in", "half", "fb")))
+
+
+def causal_delay(clock, half, fb):
+    """Delay from the input edge that causes the last feedback edge, found backwards through half."""
+    fb = np.asarray(fb, dtype=float)
+    if fb.size < 4 or not np.allclose(np.diff(fb[-3:]), N / F_TARGET, rtol=0.01, atol=0.0):
         raise spice.SimulationError(f"the divider gave {fb.size} feedback edges, not a steady divide by {N}")
-    # causal edges, found backwards from the last feedback edge
-    half_edge = half[half < fb[-1]][-1]
-    clock_edge = clock[clock < half_edge][-1]
-    return float(fb[-1] - clock_edge)
+    half = np.asarray(half, dtype=float)
+    clock = np.asarray(clock, dtype=float)
+    half_before = half[half < fb[-1]]
+    if half_before.size == 0:
+        raise spice.SimulationError("no prescaler edge before the feedback edge")
+    clock_before = clock[clock < half_before[-1]]
+    if clock_before.size == 0:
+        raise spice.SimulationError("no input edge before the prescaler edge")
+    return float(fb[-1] - clock_before[-1])
 
 
 # SETTLING RUN
@@ -434,6 +450,9 @@ def run_settle(corner, folder):
         raise spice.SimulationError(f"{errors.size} paired edges for {cycles} reference cycles")
     phase_ps, drift_ps = measure.settle_figures(errors, MEASURED_CYCLES, BLOCK_CYCLES)
     bias_shift = max(abs(waves[f"v({node})"][0] - fit["bias"][node]) for node in BIAS_NODES)
+    if bias_shift > BIAS_TOLERANCE:
+        raise spice.SimulationError(f"the settling run starts with its bias {bias_shift * 1e3:.2f} mV "
+                                    "away from the fitted ring's")
 
     print(f"band = {fit['band']}")
     print(f"ring_runs = {fit['runs']}")
