@@ -5,6 +5,7 @@ import resource
 import sys
 
 import numpy as np
+
 from benches import measure, spice
 from model import loop as loop_model
 
@@ -376,9 +377,9 @@ def settle_deck(corner, fit, phase0, cycles, tstop, raw, extra=()):
               ("ref", "up", "upb", "dn", "dnb", "icp", "vctrl", "v_lo", "v_mid", "v_hi", "nbias", "vswing",
                "icmp", "fb")]
     lines += [
-        # The default chgtol of 10 fC hides every femtofarad node from the truncation error, so
-        # steps of 5 ps and more crossed the PFD's 5 ps edges and the run stopped on a time step
-        # too small. At 0.01 fC the edges set the step and it grows between them.
+        # With the default chgtol of 10 fC, steps of 5 ps and more crossed the PFD's 5 ps edges and
+        # runs stopped on a time step too small. At 0.01 fC the femtofarad nodes count in the
+        # truncation error, so the edges set the step and it grows between them.
         # Floating inner nodes need rshunt.
         ".options method=trap klu rshunt=1e9 chgtol=1e-17",
         ".control",
