@@ -83,11 +83,7 @@ def ring_deck(corner, band, before, after, stop, name):
         # the prescaler's clock gates; its dynamic nodes stall the operating point
         "Cdivi divi 0 0.5f",
         "Cdivq divq 0 0.5f",
-        "Cw_nbias nbias 0 {cwire}",
-        "Cw_vswing vswing 0 {cwire}",
-        "Cw_v_mid v_mid 0 {cwire}",
-        "Cw_icp icp 0 {cwire}",
-        "Cw_icmp icmp 0 {cwire}",
+        *(f"Cw_{node} {node} 0 {{cwire}}" for node in ("nbias", "vswing", "v_lo", "v_mid", "v_hi", "icp", "icmp", "clki", "clkq")),
         "",
         "* START-UP",
         f"Vkick kick 0 PULSE(0 {vdd} 5p 15p 15p 1 2)",
@@ -98,8 +94,6 @@ def ring_deck(corner, band, before, after, stop, name):
         "",
         ".control",
         "set num_threads=1",
-    ]
-    lines += [
         f"tran {RING_STEP:.3e} {stop:.4e} 0 {RING_STEP:.3e}",
         "rusage all",
         f"wrdata {name}.txt v(s1p) v(s1n) v(nbias) v(vswing) v(v_mid) v(v_lo)",
