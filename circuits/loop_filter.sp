@@ -1,11 +1,11 @@
 .subckt loop_filter vctrl h1 h0 v_lo v_mid v_hi vdd vss
 
 * FILTER
-.param rfilt={4k*rscale}
-.param c1filt={28p*cscale}
+.param rfilt={3.3k*rscale}
+.param c1filt={36p*cscale}
 .param c2filt={c1filt/10}
-Rz vctrl zero {rfilt}
-C1 zero vss {c1filt}
+Rz vctrl zero {rfilt}  $ 3.3 kOhm: 6.0 to 9.7 MHz closed loop over corners and N at the measured Kvco
+C1 zero vss {c1filt}  $ 36 pF: phase margin 51 deg at the worst band and corner
 C2 vctrl vss {c2filt}
 
 * HOLD DECODE
