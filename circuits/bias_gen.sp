@@ -9,21 +9,21 @@ Npon on enb vdd vdd pmos_lvt l=20n nfin=1 $ minimum inverter, drives gates only
 Non on enb vss vss nmos_lvt l=20n nfin=1 $ minimum inverter, drives gates only
 
 * LADDER
-* The taps are bypassed to hold them while a hold switch closes and to keep the resistors' noise
-* out of tune_vi, whose reference is v_mid. v_lo, the reference of the current, gets less so that
-* it leaves vdd quickly at enable and the start-up overshoot stays small.
-Rl1 vdd v_hi {11.2k*rscale}
-Rl2 v_hi v_mid {6.3k*rscale}
-Rl3 v_mid v_lo {6.3k*rscale}
-Rl4 v_lo lbot {10.8k*rscale} $ 0.4 kOhm short of 0.32 of 35 kOhm for the switch below
+* The taps drive gates only: the reference amplifier and the hold buffers. tap_lo, the reference of
+* the current, gets the least capacitance so that it leaves vdd quickly at enable and the start-up
+* overshoot stays small.
+Rl1 vdd tap_hi {11.2k*rscale}
+Rl2 tap_hi tap_mid {6.3k*rscale}
+Rl3 tap_mid tap_lo {6.3k*rscale}
+Rl4 tap_lo lbot {10.8k*rscale} $ 0.4 kOhm short of 0.32 of 35 kOhm for the switch below
 Clb lbot vss {5f*cscale} $ drain of the 12-fin switch
 Nld lbot on vss vss nmos_lvt l=20n nfin=12 $ about 0.4 kOhm on, 1% of the ladder
-Cl_hi v_hi vss {5p*cscale}
-Cl_mid v_mid vss {5p*cscale}
-Cl_lo v_lo vss {1p*cscale}
+Cl_hi tap_hi vss {5p*cscale}
+Cl_mid tap_mid vss {5p*cscale}
+Cl_lo tap_lo vss {1p*cscale}
 
 * REFERENCE
-* The amplifier holds vx at v_lo, so the current is 0.32 vdd / Rref. A fraction of vdd moves only
+* The amplifier holds vx at tap_lo, so the current is 0.32 vdd / Rref. A fraction of vdd moves only
 * with the supply, where a VGS would also move with process and temperature (the unit diode alone
 * spans 0.346 to 0.380 V over the corners). The currents follow vdd, and so does the ring's swing.
 * Rshift lifts the drain of the reference leg to about the pump diode's voltage so that the mirrors
@@ -38,10 +38,10 @@ Rref vx vss {22.4k*rscale}
 Npt1 pt1 vbp vdd vdd pmos_lvt l=40n nfin=4 $ tail, 0.4 of a unit leg (4 uA)
 Npt2 pt2 vbp pt1 vdd pmos_lvt l=40n nfin=4 $ tail
 Npt3 tail vbp pt2 vdd pmos_lvt l=40n nfin=4 $ tail
-Npa1 pa1 vx tail vdd pmos_lvt l=40n nfin=2 $ 2 uA at 1 uA/fin, weak inversion for headroom at v_lo
+Npa1 pa1 vx tail vdd pmos_lvt l=40n nfin=2 $ 2 uA at 1 uA/fin, weak inversion for headroom at tap_lo
 Npa2 oa vx pa1 vdd pmos_lvt l=40n nfin=2 $ two in series halve gds, for low offset at 125 C
-Npb1 pb1 v_lo tail vdd pmos_lvt l=40n nfin=2 $ matches Npa1
-Npb2 vbp v_lo pb1 vdd pmos_lvt l=40n nfin=2 $ matches Npa2
+Npb1 pb1 tap_lo tail vdd pmos_lvt l=40n nfin=2 $ matches Npa1
+Npb2 vbp tap_lo pb1 vdd pmos_lvt l=40n nfin=2 $ matches Npa2
 Na1 oa oa na1 vss nmos_lvt l=40n nfin=1 $ one fin and two in series lift oa near vbp
 Na2 na1 oa vss vss nmos_lvt l=40n nfin=1 $ so that the pair sees equal Vds
 Nb1 vbp oa nb1 vss nmos_lvt l=40n nfin=1 $ matches Na1
@@ -94,12 +94,45 @@ Rfs swraw vswing {80k*rscale}
 Cfs vswing vdd {20p*cscale}
 Npsoff vswing on vdd vdd pmos_lvt l=40n nfin=1 $ pull-up to vdd while disabled
 
+* HOLD LEVELS
+* A held C1 of up to 72 pF must reach its level within a few tens of ns from either window end, so
+* each level has a class AB follower of its own. v_lo needs PMOS inputs, v_mid and v_hi NMOS inputs.
+* The series RC keeps each follower stable with the hold open.
+Npbb1 bb1 vbp vdd vdd pmos_lvt l=40n nfin=1 $ one tenth of a unit leg, 1 uA
+Npbb2 bb2 vbp bb1 vdd pmos_lvt l=40n nfin=1 $ one tenth of a unit leg
+Npbb3 nbuf vbp bb2 vdd pmos_lvt l=40n nfin=1 $ one tenth of a unit leg
+Nnbuf nbuf nbuf vss vss nmos_lvt l=40n nfin=8 $ 0.125 uA per fin, the density of the followers' NMOS
+Nnbp pbuf nbuf vss vss nmos_lvt l=40n nfin=8 $ copies 1 uA into the PMOS diode
+Npbuf pbuf pbuf vdd vdd pmos_lvt l=40n nfin=8 $ 0.125 uA per fin, the density of the followers' PMOS
+Xfhi tap_hi v_hi nbuf vdd vss hold_follower_n
+Xfmid tap_mid v_mid nbuf vdd vss hold_follower_n
+Xflo tap_lo v_lo pbuf vdd vss hold_follower_p
+Rz_hi v_hi zhi {500*rscale}
+Cz_hi zhi vss {5p*cscale}
+Rz_mid v_mid zmid {500*rscale}
+Cz_mid zmid vss {5p*cscale}
+Rz_lo v_lo zlo {500*rscale}
+Cz_lo zlo vss {5p*cscale}
+Npzhi v_hi on vdd vdd pmos_lvt l=40n nfin=1 $ pull-up to vdd while disabled
+Npzmid v_mid on vdd vdd pmos_lvt l=40n nfin=1 $ pull-up to vdd while disabled
+Npzlo v_lo on vdd vdd pmos_lvt l=40n nfin=1 $ pull-up to vdd while disabled
+
 * WIRE LOAD
 Cw_enb enb vss {cwire}
 Cw_on on vss {cwire}
+Cw_tap_hi tap_hi vss {cwire}
+Cw_tap_mid tap_mid vss {cwire}
+Cw_tap_lo tap_lo vss {cwire}
 Cw_v_hi v_hi vss {cwire}
 Cw_v_mid v_mid vss {cwire}
 Cw_v_lo v_lo vss {cwire}
+Cw_zhi zhi vss {cwire}
+Cw_zmid zmid vss {cwire}
+Cw_zlo zlo vss {cwire}
+Cw_bb1 bb1 vss {cwire}
+Cw_bb2 bb2 vss {cwire}
+Cw_nbuf nbuf vss {cwire}
+Cw_pbuf pbuf vss {cwire}
 Cw_lbot lbot vss {cwire}
 Cw_pr1 pr1 vss {cwire}
 Cw_vbp vbp vss {cwire}
@@ -133,4 +166,50 @@ Cw_sd sd vss {cwire}
 Cw_swraw swraw vss {cwire}
 Cw_ss ss vss {cwire}
 Cw_vswing vswing vss {cwire}
+.ends
+
+.subckt hold_follower_n in out nbuf vdd vss
+
+* INPUT STAGE
+Nnt tail nbuf vss vss nmos_lvt l=40n nfin=16 $ 2 uA at the bias density
+Nn1 a in tail vss nmos_lvt l=40n nfin=8 $ deep weak inversion, headroom at 0.33 V and 125 C
+Nn2 d out tail vss nmos_lvt l=40n nfin=8 $ matches Nn1
+Npd d d vdd vdd pmos_lvt l=40n nfin=8 $ 0.125 uA per fin, as Npo
+Npa a d vdd vdd pmos_lvt l=40n nfin=8 $ matches Npd
+
+* CLASS AB OUTPUT
+* Npo runs at the density of Npd, so a sits at d with no systematic offset. The sink takes its DC
+* from the bias through Rb and follows a through Cc; Rb Cc is 1 us, far beyond a hold step.
+Npo out a vdd vdd pmos_lvt l=40n nfin=32 $ 4 uA quiescent, about 0.3 mA with a pulled low
+Nno out gn vss vss nmos_lvt l=40n nfin=32 $ 4 uA quiescent, matches Npo's peak
+Cc a gn {200f*cscale}
+Rb nbuf gn {5meg*rscale}
+
+* WIRE LOAD
+Cw_tail tail vss {cwire}
+Cw_a a vss {cwire}
+Cw_d d vss {cwire}
+Cw_gn gn vss {cwire}
+.ends
+
+.subckt hold_follower_p in out pbuf vdd vss
+
+* INPUT STAGE
+Npt tail pbuf vdd vdd pmos_lvt l=40n nfin=16 $ 2 uA at the bias density
+Np1 a in tail vdd pmos_lvt l=40n nfin=8 $ deep weak inversion
+Np2 d out tail vdd pmos_lvt l=40n nfin=8 $ matches Np1
+Nnd d d vss vss nmos_lvt l=40n nfin=8 $ 0.125 uA per fin, as Nno
+Nna a d vss vss nmos_lvt l=40n nfin=8 $ matches Nnd
+
+* CLASS AB OUTPUT
+Nno out a vss vss nmos_lvt l=40n nfin=32 $ 4 uA quiescent, about 0.3 mA with a pulled high
+Npo out gp vdd vdd pmos_lvt l=40n nfin=32 $ 4 uA quiescent, matches Nno's peak
+Cc a gp {200f*cscale}
+Rb pbuf gp {5meg*rscale}
+
+* WIRE LOAD
+Cw_tail tail vss {cwire}
+Cw_a a vss {cwire}
+Cw_d d vss {cwire}
+Cw_gp gp vss {cwire}
 .ends

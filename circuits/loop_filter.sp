@@ -39,14 +39,21 @@ Nphion hion hib vdd vdd pmos_lvt l=20n nfin=2         $ as Npmidon
 Nnhion hion hib vss vss nmos_lvt l=20n nfin=2         $ as Nnmidon
 
 * HOLD SWITCHES
-* The switches drive the C1 node, and vctrl follows through R with the time constant of R and C2.
+* Each level drives the C1 node and vctrl through switches of its own, so vctrl settles with C1
+* and does not wait on R and C2. The levels come from followers that hold them under the load.
 * Off, each gate sits at least 0.2 V beyond its channel, so a switch leaks tens of pA per fin at 125 C.
 Nnsmid v_mid midon zero vss nmos_lvt l=20n nfin=48    $ 300 Ohm at 0.68 vdd ss, 10 ns with C1
 Npsmid v_mid midb zero vdd pmos_lvt l=20n nfin=48     $ PMOS half of the v_mid switch
+Nnsmidv v_mid midon vctrl vss nmos_lvt l=20n nfin=12  $ 1.2 kOhm, a quarter of R, so vctrl follows C1 closely
+Npsmidv v_mid midb vctrl vdd pmos_lvt l=20n nfin=12   $ PMOS half of the vctrl switch
 Nnslo v_lo loon zero vss nmos_lvt l=20n nfin=48       $ v_lo switch, as Nnsmid
 Npslo v_lo lob zero vdd pmos_lvt l=20n nfin=48        $ as Npsmid
+Nnslov v_lo loon vctrl vss nmos_lvt l=20n nfin=12     $ as Nnsmidv
+Npslov v_lo lob vctrl vdd pmos_lvt l=20n nfin=12      $ as Npsmidv
 Nnshi v_hi hion zero vss nmos_lvt l=20n nfin=48       $ v_hi switch, as Nnsmid
 Npshi v_hi hib zero vdd pmos_lvt l=20n nfin=48        $ as Npsmid
+Nnshiv v_hi hion vctrl vss nmos_lvt l=20n nfin=12     $ as Nnsmidv
+Npshiv v_hi hib vctrl vdd pmos_lvt l=20n nfin=12      $ as Npsmidv
 
 * WIRE LOAD
 Cw_vctrl vctrl vss {cwire}
