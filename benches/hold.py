@@ -66,7 +66,7 @@ def deck(vdd, start=None, level=None, stop=None):
         # the operating point is solved, so the bias starts where the open hold leaves it.
         lines.append(f".ic v(vctrl)={start:.4f} v(xlf.zero)={start:.4f}")
     lines += [
-        ".options method=trap chgtol=1e-16",
+        ".options method=trap chgtol=1e-16 rshunt=1e10",
         ".control",
         "set num_threads=1",
         "save v(vctrl) v(xlf.zero) v(v_lo) v(v_mid) v(v_hi) v(up) v(dn) v(nbias) @r.xbias.rref[i]",

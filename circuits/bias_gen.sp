@@ -97,14 +97,16 @@ Npsoff vswing on vdd vdd pmos_lvt l=40n nfin=1 $ pull-up to vdd while disabled
 * HOLD LEVELS
 * A held C1 of up to 72 pF must reach its level within a few tens of ns from either window end, so
 * each level has a class AB follower of its own. v_lo needs PMOS inputs, v_mid and v_hi NMOS inputs.
-* The series RC keeps each follower stable with the hold open.
+* The series RC keeps each follower stable with the hold open. At 125 C the v_hi input pair lets
+* the pull-up's gate fall only to about 0.27 V, so its pull-up has three times the fins at a third
+* of the density.
 Npbb1 bb1 vbp vdd vdd pmos_lvt l=40n nfin=1 $ one tenth of a unit leg, 1 uA
 Npbb2 bb2 vbp bb1 vdd pmos_lvt l=40n nfin=1 $ one tenth of a unit leg
 Npbb3 nbuf vbp bb2 vdd pmos_lvt l=40n nfin=1 $ one tenth of a unit leg
-Nnbuf nbuf nbuf vss vss nmos_lvt l=40n nfin=8 $ 0.125 uA per fin, the density of the followers' NMOS
-Nnbp pbuf nbuf vss vss nmos_lvt l=40n nfin=8 $ copies 1 uA into the PMOS diode
-Npbuf pbuf pbuf vdd vdd pmos_lvt l=40n nfin=8 $ 0.125 uA per fin, the density of the followers' PMOS
-Xfhi tap_hi v_hi nbuf vdd vss hold_follower_n
+Nnbuf nbuf nbuf vss vss nmos_lvt l=40n nfin=2 $ 0.5 uA per fin, the density of the followers' NMOS
+Nnbp pbuf nbuf vss vss nmos_lvt l=40n nfin=2 $ copies 1 uA into the PMOS diode
+Npbuf pbuf pbuf vdd vdd pmos_lvt l=40n nfin=2 $ 0.5 uA per fin, the density of the followers' PMOS
+Xfhi tap_hi v_hi nbuf vdd vss hold_follower_n nload=6 nout=96
 Xfmid tap_mid v_mid nbuf vdd vss hold_follower_n
 Xflo tap_lo v_lo pbuf vdd vss hold_follower_p
 Rz_hi v_hi zhi {500*rscale}
@@ -168,20 +170,20 @@ Cw_ss ss vss {cwire}
 Cw_vswing vswing vss {cwire}
 .ends
 
-.subckt hold_follower_n in out nbuf vdd vss
+.subckt hold_follower_n in out nbuf vdd vss nload=2 nout=32
 
 * INPUT STAGE
-Nnt tail nbuf vss vss nmos_lvt l=40n nfin=16 $ 2 uA at the bias density
+Nnt tail nbuf vss vss nmos_lvt l=40n nfin=4 $ 2 uA at the bias density
 Nn1 a in tail vss nmos_lvt l=40n nfin=8 $ deep weak inversion, headroom at 0.33 V and 125 C
 Nn2 d out tail vss nmos_lvt l=40n nfin=8 $ matches Nn1
-Npd d d vdd vdd pmos_lvt l=40n nfin=8 $ 0.125 uA per fin, as Npo
-Npa a d vdd vdd pmos_lvt l=40n nfin=8 $ matches Npd
+Npd d d vdd vdd pmos_lvt l=40n nfin={nload} $ 1 uA at the density of Npo
+Npa a d vdd vdd pmos_lvt l=40n nfin={nload} $ matches Npd
 
 * CLASS AB OUTPUT
 * Npo runs at the density of Npd, so a sits at d with no systematic offset. The sink takes its DC
 * from the bias through Rb and follows a through Cc; Rb Cc is 1 us, far beyond a hold step.
-Npo out a vdd vdd pmos_lvt l=40n nfin=32 $ 4 uA quiescent, about 0.3 mA with a pulled low
-Nno out gn vss vss nmos_lvt l=40n nfin=32 $ 4 uA quiescent, matches Npo's peak
+Npo out a vdd vdd pmos_lvt l=40n nfin={nout} $ 16 uA quiescent
+Nno out gn vss vss nmos_lvt l=40n nfin=32 $ 16 uA quiescent, matches Npo's peak
 Cc a gn {200f*cscale}
 Rb nbuf gn {5meg*rscale}
 
@@ -195,15 +197,15 @@ Cw_gn gn vss {cwire}
 .subckt hold_follower_p in out pbuf vdd vss
 
 * INPUT STAGE
-Npt tail pbuf vdd vdd pmos_lvt l=40n nfin=16 $ 2 uA at the bias density
+Npt tail pbuf vdd vdd pmos_lvt l=40n nfin=4 $ 2 uA at the bias density
 Np1 a in tail vdd pmos_lvt l=40n nfin=8 $ deep weak inversion
 Np2 d out tail vdd pmos_lvt l=40n nfin=8 $ matches Np1
-Nnd d d vss vss nmos_lvt l=40n nfin=8 $ 0.125 uA per fin, as Nno
-Nna a d vss vss nmos_lvt l=40n nfin=8 $ matches Nnd
+Nnd d d vss vss nmos_lvt l=40n nfin=2 $ 0.5 uA per fin, as Nno
+Nna a d vss vss nmos_lvt l=40n nfin=2 $ matches Nnd
 
 * CLASS AB OUTPUT
-Nno out a vss vss nmos_lvt l=40n nfin=32 $ 4 uA quiescent, about 0.3 mA with a pulled high
-Npo out gp vdd vdd pmos_lvt l=40n nfin=32 $ 4 uA quiescent, matches Nno's peak
+Nno out a vss vss nmos_lvt l=40n nfin=32 $ 16 uA quiescent, about 0.3 mA with a pulled high
+Npo out gp vdd vdd pmos_lvt l=40n nfin=32 $ 16 uA quiescent, matches Nno's peak
 Cc a gp {200f*cscale}
 Rb pbuf gp {5meg*rscale}
 
