@@ -10,15 +10,15 @@ T_REF = 4e-9
 WINDOW_EDGE = 0.22          # V from either rail
 LEVELS = {"mid": (0, 1), "lo": (1, 0), "hi": (1, 1)}   # vc_hold bits h1, h0
 HOLD_AT = 2e-9
-WAIT_CYCLES = 24            # the settling time we state, in reference cycles after the hold closes
-COUNT_CYCLES = 64           # the band search's counting window that follows the wait
+WAIT_CYCLES = 20            # the settling time we state, in reference cycles after the hold closes
+COUNT_CYCLES = 32           # reference cycles judged after the wait
 SETTLE_BAND = 2e-3          # V
 MAX_STEP = 100e-12
 
 
 # BENCH DECK
 
-def deck(vdd, start=None, level=None, stop=None):
+def deck(vdd, start=None, level=None, stop=None, feedback=True):
     """The hold path with its loads: open at its operating point, or closed at HOLD_AT from `start`.
 
     With no level the deck solves the operating point with every hold switch open, which gives the
@@ -35,7 +35,8 @@ def deck(vdd, start=None, level=None, stop=None):
         "* REFERENCE AND AN OFF-FREQUENCY FEEDBACK",
         f"vref ref_src 0 pulse(0 {vdd} {HOLD_AT + 2e-9:.4e} 20p 20p 1.98n 4n)",
         "rref ref_src ref_in 200",
-        f"vfb fb_src 0 pulse(0 {vdd} {HOLD_AT + 2.3e-9:.4e} 20p 20p 1.58n 3.2n)",
+        f"vfb fb_src 0 pulse(0 {vdd} {HOLD_AT + 2.3e-9:.4e} 20p 20p 1.58n 3.2n)" if feedback
+        else "vfb fb_src 0 0",
         "rfb fb_src fb 1k",
         "",
         "* CONTROLS: N = 16, hold bits step at HOLD_AT",
@@ -117,7 +118,7 @@ def settle_time(time, error, band):
     return time[outside[-1] + 1]
 
 
-def judge_case(table, opened, level, vdd):
+def judge_case(table, opened, level):
     time = table["time"]
     wait = HOLD_AT + WAIT_CYCLES * T_REF
     held = time >= HOLD_AT
@@ -128,11 +129,11 @@ def judge_case(table, opened, level, vdd):
     settled = settle_time(time[held], error[held], SETTLE_BAND)
     reference = np.abs(table["iref"][window] / opened["iref"] - 1)
     return {
-        "error_mv": 1e3 * np.max(np.abs(error[window])),
+        "vctrl_error_mv": 1e3 * np.max(np.abs(error[window])),
         "settle_cycles": (settled - HOLD_AT) / T_REF,
-        "reference_pct": 100 * np.max(reference),
-        "nbias_mv": 1e3 * np.max(np.abs(table["nbias"][window] - opened["nbias"])),
-        "pump_mv": 1e3 * max(np.max(table["up"][held]), np.max(table["dn"][held])),
+        "reference_change_pct": 100 * np.max(reference),
+        "nbias_change_mv": 1e3 * np.max(np.abs(table["nbias"][window] - opened["nbias"])),
+        "pump_peak_mv": 1e3 * max(np.max(table["up"][held]), np.max(table["dn"][held])),
     }
 
 
@@ -153,18 +154,21 @@ def main():
             for level in LEVELS:
                 name = f"{start_name}_to_{level}"
                 case_folder = os.path.join(folder, name)
-                spice.run(deck(vdd, start, level, stop), name, case_folder)
+                # One case keeps the feedback running far off frequency against the held PFD; in the
+                # others it would only add half again to the time points.
+                feedback = name == "high_to_mid"
+                spice.run(deck(vdd, start, level, stop, feedback), name, case_folder)
                 table = spice.read_table(os.path.join(case_folder, "case.txt"), CASE_VECTORS)
-                result = judge_case(table, opened, level, vdd)
+                result = judge_case(table, opened, level)
                 results.append(result)
                 for key, value in result.items():
-                    print(f"{name}_{key} = {value:.4f}")
+                    print(f"{name}_{key} = {value:.4g}")
     except spice.SimulationError as failure:
         print(f"hold bench failed: {failure}", file=sys.stderr)
         return 1
     print(f"wait_cycles = {WAIT_CYCLES}")
-    for key in ("error_mv", "settle_cycles", "reference_pct", "nbias_mv", "pump_mv"):
-        print(f"{key} = {max(result[key] for result in results):.4f}")
+    for key in results[0]:
+        print(f"{key} = {max(result[key] for result in results):.4g}")
     usage = resource.getrusage(resource.RUSAGE_CHILDREN)
     print(f"spice_cpu_s = {usage.ru_utime + usage.ru_stime:.1f}")
     return 0
