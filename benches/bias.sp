@@ -13,7 +13,7 @@ Ven en_src 0 dc {vdd} pulse(0 {vdd} 20n 20p 20p 1 2)
 Ren en_src enable 1k
 
 * DEVICE UNDER TEST
-X1 enable nbias ibias_cp vswing v_lo v_mid v_hi ibias_cmp vdd 0 bias_gen
+X1 enable nbias ibias_cp vswing v_lo v_mid v_hi v_tune ibias_cmp vdd 0 bias_gen
 
 * LOADS
 * The pump's own diode, 40 unit tail mirrors, one replica amplifier input and a comparator diode.
@@ -43,6 +43,7 @@ let vswing_v = v(vswing)
 let vdd_minus_vswing_v = v(vdd) - v(vswing)
 let v_lo_v = v(v_lo)
 let v_mid_v = v(v_mid)
+let v_tune_v = v(v_tune)
 let v_hi_v = v(v_hi)
 let v_lo_ratio = v(v_lo)/v(vdd)
 let v_mid_ratio = v(v_mid)/v(vdd)
@@ -60,6 +61,7 @@ set vswing_v = $&vswing_v
 set vdd_minus_vswing_v = $&vdd_minus_vswing_v
 set v_lo_v = $&v_lo_v
 set v_mid_v = $&v_mid_v
+set v_tune_v = $&v_tune_v
 set v_hi_v = $&v_hi_v
 set v_lo_ratio = $&v_lo_ratio
 set v_mid_ratio = $&v_mid_ratio
@@ -73,6 +75,7 @@ echo "vswing_v = $vswing_v"
 echo "vdd_minus_vswing_v = $vdd_minus_vswing_v"
 echo "v_lo_v = $v_lo_v"
 echo "v_mid_v = $v_mid_v"
+echo "v_tune_v = $v_tune_v"
 echo "v_hi_v = $v_hi_v"
 echo "v_lo_ratio = $v_lo_ratio"
 echo "v_mid_ratio = $v_mid_ratio"
@@ -165,12 +168,17 @@ let noise_vswing_1meg_nv = onoise_spectrum[40]*1e9
 echo "noise_vswing_100k_nv = $&noise_vswing_100k_nv"
 echo "noise_vswing_1meg_nv = $&noise_vswing_1meg_nv"
 wrdata noise_vswing.txt onoise_spectrum
+noise v(v_tune) vdd dec 20 10k 100meg
+let noise_v_tune_uv = onoise_total*1e6
+set noise_v_tune_uv = $&noise_v_tune_uv
+echo "noise_v_tune_uv = $noise_v_tune_uv"
+setplot previous
+wrdata noise_v_tune.txt onoise_spectrum
 noise v(v_mid) vdd dec 20 10k 100meg
 let noise_v_mid_uv = onoise_total*1e6
 set noise_v_mid_uv = $&noise_v_mid_uv
 echo "noise_v_mid_uv = $noise_v_mid_uv"
 setplot previous
-wrdata noise_v_mid.txt onoise_spectrum
 
 * START-UP FROM ENABLE
 * The step is held to 0.2 ns: longer steps stop the run on a time step too small at -40 C.

@@ -19,7 +19,7 @@ Xref ref_in ref vdd 0 ref_buf
 Xpfd ref fb h1 h0 up upb dn dnb vdd 0 pfd
 Xcp up upb dn dnb ds1 ds0 icp vctrl vdd 0 charge_pump
 Xlf vctrl h1 h0 v_lo v_mid v_hi vdd 0 loop_filter
-Xbias en nbias icp vswing v_lo v_mid v_hi icmp vdd 0 bias_gen
+Xbias en nbias icp vswing v_lo v_mid v_hi v_tune icmp vdd 0 bias_gen
 Ncmp icmp icmp 0 0 nmos_lvt l=40n nfin=1
 
 * OSCILLATOR AND DIVIDER, BEHAVIOURAL, FITTED TO BAND 8 AT TT

@@ -1,4 +1,4 @@
-.subckt bias_gen enable nbias ibias_cp vswing v_lo v_mid v_hi ibias_cmp vdd vss
+.subckt bias_gen enable nbias ibias_cp vswing v_lo v_mid v_hi v_tune ibias_cmp vdd vss
 
 * ENABLE
 * The pin drives one minimum inverter and a second one drives the disable switches. With the
@@ -9,17 +9,18 @@ Npon on enb vdd vdd pmos_lvt l=20n nfin=1 $ minimum inverter, drives gates only
 Non on enb vss vss nmos_lvt l=20n nfin=1 $ minimum inverter, drives gates only
 
 * LADDER
-* The taps drive gates only: the reference amplifier and the hold buffers. tap_lo, the reference of
-* the current, gets the least capacitance so that it leaves vdd quickly at enable and the start-up
-* overshoot stays small.
+* The taps drive gates only: the reference amplifier, tune_vi (v_tune) and the hold followers.
+* v_tune stays on the quiet tap because the followers' own noise, about 0.3 mV rms up to 100 MHz
+* at tt, would reach the ring as vctrl noise. tap_lo, the reference of the current, gets the least
+* capacitance so that it leaves vdd quickly at enable and the start-up overshoot stays small.
 Rl1 vdd tap_hi {11.2k*rscale}
-Rl2 tap_hi tap_mid {6.3k*rscale}
-Rl3 tap_mid tap_lo {6.3k*rscale}
+Rl2 tap_hi v_tune {6.3k*rscale}
+Rl3 v_tune tap_lo {6.3k*rscale}
 Rl4 tap_lo lbot {10.8k*rscale} $ 0.4 kOhm short of 0.32 of 35 kOhm for the switch below
 Clb lbot vss {5f*cscale} $ drain of the 12-fin switch
 Nld lbot on vss vss nmos_lvt l=20n nfin=12 $ about 0.4 kOhm on, 1% of the ladder
 Cl_hi tap_hi vss {5p*cscale}
-Cl_mid tap_mid vss {5p*cscale}
+Cl_mid v_tune vss {5p*cscale}
 Cl_lo tap_lo vss {1p*cscale}
 
 * REFERENCE
@@ -107,8 +108,8 @@ Nnbuf nbuf nbuf vss vss nmos_lvt l=40n nfin=2 $ 0.5 uA per fin, the density of t
 Nnbp pbuf nbuf vss vss nmos_lvt l=40n nfin=2 $ copies 1 uA into the PMOS diode
 Npbuf pbuf pbuf vdd vdd pmos_lvt l=40n nfin=2 $ 0.5 uA per fin, the density of the followers' PMOS
 Xfhi tap_hi v_hi nbuf vdd vss hold_follower_n nload=6 nout=96
-Xfmid tap_mid v_mid nbuf vdd vss hold_follower_n
-Xflo tap_lo v_lo pbuf vdd vss hold_follower_p
+Xfmid v_tune v_mid nbuf vdd vss hold_follower_n
+Xflo tap_lo v_lo pbuf on enb vdd vss hold_follower_p
 Rz_hi v_hi zhi {500*rscale}
 Cz_hi zhi vss {5p*cscale}
 Rz_mid v_mid zmid {500*rscale}
@@ -123,7 +124,7 @@ Npzlo v_lo on vdd vdd pmos_lvt l=40n nfin=1 $ pull-up to vdd while disabled
 Cw_enb enb vss {cwire}
 Cw_on on vss {cwire}
 Cw_tap_hi tap_hi vss {cwire}
-Cw_tap_mid tap_mid vss {cwire}
+Cw_v_tune v_tune vss {cwire}
 Cw_tap_lo tap_lo vss {cwire}
 Cw_v_hi v_hi vss {cwire}
 Cw_v_mid v_mid vss {cwire}
@@ -194,7 +195,7 @@ Cw_d d vss {cwire}
 Cw_gn gn vss {cwire}
 .ends
 
-.subckt hold_follower_p in out pbuf vdd vss
+.subckt hold_follower_p in out pbuf on enb vdd vss
 
 * INPUT STAGE
 Npt tail pbuf vdd vdd pmos_lvt l=40n nfin=4 $ 2 uA at the bias density
@@ -208,6 +209,12 @@ Nno out a vss vss nmos_lvt l=40n nfin=32 $ 16 uA quiescent, about 0.3 mA with a 
 Npo out gp vdd vdd pmos_lvt l=40n nfin=32 $ 16 uA quiescent, matches Nno's peak
 Cc a gp {200f*cscale}
 Rb pbuf gp {5meg*rscale}
+
+* DISABLE
+* With the taps and the output at vdd the input pair is off at both sides, so the tail and a
+* would float.
+Npoff tail on vdd vdd pmos_lvt l=40n nfin=1 $ holds the tail at vdd, long for low leakage
+Nnoff a enb vss vss nmos_lvt l=40n nfin=1 $ holds the sink off
 
 * WIRE LOAD
 Cw_tail tail vss {cwire}

@@ -10,12 +10,12 @@ Xpfd ref fb_clk vh1 vh0 up upb dn dnb vdd vss pfd
 * PUMP, FILTER AND BIAS
 Xcp up upb dn dnb ds1 ds0 icp vctrl vdd vss charge_pump
 Xlf vctrl vh1 vh0 v_lo v_mid v_hi vdd vss loop_filter
-Xbias enable nbias icp vswing v_lo v_mid v_hi icmp vdd vss bias_gen
+Xbias enable nbias icp vswing v_lo v_mid v_hi v_tune icmp vdd vss bias_gen
 * comparator bias load until the duty path and vc_monitor use it
 Ncmp icmp icmp vss vss nmos_lvt l=40n nfin=1          $ diode load, 2 uA on one fin
 
 * OSCILLATOR, OUTPUTS AND DIVIDER
-Xvco vctrl v_mid nbias vswing b3 b2 b1 b0 ti3 ti2 ti1 ti0 tq3 tq2 tq1 tq0 clk_i clk_ib clk_q clk_qb div_clk
+Xvco vctrl v_tune nbias vswing b3 b2 b1 b0 ti3 ti2 ti1 ti0 tq3 tq2 tq1 tq0 clk_i clk_ib clk_q clk_qb div_clk
 + vdd vss vco
 Xdiv div_clk ds1 ds0 fb_clk vdd vss divider
 
@@ -28,6 +28,7 @@ Cw_icp icp vss {cwire}
 Cw_vctrl vctrl vss {cwire}
 Cw_lo v_lo vss {cwire}
 Cw_mid v_mid vss {cwire}
+Cw_tune v_tune vss {cwire}
 Cw_hi v_hi vss {cwire}
 Cw_nbias nbias vss {cwire}
 Cw_vswing vswing vss {cwire}
