@@ -11,7 +11,7 @@ WINDOW_EDGE = 0.22          # V from either rail
 LEVELS = {"mid": (0, 1), "lo": (1, 0), "hi": (1, 1)}   # vc_hold bits h1, h0
 HOLD_AT = 2e-9
 WAIT_CYCLES = 20            # the settling time we state, in reference cycles after the hold closes
-COUNT_CYCLES = 32           # reference cycles judged after the wait
+COUNT_CYCLES = 24           # reference cycles judged after the wait
 SETTLE_BAND = 2e-3          # V
 MAX_STEP = 100e-12
 

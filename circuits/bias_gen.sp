@@ -100,7 +100,7 @@ Npsoff vswing on vdd vdd pmos_lvt l=40n nfin=1 $ pull-up to vdd while disabled
 * each level has a class AB follower of its own. v_lo needs PMOS inputs, v_mid and v_hi NMOS inputs.
 * The series RC keeps each follower stable with the hold open. At 125 C the v_hi input pair lets
 * the pull-up's gate fall only to about 0.27 V, so its pull-up has three times the fins at a third
-* of the density.
+* of the density. v_lo has twice the output current, since its follower's gain is lowest at 125 C.
 Npbb1 bb1 vbp vdd vdd pmos_lvt l=40n nfin=1 $ one tenth of a unit leg, 1 uA
 Npbb2 bb2 vbp bb1 vdd pmos_lvt l=40n nfin=1 $ one tenth of a unit leg
 Npbb3 nbuf vbp bb2 vdd pmos_lvt l=40n nfin=1 $ one tenth of a unit leg
@@ -109,7 +109,7 @@ Nnbp pbuf nbuf vss vss nmos_lvt l=40n nfin=2 $ copies 1 uA into the PMOS diode
 Npbuf pbuf pbuf vdd vdd pmos_lvt l=40n nfin=2 $ 0.5 uA per fin, the density of the followers' PMOS
 Xfhi tap_hi v_hi nbuf vdd vss hold_follower_n nload=6 nout=96
 Xfmid v_tune v_mid nbuf vdd vss hold_follower_n
-Xflo tap_lo v_lo pbuf on enb vdd vss hold_follower_p
+Xflo tap_lo v_lo pbuf on enb vdd vss hold_follower_p nout=64
 Rz_hi v_hi zhi {500*rscale}
 Cz_hi zhi vss {5p*cscale}
 Rz_mid v_mid zmid {500*rscale}
@@ -195,7 +195,7 @@ Cw_d d vss {cwire}
 Cw_gn gn vss {cwire}
 .ends
 
-.subckt hold_follower_p in out pbuf on enb vdd vss
+.subckt hold_follower_p in out pbuf on enb vdd vss nout=32
 
 * INPUT STAGE
 Npt tail pbuf vdd vdd pmos_lvt l=40n nfin=4 $ 2 uA at the bias density
@@ -205,8 +205,8 @@ Nnd d d vss vss nmos_lvt l=40n nfin=2 $ 0.5 uA per fin, as Nno
 Nna a d vss vss nmos_lvt l=40n nfin=2 $ matches Nnd
 
 * CLASS AB OUTPUT
-Nno out a vss vss nmos_lvt l=40n nfin=32 $ 16 uA quiescent, about 0.3 mA with a pulled high
-Npo out gp vdd vdd pmos_lvt l=40n nfin=32 $ 16 uA quiescent, matches Nno's peak
+Nno out a vss vss nmos_lvt l=40n nfin={nout} $ 16 uA quiescent at 32 fins
+Npo out gp vdd vdd pmos_lvt l=40n nfin={nout} $ as Nno
 Cc a gp {200f*cscale}
 Rb pbuf gp {5meg*rscale}
 
