@@ -49,7 +49,7 @@ def ring_deck(vdd, runs, vctrl_source=None, method="trap"):
         "* BIAS",
         "ven ensrc 0 {vdd}",
         "ren ensrc enable 1k",
-        "xbias enable nbias ibias_cp vswing v_lo v_mid v_hi ibias_cmp vdda 0 bias_gen",
+        "xbias enable nbias ibias_cp vswing v_lo v_mid v_hi v_tune ibias_cmp vdda 0 bias_gen",
         "Ncp ibias_cp ibias_cp 0 0 nmos_lvt l=40n nfin=4",    # the pump's input leg
         "Ncmp ibias_cmp ibias_cmp 0 0 nmos_lvt l=40n nfin=1",  # the comparator diode of the top level
         "cwenable enable 0 {cwire}",
@@ -57,6 +57,7 @@ def ring_deck(vdd, runs, vctrl_source=None, method="trap"):
         "cwvswing vswing 0 {cwire}",
         "cwvlo v_lo 0 {cwire}",
         "cwvmid v_mid 0 {cwire}",
+        "cwvtune v_tune 0 {cwire}",
         "cwvhi v_hi 0 {cwire}",
         "cwicp ibias_cp 0 {cwire}",
         "cwicmp ibias_cmp 0 {cwire}",
@@ -73,7 +74,7 @@ def ring_deck(vdd, runs, vctrl_source=None, method="trap"):
     lines += [
         "",
         "* RING AND LOADS",
-        "xring vctrl v_mid nbias vswing b3 b2 b1 b0 s1p s1n s2p s2n s3p s3n s4p s4n vddr 0 ring",
+        "xring vctrl v_tune nbias vswing b3 b2 b1 b0 s1p s1n s2p s2n s3p s3n s4p s4n vddr 0 ring",
         "xconvi s1p s1n clki vddc 0 0 0 vddc 0 dse",
         "xconvq s3p s3n clkq vddc 0 0 0 vddc 0 dse",
         "xbufi clki outi outib vddb 0 clk_buf",

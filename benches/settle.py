@@ -54,7 +54,7 @@ def ring_deck(corner, band, before, after, stop, name):
         "* SUPPLY AND BIAS",
         f"Vdd vdd 0 {vdd}",
         f"Ven en 0 {vdd}",
-        "Xbias en nbias icp vswing v_lo v_mid v_hi icmp vdd 0 bias_gen",
+        "Xbias en nbias icp vswing v_lo v_mid v_hi v_tune icmp vdd 0 bias_gen",
         # the pump's input leg and the comparator bias load, as in the top level
         "Nicp icp icp 0 0 nmos_lvt l=40n nfin=4",
         "Ncmp icmp icmp 0 0 nmos_lvt l=40n nfin=1",
@@ -69,7 +69,7 @@ def ring_deck(corner, band, before, after, stop, name):
     lines += [
         "",
         "* RING AND LOADS",
-        "Xring vctrl v_mid nbias vswing b3 b2 b1 b0 s1p s1n s2p s2n s3p s3n s4p s4n vdd 0 ring",
+        "Xring vctrl v_tune nbias vswing b3 b2 b1 b0 s1p s1n s2p s2n s3p s3n s4p s4n vdd 0 ring",
         "Xconvi s1p s1n clki vdd 0 0 0 vdd 0 dse",
         "Xconvq s3p s3n clkq vdd 0 0 0 vdd 0 dse",
         "Xbufi clki outi outib vdd 0 clk_buf",
@@ -83,7 +83,7 @@ def ring_deck(corner, band, before, after, stop, name):
         # the prescaler's clock gates; its dynamic nodes stall the operating point
         "Cdivi divi 0 0.5f",
         "Cdivq divq 0 0.5f",
-        *(f"Cw_{node} {node} 0 {{cwire}}" for node in ("nbias", "vswing", "v_lo", "v_mid", "v_hi", "icp", "icmp", "clki", "clkq")),
+        *(f"Cw_{node} {node} 0 {{cwire}}" for node in ("nbias", "vswing", "v_lo", "v_mid", "v_hi", "v_tune", "icp", "icmp", "clki", "clkq")),
         "",
         "* START-UP",
         f"Vkick kick 0 PULSE(0 {vdd} 5p 15p 15p 1 2)",
@@ -353,10 +353,10 @@ def settle_deck(corner, fit, phase0, cycles, tstop, raw, extra=()):
         "Xpfd ref fb open pfdh up upb dn dnb vdd 0 pfd",
         "Xcp up upb dn dnb ds1 ds0 icp vctrl vdd 0 charge_pump",
         "Xlf vctrl open open v_lo v_mid v_hi vdd 0 loop_filter",
-        "Xbias en nbias icp vswing v_lo v_mid v_hi icmp vdd 0 bias_gen",
+        "Xbias en nbias icp vswing v_lo v_mid v_hi v_tune icmp vdd 0 bias_gen",
         "Ncmp icmp icmp 0 0 nmos_lvt l=40n nfin=1",
         # tune_vi is the oscillator's load on vctrl
-        "Xtune vctrl v_mid nbias vfine vdd 0 tune_vi",
+        "Xtune vctrl v_tune nbias vfine vdd 0 tune_vi",
         "",
         "* OSCILLATOR AND DIVIDERS",
         f"Xosc vctrl fb vdd 0 settle_stand_in f0={F_TARGET:.6e} v0={fit['vctrl']:.6f} kvco={fit['kvco']:.6e} "
@@ -368,7 +368,7 @@ def settle_deck(corner, fit, phase0, cycles, tstop, raw, extra=()):
         "* WIRE LOAD",
     ]
     lines += [f"Cw_{node} {node} 0 {{cwire}}" for node in
-              ("ref", "up", "upb", "dn", "dnb", "icp", "vctrl", "v_lo", "v_mid", "v_hi", "nbias", "vswing",
+              ("ref", "up", "upb", "dn", "dnb", "icp", "vctrl", "v_lo", "v_mid", "v_hi", "v_tune", "nbias", "vswing",
                "icmp", "fb")]
     lines += [
         # With the default chgtol of 10 fC, steps of 5 ps and more crossed the PFD's 5 ps edges and
