@@ -29,6 +29,24 @@ def design(n=16, rscale=1.0, cscale=1.0, kvco=1.5e9, r=4e3, c1=28e-12):
                 c2=c1 * cscale / 10, kvco=kvco)
 
 
+def measured(params, n, band, kvco=None, vctrl=None, r=None, c1=None):
+    """The loop of a measured parameter set (model.edge.Params) at N in a band.
+
+    The pump current is the mean of up and down at the locked vctrl, and the gain is the local
+    one (the band curve's slope there unless a measured kvco is given). r and c1 replace the
+    filter's values at the corner, with C2 kept at the same share of C1.
+    """
+    if vctrl is None:
+        vctrl = params.locked_vctrl(band, n)
+        if vctrl is None:
+            raise ValueError(f"band {band} cannot reach {n} times the reference")
+    up, down = params.pump_currents(n, vctrl)
+    c1 = params.c1 if c1 is None else c1
+    return Loop(n=n, icp=0.5 * (up + down), r=params.r if r is None else r, c1=c1,
+                c2=c1 * params.c2 / params.c1, kvco=params.kvco(band, vctrl) if kvco is None else kvco,
+                replica_pole=params.replica_pole_hz, f_ref=F_REF)
+
+
 # TRANSFER FUNCTIONS
 
 def filter_impedance(loop, s):

@@ -1,3 +1,5 @@
+import os
+
 import numpy as np
 import pytest
 
@@ -40,3 +42,24 @@ def test_error_sign_follows_the_step():
     t = np.arange(0, 8) * loop.t_ref
     assert loop_model.phase_error(loop, t, 25e-12, 0.0)[1] > 0
     assert loop_model.phase_error(loop, t, -25e-12, 0.0)[1] < 0
+
+
+# MEASURED PARAMETERS
+
+def test_measured_loop_takes_the_pump_at_the_locked_vctrl():
+    from model import edge
+    params = edge.load(os.path.join(os.path.dirname(__file__), "cases", "edge_params.json"))
+    loop = loop_model.measured(params, 16, 8)
+    assert loop.icp == pytest.approx(80e-6)
+    assert loop.kvco == pytest.approx(2.0e9, rel=1e-6)
+    assert loop.replica_pole == pytest.approx(500e6)
+    assert loop.c2 == pytest.approx(2.8e-12)
+    wider = loop_model.measured(params, 16, 8, kvco=4.0e9)
+    assert loop_model.closed_loop_bandwidth(wider) > 1.5 * loop_model.closed_loop_bandwidth(loop)
+
+
+def test_measured_loop_refuses_an_unreachable_band():
+    from model import edge
+    params = edge.load(os.path.join(os.path.dirname(__file__), "cases", "edge_params.json"))
+    with pytest.raises(ValueError):
+        loop_model.measured(params, 12, 15)

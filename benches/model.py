@@ -1,0 +1,176 @@
+import json
+import os
+import resource
+import sys
+import time
+
+import numpy as np
+
+from benches import blocks, spice
+from model import edge, search
+from model import loop as loop_model
+
+PARAMS_FILE = "model_params.json"
+DIV_SELS = {12: 0, 14: 1, 16: 2}
+GUESS_POLE_HZ = 300e6       # used by the search only, before the steps give the pole
+
+
+# MEASURE AND FIT
+
+def measure_blocks(corner, folder):
+    netlist = os.environ.get("SIGNOFF_NETLIST", "")
+    loop_filter = blocks.filter_values(netlist, corner["rscale"], corner["cscale"])
+    pump, levels = blocks.pump_and_levels(corner, folder)
+    width = blocks.pfd_width(corner, folder)
+    delay = blocks.divider_delay(corner, folder)
+    settle, hold_cases = blocks.hold_settling(corner, folder, levels)
+    bands = blocks.band_table(corner, folder, levels["v_mid"])
+    vdd = corner["vdd"]
+    data = {
+        "corner": corner["name"],
+        "generated": "by the model bench (benches/model.py) from block simulations at this corner",
+        "runs": [f"signoff sim signoff/lizard_quad.toml model --corner {corner['name']}"],
+        "vdd": vdd,
+        "window": [blocks.WINDOW_EDGE, vdd - blocks.WINDOW_EDGE],
+        "hold": {**levels, "settle_s": settle},
+        "filter": {key: loop_filter[key] for key in ("r_ohm", "c1_f", "c2_f")},
+        "pump": pump,
+        "pfd": {"both_high_s": width},
+        "ring": {"vctrl_v": bands["vctrl_v"], "band_hz": bands["band_hz"], "replica_pole_hz": GUESS_POLE_HZ},
+        "divider": {"delay_s": delay},
+    }
+    extra = {"filter": loop_filter, "hold_cases": hold_cases, "ring_retried_runs": bands["retried_runs"],
+             "ring_longer_runs": bands["longer_runs"]}
+    return data, extra
+
+
+def fit_step(corner, folder, params, band, n):
+    """Replica lag and local gain from a vctrl step around the locked vctrl of a band."""
+    vctrl = params.locked_vctrl(band, n)
+    if vctrl is None:
+        raise spice.SimulationError(f"band {band} cannot reach {n} times the reference")
+    return {"band": band, "n": n, "vctrl_v": vctrl, **blocks.ring_step(corner, folder, band, vctrl, f"step_{n}")}
+
+
+def drift_pct(fresh, committed):
+    """Largest relative difference between two parameter sets, in percent."""
+    pairs = [
+        (fresh.band_hz, committed.band_hz),
+        (fresh.reset_width_s, committed.reset_width_s),
+        (fresh.divider_delay_s, committed.divider_delay_s),
+        (fresh.replica_pole_hz, committed.replica_pole_hz),
+        (fresh.hold_settle_s, committed.hold_settle_s),
+        (fresh.r, committed.r),
+        (fresh.c1, committed.c1),
+        (fresh.c2, committed.c2),
+    ]
+    pairs += [(fresh.vc_hold_levels[k], committed.vc_hold_levels[k]) for k in fresh.vc_hold_levels]
+    low, high = fresh.window
+    inside = np.linspace(low, high, 27)
+    for n in fresh.pump_up:
+        for a, b in ((fresh.pump_up, committed.pump_up), (fresh.pump_down, committed.pump_down)):
+            pairs.append((np.interp(inside, fresh.pump_vctrl, a[n]), np.interp(inside, committed.pump_vctrl, b[n])))
+    worst = 0.0
+    for a, b in pairs:
+        a, b = np.asarray(a, dtype=float), np.asarray(b, dtype=float)
+        if a.shape != b.shape:
+            return float("inf")
+        worst = max(worst, float(np.max(np.abs(a - b) / np.abs(b))))
+    return 100.0 * worst
+
+
+# LOOP FIGURES
+
+def run(corner, folder):
+    start = time.time()
+    data, extra = measure_blocks(corner, folder)
+    first = edge.Params.from_dict(data)
+
+    # band search on the measured table at every N
+    outcomes = {n: search.reset_to_lock(first, DIV_SELS[n]) for n in DIV_SELS}
+    failed = [n for n, outcome in outcomes.items() if outcome.cal_fail or not outcome.locked]
+    if failed:
+        raise spice.SimulationError(f"the model does not lock at N = {failed}")
+    # The replica lag is taken in the band that the search picks at N = 16.
+    step = fit_step(corner, folder, first, outcomes[16].band, 16)
+    if not step["lag_s"] > 0:
+        raise spice.SimulationError(f"replica lag {step['lag_s']:.3g} s is not positive")
+    data["ring"]["replica_pole_hz"] = 1.0 / (2 * np.pi * step["lag_s"])
+    data["ring"]["step"] = {key: float(value) for key, value in step.items()}
+    params = edge.Params.from_dict(data)
+    with open(os.path.join(folder, PARAMS_FILE), "w") as handle:
+        json.dump(data, handle, indent=1)
+
+    # figures at every N
+    low, high = params.window
+    rows = {}
+    for n, outcome in outcomes.items():
+        vctrl = params.locked_vctrl(outcome.band, n)
+        loop = loop_model.measured(params, n, outcome.band, vctrl=vctrl)
+        rows[n] = {
+            "band": outcome.band,
+            "vctrl": vctrl,
+            "margin": min(vctrl - low, high - vctrl),
+            "bw": loop_model.closed_loop_bandwidth(loop),
+            "pm": loop_model.phase_margin_deg(loop),
+            "icp": loop.icp,
+            "kvco": loop.kvco,
+            "lock_s": outcome.reset_to_lock_s,
+            "searches": outcome.searches,
+            "nearest_end": outcome.nearest_end,
+        }
+
+    print(f"bw_min_mhz = {min(r['bw'] for r in rows.values()) / 1e6:.3f}")
+    print(f"bw_max_mhz = {max(r['bw'] for r in rows.values()) / 1e6:.3f}")
+    print(f"pm_min_deg = {min(r['pm'] for r in rows.values()):.2f}")
+    print(f"window_margin_mv = {min(r['margin'] for r in rows.values()) * 1e3:.2f}")
+    print(f"reset_to_lock_us = {max(r['lock_s'] for r in rows.values()) * 1e6:.3f}")
+    for n, r in rows.items():
+        print(f"n{n}_band = {r['band']}")
+        print(f"n{n}_vctrl_v = {r['vctrl']:.4f}")
+        print(f"n{n}_bw_mhz = {r['bw'] / 1e6:.3f}")
+        print(f"n{n}_pm_deg = {r['pm']:.2f}")
+        print(f"n{n}_icp_ua = {r['icp'] * 1e6:.2f}")
+        print(f"n{n}_kvco_ghz_per_v = {r['kvco'] / 1e9:.4f}")
+        print(f"n{n}_reset_to_lock_us = {r['lock_s'] * 1e6:.3f}")
+        print(f"n{n}_searches = {r['searches']}")
+        print(f"n{n}_pull_in_window_margin_mv = {r['nearest_end'] * 1e3:.1f}")
+    print(f"replica_pole_mhz = {params.replica_pole_hz / 1e6:.1f}")
+    print(f"step_kvco_ghz_per_v = {step['kvco_hz_per_v'] / 1e9:.4f}")
+    print(f"step_kvco_table_ghz_per_v = {params.kvco(step['band'], 0.5 * (step['vctrl_before_v'] + step['vctrl_after_v'])) / 1e9:.4f}")
+    print(f"pfd_both_high_ps = {params.reset_width_s * 1e12:.2f}")
+    print(f"divider_delay_ps = {params.divider_delay_s * 1e12:.2f}")
+    print(f"hold_settle_ns = {params.hold_settle_s * 1e9:.1f}")
+    for name, case in extra["hold_cases"].items():
+        print(f"{name}_left_after_wait_pct = {100 * case['left_after_wait']:.1f}")
+    for key in ("v_lo", "v_mid", "v_hi"):
+        print(f"{key}_v = {params.vc_hold_levels[key]:.4f}")
+    print(f"filter_r_kohm = {params.r / 1e3:.3f}")
+    print(f"filter_c1_pf = {params.c1 * 1e12:.3f}")
+    print(f"ring_retried_runs = {extra['ring_retried_runs']}")
+    print(f"ring_longer_runs = {extra['ring_longer_runs']}")
+    print(f"model_wall_s = {time.time() - start:.1f}")
+
+    try:
+        committed = edge.load(corner["name"])
+    except edge.ParameterError as error:
+        raise spice.SimulationError(f"no committed parameter set to compare with: {error}") from None
+    print(f"params_drift_pct = {drift_pct(params, committed):.2f}")
+
+
+def main():
+    try:
+        corner = spice.corner()
+        folder = spice.work_dir()
+        run(corner, folder)
+    except (spice.SimulationError, edge.ParameterError, ValueError) as failure:
+        print(f"model bench failed: {failure}", file=sys.stderr)
+        return 1
+    finally:
+        usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+        print(f"spice_cpu_s = {usage.ru_utime + usage.ru_stime:.1f}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
