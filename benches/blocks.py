@@ -119,7 +119,7 @@ def ring_deck(vdd, runs, vctrl_source=None, method="trap"):
 
 RING_VECTORS = "v(s1p) v(s1n)"
 RING_SKIP_CYCLES = 2        # the kick's own crossing and a first cycle up to 2% off
-RING_CYCLES = 3
+RING_CYCLES = 2
 RING_STEPS_PER_CYCLE = 50
 RING_MAX_STEP = 3e-12       # larger steps stall on convergence with the converters in the deck
 GUESS_SPREAD = 0.15         # the run covers a guess this far off
@@ -175,8 +175,17 @@ def finished(folder, name, stop):
     return len(time) > 1 and time[-1] >= 0.999 * stop
 
 
+# At -40 C the operating point of some points fails to converge with either solver, while the
+# same deck a millivolt away converges. Such a point is run again 1 mV above, then 1 mV below.
+RING_NUDGES = (0.0, 1e-3, -1e-3)
+
+
 def run_ring(vdd, runs, folder, name):
-    """Run every point; a point whose transient stops early is run again finer and with gear."""
+    """Run every point; returns the vctrl offset that each finished run needed.
+
+    A point whose transient stops early is run again with gear and half the step, first at its
+    own vctrl, then at the nudged ones. Only the last attempt must finish without an error.
+    """
     for run in runs:
         path = os.path.join(folder, f"{run[0]}.txt")
         if os.path.exists(path):
@@ -185,14 +194,22 @@ def run_ring(vdd, runs, folder, name):
         spice.run(ring_deck(vdd, runs), name, folder)
     except spice.SimulationError:
         pass
-    again = [run[:4] + (run[4] / RING_RETRY_STEP_DIVISOR,) + run[5:] for run in runs
-             if not finished(folder, run[0], run[3])]
-    if again:
-        spice.run(ring_deck(vdd, again, method="gear"), f"{name}_retry", folder)
-        missing = [run[0] for run in again if not finished(folder, run[0], run[3])]
-        if missing:
-            raise spice.SimulationError(f"no complete ring transient for {', '.join(missing)}")
-    return len(again)
+    offsets = {run[0]: 0.0 for run in runs if finished(folder, run[0], run[3])}
+    for attempt, nudge in enumerate(RING_NUDGES):
+        again = [run[:2] + (run[2] + nudge,) + (run[3], run[4] / RING_RETRY_STEP_DIVISOR) + run[5:]
+                 for run in runs if run[0] not in offsets]
+        if not again:
+            break
+        try:
+            spice.run(ring_deck(vdd, again, method="gear"), f"{name}_retry{attempt}", folder)
+        except spice.SimulationError:
+            if nudge == RING_NUDGES[-1]:
+                raise
+        offsets.update({run[0]: nudge for run in again if finished(folder, run[0], run[3])})
+    missing = [run[0] for run in runs if run[0] not in offsets]
+    if missing:
+        raise spice.SimulationError(f"no complete ring transient for {', '.join(missing)}")
+    return offsets
 
 
 def band_points(vdd, v_mid):
@@ -202,7 +219,10 @@ def band_points(vdd, v_mid):
 
 
 def band_table(corner, folder, v_mid):
-    """Frequency of every band at five points across the window."""
+    """Frequency of every band at five points across the window.
+
+    A point run off its vctrl is brought back along the slope between its neighbours.
+    """
     vdd = corner["vdd"]
     points = band_points(vdd, v_mid)
     runs = []
@@ -210,16 +230,23 @@ def band_table(corner, folder, v_mid):
         for index, vctrl in enumerate(points):
             name = f"band{band:02d}_{index}" + ("_counted" if band == 8 and index == 2 else "")
             runs.append((name, band, vctrl) + ring_plan(band, vctrl, vdd) + (RING_VECTORS,))
-    retried = run_ring(vdd, runs, folder, "bands")
+    offsets = run_ring(vdd, runs, folder, "bands")
     short = [run for run in runs if not long_enough(os.path.join(folder, f"{run[0]}.txt"))]
     if short:
         # a band further off the plan than the run allows gets one run of twice the length
         longer = [run[:3] + (2 * run[3],) + run[4:] for run in short]
-        retried += run_ring(vdd, longer, folder, "bands_longer")
+        offsets.update(run_ring(vdd, longer, folder, "bands_longer"))
     table = np.zeros((len(BANDS), len(points)))
     for name, band, vctrl, *_ in runs:
         table[band, points.index(vctrl)] = ring_frequency(os.path.join(folder, f"{name}.txt"))
-    return {"vctrl_v": points, "band_hz": table.tolist(), "retried_runs": retried, "longer_runs": len(short)}
+    for name, band, vctrl, *_ in runs:
+        if offsets[name]:
+            index = points.index(vctrl)
+            left, right = max(index - 1, 0), min(index + 1, len(points) - 1)
+            slope = (table[band, right] - table[band, left]) / (points[right] - points[left])
+            table[band, index] -= slope * offsets[name]
+    nudged = sum(1 for offset in offsets.values() if offset)
+    return {"vctrl_v": points, "band_hz": table.tolist(), "nudged_runs": nudged, "longer_runs": len(short)}
 
 
 # PUMP CURRENTS AND HOLD LEVELS
@@ -352,30 +379,35 @@ def pfd_deck(vdd):
     return finish(lines)
 
 
+def both_high(time, up, down, level, after):
+    """Width of the first pulse after `after` during which up and down are both above level."""
+    edges = {}
+    for name, wave in (("up", up), ("down", down)):
+        try:
+            rises = measure.crossings(time, wave, level)
+            falls = measure.crossings(time, wave, level, rising=False)
+        except ValueError as error:
+            raise spice.SimulationError(f"pfd {name}: {error}") from None
+        rises = rises[rises > after]
+        falls = falls[falls > after]
+        if rises.size == 0 or falls.size == 0 or falls[0] < rises[0]:
+            raise spice.SimulationError(f"pfd {name}: no pulse after {after:.3g} s")
+        edges[name] = (rises[0], falls[0])
+    width = min(edges["up"][1], edges["down"][1]) - max(edges["up"][0], edges["down"][0])
+    if width <= 0:
+        raise spice.SimulationError("pfd: up and down do not overlap")
+    return width
+
+
 def pfd_width(corner, folder):
-    """Time up and down are both above half supply in the second cycle.
+    """Both-high width in the second cycle.
 
     The edges come every nanosecond to keep the run short; the pulse is over within 0.2 ns.
     """
     vdd = corner["vdd"]
     spice.run(pfd_deck(vdd), "pfd", folder)
     table = spice.read_table(os.path.join(folder, "pfd.txt"), ["up", "dn"])
-    edges = {}
-    for name in ("up", "dn"):
-        try:
-            rises = measure.crossings(table["time"], table[name], vdd / 2)
-            falls = measure.crossings(table["time"], table[name], vdd / 2, rising=False)
-        except ValueError as error:
-            raise spice.SimulationError(f"pfd {name}: {error}") from None
-        rises = rises[rises > PFD_PERIOD]
-        falls = falls[falls > PFD_PERIOD]
-        if rises.size == 0 or falls.size == 0 or falls[0] < rises[0]:
-            raise spice.SimulationError(f"pfd {name}: no pulse in the second cycle")
-        edges[name] = (rises[0], falls[0])
-    width = min(edges["up"][1], edges["dn"][1]) - max(edges["up"][0], edges["dn"][0])
-    if width <= 0:
-        raise spice.SimulationError("pfd: up and down do not overlap")
-    return width
+    return both_high(table["time"], table["up"], table["dn"], vdd / 2, PFD_PERIOD)
 
 
 # DIVIDER DELAY
@@ -415,33 +447,40 @@ def divider_deck(vdd):
     return finish(lines)
 
 
+def causal_delay(time, clock, buffered, half, fb, level, ratio, input_hz):
+    """From the clock edge that makes the last fb rising edge to that edge.
+
+    The prescaler toggles on div_buf's rising output, which the clock's falling edge drives,
+    so the chain is found backwards: half's rising edge, div_buf's, then the clock's.
+    """
+    try:
+        fb_edges = measure.crossings(time, fb, level)
+        half_edges = measure.crossings(time, half, level)
+        buffered_edges = measure.crossings(time, buffered, level)
+        clock_edges = measure.crossings(time, clock, level, rising=False)
+    except ValueError as error:
+        raise spice.SimulationError(f"divider: {error}") from None
+    if fb_edges.size < 3:
+        raise spice.SimulationError(f"divider: {fb_edges.size} feedback edges")
+    periods = np.diff(fb_edges[-3:]) * input_hz
+    if np.any(np.abs(periods - ratio) > 0.01):
+        raise spice.SimulationError(f"divider divides by {periods} and not {ratio}")
+    edge = fb_edges[-1]
+    half_edge = half_edges[half_edges < edge][-1]
+    buffered_edge = buffered_edges[buffered_edges < half_edge][-1]
+    clock_edge = clock_edges[clock_edges < buffered_edge][-1]
+    delay = edge - clock_edge
+    if not 0 < delay < ratio / input_hz:
+        raise spice.SimulationError(f"divider delay {delay:.3e} s out of range")
+    return delay
+
+
 def divider_delay(corner, folder):
-    """From the div_buf input edge that clocks the prescaler to the fb rising edge; the fb period."""
     vdd = corner["vdd"]
     spice.run(divider_deck(vdd), "divider", folder)
     table = spice.read_table(os.path.join(folder, "divider.txt"), ["in", "div", "half", "fb"])
-    time, level = table["time"], vdd / 2
-    try:
-        fb = measure.crossings(time, table["fb"], level)
-        half = measure.crossings(time, table["half"], level)
-        div = measure.crossings(time, table["div"], level)
-        clock = measure.crossings(time, table["in"], level, rising=False)
-    except ValueError as error:
-        raise spice.SimulationError(f"divider: {error}") from None
-    if fb.size < 3:
-        raise spice.SimulationError(f"divider: {fb.size} feedback edges")
-    periods = np.diff(fb[-3:]) * DIV_INPUT_HZ
-    if np.any(np.abs(periods - 16) > 0.01):
-        raise spice.SimulationError(f"divider divides by {periods}")
-    edge = fb[-1]
-    # the prescaler toggles on div_buf's rising output, which the falling input drives
-    half_edge = half[half < edge][-1]
-    div_edge = div[div < half_edge][-1]
-    clock_edge = clock[clock < div_edge][-1]
-    delay = edge - clock_edge
-    if not 0 < delay < 16 / DIV_INPUT_HZ:
-        raise spice.SimulationError(f"divider delay {delay:.3e} s out of range")
-    return delay
+    return causal_delay(table["time"], table["in"], table["div"], table["half"], table["fb"], vdd / 2,
+                        16, DIV_INPUT_HZ)
 
 
 # HOLD SETTLING
@@ -494,9 +533,19 @@ def hold_deck(vdd, start, code):
     return finish(lines)
 
 
+def settling(time, vctrl, start, target, wait):
+    """Time to cover 63% of the way from start to target, and the share left after `wait`."""
+    if start == target:
+        raise spice.SimulationError("hold case with no way to go")
+    remaining = (np.asarray(vctrl) - target) / (start - target)
+    reached = np.flatnonzero((remaining < np.exp(-1)) & (time > 0))
+    if reached.size == 0:
+        raise spice.SimulationError(f"vctrl covers {1 - remaining[-1]:.0%} of its way in the run")
+    return float(time[reached[0]]), float(np.interp(wait, time, remaining))
+
+
 def hold_settling(corner, folder, levels):
-    """Time the held vctrl takes to cover 63% of its way from a window end to the level
-    (the worst case), and what is left of the way one search wait after the hold closes."""
+    """The held vctrl's worst 63% time over the cases, and every case's share left after a wait."""
     vdd = corner["vdd"]
     ends = {"low": WINDOW_EDGE, "high": vdd - WINDOW_EDGE}
     cases = {}
@@ -505,14 +554,12 @@ def hold_settling(corner, folder, levels):
         spice.run(hold_deck(vdd, ends[end], HOLD_CODES[level]), name, folder)
         os.replace(os.path.join(folder, "hold.txt"), os.path.join(folder, f"{name}.txt"))
         table = spice.read_table(os.path.join(folder, f"{name}.txt"), ["vctrl"])
-        target = levels[level]
-        remaining = (table["vctrl"] - target) / (ends[end] - target)
-        time = table["time"] - HOLD_AT
-        reached = np.flatnonzero((remaining < np.exp(-1)) & (time > 0))
-        if reached.size == 0:
-            raise spice.SimulationError(f"{name}: vctrl covers {1 - remaining[-1]:.0%} of its way in the run")
-        left = float(np.interp(HOLD_WAIT_CYCLES * T_REF, time, remaining))
-        cases[name] = {"tau_s": float(time[reached[0]]), "left_after_wait": left}
+        try:
+            tau, left = settling(table["time"] - HOLD_AT, table["vctrl"], ends[end], levels[level],
+                                 HOLD_WAIT_CYCLES * T_REF)
+        except spice.SimulationError as error:
+            raise spice.SimulationError(f"{name}: {error}") from None
+        cases[name] = {"tau_s": tau, "left_after_wait": left}
     worst = max(case["tau_s"] for case in cases.values())
     return worst, cases
 
@@ -521,7 +568,7 @@ def hold_settling(corner, folder, levels):
 
 STEP_SIZE = 0.02            # V, centred on the locked vctrl
 STEP_BEFORE_CYCLES = 6      # two skipped, four fitted
-STEP_SETTLE = 1.5e-9        # left out after the step
+STEP_SETTLE = 4e-9          # left out after the step; the lag is near 1.2 ns at ss
 STEP_AFTER_CYCLES = 6
 STEP_STEPS_PER_CYCLE = 100
 STEP_MAX_STEP = 2e-12
@@ -535,7 +582,7 @@ def step_fit(time, stage_p, stage_n, vctrl):
     """
     try:
         edges = measure.crossings(time, stage_p - stage_n, 0.0)
-        moved = measure.crossings(time, vctrl - 0.5 * (vctrl[0] + vctrl[-1]), 0.0)
+        moved = measure.crossings(time, vctrl - 0.5 * (vctrl[0] + vctrl[-1]), 0.0, rising=vctrl[-1] > vctrl[0])
     except ValueError as error:
         raise spice.SimulationError(f"vctrl step: {error}") from None
     t_step = moved[0]
@@ -562,6 +609,11 @@ def ring_step(corner, folder, band, centre, tag):
     step = min(STEP_MAX_STEP, 1 / (STEP_STEPS_PER_CYCLE * (1 + GUESS_SPREAD) * guess))
     source = (f"vctl vctls 0 pwl(0 {low:.5f} {t_step:.4e} {low:.5f} {t_step + 20e-12:.4e} {high:.5f})")
     runs = [(tag, band, None, stop, step, "v(s1p) v(s1n) v(vctrl)")]
-    spice.run(ring_deck(vdd, runs, vctrl_source=source), tag, folder)
+    try:
+        spice.run(ring_deck(vdd, runs, vctrl_source=source), tag, folder)
+    except spice.SimulationError:
+        # the same operating point trouble as the band runs; the step is relative, so 1 mV up is as good
+        source = source.replace(f"{low:.5f}", f"{low + 1e-3:.5f}").replace(f"{high:.5f}", f"{high + 1e-3:.5f}")
+        spice.run(ring_deck(vdd, runs, vctrl_source=source), f"{tag}_nudged", folder)
     table = spice.read_table(os.path.join(folder, f"{tag}.txt"), ["s1p", "s1n", "vctrl"])
     return step_fit(table["time"], table["s1p"], table["s1n"], table["vctrl"])

@@ -39,7 +39,7 @@ def measure_blocks(corner, folder):
         "ring": {"vctrl_v": bands["vctrl_v"], "band_hz": bands["band_hz"], "replica_pole_hz": GUESS_POLE_HZ},
         "divider": {"delay_s": delay},
     }
-    extra = {"filter": loop_filter, "hold_cases": hold_cases, "ring_retried_runs": bands["retried_runs"],
+    extra = {"filter": loop_filter, "hold_cases": hold_cases, "ring_nudged_runs": bands["nudged_runs"],
              "ring_longer_runs": bands["longer_runs"]}
     return data, extra
 
@@ -147,7 +147,7 @@ def run(corner, folder):
         print(f"{key}_v = {params.vc_hold_levels[key]:.4f}")
     print(f"filter_r_kohm = {params.r / 1e3:.3f}")
     print(f"filter_c1_pf = {params.c1 * 1e12:.3f}")
-    print(f"ring_retried_runs = {extra['ring_retried_runs']}")
+    print(f"ring_nudged_runs = {extra['ring_nudged_runs']}")
     print(f"ring_longer_runs = {extra['ring_longer_runs']}")
     print(f"model_wall_s = {time.time() - start:.1f}")
 

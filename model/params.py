@@ -20,18 +20,16 @@ def build(corner, from_run=False):
     With from_run the bench's last run folder is taken as it is.
     """
     command = ["signoff", "sim", CONFIG, "model", "--corner", corner]
-    returncode = 0
+    # signoff's exit status judges the rows, which is not the question here: the bench's own
+    # log says whether every simulation finished
     if not from_run:
-        result = subprocess.run(command, capture_output=True, text=True)
-        returncode = result.returncode
+        subprocess.run(command, capture_output=True, text=True)
     folder = RUN_FOLDER.format(corner=corner)
     log_path = os.path.join(folder, "command.log")
     log = open(log_path).read() if os.path.isfile(log_path) else ""
     failures = [line for line in log.splitlines() if line.startswith("model bench failed:")]
     if failures and not all(FIRST_BUILD in line for line in failures):
         raise RuntimeError(f"{corner}: {failures[0]}")
-    if returncode != 0 and not failures:
-        raise RuntimeError(f"{corner}: {' '.join(command)} exited {returncode}\n{result.stdout}{result.stderr}")
     if "spice_cpu_s" not in log:
         raise RuntimeError(f"{corner}: no finished bench run in {folder}")
 

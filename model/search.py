@@ -31,11 +31,13 @@ class Outcome:
 class Sequencer:
     """The start-up sequence and band search of the logic, run on the edge model."""
 
-    def __init__(self, params, div_sel, hold_wait=HOLD_WAIT, frequency_scale=1.0):
+    def __init__(self, params, div_sel, hold_wait=HOLD_WAIT, frequency_scale=1.0, start_vctrl=0.0):
         self.params = params
         self.hold_wait = hold_wait
         self.loop = edge.EdgeLoop(params, band=0, div_sel=div_sel, vc_hold=1)
         self.loop.frequency_scale = frequency_scale
+        # the filter starts discharged and the hold pulls it up during the bias wait
+        self.loop.v_c1 = self.loop.vctrl = self.loop.v_ring = start_vctrl
         self.cycles = 0
         self.counts = []
         self.nearest_end = float("inf")

@@ -1,0 +1,63 @@
+import copy
+import json
+import os
+
+import pytest
+
+from model import edge, search
+
+CASE = os.path.join(os.path.dirname(__file__), "cases", "edge_params.json")
+
+
+@pytest.fixture(scope="module")
+def data():
+    with open(CASE) as handle:
+        return json.load(handle)
+
+
+@pytest.fixture(scope="module")
+def params(data):
+    return edge.Params.from_dict(data)
+
+
+# The test set's band b gives 2.0 + 0.25 b GHz at v_mid, so N = 12, 14 and 16 sit exactly in
+# bands 4, 6 and 8 at v_mid.
+@pytest.mark.parametrize("div_sel, band", [(0, 4), (1, 6), (2, 8)])
+def test_search_finds_the_band_and_locks(params, div_sel, band):
+    outcome = search.reset_to_lock(params, div_sel)
+    assert (outcome.band, outcome.cal_fail, outcome.locked) == (band, False, True)
+    assert outcome.vctrl == pytest.approx(params.vc_hold_levels["v_mid"], abs=2e-3)
+    coarse = [count for count in outcome.counts if count[2] == search.COARSE]
+    assert [entry[0] for entry in coarse][0] == 8
+
+
+def test_binary_search_takes_the_nearer_of_b_and_b_plus_1(params):
+    # 0.6 of a band step above band 4 at v_mid: the binary search keeps 4 and the fine count picks 5
+    scale = (12 * edge.F_REF) / (2.0e9 + 0.25e9 * 4.6)
+    outcome = search.reset_to_lock(params, 0, frequency_scale=scale)
+    assert outcome.band == 5
+    assert outcome.locked
+    scale = (12 * edge.F_REF) / (2.0e9 + 0.25e9 * 4.4)
+    assert search.reset_to_lock(params, 0, frequency_scale=scale).band == 4
+
+
+def test_lock_time_counts_every_wait(params):
+    outcome = search.reset_to_lock(params, 2)
+    least = (search.BIAS_WAIT + 4 * (search.HOLD_WAIT + search.COARSE) + 2 * (search.HOLD_WAIT + search.FINE)
+             + search.LOCK_WINDOWS * search.LOCK_WINDOW)
+    assert outcome.cycles >= least
+    assert outcome.reset_to_lock_s == pytest.approx(outcome.cycles * 4e-9)
+
+
+@pytest.mark.parametrize("div_sel, scale, band", [(0, 2.0, 0), (2, 0.5, 15)])
+def test_calibration_fails_beyond_every_band(params, div_sel, scale, band):
+    outcome = search.reset_to_lock(params, div_sel, frequency_scale=scale)
+    assert (outcome.band, outcome.cal_fail, outcome.locked) == (band, True, False)
+    assert outcome.counts[-1][1] == (2 if band == 0 else 3)
+
+
+def test_no_cal_fail_when_band_0_reaches_at_v_lo(params):
+    # band 0 is fast at v_mid but slow enough at v_lo (2.0 - 0.3 GHz against 3.0 GHz / 1.3)
+    outcome = search.reset_to_lock(params, 0, frequency_scale=1.6)
+    assert outcome.band == 0
+    assert not outcome.cal_fail
