@@ -6,7 +6,7 @@ import time
 
 import numpy as np
 
-from benches import blocks, spice
+from benches import blocks, measure, spice
 from model import edge, search
 from model import loop as loop_model
 
@@ -81,6 +81,25 @@ def drift_pct(fresh, committed):
 
 # LOOP FIGURES
 
+STEP_PS = 40.0
+STEP_CYCLES = 300
+
+
+def edge_against_linear(params, n, band):
+    """Largest difference of the edge model's and the linear model's error after a reference
+    step, as a share of the step."""
+    loop = edge.EdgeLoop.in_lock(params, band, DIV_SELS[n])
+    loop.shift_reference(STEP_PS * 1e-12)
+    references = [loop.time + STEP_PS * 1e-12]
+    feedback = []
+    for _ in range(STEP_CYCLES):
+        feedback += loop.run_reference_cycle()
+        references.append(loop.time)
+    times, errors = measure.phase_errors(np.array(references), np.array(feedback))
+    linear = -loop_model.phase_error(loop_model.measured(params, n, band), times - times[0], STEP_PS * 1e-12, 0.0)
+    return 100 * np.max(np.abs(errors - linear)) / (STEP_PS * 1e-12)
+
+
 def run(corner, folder):
     start = time.time()
     data, extra = measure_blocks(corner, folder)
@@ -118,6 +137,7 @@ def run(corner, folder):
             "lock_s": outcome.reset_to_lock_s,
             "searches": outcome.searches,
             "nearest_end": outcome.nearest_end,
+            "agreement": edge_against_linear(params, n, outcome.band),
         }
 
     print(f"bw_min_mhz = {min(r['bw'] for r in rows.values()) / 1e6:.3f}")
@@ -135,6 +155,7 @@ def run(corner, folder):
         print(f"n{n}_reset_to_lock_us = {r['lock_s'] * 1e6:.3f}")
         print(f"n{n}_searches = {r['searches']}")
         print(f"n{n}_pull_in_window_margin_mv = {r['nearest_end'] * 1e3:.1f}")
+        print(f"n{n}_edge_against_linear_pct = {r['agreement']:.2f}")
     print(f"replica_pole_mhz = {params.replica_pole_hz / 1e6:.1f}")
     print(f"step_kvco_ghz_per_v = {step['kvco_hz_per_v'] / 1e9:.4f}")
     print(f"step_kvco_table_ghz_per_v = {params.kvco(step['band'], 0.5 * (step['vctrl_before_v'] + step['vctrl_after_v'])) / 1e9:.4f}")

@@ -10,7 +10,7 @@ BANDWIDTH_LIMITS = (4e6, 14e6)
 MARGIN = 0.2                # on both bandwidth limits
 MIN_PHASE_MARGIN = 50.0     # deg
 R_GRID = np.arange(2.0e3, 6.01e3, 0.1e3)
-C1_GRID = np.arange(10e-12, 60.1e-12, 1e-12)
+C1_GRID = np.arange(24e-12, 52.1e-12, 4e-12)
 
 
 def picks(params):
@@ -36,13 +36,6 @@ def figures(sets, chosen, r_nominal, c1_nominal):
     return min(bandwidths), max(bandwidths), min(margins)
 
 
-def score(low, high, margin):
-    """Worst of the three margins, each as a share of its own target."""
-    floor = BANDWIDTH_LIMITS[0] * (1 + MARGIN)
-    ceiling = BANDWIDTH_LIMITS[1] * (1 - MARGIN)
-    return min(low / floor - 1, 1 - high / ceiling, margin / MIN_PHASE_MARGIN - 1)
-
-
 def main(corners):
     sets = {corner: edge.load(corner) for corner in corners or CORNER_SCALES}
     chosen = {corner: picks(params) for corner, params in sets.items()}
@@ -53,25 +46,26 @@ def main(corners):
                   f"Kvco {params.kvco(band, vctrl) / 1e9:.3f} GHz/V, "
                   f"Icp {np.mean(params.pump_currents(n, vctrl)) * 1e6:.1f} uA")
 
-    r_now, c1_now = 4e3, 28e-12
-    print("today: bw %.2f to %.2f MHz, pm %.1f deg" % scaled(figures(sets, chosen, r_now, c1_now)))
-    best = None
-    for r in R_GRID:
-        for c1 in C1_GRID:
-            result = figures(sets, chosen, r, c1)
-            value = score(*result)
-            if best is None or value > best[0]:
-                best = (value, r, c1, result)
-    value, r, c1, result = best
-    print(f"proposed: R = {r / 1e3:.1f} kOhm, C1 = {c1 * 1e12:.0f} pF, C2 = {c1 * 1e11:.1f} pF")
-    print("proposed: bw %.2f to %.2f MHz, pm %.1f deg" % scaled(result))
-    print(f"worst margin share {value:.3f}")
+    floor = BANDWIDTH_LIMITS[0] * (1 + MARGIN)
+    ceiling = BANDWIDTH_LIMITS[1] * (1 - MARGIN)
+    low, high, margin = figures(sets, chosen, 4e3, 28e-12)
+    print(f"today (4.0 kOhm, 28 pF): bandwidth {low / 1e6:.2f} to {high / 1e6:.2f} MHz, phase margin {margin:.2f} deg")
+    print(f"for each C1, the R with the best phase margin and the bandwidth within {floor / 1e6:.1f} to "
+          f"{ceiling / 1e6:.1f} MHz:")
+    for c1 in C1_GRID:
+        best = None
+        for r in R_GRID:
+            low, high, margin = figures(sets, chosen, r, c1)
+            if low >= floor and high <= ceiling and (best is None or margin > best[3]):
+                best = (r, low, high, margin)
+        if best is None:
+            print(f"  C1 {c1 * 1e12:.0f} pF: none")
+            continue
+        r, low, high, margin = best
+        flag = "" if margin >= MIN_PHASE_MARGIN else f" (under {MIN_PHASE_MARGIN:.0f} deg)"
+        print(f"  C1 {c1 * 1e12:.0f} pF: R {r / 1e3:.1f} kOhm, bandwidth {low / 1e6:.2f} to {high / 1e6:.2f} MHz, "
+              f"phase margin {margin:.2f} deg{flag}")
     return 0
-
-
-def scaled(result):
-    low, high, margin = result
-    return low / 1e6, high / 1e6, margin
 
 
 if __name__ == "__main__":

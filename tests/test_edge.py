@@ -248,3 +248,20 @@ def test_bad_controls_fail(params):
     loop = edge.EdgeLoop(params)
     with pytest.raises(ValueError):
         loop.set_controls(vc_hold=4)
+
+
+@pytest.mark.parametrize("corner", ["tt", "ss", "ff"])
+@pytest.mark.parametrize("div_sel", [0, 2])
+def test_committed_set_stays_in_lock(corner, div_sel):
+    params = edge.load(corner)
+    n = edge.DIVIDE_RATIOS[div_sel]
+    middle = params.vc_hold_levels["v_mid"]
+    reachable = [(abs(v - middle), band, v) for band in range(16)
+                 for v in [params.locked_vctrl(band, n)] if v is not None]
+    _, band, vctrl = min(reachable)
+    loop = edge.EdgeLoop.in_lock(params, band, div_sel)
+    for _ in range(100):
+        edges = loop.run_reference_cycle()
+        assert len(edges) == 1
+        assert abs(edges[0] - loop.time) < 1e-12
+    assert abs(loop.vctrl - vctrl) < 0.2e-3
