@@ -1,10 +1,12 @@
+import json
 import os
 import resource
 import sys
 
 import numpy as np
 
-from benches import measure, spice
+from benches import blocks, measure, spice
+from model import edge
 from model import loop as loop_model
 
 F_REF = 250e6
@@ -21,7 +23,7 @@ LOCKED_CYCLES = 32
 WINDOW_CYCLES = 24
 STEP_CYCLES = 24
 LEAD_CYCLES = 4
-HELD_DRIFT = 2e-12
+BEFORE_STEP_CYCLES = 4
 FORCED_START = 2e-9
 FORCED_STOP = 7e-9
 LEVELS = ("ring", "vco", "divider", "lizard_quad")
@@ -322,6 +324,45 @@ def run_lock(corner, folder):
     print(f"drift_ps = {abs(drift_ps):.3f}")
 
 
+# EDGE MODEL
+
+def model_parameters(corner, folder, band, vctrl):
+    """The corner's parameter set with this bench's own pump, PFD, divider, filter and hold
+    levels, and the locked band's curve moved to give 4.0 GHz at the locked vctrl.
+
+    The ring's band table is the model bench's; the forced runs of the whole deck place the
+    locked band on it, and the locked run uses no other band.
+    """
+    with open(os.path.join(edge.PARAMS_FOLDER, f"{corner['name']}.json")) as handle:
+        data = json.load(handle)
+    pump, levels = blocks.pump_and_levels(corner, folder)
+    loop_filter = blocks.filter_values(os.environ.get("SIGNOFF_NETLIST", ""), corner["rscale"], corner["cscale"])
+    data["pump"] = pump
+    data["hold"].update(levels)
+    data["filter"] = {key: loop_filter[key] for key in ("r_ohm", "c1_f", "c2_f")}
+    data["pfd"] = {"both_high_s": blocks.pfd_width(corner, folder)}
+    data["divider"] = {"delay_s": blocks.divider_delay(corner, folder)}
+    table = edge.Params.from_dict(data)
+    offset = F_TARGET - float(table.band_frequency(band, vctrl))
+    data["ring"]["band_hz"][band] = [value + offset for value in data["ring"]["band_hz"][band]]
+    return edge.Params.from_dict(data)
+
+
+def model_step_errors(params, band, vctrl, phase, cycles):
+    """Edge model started in lock at `phase`, the reference moved by REFERENCE_STEP; the errors
+    of the `cycles` reference edges after the step."""
+    loop = edge.EdgeLoop.in_lock(params, band, 2, vctrl=vctrl, phase=phase)
+    loop.shift_reference(REFERENCE_STEP)
+    references, feedback = [], []
+    for _ in range(cycles + 2):
+        feedback += loop.run_reference_cycle()
+        references.append(loop.time)
+    _, errors = measure.phase_errors(np.array(references), np.array(feedback))
+    if errors.size < cycles:
+        raise spice.SimulationError(f"the edge model gave {errors.size} paired edges after the step")
+    return errors[:cycles]
+
+
 def run_loop(corner, folder):
     band, vctrl, kvco, forced, runs, state = find_preset(corner, folder)
     cycles = LEAD_CYCLES + WINDOW_CYCLES + STEP_CYCLES
@@ -357,6 +398,14 @@ def run_loop(corner, folder):
     print(f"dj_pp_ps = {measure.deterministic_jitter(edges, N):.3f}")
     print(f"power_mw = {power * 1e3:.3f}")
     print(f"static_phase_ps = {np.mean(errors[locked]) * 1e12:.2f}")
+
+    # the same step in the edge model, started at the transistors' phase just before it
+    params = model_parameters(corner, folder, band, vctrl)
+    after = errors[stepped]
+    before = np.mean(errors[locked][-BEFORE_STEP_CYCLES:])
+    modelled = model_step_errors(params, band, vctrl, before, after.size)
+    print(f"model_error_pct = {100 * np.max(np.abs(after - modelled)) / REFERENCE_STEP:.2f}")
+    print(f"model_kvco_ghz_per_v = {params.kvco(band, vctrl) / 1e9:.3f}")
 
 
 def main(argv):

@@ -2,6 +2,7 @@ import numpy as np
 import pytest
 
 from benches import loop, spice
+from model import edge
 
 T = loop.T_REF
 
@@ -58,3 +59,12 @@ def test_after_start_keeps_edges_near_the_first_reference():
     fb = np.array([0.1e-9, 1.1e-9, 2.6e-9, 6.6e-9])
     ref = np.array([2.58e-9, 6.58e-9])
     assert list(loop.after_start(fb, ref)) == [2.6e-9, 6.6e-9]
+
+
+def test_model_step_starts_one_step_behind_and_recovers():
+    params = edge.load("tt")
+    vctrl = params.locked_vctrl(8, 16)
+    errors = loop.model_step_errors(params, 8, vctrl, -2e-12, 12)
+    assert errors.size == 12
+    assert errors[0] == pytest.approx(-2e-12 - loop.REFERENCE_STEP, abs=1.5e-12)
+    assert errors[-1] > errors[0] + 0.5 * loop.REFERENCE_STEP
