@@ -297,7 +297,9 @@ def after_start(fb, ref):
 
 def run_lock(corner, folder):
     band, vctrl, kvco, forced, runs, state = find_preset(corner, folder)
-    loop = loop_model.design(N, corner["rscale"], corner["cscale"], kvco=kvco)
+    loop_filter = blocks.filter_values(os.environ.get("SIGNOFF_NETLIST", ""), corner["rscale"], corner["cscale"])
+    loop = loop_model.design(N, corner["rscale"], corner["cscale"], kvco=kvco,
+                             r=loop_filter["r_nominal_ohm"], c1=loop_filter["c1_nominal_f"])
     settle = loop_model.settle_cycles(loop, PHASE_ERROR, VCTRL_TOLERANCE)
     cycles = settle + LOCKED_CYCLES
     hold, start = start_timing(forced, PHASE_ERROR)
