@@ -109,7 +109,7 @@ def deck(corner, band, reference, tstop, tmax, raw, vforce=None, vpreset=None, v
     saved = vectors or ["v(xdut.ref)", "v(xdut.fb)", "v(clk_i)", "i(vdd)", "v(vctrl)"]
     lines += [
         # floating inner nodes of MOS capacitors and dynamic divider nodes need rshunt
-        ".options method=trap klu rshunt=1e9",
+        f".options method=trap klu rshunt={STATE_RSHUNT if op_only else '1e9'}",
         ".control",
         "set num_threads=1",
         "set filetype=binary",
@@ -146,14 +146,16 @@ def simulate(text, name, folder):
 
 # START STATE
 # With the hold open the flip-flops of the PFD and the divider, the latches and the ring give
-# Newton several DC solutions to choose from, and it often finds none. With the hold closed to
-# v_mid and vctrl at v_mid no current flows through the hold switch, so that operating point has
-# the bias of the open loop, and it converges. Its node voltages are then set as initial conditions
-# of the run with the hold open. The filter, the hold decode, the PFD's reset path and the nodes
-# that follow vctrl (tune_vi and the replica) are left to the circuit.
-STATE_SKIP = ("xdut.xlf.", "xdut.xpfd.run", "xdut.xpfd.held", "xdut.xpfd.resetn", "xdut.xpfd.xhold",
-              "xdut.xpfd.xreset", "xdut.xvco.xring.xtune.", "xdut.xvco.xring.xrep.",
-              "xdut.xvco.xring.vfine", "xdut.xvco.xring.vbp", "vh0", "vh1", "vctrl", "vforce", "ref_src")
+# Newton several DC solutions to choose from, and it often finds none. An operating point with the
+# hold closed to v_mid (vctrl at v_mid, so no current flows through the switch) and a tenfold
+# rshunt converges at every corner. Its voltages on those nodes are then set as initial conditions,
+# and the operating point of the run itself, hold open and rshunt as always, solves the bias, the
+# pump, the filter, tune_vi and the replica, which the larger rshunt would have moved.
+STATE_RSHUNT = "1e8"
+STATE_KEEP = ("xdut.xpfd.", "xdut.xdiv.", "xdut.xvco.", "xdut.xref.", "xdut.xfbbuf.", "xdut.ref", "xdut.fb",
+              "xdut.div_clk", "fb_clk", "clk_")
+STATE_SKIP = ("xdut.xpfd.run", "xdut.xpfd.held", "xdut.xpfd.resetn", "xdut.xpfd.xhold", "xdut.xpfd.xreset",
+              "xdut.xvco.xring.xtune.", "xdut.xvco.xring.xrep.", "xdut.xvco.xring.vfine", "xdut.xvco.xring.vbp")
 
 
 def start_state(corner, folder, band):
@@ -163,7 +165,7 @@ def start_state(corner, folder, band):
     state = {}
     for name, values in spice.read_raw(raw).items():
         node = name[2:-1] if name.startswith("v(") else name
-        if "#" in node or "(" in node or node.startswith(STATE_SKIP):
+        if "#" in node or "(" in node or not node.startswith(STATE_KEEP) or node.startswith(STATE_SKIP):
             continue
         state[node] = float(values[0])
     if not state:
