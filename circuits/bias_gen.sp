@@ -107,6 +107,7 @@ Npbb3 nbuf vbp bb2 vdd pmos_lvt l=40n nfin=1 $ one tenth of a unit leg
 Nnbuf nbuf nbuf vss vss nmos_lvt l=40n nfin=2 $ 0.5 uA per fin, the density of the followers' NMOS
 Nnbp pbuf nbuf vss vss nmos_lvt l=40n nfin=2 $ copies 1 uA into the PMOS diode
 Npbuf pbuf pbuf vdd vdd pmos_lvt l=40n nfin=2 $ 0.5 uA per fin, the density of the followers' PMOS
+Nnbufoff nbuf enb vss vss nmos_lvt l=40n nfin=1 $ pull-down while disabled
 Xfhi tap_hi v_hi nbuf vdd vss hold_follower_n nload=6 nout=96
 Xfmid v_tune v_mid nbuf vdd vss hold_follower_n
 Xflo tap_lo v_lo pbuf on enb vdd vss hold_follower_p nout=64
