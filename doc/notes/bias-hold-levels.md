@@ -7,8 +7,8 @@ The hold switches put C1 (22 to 34 pF over the corners) straight onto the ladder
 hold change moved every current in the block. At ff, with C1 at 0.45 V and the hold closing to
 v_mid, v_mid jumped from 0.368 to 0.434 V, v_lo was 17% high for about 30 ns, nbias was still
 1.65 mV high after 0.5 us, and the held vctrl was 19 mV off at 300 ns, about 40 MHz of the ring.
-The ladder recovers with about 9 kOhm against C1, near 0.3 us, while the band search counts
-64 reference cycles after a wait of 64.
+The ladder recovers with about 9 kOhm against C1, near 0.3 us, while the band search waits
+64 reference cycles after a hold change and then counts.
 
 ## Fix
 
@@ -22,7 +22,9 @@ The ladder recovers with about 9 kOhm against C1, near 0.3 us, while the band se
   hold open.
 - Each level switches onto vctrl as well as onto C1, so vctrl no longer waits on R and C2. At v_lo
   the NMOS half of the C1 switch and at v_hi the PMOS half carry nearly all the current, so those
-  halves have 96 fins.
+  halves have 96 fins. A deck that solves its operating point with the hold closed and only C1
+  preset now finds vctrl about three quarters of the way from the preset to the level (R against
+  the 1.2 kOhm vctrl switch), so runs that start from a preset must solve with the hold open.
 - Two things came up on the way. The followers' own noise on the middle tap was 293 uV rms from
   10 kHz to 100 MHz at tt against 28 uV for the bypassed tap, which is why tune_vi stays on the
   tap. With enable low, the v_lo follower's tail and first-stage output floated, and the disabled
@@ -38,10 +40,12 @@ counted from the hold edge. The 60 pF column comes from a copy of the project wi
 | corner | held vctrl error (mV) | settling (cycles) | settling, C1 60 pF (cycles) | reference change (%) | bias_gen power (uW) |
 |---|---|---|---|---|---|
 | tt | 0.024 | 4.2 | 9.8 | 0.0032 | 108.6 (54.1 before) |
-| ss | 0.071 | 9.8 | 21.9 | 0.0024 | 82.8 |
-| ff | 0.015 | 2.2 | 4.7 | 0.0021 | 150.1 |
+| ss | 0.071 | 9.8 | 21.9 | 0.0024 | 82.8 (40.7 before) |
+| ff | 0.015 | 2.2 | 4.7 | 0.0021 | 150.1 (75.0 before) |
 
-The slowest case is from the upper window end to v_lo at ss, where the follower's gain is lowest
+Run once outside CI at the crossings, the bench gives 0.014 mV and 6.8 cycles at slow-cold (ss,
+0.665 V, -40 C) and 0.067 mV and 4.0 cycles at fast-hot (ff, 0.665 V, 125 C), and the bias bench
+starts up at both. The slowest case is from the upper window end to v_lo at ss, where the follower's gain is lowest
 and its output is dragged about 80 mV up while C1 discharges. The noise of v_tune is 27.8 uV rms
 at tt, as the middle tap had before.
 
