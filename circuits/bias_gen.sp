@@ -98,9 +98,10 @@ Npsoff vswing on vdd vdd pmos_lvt l=40n nfin=1 $ pull-up to vdd while disabled
 * HOLD LEVELS
 * A held C1 of up to 72 pF must reach its level within a few tens of ns from either window end, so
 * each level has a class AB follower of its own. v_lo needs PMOS inputs, v_mid and v_hi NMOS inputs.
-* The series RC keeps each follower stable with the hold open. At 125 C the v_hi input pair lets
-* the pull-up's gate fall only to about 0.27 V, so its pull-up has three times the fins at a third
-* of the density. v_lo has twice the output current, since its follower's gain is lowest at 125 C.
+* The series RC keeps each follower stable with the hold open. The v_hi input pair's tail sits
+* high, so the pull-up's gate cannot fall far, and v_hi's pull-up has three times the fins at a
+* third of the density. v_lo has twice the output current, since its follower's gain is lowest at
+* 125 C.
 Npbb1 bb1 vbp vdd vdd pmos_lvt l=40n nfin=1 $ one tenth of a unit leg, 1 uA
 Npbb2 bb2 vbp bb1 vdd pmos_lvt l=40n nfin=1 $ one tenth of a unit leg
 Npbb3 nbuf vbp bb2 vdd pmos_lvt l=40n nfin=1 $ one tenth of a unit leg
@@ -185,7 +186,7 @@ Npa a d vdd vdd pmos_lvt l=40n nfin={nload} $ matches Npd
 * Npo runs at the density of Npd, so a sits at d with no systematic offset. The sink takes its DC
 * from the bias through Rb and follows a through Cc; Rb Cc is 1 us, far beyond a hold step.
 Npo out a vdd vdd pmos_lvt l=40n nfin={nout} $ 16 uA quiescent
-Nno out gn vss vss nmos_lvt l=40n nfin=32 $ 16 uA quiescent, matches Npo's peak
+Nno out gn vss vss nmos_lvt l=40n nfin=32 $ 16 uA quiescent, the class AB sink
 Cc a gn {200f*cscale}
 Rb nbuf gn {5meg*rscale}
 

@@ -31,7 +31,7 @@ Nplob lob losel vdd vdd pmos_lvt l=20n nfin=1         $ minimum logic
 Nnlob lob losel vss vss nmos_lvt l=20n nfin=1         $ minimum logic
 Nphib hib hisel vdd vdd pmos_lvt l=20n nfin=1         $ minimum logic
 Nnhib hib hisel vss vss nmos_lvt l=20n nfin=1         $ minimum logic
-Npmidon midon midb vdd vdd pmos_lvt l=20n nfin=2      $ drives the 48-fin Nnsmid gate in about 20 ps
+Npmidon midon midb vdd vdd pmos_lvt l=20n nfin=2      $ drives the 48-fin Nnsmid gate
 Nnmidon midon midb vss vss nmos_lvt l=20n nfin=2      $ as Npmidon
 Nploon loon lob vdd vdd pmos_lvt l=20n nfin=2         $ as Npmidon
 Nnloon loon lob vss vss nmos_lvt l=20n nfin=2         $ as Nnmidon
@@ -44,7 +44,7 @@ Nnhion hion hib vss vss nmos_lvt l=20n nfin=2         $ as Nnmidon
 * Off, each gate sits at least 0.2 V beyond its channel, so a switch leaks tens of pA per fin at 125 C.
 Nnsmid v_mid midon zero vss nmos_lvt l=20n nfin=48    $ 300 Ohm at 0.68 vdd ss, 10 ns with C1
 Npsmid v_mid midb zero vdd pmos_lvt l=20n nfin=48     $ PMOS half of the v_mid switch
-Nnsmidv v_mid midon vctrl vss nmos_lvt l=20n nfin=12  $ 1.2 kOhm, a quarter of R, so vctrl follows C1 closely
+Nnsmidv v_mid midon vctrl vss nmos_lvt l=20n nfin=12  $ about 1.2 kOhm, a quarter of R, so vctrl follows C1
 Npsmidv v_mid midb vctrl vdd pmos_lvt l=20n nfin=12   $ PMOS half of the vctrl switch
 Nnslo v_lo loon zero vss nmos_lvt l=20n nfin=96       $ 96 fins: at v_lo the NMOS half carries nearly all
 Npslo v_lo lob zero vdd pmos_lvt l=20n nfin=48        $ as Npsmid
