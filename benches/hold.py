@@ -109,7 +109,7 @@ def read_open(path):
 # MEASUREMENT
 
 def settle_time(time, error, band):
-    """Last time the error lies outside the band; the start if it never does."""
+    """Time from which the error stays inside the band: the start if it never leaves, inf if it ends outside."""
     outside = np.nonzero(np.abs(error) > band)[0]
     if len(outside) == 0:
         return time[0]
