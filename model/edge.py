@@ -234,7 +234,6 @@ class EdgeLoop:
         if not isinstance(params, Params):
             raise ParameterError("EdgeLoop needs a Params set")
         self.params = params
-        self.band = self.div_sel = self.vc_hold = None
         self._check_controls(band, div_sel, vc_hold)
         self.band, self.div_sel, self.vc_hold = band, div_sel, vc_hold
         self.frequency_scale = 1.0
