@@ -13,9 +13,9 @@ window's ends, or went beyond them, as follows.
 | ss | 29 mV beyond | 31 mV beyond | 69 mV beyond |
 | ff | 83 mV inside | 29 mV beyond | 102 mV beyond |
 
-The locked vctrl then sits 52 to 94 mV inside the window, so the excursion is over within the
+The locked vctrl then sits 51 to 94 mV inside the window, so the excursion is over within the
 pull-in. A window alarm that started a new search during pull-in would keep the loop from locking.
 
 ## Fix
-The logic acts on vc_low and vc_high only once it is locked, and the model's search emulation does
-the same. The figures stay printed by the model bench as nN_pull_in_window_margin_mv.
+The model's search emulation lets vc_low and vc_high act only once the loop is locked, and the
+logic must do the same. The figures stay printed by the model bench as nN_pull_in_window_margin_mv.
