@@ -120,6 +120,11 @@ def run(corner, folder):
     with open(os.path.join(folder, PARAMS_FILE), "w") as handle:
         json.dump(data, handle, indent=1)
 
+    # the sequence again with the fitted replica pole, for the lock figures
+    outcomes = {n: search.reset_to_lock(params, DIV_SELS[n]) for n in DIV_SELS}
+    if outcomes[16].band != step["band"] or any(outcome.cal_fail or not outcome.locked for outcome in outcomes.values()):
+        raise spice.SimulationError("the search with the fitted replica pole ends elsewhere")
+
     # figures at every N
     low, high = params.window
     rows = {}
