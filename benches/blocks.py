@@ -12,10 +12,6 @@ DIVIDE_RATIOS = {12: (0, 0), 14: (0, 1), 16: (1, 0)}   # N: (s1, s0)
 BANDS = range(16)
 
 
-def bits(value, width):
-    return [(value >> k) & 1 for k in reversed(range(width))]
-
-
 def finish(lines):
     return "\n".join(lines + ["echo deck_finished", ".endc", ".end", ""])
 
@@ -108,12 +104,10 @@ def ring_deck(vdd, runs, vctrl_source=None, method="trap"):
             lines.append(f"alter v{bit} dc={level}")
         if vctrl is not None:
             lines.append(f"alter vctl dc={vctrl:.5f}")
-        lines += [
-            f"tran {step:.4e} {stop:.4e} 0 {step:.4e}",
-            "rusage all" if name.endswith("_counted") else "",
-            f"wrdata {name}.txt {vectors}",
-            "destroy all",
-        ]
+        lines.append(f"tran {step:.4e} {stop:.4e} 0 {step:.4e}")
+        if name.endswith("_counted"):
+            lines.append("rusage all")
+        lines += [f"wrdata {name}.txt {vectors}", "destroy all"]
     return finish(lines)
 
 
@@ -507,7 +501,6 @@ def hold_deck(vdd, start, code):
         "ncmp icmp icmp 0 0 nmos_lvt l=40n nfin=1",
         "ntail 0 nbias 0 0 nmos_lvt l=40n nfin=80",
         "xtune vctrl v_mid nbias vfine vdd 0 tune_vi",
-        "ndf vfine vfine 0 0 nmos_lvt l=40n nfin=2",
         "vs1 s1 0 0",
         "vs0 s0 0 0",
         # the held PFD keeps the pump off
