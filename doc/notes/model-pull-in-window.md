@@ -4,9 +4,8 @@
 When the band search releases the hold, the reference and feedback edges are at an arbitrary
 phase, so the pump runs for up to a whole reference period each cycle until the phase is caught.
 Each such pulse drives vctrl through R and C2 well away from the C1 voltage, and how far it goes
-depends on the phase at release. In the model bench's
-emulation (model, parameter sets of this release, today's filter) vctrl came closest to the
-window's ends, or went beyond them, as follows.
+depends on the phase at release. In the model bench's emulation (model, parameter sets of this
+release, today's filter) vctrl came closest to the window's ends, or went beyond them, as follows.
 
 | corner | N = 12 | N = 14 | N = 16 |
 |---|---|---|---|
