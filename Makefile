@@ -3,7 +3,7 @@ PYTHON ?= python3
 
 APT_TOOLS := make verilator iverilog
 
-.PHONY: setup test lock loop osc pump signoff sizing plots clean
+.PHONY: setup test lock loop osc model settle hold logic pump signoff model-params sizing plots clean
 
 # SET-UP
 # The pinned Python packages go into whichever python3 runs make, which is also the one the
@@ -27,6 +27,18 @@ loop: setup
 osc: setup
 	signoff sim $(CONFIG) osc --corner tt
 
+model: setup
+	signoff sim $(CONFIG) model --corner tt
+
+settle: setup
+	signoff sim $(CONFIG) settle --corner tt
+
+hold: setup
+	signoff sim $(CONFIG) hold --corner tt
+
+logic: setup
+	signoff sim $(CONFIG) logic --corner tt
+
 pump: setup
 	signoff sim $(CONFIG) pump --corner tt
 
@@ -35,6 +47,10 @@ signoff: setup
 	signoff run $(CONFIG)
 
 # GENERATED
+# The cocotb bench runs on these sets, and the model bench fails when one no longer fits its corner.
+model-params: setup
+	$(PYTHON) -m model.params tt ss ff
+
 sizing:
 	$(PYTHON) -m benches.sizing doc/sizing.md
 
