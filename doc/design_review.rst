@@ -3,9 +3,11 @@ Design review
 
 The plan was reviewed before circuit design by readers who had only the requirements and the plan.
 They worked concrete cases by hand and reported faults they could show. A second reading of the plan
-added cases 13 to 16. The table keeps each failing case, how severe it is, the fix taken and the run or
-test that covers it. A status of met means the row passed on the schematic in `signoff run`. Status says what has been run in this release; a row marked open is on the
-pending list.
+added cases 13 to 16, and a reading of the first release, with short runs at one corner, added cases
+17 to 24. The table keeps each failing case, how severe it is, the fix taken and the run or test that
+covers it. Status says what has been run in this release: met means the row passed on the schematic,
+or in the model where the row is the model's, in `signoff run`; a row marked open is on the pending
+list.
 
 .. list-table::
    :header-rows: 1
@@ -24,14 +26,14 @@ pending list.
      - Run length from the model's settling time at the corner, at least 96 cycles, then 32 measured. vctrl is
        preset from forced-vctrl runs of the same deck within 2 mV.
      - Rows lock_typical and lock_typical_held (bench lock); model test of the drift left by the preset error.
-     - met at tt
+     - met at tt (lock); lock_all and lock_all_held met at tt, ss, ff (settle)
    * - 2
      - The whole transistor loop at three corners, plus fault reruns, takes 60 to 90 minutes of CI.
      - high
      - Whole-transistor settling at tt only. Every corner uses a settling run with behavioural oscillator and
        dividers and a short transistor run started in lock. Faults aim at short benches.
      - CPU time of lock and loop in the README's results table.
-     - lock and loop run; settle open
+     - met: lock at tt, settle and loop at every corner; CPU in the README
    * - 3
      - Band search decides at mid-window while coverage is planned at the window ends, so at ff with N = 12 it
        ends at band 0 with a false calibration failure, and at ss it can end a band low.
@@ -39,7 +41,7 @@ pending list.
      - Binary search, then bands b and b+1 counted over 256 cycles and the nearer kept. Calibration fails only
        when band 0 at v_lo counts fast or band 15 at v_hi counts slow. Row window_margin.
      - Row window_margin; logic bench cases for N = 12 at ff and a target beyond every band.
-     - open (logic)
+     - met: window_margin at tt, ss, ff; logic cases run
    * - 4
      - Ring currents are V/R currents, so frequency moves as 1/rscale and the planned range leaves no margin
        at ss and misses 2.85 GHz at ff.
@@ -54,7 +56,7 @@ pending list.
      - Cascodes at the edge of saturation, source-side switches, a replica amplifier equalising up and down,
        a rail-to-rail buffer on the off side. The window is set by the pump bench at ss and slow-cold.
      - Pump bench at tt, ss and slow-cold; rows bandwidth_low and window_margin.
-     - pump bench run; model rows open
+     - met: bandwidth_low and window_margin at tt, ss, ff (model)
    * - 6
      - A single degenerated NMOS in tune_vi conducts only above VGS, so at slow-cold v_mid lies outside its
        range, and a band chosen cold needs more than the half-window when hot.
@@ -62,7 +64,7 @@ pending list.
      - tune_vi is a differential pair against v_mid. vc_monitor alarms near the window ends and the logic
        searches again.
      - osc bench at every corner; logic bench case with a -40 to 125 C drift.
-     - tune_vi run; drift case open
+     - tune_vi on the quiet tap v_tune; drift case run (logic bench)
    * - 7
      - Phase margin leaves out the sampling delay (T_ref/2) and the replica loop's pole; with a 30 MHz
        replica pole the margin is 39.8 deg at ff.
@@ -70,7 +72,7 @@ pending list.
      - The linear model holds the sampling delay and the replica pole. The replica loop is designed above
        100 MHz at ff.
      - Row phase_margin.
-     - model row open
+     - met at tt, ss, ff (model)
    * - 8
      - nbias reaches frequency with about 27 times Kvco and the replica input with 9 times; unfiltered they
        give 5.7 and 3.9 ps rms at ss against 4 ps.
@@ -105,16 +107,16 @@ pending list.
      - medium
      - Bandwidth centred at typical, 4.7 to 11.7 MHz over corners.
      - Rows bandwidth_low and bandwidth_high.
-     - model rows open
+     - met at tt, ss, ff (model)
    * - 13
      - While vctrl is held for band search the pump cannot be turned off, so up to 80 uA flows into the hold
        switch and the v_mid divider and moves the held vctrl by more than a band. Both neighbouring bands
        then count alike and the search can keep one outside the window.
      - high
      - The PFD takes both hold bits and keeps its flip-flops reset while either is high.
-     - Row hold_vctrl of our configuration (bench hold: held vctrl with the reference running and the
-       feedback far off frequency).
-     - fixed; met at tt, ss, ff
+     - Row hold_pump_off of our configuration (bench hold: up and dn while vctrl is held, with the
+       reference running and the feedback far off frequency).
+     - met at tt, ss, ff
    * - 14
      - The window alarm sits 30 mV inside the window ends while the search may leave the locked vctrl about
        100 mV from v_mid; at ss a correct lock at 90 mV trips the alarm, searches again and finds the same
@@ -123,7 +125,7 @@ pending list.
      - Alarm levels at the window ends, and monitor offset below the margin the search guarantees (about 12 mV
        at ss).
      - vc_monitor bench and a logic case of a lock near the window end.
-     - open (vc_monitor not built)
+     - logic case run; vc_monitor open
    * - 15
      - Acting only on agreeing chopped decisions turns comparator offset into a dead zone: a 3-sigma offset of
        20 mV leaves duty 1.4% off, and a pair that disagrees from the start never ends the trim.
@@ -139,6 +141,73 @@ pending list.
      - The duty loop keeps running after lock, one code per several agreeing decisions.
      - iq case trimmed at one temperature and tracked to the other.
      - open (duty path not built)
+   * - 17
+     - The hold switches put C1 (22 to 34 pF) straight onto the bias ladder taps, and v_lo sets every
+       current. At ff a hold to v_mid from 0.45 V leaves v_lo 17% high for 30 ns, nbias 1.65 mV high at
+       0.5 us and the held vctrl 19 mV off at 300 ns, enough to keep the wrong one of bands b and b+1.
+     - high
+     - The reference amplifier and tune_vi take ladder taps that only drive gates (tap_lo, v_tune). v_lo,
+       v_mid and v_hi are class AB followers, and each level also switches straight onto vctrl.
+     - Rows hold_vctrl, hold_reference and hold_pump_off of our configuration (bench hold, six cases from
+       both window ends).
+     - met at tt, ss, ff
+   * - 18
+     - The hold bench started vctrl at v_mid and compared it with the v_mid node that the hold itself
+       disturbs, so it could not fail.
+     - high
+     - Compare with the levels of an operating point solved with the hold open, starting from either
+       window end.
+     - As 17. On the first release's bias_gen and loop_filter the bench fails (157.9 mV and 66% at ff).
+     - met at tt, ss, ff
+   * - 19
+     - The ff loop bench solved its operating point with the hold closed and C1 preset, which moved v_lo,
+       nbias and vswing for the whole run, so the forced runs and the loop run saw different rings: a
+       70 MHz offset and a slipped cycle.
+     - high
+     - Every run starts from an operating point with the hold open. The forced runs hold nothing, and the
+       loop runs hold the PFD only over the divider's power-up edges.
+     - Row lock_count at ff (bench loop).
+     - met at tt, ss, ff
+   * - 20
+     - The loop bench's locked window began two cycles after release, so spur and jitter came from a
+       start transient, and a 10 ps static offset at tt had no known source.
+     - medium
+     - The window starts four cycles after release and its drift is judged. The offset came from the
+       feedback's 33 ps edge at the flip-flop's clock pin; the PFD now has a receiver on its feedback.
+     - Row loop_window_held of our configuration (bench loop).
+     - met at tt, ss, ff
+   * - 21
+     - The filter was sized for 1.5 GHz/V while the ring gives 1.5 to 2.2 GHz/V in the bands used, which
+       left 48.8 deg at tt and up to 13.8 MHz at ff with the gains then assumed.
+     - high
+     - Recentred on the gain of the bands the search picks at N = 12, 14 and 16 at each corner: R 3.3 kOhm,
+       C1 36 pF, C2 3.6 pF.
+     - Rows bandwidth_low, bandwidth_high and phase_margin (bench model).
+     - met at tt, ss, ff (model)
+   * - 22
+     - The osc bench ran the ring on an ideal bias, while bias_gen's reference is about 5% lower at ss and
+       5% higher at ff.
+     - medium
+     - bias_gen is in the osc deck, with its outputs loaded as in the loop, and the bench fails if nbias or
+       vswing moves during a run.
+     - Rows band_low, band_high and band_overlap (bench osc).
+     - met at tt, ss, ff
+   * - 23
+     - The duty trim step works against a 13 fF capacitor and shrinks from 0.68% at ss to 0.24% at ff,
+       so the trim reaches +1.3% at ff against about +1.7% at the worst of 8 seeds.
+     - high
+     - A trim step that holds over corners with 4 bits.
+     - Row duty_trimmed at the worst of 16 seeds.
+     - open (duty path)
+   * - 24
+     - lock, loop and osc took 45.4, 30.0 and 8.0 CPU minutes at tt, and a clean-clone CI on another
+       machine of the same kind timed out on osc, loop and lock.
+     - high
+     - ngspice's counts show the step pinned at its maximum with 4 Newton iterations a point and device
+       evaluation 85% of the time. The loop decks run at 4 ps, the forced runs are 7 ns, the osc runs
+       are shorter and every time-out is three times its bench's slowest corner.
+     - CPU minutes of every bench and their sum in the README.
+     - met
 
 Changes made during design
 --------------------------
@@ -174,3 +243,26 @@ block benches run on the schematic with `signoff sim`.
      - 88 fewer transistors in the whole-loop deck, which costs about 6 us per transistor and
        iteration.
      - Stage loading of the trim stage is a fixed capacitance on the dummies (iq bench, later).
+   * - The PFD's feedback passes through a copy of ref_buf.
+     - The divider's last flip-flop gave the feedback a 33 ps edge against 4 ps on the reference, which
+       put the locked feedback 10 ps ahead at tt.
+     - Four transistors; the static offset at tt is under 5 ps (loop bench). The settle bench's stand-in
+       drives the PFD's pin directly, since with the receiver its run stalls on a time step too small.
+   * - bias_gen has a fourth level output, v_tune, and three hold followers.
+     - Case 17. tune_vi stays on the bypassed tap because the followers' noise, about 0.3 mV rms at tt,
+       would reach the ring as vctrl noise.
+     - bias_gen's power rises from 54 to 109 uW at tt (bias bench); filter leakage at 125 C rises from
+       0.8 to 1.4 nA.
+   * - The logic waits 68 cycles after a hold or band change, releases the loop from the level of a passed
+       end check, masks alarms after a search that kept its band, and searches again when no lock comes
+       within 4096 cycles.
+     - The count and the band output lag the sequencer by four cycles; the other three keep a correct lock
+       near a window end from searching for ever (case 14).
+     - doc/logic.md; the logic bench's cases.
+   * - The loop and lock decks run at a 4 ps maximum step, the measured window included, where the plan
+       asked for 1.25 ps there.
+     - Above 4 ps the deck stalls, and 1.25 ps takes about three times the points of 4 ps. On one
+       window of an earlier version of this bench at tt, whose phase still drifted, 2.5 ps and 4 ps gave
+       deterministic jitter of 0.10 and 0.28 ps and spurs of -70 and -61 dBc.
+     - At 4 ps the loop bench reads 0.05 to 0.11 ps and -83 to -99 dBc over the corners, far inside the
+       rows' 5 ps and -33 dBc.
