@@ -15,9 +15,7 @@ the level settled, so that case was marginal by construction, and the settling m
 certain.
 
 ## Fix
-
-Not fixed in the logic. The case now takes the correct lock farthest from v_mid instead (half a
-band step off v_mid at ss). A target within about 1.5% of band 0 at v_lo or band 15 at v_hi can be
-judged either way by a 64-cycle count, and the settling adds up to 1.1% to that at ss. HOLD_WAIT
-stays 64 until the hold repair states the settling time it needs. Four time constants at ss
-(about 1.6 us, 400 cycles) would remove the settling part.
+The case takes the correct lock farthest from v_mid instead (half a band step off v_mid at ss). A
+target within about 1.5% of band 0 at v_lo or band 15 at v_hi can be judged either way by a
+64-cycle count. The hold levels now have followers of their own, and the model bench measures the
+hold's 63% time as a few nanoseconds at every corner, so HOLD_WAIT = 64 covers the settling.

@@ -10,6 +10,6 @@ and a new search started from a locked vctrl far from v_mid, count while vctrl i
 millivolts away from the level.
 
 ## Fix
-Not fixed here. The hold levels need a stiffer drive, or the wait must cover the measured
-settling; the model takes the settling time from the bench at each corner, so either change
-shows in its emulation.
+The hold levels now come from class AB followers, and each level switches onto vctrl as well as
+C1 (bias_gen and loop_filter). The model bench measures the 63% time as a few nanoseconds at every
+corner (printed as hold_settle_ns), against the search's wait of 64 reference cycles (256 ns).
