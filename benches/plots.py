@@ -66,7 +66,7 @@ def lock(path):
     waves = spice.read_raw(os.path.join(folder, "lock.raw"))
     level = 0.35
     ref = measure.crossings(waves["time"], waves["v(xdut.ref)"], level)
-    fb = loop.after_start(measure.crossings(waves["time"], waves["v(fb_clk)"], level), ref)
+    fb = loop.after_start(measure.crossings(waves["time"], waves["v(xdut.fb)"], level), ref)
     ref_times, errors = measure.phase_errors(ref, fb)
     fig, (top, bottom) = plt.subplots(2, 1, figsize=(7, 5), sharex=True)
     top.plot(ref_times * 1e9, errors * 1e12, ".-", markersize=3)
