@@ -14,12 +14,15 @@ gmin and source stepping fail at some vctrl values a millivolt apart (tt, vforce
 it with .nodeset, on 150 or on 1650 nodes, fails the same way.
 
 ## Fix
-Every run first solves the operating point with the hold closed to v_mid and vctrl at v_mid. No
-current flows through the switch then, so that point carries the open loop's bias. Its node
-voltages are set as initial conditions of the run, which is solved with the hold open; the filter,
-the hold decode, the PFD's reset path and the nodes that follow vctrl (tune_vi, the replica) are
-left to the circuit, and the preset goes on C1 alone. The hold then closes for the divider's
-power-up edges only, after the operating point.
+Every run first solves an operating point with the hold closed to v_mid and vctrl at v_mid. No
+current flows through the switch then, so that point carries the open loop's bias. At ss even this
+operating point failed once the PFD had its feedback receiver (all nodes NaN after source
+stepping); with rshunt at 100 MOhm in place of 1 GOhm it converges at every corner. From it only
+the digital nodes and the ring are kept and set as initial conditions of the run. The run's own
+operating point, hold open and rshunt as always, then solves the bias, the pump, the filter, tune_vi
+and the replica, and the preset goes on C1 alone. The forced runs hold nothing; the loop runs close
+the hold only around the divider's power-up edges, after the operating point.
 
-On the same deck at tt with vctrl forced to 0.3544 V, the run started this way gave 4.00012 GHz,
-and the run solved with the hold closed gave 4.00152 GHz (forced runs, 7 ns, schematic).
+On the same deck at tt with vctrl forced to 0.3544 V, a run started this way gave 4.00012 GHz, and
+the run solved with the hold closed gave 4.00152 GHz (forced runs, 7 ns, schematic, before the
+hold repair). The loop bench now starts in lock at ff (lock_count 0).
