@@ -134,7 +134,7 @@ def ring_plan(band, vctrl, vdd):
 
 
 def ring_frequency(path):
-    """Mean frequency over the cycles after the first, from differential zero crossings of stage 1."""
+    """Mean frequency over the last cycles of a run, from differential zero crossings of stage 1."""
     table = spice.read_table(path, ["s1p", "s1n"])
     try:
         edges = measure.crossings(table["time"], table["s1p"] - table["s1n"], 0.0)
@@ -142,7 +142,8 @@ def ring_frequency(path):
         raise spice.SimulationError(f"{path}: {error}") from None
     if edges.size < RING_SKIP_CYCLES + RING_CYCLES + 1:
         raise spice.SimulationError(f"{path}: {edges.size} rising crossings, no steady oscillation")
-    window = edges[RING_SKIP_CYCLES:]
+    # The kick can add a crossing of its own, so the measured cycles are the last ones.
+    window = edges[-(RING_CYCLES + 1):]
     periods = np.diff(window)
     if np.ptp(periods) > 0.005 * periods.mean():
         raise spice.SimulationError(f"{path}: period spread {np.ptp(periods) / periods.mean():.2%}")

@@ -126,6 +126,21 @@ def test_ring_frequency_from_a_record(tmp_path):
     assert blocks.ring_frequency(path) == pytest.approx(3.2e9, rel=1e-4)
 
 
+def test_ring_frequency_skips_an_extra_crossing_of_the_kick(tmp_path):
+    # two glitches across zero before a ring whose first cycle runs 2% short
+    time = np.linspace(0, 3e-9, 30001)
+    period = 1 / 2.0e9
+    start = 0.3e-9
+    phase = np.where(time < start + period, (time - start) / (0.98 * period),
+                     1 / 0.98 + (time - start - period) / period)
+    glitch = ((time > 0.05e-9) & (time < 0.1e-9)) | ((time > 0.15e-9) & (time < 0.2e-9))
+    wave = np.where(time < start, np.where(glitch, 0.01, -0.01),
+                    0.1 * np.sin(2 * np.pi * phase))
+    path = str(tmp_path / "ring.txt")
+    np.savetxt(path, np.column_stack([time, wave, time, -wave]))
+    assert blocks.ring_frequency(path) == pytest.approx(2.0e9, rel=1e-4)
+
+
 def test_ring_frequency_fails_on_too_few_cycles(tmp_path):
     path = str(tmp_path / "ring.txt")
     write_stage(path, 3.2e9, 3)
