@@ -223,12 +223,19 @@ def deck_counts(folder, name):
             raise spice.SimulationError(f"{name}: {error}") from None
 
 
+# At -40 C the operating point of a point now and then fails with either method, while the same
+# deck a millivolt away converges. Such a point is run again a millivolt or two inside the window,
+# which can only narrow the bands it reports.
+INWARD_NUDGES = (1e-3, 2e-3)
+
+
 def run_with_retry(vdd, runs, folder, name):
-    """Run every point; a point whose transient stops early is run again, finer and with gear.
+    """Run every point; a point whose transient stops early is run again, finer and with gear,
+    first at its own vctrl and then nudged inside the window.
 
     The converters' output nodes are stiff, and with trap at 50 steps a cycle a transient now and
-    then ends in "timestep too small". Only the second deck must finish without an error.
-    Returns the number of points run again and the solver counts of both decks together.
+    then ends in "timestep too small". Only the last deck must finish without an error.
+    Returns the number of points run again, the number nudged and the solver counts of every deck.
     """
     for run in runs:
         path = os.path.join(folder, f"{run[0]}.txt")
@@ -239,15 +246,26 @@ def run_with_retry(vdd, runs, folder, name):
     except spice.SimulationError:
         pass
     counts = deck_counts(folder, name)
-    again = [run[:4] + (run[4] / RETRY_STEP_DIVISOR,) for run in runs if not finished(folder, run)]
-    if again:
-        spice.run(ring_deck(vdd, again, method="gear"), f"{name}_retry", folder)
-        missing = [run[0] for run in again if not finished(folder, run)]
-        if missing:
-            raise spice.SimulationError(f"no complete transient for {', '.join(missing)}")
-        for key, value in deck_counts(folder, f"{name}_retry").items():
+    retried = [run for run in runs if not finished(folder, run)]
+    nudged = 0
+    for attempt, nudge in enumerate((0.0,) + INWARD_NUDGES):
+        again = [(run[0], run[1], run[2] + (nudge if run[2] < vdd / 2 else -nudge), run[3],
+                  run[4] / RETRY_STEP_DIVISOR) for run in runs if not finished(folder, run)]
+        if not again:
+            break
+        nudged += len(again) if nudge else 0
+        deck_name = f"{name}_retry" if attempt == 0 else f"{name}_nudge{attempt}"
+        try:
+            spice.run(ring_deck(vdd, again, method="gear"), deck_name, folder)
+        except spice.SimulationError:
+            if nudge == INWARD_NUDGES[-1]:
+                raise
+        for key, value in deck_counts(folder, deck_name).items():
             counts[key] += value
-    return len(again), counts
+    missing = [run[0] for run in runs if not finished(folder, run)]
+    if missing:
+        raise spice.SimulationError(f"no complete transient for {', '.join(missing)}")
+    return len(retried), nudged, counts
 
 
 def band_ranges(corner, folder):
@@ -259,7 +277,7 @@ def band_ranges(corner, folder):
         for high, vctrl in enumerate(ends):
             name = f"band{band:02d}_{'high' if high else 'low'}"
             runs.append((name, band, vctrl) + plan(band, high))
-    retried, counts = run_with_retry(vdd, runs, folder, "osc")
+    retried, nudged, counts = run_with_retry(vdd, runs, folder, "osc")
 
     ranges = {}
     power = {}
@@ -271,11 +289,11 @@ def band_ranges(corner, folder):
             raise spice.SimulationError(f"{name}: {error}") from None
         ranges.setdefault(band, [None, None])[vctrl > vdd / 2] = result["f_ghz"]
         power[name] = result
-    return ranges, power, ends, retried, counts
+    return ranges, power, ends, retried, nudged, counts
 
 
 def report_bands(corner, folder):
-    ranges, power, ends, retried, counts = band_ranges(corner, folder)
+    ranges, power, ends, retried, nudged, counts = band_ranges(corner, folder)
     kvco = {band: (high - low) / (ends[1] - ends[0]) for band, (low, high) in ranges.items()}
     overlaps = [overlap_pct(ranges[band], ranges[band + 1]) for band in BANDS if band + 1 in ranges]
     top = power[f"band{max(BANDS):02d}_high"]
@@ -297,6 +315,7 @@ def report_bands(corner, folder):
     print(f"drift_max_pct = {100 * max(abs(run['drift']) for run in power.values()):.4f}")
     print(f"bias_shift_max_uv = {1e6 * max(run['bias_shift_v'] for run in power.values()):.2f}")
     print(f"retried_runs = {retried}")
+    print(f"nudged_runs = {nudged}")
     print(f"spice_timepoints = {counts['timepoints']:.0f}")
     print(f"spice_iterations = {counts['iterations']:.0f}")
     print(f"spice_rejected_timepoints = {counts['rejected']:.0f}")
