@@ -28,10 +28,11 @@ FORCED_START = 2e-9
 FORCED_STOP = 7e-9
 LEVELS = ("ring", "vco", "divider", "lizard_quad")
 
-# Largest time steps. Above 4 ps the transistor deck stalls on convergence, and a run that stalls at
-# 4 ps is run again at 3 ps.
+# Largest time steps. Above 4 ps the transistor deck stalls on convergence. At ff a run stalls at
+# 4 ps as soon as the ring's first edges reach the converters and the divider, and at 3 ps after
+# about 28 ns, so a run that stalls is run again at 2.5 ps.
 MAX_STEP = 4e-12
-FALLBACK_STEP = 3e-12
+FALLBACK_STEP = 2.5e-12
 
 # Preset band for 4.0 GHz at each corner, from the osc bench's band table.
 PRESET_BAND = {"tt": 8, "ss": 9, "ff": 7}
