@@ -25,6 +25,14 @@ ngspice's own counts (`rusage all`) on the lock deck at tt before changing anyth
   deck fails at 5 ps as well.
 
 ## Fix
-The lock and loop decks run at a 4 ps maximum step, 25% fewer points than at 3 ps. A run that
-still stalls is run once more at 3 ps, and both runs count in the bench's time. The forced-vctrl
+The lock and loop decks run at a 4 ps maximum step, 25% fewer points than at 3 ps. The forced-vctrl
 runs are 7 ns long, enough for one whole feedback period after the divider's power-up edges.
+
+At ff a run stalls at 4 ps as soon as the ring's first edges reach the converters and the divider
+(0.2 ns), and the ring decks of the osc and model benches keep 3 ps for the same reason. The loop
+run at ff also stalled at 3 ps, at 27.7 ns, so a run that stalls is run once more at 2.5 ps, and
+both attempts count in the bench's time. Gear of order 2, xmu = 0.45, the sparse solver, no kick
+and no start state all stalled at ff within 2.5 ns at 3 or 4 ps.
+
+The lock bench at tt takes 20.4 CPU minutes (1225 s, clean-clone CI run), against 45.4 in the first
+release.
