@@ -207,7 +207,7 @@ list.
        evaluation 85% of the time. The loop decks run at 4 ps, the forced runs are 7 ns, the osc runs
        are shorter and every time-out is three times its bench's slowest corner.
      - CPU minutes of every bench and their sum in the README.
-     - met
+     - lock, osc and the sum within target; loop at ff 17.1 CPU minutes against 15
 
 Changes made during design
 --------------------------

@@ -27,7 +27,42 @@ hold levels, each driven by a follower of its own.
 
 ## Results
 
-RESULTS_TABLE
+Every figure below comes from `signoff run` in `bash .ci/run` on a clean clone of this release, with
+an empty HOME and a fresh Python (31 minutes on 8 cores, SIGNOFF OPEN: every failure is on the pending
+list). The column "from" says what was simulated: the schematic (transistors with estimated wire
+load), the model (the edge and linear model on parameters from block simulations at the corner), or
+the settle bench's stand-in oscillator and dividers around the transistor PFD, pump, filter and bias.
+Rows marked "our row" are the project's own; stretch rows gate nothing.
+
+| row | limit | tt | ss | ff | worst margin | bench | from |
+|---|---|---|---|---|---|---|---|
+| band_low | at most 2.85 GHz | 1.78 | 1.88 | 1.67 | 0.968 GHz | osc | schematic |
+| band_high | at least 4.2 GHz | 5.67 | 5.26 | 5.92 | 1.06 GHz | osc | schematic |
+| band_overlap | at least 25% | 49.63 | 41.45 | 54.83 | 16.45 points | osc | schematic |
+| bandwidth_low | at least 4 MHz | 7.44 | 5.95 | 8.91 | 1.95 MHz | model | model |
+| bandwidth_high | at most 14 MHz | 8.2 | 6.58 | 9.72 | 4.28 MHz | model | model |
+| phase_margin | at least 45 deg | 52.21 | 51.62 | 51.25 | 6.25 deg | model | model |
+| window_margin | at least 20 mV | 93.59 | 51.49 | 89.66 | 31.49 mV | model | model |
+| lock_typical | at most 50 ps | 2.73 |  |  | 47.27 ps | lock | schematic |
+| lock_typical_held | at most 2 ps | 0.202 |  |  | 1.8 ps | lock | schematic |
+| lock_all | at most 50 ps | 4.87 | 4.58 | 4.44 | 45.13 ps | settle | stand-in oscillator and dividers, rest schematic |
+| lock_all_held | at most 2 ps | 0.152 | 0.189 | 0.034 | 1.81 ps | settle | stand-in oscillator and dividers, rest schematic |
+| lock_count | 0 cycles | 0 | 0 | 0 | met | loop | schematic |
+| lock_correction | +1 | +1 | +1 | +1 | met | loop | schematic |
+| reference_spur | at most -33 dBc | -98.73 | -82.65 | -83.88 | 49.65 dB | loop | schematic |
+| deterministic_jitter | at most 5 ps pk-pk | 0.052 | 0.064 | 0.019 | 4.94 ps | loop | schematic |
+| power | at most 20 mW at tt | 1.86 |  |  | 18.14 mW | loop | schematic |
+| model_agreement | at most 20% | 10.02 | 2.57 | 7.45 | 9.98 points | loop | schematic against model |
+| logic_bench | 0 failures | 0 |  |  | met | logic | cocotb around the model's tt, ss, ff sets |
+| logic_cases | at least 6 | 19 |  |  | 13 cases | logic | cocotb around the model's tt, ss, ff sets |
+| logic_reset | 0 unknown | 0 |  |  | met | logic | Icarus reset test |
+| reset_to_lock | at most 3 us (stretch) | 6.53 | 6.53 | 7.17 | missed | model | model |
+| reference_spur_stretch | at most -35 dBc (stretch) | -98.73 | -82.65 | -83.88 | met | loop | schematic |
+| hold_vctrl | at most 2 mV (our row) | 0.0306 | 0.259 | 0.0187 | 1.74 mV | hold | schematic |
+| hold_reference | at most 0.1% (our row) | 0.00322 | 0.00243 | 0.0021 | 0.0968 points | hold | schematic |
+| hold_pump_off | at most 100 mV (our row) | 0.00473 | 0.0602 | 0.00561 | 99.94 mV | hold | schematic |
+| loop_window_held | at most 2 ps (our row) | 1.5 | 1.14 | 1.7 | 0.301 ps | loop | schematic |
+| model_params_current | at most 1% (our row) | 0 | 0 | 0 | 1 point | model | model |
 
 The loop bench also prints the static phase offset over its locked window, the band it chose and the
 oscillator gain from its forced-vctrl runs. The model bench prints, at N = 12, 14 and 16, the band the
@@ -52,7 +87,8 @@ every local net carries 0.15 fF of estimated wire load.
   the reference 40 ps later and runs 24 more. It gives the count of output cycles per reference cycle,
   the sign of the correction, the spur and deterministic jitter of the locked window with the drift of
   its mean phase, and the supply power. It then starts the edge model in lock with this bench's own
-  pump, PFD, divider, filter and hold measurements, applies the same step and compares the two responses.
+  pump, PFD, divider, filter and hold measurements and the committed band table, whose locked band is
+  moved to give 4.0 GHz at the forced runs' vctrl, applies the same step and compares the responses.
 - **settle** (every corner) closes the loop around the transistor PFD, pump, filter, bias and tune_vi
   with a stand-in oscillator and dividers fitted at the corner (the ring with bias_gen and its loads at
   the band for 4.0 GHz, a vctrl step for the replica lag, a short run of tspc_div2 and div678). The
@@ -85,9 +121,9 @@ ff, and a band search that keeps the farther band, which the logic bench catches
 The project needs `signoff`, the project's sign-off command, on the PATH, with ngspice 45, the ASAP7 kit
 under `$PDK_ROOT`, Icarus Verilog and Verilator. Only a verdict of SIGNOFF PASS is signed off; SIGNOFF
 OPEN means that every failure is on the pending list, signoff/pending, which CI prints. Both commands
-first install what they use: make, verilator and iverilog from apt where they are missing, and the
-pinned Python packages of requirements.txt (numpy, scipy, matplotlib, pytest, cocotb) into the python3
-that runs them.
+first install what they use: verilator and iverilog from apt where they are missing, and the pinned
+Python packages of requirements.txt (numpy, scipy, matplotlib, pytest, cocotb) into the python3 that
+runs them. make itself comes from apt (`apt-get install make`).
 
 | command | what it does |
 |---|---|
@@ -100,13 +136,33 @@ typical corner while designing, and `make model-params` remakes the model's comm
 
 ## Bench time
 
-BENCH_TIME
+CPU minutes on one core, from ngspice's own counts (the benches' spice_cpu_s) in the clean-clone CI
+run above, which shared 8 cores with other work at its start. The first release's figures are at tt.
+
+| bench | tt | ss | ff | target | minutes (time-out) | first release |
+|---|---|---|---|---|---|---|
+| lock | 23.9 | | | at most 30 | 75 | 45.4 |
+| loop | 11.1 | 9.5 | 17.1 | at most 15 | 80 | 30.0 |
+| osc | 3.0 | 2.9 | 3.4 | at most 4 | 12 | 8.0 |
+| model | 4.7 | 4.5 | 5.3 | 6 | 18 | |
+| settle | 2.7 | 2.4 | 2.5 | 8 | 10 | |
+| hold | 1.6 | 1.4 | 1.8 | 2 | 6 | |
+| logic | 1.1 (`signoff sim`, Icarus and cocotb; it prints no CPU figure) | | | 2 | 10 | |
+| fault pump_leg_doubled (model bench) | 4.7 | 4.6 | 5.7 | | as model | |
+
+The benches' ngspice time sums to 112.5 CPU minutes with the pump fault's reruns, and the whole
+`.ci/run` used 116.8 minutes of user CPU (time's count), against 150. The loop bench misses its
+15-minute target at ff: every run there stalls at 4 ps as the ring's first edges reach the converters
+and the divider, and the whole loop run stalls at 3 ps after 28 ns, so ff runs once more at 2.5 ps
+(doc/notes/loop-time-step.md). In the first of the two clean-clone runs, on a quieter machine, lock took
+20.4 and loop 9.4 (tt) and 8.1 (ss) CPU minutes.
 
 ## Plots
 
 doc/plots/tuning_curves.png shows the band ends over the control window at each corner (osc bench)
 and doc/plots/lock_transient.png the phase error and vctrl of the lock bench's settling run at tt.
-Both are generated by `make plots` from the newest run folders under build/signoff; PLOT_RUN.
+Both are generated by `make plots` from the newest run folders under build/signoff; the committed ones
+come from the clean-clone CI run above.
 
 ## Design notes
 
