@@ -1,6 +1,4 @@
 import copy
-import json
-import os
 
 import numpy as np
 import pytest
@@ -10,19 +8,7 @@ from benches import measure
 from model import edge
 from model import loop as loop_model
 
-CASE = os.path.join(os.path.dirname(__file__), "cases", "edge_params.json")
 STEP = 40e-12
-
-
-@pytest.fixture(scope="module")
-def data():
-    with open(CASE) as handle:
-        return json.load(handle)
-
-
-@pytest.fixture(scope="module")
-def params(data):
-    return edge.Params.from_dict(data)
 
 
 def scaled(data, change):

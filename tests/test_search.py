@@ -1,23 +1,6 @@
-import copy
-import json
-import os
-
 import pytest
 
 from model import edge, search
-
-CASE = os.path.join(os.path.dirname(__file__), "cases", "edge_params.json")
-
-
-@pytest.fixture(scope="module")
-def data():
-    with open(CASE) as handle:
-        return json.load(handle)
-
-
-@pytest.fixture(scope="module")
-def params(data):
-    return edge.Params.from_dict(data)
 
 
 # The test set's band b gives 2.0 + 0.25 b GHz at v_mid, so N = 12, 14 and 16 sit exactly in
