@@ -3,7 +3,7 @@ PYTHON ?= python3
 
 APT_TOOLS := make verilator iverilog
 
-.PHONY: setup test lock loop osc model settle hold logic pump signoff model-params sizing plots clean
+.PHONY: setup test lock loop osc model settle hold logic pump signoff signoff-0p15 model-params sizing plots wire-load-report clean
 
 # SET-UP
 # The pinned Python packages go into whichever python3 runs make, which is also the one the
@@ -46,6 +46,10 @@ pump: setup
 signoff: setup
 	signoff run $(CONFIG)
 
+# Sign-off runs at the doubled wire load; this is every bench again at 0.15 fF.
+signoff-0p15: setup
+	signoff run $(CONFIG) -D wire_load=0p15 --out build/signoff/wire_load_0p15
+
 # GENERATED
 # The cocotb bench runs on these sets, and the model bench fails when one no longer fits its corner.
 model-params: setup
@@ -56,6 +60,12 @@ sizing:
 
 plots:
 	$(PYTHON) -m benches.plots
+
+# RUNS holds LOAD=NAME=FOLDER, one for each signoff output folder (LOAD 0p15 or 0p30); a later
+# folder replaces an earlier one's figures of a bench at a corner.
+wire-load-report:
+	$(PYTHON) -m benches.wire_load_report collect $(RUNS)
+	$(PYTHON) -m benches.wire_load_report write
 
 clean:
 	rm -rf build
