@@ -3,7 +3,7 @@ PYTHON ?= python3
 
 APT_TOOLS := make verilator iverilog
 
-.PHONY: setup test lock loop osc model settle hold logic pump signoff model-params sizing plots clean
+.PHONY: setup test lock loop osc model settle hold logic flow pump signoff model-params sizing plots logic-layout clean
 
 # SET-UP
 # The pinned Python packages go into whichever python3 runs make, which is also the one the
@@ -39,6 +39,9 @@ hold: setup
 logic: setup
 	signoff sim $(CONFIG) logic --corner tt
 
+flow: setup
+	signoff sim $(CONFIG) flow --corner tt
+
 pump: setup
 	signoff sim $(CONFIG) pump --corner tt
 
@@ -56,6 +59,11 @@ sizing:
 
 plots:
 	$(PYTHON) -m benches.plots
+
+# The klayout module lives in the EDA tools' own Python, not in python3.
+logic-layout:
+	$(or $(PYTHON_EXE),$(error PYTHON_EXE must name the Python that has the klayout module)) \
+		flow/layout.py doc/plots/logic_layout.png
 
 clean:
 	rm -rf build

@@ -1,0 +1,82 @@
+# Logic flow
+
+The control logic (rtl/, top lq_ctrl) goes through the stock OpenROAD flow of the ASAP7 platform to
+a routed block. `python3 -m flow.run` (bench flow) runs the flow's make with flow/config.mk and
+the constraints in flow/lq_ctrl.sdc, in `flow/` under the sign-off run folder, or in build/flow
+when it is started by hand. It starts every run from an empty folder and stops at the flow's final
+report. It then prints figures read from the flow's own reports, and exits non-zero when make
+fails or a report, a figure or a step's CPU line is missing.
+
+| figure | read from |
+|---|---|
+| setup_slack_ns, hold_slack_ns | worst setup and hold slack of the final report over both corners (6_report.json) |
+| route_violations | violations left by the detailed router (5_2_route.json) |
+| area_um2, core_area_um2, cells | standard-cell area, core area and cell count of the final report (fill cells not counted) |
+| flow_cpu_s | sum of the user and system CPU time that the flow logs for each step |
+
+The flow's `make lvs` fails as installed, so the script does not run it, and it runs no KLayout DRC.
+
+## Settings
+
+| setting | value |
+|---|---|
+| cells | ASAP7 7.5-track, low threshold (ASAP7_USE_VT = LVT), as the analog blocks use |
+| synthesis | Yosys with read_slang, mapped at the slow Liberty corner (CORNER = WC) |
+| timing corners | slow: SS Liberty, 0.63 V, 100 C; fast: FF Liberty, 0.77 V, 0 C (CORNERS = slow fast) |
+| derate | 5% on every cell and net delay, late paths 1.05 and early paths 0.95 |
+| repair margins | 20 ps for setup and for hold |
+| floorplan | 55% utilization, square core, 1 um margin, placement density 0.6 |
+| threads | one (NUM_CORES = 1), so that runs repeat exactly |
+
+The Liberty corners are the kit's own. They span 10% of supply where the analog corners span 5%,
+and 0 to 100 C where the analog corners reach -40 and 125 C. The final timing uses OpenRCX
+parasitics of the routed wires.
+
+## Constraints
+
+The SDC is in ps and fF, the units of the ASAP7 Liberty.
+
+| item | constraint |
+|---|---|
+| ref_clk | 4000 ps (250 MHz) |
+| fb_clk | 2000 ps (500 MHz), above the top band at ff (5.92 GHz) over N = 12, which the band search counts |
+| ref_clk and fb_clk | asynchronous clock groups |
+| reg_write, reg_address, reg_write_data, reg_read_data | 800 ps input and output delay on ref_clk |
+| enable, band, div_sel, vc_hold, trims, duty_strobe, duty_chop | 800 ps output delay on ref_clk |
+| reset_n, vc_low, vc_high, duty_i_hi, duty_q_hi | false paths, each taken through a two-flop synchroniser |
+| ports | 20 ps input transition, 2 fF load on each output |
+
+fb_clk reaches the reference domain only as the Gray-coded count, sampled on the falling reference
+edge. The clock groups leave that handover untimed, so the flow does not bound the skew across the
+Gray bus. The recovery check of the released reset against the falling-edge capture flops is a
+half-cycle path in the reference domain and is timed.
+
+## Results
+
+From `signoff sim signoff/lizard_quad.toml flow --corner tt` on this release (run folder
+build/signoff/lizard_quad.sim.flow). The figures come from the routed layout.
+
+| figure | value | where |
+|---|---|---|
+| setup slack | 1.700 ns | slow, fb_count[0] to fb_count[5] on fb_clk |
+| hold slack | 0.0204 ns | fast, fb_count[1] to fb_gray[0] on fb_clk |
+| route violations | 0 | |
+| standard-cell area | 171.8 um2 | 274.8 um2 core, 352.0 um2 die |
+| cells | 1455 | 181 flip-flops, 191 tie cells, 122 tap cells; 1519 fill cells besides |
+| flow CPU | 141.2 s | steps' own counts; 151.7 s user and system for the whole bench (time), 2 min 31 s wall |
+
+The hold slack sits at the repair margin. Before the repair after clock tree synthesis the worst
+hold slack was 19.0 ps, and the flow added two hold buffers.
+
+doc/plots/logic_layout.png shows the routed block from the same run's GDS, drawn by `make
+logic-layout` (flow/layout.py in the klayout module's Python). It shows the die outline, the cell
+boundaries in grey and the metals M2 to M7, and leaves out M1 and the layers below it.
+
+## Planted fault
+
+tests/faults/flow_fb_clock_in_ns.patch writes fb_clk's period as 2.0, in ns, in the ps constraints
+file. We applied it to a copy of the project and ran the same `signoff sim` there: the setup slack
+was -0.289 ns (logic_setup_slack missed), hold 0.0221 ns and no route violation.
+
+We did not plant a flow with hold repair left out. Its worst hold slack before any repair was
+already positive (19.0 ps), so leaving the repair out would not move a row.
