@@ -63,10 +63,11 @@ build/signoff/lizard_quad.sim.flow). The figures come from the routed layout.
 | route violations | 0 | |
 | standard-cell area | 171.8 um2 | 274.8 um2 core, 352.0 um2 die |
 | cells | 1455 | 181 flip-flops, 191 tie cells, 122 tap cells; 1519 fill cells besides |
-| flow CPU | 141.2 s | steps' own counts; 151.7 s user and system for the whole bench (time), 2 min 31 s wall |
+| flow CPU | 148.8 s | steps' own counts; 160.3 s user and system for the whole bench (time), 2 min 39 s wall |
 
-The hold slack sits at the repair margin. Before the repair after clock tree synthesis the worst
-hold slack was 19.0 ps, and the flow added two hold buffers.
+An earlier run with the same settings gave the same figures in 141.2 s of flow CPU. The hold
+slack sits at the repair margin. Before the repair after clock tree synthesis the worst hold slack
+was 19.0 ps, and the flow added two hold buffers.
 
 doc/plots/logic_layout.png shows the routed block from the same run's GDS, drawn by `make
 logic-layout` (flow/layout.py in the klayout module's Python). It shows the die outline, the cell
