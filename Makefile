@@ -3,7 +3,8 @@ PYTHON ?= python3
 
 APT_TOOLS := make verilator iverilog
 
-.PHONY: setup test lock loop osc model settle hold logic pump signoff signoff-0p15 model-params sizing plots wire-load-report clean
+.PHONY: setup test lock loop osc model settle hold logic flow pump signoff signoff-0p15 model-params sizing plots \
+	logic-layout wire-load-report clean
 
 # SET-UP
 # The pinned Python packages go into whichever python3 runs make, which is also the one the
@@ -39,6 +40,9 @@ hold: setup
 logic: setup
 	signoff sim $(CONFIG) logic --corner tt
 
+flow: setup
+	signoff sim $(CONFIG) flow --corner tt
+
 pump: setup
 	signoff sim $(CONFIG) pump --corner tt
 
@@ -60,6 +64,11 @@ sizing:
 
 plots:
 	$(PYTHON) -m benches.plots
+
+# The klayout module lives in the EDA tools' own Python, not in python3.
+logic-layout:
+	$(or $(PYTHON_EXE),$(error PYTHON_EXE must name the Python that has the klayout module)) \
+		flow/layout.py doc/plots/logic_layout.png
 
 # RUNS holds LOAD=NAME=FOLDER, one for each signoff output folder (LOAD 0p15 or 0p30); a later
 # folder replaces an earlier one's figures of a bench at a corner.
