@@ -50,8 +50,11 @@ def filter_values(netlist_path, rscale, cscale):
 # The ring runs from bias_gen, as in the loop, with the converters, buffers and divider buffers as
 # load. Static band bits are driven straight; behind a resistance their femtosecond time constants
 # stall the time step.
-def ring_deck(vdd, runs, vctrl_source=None, method="trap"):
-    """One session of ring runs; each run is (name, band, vctrl, stop time, step, saved vectors)."""
+def ring_deck(vdd, runs, vctrl_source=None, method="trap", extra=()):
+    """One session of ring runs; each run is (name, band, vctrl, stop time, step, saved vectors).
+
+    extra holds further lines of the circuit, such as sources that kick a node.
+    """
     lines = [
         "model: ring from bias_gen, with converters and buffers, vctrl forced",
         spice.netlist_includes().rstrip(),
@@ -94,6 +97,7 @@ def ring_deck(vdd, runs, vctrl_source=None, method="trap"):
         "ckickp kick s1p 1f",
         "ckickn vdd s1n 1f",
         f".options klu rshunt=1e9 method={method}",
+        *extra,
         "",
         ".control",
         "set num_threads=1",
