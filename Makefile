@@ -3,7 +3,7 @@ PYTHON ?= python3
 
 APT_TOOLS := make verilator iverilog
 
-.PHONY: setup test lock loop osc model settle hold logic pump signoff model-params sizing plots clean
+.PHONY: setup test lock loop osc model settle hold logic pump noise-check signoff model-params sizing plots clean
 
 # SET-UP
 # The pinned Python packages go into whichever python3 runs make, which is also the one the
@@ -41,6 +41,10 @@ logic: setup
 
 pump: setup
 	signoff sim $(CONFIG) pump --corner tt
+
+# CHECK OF THE RING NOISE METHOD
+noise-check: setup
+	signoff sim $(CONFIG) noise_check --corner tt
 
 # SIGN-OFF: every bench at every corner
 signoff: setup

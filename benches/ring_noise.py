@@ -13,13 +13,18 @@ from benches import blocks, measure, spice
 # half a cycle later. The tail stands for the four tails.
 KINDS = {"output": "s1p", "tail": "xring.x1.tail"}
 KICK_PHASES = 20                # kicks of each kind, walking through one cycle
-KICK_CHARGE = 0.1e-15           # C, about 2% of the output node's swing of charge
+# 2% of the output's charge swing (about 25 fF over 0.2 V). The tail swings only 35 mV and takes
+# the same charge, 5 mV, since twice the charge there already moves its sensitivity by 7%.
+KICK_CHARGE = 0.1e-15           # C
 KICK_EDGE = 2e-12               # rise and fall of the triangular current pulse
 KICK_SPACING_CYCLES = 2         # plus 1/KICK_PHASES; the swing recovers within a cycle
 KICK_SETTLE_CYCLES = 1          # left out after a kick before its shift is read
 START_CYCLES = 8                # the swing and the bias settle before the first kick
 TAIL_CYCLES = 2.5
 STEP = 2e-12
+# Now and then a run stops with "timestep too small" on a pulse's corner, so all three runs go
+# again with every pulse moved by a third of the step.
+KICK_RETRY_SHIFTS = (0.0, STEP / 3, -STEP / 3)
 # A kick leaves a shift of a few tenths of a picosecond, which the default reltol blurs with
 # differences in the time steps of the two runs, so the runs that are compared solve tighter.
 TOLERANCES = ".options reltol=1e-4 vntol=1e-7"
@@ -83,6 +88,8 @@ def kick_plan(period):
 
 
 def ring_run(vdd, band, vctrl, folder, name, charges, times, stop):
+    # a folder each, since every run writes its own .spiceinit while the other one reads
+    folder = os.path.join(folder, name)
     sources = [kick_source(f"ikick{kind}", node, times, charges[kind]) for kind, node in KINDS.items()]
     runs = [(name + "_counted", band, vctrl, stop, STEP, SAVED)]
     log = spice.run(blocks.ring_deck(vdd, runs, extra=sources + [TOLERANCES]), name, folder)
@@ -119,14 +126,17 @@ def phase_of(times, rising, period):
     return ((times - rising[before]) / period) % 1.0
 
 
-def shifts(quiet_edges, edges, times, period):
+def shifts(quiet_edges, edges, times, period, stop):
     """Time shift each kick leaves: the mean offset of the settled crossings after it against before it."""
-    if edges.size != quiet_edges.size:
-        raise spice.SimulationError(f"{edges.size} crossings against {quiet_edges.size} without kicks")
-    offset = edges - quiet_edges
-    spacing = (KICK_SPACING_CYCLES + 1.0 / KICK_PHASES) * period
+    # the runs' last crossings may fall either side of the stop, so they are left out
+    count = np.count_nonzero(quiet_edges < stop - period / 4)
+    if edges.size < count:
+        raise spice.SimulationError(f"{edges.size} crossings against {count} without kicks")
+    quiet_edges = quiet_edges[:count]
+    offset = edges[:count] - quiet_edges
+    ends = np.append(times[1:], times[-1] + (KICK_SPACING_CYCLES + 1.0 / KICK_PHASES) * period)
     windows = [(times[0] - period, times[0])]
-    windows += [(start + KICK_SETTLE_CYCLES * period, start + spacing) for start in times]
+    windows += [(start + KICK_SETTLE_CYCLES * period, end) for start, end in zip(times, ends)]
     levels = []
     for start, end in windows:
         window = (quiet_edges > start) & (quiet_edges < end)
@@ -140,6 +150,12 @@ def periodic_interpolation(phases, values, at):
     order = np.argsort(phases)
     x, y = phases[order], values[order]
     return np.interp(at, np.concatenate([x - 1, x, x + 1]), np.concatenate([y, y, y]))
+
+
+def cycle_mean(phases, values, power):
+    """Mean of the sensitivity's power over a cycle, on an even grid between the kicks' phases."""
+    grid = np.arange(256) / 256
+    return float(np.mean(periodic_interpolation(np.asarray(phases), np.asarray(values), grid) ** power))
 
 
 # HELD NOISE DECK
@@ -271,10 +287,17 @@ def ring_phase_noise(corner, folder, band, vctrl):
     period = 1.0 / blocks.ring_frequency(os.path.join(folder, "ring_noise_plan.txt"))
 
     times, plans, stop = kick_plan(period)
-    with ThreadPoolExecutor(max_workers=2) as pool:
-        futures = {name: pool.submit(ring_run, vdd, band, vctrl, folder, name, charges, times, stop)
-                   for name, charges in plans.items()}
-        results = {name: future.result() for name, future in futures.items()}
+    for retry, moved in enumerate(KICK_RETRY_SHIFTS):
+        try:
+            with ThreadPoolExecutor(max_workers=2) as pool:
+                futures = {name: pool.submit(ring_run, vdd, band, vctrl, folder, name, charges, times + moved, stop)
+                           for name, charges in plans.items()}
+                results = {name: future.result() for name, future in futures.items()}
+            break
+        except spice.SimulationError:
+            if retry == len(KICK_RETRY_SHIFTS) - 1:
+                raise
+    times = times + moved
     quiet = results["quiet"][0]
     rising, quiet_edges = zero_crossings(quiet)
     settled = rising[rising > START_CYCLES * period / 2]
@@ -284,7 +307,7 @@ def ring_phase_noise(corner, folder, band, vctrl):
     # sensitivity in rad per coulomb; a later crossing is a phase lag
     centres = times + KICK_EDGE
     phases = phase_of(centres, rising, period)
-    delays = {name: shifts(quiet_edges, zero_crossings(results[name][0])[1], times, period)
+    delays = {name: shifts(quiet_edges, zero_crossings(results[name][0])[1], times, period, stop)
               for name in ("kicked", "scaled")}
     sensitivity, linearity = {}, 0.0
     for index, kind in enumerate(KINDS):
@@ -339,13 +362,13 @@ def ring_phase_noise(corner, folder, band, vctrl):
         "flicker_rad2_hz2": b,
         "by_group": by_group,
         "isf_unit": "rad/fC",
-        "isf_rms": {kind: float(np.sqrt(np.mean(values ** 2))) * 1e-15 for kind, (_, values) in sensitivity.items()},
-        "isf_dc": {kind: float(np.mean(values)) * 1e-15 for kind, (_, values) in sensitivity.items()},
-        "isf": {kind: (phases_.tolist(), values.tolist()) for kind, (phases_, values) in sensitivity.items()},
+        "isf_rms": {kind: np.sqrt(cycle_mean(*sensitivity[kind], 2)) * 1e-15 for kind in KINDS},
+        "isf_dc": {kind: cycle_mean(*sensitivity[kind], 1) * 1e-15 for kind in KINDS},
+        "isf": {kind: (phases_.tolist(), (values * 1e-15).tolist()) for kind, (phases_, values) in sensitivity.items()},
         "kick_charge_fc": KICK_CHARGE * 1e15,
         "kick_linearity_pct": linearity,
+        "kick_retries": retry,
         "node_white_a2_hz": {node: float(np.mean(value)) for node, value in node_white.items()},
-        "held_sensitivity": {node: value.tolist() for node, value in held_sensitivity.items()},
         "ring_runs": {name: value[1] for name, value in results.items()},
         "spice_cpu_s": cpu_seconds() - spent,
     }
@@ -356,14 +379,80 @@ def ring_phase_noise(corner, folder, band, vctrl):
     return report
 
 
+# CHECK OF THE METHOD
+# The free-running ring with seeded white noise currents into every stage output and tail, each
+# the cycle's mean of the white noise its node gets in the held deck. The accumulated jitter of
+# stage 1 against the delay is compared with the sensitivity's prediction for the same sources.
+CHECK_SEED = 20261
+CHECK_SAMPLE = 5e-12            # s between noise samples, 50 a cycle
+CHECK_CYCLES = 400
+CHECK_SKIP_CYCLES = 8
+CHECK_DELAYS = (1, 2, 4, 8, 16, 32)     # cycles
+CHECK_JUDGED = 8
+CHECK_SCALE = 1.0               # one factor on every source and on the prediction
+CHECK_LIMIT_DB = 3.0
+OUTPUT_NODES = ("s1p", "s1n", "s2p", "s2n", "s3p", "s3n", "s4p", "s4n")
+TAIL_NODES = ("xring.x1.tail", "xring.x2.tail", "xring.x3.tail", "xring.x4.tail")
+
+
+def noise_source(name, node, psd, stop, generator):
+    """White current of one-sided density psd (A^2/Hz) as a seeded piecewise-linear source."""
+    times = np.arange(0.0, stop + CHECK_SAMPLE, CHECK_SAMPLE)
+    values = generator.normal(0.0, np.sqrt(psd / (2 * CHECK_SAMPLE)), times.size)
+    pairs = [f"{time:.5e} {value:.5e}" for time, value in zip(times, values)]
+    rows = [" ".join(pairs[start:start + 8]) for start in range(0, len(pairs), 8)]
+    return [f"{name} 0 {node} pwl("] + [f"+ {row}" for row in rows] + ["+ )"]
+
+
+def noise_check(corner, folder, band, vctrl):
+    report = ring_phase_noise(corner, folder, band, vctrl)
+    spent = cpu_seconds()
+    vdd = corner["vdd"]
+    f0 = report["f0_hz"]
+    folder = os.path.join(folder, "ring_noise")
+    density = {"output": CHECK_SCALE * report["node_white_a2_hz"]["outp"],
+               "tail": CHECK_SCALE * report["node_white_a2_hz"]["tail"]}
+    squares = {kind: cycle_mean(phases, values, 2) * 1e30 for kind, (phases, values) in report["isf"].items()}
+    predicted_a = (len(OUTPUT_NODES) * squares["output"] * density["output"]
+                   + len(TAIL_NODES) * squares["tail"] * density["tail"]) / (4 * np.pi ** 2)
+
+    stop = CHECK_CYCLES / f0
+    generator = np.random.default_rng(CHECK_SEED)
+    sources = []
+    for index, node in enumerate(OUTPUT_NODES):
+        sources += noise_source(f"inoise{index}", node, density["output"], stop, generator)
+    for index, node in enumerate(TAIL_NODES):
+        sources += noise_source(f"inoisetail{index}", node, density["tail"], stop, generator)
+    runs = [("noise_check_counted", band, report["vctrl_v"], stop, STEP, "v(s1p) v(s1n)")]
+    log = spice.run(blocks.ring_deck(vdd, runs, extra=sources + [TOLERANCES]), "noise_check", folder)
+    figures = counts(log, "noise_check")
+    table = spice.read_table(os.path.join(folder, "noise_check_counted.txt"), ["s1p", "s1n"])
+    rising, _ = zero_crossings({"time": table["time"], "s1p": table["s1p"], "s1n": table["s1n"]})
+    rising = rising[CHECK_SKIP_CYCLES:]
+    rows = []
+    for delay in CHECK_DELAYS:
+        spans = rising[delay:] - rising[:-delay]
+        measured = float(np.var(spans))
+        predicted = predicted_a * delay / f0 / (2 * f0 ** 2)
+        rows.append((delay, np.sqrt(measured), np.sqrt(predicted), 10 * np.log10(measured / predicted)))
+    return {"report": report, "predicted_a": predicted_a, "density_a2_hz": density, "mean_square": squares,
+            "rows": rows, "cycles": int(rising.size), "counts": figures,
+            "spice_cpu_s": report["spice_cpu_s"] + cpu_seconds() - spent}
+
+
 def main():
     import json
     import sys
     try:
         corner = spice.corner()
         folder = spice.work_dir()
-        band, vctrl = int(sys.argv[1]), float(sys.argv[2])
-        report = ring_phase_noise(corner, folder, band, vctrl)
+        band, vctrl = int(sys.argv[-2]), float(sys.argv[-1])
+        if sys.argv[1] == "check":
+            check = noise_check(corner, folder, band, vctrl)
+            report = check["report"]
+        else:
+            check = None
+            report = ring_phase_noise(corner, folder, band, vctrl)
     except spice.SimulationError as failure:
         print(f"ring noise failed: {failure}", file=sys.stderr)
         return 1
@@ -377,6 +466,20 @@ def main():
     for group, (a, b) in report["by_group"].items():
         print(f"{group.replace(' ', '_')}_a = {a:.4g}")
         print(f"{group.replace(' ', '_')}_b = {b:.4g}")
+    if check:
+        print(f"check_predicted_a = {check['predicted_a']:.5g}")
+        print(f"check_cycles = {check['cycles']}")
+        for delay, measured, predicted, difference in check["rows"]:
+            print(f"check_{delay}_cycles_measured_ps = {measured * 1e12:.4f}")
+            print(f"check_{delay}_cycles_predicted_ps = {predicted * 1e12:.4f}")
+            print(f"check_{delay}_cycles_db = {difference:.2f}")
+        print(f"check_points = {check['counts']['points']:.0f}")
+        print(f"check_iterations = {check['counts']['iterations']:.0f}")
+        print(f"check_spice_cpu_s = {check['spice_cpu_s']:.1f}")
+        judged = [row for row in check["rows"] if row[0] == CHECK_JUDGED][0]
+        if abs(judged[3]) > CHECK_LIMIT_DB:
+            print(f"noise check: {judged[3]:+.2f} dB at {CHECK_JUDGED} cycles", file=sys.stderr)
+            return 1
     return 0
 
 
