@@ -1,6 +1,8 @@
+import json
 import os
 import re
 import resource
+import sys
 from concurrent.futures import ThreadPoolExecutor
 
 import numpy as np
@@ -20,8 +22,8 @@ KICK_EDGE = 2e-12               # rise and fall of the triangular current pulse
 KICK_SPACING_CYCLES = 2         # plus 1/KICK_PHASES; the swing recovers within a cycle
 KICK_SETTLE_CYCLES = 1          # left out after a kick before its shift is read
 START_CYCLES = 8                # the swing and the bias settle before the first kick
-TAIL_CYCLES = 2.5
-STEP = 2e-12
+RUN_OUT_CYCLES = 2.5            # after the last kick's window, so its crossings stay inside the stop
+STEP = 2e-12                    # the sensitivity's rms and mean move under 1% against 1.25 ps at tt
 # Now and then a run stops with "timestep too small" on a pulse's corner, so all three runs go
 # again with every pulse moved by a third of the step.
 KICK_RETRY_SHIFTS = (0.0, STEP / 3, -STEP / 3)
@@ -35,7 +37,7 @@ SAVED_NAMES = ["s1p", "s1n", "s4p", "s4n", "tail", "vbp", "nbias", "vfine"]
 # NOISE AT THE CYCLE'S BIAS POINTS
 NOISE_POINTS = 16
 NOISE_SWEEP = "dec 1 1e3 1e8 1"  # the last 1 asks for every device's share
-HELD = {"outp": "s1p", "outn": "s1n", "tail": "tail"}
+HELD = ("outp", "outn", "tail")
 GROUPS = {
     "input pair": ("ninp", "ninn"),
     "cross pair": ("nxp", "nxn"),
@@ -83,7 +85,7 @@ def kick_plan(period):
         "kicked": nominal,
         "scaled": {kind: nominal[kind] * scale for kind in KINDS},
     }
-    stop = times[-1] + (KICK_SPACING_CYCLES + TAIL_CYCLES) * period
+    stop = times[-1] + (KICK_SPACING_CYCLES + RUN_OUT_CYCLES) * period
     return times, plans, stop
 
 
@@ -251,6 +253,7 @@ def device_noise(folder, count, devices, ports):
         spectra = {held: spice.read_raw(os.path.join(folder, f"noise_{index:02d}_{held}.raw")) for held in HELD}
         for name, (first, second) in devices.items():
             held = held_node(first, devices, ports) or held_node(second, devices, ports)
+            # the load capacitors' channels touch no held node, only their gates do
             if held is None:
                 continue
             data = spectra[held]
@@ -441,8 +444,6 @@ def noise_check(corner, folder, band, vctrl):
 
 
 def main():
-    import json
-    import sys
     try:
         corner = spice.corner()
         folder = spice.work_dir()
