@@ -43,8 +43,9 @@ which sets how well the spread is known. The spread of a variance over 49 window
 | 32 | 3.232 | 3.872 | -1.57 | 12 |
 
 At 8 cycles the measured jitter lies 0.25 dB below the prediction, inside the 3 dB of the check.
-The noisy run took 50002 time points and 201010 Newton iterations (216 s), and the whole bench
-352 CPU seconds from ngspice's counts.
+The noisy run took 50002 time points and 201010 Newton iterations (224 s of analysis), and the
+whole bench 365 CPU seconds by the operating system's count of ngspice's time. Two runs of the
+bench gave the same figures to the last digit printed.
 
 ## What it covers
 
