@@ -3,8 +3,8 @@ PYTHON ?= python3
 
 APT_TOOLS := make verilator iverilog
 
-.PHONY: setup test lock loop osc model settle hold logic flow pump signoff signoff-0p15 model-params sizing plots \
-	logic-layout wire-load-report clean
+.PHONY: setup test lock loop osc model settle hold logic flow pump noise-check signoff signoff-0p15 model-params \
+	sizing plots logic-layout wire-load-report clean
 
 # SET-UP
 # The pinned Python packages go into whichever python3 runs make, which is also the one the
@@ -45,6 +45,10 @@ flow: setup
 
 pump: setup
 	signoff sim $(CONFIG) pump --corner tt
+
+# CHECK OF THE RING NOISE METHOD
+noise-check: setup
+	signoff sim $(CONFIG) noise_check --corner tt
 
 # SIGN-OFF: every bench at every corner
 signoff: setup
