@@ -22,7 +22,9 @@ VCTRL_AIM = 1e-3
 LOCKED_CYCLES = 32
 WINDOW_CYCLES = 24
 STEP_CYCLES = 24
-LEAD_CYCLES = 4
+# The run starts at zero phase error and the loop settles to its static offset, -5 ps at tt, with
+# the filter zero's tail of about 30 cycles; the locked window opens once that has passed.
+LEAD_CYCLES = 16
 BEFORE_STEP_CYCLES = 4
 FORCED_START = 2e-9
 FORCED_STOP = 7e-9
@@ -239,8 +241,11 @@ def find_preset(corner, folder):
         if kvco <= 0:
             raise spice.SimulationError(f"oscillator gain {kvco:.3g} Hz/V is not positive")
         error = (F_TARGET - r_b["frequency"]) / kvco
+        # The last secant step is taken without a run of its own. A preset left up to 1 mV off
+        # starts a tail with the filter zero's 30-cycle time constant, which moved the mean phase
+        # 2.7 ps across the locked window at tt.
         if abs(error) < VCTRL_AIM:
-            return band, vctrl, kvco, result, runs, state
+            return band, vctrl + error, kvco, result, runs, state
         vctrl += error
     raise spice.SimulationError(f"vctrl for 4.0 GHz not found within {VCTRL_TOLERANCE * 1e3:.0f} mV")
 
