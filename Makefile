@@ -3,7 +3,7 @@ PYTHON ?= python3
 
 APT_TOOLS := make verilator iverilog
 
-.PHONY: setup test lock loop osc model settle hold logic pump signoff model-params sizing plots clean
+.PHONY: setup test lock loop osc model settle hold logic pump signoff model-params sizing plots phase-noise clean
 
 # SET-UP
 # The pinned Python packages go into whichever python3 runs make, which is also the one the
@@ -56,6 +56,10 @@ sizing:
 
 plots:
 	$(PYTHON) -m benches.plots
+
+# The newest model run at ss unless RUN names a run folder (build/signoff/NAME/spec/model/ss).
+phase-noise:
+	$(PYTHON) -m benches.plots phase-noise $(RUN)
 
 clean:
 	rm -rf build

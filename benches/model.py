@@ -7,10 +7,14 @@ import time
 import numpy as np
 
 from benches import blocks, measure, spice
+from benches import noise as noise_decks
+from benches import ring_noise
 from model import edge, search
 from model import loop as loop_model
+from model import noise as noise_model
 
 PARAMS_FILE = "model_params.json"
+NOISE_FILE = "phase_noise.json"
 DIV_SELS = {12: 0, 14: 1, 16: 2}
 GUESS_POLE_HZ = 300e6       # used by the search only, before the steps give the pole
 
@@ -182,6 +186,82 @@ def run(corner, folder):
     except edge.ParameterError as error:
         raise spice.SimulationError(f"no committed parameter set to compare with: {error}") from None
     print(f"params_drift_pct = {drift_pct(params, committed):.2f}")
+
+    random_jitter(corner, folder, params, outcomes[16].band)
+
+
+# RANDOM JITTER
+
+def cpu_s():
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return usage.ru_utime + usage.ru_stime
+
+
+def rounded(values):
+    return [float(f"{value:.5g}") for value in values]
+
+
+def random_jitter(corner, folder, params, band):
+    """Phase noise by source at 4.0 GHz, shaped by the loop at N = 16, and the rms jitter.
+
+    An estimate: ngspice has no periodic noise analysis, so the ring's own part comes from its
+    impulse sensitivity and the rest from .noise at the locked operating point.
+    """
+    start = cpu_s()
+    vctrl = params.locked_vctrl(band, 16)
+    loop = loop_model.measured(params, 16, band, vctrl=vctrl)
+    ring = ring_noise.ring_phase_noise(corner, folder, band, vctrl)
+    gains = noise_decks.node_gains(corner, folder, band, vctrl)
+    nodes = noise_decks.bias_noise(corner, folder, band, vctrl)
+    pump = noise_decks.pump_noise(corner, folder, vctrl, params.reset_width_s)
+
+    f = noise_model.grid()
+    free = {"ring": noise_model.ring(f, ring["white_rad2_hz"], ring["flicker_rad2_hz2"])}
+    for name, source in nodes.items():
+        density = noise_model.on_grid(f, source["frequency_hz"], source["v2_hz"])
+        free[name] = noise_model.node(f, gains[source["node"]], density)
+    free["filter"] = noise_model.filter_resistor(loop, f, corner["temp"])
+    pump_density = noise_model.on_grid(f, pump["frequency_hz"], pump["a2_hz"])
+    result = noise_model.estimate(loop, f, 16 * loop_model.F_REF, free, pump_density)
+
+    print(f"rj_ps = {result['rj_s'] * 1e12:.3f}")
+    for name, share in result["share_pct"].items():
+        print(f"rj_{name}_pct = {share:.1f}")
+    for name, alone in result["rj_alone_s"].items():
+        print(f"rj_{name}_alone_ps = {alone * 1e12:.3f}")
+    ring_1mhz = noise_model.ring(1e6, ring["white_rad2_hz"], ring["flicker_rad2_hz2"])
+    print(f"ring_l_1mhz_dbc_hz = {noise_model.dbc_hz(ring_1mhz):.1f}")
+    print(f"ring_f0_ghz = {ring['f0_hz'] / 1e9:.4f}")
+    for node in ("nbias", "vswing", "vfine", "vbp"):
+        print(f"gain_{node}_ghz_per_v = {gains[node] / 1e9:.3f}")
+    for name, source in nodes.items():
+        rms = np.sqrt(noise_model.integrate(f, noise_model.on_grid(f, source["frequency_hz"], source["v2_hz"])))
+        print(f"noise_{source['node']}_{name}_uv = {rms * 1e6:.2f}")
+    print(f"pump_duty_pct = {100 * pump['duty']:.2f}")
+    print(f"ring_noise_spice_cpu_s = {ring['spice_cpu_s']:.1f}")
+    print(f"noise_spice_cpu_s = {cpu_s() - start:.1f}")
+
+    record = {
+        "corner": corner["name"],
+        "bench": "model",
+        "folder": os.path.relpath(os.path.abspath(folder)),
+        "from": "model: the ring's impulse sensitivity and .noise of pump and bias at the corner",
+        "band": band,
+        "vctrl_v": vctrl,
+        "ring_f0_hz": ring["f0_hz"],
+        "rj_ps": result["rj_s"] * 1e12,
+        "share_pct": result["share_pct"],
+        "gains_hz_per_v": {node: gains[node] for node in ("nbias", "vswing", "vfine", "vbp")},
+        "loudest_devices_pct": {**{name: source["loudest"] for name, source in nodes.items()},
+                                "pump": pump["loudest"]},
+        "node_by_block_pct": {source["node"]: source["node_by_block_pct"] for source in nodes.values()},
+        "f_hz": rounded(f),
+        "curves": {name: {kind: rounded(curve[kind]) for kind in ("open", "closed")}
+                   for name, curve in result["curves"].items()},
+        "closed_total": rounded(result["total"]),
+    }
+    with open(os.path.join(folder, NOISE_FILE), "w") as handle:
+        json.dump(record, handle, indent=1)
 
 
 def main():

@@ -1,4 +1,5 @@
 import glob
+import json
 import os
 import re
 import sys
@@ -80,12 +81,62 @@ def lock(path):
     fig.savefig(path, dpi=90)
 
 
-def main():
+# PHASE NOISE
+
+NOISE_FILE = "phase_noise.json"
+
+
+def noise_record(path):
+    """The model bench's phase-noise curves of one run, checked for every part the plot uses."""
+    with open(path) as handle:
+        record = json.load(handle)
+    for key in ("corner", "bench", "folder", "rj_ps", "f_hz", "curves", "closed_total", "share_pct"):
+        if key not in record:
+            raise KeyError(f"{path} has no {key}")
+    size = len(record["f_hz"])
+    curves = [record["closed_total"]]
+    curves += [curve[kind] for curve in record["curves"].values() for kind in ("open", "closed")]
+    for values in [record["f_hz"]] + curves:
+        array = np.asarray(values, dtype=float)
+        if array.shape != (size,) or not np.all(np.isfinite(array)) or np.any(array <= 0):
+            raise ValueError(f"{path}: a curve is not {size} positive numbers")
+    return record
+
+
+def phase_noise(path, folder):
+    record = noise_record(os.path.join(folder, NOISE_FILE))
+    f = np.asarray(record["f_hz"])
+    fig, axis = plt.subplots(figsize=(8, 5))
+    for index, (name, curve) in enumerate(sorted(record["curves"].items())):
+        color = plt.cm.tab10(index)
+        label = f"{name} ({record['share_pct'][name]:.0f}%)"
+        axis.semilogx(f, 10 * np.log10(np.asarray(curve["closed"]) / 2), color=color, label=label)
+        axis.semilogx(f, 10 * np.log10(np.asarray(curve["open"]) / 2), color=color, linestyle=":", linewidth=1)
+    axis.semilogx(f, 10 * np.log10(np.asarray(record["closed_total"]) / 2), color="black", linewidth=2,
+                  label=f"closed loop, all ({record['rj_ps']:.2f} ps rms)")
+    axis.set_ylim(-170, -50)
+    axis.set_xlim(f[0], f[-1])
+    axis.set_xlabel("offset from 4.0 GHz (Hz)")
+    axis.set_ylabel("L(f) (dBc/Hz)")
+    axis.grid(True, which="both", color="0.9")
+    axis.legend(fontsize=8, loc="lower left")
+    fig.suptitle(f"Phase noise by source at {record['corner']}, closed loop solid, open loop dotted "
+                 f"(model estimate)\n{record['bench']} bench, run folder {record['folder']}\n"
+                 "ring from its impulse sensitivity, the other sources from .noise of their blocks", fontsize=9)
+    fig.tight_layout()
+    fig.savefig(path, dpi=90)
+
+
+def main(args):
     os.makedirs(OUT, exist_ok=True)
+    if args[:1] == ["phase-noise"]:
+        folder = args[1] if len(args) > 1 else run_folder("model", "ss")
+        phase_noise(os.path.join(OUT, "phase_noise.png"), folder)
+        return 0
     tuning(os.path.join(OUT, "tuning_curves.png"))
     lock(os.path.join(OUT, "lock_transient.png"))
     return 0
 
 
 if __name__ == "__main__":
-    sys.exit(main())
+    sys.exit(main(sys.argv[1:]))
