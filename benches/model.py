@@ -232,6 +232,8 @@ def random_jitter(corner, folder, params, band):
     ring_1mhz = noise_model.ring(1e6, ring["white_rad2_hz"], ring["flicker_rad2_hz2"])
     print(f"ring_l_1mhz_dbc_hz = {noise_model.dbc_hz(ring_1mhz):.1f}")
     print(f"ring_f0_ghz = {ring['f0_hz'] / 1e9:.4f}")
+    print(f"ring_white_rad2_hz = {ring['white_rad2_hz']:.4g}")
+    print(f"ring_flicker_rad2_hz2 = {ring['flicker_rad2_hz2']:.4g}")
     for node in ("nbias", "vswing", "vfine", "vbp"):
         print(f"gain_{node}_ghz_per_v = {gains[node] / 1e9:.3f}")
     for name, source in nodes.items():
@@ -248,7 +250,9 @@ def random_jitter(corner, folder, params, band):
         "from": "model: the ring's impulse sensitivity and .noise of pump and bias at the corner",
         "band": band,
         "vctrl_v": vctrl,
-        "ring_f0_hz": ring["f0_hz"],
+        "ring": {"f0_hz": ring["f0_hz"], "white_rad2_hz": ring["white_rad2_hz"],
+                 "flicker_rad2_hz2": ring["flicker_rad2_hz2"],
+                 "by_group": {name: [float(value) for value in pair] for name, pair in ring["by_group"].items()}},
         "rj_ps": result["rj_s"] * 1e12,
         "share_pct": result["share_pct"],
         "gains_hz_per_v": {node: gains[node] for node in ("nbias", "vswing", "vfine", "vbp")},

@@ -69,3 +69,88 @@ bandwidth inside 4.8 to 11.2 MHz. With today's filter (4 kOhm, 28 pF) the model 
 
 With C2 at a tenth of C1 the filter alone can give at most 56 deg, and the sampling delay and the
 replica pole take about 5 deg of that, so a larger C1 buys little margin.
+
+## Random jitter
+
+The noise part estimates the random jitter of the locked loop at 4.0 GHz (N = 16), integrated from
+10 kHz to 100 MHz. ngspice has no periodic noise analysis and its devices are silent in a transient,
+so no figure here comes from a noisy run. Each source is a .noise density or the ring's impulse
+sensitivity at the locked band and vctrl of the corner, taken to the output phase through a gain
+measured on the ring, and then shaped by the loop of the linear part.
+
+### Sources
+
+| source | noise | path to the output phase |
+|---|---|---|
+| ring | the stages' own devices, from 20 kicks through one cycle and .noise at 16 points of it (benches/ring_noise.py) | free-running S_phi = a / f^2 + b / f^3 |
+| nbias | .noise of bias_gen at nbias, after its 80 kOhm and 20 pF filter | gain of a 2 mV step in series with the ring's nbias port |
+| vswing | .noise of bias_gen at vswing, after its filter | gain of a 4 mV step in series with the ring's vswing port |
+| tune_vi | .noise at vfine, nearly all of it tune_vi's own devices | gain of a 4 mV step between tune_vi's diode and the fine legs |
+| replica | .noise at vbp of the replica's own devices | gain of a 2 mV step between the replica's output and the stages' loads |
+| pump | .noise of the pump's output current at N = 16 with up and down both on | Z(s), then Kvco / s |
+| filter | thermal noise of R, 4kTR | across R, C1 and C2 in series, then Kvco / s and the replica pole |
+
+The bias nodes are simulated in one deck with bias_gen, tune_vi and replica_bias at the locked band
+and vctrl, the stages' gates as load. ngspice gives every device's share of each node, so vbp keeps
+only the replica's devices. What nbias, vswing and vfine put on vbp is already in their own gains,
+since the steps are made with the replica loop closed. The four steps come one after another in a
+single ring run (band deck of the model bench, with a copy of the ring that brings vbp and vfine
+out on both sides of a bench source), each read from 2 ns of cycles before it and 2 ns after a 4 ns
+wait for the replica.
+
+The pump drives vctrl only while up and down are both high, and steers its current to the off-side
+buffer for the rest of the cycle, so its legs never stop. Its noise reaches vctrl in pulses of duty
+d, the both-high width over the reference period (1.6 to 2.9% over the corners). We fit the
+both-on density as white plus 1/f. The white part, wide beside the reference, keeps d of its
+density, while the flicker part, slow beside it, puts the same charge in each pulse and keeps d^2.
+
+### Shaping and integration
+
+With G the open loop of `loop.measured(params, 16, band, vctrl)`, sampling delay and replica pole
+included:
+
+- an oscillator-side source gives S_phi = (K / f)^2 S_v free-running, and S_phi / |1 + G|^2 in lock,
+- pump current noise gives |G / (1 + G)|^2 (2 pi N / Icp)^2 S_i in lock,
+- rj = sqrt(integral of S_phi) / (2 pi 4.0 GHz), integrated in log f over 100 points a decade.
+
+Sources are taken as uncorrelated, and a source's share is its part of the integral. The
+free-running curves and the locked ones of every source go to phase_noise.json in the run folder,
+with the gains, the loudest devices at each node and the ring's groups. `make phase-noise` plots
+the newest run at ss (or `RUN=folder`) as doc/plots/phase_noise.png.
+
+### What the estimate leaves out
+
+- The reference buffer, PFD, dividers, converters and output buffers, and supply noise.
+- Correlation: a bias_gen device that reaches the ring through two nodes is counted at each with
+  its own gain, in power. The nbias path through tune_vi's tail is counted at nbias and again at
+  vfine, where bias_gen makes under 1% of the noise.
+- The gains are measured at DC. Above the replica pole (133 to 780 MHz over the corners) the
+  paths through the replica are weaker, so the estimate errs high near 100 MHz.
+- The pump's noise in its off state, with every leg steered to the buffer.
+
+### Results
+
+From the model bench at each corner, `signoff sim signoff/lizard_quad.toml model --corner C` with
+the run folders build/signoff/noise_tt, noise_ss and noise_ff, on the first version of the ring's
+part (benches/ring_noise.py). Every figure is a model estimate. Each source's column gives its share
+of the integral and, in brackets, the jitter it would give alone (ps rms).
+
+| source | tt | ss | ff |
+|---|---|---|---|
+| ring | 41.4% (6.20) | 53.3% (8.56) | 33.9% (4.82) |
+| replica | 39.8% (6.08) | 29.0% (6.32) | 46.4% (5.64) |
+| tune_vi | 14.4% (3.65) | 14.1% (4.40) | 14.5% (3.16) |
+| nbias | 3.5% (1.81) | 2.8% (1.97) | 4.4% (1.73) |
+| vswing | 0.6% (0.74) | 0.6% (0.90) | 0.7% (0.67) |
+| pump | 0.1% (0.36) | 0.1% (0.42) | 0.1% (0.30) |
+| filter | 0.1% (0.32) | 0.1% (0.38) | 0.1% (0.26) |
+| **rj, 10 kHz to 100 MHz** | **9.63 ps** | **11.73 ps** | **8.29 ps** |
+| ring's L(1 MHz), free-running | -76.4 dBc/Hz | -74.8 dBc/Hz | -77.6 dBc/Hz |
+| band, locked vctrl | 8, 0.352 V | 9, 0.334 V | 7, 0.415 V |
+| gain of nbias, vswing, vfine, vbp (GHz/V) | 44.1, 11.1, 5.93, -34.3 | 35.8, 10.8, 4.67, -18.5 | 50.6, 11.5, 8.05, -54.9 |
+| rms noise at nbias, vswing, vfine, vbp (uV) | 20.0, 35.3, 204, 57.0 | 23.3, 38.7, 276, 93.9 | 18.1, 33.8, 144, 37.0 |
+| ngspice CPU of the noise part, ring part within it (s) | 190, 142 | 199, 147 | 193, 141 |
+
+The row random_jitter asks for 4 ps at ss, and the estimate is almost three times that.
+doc/notes/vco-random-jitter.md gives the sources and the change they need. The plot of the ss run
+is doc/plots/phase_noise.png.
