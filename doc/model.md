@@ -131,8 +131,7 @@ the newest run at ss (or `RUN=folder`) as doc/plots/phase_noise.png.
 ### Results
 
 From the model bench at each corner, `signoff sim signoff/lizard_quad.toml model --corner C` with
-the run folders build/signoff/noise_tt, noise_ss and noise_ff, on the first version of the ring's
-part (benches/ring_noise.py). Every figure is a model estimate. Each source's column gives its share
+the run folders build/signoff/noise2_tt, noise2_ss and noise2_ff. Every figure is a model estimate. Each source's column gives its share
 of the integral and, in brackets, the jitter it would give alone (ps rms).
 
 | source | tt | ss | ff |
@@ -144,12 +143,12 @@ of the integral and, in brackets, the jitter it would give alone (ps rms).
 | vswing | 0.6% (0.74) | 0.6% (0.90) | 0.7% (0.67) |
 | pump | 0.1% (0.36) | 0.1% (0.42) | 0.1% (0.30) |
 | filter | 0.1% (0.32) | 0.1% (0.38) | 0.1% (0.26) |
-| **rj, 10 kHz to 100 MHz** | **9.63 ps** | **11.73 ps** | **8.29 ps** |
+| **rj, 10 kHz to 100 MHz** | **9.63 ps** | **11.73 ps** | **8.28 ps** |
 | ring's L(1 MHz), free-running | -76.4 dBc/Hz | -74.8 dBc/Hz | -77.6 dBc/Hz |
 | band, locked vctrl | 8, 0.352 V | 9, 0.334 V | 7, 0.415 V |
 | gain of nbias, vswing, vfine, vbp (GHz/V) | 44.1, 11.1, 5.93, -34.3 | 35.8, 10.8, 4.67, -18.5 | 50.6, 11.5, 8.05, -54.9 |
 | rms noise at nbias, vswing, vfine, vbp (uV) | 20.0, 35.3, 204, 57.0 | 23.3, 38.7, 276, 93.9 | 18.1, 33.8, 144, 37.0 |
-| ngspice CPU of the noise part, ring part within it (s) | 190, 142 | 199, 147 | 193, 141 |
+| ngspice CPU of the noise part, ring part within it (s) | 196, 147 | 186, 140 | 199, 146 |
 
 The row random_jitter asks for 4 ps at ss, and the estimate is almost three times that.
 doc/notes/vco-random-jitter.md gives the sources and the change they need. The plot of the ss run

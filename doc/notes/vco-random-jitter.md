@@ -2,8 +2,9 @@
 
 ## Cause
 
-The model bench's noise part gives 11.73 ps rms at ss (9.63 at tt, 8.29 at ff) from 10 kHz to
-100 MHz, against 4 ps. Almost all of it is white frequency noise on the oscillator side, which the
+The model bench's noise part gives 11.73 ps rms at ss (9.63 at tt, 8.28 at ff) from 10 kHz to
+100 MHz, against 4 ps (`signoff sim` runs of the model bench, folders build/signoff/noise2_tt, ss
+and ff). Almost all of it is white frequency noise on the oscillator side, which the
 loop suppresses only below its 6 MHz bandwidth. In the ss run:
 
 - The ring's own devices give 8.56 ps alone (L(1 MHz) of -74.8 dBc/Hz free-running). The loads,
@@ -22,8 +23,9 @@ by 1.4 takes the ss bandwidth to 7.5 MHz and the jitter only to 11.1 ps, at 45.8
 
 ## Fix
 
-Not made yet. Dividing the noise power of the ring, the replica, tune_vi and nbias by 8 gives
-4.25 ps at ss in the model, and by 16 gives 3.08 ps, so each needs about ten times less noise power:
+Not made yet. Dividing the free-running noise of the ring, the replica, tune_vi and nbias by 8 in
+the ss run's curves gives 4.25 ps in the model, and by 16 gives 3.08 ps, so each needs about ten
+times less noise power:
 
 - Ring: more current and capacitance at the same frequency, since the phase noise of a ring falls
   with its power, or a quieter load than the PMOS with 4.7 kOhm.
