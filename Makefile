@@ -4,7 +4,7 @@ PYTHON ?= python3
 APT_TOOLS := make verilator iverilog
 
 .PHONY: setup test lock loop osc model settle hold logic flow pump noise-check signoff signoff-0p15 model-params \
-	sizing plots logic-layout wire-load-report clean
+	sizing plots phase-noise logic-layout wire-load-report clean
 
 # SET-UP
 # The pinned Python packages go into whichever python3 runs make, which is also the one the
@@ -68,6 +68,10 @@ sizing:
 
 plots:
 	$(PYTHON) -m benches.plots
+
+# The newest model run at ss unless RUN names a run folder (build/signoff/NAME/spec/model/ss).
+phase-noise:
+	$(PYTHON) -m benches.plots phase-noise $(RUN)
 
 # The klayout module lives in the EDA tools' own Python, not in python3.
 logic-layout:
