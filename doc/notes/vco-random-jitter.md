@@ -23,7 +23,7 @@ by 1.4 takes the ss bandwidth to 7.5 MHz and the jitter only to 11.1 ps, at 45.8
 
 ## Fix
 
-Not made yet. Dividing the free-running noise of the ring, the replica, tune_vi and nbias by 8 in
+Not made in the product yet. Dividing the free-running noise of the ring, the replica, tune_vi and nbias by 8 in
 the ss run's curves gives 4.25 ps in the model, and by 16 gives 3.08 ps, so each needs about ten
 times less noise power:
 
@@ -37,3 +37,26 @@ times less noise power:
   replica's half-cell and a quarter of their resistors, gave 139 uV rms at vfine against 276 and
   51 uV at vbp against 94, with the gains unchanged. The copy is not committed.
 - nbias: a filter corner several times lower than 100 kHz.
+
+## Attempts
+
+Three attempts are recorded. None was adopted, because none meets the row and each needs every bench
+rerun. Each is a model estimate at ss. The first ran at 0.15 fF, the other two at 0.3 fF, on copies
+of the cells in their own worktrees (made by scaling nfin and dividing the resistors); the copies are
+not committed.
+
+| attempt | change | rj at ss | ring, replica, tune_vi, nbias alone (ps) | run |
+|---|---|---|---|---|
+| 1 | filter R times 1.4, the ss bandwidth 6 to 7.5 MHz | 11.1 ps, 45.8 deg | | model's linear part on the noise2_ss curves, 0.15 fF |
+| 2 | tune_vi and the replica's half-cell and tail four times wider, their resistors a quarter | 9.73 ps | 8.55, 3.34, 2.32, 1.98 | `signoff sim ... model --corner ss`, 0.3 fF |
+| 3 | as 2, and every delay-cell device four times wider with a quarter of the load resistor | 6.35 ps | 4.33, 3.43, 2.11, 2.05 | as 2 |
+
+In attempt 3 the ring's L(1 MHz) falls from -74.9 to -80.8 dBc/Hz, 6 dB for four times the current,
+as a ring's phase noise should. Its band plan moves up by about a tenth of a volt of vctrl at ss,
+since the converters' inputs and the wire load were not scaled, and the search still locks at every N.
+
+From the shares of attempt 3, the row needs the ring, the replica's half-cell and tune_vi at about
+sixteen times the first release's width and current, and nbias filtered several times lower. By the
+tail legs of delay_cell.sp (about 0.24 mA a stage in band 8), the four stages and the replica's half-cell
+would then draw about 13 mW at tt, and the whole loop about 15 mW against the 20 mW row. We keep the row on the pending list until
+that redesign, with the band plan, the replica loop and the filter remade around it.
