@@ -34,15 +34,26 @@ EXTRAS = [
     ("loop", "kvco_ghz_per_v", "oscillator gain, loop bench's forced runs", "GHz/V"),
     ("loop", "power_mw", "supply power in lock", "mW"),
     ("loop", "static_phase_ps", "static phase offset", "ps"),
+    ("pump", "mismatch_pct", "pump up and down mismatch", "%"),
+    ("pump", "offset_ps", "pump bench's static offset", "ps"),
+    ("pfd", "reset_pulse_ps", "PFD reset pulse", "ps"),
+    ("pfd", "up_dn_skew_ps", "PFD up and down skew", "ps"),
+    ("div", "delay_ps", "divider bench's delay", "ps"),
+    ("div", "fmax_ghz", "divider's highest input", "GHz"),
+    ("outpath", "delay_ps", "converter and buffer delay", "ps"),
+    ("outpath", "trim_step_pct", "duty trim step", "%"),
+    ("bias", "power_uw", "bias_gen power", "uW"),
 ]
 
 
 # COLLECT
 
 def collect(load, label, folder):
-    """Every 'name = number' line of every bench log under a signoff output folder."""
+    """Every 'name = number' line of every bench log under a signoff output folder: command.log of a
+    command bench, run.log of a deck."""
     rows = []
-    logs = sorted(glob.glob(os.path.join(folder, "spec", "*", "*", "command.log")))
+    logs = sorted(glob.glob(os.path.join(folder, "spec", "*", "*", "command.log")) +
+                  glob.glob(os.path.join(folder, "spec", "*", "*", "run.log")))
     if not logs:
         raise FileNotFoundError(f"no bench logs under {folder}/spec")
     for path in logs:

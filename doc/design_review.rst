@@ -3,8 +3,8 @@ Design review
 
 The plan was reviewed before circuit design by readers who had only the requirements and the plan.
 They worked concrete cases by hand and reported faults they could show. A second reading of the plan
-added cases 13 to 16, and a reading of the first release, with short runs at one corner, added cases
-17 to 24. The table keeps each failing case, how severe it is, the fix taken and the run or test that
+added cases 13 to 16, a reading of the first release, with short runs at one corner, added cases
+17 to 24, and the third release's noise estimate and its runs at the doubled wire load added 25 and 26. The table keeps each failing case, how severe it is, the fix taken and the run or test that
 covers it. Status says what has been run in this release: met means the row passed on the schematic,
 or in the model where the row is the model's, in `signoff run`; a row marked open is on the pending
 list.
@@ -48,7 +48,7 @@ list.
      - high
      - Typical range about 2.05 to 6.2 GHz with 10% beyond both ends at ss and ff.
      - Rows band_low, band_high and band_overlap (bench osc).
-     - met at tt, ss, ff
+     - met at tt, ss, ff at 0.3 fF
    * - 5
      - A cascode pump at 0.665 V has about 0.2 V of headroom at the window top, so Icp falls and the ss
        bandwidth drops below 4 MHz.
@@ -79,7 +79,7 @@ list.
      - high
      - nbias and vswing filtered near 100 kHz; replica amplifier with 6 mS or more per input device.
      - Row random_jitter, with jitter by source in the datasheet.
-     - filters built; row open
+     - filters built; the noise part gives 11.79 ps at ss at 0.3 fF (model); row open (case 25)
    * - 9
      - After trim the duty error is the comparator offset; 4-fin inputs give 1.8 to 2% at the worst of 32
        draws, ripple locked to the strobe becomes an offset, and a seed past the trim range never toggles.
@@ -191,7 +191,7 @@ list.
      - bias_gen is in the osc deck, with its outputs loaded as in the loop, and the bench fails if nbias or
        vswing moves during a run.
      - Rows band_low, band_high and band_overlap (bench osc).
-     - met at tt, ss, ff
+     - met at tt, ss, ff at 0.3 fF
    * - 23
      - The duty trim step works against a 13 fF capacitor and shrinks from 0.68% at ss to 0.24% at ff,
        so the trim reaches +1.3% at ff against about +1.7% at the worst of 8 seeds.
@@ -207,7 +207,26 @@ list.
        evaluation 85% of the time. The loop decks run at 4 ps, the forced runs are 7 ns, the osc runs
        are shorter and every time-out is three times its bench's slowest corner.
      - CPU minutes of every bench and their sum in the README.
-     - lock, osc and the sum within target; loop at ff 17.1 CPU minutes against 15
+     - lock and osc within target; loop at ff 15.9 CPU minutes against 15; the benches with the faults'
+       reruns 148.0 of 150, the whole .ci/run 151.1
+   * - 25
+     - The model's noise estimate gives 11.79 ps rms at ss against 4 ps. The ring's own devices (L(1 MHz)
+       of -74.9 dBc/Hz free-running), the replica's half-cell through vbp and tune_vi through vfine each
+       give more than 4 ps alone.
+     - high
+     - Not made yet. Three attempts on copies of the cells are recorded: a wider loop (11.1 ps), tune_vi and
+       the replica's half-cell four times wider (9.73 ps), and the delay cell four times wider as well
+       (6.35 ps). The row needs about sixteen times the ring's, replica's and tune_vi's current.
+     - Row random_jitter (model bench); doc/notes/vco-random-jitter.md; the noise check (make noise-check).
+     - open
+   * - 26
+     - At 0.3 fF the loop bench's locked window still moved 2.7 ps at tt and ss: the run starts at zero
+       phase error and the loop settles to its static offset of about -5 ps with the filter zero's
+       30-cycle tail, and the preset could be 1 mV off.
+     - medium
+     - The preset takes the last secant step, and the window opens after 16 lead cycles instead of 4.
+     - Row loop_window_held of our configuration (bench loop).
+     - met at tt, ss, ff at 0.3 fF (0.55, 0.68 and 1.52 ps)
 
 Changes made during design
 --------------------------
@@ -266,3 +285,13 @@ block benches run on the schematic with `signoff sim`.
        deterministic jitter of 0.10 and 0.28 ps and spurs of -70 and -61 dBc.
      - At 4 ps the loop bench reads 0.05 to 0.11 ps and -83 to -99 dBc over the corners, far inside the
        rows' 5 ps and -33 dBc.
+   * - The logic's flow constrains fb_clk at 2000 ps (500 MHz), not at 4.0 GHz over 12.
+     - The band search counts the top band at N = 12, 5.92 GHz at ff at 0.15 fF (osc bench), 493 MHz at
+       fb_clk.
+     - Setup slack in the fb_clk domain is 1.70 ns at the slow corner (flow bench). The Gray-coded handover
+       to ref_clk is not timed, since the clocks are asynchronous groups.
+   * - Every bench signs off at 0.3 fF of wire load on every local net; `-D wire_load=0p15` keeps the
+       specification's 0.15 fF one setting away.
+     - Nothing analog is drawn on ASAP7, so the doubled load stands for the layout.
+     - No circuit change was forced. The loop bench's start and window changed (case 26). Every row's
+       figure at both loads is in doc/wire_load_report.md.

@@ -27,41 +27,46 @@ hold levels, each driven by a follower of its own.
 
 ## Results
 
-Every figure below comes from `signoff run` in `bash .ci/run` on a clean clone of this release, with
-an empty HOME and a fresh Python (31 minutes on 8 cores, SIGNOFF OPEN: every failure is on the pending
-list). The column "from" says what was simulated: the schematic (transistors with estimated wire
-load), the model (the edge and linear model on parameters from block simulations at the corner), or
-the settle bench's stand-in oscillator and dividers around the transistor PFD, pump, filter and bias.
-Rows marked "our row" are the project's own; stretch rows gate nothing.
+Every figure below comes from `signoff run` in `bash .ci/run` on a clean clone of this release at
+23d7661, with an empty HOME and a fresh Python (46 minutes on 8 cores, SIGNOFF OPEN: every failure is
+on the pending list, and the three planted faults were caught). Every bench ran at 0.3 fF of wire
+load. The column "from" says what was simulated: the schematic (transistors with estimated wire
+load), the model (the edge and linear model on parameters from block simulations at the corner), the
+settle bench's stand-in oscillator and dividers around the transistor PFD, pump, filter and bias, or
+the routed logic. Rows marked "our row" are the project's own; stretch rows gate nothing.
 
 | row | limit | tt | ss | ff | worst margin | bench | from |
 |---|---|---|---|---|---|---|---|
-| band_low | at most 2.85 GHz | 1.78 | 1.88 | 1.67 | 0.968 GHz | osc | schematic |
-| band_high | at least 4.2 GHz | 5.67 | 5.26 | 5.92 | 1.06 GHz | osc | schematic |
-| band_overlap | at least 25% | 49.63 | 41.45 | 54.83 | 16.45 points | osc | schematic |
-| bandwidth_low | at least 4 MHz | 7.44 | 5.95 | 8.91 | 1.95 MHz | model | model |
-| bandwidth_high | at most 14 MHz | 8.2 | 6.58 | 9.72 | 4.28 MHz | model | model |
-| phase_margin | at least 45 deg | 52.21 | 51.62 | 51.25 | 6.25 deg | model | model |
-| window_margin | at least 20 mV | 93.59 | 51.49 | 89.66 | 31.49 mV | model | model |
-| lock_typical | at most 50 ps | 2.73 |  |  | 47.27 ps | lock | schematic |
-| lock_typical_held | at most 2 ps | 0.202 |  |  | 1.8 ps | lock | schematic |
-| lock_all | at most 50 ps | 4.87 | 4.58 | 4.44 | 45.13 ps | settle | stand-in oscillator and dividers, rest schematic |
-| lock_all_held | at most 2 ps | 0.152 | 0.189 | 0.034 | 1.81 ps | settle | stand-in oscillator and dividers, rest schematic |
+| band_low | at most 2.85 GHz | 1.76 | 1.85 | 1.65 | 1.00 GHz | osc | schematic |
+| band_high | at least 4.2 GHz | 5.60 | 5.18 | 5.87 | 0.979 GHz | osc | schematic |
+| band_overlap | at least 25% | 49.38 | 41.18 | 54.6 | 16.18 points | osc | schematic |
+| bandwidth_low | at least 4 MHz | 7.42 | 5.87 | 8.69 | 1.87 MHz | model | model |
+| bandwidth_high | at most 14 MHz | 8.15 | 6.32 | 9.81 | 4.19 MHz | model | model |
+| phase_margin | at least 45 deg | 52.24 | 51.93 | 51.14 | 6.14 deg | model | model |
+| window_margin | at least 20 mV | 98.71 | 64.7 | 89.51 | 44.7 mV | model | model |
+| random_jitter | at most 4 ps rms at ss | 9.59 | 11.79 | 8.20 | missed by 7.79 ps | model | model (estimate) |
+| lock_typical | at most 50 ps | 3.59 |  |  | 46.41 ps | lock | schematic |
+| lock_typical_held | at most 2 ps | 0.07 |  |  | 1.93 ps | lock | schematic |
+| lock_all | at most 50 ps | 5.90 | 5.65 | 5.06 | 44.1 ps | settle | stand-in oscillator and dividers, rest schematic |
+| lock_all_held | at most 2 ps | 0.154 | 0.228 | 0.041 | 1.77 ps | settle | stand-in oscillator and dividers, rest schematic |
 | lock_count | 0 cycles | 0 | 0 | 0 | met | loop | schematic |
 | lock_correction | +1 | +1 | +1 | +1 | met | loop | schematic |
-| reference_spur | at most -33 dBc | -98.73 | -82.65 | -83.88 | 49.65 dB | loop | schematic |
-| deterministic_jitter | at most 5 ps pk-pk | 0.052 | 0.064 | 0.019 | 4.94 ps | loop | schematic |
-| power | at most 20 mW at tt | 1.86 |  |  | 18.14 mW | loop | schematic |
-| model_agreement | at most 20% | 10.02 | 2.57 | 7.45 | 9.98 points | loop | schematic against model |
+| reference_spur | at most -33 dBc | -92.47 | -90.15 | -81.68 | 48.68 dB | loop | schematic |
+| deterministic_jitter | at most 5 ps pk-pk | 0.131 | 0.042 | 0.063 | 4.87 ps | loop | schematic |
+| power | at most 20 mW at tt | 1.90 |  |  | 18.11 mW | loop | schematic |
+| model_agreement | at most 20% | 11.36 | 12.2 | 10.74 | 7.8 points | loop | schematic against model |
 | logic_bench | 0 failures | 0 |  |  | met | logic | cocotb around the model's tt, ss, ff sets |
 | logic_cases | at least 6 | 19 |  |  | 13 cases | logic | cocotb around the model's tt, ss, ff sets |
 | logic_reset | 0 unknown | 0 |  |  | met | logic | Icarus reset test |
-| reset_to_lock | at most 3 us (stretch) | 6.53 | 6.53 | 7.17 | missed | model | model |
-| reference_spur_stretch | at most -35 dBc (stretch) | -98.73 | -82.65 | -83.88 | met | loop | schematic |
-| hold_vctrl | at most 2 mV (our row) | 0.0306 | 0.259 | 0.0187 | 1.74 mV | hold | schematic |
+| logic_setup_slack | at least 0 ns | 1.70 |  |  | 1.70 ns | flow | routed logic, ASAP7 slow and fast Liberty, 5% derate |
+| logic_hold_slack | at least 0 ns | 0.0204 |  |  | 0.0204 ns | flow | routed logic, ASAP7 slow and fast Liberty, 5% derate |
+| logic_route | 0 violations | 0 |  |  | met | flow | routed logic |
+| reset_to_lock | at most 3 us (stretch) | 6.53 | 6.53 | 6.91 | missed | model | model |
+| reference_spur_stretch | at most -35 dBc (stretch) | -92.47 | -90.15 | -81.68 | met | loop | schematic |
+| hold_vctrl | at most 2 mV (our row) | 0.0306 | 0.252 | 0.0187 | 1.75 mV | hold | schematic |
 | hold_reference | at most 0.1% (our row) | 0.00322 | 0.00243 | 0.0021 | 0.0968 points | hold | schematic |
-| hold_pump_off | at most 100 mV (our row) | 0.00473 | 0.0602 | 0.00561 | 99.94 mV | hold | schematic |
-| loop_window_held | at most 2 ps (our row) | 1.5 | 1.14 | 1.7 | 0.301 ps | loop | schematic |
+| hold_pump_off | at most 100 mV (our row) | 0.0036 | 0.0587 | 0.0048 | 99.94 mV | hold | schematic |
+| loop_window_held | at most 2 ps (our row) | 0.55 | 0.679 | 1.52 | 0.481 ps | loop | schematic |
 | model_params_current | at most 1% (our row) | 0 | 0 | 0 | 1 point | model | model |
 
 The loop bench also prints the static phase offset over its locked window, the band it chose and the
@@ -70,20 +75,47 @@ search picks, the locked vctrl, the bandwidth and phase margin, and how far vctr
 ends while the loop pulls in. reset_to_lock is a stretch row: the sequence's own waits add up to more
 than its 3 us, and it gates nothing.
 
-Random jitter, the I and Q rows and the logic's flow are not built in this release; signoff/pending
-lists them with every other part not built yet. No figure here is random jitter.
+Random jitter is a model estimate, not a noisy run. The model bench takes the ring's impulse
+sensitivity (20 charge kicks through one cycle of one transient, with .noise of a delay cell held at 16
+points of the cycle) and the .noise of pump, bias_gen, tune_vi and the replica, takes each to the
+output through a gain measured on the ring, shapes it by the loop and integrates 10 kHz to 100 MHz at
+4.0 GHz (doc/model.md). It misses its row by about three times:
+
+| source | tt | ss | ff |
+|---|---|---|---|
+| ring's own devices | 41.2% (6.15 ps alone) | 52.6% (8.56) | 34.9% (4.85) |
+| replica's half-cell, through vbp | 39.4% (6.02) | 28.6% (6.31) | 47.7% (5.66) |
+| tune_vi, through vfine | 15.1% (3.73) | 15.1% (4.58) | 11.3% (2.76) |
+| nbias | 3.5% (1.79) | 2.8% (1.99) | 5.1% (1.84) |
+| vswing, pump, filter resistor | 0.8% | 0.8% | 0.9% |
+| **rj, 10 kHz to 100 MHz** | **9.59 ps** | **11.79 ps** | **8.20 ps** |
+| ring's L(1 MHz), free-running | -76.5 dBc/Hz | -74.9 dBc/Hz | -77.7 dBc/Hz |
+
+The ring, its replica and tune_vi each run on a few hundred microamps. Three recorded attempts on
+copies of the cells brought the ss figure to 6.35 ps at best, and the row needs about sixteen times
+their current (doc/notes/vco-random-jitter.md). The row stays on the pending list. The noise check
+(`make noise-check`, doc/noise_check.md) runs the ring with seeded white noise sized from the same
+.noise and finds its accumulated jitter 0.27 dB under the prediction at 8 cycles.
+
+The flow takes the logic through the kit's stock OpenROAD flow to a routed block of 1455 cells, 171.8
+um2 of standard cells in a 274.8 um2 core, with 1.70 ns of setup slack and 20 ps of hold slack at the
+kit's slow and fast Liberty with a 5% derate and no route violation (doc/flow.md).
+
+The I and Q rows are not built in this release; signoff/pending lists them with every other part not
+built yet. doc/wire_load_report.md puts every row's figure at 0.3 fF beside its figure at 0.15 fF.
 
 ## How the loop is checked
 
 The whole transistor loop is simulated in ngspice. Every analog block is transistors on the kit's
 BSIM-CMG models, and only resistors and capacitors are ideal (scaled by rscale and cscale across
 corners). The reference enters through 200 Ohm with 20 ps edges, the outputs drive 10 fF each, and
-every local net carries 0.15 fF of estimated wire load.
+every local net carries 0.3 fF of estimated wire load, twice the specification's estimate, since
+nothing analog is drawn on ASAP7 and the load stands for the layout.
 
 - **lock** (tt) finds the band and the vctrl that give exactly 4.0 GHz from forced-vctrl runs of the
   same deck (within 1 mV), presets C1 there, starts the reference 25 ps ahead of the feedback and runs
   for the linear model's settling time (at least 96 reference cycles) plus 32 measured cycles.
-- **loop** (every corner) starts the same deck in lock, waits 4 cycles, measures 24 locked cycles, moves
+- **loop** (every corner) starts the same deck in lock, waits 16 cycles, measures 24 locked cycles, moves
   the reference 40 ps later and runs 24 more. It gives the count of output cycles per reference cycle,
   the sign of the correction, the spur and deterministic jitter of the locked window with the drift of
   its mean phase, and the supply power. It then starts the edge model in lock with this bench's own
@@ -98,7 +130,9 @@ every local net carries 0.15 fF of estimated wire load.
   each N, the PFD's both-high width, the 16 bands at five vctrl points, the replica pole, the divider
   delay, the hold levels and their settling), runs the logic's band search and lock on the edge model,
   and gives bandwidth, phase margin and window margin at the band picked at each N. It fails when its
-  fresh fit differs by more than 1% from the committed parameter set of the corner.
+  fresh fit differs by more than 1% from the committed parameter set of the corner. At N = 16 it also
+  estimates random jitter from the ring's impulse sensitivity and the .noise of pump, bias_gen, tune_vi
+  and the replica, each taken to frequency through a gain measured on the ring (doc/model.md).
 - **osc** (every corner) forces vctrl to 0.22 V and vdd - 0.22 V in each of the 16 bands, with bias_gen
   as the bias and the converters, buffers and divider buffer as load. It fails if the frequency drifts
   within a run or nbias or vswing moves.
@@ -108,18 +142,22 @@ every local net carries 0.15 fF of estimated wire load.
   the pump stays off.
 - **logic** runs the Icarus reset test and the cocotb bench, which closes the loop around the edge model
   with the tt, ss and ff parameter sets (doc/logic.md lists its cases).
+- **flow** takes the logic through the stock OpenROAD flow on ASAP7 and times it at the kit's slow and
+  fast Liberty with a 5% derate (doc/flow.md).
 - Block benches (pump, pfd, div, bias, outpath) judge no row, so `signoff run` skips them. They are run
   one corner at a time with `signoff sim` while designing and for the corner crossings.
 
 Every run starts from the locked loop's bias: the operating point is solved with the hold open, and
-the hold closes only over the divider's power-up edges (doc/notes/loop-start-state.md). The two faults
+the hold closes only over the divider's power-up edges (doc/notes/loop-start-state.md). The three faults
 planted in copies of the project are a pump group given twice its fins, which bandwidth_high catches at
-ff, and a band search that keeps the farther band, which the logic bench catches.
+ff, a band search that keeps the farther band, which the logic bench catches, and fb_clk's period
+written in ns in the flow's constraints, which logic_setup_slack catches.
 
 ## Running it
 
 The project needs `signoff`, the project's sign-off command, on the PATH, with ngspice 45, the ASAP7 kit
-under `$PDK_ROOT`, Icarus Verilog and Verilator. Only a verdict of SIGNOFF PASS is signed off; SIGNOFF
+under `$PDK_ROOT`, the stock OpenROAD flow under `$FLOW_HOME` with OpenROAD and Yosys, Icarus Verilog and
+Verilator. Only a verdict of SIGNOFF PASS is signed off; SIGNOFF
 OPEN means that every failure is on the pending list, signoff/pending, which CI prints. Both commands
 first install what they use: verilator and iverilog from apt where they are missing, and the pinned
 Python packages of requirements.txt (numpy, scipy, matplotlib, pytest, cocotb) into the python3 that
@@ -131,38 +169,54 @@ runs them. make itself comes from apt (`apt-get install make`).
 | `make signoff` | every bench at every corner, judged against the specification's rows |
 
 `bash .ci/run` is what CI runs: it installs make if it is missing and calls the two commands. `make lock`,
-`make loop`, `make osc`, `make model`, `make settle`, `make hold` and `make logic` run one bench at the
-typical corner while designing, and `make model-params` remakes the model's committed parameter sets.
+`make loop`, `make osc`, `make model`, `make settle`, `make hold`, `make logic` and `make flow` run one
+bench at the typical corner while designing, and `make model-params` remakes the model's committed
+parameter sets. These make targets are longer runs whose results are recorded in the documents:
+
+| command | what it does |
+|---|---|
+| `make signoff-0p15` | every bench again at the specification's 0.15 fF wire load (`-D wire_load=0p15`) |
+| `make wire-load-report RUNS=...` | the tables of doc/wire_load_report.md from the runs at both loads |
+| `make noise-check` | the ring noise method against seeded white noise at tt (doc/noise_check.md) |
+| `make phase-noise` | doc/plots/phase_noise.png from the newest model run at ss, or from `RUN=folder` |
+| `make logic-layout` | doc/plots/logic_layout.png from the newest flow run, with the klayout module of `$PYTHON_EXE` |
 
 ## Bench time
 
-CPU minutes on one core, from ngspice's own counts (the benches' spice_cpu_s) in the clean-clone CI
-run above, which shared 8 cores with other work at its start. The first release's figures are at tt.
+CPU minutes on one core in the clean-clone CI run above: ngspice's own counts for the analog benches
+(the benches' spice_cpu_s) and the flow's own step counts for the flow. For its first 30 minutes the
+run shared the machine's 8 cores with other ngspice runs of ours. The first release's figures are at tt.
 
 | bench | tt | ss | ff | target | minutes (time-out) | first release |
 |---|---|---|---|---|---|---|
-| lock | 23.9 | | | at most 30 | 75 | 45.4 |
-| loop | 11.1 | 9.5 | 17.1 | at most 15 | 80 | 30.0 |
-| osc | 3.0 | 2.9 | 3.4 | at most 4 | 12 | 8.0 |
-| model | 4.7 | 4.5 | 5.3 | 6 | 18 | |
-| settle | 2.7 | 2.4 | 2.5 | 8 | 10 | |
-| hold | 1.6 | 1.4 | 1.8 | 2 | 6 | |
-| logic | 1.1 (`signoff sim`, Icarus and cocotb; it prints no CPU figure) | | | 2 | 10 | |
-| fault pump_leg_doubled (model bench) | 4.7 | 4.6 | 5.7 | | as model | |
+| lock | 24.0 | | | at most 30 | 75 | 45.4 |
+| loop | 12.6 | 11.8 | 15.9 | at most 15 | 80 | 30.0 |
+| osc | 2.9 | 2.7 | 3.3 | at most 4 | 12 | 8.0 |
+| model (noise part within it) | 7.8 (3.1) | 7.4 (3.0) | 8.5 (3.2) | 9 | 28 | |
+| settle | 2.7 | 2.7 | 2.8 | 8 | 10 | |
+| hold | 1.7 | 1.7 | 2.1 | 2 | 6 | |
+| logic | about 1 (Icarus and cocotb; it prints no CPU figure) | | | 2 | 10 | |
+| flow | 2.7 | | | 6 | 8 | |
+| fault pump_leg_doubled (model bench) | 9.4 | 8.9 | 11.0 | | as model | |
+| fault search_keeps_farther (logic bench) | about 1 | | | | as logic | |
+| fault flow_fb_clock_in_ns (flow bench) | 3.2 | | | | as flow | |
 
-The benches' ngspice time sums to 112.5 CPU minutes with the pump fault's reruns, and the whole
-`.ci/run` used 116.8 minutes of user CPU (time's count), against 150. The loop bench misses its
-15-minute target at ff: every run there stalls at 4 ps as the ring's first edges reach the converters
-and the divider, and the whole loop run stalls at 3 ps after 28 ns, so ff runs once more at 2.5 ps
-(doc/notes/loop-time-step.md). In the first of the two clean-clone runs, on a quieter machine, lock took
-20.4 and loop 9.4 (tt) and 8.1 (ss) CPU minutes.
+The benches sum to 114.5 CPU minutes and their reruns for the three faults to 33.5, 148.0 in all
+against 150. The whole `.ci/run`, with Python, the tests and the installs, used 150.6 minutes of user
+and 0.5 of system CPU by time's count. That is 1.1 minutes over 150; part of it is the contention of
+its first half, and the model bench's kick runs and the loop bench's 24 step cycles are where the next
+minutes would come from. The loop bench misses its 15-minute target at ff by 0.9 minutes: the 12 lead
+cycles added in this release (doc/notes/loop-window-lead.md) cost about 2.4 minutes there. At 0.3 fF
+the ff runs no longer stall at 4 ps. `make noise-check` (not part of CI) takes 8.2 CPU minutes.
 
 ## Plots
 
 doc/plots/tuning_curves.png shows the band ends over the control window at each corner (osc bench)
 and doc/plots/lock_transient.png the phase error and vctrl of the lock bench's settling run at tt.
-Both are generated by `make plots` from the newest run folders under build/signoff; the committed ones
-come from the clean-clone CI run above.
+Both are generated by `make plots` from the newest run folders under build/signoff.
+doc/plots/phase_noise.png shows phase noise by source at ss, open and closed loop, with each source's
+share (model estimate, `make phase-noise`). doc/plots/logic_layout.png shows the routed logic
+(`make logic-layout`). All four come from the clean-clone CI run above, at 0.3 fF.
 
 ## Design notes
 
@@ -174,11 +228,12 @@ doc/model.md. The sizing tables that device comments cite are doc/sizing.md (gen
 
 | folder | contents |
 |---|---|
-| circuits/ | one block a file (ngspice subcircuits), the levels ring, vco, divider and lizard_quad, and the wire load |
-| benches/ | bench decks and the command benches (lock and loop, model and its block measurements, settle, osc, hold), the sizing sweep, measurement code |
+| circuits/ | one block a file (ngspice subcircuits), the levels ring, vco, divider and lizard_quad, and the wire load at 0.3 and 0.15 fF |
+| benches/ | bench decks and the command benches (lock and loop, model and its block measurements, noise, settle, osc, hold), the sizing sweep, measurement code, the wire-load report |
+| flow/ | the logic's OpenROAD configuration, constraints, bench script and layout picture |
 | model/ | edge model (edge.py), band search emulation (search.py), linear part (loop.py), parameter sets (params/, made by `make model-params`) |
 | rtl/ | SystemVerilog control logic (lq_*) |
 | tb/ | Icarus reset test and the cocotb bench around the edge model |
 | signoff/ | configuration, the locked limits, the pending list |
-| doc/ | design review, logic and model descriptions, sizing tables, design notes, plots |
+| doc/ | design review, logic, model and flow descriptions, the noise check, the wire-load report, sizing tables, design notes, plots |
 | tests/ | pytest tests, the inputs they read (cases) and the planted faults |

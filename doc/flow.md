@@ -65,7 +65,8 @@ build/signoff/lizard_quad.sim.flow). The figures come from the routed layout.
 | cells | 1455 | 181 flip-flops, 191 tie cells, 122 tap cells; 1519 fill cells besides |
 | flow CPU | 148.8 s | steps' own counts; 160.3 s user and system for the whole bench (time), 2 min 39 s wall |
 
-An earlier run with the same settings gave the same figures in 141.2 s of flow CPU. The hold
+An earlier run with the same settings gave the same figures in 141.2 s of flow CPU, and so did the
+clean-clone CI run at 23d7661, in 162.3 s. The hold
 slack sits at the repair margin. Before the repair after clock tree synthesis the worst hold slack
 was 19.0 ps, and the flow added two hold buffers.
 

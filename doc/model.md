@@ -130,26 +130,46 @@ the newest run at ss (or `RUN=folder`) as doc/plots/phase_noise.png.
 
 ### Results
 
-From the model bench at each corner, `signoff sim signoff/lizard_quad.toml model --corner C` with
-the run folders build/signoff/noise2_tt, noise2_ss and noise2_ff. Every figure is a model estimate. Each source's column gives its share
-of the integral and, in brackets, the jitter it would give alone (ps rms).
+From the model bench at each corner in the clean-clone CI run of this release at 23d7661, at 0.3 fF
+of wire load. Every figure is a model estimate. Each source's column gives its share of the integral
+and, in brackets, the jitter it would give alone (ps rms). At 0.15 fF (`signoff sim` runs of the same
+bench with `-D wire_load=0p15`) the totals were 9.63, 11.73 and 8.28 ps (doc/wire_load_report.md). The largest change of a share
+is tune_vi's at ff, 14.5% at 0.15 fF against 11.3%: there the search picks band 8 instead of 7 at
+0.3 fF, and the gain from vfine falls from 8.05 to 5.62 GHz/V.
 
 | source | tt | ss | ff |
 |---|---|---|---|
-| ring | 41.4% (6.20) | 53.3% (8.56) | 33.9% (4.82) |
-| replica | 39.8% (6.08) | 29.0% (6.32) | 46.4% (5.64) |
-| tune_vi | 14.4% (3.65) | 14.1% (4.40) | 14.5% (3.16) |
-| nbias | 3.5% (1.81) | 2.8% (1.97) | 4.4% (1.73) |
-| vswing | 0.6% (0.74) | 0.6% (0.90) | 0.7% (0.67) |
-| pump | 0.1% (0.36) | 0.1% (0.42) | 0.1% (0.30) |
+| ring | 41.2% (6.15) | 52.6% (8.56) | 34.9% (4.85) |
+| replica | 39.4% (6.02) | 28.6% (6.31) | 47.7% (5.66) |
+| tune_vi | 15.1% (3.73) | 15.1% (4.58) | 11.3% (2.76) |
+| nbias | 3.5% (1.79) | 2.8% (1.99) | 5.1% (1.84) |
+| vswing | 0.6% (0.74) | 0.6% (0.93) | 0.7% (0.68) |
+| pump | 0.1% (0.37) | 0.1% (0.43) | 0.1% (0.31) |
 | filter | 0.1% (0.32) | 0.1% (0.38) | 0.1% (0.26) |
-| **rj, 10 kHz to 100 MHz** | **9.63 ps** | **11.73 ps** | **8.28 ps** |
-| ring's L(1 MHz), free-running | -76.4 dBc/Hz | -74.8 dBc/Hz | -77.6 dBc/Hz |
-| band, locked vctrl | 8, 0.352 V | 9, 0.334 V | 7, 0.415 V |
-| gain of nbias, vswing, vfine, vbp (GHz/V) | 44.1, 11.1, 5.93, -34.3 | 35.8, 10.8, 4.67, -18.5 | 50.6, 11.5, 8.05, -54.9 |
-| rms noise at nbias, vswing, vfine, vbp (uV) | 20.0, 35.3, 204, 57.0 | 23.3, 38.7, 276, 93.9 | 18.1, 33.8, 144, 37.0 |
-| ngspice CPU of the noise part, ring part within it (s) | 196, 147 | 186, 140 | 199, 146 |
+| **rj, 10 kHz to 100 MHz** | **9.59 ps** | **11.79 ps** | **8.20 ps** |
+| ring's L(1 MHz), free-running | -76.5 dBc/Hz | -74.9 dBc/Hz | -77.7 dBc/Hz |
+| band, locked vctrl | 8, 0.381 V | 9, 0.376 V | 8, 0.316 V |
+| gain of nbias, vswing, vfine, vbp (GHz/V) | 43.6, 11.1, 6.33, -33.8 | 35.3, 10.8, 5.08, -18.2 | 52.5, 11.4, 5.62, -54.4 |
+| rms noise at nbias, vswing, vfine, vbp (uV) | 20.0, 35.3, 195, 57.1 | 23.3, 38.7, 260, 94.2 | 18.1, 33.8, 179, 37.0 |
+| ngspice CPU of the noise part, ring part within it (s) | 189, 139 | 182, 138 | 194, 141 |
 
 The row random_jitter asks for 4 ps at ss, and the estimate is almost three times that.
-doc/notes/vco-random-jitter.md gives the sources and the change they need. The plot of the ss run
-is doc/plots/phase_noise.png.
+doc/notes/vco-random-jitter.md gives the sources, three recorded attempts and the change they point
+to. The plot of the ss run is doc/plots/phase_noise.png.
+
+### Ring phase noise
+
+benches/ring_noise.py gives the free-running ring's S_phi(f) = a / f^2 + b / f^3 at the band and vctrl
+for 4.0 GHz.
+
+- Sensitivity. One transient of the ring deck carries 20 kicks of 0.1 fC into s1p, then 20 into the
+  stage-1 tail, one every 2.05 cycles, and each kick's phase shift is read against the same run
+  without kicks. A third run with half and double kicks must agree with the nominal within 10% of the
+  peak. s1n is s1p half a cycle later, and stage 1 stands for the four stages.
+- Sources. One delay cell is held at 16 points of the cycle, and .noise gives each device's current
+  into the outputs and the tail: the white part at 100 MHz, the 1/f part at 1 kHz.
+- Sum. A device between two held nodes sees the difference of their sensitivities, so
+  a = 4 sum mean(h^2 S) / 4 pi^2 and b = 4 sum (mean h sqrt(K))^2 / 4 pi^2 over the devices of one
+  cell, with h in rad/C.
+- Check. The ring run with seeded white noise of the same size agrees with a within 0.27 dB at 8
+  cycles (doc/noise_check.md).
