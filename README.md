@@ -91,7 +91,7 @@ output through a gain measured on the ring, shapes it by the loop and integrates
 | **rj, 10 kHz to 100 MHz** | **9.59 ps** | **11.79 ps** | **8.20 ps** |
 | ring's L(1 MHz), free-running | -76.5 dBc/Hz | -74.9 dBc/Hz | -77.7 dBc/Hz |
 
-The ring, its replica and tune_vi each run on a few hundred microamps. Three recorded attempts on
+Each ring stage runs on about 0.24 mA in band 8 and tune_vi on 10 uA. Three recorded attempts on
 copies of the cells brought the ss figure to 6.35 ps at best, and the row needs about sixteen times
 their current (doc/notes/vco-random-jitter.md). The row stays on the pending list. The noise check
 (`make noise-check`, doc/noise_check.md) runs the ring with seeded white noise sized from the same
