@@ -234,6 +234,7 @@ def random_jitter(corner, folder, params, band):
     print(f"ring_f0_ghz = {ring['f0_hz'] / 1e9:.4f}")
     print(f"ring_white_rad2_hz = {ring['white_rad2_hz']:.4g}")
     print(f"ring_flicker_rad2_hz2 = {ring['flicker_rad2_hz2']:.4g}")
+    print(f"ring_kick_linearity_pct = {ring['kick_linearity_pct']:.2f}")
     for node in ("nbias", "vswing", "vfine", "vbp"):
         print(f"gain_{node}_ghz_per_v = {gains[node] / 1e9:.3f}")
     for name, source in nodes.items():
