@@ -10,10 +10,28 @@ T_REF = 1.0 / F_REF
 WINDOW_EDGE = 0.22                  # V from either rail
 DIVIDE_RATIOS = {12: (0, 0), 14: (0, 1), 16: (1, 0)}   # N: (s1, s0)
 BANDS = range(16)
+BAND_BITS = ("b3", "b2", "b1", "b0")
 
 
 def finish(lines):
     return "\n".join(lines + ["echo deck_finished", ".endc", ".end", ""])
+
+
+def band_levels(band, vdd):
+    """Level of each band bit, MSB first."""
+    return {bit: vdd if (band >> (3 - index)) & 1 else 0.0 for index, bit in enumerate(BAND_BITS)}
+
+
+def supply_and_bias(vdd):
+    """vdd, enable and bias_gen, with the pump's and the comparator's input diodes as its loads."""
+    return [
+        "* SUPPLY AND BIAS",
+        f"vdd vdd 0 {vdd}",
+        f"ven en 0 {vdd}",
+        "xbias en nbias icp vswing v_lo v_mid v_hi v_tune icmp vdd 0 bias_gen",
+        "ncp icp icp 0 0 nmos_lvt l=40n nfin=2",      # pump input diode
+        "ncmp icmp icmp 0 0 nmos_lvt l=40n nfin=1",   # comparator diode
+    ]
 
 
 # FILTER VALUES
@@ -60,19 +78,14 @@ def ring_deck(vdd, runs, vctrl_source=None, method="trap", extra=()):
         spice.netlist_includes().rstrip(),
         spice.circuit_include("ring").rstrip(),
         "",
-        "* SUPPLY AND BIAS",
-        f"vdd vdd 0 {vdd}",
-        f"ven en 0 {vdd}",
-        "xbias en nbias icp vswing v_lo v_mid v_hi v_tune icmp vdd 0 bias_gen",
-        "ncp icp icp 0 0 nmos_lvt l=40n nfin=2",      # pump input diode
-        "ncmp icmp icmp 0 0 nmos_lvt l=40n nfin=1",   # comparator diode
+        *supply_and_bias(vdd),
         "",
         "* CONTROL",
         vctrl_source or f"vctl vctls 0 {WINDOW_EDGE}",
         "rctl vctls vctrl 100",
         "cpad vctrl 0 5f",
     ]
-    lines += [f"v{bit} {bit} 0 0" for bit in ("b3", "b2", "b1", "b0")]
+    lines += [f"v{bit} {bit} 0 0" for bit in BAND_BITS]
     lines += [
         "",
         "* RING AND LOADS",
@@ -103,9 +116,7 @@ def ring_deck(vdd, runs, vctrl_source=None, method="trap", extra=()):
         "set num_threads=1",
     ]
     for name, band, vctrl, stop, step, vectors in runs:
-        for index, bit in enumerate(("b3", "b2", "b1", "b0")):
-            level = vdd if (band >> (3 - index)) & 1 else 0.0
-            lines.append(f"alter v{bit} dc={level}")
+        lines += [f"alter v{bit} dc={level}" for bit, level in band_levels(band, vdd).items()]
         if vctrl is not None:
             lines.append(f"alter vctl dc={vctrl:.5f}")
         lines.append(f"tran {step:.4e} {stop:.4e} 0 {step:.4e}")

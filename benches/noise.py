@@ -32,20 +32,14 @@ def bias_deck(vdd, band, vctrl):
         # that shows next to the bias nodes' own
         ".options rshunt=1e10",
         "",
-        "* SUPPLY AND BIAS",
-        f"vdd vdd 0 {vdd}",
-        f"ven en 0 {vdd}",
-        "xbias en nbias icp vswing v_lo v_mid v_hi v_tune icmp vdd 0 bias_gen",
-        "ncp icp icp 0 0 nmos_lvt l=40n nfin=2",      # pump input diode
-        "ncmp icmp icmp 0 0 nmos_lvt l=40n nfin=1",   # comparator diode
+        *blocks.supply_and_bias(vdd),
         "",
         "* TUNING AND REPLICA",
         f"vctl vctrl 0 dc {vctrl:.5f} ac 1",
         "xtune vctrl v_tune nbias vfine vdd 0 tune_vi",
         "xrep vbp vswing nbias vfine b3 b2 b1 b0 vdd 0 replica_bias",
     ]
-    for index, bit in enumerate(("b3", "b2", "b1", "b0")):
-        lines.append(f"v{bit} {bit} 0 {vdd if (band >> (3 - index)) & 1 else 0}")
+    lines += [f"v{bit} {bit} 0 {level}" for bit, level in blocks.band_levels(band, vdd).items()]
     lines += [
         "",
         "* STAGE GATES",

@@ -4,7 +4,7 @@ import sys
 
 import numpy as np
 
-from benches import measure, spice
+from benches import blocks, measure, spice
 
 BANDS = range(16)
 WINDOW_EDGE = 0.22          # V from either rail
@@ -103,9 +103,7 @@ def ring_deck(vdd, runs, vctrl_source=None, method="trap"):
         "set num_threads=1",
     ]
     for name, band, vctrl, fstop, step in runs:
-        for index, bit in enumerate(("b3", "b2", "b1", "b0")):
-            level = vdd if (band >> (3 - index)) & 1 else 0.0
-            lines.append(f"alter v{bit} dc={level}")
+        lines += [f"alter v{bit} dc={level}" for bit, level in blocks.band_levels(band, vdd).items()]
         if vctrl is not None:
             lines.append(f"alter vctl dc={vctrl:.4f}")
         lines += [

@@ -216,8 +216,7 @@ def noise_deck(vdd, band, points):
         "vnbias nbias 0 0",
         "vvfine vfine 0 0",
     ]
-    for index, bit in enumerate(("b3", "b2", "b1", "b0")):
-        lines.append(f"v{bit} {bit} 0 {vdd if (band >> (3 - index)) & 1 else 0}")
+    lines += [f"v{bit} {bit} 0 {level}" for bit, level in blocks.band_levels(band, vdd).items()]
     lines += [
         "xcell inp inn outp outn vbp nbias vfine b3 b2 b1 b0 vdd 0 delay_cell",
         # the current into each held node, as a voltage across 1 Ohm, for .noise

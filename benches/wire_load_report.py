@@ -69,11 +69,8 @@ def collect(load, label, folder):
 
 def merge(rows):
     """Later runs replace earlier ones bench by bench and corner by corner."""
-    latest = {}
-    for load, bench, corner, figure, value, label in rows:
-        latest.setdefault((load, bench, corner), {})[label] = None
-    keep = {key: list(labels)[-1] for key, labels in latest.items()}
-    return [row for row in rows if keep[row[:3]] == row[5]]
+    latest = {row[:3]: row[5] for row in rows}
+    return [row for row in rows if latest[row[:3]] == row[5]]
 
 
 def write_figures(rows, path):

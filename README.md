@@ -192,11 +192,11 @@ run shared the machine's 8 cores with other ngspice runs of ours. The first rele
 | lock | 24.0 | | | at most 30 | 75 | 45.4 |
 | loop | 12.6 | 11.8 | 15.9 | at most 15 | 80 | 30.0 |
 | osc | 2.9 | 2.7 | 3.3 | at most 4 | 12 | 8.0 |
-| model (noise part within it) | 7.8 (3.1) | 7.4 (3.0) | 8.5 (3.2) | 9 | 28 | |
+| model (noise part within it) | 7.8 (3.1) | 7.4 (3.0) | 8.5 (3.2) | 9 | 34 | |
 | settle | 2.7 | 2.7 | 2.8 | 8 | 10 | |
-| hold | 1.7 | 1.7 | 2.1 | 2 | 6 | |
+| hold | 1.7 | 1.7 | 2.1 | 2 | 7 | |
 | logic | about 1 (Icarus and cocotb; it prints no CPU figure) | | | 2 | 10 | |
-| flow | 2.7 | | | 6 | 8 | |
+| flow | 2.7 | | | 6 | 10 | |
 | fault pump_leg_doubled (model bench) | 9.4 | 8.9 | 11.0 | | as model | |
 | fault search_keeps_farther (logic bench) | about 1 | | | | as logic | |
 | fault flow_fb_clock_in_ns (flow bench) | 3.2 | | | | as flow | |
@@ -207,7 +207,10 @@ and 0.5 of system CPU by time's count. That is 1.1 minutes over 150; part of it 
 its first half, and the model bench's kick runs and the loop bench's 24 step cycles are where the next
 minutes would come from. The loop bench misses its 15-minute target at ff by 0.9 minutes: the 12 lead
 cycles added in this release (doc/notes/loop-window-lead.md) cost about 2.4 minutes there. At 0.3 fF
-the ff runs no longer stall at 4 ps. `make noise-check` (not part of CI) takes 8.2 CPU minutes.
+the ff runs no longer stall at 4 ps. `make noise-check` (not part of CI) takes 8.2 CPU minutes with a
+25-minute time-out. After this run the time-outs of hold, flow and model were raised to three times
+their slowest run in it, the faults' reruns included (hold 2.1 at ff, flow 3.2 in its fault, model 11.0
+in the pump fault at ff).
 
 ## Plots
 

@@ -3,8 +3,9 @@
 ## Cause
 
 The model bench's noise part gives 11.73 ps rms at ss (9.63 at tt, 8.28 at ff) from 10 kHz to
-100 MHz, against 4 ps (`signoff sim` runs of the model bench, folders build/signoff/noise2_tt, ss
-and ff). Almost all of it is white frequency noise on the oscillator side, which the
+100 MHz, against 4 ps (model estimate; `signoff sim` runs of the model bench at 0.15 fF, folders
+build/signoff/noise2_tt, ss and ff of the worktree they ran in). The clean-clone CI run at 0.3 fF
+gives 11.79, 9.59 and 8.20 ps. Almost all of it is white frequency noise on the oscillator side, which the
 loop suppresses only below its 6 MHz bandwidth. In the ss run:
 
 - The ring's own devices give 8.56 ps alone (L(1 MHz) of -74.8 dBc/Hz free-running). The loads,
