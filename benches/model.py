@@ -144,6 +144,7 @@ def run(corner, folder):
             "icp": loop.icp,
             "kvco": loop.kvco,
             "lock_s": outcome.reset_to_lock_s,
+            "duty_s": outcome.duty_s,
             "searches": outcome.searches,
             "nearest_end": outcome.nearest_end,
             "agreement": edge_against_linear(params, n, outcome.band),
@@ -154,6 +155,7 @@ def run(corner, folder):
     print(f"pm_min_deg = {min(r['pm'] for r in rows.values()):.2f}")
     print(f"window_margin_mv = {min(r['margin'] for r in rows.values()) * 1e3:.2f}")
     print(f"reset_to_lock_us = {max(r['lock_s'] for r in rows.values()) * 1e6:.3f}")
+    print(f"duty_trim_us = {max(r['duty_s'] for r in rows.values()) * 1e6:.3f}")
     for n, r in rows.items():
         print(f"n{n}_band = {r['band']}")
         print(f"n{n}_vctrl_v = {r['vctrl']:.4f}")
@@ -162,6 +164,7 @@ def run(corner, folder):
         print(f"n{n}_icp_ua = {r['icp'] * 1e6:.2f}")
         print(f"n{n}_kvco_ghz_per_v = {r['kvco'] / 1e9:.4f}")
         print(f"n{n}_reset_to_lock_us = {r['lock_s'] * 1e6:.3f}")
+        print(f"n{n}_duty_trim_us = {r['duty_s'] * 1e6:.3f}")
         print(f"n{n}_searches = {r['searches']}")
         print(f"n{n}_pull_in_window_margin_mv = {r['nearest_end'] * 1e3:.1f}")
         print(f"n{n}_edge_against_linear_pct = {r['agreement']:.2f}")

@@ -1,6 +1,6 @@
 from dataclasses import dataclass, field
 
-from model import edge
+from model import duty, edge
 
 BIAS_WAIT = 256
 HOLD_WAIT = 64
@@ -22,10 +22,17 @@ class Outcome:
     vctrl: float                            # at the end
     nearest_end: float                      # V, closest approach to a window end while pulling in
     counts: list = field(default_factory=list)   # (band, vc_hold, cycles, count) of every count
+    duty_cycles: int = 0                    # from lock until both first duty trims are over
+    duty_settling: duty.Settling = None
+
+    @property
+    def duty_s(self):
+        return self.duty_cycles * edge.T_REF
 
     @property
     def reset_to_lock_s(self):
-        return self.cycles * edge.T_REF
+        """Reset to lock with the band and the duty trims settled."""
+        return (self.cycles + self.duty_cycles) * edge.T_REF
 
 
 class Sequencer:
@@ -66,6 +73,7 @@ class Sequencer:
 
     def search(self):
         """Binary search at v_mid, then b against b+1; returns (band, cal_fail)."""
+        self.search_start = self.cycles
         self.loop.set_controls(vc_hold=1)
         band = 0
         for bit in (8, 4, 2, 1):
@@ -113,8 +121,14 @@ class Sequencer:
         return False
 
 
-def reset_to_lock(params, div_sel, hold_wait=HOLD_WAIT, frequency_scale=1.0):
-    """Reset, bias wait, band search and lock detection, searching again after a time-out."""
+def reset_to_lock(params, div_sel, hold_wait=HOLD_WAIT, frequency_scale=1.0, duty_params=None):
+    """Reset, bias wait, band search and lock detection, searching again after a time-out, then
+    the duty trims (the corner's set unless duty_params is given).
+
+    The comparator offset trims start with the last search and end long before it does; the
+    converter trims start at lock.
+    """
+    duty_params = duty_params or duty.load(params.corner)
     sequencer = Sequencer(params, div_sel, hold_wait, frequency_scale)
     sequencer.wait(BIAS_WAIT)
     for searches in range(1, MAX_SEARCHES + 1):
@@ -122,5 +136,9 @@ def reset_to_lock(params, div_sel, hold_wait=HOLD_WAIT, frequency_scale=1.0):
         locked = not cal_fail and sequencer.lock()
         if cal_fail or locked:
             break
-    return Outcome(band=band, cal_fail=cal_fail, locked=locked, cycles=sequencer.cycles, searches=searches,
-                   vctrl=sequencer.loop.vctrl, nearest_end=sequencer.nearest_end, counts=sequencer.counts)
+    outcome = Outcome(band=band, cal_fail=cal_fail, locked=locked, cycles=sequencer.cycles, searches=searches,
+                      vctrl=sequencer.loop.vctrl, nearest_end=sequencer.nearest_end, counts=sequencer.counts)
+    if locked:
+        outcome.duty_settling = duty.settle(duty_params, restart=sequencer.search_start, lock=sequencer.cycles)
+        outcome.duty_cycles = outcome.duty_settling.end - sequencer.cycles
+    return outcome

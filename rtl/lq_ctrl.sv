@@ -8,7 +8,9 @@ module lq_ctrl #(
     parameter int LOCK_WINDOWS = 4,
     parameter int LOSS_ERROR   = 1,
     parameter int LOCK_TIMEOUT = 4096,
-    parameter int EDGE_WIDTH   = 6
+    parameter int EDGE_WIDTH   = 6,
+    parameter int DUTY_WAIT    = 8,
+    parameter int DUTY_TRACK   = 4
 ) (
     input  logic       ref_clk,
     input  logic       reset_n,      // asynchronous
@@ -25,8 +27,11 @@ module lq_ctrl #(
     output logic [1:0] vc_hold,
     output logic [3:0] trim_i,
     output logic [3:0] trim_q,
+    output logic [3:0] cmp_trim_i,
+    output logic [3:0] cmp_trim_q,
     output logic       duty_strobe,
     output logic       duty_chop,
+    output logic       duty_zero,
 
     // REGISTERS
     input  logic       reg_write,
@@ -34,8 +39,6 @@ module lq_ctrl #(
     input  logic [7:0] reg_write_data,
     output logic [7:0] reg_read_data
 );
-
-    localparam logic [3:0] TRIM_NEUTRAL = 4'd8;
 
     // RESET SYNCHRONISER
     logic [1:0] reset_sync;
@@ -73,6 +76,7 @@ module lq_ctrl #(
     logic [3:0] manual_band;
     logic       locked, cal_fail, alarm_masked;
     logic [2:0] state;
+    logic [1:0] duty_phase, trim_tracking, trim_at_end;
 
     assign manual = band_override | hold_override | div_override;
 
@@ -101,8 +105,13 @@ module lq_ctrl #(
         .div_sel_out   (div_sel),
         .trim_i,
         .trim_q,
+        .cmp_trim_i,
+        .cmp_trim_q,
         .duty_i_hi     (duty_i_sync),
-        .duty_q_hi     (duty_q_sync)
+        .duty_q_hi     (duty_q_sync),
+        .duty_phase,
+        .trim_tracking,
+        .trim_at_end
     );
 
     // FEEDBACK COUNT
@@ -196,25 +205,28 @@ module lq_ctrl #(
             vc_hold <= hold_override ? manual_hold : sequence_hold;
         end
 
-    // DUTY LOOP PORTS
-    // Trims stay neutral until the duty loop drives them. The comparator still runs on a strobe
-    // of the reference divided by 4, chopped on alternate strobes, so its decisions can be read.
-    logic [1:0] strobe_divider;
-
-    always_ff @(posedge ref_clk or negedge rst_n)
-        if (!rst_n) begin
-            strobe_divider <= '0;
-            duty_chop      <= 1'b0;
-        end else if (!enable_reg) begin
-            strobe_divider <= '0;
-            duty_chop      <= 1'b0;
-        end else begin
-            strobe_divider <= strobe_divider + 1'b1;
-            if (strobe_divider == 2'b11) duty_chop <= ~duty_chop;
-        end
-
-    assign duty_strobe = strobe_divider[1];
-    assign trim_i      = TRIM_NEUTRAL;
-    assign trim_q      = TRIM_NEUTRAL;
+    // DUTY LOOP
+    lq_duty_loop #(
+        .WAIT  (DUTY_WAIT),
+        .TRACK (DUTY_TRACK)
+    ) duty_loop (
+        .clk        (ref_clk),
+        .rst_n,
+        .enable     (enable_reg),
+        .restart    (search_start),
+        .locked,
+        .duty_i_hi  (duty_i_sync),
+        .duty_q_hi  (duty_q_sync),
+        .duty_strobe,
+        .duty_chop,
+        .duty_zero,
+        .cmp_trim_i,
+        .cmp_trim_q,
+        .trim_i,
+        .trim_q,
+        .phase      (duty_phase),
+        .tracking   (trim_tracking),
+        .at_end     (trim_at_end)
+    );
 
 endmodule

@@ -1,4 +1,4 @@
-// Register block: control, status, manual overrides and read-back of the analog controls.
+// Register block: control, status, manual overrides and read-back of the analog controls and trims.
 module lq_regs (
     input  logic       clk,
     input  logic       rst_n,
@@ -30,17 +30,23 @@ module lq_regs (
     input  logic [1:0] div_sel_out,
     input  logic [3:0] trim_i,
     input  logic [3:0] trim_q,
+    input  logic [3:0] cmp_trim_i,
+    input  logic [3:0] cmp_trim_q,
     input  logic       duty_i_hi,
-    input  logic       duty_q_hi
+    input  logic       duty_q_hi,
+    input  logic [1:0] duty_phase,
+    input  logic [1:0] trim_tracking,    // {q, i}
+    input  logic [1:0] trim_at_end       // {q, i}
 );
 
-    localparam logic [2:0] CONTROL  = 3'd0;
-    localparam logic [2:0] STATUS   = 3'd1;
-    localparam logic [2:0] READBACK = 3'd2;
-    localparam logic [2:0] OVERRIDE = 3'd3;
-    localparam logic [2:0] MANUAL   = 3'd4;
-    localparam logic [2:0] TRIM     = 3'd5;
-    localparam logic [2:0] DUTY     = 3'd6;
+    localparam logic [2:0] CONTROL    = 3'd0;
+    localparam logic [2:0] STATUS     = 3'd1;
+    localparam logic [2:0] READBACK   = 3'd2;
+    localparam logic [2:0] OVERRIDE   = 3'd3;
+    localparam logic [2:0] MANUAL     = 3'd4;
+    localparam logic [2:0] TRIM       = 3'd5;
+    localparam logic [2:0] DUTY       = 3'd6;
+    localparam logic [2:0] COMPARATOR = 3'd7;
 
     // WRITE
     always_ff @(posedge clk or negedge rst_n)
@@ -80,14 +86,15 @@ module lq_regs (
     // READ
     always_comb
         case (address)
-            CONTROL:  read_data = {5'd0, div_sel, enable};
-            STATUS:   read_data = {1'b0, state, 1'b0, alarm_masked, cal_fail, locked};
-            READBACK: read_data = {vc_hold, div_sel_out, band};
-            OVERRIDE: read_data = {5'd0, div_override, hold_override, band_override};
-            MANUAL:   read_data = {manual_div, manual_hold, manual_band};
-            TRIM:     read_data = {trim_q, trim_i};
-            DUTY:     read_data = {6'd0, duty_q_hi, duty_i_hi};
-            default:  read_data = 8'd0;
+            CONTROL:    read_data = {5'd0, div_sel, enable};
+            STATUS:     read_data = {1'b0, state, 1'b0, alarm_masked, cal_fail, locked};
+            READBACK:   read_data = {vc_hold, div_sel_out, band};
+            OVERRIDE:   read_data = {5'd0, div_override, hold_override, band_override};
+            MANUAL:     read_data = {manual_div, manual_hold, manual_band};
+            TRIM:       read_data = {trim_q, trim_i};
+            DUTY:       read_data = {duty_phase, trim_tracking, trim_at_end, duty_q_hi, duty_i_hi};
+            COMPARATOR: read_data = {cmp_trim_q, cmp_trim_i};
+            default:    read_data = 8'd0;
         endcase
 
 endmodule

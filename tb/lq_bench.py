@@ -6,17 +6,22 @@ from cocotb.simtime import get_sim_time
 from cocotb.types import Logic
 from cocotb.triggers import Timer
 
-from model import edge
+from model import duty, edge, monitor
 
 F_REF = 250e6
 DIV_SEL = {12: 0, 14: 1, 16: 2}
 FB_HIGH_PS = 250
+DECISION_PS = 100       # a clocked comparator's output follows its clock edge by this much
 
 # REGISTERS
-CONTROL, STATUS, READBACK, OVERRIDE, MANUAL, TRIM, DUTY = range(7)
+CONTROL, STATUS, READBACK, OVERRIDE, MANUAL, TRIM, DUTY, COMPARATOR = range(8)
 
 # SEQUENCER STATES
 IDLE, BIAS, SEARCH, LOCKING, LOCKED, FAIL, MANUAL_STATE = range(7)
+
+# DUTY LOOP PHASES
+DUTY_IDLE, DUTY_OFFSET, DUTY_READY, DUTY_RUN = range(4)
+DUTY_OUTPUTS = ("trim_i", "trim_q", "cmp_trim_i", "cmp_trim_q", "duty_strobe", "duty_chop", "duty_zero")
 
 # LOGIC CONSTANTS
 BIAS_WAIT, HOLD_WAIT, COARSE, FINE, LOCK_WINDOW, LOCK_TIMEOUT = 256, 64, 64, 256, 32, 4096
@@ -64,12 +69,18 @@ def acceptable_bands(corner, scale, n):
 
 # CLOSED LOOP AROUND THE MODEL
 class Bench:
-    def __init__(self, dut, corner="tt", scale=1.0):
+    def __init__(self, dut, corner="tt", scale=1.0, duty_params=None, monitor_offsets=(0.0, 0.0)):
         self.dut = dut
         self.corner = corner
         self.params = edge.load(corner)
         self.loop = edge.EdgeLoop(self.params, band=8, div_sel=2, vc_hold=1)
         self.loop.frequency_scale = scale
+        self.duty_params = duty_params or duty.load(corner)
+        self.detectors = {name: duty.Detector(self.duty_params, name) for name in ("i", "q")}
+        self.monitor = monitor.VcMonitor(self.params.window, *monitor_offsets)
+        self.forced_decisions = None
+        self.strobe = 0
+        self.duty_outputs = {}
         self.origin = None
         self.events = []
         self.order = 0
@@ -105,8 +116,25 @@ class Bench:
         return unsigned(value)
 
     def schedule(self, time_ps, signal, value):
+        """A signal to drive at a time; a callable signal is called with the value instead."""
         heapq.heappush(self.events, (time_ps, self.order, signal, value))
         self.order += 1
+
+    def after_edge(self, alarms):
+        """vc_monitor's and the duty detectors' outputs, just after the reference edge."""
+        dut = self.dut
+        dut.vc_low.value, dut.vc_high.value = (int(alarm) for alarm in alarms)
+
+        outputs = {name: self.output(name) for name in DUTY_OUTPUTS}
+        for name, detector in self.detectors.items():
+            if self.forced_decisions is not None:
+                getattr(dut, f"duty_{name}_hi").value = int(self.forced_decisions[name])
+            elif outputs["duty_strobe"] and not self.strobe:
+                hi = detector.decide(outputs["duty_chop"], outputs["duty_zero"], outputs[f"cmp_trim_{name}"])
+                getattr(dut, f"duty_{name}_hi").value = int(hi)
+            detector.advance(outputs[f"trim_{name}"])
+        self.strobe = outputs["duty_strobe"]
+        self.duty_outputs = outputs
 
     async def cycle(self):
         dut = self.dut
@@ -117,11 +145,9 @@ class Bench:
         self.loop.set_controls(band=controls["band"], div_sel=controls["div_sel"],
                                vc_hold=controls["vc_hold"])
 
-        # alarms and bus
-        vctrl = self.loop.vctrl
-        low, high = self.params.window
-        dut.vc_low.value = int(vctrl < low)
-        dut.vc_high.value = int(vctrl > high or self.forced_alarm > 0)
+        # vc_monitor samples vctrl on the reference edge; bus
+        vc_low, vc_high = self.monitor.sample(self.loop.vctrl)
+        alarms = (vc_low, vc_high or self.forced_alarm > 0)
         self.forced_alarm = max(0, self.forced_alarm - 1)
         if self.writes:
             address, data = self.writes.pop(0)
@@ -147,6 +173,7 @@ class Bench:
                 self.schedule(rise, "fb_clk", 1)
                 self.schedule(fall, "fb_clk", 0)
         self.dropout = max(0, self.dropout - 1)
+        self.schedule(t0 + DECISION_PS, self.after_edge, alarms)
         self.schedule((t0 + t1) // 2, "ref_clk", 0)
 
         while self.events and self.events[0][0] <= t1:
@@ -154,6 +181,9 @@ class Bench:
             if time_ps > now:
                 await Timer(time_ps - now)
                 now = time_ps
+            if callable(signal):
+                signal(value)
+                continue
             getattr(dut, signal).value = value
             if signal == "ref_clk":
                 dut.reg_write.value = 0
@@ -167,7 +197,9 @@ class Bench:
         self.read_value = unsigned(value)
         status = self.read_value if self.read_address == STATUS else None
         record = dict(controls, vctrl=self.loop.vctrl, edges=len(fb_edges), status=status,
-                      scale=self.loop.frequency_scale)
+                      scale=self.loop.frequency_scale, **self.duty_outputs,
+                      duty_i=self.detectors["i"].duty(self.duty_outputs["trim_i"]),
+                      duty_q=self.detectors["q"].duty(self.duty_outputs["trim_q"]))
         if status is not None:
             record.update(lock=status & 1, cal_fail=(status >> 1) & 1, masked=(status >> 2) & 1,
                           state=(status >> 4) & 7)
@@ -244,8 +276,8 @@ class Bench:
                            last["vctrl"], len(self.history))
 
 
-async def cold_lock(dut, corner, n, scale=1.0):
-    bench = Bench(dut, corner, scale)
+async def cold_lock(dut, corner, n, scale=1.0, **options):
+    bench = Bench(dut, corner, scale, **options)
     await bench.reset()
     await bench.start(n)
     taken = await bench.lock()
@@ -499,10 +531,15 @@ async def register_overrides(dut):
     check(readback == other | DIV_SEL[14] << 4 | 3 << 6, f"read back {readback:#04x}")
     check(await bench.read(OVERRIDE) == 0b111, "override register does not read back")
     check(await bench.read(CONTROL) == 1 | DIV_SEL[16] << 1, "control register does not read back")
-    check(await bench.read(TRIM) == 0x88, "trims not at the neutral code")
-    bench.dut.duty_q_hi.value = 1
-    check(await bench.read(DUTY) == 0b10, "duty comparator decisions not read")
-    bench.dut.duty_q_hi.value = 0
+    last = bench.history[-1]
+    trims = last["trim_q"] << 4 | last["trim_i"]
+    check(await bench.read(TRIM) == trims, f"trim register does not read {trims:#04x}")
+    offsets = last["cmp_trim_q"] << 4 | last["cmp_trim_i"]
+    check(await bench.read(COMPARATOR) == offsets, f"comparator trim register does not read {offsets:#04x}")
+    bench.forced_decisions = {"i": 0, "q": 1}
+    await bench.run(2)
+    check(await bench.read(DUTY) & 0b11 == 0b10, "duty comparator decisions not read")
+    bench.forced_decisions = None
 
     # band alone forced: the loop closes on it
     await bench.write(MANUAL, band | 1 << 4 | DIV_SEL[16] << 6)
@@ -520,3 +557,176 @@ async def register_overrides(dut):
     check(bench.searches(first) == 1, "no search after the overrides were released")
     check(bench.history[-1]["band"] == band, f"band {bench.history[-1]['band']} after release")
     await bench.hold_lock(128)
+
+
+# DUTY LOOP
+FIRST_TRIM_CYCLES = 400     # the longest first trim, eight codes of 40 cycles, and its last pair
+
+
+def first_index(history, condition, start=0):
+    return next((i for i in range(start, len(history)) if condition(history[i])), None)
+
+
+def code_changes(history, start, end):
+    """(edge, channel, code) of every converter trim change between two records."""
+    changes = []
+    for i in range(max(1, start), min(end, len(history))):
+        for name in ("i", "q"):
+            if history[i][f"trim_{name}"] != history[i - 1][f"trim_{name}"]:
+                changes.append((i, name, history[i][f"trim_{name}"]))
+    return changes
+
+
+def duty_errors(record):
+    return {name: record[f"duty_{name}"] - 0.5 for name in ("i", "q")}
+
+
+async def read_duty(bench):
+    value = await bench.read(DUTY)
+    return dict(tracking=(value >> 4) & 3, at_end=(value >> 2) & 3, phase=value >> 6)
+
+
+async def first_trim(bench):
+    """The first trims after a cold lock, checked against the model's emulation of the rule.
+
+    Records hold the outputs just after their reference edge, so a record's index is the edge
+    at which a code was set, and the emulation counts edges from the one that set enable.
+    """
+    history = bench.history
+    searched = first_index(history, lambda r: r.get("state") == SEARCH)
+    locked_at = first_index(history, lambda r: r.get("lock"))
+    first_strobe = first_index(history, lambda r: r["duty_strobe"])
+    check(None not in (searched, locked_at, first_strobe), "no search, lock or strobe in the history")
+    enabled = first_strobe - duty.TICK_PHASE
+
+    # offset trim with both inputs on one average, over before lock
+    zero = [i for i, r in enumerate(history) if r["duty_zero"]]
+    check(zero and searched < zero[0] and zero[-1] < locked_at,
+          "offset trim not run between the search start and lock")
+    model = duty.settle(bench.duty_params, restart=searched - enabled, lock=locked_at - enabled)
+    offsets = {name: history[locked_at][f"cmp_trim_{name}"] for name in ("i", "q")}
+    check(offsets == model.offset_codes, f"comparator trims {offsets}, the rule gives {model.offset_codes}")
+
+    await bench.run(FIRST_TRIM_CYCLES)
+    end = model.end + enabled
+    expected = [(edge + enabled, name, code) for edge, name, code in model.changes]
+    got = code_changes(history, locked_at, end + 1)
+    check(got == expected, f"trim changes {got}, the rule gives {expected}")
+    errors = duty_errors(history[end])
+    check(all(abs(error) <= bench.duty_params.step for error in errors.values()),
+          f"duty errors {errors} after the first trim")
+    status = await read_duty(bench)
+    check(status == dict(tracking=0b11, at_end=0, phase=DUTY_RUN), f"duty status {status} after the first trim")
+    bench.dut._log.info("first trim over %d cycles after lock: codes %s, offset codes %s, errors %s",
+                        end - locked_at, model.codes, offsets,
+                        {name: f"{100 * error:+.2f}%" for name, error in errors.items()})
+    return end
+
+
+@cocotb.test()
+@cocotb.parametrize(corner=["tt", "ss", "ff"])
+async def duty_trim(dut, corner):
+    bench = await cold_lock(dut, corner, 16)
+    await first_trim(bench)
+
+    # tracking keeps each duty within one step
+    first = len(bench.history)
+    await bench.hold_lock(256)
+    worst = max(abs(e) for r in bench.history[first:] for e in duty_errors(r).values())
+    check(worst <= bench.duty_params.step, f"duty {100 * worst:.2f}% off 50% while tracking")
+
+
+@cocotb.test()
+async def trim_saturation(dut):
+    """Errors beyond the trim's reach: each code runs to its end and stays, with its status bit."""
+    params = duty.load("tt").with_channels(error_i=-0.06, error_q=0.055)
+    bench = await cold_lock(dut, "tt", 16, duty_params=params)
+    locked_at = len(bench.history) - 1
+    await bench.run(FIRST_TRIM_CYCLES + 200)
+    last = bench.history[-1]
+    check((last["trim_i"], last["trim_q"]) == (15, 0), f"trims {last['trim_i']}, {last['trim_q']} at the ends")
+    changes = code_changes(bench.history, locked_at, len(bench.history))
+    for name, code in (("i", 15), ("q", 0)):
+        codes = [c for _, n, c in changes if n == name]
+        check(codes == list(range(9, 16)) if code else codes == list(range(7, -1, -1)),
+              f"trim_{name} took {codes} to its end")
+    check(changes[-1][0] < len(bench.history) - 200, "a trim still moved at its end")
+    status = await read_duty(bench)
+    check(status["at_end"] == 0b11 and status["tracking"] == 0, f"duty status {status} at the ends")
+
+
+@cocotb.test()
+async def comparator_offset(dut):
+    """20 mV of comparator offset, over three duty steps: the offset trim takes it out first."""
+    params = duty.load("tt").with_channels(offset_i=0.020, offset_q=-0.020)
+    bench = await cold_lock(dut, "tt", 16, duty_params=params)
+    await first_trim(bench)
+    last = bench.history[-1]
+    check(last["cmp_trim_i"] <= 2 and last["cmp_trim_q"] >= 14,
+          f"comparator trims {last['cmp_trim_i']}, {last['cmp_trim_q']} for 20 mV")
+
+
+@cocotb.test()
+async def duty_tracking(dut):
+    """Trimmed on the cold ff set, then the duty errors drift 1% apart as the die warms to 125 C."""
+    drift, cycles = 0.01, 1600
+    bench = await cold_lock(dut, "ff", 16)
+    await first_trim(bench)
+    start = {name: bench.history[-1][f"trim_{name}"] for name in ("i", "q")}
+    errors = {name: bench.detectors[name].error for name in ("i", "q")}
+
+    first = len(bench.history)
+    for k in range(cycles):
+        bench.detectors["i"].error = errors["i"] + drift * (k + 1) / cycles
+        bench.detectors["q"].error = errors["q"] - drift * (k + 1) / cycles
+        await bench.cycle()
+    await bench.hold_lock(256)
+    records = bench.history[first:]
+    step = bench.duty_params.step
+    worst = max(abs(e) for r in records for e in duty_errors(r).values())
+    check(worst <= step, f"duty {100 * worst:.2f}% off 50% while tracking the drift")
+
+    # one code per TRACK pairs at most, and two codes in all for 1%
+    changes = code_changes(bench.history, first, len(bench.history))
+    least = duty.STROBE_CYCLES * (duty.WAIT + 2 * duty.TRACK)
+    for name, direction in (("i", -1), ("q", 1)):
+        edges = [edge for edge, n, _ in changes if n == name]
+        gaps = [b - a for a, b in zip(edges, edges[1:])]
+        check(all(gap >= least for gap in gaps), f"trim_{name} stepped {min(gaps)} cycles apart")
+        moved = bench.history[-1][f"trim_{name}"] - start[name]
+        check(moved * direction in (1, 2, 3), f"trim_{name} moved {moved} codes for a 1% drift")
+    bench.dut._log.info("tracked 1%% of drift: trims %s to %s, worst %.2f%% off 50%%", start,
+                        {name: bench.history[-1][f"trim_{name}"] for name in ("i", "q")}, 100 * worst)
+
+
+# VC_MONITOR
+@cocotb.test()
+@cocotb.parametrize(offset_mv=[0, 12])
+async def monitor_offset(dut, offset_mv):
+    """vctrl drifts to 6 mV inside the window's top end. An offset that moves vc_high's trip
+    12 mV into the window raises the alarm there, without it none comes."""
+    offset = offset_mv * 1e-3
+    n, inside, cycles = 16, 0.006, 800
+    bench = await cold_lock(dut, "tt", n, monitor_offsets=(-offset, offset))
+    band = bench.history[-1]["band"]
+    high = bench.params.window[1]
+    final = n * F_REF / float(bench.params.band_frequency(band, high - inside))
+    start, first = bench.scale, len(bench.history)
+    for k in range(cycles):
+        bench.scale = start + (final - start) * (k + 1) / cycles
+        await bench.cycle()
+    await bench.run(200)
+    history = bench.history
+
+    # the monitor samples at a record's edge the vctrl its previous record ended with
+    tripped = first_index(history, lambda r: r["vctrl"] + offset > high, first - 1)
+    searched = first_index(history, lambda r: r.get("state") == SEARCH, first)
+    if offset == 0:
+        check(searched is None, "searched again with vctrl inside the window")
+        vctrl = history[-1]["vctrl"]
+        check(high - 2 * inside < vctrl < high, f"vctrl {vctrl:.4f} V not just inside the top end")
+    else:
+        check(tripped is not None and searched is not None, "no alarm at the monitor's trip level")
+        check(history[tripped]["vctrl"] < high, "vctrl crossed the window end before the trip")
+        check(1 <= searched - tripped <= 6, f"search {searched - tripped} cycles after the trip")
+        bench.log(f"alarm at vctrl {history[tripped]['vctrl']:.4f} V, {1000 * (high - history[tripped]['vctrl']):.1f} mV inside")

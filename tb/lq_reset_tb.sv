@@ -15,8 +15,8 @@ module lq_reset_tb;
     logic [2:0] reg_address = 3'd0;
     logic [7:0] reg_write_data = 8'd0;
 
-    logic       enable, duty_strobe, duty_chop;
-    logic [3:0] band, trim_i, trim_q;
+    logic       enable, duty_strobe, duty_chop, duty_zero;
+    logic [3:0] band, trim_i, trim_q, cmp_trim_i, cmp_trim_q;
     logic [1:0] div_sel, vc_hold;
     logic [7:0] reg_read_data;
 
@@ -43,6 +43,9 @@ module lq_reset_tb;
         check("vc_hold", {6'd0, vc_hold});
         check("trim_i", {4'd0, trim_i});
         check("trim_q", {4'd0, trim_q});
+        check("cmp_trim_i", {4'd0, cmp_trim_i});
+        check("cmp_trim_q", {4'd0, cmp_trim_q});
+        check("duty_zero", {7'd0, duty_zero});
         check("duty_strobe", {7'd0, duty_strobe});
         check("duty_chop", {7'd0, duty_chop});
         for (int address = 0; address < 8; address++) begin
@@ -67,6 +70,10 @@ module lq_reset_tb;
         @(negedge ref_clk) reg_write = 1'b0;
         repeat (8) @(posedge ref_clk);
         #(REF_HALF / 2) check_all("enabled");
+
+        // past the bias wait, into the search and the comparator offset trim
+        repeat (320) @(posedge ref_clk);
+        #(REF_HALF / 2) check_all("searching");
 
         $display("unknown_outputs = %0d", unknown_outputs);
         $finish;
