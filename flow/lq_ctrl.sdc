@@ -17,7 +17,8 @@ set_input_delay  800 -clock ref_clk $register_inputs
 set_output_delay 800 -clock ref_clk [get_ports {reg_read_data[*]}]
 
 # ANALOG CONTROLS
-set analog_outputs [get_ports {enable band[*] div_sel[*] vc_hold[*] trim_i[*] trim_q[*] duty_strobe duty_chop}]
+set analog_outputs [get_ports {enable band[*] div_sel[*] vc_hold[*] trim_i[*] trim_q[*] cmp_trim_i[*] cmp_trim_q[*]
+                            duty_strobe duty_chop duty_zero}]
 set_output_delay 800 -clock ref_clk $analog_outputs
 
 # ASYNCHRONOUS INPUTS

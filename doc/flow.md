@@ -42,7 +42,7 @@ The SDC is in ps and fF, the units of the ASAP7 Liberty.
 | fb_clk | 2000 ps (500 MHz), above the top band at ff (5.92 GHz) over N = 12, which the band search counts |
 | ref_clk and fb_clk | asynchronous clock groups |
 | reg_write, reg_address, reg_write_data, reg_read_data | 800 ps input and output delay on ref_clk |
-| enable, band, div_sel, vc_hold, trims, duty_strobe, duty_chop | 800 ps output delay on ref_clk |
+| enable, band, div_sel, vc_hold, trims, comparator trims, duty_strobe, duty_chop, duty_zero | 800 ps output delay on ref_clk |
 | reset_n, vc_low, vc_high, duty_i_hi, duty_q_hi | false paths, each taken through a two-flop synchroniser |
 | ports | 20 ps input transition, 2 fF load on each output |
 
@@ -53,22 +53,24 @@ half-cycle path in the reference domain and is timed.
 
 ## Results
 
-From `signoff sim signoff/lizard_quad.toml flow --corner tt` on this release (run folder
-build/signoff/lizard_quad.sim.flow). The figures come from the routed layout.
+From `signoff sim signoff/lizard_quad.toml flow --corner tt` with the duty loop in the logic (run
+folder build/signoff/lizard_quad.sim.flow). The figures come from the routed layout.
 
 | figure | value | where |
 |---|---|---|
-| setup slack | 1.700 ns | slow, fb_count[0] to fb_count[5] on fb_clk |
-| hold slack | 0.0204 ns | fast, fb_count[1] to fb_gray[0] on fb_clk |
+| setup slack | 1.698 ns | slow, fb_count[1] to fb_count[5] on fb_clk |
+| hold slack | 0.0202 ns | fast, fb_count[1] to fb_gray[0] on fb_clk |
 | route violations | 0 | |
-| standard-cell area | 171.8 um2 | 274.8 um2 core, 352.0 um2 die |
-| cells | 1455 | 181 flip-flops, 191 tie cells, 122 tap cells; 1519 fill cells besides |
-| flow CPU | 148.8 s | steps' own counts; 160.3 s user and system for the whole bench (time), 2 min 39 s wall |
+| standard-cell area | 229.1 um2 | 372.7 um2 core |
+| cells | 1954 | 236 flip-flops, 238 tie cells, 142 tap cells; 1971 fill and decap cells besides |
+| flow CPU | 292.3 s | steps' own counts; 301 s user and system for the whole bench (time), 5 min 8 s wall |
 
-An earlier run with the same settings gave the same figures in 141.2 s of flow CPU, and so did the
-clean-clone CI run at 23d7661, in 162.3 s. The hold
-slack sits at the repair margin. Before the repair after clock tree synthesis the worst hold slack
-was 19.0 ps, and the flow added two hold buffers.
+The machine was shared with other simulations during this run. The logic without the duty loop,
+run by hand in the same hour, took 204.2 s of flow CPU for the 1455 cells of the previous release,
+where the clean-clone CI run at 23d7661 had taken 162.3 s. Detailed routing takes most of the
+increase (182.6 s against 109.3 s). The worst paths are still in the feedback counter. The hold
+slack sits at the repair margin, and the repair after clock tree synthesis found no hold
+violation.
 
 doc/plots/logic_layout.png shows the routed block from the same run's GDS, drawn by `make
 logic-layout` (flow/layout.py in the klayout module's Python). It shows the die outline, the cell

@@ -3,8 +3,8 @@
 The logic under rtl/ is synchronous to the 250 MHz reference, apart from one counter clocked by
 fb_clk. It brings the PLL up after enable, picks the oscillator band with vctrl held, closes the
 loop, watches for lock and searches again when the loop is lost, when a window alarm comes while
-locked, or when div_sel changes. The duty-correction loop is not built yet: its ports exist, the
-trims sit at the neutral code 8, and the comparator strobe and chopping phase already run.
+locked, or when div_sel changes. A duty loop trims the offset of each duty comparator during the
+band search and then holds the I and Q converters at 50% duty.
 
 | module | function |
 |---|---|
@@ -13,6 +13,8 @@ trims sit at the neutral code 8, and the comparator strobe and chopping phase al
 | lq_band_search | binary search at v_mid, b against b+1, calibration check at v_lo or v_hi |
 | lq_fb_counter | fb_clk edge counter, Gray code through a two-flop synchroniser, edges per reference cycle |
 | lq_lock_detect | count error over windows of 32 reference cycles |
+| lq_duty_loop | comparator strobe and chop, duty loop phase, comparator offset trial bit |
+| lq_duty_trim | comparator offset code and converter trim of one output (one for I, one for Q) |
 | lq_regs | register block |
 
 ## Ports of lq_ctrl
@@ -28,8 +30,10 @@ trims sit at the neutral code 8, and the comparator strobe and chopping phase al
 | band[3:0] | out | oscillator band |
 | div_sel[1:0] | out | 0 for N = 12, 1 for 14, 2 for 16 |
 | vc_hold[1:0] | out | 0 loop closed, 1 vctrl at v_mid, 2 at v_lo, 3 at v_hi |
-| trim_i[3:0], trim_q[3:0] | out | duty trims, held at 8 |
+| trim_i[3:0], trim_q[3:0] | out | converter duty trims, offset binary, 8 neutral, a rising code raises the duty |
+| cmp_trim_i[3:0], cmp_trim_q[3:0] | out | duty comparator offset trims, offset binary, 8 neutral |
 | duty_strobe, duty_chop | out | comparator strobe (reference divided by 4) and chopping phase |
+| duty_zero | out | both comparator inputs on the average of clk, for the offset trim |
 | reg_write, reg_address[2:0], reg_write_data[7:0] | in | register write, taken on the reference edge |
 | reg_read_data[7:0] | out | register read, combinational on reg_address |
 
@@ -66,6 +70,59 @@ feedback edge on the rising reference edge, where the sample would fall either w
 period away the locked count is exact. The synthesis constraints must treat fb_clk as
 asynchronous to the reference.
 
+## Duty loop
+
+The duty loop runs on strobes. duty_strobe is the reference divided by 4 (62.5 MHz), and it runs
+whenever enable is set. The comparators decide on its rising edge, and each decision passes the
+two-flop input synchroniser. The logic reads it at the next rising strobe edge, where every duty
+code also changes. By then the chop has moved to the next strobe, so the logic keeps the chop of
+each strobe for one strobe. Codes and duty_zero therefore change together with a strobe whose
+decision is never used.
+
+| phase | code | duty_zero | duty_chop | leaves when |
+|---|---|---|---|---|
+| IDLE | 0 | 0 | 0 | a band search starts |
+| OFFSET | 1 | 1 | 0 | the offset trim's last bit is decided: READY |
+| READY | 2 | 0 | 0 | lock is reported: RUN |
+| RUN | 3 | 0 | toggles every strobe | lock is lost: READY |
+
+Every band search restarts the loop: both converter trims go back to 8, and the offset trim runs
+again from code 8. Enable cleared returns the loop to IDLE with every code at 8. The offset trim
+needs only a running ring, since both comparator inputs sit on one average, so it runs during the
+search and ends 144 reference cycles after it starts, long before the search does. The converter
+trims need the ring at its locked frequency, so they start at lock. While lock is lost without a
+new search (in MANUAL), they hold their codes and resume with a fresh wait.
+
+The offset trim is a successive approximation from the MSB. Each trial code is held for 8 strobes
+(128 ns), then one decision sets the bit: a high decision (inp read above inn) clears it. The
+comparator trims then stay fixed until the next search.
+
+In RUN each channel waits 8 strobes, then takes decisions in pairs, one strobe with chop 0 and the
+next with chop 1, whose decision is inverted. A pair agrees when both say the duty is high (average
+of clk above the average of clkb) or both say it is low. The first trim steps the code by one on
+every agreeing pair, down for high and up for low, and waits 8 strobes after each step. It ends on
+the first disagreeing pair, or on the first agreeing pair that asks for the opposite direction,
+which leaves the code where it is. Tracking follows for as long as the loop runs: one step after 4
+agreeing pairs in a row in the same direction, with the same wait after a step. A disagreeing pair
+clears the count.
+
+| step | reference cycles |
+|---|---|
+| offset trim, four bits | 144 |
+| first trim, per code | 40 |
+| first trim, ending pair | 40 |
+| tracking step, fastest | 64 |
+
+A code never passes 0 or 15. A step asked beyond an end leaves the code there and sets the
+channel's at_end bit, which the next step taken, or a restart, clears. A first trim that runs into
+an end stays in the first trim for as long as the pairs keep asking.
+
+Chopping cancels the comparator offset in a pair, but an offset widens the band of duty in which
+the two halves of a pair disagree to the offset over 2 vdd. After the offset trim that band is
+under one comparator trim step (about 0.2% of duty with 3 mV a code). When no converter code puts
+the duty inside it, tracking alternates between the two codes either side of 50%, one step every
+64 cycles or more. Both codes are within one converter step of 50%.
+
 ## Registers
 
 | address | name | access | bits |
@@ -76,7 +133,8 @@ asynchronous to the reference.
 | 3 | OVERRIDE | read, write | 0 band, 1 vc_hold, 2 div_sel |
 | 4 | MANUAL | read, write | 3:0 band (reset 8), 5:4 vc_hold (reset 1), 7:6 div_sel (reset 2) |
 | 5 | TRIM | read | 3:0 trim_i, 7:4 trim_q |
-| 6 | DUTY | read | 0 duty_i_hi, 1 duty_q_hi |
+| 6 | DUTY | read | 0 duty_i_hi, 1 duty_q_hi (synchronised), 2 at_end of trim_i, 3 at_end of trim_q, 4 trim_i tracking, 5 trim_q tracking, 7:6 duty loop phase |
+| 7 | COMPARATOR | read | 3:0 cmp_trim_i, 7:4 cmp_trim_q |
 
 An override replaces that control with the MANUAL field and puts the sequencer in MANUAL, where
 the loop is closed unless vc_hold is overridden too and the lock detector keeps running.
@@ -85,12 +143,38 @@ the loop is closed unless vc_hold is overridden too and the lock detector keeps 
 
 `python3 -m tb.run` (bench logic of the sign-off) runs the Icarus reset test and the cocotb bench.
 The reset test drives every input to a known level with no fb_clk, and counts outputs and register
-reads that are still unknown in reset, after its release and after enable. The cocotb bench
-closes the loop around the edge model with each corner's parameter set: every reference cycle it
-reads band, div_sel and vc_hold, runs the model's cycle, drives fb_clk at the model's edge times
-and sets vc_low and vc_high from the model's vctrl against the window ends. The bench computes
-each band's frequency at v_mid from the model's own held edges and requires the kept band to be
-the nearest to the target, or within one fine count of it.
+reads that are still unknown in reset, after its release, after enable and once the search and the
+offset trim have started. The cocotb bench closes the loop around the edge model with each
+corner's parameter set: every reference cycle it reads band, div_sel and vc_hold, runs the model's
+cycle and drives fb_clk at the model's edge times. The bench computes each band's frequency at
+v_mid from the model's own held edges and requires the kept band to be the nearest to the target,
+or within one fine count of it.
+
+Two models in model/ stand for the analog blocks that the logic reads. Their outputs change 100 ps
+after the reference edge, as a clocked comparator's do.
+
+- vc_monitor (model/monitor.py) samples the model's vctrl on each reference edge and trips at the
+  window ends. Each comparator has an input offset that adds to vctrl, 0 unless a case sets it.
+  The circuit compares against bias_gen's v_lo and v_hi. In the model's parameter sets these sit
+  up to 15.5 mV inside the window ends at ff and up to 7.9 mV outside them at ss (v_hi).
+- duty_det (model/duty.py), one for I and one for Q, takes the converter's duty as
+  0.5 + error + step (code - 8), averages vdd duty and vdd (1 - duty) through a 20 ns RC each
+  reference cycle, swaps the averages on chop after the RC, puts both comparator inputs on the
+  average of clk on duty_zero, and decides on the rising strobe with an offset of its own plus
+  3 mV a comparator trim code away from 8.
+
+The duty figures are stand-ins until the duty path has its own bench: a step of 0.5% and these
+untrimmed errors and offsets.
+
+| set | I error | Q error | I offset | Q offset |
+|---|---|---|---|---|
+| tt | +1.8% | -1.2% | +4 mV | -5.5 mV |
+| ss | +2.4% | +0.7% | -5 mV | +8 mV |
+| ff | -2.3% | -1.6% | +7 mV | +3.5 mV |
+
+model/duty.py also steps the duty loop's rule one strobe at a time (DutyLoop), and model/search.py
+uses it for the duty part of reset_to_lock. The duty cases require the logic's comparator codes and
+every converter code change, with its reference edge, to match that emulation exactly.
 
 | case | what it checks |
 |---|---|
@@ -103,7 +187,12 @@ the nearest to the target, or within one fine count of it.
 | temperature_drift | frequency ramp worth 0.165 V of vctrl: a search, a lower band, nearest at the scale of its time |
 | divider_change | N = 16 to 12 while locked: one search, nearest band for N = 12 |
 | reset_during_search | reset values during reset, idle until enabled, then lock |
-| register_overrides | outputs and read-back follow the overrides, control, trim and duty registers read back, lock on a forced band, search on release |
+| register_overrides | outputs and read-back follow the overrides, control, trim, comparator and duty registers read back, lock on a forced band, search on release |
+| duty_trim at tt, ss, ff | offset trim between search start and lock, codes and change times as the rule's emulation, both duties within one step of 50% at the end of the first trim and over 256 locked cycles of tracking, DUTY reads both channels tracking in RUN |
+| trim_saturation | errors of -6% and +5.5%, beyond the trim: I runs 9 to 15 and Q 7 to 0 one code at a time, no code moves over the last 200 cycles, both at_end bits set, both still in the first trim |
+| comparator_offset | offsets of +20 and -20 mV: comparator codes 1 and 14 as the emulation, duty within one step |
+| duty_tracking | trimmed on the ff set, then the I and Q errors drift 1% apart over 1600 cycles: both within one step of 50% throughout, I down and Q up by one to three codes, steps at least 64 cycles apart |
+| monitor_offset, 0 and 12 mV | vctrl drifts to 6 mV inside the window's top end: with no offset no alarm and no search; with vc_high's trip moved 12 mV inside, a search within 6 cycles of vctrl passing the moved level, still inside the window |
 
 The planted fault tests/faults/search_keeps_farther.patch makes the search keep the farther of b
 and b+1, which the bench must catch.

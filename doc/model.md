@@ -53,6 +53,18 @@ pump current at the locked vctrl and the band curve's local gain. model/search.p
 wait, the binary search, the b against b+1 count, the calibration checks and the lock detection of
 the logic on the edge model, from a discharged filter. Window alarms act only once locked.
 
+reset_to_lock adds the duty trims. model/duty.py steps the logic's duty loop one strobe at a time
+with a model of each duty detector (the converter's duty over its trim code, the RC averages, the
+chop, a comparator with an offset trim). The comparator offset trims start with the last search
+and end 144 reference cycles later, inside the search. The converter trims start at the first
+strobe after lock and take 40 reference cycles a code plus 40 for the pair that ends the first
+trim. The duty part, from lock until both first trims are over, is added to reset_to_lock_us and
+printed alone as duty_trim_us. Until the duty path has its own bench, the detector takes stand-in
+figures for each corner (a 0.5% step, untrimmed errors within 2.5%, offsets within 8 mV). On the
+committed parameter sets, reset_to_lock at N = 12, 14 and 16 gives a duty part of 0.81 us at tt
+and 0.97 us at ss and ff, and 7.34, 7.50 and 7.88 us in all at the slowest N (model, run with
+search.reset_to_lock directly; the model bench was not rerun).
+
 ## Filter recentring
 
 `python3 -m model.recentre` takes the bands the search picks at each N and corner and, for each C1
