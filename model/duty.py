@@ -227,7 +227,7 @@ class DutyLoop:
         self.zero = False
         self.chop = False
         self.last = None            # {name: hi} and chop of the last strobe
-        self.changes = []           # (tick, name, code) of every converter trim change
+        self.changes = []           # (strobe, channel, code) of every converter trim change
 
     def tick(self, index, restart, locked):
         """Strobe `index`: the logic's step, then the detectors' decisions."""

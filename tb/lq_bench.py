@@ -19,8 +19,8 @@ CONTROL, STATUS, READBACK, OVERRIDE, MANUAL, TRIM, DUTY, COMPARATOR = range(8)
 # SEQUENCER STATES
 IDLE, BIAS, SEARCH, LOCKING, LOCKED, FAIL, MANUAL_STATE = range(7)
 
-# DUTY LOOP PHASES
-DUTY_IDLE, DUTY_OFFSET, DUTY_READY, DUTY_RUN = range(4)
+# DUTY LOOP SIGNALS
+DUTY_RUN = 3                # phase with the converter trims running
 DUTY_OUTPUTS = ("trim_i", "trim_q", "cmp_trim_i", "cmp_trim_q", "duty_strobe", "duty_chop", "duty_zero")
 
 # LOGIC CONSTANTS
@@ -559,7 +559,7 @@ async def register_overrides(dut):
     await bench.hold_lock(128)
 
 
-# DUTY LOOP
+# DUTY LOOP CASES
 FIRST_TRIM_CYCLES = 400     # the longest first trim, eight codes of 40 cycles, and its last pair
 
 

@@ -80,7 +80,10 @@ boundaries in grey and the metals M2 to M7, and leaves out M1 and the layers bel
 
 tests/faults/flow_fb_clock_in_ns.patch writes fb_clk's period as 2.0, in ns, in the ps constraints
 file. We applied it to a copy of the project and ran the same `signoff sim` there: the setup slack
-was -0.289 ns (logic_setup_slack missed), hold 0.0221 ns and no route violation.
+was -0.289 ns (logic_setup_slack missed), hold 0.0221 ns and no route violation. With the duty loop
+in the logic, `python3 -m flow.run` on a patched copy gave -0.291 ns of setup slack, 0.0210 ns of
+hold slack and no route violation, in 279.7 s of flow CPU.
 
 We did not plant a flow with hold repair left out. Its worst hold slack before any repair was
-already positive (19.0 ps), so leaving the repair out would not move a row.
+already positive (19.0 ps in the previous release, and at least the 20 ps margin in the run with
+the duty loop), so leaving the repair out would not move a row.

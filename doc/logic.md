@@ -195,4 +195,16 @@ every converter code change, with its reference edge, to match that emulation ex
 | monitor_offset, 0 and 12 mV | vctrl drifts to 6 mV inside the window's top end: with no offset no alarm and no search; with vc_high's trip moved 12 mV inside, a search within 6 cycles of vctrl passing the moved level, still inside the window |
 
 The planted fault tests/faults/search_keeps_farther.patch makes the search keep the farther of b
-and b+1, which the bench must catch.
+and b+1, which the bench must catch. On a patched copy with the duty loop, `python3 -m tb.run`
+failed 20 of its 27 cases.
+
+Each new case was also run once against a deliberate slip in a working copy, then restored:
+
+| case | slip | failure |
+|---|---|---|
+| duty_trim | the chop = 1 decision not inverted | no code moves, so the codes differ from the emulation's at tt, ss and ff |
+| trim_saturation | no saturation at 0 and 15 | the codes wrap past the ends (7 and 9 at the end of the run) |
+| comparator_offset | offset trim skipped | comparator codes 8 and 8; with the code checks taken out, duties 1.3% and 1.2% off 50% |
+| duty_tracking | tracking never steps | duty 1.2% off 50% during the drift |
+| monitor_offset | vc_high not read by the sequencer | no alarm at 12 mV |
+| monitor_offset | vc_high's trip 10 mV early in the monitor model | a search at 0 mV, and none at the trip level at 12 mV |
