@@ -71,12 +71,13 @@ Xldc15 trim15 vdd 0 trim_load
 set num_threads=1
 option method=trap
 * The operating point of eight latched chains at their metastable points does not converge,
-* so the run starts from zero and is measured after 3 ns.
-tran 0.5p 4.5n uic
+* so the run starts from zero. The trim acts through the first stage's bias, which settles from
+* zero within 0.02% of duty by 4 ns, so every figure is measured after 4 ns.
+tran 0.5p 5.5n uic
 let failed = 0
 
 * DUTY
-* High time over period at half supply, mean of two cycles after 3 ns.
+* High time over period at half supply, mean of two cycles after 4 ns.
 let half = v(vdd)[0]/2
 foreach node dse4 clkbuf4 clkbufb4 divbuf4 dse6 clkbuf6 clkbufb6 trim0 trim7 trim9 trim15
   let r1 = -1
@@ -84,9 +85,9 @@ foreach node dse4 clkbuf4 clkbufb4 divbuf4 dse6 clkbuf6 clkbufb6 trim0 trim7 tri
   let r3 = -1
   let f1 = -1
   let f2 = -1
-  meas tran r1 when v($node)=$&half rise=1 td=3n
-  meas tran r2 when v($node)=$&half rise=2 td=3n
-  meas tran r3 when v($node)=$&half rise=3 td=3n
+  meas tran r1 when v($node)=$&half rise=1 td=4n
+  meas tran r2 when v($node)=$&half rise=2 td=4n
+  meas tran r3 when v($node)=$&half rise=3 td=4n
   meas tran f1 when v($node)=$&half fall=1 td=$&r1
   meas tran f2 when v($node)=$&half fall=1 td=$&r2
   if r1 < 0 or r2 < 0 or r3 < 0 or f1 < r1 or f2 < r2
@@ -112,7 +113,7 @@ let vd4 = v(ip4) - v(in4)
 let c1 = -1
 let c2 = -1
 let c3 = -1
-meas tran c1 when vd4=0 rise=1 td=3n
+meas tran c1 when vd4=0 rise=1 td=4n
 meas tran c2 when v(clkbuf4)=$&half rise=1 td=$&c1
 meas tran c3 when v(clkbufb4)=$&half fall=1 td=$&c1
 if c1 < 0 or c2 < c1 or c3 < c1
@@ -129,9 +130,9 @@ echo "skew_ps = $&skew_ps"
 let e1 = 1
 let e2 = 1
 let e3 = 1
-meas tran e1 avg i(vdse) from=3n to=4n
-meas tran e2 avg i(vcb) from=3n to=4n
-meas tran e3 avg i(vdb) from=3n to=4n
+meas tran e1 avg i(vdse) from=4n to=5n
+meas tran e2 avg i(vcb) from=4n to=5n
+meas tran e3 avg i(vdb) from=4n to=5n
 if e1 > 0 or e2 > 0 or e3 > 0
   echo "error: power measurement failed"
   let failed = failed + 1
@@ -145,14 +146,14 @@ echo "divbuf_power_uw = $&divbuf_power_uw"
 
 * LARGE-SIGNAL INPUT CAPACITANCE
 * Charge through each 1 kOhm source resistor over one rising and one falling input edge
-* (2.99 to 3.12 ns and 3.12 to 3.245 ns), over the swing of the pin.
+* (3.99 to 4.12 ns and 4.12 to 4.245 ns), over the swing of the pin.
 let ipos = (v(sp4) - v(ip4))/1k
 let ineg = (v(sn4) - v(in4))/1k
 foreach pin pos neg
   let q1 = 0
   let q2 = 0
-  meas tran q1 integ i$pin from=2.99n to=3.12n
-  meas tran q2 integ i$pin from=3.12n to=3.245n
+  meas tran q1 integ i$pin from=3.99n to=4.12n
+  meas tran q2 integ i$pin from=4.12n to=4.245n
   if q1 = 0 or q2 = 0
     echo "error: charge measurement failed at $pin"
     let failed = failed + 1
@@ -162,9 +163,9 @@ end
 let vp1 = 0
 let vp2 = 0
 let vp3 = 0
-meas tran vp1 find v(ip4) at=2.99n
-meas tran vp2 find v(ip4) at=3.12n
-meas tran vp3 find v(ip4) at=3.245n
+meas tran vp1 find v(ip4) at=3.99n
+meas tran vp2 find v(ip4) at=4.12n
+meas tran vp3 find v(ip4) at=4.245n
 let swing = (abs(vp2 - vp1) + abs(vp3 - vp2))/2
 if swing < 0.2
   echo "error: input swing too small for the charge measurement"

@@ -1,59 +1,14 @@
 .subckt dse inp inn out t3 t2 t1 t0 vdd vss
-Xfront inp inn cp cn vdd vss dse_front
-
-* TRIM STAGE
-* cp drives tr through a fixed base, code units of pull-down and 16 - code units of pull-up,
-* one unit being a 1-fin driven device over a 1-fin switch. A rising code speeds the fall of tr,
-* slows its rise, and so raises the duty of out. Cto sets the stage delay that the legs modulate.
-* The copy on cn, with the same bits, keeps the latch nodes equally loaded.
-* out side
-Nnbo tr cp vss vss nmos_lvt l=20n nfin=8 $ 8 fins: base against 15 units, largest step 0.7% at ss
-Npbo tr cp vdd vdd pmos_lvt l=20n nfin=11 $ 11 fins: Ion 24.2 against 29.1 uA a fin at ss, balances the edges of tr
-Nno3d tr cp no3 vss nmos_lvt l=20n nfin=8 $ weight 8 leg
-Nno3s no3 t3 vss vss nmos_lvt l=20n nfin=8 $ weight 8 switch
-Npo3d tr cp po3 vdd pmos_lvt l=20n nfin=8 $ weight 8 leg
-Npo3s po3 t3 vdd vdd pmos_lvt l=20n nfin=8 $ weight 8 switch
-Nno2d tr cp no2 vss nmos_lvt l=20n nfin=4 $ weight 4 leg
-Nno2s no2 t2 vss vss nmos_lvt l=20n nfin=4 $ weight 4 switch
-Npo2d tr cp po2 vdd pmos_lvt l=20n nfin=4 $ weight 4 leg
-Npo2s po2 t2 vdd vdd pmos_lvt l=20n nfin=4 $ weight 4 switch
-Nno1d tr cp no1 vss nmos_lvt l=20n nfin=2 $ weight 2 leg
-Nno1s no1 t1 vss vss nmos_lvt l=20n nfin=2 $ weight 2 switch
-Npo1d tr cp po1 vdd pmos_lvt l=20n nfin=2 $ weight 2 leg
-Npo1s po1 t1 vdd vdd pmos_lvt l=20n nfin=2 $ weight 2 switch
-Nno0d tr cp no0 vss nmos_lvt l=20n nfin=1 $ weight 1 leg
-Nno0s no0 t0 vss vss nmos_lvt l=20n nfin=1 $ weight 1 switch
-Npo0d tr cp po0 vdd pmos_lvt l=20n nfin=1 $ weight 1 leg
-Npo0s po0 t0 vdd vdd pmos_lvt l=20n nfin=1 $ weight 1 switch
-Npofd tr cp pof vdd pmos_lvt l=20n nfin=1 $ fixed unit, makes 16 - code units of pull-up
-Npofs pof vss vdd vdd pmos_lvt l=20n nfin=1 $ fixed unit switch, always on
-Cto tr vss {13f*cscale}  $ 13 fF: trim step 0.68% at ss and 0.24% at ff, 4 GHz
-* dummy side
-Nnbm trd cn vss vss nmos_lvt l=20n nfin=8 $ as Nnbo
-Npbm trd cn vdd vdd pmos_lvt l=20n nfin=11 $ as Npbo
-Nnm3d trd cn nm3 vss nmos_lvt l=20n nfin=8 $ weight 8 leg
-Nnm3s nm3 t3 vss vss nmos_lvt l=20n nfin=8 $ weight 8 switch
-Npm3d trd cn pm3 vdd pmos_lvt l=20n nfin=8 $ weight 8 leg
-Npm3s pm3 t3 vdd vdd pmos_lvt l=20n nfin=8 $ weight 8 switch
-Nnm2d trd cn nm2 vss nmos_lvt l=20n nfin=4 $ weight 4 leg
-Nnm2s nm2 t2 vss vss nmos_lvt l=20n nfin=4 $ weight 4 switch
-Npm2d trd cn pm2 vdd pmos_lvt l=20n nfin=4 $ weight 4 leg
-Npm2s pm2 t2 vdd vdd pmos_lvt l=20n nfin=4 $ weight 4 switch
-Nnm1d trd cn nm1 vss nmos_lvt l=20n nfin=2 $ weight 2 leg
-Nnm1s nm1 t1 vss vss nmos_lvt l=20n nfin=2 $ weight 2 switch
-Npm1d trd cn pm1 vdd pmos_lvt l=20n nfin=2 $ weight 2 leg
-Npm1s pm1 t1 vdd vdd pmos_lvt l=20n nfin=2 $ weight 2 switch
-Nnm0d trd cn nm0 vss nmos_lvt l=20n nfin=1 $ weight 1 leg
-Nnm0s nm0 t0 vss vss nmos_lvt l=20n nfin=1 $ weight 1 switch
-Npm0d trd cn pm0 vdd pmos_lvt l=20n nfin=1 $ weight 1 leg
-Npm0s pm0 t0 vdd vdd pmos_lvt l=20n nfin=1 $ weight 1 switch
-Npmfd trd cn pmf vdd pmos_lvt l=20n nfin=1 $ fixed unit, makes 16 - code units of pull-up
-Npmfs pmf vss vdd vdd pmos_lvt l=20n nfin=1 $ fixed unit switch, always on
-Ctm trd vss {13f*cscale}
+Xfront inp inn cp cn t3 t2 t1 t0 vdd vss dse_front
 
 * OUTPUT
+* The copy on cn keeps the latch nodes equally loaded.
+Nptr tr cp vdd vdd pmos_lvt l=20n nfin=3 $ 3 fins: with Nntr, out within 0.15% of 50% at code 8 at tt, ss and ff
+Nntr tr cp vss vss nmos_lvt l=20n nfin=3 $ 3 fins: fanout under 3 into the output inverter
 Npout out tr vdd vdd pmos_lvt l=20n nfin=4 $ 4 fins: sharp edge into clk_buf and div_buf
 Nnout out tr vss vss nmos_lvt l=20n nfin=4 $ 4 fins: as Npout
+Nptrd trd cn vdd vdd pmos_lvt l=20n nfin=3 $ as Nptr
+Nntrd trd cn vss vss nmos_lvt l=20n nfin=3 $ as Nntr
 Npdum outd trd vdd vdd pmos_lvt l=20n nfin=4 $ as Npout, loads trd as out loads tr
 Nndum outd trd vss vss nmos_lvt l=20n nfin=4 $ as Nnout
 
@@ -62,29 +17,11 @@ Cwtr tr vss {cwire}
 Cwtrd trd vss {cwire}
 Cwout out vss {cwire}
 Cwoutd outd vss {cwire}
-Cwno3 no3 vss {cwire}
-Cwpo3 po3 vss {cwire}
-Cwno2 no2 vss {cwire}
-Cwpo2 po2 vss {cwire}
-Cwno1 no1 vss {cwire}
-Cwpo1 po1 vss {cwire}
-Cwno0 no0 vss {cwire}
-Cwpo0 po0 vss {cwire}
-Cwpof pof vss {cwire}
-Cwnm3 nm3 vss {cwire}
-Cwpm3 pm3 vss {cwire}
-Cwnm2 nm2 vss {cwire}
-Cwpm2 pm2 vss {cwire}
-Cwnm1 nm1 vss {cwire}
-Cwpm1 pm1 vss {cwire}
-Cwnm0 nm0 vss {cwire}
-Cwpm0 pm0 vss {cwire}
-Cwpmf pmf vss {cwire}
 .ends
 
 * FRONT END
-* Also the ring's load dummy on stages 2 and 4, so all four stages see this input.
-.subckt dse_front inp inn cp cn vdd vss
+* Also the ring's load dummy on stages 2 and 4, with the trim at 1000, so all four stages see this input.
+.subckt dse_front inp inn cp cn t3 t2 t1 t0 vdd vss
 * INPUT COUPLING
 * The ring swings between vdd - 0.25 V and vdd, far above an inverter's trip point, so each
 * input is AC-coupled and its first inverter biases itself through Rf.
@@ -92,18 +29,53 @@ Cip inp gp {2f*cscale}  $ 2 fF: several times the gate and wire load on gp
 Cin inn gn {2f*cscale}
 
 * FIRST STAGE
-Rfp bp gp {2meg*rscale}  $ 2 MOhm: input high-pass below the lowest band, duty at 2.05 GHz within 0.2%
-Rfn bn gn {2meg*rscale}
+* No DC current flows into gp, so gp settles at the mean of mp, where bp's duty puts it. mp is
+* bp divided against the trim DAC, so a DAC step moves the bias of gp against the ring's edge.
+* The ring's swing follows vdd as the DAC does and its edges take a fixed share of the period,
+* so one code moves the duty by about the same share of the period at every corner and frequency.
+Rfp mp gp {500k*rscale}  $ 500 kOhm: high-pass far below the lowest band, a code settles in about 2.5 ns
+Rfn mn gn {500k*rscale}
+Rbp bp mp {50k*rscale}  $ 50 kOhm: a seventh of the 350 kOhm DAC, a code moves duty by 0.5 to 0.6%
+Rbn bn mn {50k*rscale}
 Npap bp gp vdd vdd pmos_lvt l=20n nfin=2 $ 2 fins: gm/ID 12.6 at the trip point, sizing tables tt L20
 Nnap bp gp vss vss nmos_lvt l=20n nfin=2 $ 2 fins: 1/sqrt(2) of the 1-fin offset, ring load near 0.42 fF
 Npan bn gn vdd vdd pmos_lvt l=20n nfin=2 $ as Npap
 Nnan bn gn vss vss nmos_lvt l=20n nfin=2 $ as Nnap
 
+* TRIM DAC
+* R-2R ladders, 350 kOhm and 700 kOhm. The p side gives vdd code/16 at mp and the n side, on the
+* complement bits with its end leg to vdd, vdd (16 - code)/16, so both move the crossing one way
+* and 1000 leaves the two sides equal.
+Nc3p c3 t3 vdd vdd pmos_lvt l=20n nfin=1 $ 1 fin: static, about 8 kOhm against the 1 MOhm ladder
+Nc3n c3 t3 vss vss nmos_lvt l=20n nfin=1 $ 1 fin: as Nc3p
+Nc2p c2 t2 vdd vdd pmos_lvt l=20n nfin=1 $ as Nc3p
+Nc2n c2 t2 vss vss nmos_lvt l=20n nfin=1 $ as Nc3n
+Nc1p c1 t1 vdd vdd pmos_lvt l=20n nfin=1 $ as Nc3p
+Nc1n c1 t1 vss vss nmos_lvt l=20n nfin=1 $ as Nc3n
+Nc0p c0 t0 vdd vdd pmos_lvt l=20n nfin=1 $ as Nc3p
+Nc0n c0 t0 vss vss nmos_lvt l=20n nfin=1 $ as Nc3n
+Rpe ap0 vss {700k*rscale}
+Rp0 t0 ap0 {700k*rscale}
+Rp01 ap0 ap1 {350k*rscale}
+Rp1 t1 ap1 {700k*rscale}
+Rp12 ap1 ap2 {350k*rscale}
+Rp2 t2 ap2 {700k*rscale}
+Rp23 ap2 mp {350k*rscale}
+Rp3 t3 mp {700k*rscale}
+Rne an0 vdd {700k*rscale}
+Rn0 c0 an0 {700k*rscale}
+Rn01 an0 an1 {350k*rscale}
+Rn1 c1 an1 {700k*rscale}
+Rn12 an1 an2 {350k*rscale}
+Rn2 c2 an2 {700k*rscale}
+Rn23 an2 mn {350k*rscale}
+Rn3 c3 mn {700k*rscale}
+
 * SECOND STAGE AND LATCH
 * Rectification in the first stage moves the bias of gp and gn alike, so each inverter alone
 * would skew its duty. The latch, as strong as the inverters, makes cp and cn switch together
 * where bp and bn cross, which is where inp and inn cross.
-Npbp cp bp vdd vdd pmos_lvt l=20n nfin=4 $ 4 fins: drives the latch and the trim stage
+Npbp cp bp vdd vdd pmos_lvt l=20n nfin=4 $ 4 fins: drives the latch and the output stage
 Nnbp cp bp vss vss nmos_lvt l=20n nfin=4 $ 4 fins: as Npbp
 Npbn cn bn vdd vdd pmos_lvt l=20n nfin=4 $ as Npbp
 Nnbn cn bn vss vss nmos_lvt l=20n nfin=4 $ as Nnbp
@@ -119,4 +91,16 @@ Cw_bp bp vss {cwire}
 Cw_bn bn vss {cwire}
 Cw_cp cp vss {cwire}
 Cw_cn cn vss {cwire}
+Cw_mp mp vss {cwire}
+Cw_mn mn vss {cwire}
+Cw_ap0 ap0 vss {cwire}
+Cw_ap1 ap1 vss {cwire}
+Cw_ap2 ap2 vss {cwire}
+Cw_an0 an0 vss {cwire}
+Cw_an1 an1 vss {cwire}
+Cw_an2 an2 vss {cwire}
+Cw_c3 c3 vss {cwire}
+Cw_c2 c2 vss {cwire}
+Cw_c1 c1 vss {cwire}
+Cw_c0 c0 vss {cwire}
 .ends dse_front

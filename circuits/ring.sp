@@ -14,14 +14,14 @@ X4 s3p s3n s4p s4n vbp nbias vfine b3 b2 b1 b0 vdd vss delay_cell
 
 * DUMMY CONVERTERS
 * Stages 1 and 3 drive the I and Q converters outside the ring. Stages 2 and 4 get the
-* converter's front end, so the four stages see equal loads. The trim stage's gates behind
-* it (50 fins at about 55 aF) stay as fixed capacitance.
-Xd2 s2p s2n d2p d2n vdd vss dse_front
-Xd4 s4p s4n d4p d4n vdd vss dse_front
-Cd2p d2p vss 2.8f
-Cd2n d2n vss 2.8f
-Cd4p d4p vss 2.8f
-Cd4n d4n vss 2.8f
+* converter's front end with its trim at 1000, so the four stages see equal loads. The output
+* stage's gates behind it (6 fins at about 55 aF) stay as fixed capacitance.
+Xd2 s2p s2n d2p d2n vdd vss vss vss vdd vss dse_front
+Xd4 s4p s4n d4p d4n vdd vss vss vss vdd vss dse_front
+Cd2p d2p vss 0.33f
+Cd2n d2n vss 0.33f
+Cd4p d4p vss 0.33f
+Cd4n d4n vss 0.33f
 
 * WIRE LOAD
 Cw_vbp vbp vss {cwire}
