@@ -89,7 +89,7 @@ def deck(vdd, frequency=FREQUENCY, **timing):
         ".options method=trap rshunt=1e9",
         ".control",
         "set num_threads=1",
-        f"tran {MAX_STEP:.1e} {stop:.5e} 0 {MAX_STEP:.1e}",
+        f"tran {MAX_STEP:.1e} {stop:.9e} 0 {MAX_STEP:.1e}",
         "rusage all",
         "wrdata trim.txt v(out) v(inp) v(inn) i(vdse)",
         "echo deck_finished",
@@ -102,8 +102,9 @@ def deck(vdd, frequency=FREQUENCY, **timing):
 
 # MEASUREMENT
 
-def duty_pct(time, value, level, start, stop, period):
-    """Mean high time over the whole cycles (rising edge to rising edge) inside start to stop."""
+def duty_pct(time, value, level, start, stop, period, cycles=None):
+    """Mean high time over the whole cycles (rising edge to rising edge) inside start to stop, or
+    over the last `cycles` of them."""
     time = np.asarray(time, dtype=float)
     value = np.asarray(value, dtype=float)
     if time.shape != value.shape or time.ndim != 1 or time.size < 4:
@@ -119,6 +120,10 @@ def duty_pct(time, value, level, start, stop, period):
     falls = measure.crossings(time[inside], value[inside], level, rising=False)
     if rises.size < 2:
         raise ValueError(f"no whole cycle from {start:.4g} to {stop:.4g} s")
+    if cycles is not None:
+        if rises.size < cycles + 1:
+            raise ValueError(f"{rises.size - 1} whole cycles from {start:.4g} to {stop:.4g} s, {cycles} needed")
+        rises = rises[-cycles - 1:]
     cycles = np.diff(rises)
     if np.any(np.abs(cycles / period - 1) > MAX_PERIOD_SPREAD):
         raise ValueError(f"a cycle from {start:.4g} s is {cycles.max() / period:.3f} periods long")
@@ -135,17 +140,17 @@ def code_duties(table, vdd, frequency=FREQUENCY, **timing):
     """Duty of out over the measured cycles of every code."""
     period = 1 / frequency
     starts, stop = slot_starts(frequency, **timing)
-    if table["time"][-1] < stop * (1 - 1e-6):
+    if table["time"][-1] < stop - 0.01 * period:
         raise spice.SimulationError(f"the run ends at {table['time'][-1]:.4g} s, before {stop:.4g} s")
     measured = timing.get("measured", MEASURE_CYCLES)
     duties = []
     for code, start in zip(CODES, starts):
         end = start + (timing.get("settle", SETTLE_CYCLES) + measured) * period
-        # The window opens half a cycle early so that it holds `measured` whole cycles wherever the
+        # The window opens a cycle early so that it holds `measured` whole cycles wherever the
         # converter's delay puts the edges.
         try:
-            duties.append(duty_pct(table["time"], table["out"], vdd / 2, end - (measured + 0.5) * period,
-                                   end, period))
+            duties.append(duty_pct(table["time"], table["out"], vdd / 2, end - (measured + 1) * period,
+                                   end, period, measured))
         except ValueError as error:
             raise spice.SimulationError(f"code {code}: {error}") from None
     return np.array(duties)

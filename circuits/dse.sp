@@ -29,11 +29,11 @@ Cip inp gp {2f*cscale}  $ 2 fF: several times the gate and wire load on gp
 Cin inn gn {2f*cscale}
 
 * FIRST STAGE
-* No DC current flows into gp, so gp settles at the mean of mp, where bp's duty puts it. mp is
-* bp divided against the trim DAC, so a DAC step moves the bias of gp against the ring's edge.
-* The ring's swing follows vdd as the DAC does and its edges take a fixed share of the period,
-* so one code moves the duty by about the same share of the period at every corner and frequency.
-Rfp mp gp {500k*rscale}  $ 500 kOhm: high-pass far below the lowest band, a code settles in about 2.5 ns
+* No DC current flows into gp, so its bias is the mean of mp, which follows bp's duty. mp divides
+* bp against the trim DAC, so a DAC step moves the bias of gp against the ring's edge. The ring's
+* swing follows vdd as the DAC does and its edges take a fixed share of the period, so one code
+* moves the duty by about the same share of the period at every corner and frequency.
+Rfp mp gp {500k*rscale}  $ 500 kOhm: duty at 1.8 GHz within 0.1% of 4 GHz at tt, a code settles in 2.5 ns
 Rfn mn gn {500k*rscale}
 Rbp bp mp {50k*rscale}  $ 50 kOhm: a seventh of the 350 kOhm DAC, a code moves duty by 0.5 to 0.6%
 Rbn bn mn {50k*rscale}
@@ -43,10 +43,10 @@ Npan bn gn vdd vdd pmos_lvt l=20n nfin=2 $ as Npap
 Nnan bn gn vss vss nmos_lvt l=20n nfin=2 $ as Nnap
 
 * TRIM DAC
-* R-2R ladders, 350 kOhm and 700 kOhm. The p side gives vdd code/16 at mp and the n side, on the
-* complement bits with its end leg to vdd, vdd (16 - code)/16, so both move the crossing one way
-* and 1000 leaves the two sides equal.
-Nc3p c3 t3 vdd vdd pmos_lvt l=20n nfin=1 $ 1 fin: static, about 8 kOhm against the 1 MOhm ladder
+* R-2R ladders of 350 and 700 kOhm. The p side's open-circuit level is vdd code/16. The n side
+* takes the complement bits and ends on vdd, so its level is vdd (16 - code)/16. Both sides move
+* the crossing one way, and 1000 leaves them equal.
+Nc3p c3 t3 vdd vdd pmos_lvt l=20n nfin=1 $ 1 fin: static, under 10 kOhm on against the 1 MOhm ladder
 Nc3n c3 t3 vss vss nmos_lvt l=20n nfin=1 $ 1 fin: as Nc3p
 Nc2p c2 t2 vdd vdd pmos_lvt l=20n nfin=1 $ as Nc3p
 Nc2n c2 t2 vss vss nmos_lvt l=20n nfin=1 $ as Nc3n

@@ -52,6 +52,14 @@ def test_duty_of_the_inverted_clock_is_the_complement():
     assert trim.duty_pct(time, out, VDD / 2, 1e-9, 2e-9, PERIOD) == pytest.approx(60.0, abs=0.01)
 
 
+def test_duty_takes_the_last_cycles_only():
+    time = np.arange(0.0, 3e-9, SAMPLE)
+    out = clock(time, [40.0, 46.0], np.array([0.0, 1.5e-9]))
+    assert trim.duty_pct(time, out, VDD / 2, 0.5e-9, 2.5e-9, PERIOD, cycles=2) == pytest.approx(46.0, abs=0.01)
+    with pytest.raises(ValueError, match="needed"):
+        trim.duty_pct(time, out, VDD / 2, 2.0e-9, 2.5e-9, PERIOD, cycles=2)
+
+
 def test_duty_rejects_a_clock_at_twice_the_period():
     time = np.arange(0.0, 6e-9, SAMPLE)
     slow = clock(time / 2, [50.0], np.array([0.0]))
