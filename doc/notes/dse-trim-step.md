@@ -20,10 +20,11 @@ does not depend on device strength or on frequency.
 - The p side's DAC rises with the code and the n side's, on the complement bits with its end leg
   on vdd, falls with it. Both move the crossing one way, and 1000 leaves the two sides equal, so
   code 8 is the untrimmed converter.
-- The DAC is resistors and four static inverters, so it adds no mismatch of its own.
+- The DAC is ideal resistors and four static inverters whose outputs sit at the rails, so it adds
+  no threshold mismatch.
 - The feedback resistor went from 2 MOhm to 500 kOhm. At 2 MOhm a code settled with a time
-  constant of about 3 ns at ss, and a reading 4 ns after the start showed about 20% less reach
-  than a 30 ns run. At 500 kOhm the duty at 1.8 GHz is within 0.1% of its value at 4 GHz (tt).
+  constant of about 3 ns at ss, and a reading from 4 to 6 ns after the start showed about 20% less
+  reach than a 30 ns run. At 500 kOhm the duty at 1.8 GHz is within 0.1% of its value at 4 GHz (tt).
 - The old trim stage and its 13 fF are gone. The latch drives a plain 3-fin inverter and the same
   4-fin output inverter as before. The ring's dummy converters keep 0.33 fF on cp and cn for the
   new stage's gates.
@@ -38,12 +39,12 @@ trapezoids of 0.25 V at 0.7 V scaled with vdd, 10 cycles after each code change)
 
 | corner | code 0 | code 7 | code 8 | code 9 | code 15 | largest step | below 8 | above 8 | largest step, 3.0 GHz |
 |---|---|---|---|---|---|---|---|---|---|
-| tt | 45.50% | 49.39% | 49.94% | 50.49% | 53.83% | 0.566% | 4.44% | 3.89% | 0.565% |
-| ss | 45.60% | 49.35% | 49.90% | 50.40% | 53.62% | 0.550% | 4.29% | 3.72% | 0.541% |
+| tt | 45.50% | 49.39% | 49.94% | 50.49% | 53.83% | 0.565% | 4.45% | 3.89% | 0.565% |
+| ss | 45.60% | 49.34% | 49.90% | 50.40% | 53.61% | 0.556% | 4.30% | 3.71% | 0.542% |
 | ff | 45.32% | 49.40% | 49.98% | 50.57% | 54.07% | 0.591% | 4.66% | 4.09% | 0.590% |
 
 Every step raises the duty at every corner and at both frequencies. The trim_settling run at ss,
-with 40 cycles after each code, differs from the bench's run by 0.018% at most.
+with 40 cycles after each code, differs from the bench's run by 0.023% at most.
 
 The outpath bench (schematic, input crossing to the rising clk_buf output, converter supply at
 4 GHz) compares the two converters. The old figures were read 3 ns after the start and the new
