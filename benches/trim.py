@@ -124,16 +124,16 @@ def duty_pct(time, value, level, start, stop, period, cycles=None):
         if rises.size < cycles + 1:
             raise ValueError(f"{rises.size - 1} whole cycles from {start:.4g} to {stop:.4g} s, {cycles} needed")
         rises = rises[-cycles - 1:]
-    cycles = np.diff(rises)
-    if np.any(np.abs(cycles / period - 1) > MAX_PERIOD_SPREAD):
-        raise ValueError(f"a cycle from {start:.4g} s is {cycles.max() / period:.3f} periods long")
+    lengths = np.diff(rises)
+    if np.any(np.abs(lengths / period - 1) > MAX_PERIOD_SPREAD):
+        raise ValueError(f"a cycle from {start:.4g} s is {lengths.max() / period:.3f} periods long")
     highs = []
     for begin, end in zip(rises[:-1], rises[1:]):
         fall = falls[(falls > begin) & (falls < end)]
         if fall.size != 1:
             raise ValueError(f"{fall.size} falling edges in the cycle from {begin:.4g} s")
         highs.append(fall[0] - begin)
-    return float(100 * np.sum(highs) / np.sum(cycles))
+    return float(100 * np.sum(highs) / np.sum(lengths))
 
 
 def code_duties(table, vdd, frequency=FREQUENCY, **timing):
