@@ -16,6 +16,7 @@ F_TARGET = N * F_REF
 EDGE = 20e-12
 HOLD_MARGIN = 0.1e-9
 PHASE_ERROR = 25e-12
+STROBE_DELAY = 50e-12
 REFERENCE_STEP = 40e-12
 VCTRL_TOLERANCE = 2e-3
 VCTRL_AIM = 1e-3
@@ -28,7 +29,7 @@ LEAD_CYCLES = 16
 BEFORE_STEP_CYCLES = 4
 FORCED_START = 2e-9
 FORCED_STOP = 7e-9
-LEVELS = ("ring", "vco", "divider", "lizard_quad")
+LEVELS = ("ring", "vco", "divider", "duty_det", "vc_monitor", "lizard_quad")
 
 # Largest time steps. Above 4 ps the transistor deck stalls on convergence. At ff a run stalls at
 # 4 ps as soon as the ring's first edges reach the converters and the divider, and at 3 ps after
@@ -61,7 +62,7 @@ def reference_pwl(first_edge, cycles, vdd, step_after=None, step=0.0):
 
 
 def deck(corner, band, reference, tstop, tmax, raw, vforce=None, vpreset=None, vectors=None,
-         hold=None, state=None, op_only=False):
+         hold=None, state=None, op_only=False, reference_edge=1e-9):
     vdd = corner["vdd"]
     lines = ["* lizard_quad whole loop at 4.0 GHz", spice.netlist_includes()]
     lines += [spice.circuit_include(level) for level in LEVELS]
@@ -76,6 +77,9 @@ def deck(corner, band, reference, tstop, tmax, raw, vforce=None, vpreset=None, v
         "ds": bits(2, 2),
         "ti": bits(8, 4),
         "tq": bits(8, 4),
+        "ci": bits(8, 4),
+        "cq": bits(8, 4),
+        "zero": [0],
     }
     # static control levels
     for name, values in controls.items():
@@ -93,12 +97,24 @@ def deck(corner, band, reference, tstop, tmax, raw, vforce=None, vpreset=None, v
     lines += [f"Vvh0 vh0_src 0 {level}", "Rvh0 vh0_src vh0 1k", "Vvh1 vh1_src 0 0", "Rvh1 vh1_src vh1 1k"]
     # Pad capacitance on the driven inputs. Without it the 1 fs time constants of source
     # resistance and gate stall the time step.
-    lines += [f"Cpad_{node} {node} 0 5f" for node in ("ref_in", "vh0", "vh1")]
+    # The logic's strobe and chop flip-flops switch a flip-flop delay after a reference edge, the
+    # strobe every fourth edge and the chop every eighth, as in the duty loop's RUN phase.
+    strobe_at = reference_edge % (4 * T_REF) + STROBE_DELAY - EDGE / 2
+    lines += [
+        f"Vstrobe strobe_src 0 PULSE(0 {vdd} {strobe_at:.4e} {EDGE} {EDGE} {2 * T_REF - EDGE:.4e} {4 * T_REF:.4e})",
+        "Rstrobe strobe_src strobe 1k",
+        f"Vchop chop_src 0 PULSE(0 {vdd} {strobe_at:.4e} {EDGE} {EDGE} {4 * T_REF - EDGE:.4e} {8 * T_REF:.4e})",
+        "Rchop chop_src chop 1k",
+    ]
+    lines += [f"Cpad_{node} {node} 0 5f" for node in ("ref_in", "vh0", "vh1", "strobe", "chop")]
     lines += [
         "Xdut ref_in clk_i clk_ib clk_q clk_qb fb_clk vctrl en b3 b2 b1 b0 ds1 ds0 vh1 vh0 "
-        "ti3 ti2 ti1 ti0 tq3 tq2 tq1 tq0 vdd 0 lizard_quad",
+        "ti3 ti2 ti1 ti0 tq3 tq2 tq1 tq0 ci3 ci2 ci1 ci0 cq3 cq2 cq1 cq0 strobe chop zero "
+        "duty_i_hi duty_q_hi vc_low vc_high vdd 0 lizard_quad",
         "Cload_i clk_i 0 10f", "Cload_ib clk_ib 0 10f", "Cload_q clk_q 0 10f", "Cload_qb clk_qb 0 10f",
         "Cload_fb fb_clk 0 1f",
+        # the logic's synchronisers
+        "Cload_dih duty_i_hi 0 1f", "Cload_dqh duty_q_hi 0 1f", "Cload_vcl vc_low 0 1f", "Cload_vch vc_high 0 1f",
     ]
     if vforce is not None:
         lines += [f"Vforce vforce 0 {vforce:.6f}", "Rforce vforce vctrl 1"]
@@ -156,7 +172,7 @@ def simulate(text, name, folder):
 # pump, the filter, tune_vi and the replica, which the larger rshunt would have moved.
 STATE_RSHUNT = "1e8"
 STATE_KEEP = ("xdut.xpfd.", "xdut.xdiv.", "xdut.xvco.", "xdut.xref.", "xdut.xfbbuf.", "xdut.ref", "xdut.fb",
-              "xdut.div_clk", "fb_clk", "clk_")
+              "xdut.div_clk", "fb_clk", "clk_", "xdut.xdet_", "xdut.xmon.", "duty_", "vc_")
 STATE_SKIP = ("xdut.xpfd.run", "xdut.xpfd.held", "xdut.xpfd.resetn", "xdut.xpfd.xhold", "xdut.xpfd.xreset",
               "xdut.xvco.xring.xtune.", "xdut.xvco.xring.xrep.", "xdut.xvco.xring.vfine", "xdut.xvco.xring.vbp")
 
@@ -286,7 +302,8 @@ def compensated_preset(corner, folder, band, vctrl, hold, state):
     for attempt in range(2):
         raw = os.path.join(folder, f"preset_{attempt}.raw")
         text = deck(corner, band, reference_pwl(release + T_REF, 1, corner["vdd"]), release, MAX_STEP, raw,
-                    vpreset=preset, vectors=["v(xdut.xlf.zero)"], hold=hold, state=state)
+                    vpreset=preset, vectors=["v(xdut.xlf.zero)"], hold=hold, state=state,
+                    reference_edge=release + T_REF)
         simulate(text, f"preset_{attempt}", folder)
         held = spice.read_raw(raw)["v(xdut.xlf.zero)"][-1]
         preset += vctrl - held
@@ -315,7 +332,7 @@ def run_lock(corner, folder):
     tstop = start + (cycles + 0.5) * T_REF
     raw = os.path.join(folder, "lock.raw")
     text = deck(corner, band, reference_pwl(start, cycles + 1, corner["vdd"]), tstop, MAX_STEP, raw,
-                vpreset=preset, hold=hold, state=state)
+                vpreset=preset, hold=hold, state=state, reference_edge=start)
     simulate(text, "lock", folder)
     waves = spice.read_raw(raw)
     level = corner["vdd"] / 2
@@ -381,7 +398,8 @@ def run_loop(corner, folder):
     tstop = start + (cycles + 0.5) * T_REF
     raw = os.path.join(folder, "loop.raw")
     reference = reference_pwl(start, cycles + 1, corner["vdd"], LEAD_CYCLES + WINDOW_CYCLES, REFERENCE_STEP)
-    text = deck(corner, band, reference, tstop, MAX_STEP, raw, vpreset=preset, hold=hold, state=state)
+    text = deck(corner, band, reference, tstop, MAX_STEP, raw, vpreset=preset, hold=hold, state=state,
+                reference_edge=start)
     simulate(text, "loop", folder)
     waves = spice.read_raw(raw)
     level = corner["vdd"] / 2

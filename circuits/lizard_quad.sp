@@ -1,7 +1,9 @@
 * lizard_quad top level
-* Ports: ref_in, outputs, fb_clk, vctrl (analog test point), enable, band, div_sel, vc_hold, trims, supplies.
+* Ports: ref_in, outputs, fb_clk, vctrl (analog test point), enable, band, div_sel, vc_hold, trims,
+* comparator trims, duty detector controls and decisions, window alarms, supplies.
 .subckt lizard_quad ref_in clk_i clk_ib clk_q clk_qb fb_clk vctrl enable b3 b2 b1 b0 ds1 ds0 vh1 vh0
-+ ti3 ti2 ti1 ti0 tq3 tq2 tq1 tq0 vdd vss
++ ti3 ti2 ti1 ti0 tq3 tq2 tq1 tq0 ci3 ci2 ci1 ci0 cq3 cq2 cq1 cq0 strobe chop zero duty_i_hi duty_q_hi
++ vc_low vc_high vdd vss
 
 * REFERENCE AND PHASE DETECTOR
 Xref ref_in ref vdd vss ref_buf
@@ -15,13 +17,18 @@ Xpfd ref fb vh1 vh0 up upb dn dnb vdd vss pfd
 Xcp up upb dn dnb ds1 ds0 icp vctrl vdd vss charge_pump
 Xlf vctrl vh1 vh0 v_lo v_mid v_hi vdd vss loop_filter
 Xbias enable nbias icp vswing v_lo v_mid v_hi v_tune icmp vdd vss bias_gen
-* comparator bias load until the duty path and vc_monitor use it
+* The comparators are dynamic and take no bias, so the comparator current ends in a diode.
 Ncmp icmp icmp vss vss nmos_lvt l=40n nfin=1          $ diode load, 2 uA on one fin
 
 * OSCILLATOR, OUTPUTS AND DIVIDER
 Xvco vctrl v_tune nbias vswing b3 b2 b1 b0 ti3 ti2 ti1 ti0 tq3 tq2 tq1 tq0 clk_i clk_ib clk_q clk_qb div_clk
 + vdd vss vco
 Xdiv div_clk ds1 ds0 fb_clk vdd vss divider
+
+* DUTY DETECTORS AND WINDOW ALARMS
+Xdet_i clk_i clk_ib strobe chop zero ci3 ci2 ci1 ci0 duty_i_hi vdd vss duty_det
+Xdet_q clk_q clk_qb strobe chop zero cq3 cq2 cq1 cq0 duty_q_hi vdd vss duty_det
+Xmon vctrl v_lo v_hi ref vc_low vc_high vdd vss vc_monitor
 
 Cw_ref ref vss {cwire}
 Cw_fbpfd fb vss {cwire}
