@@ -17,6 +17,7 @@ EDGE = 20e-12
 SOURCE_OHMS = 1e3
 CODES = 16
 NEUTRAL = 8
+AVERAGE_LAG = 41.5e-9       # delay of duty_avg to a ramp, R1 (C1 + C2) + R2 C2, at rscale = cscale = 1
 MAX_STEP = 100e-12
 RETRY_STEP = 20e-12
 SEEDS = range(1, 17)
@@ -68,13 +69,14 @@ def trim_lines(vdd, codes, period):
     return lines
 
 
-def deck(vdd, instance, codes, zero, level, period, difference=None):
+def deck(vdd, instance, codes, zero, level, period, difference=None, lag=AVERAGE_LAG):
     """duty_det at `instance` with its averages driven at `level`, strobed once per code.
 
     The clock inputs carry the averages' level and no clock: the comparator sees only the
     averages, and a 4 GHz clock would add 200 ns of settling for a ripple of under 0.1 mV.
     With `difference` (low, high) clk and clkb part as a ramp from low to high across the
-    strobes, and the comparator's own input difference is read at each strobe.
+    strobes. The source leads the ramp by the averages' delay `lag`, and the comparator's own
+    input difference is read at each strobe.
     """
     count = len(codes)
     stop = strobe_edges(count, period)[-1] + (DECIDE_AFTER + 0.1) * period
@@ -101,10 +103,11 @@ def deck(vdd, instance, codes, zero, level, period, difference=None):
         low, high = difference
         edges = strobe_edges(count, period)
         slope = (high - low) / (edges[-1] - edges[0])
-        start = low - slope * edges[0]
-        end = start + slope * stop
-        lines += [f"vclk clk_src 0 pwl(0 {level + start / 2:.6f} {stop:.5e} {level + end / 2:.6f})",
-                  f"vclkb clkb_src 0 pwl(0 {level - start / 2:.6f} {stop:.5e} {level - end / 2:.6f})"]
+        begin = edges[0] - period / 2
+        points = [(0.0, low), (begin, low), (begin + EDGE, low + slope * (begin + EDGE - edges[0] + lag)),
+                  (stop, low + slope * (stop - edges[0] + lag))]
+        for name, sign in (("vclk clk_src", 1), ("vclkb clkb_src", -1)):
+            lines.append(f"{name} 0 pwl({' '.join(f'{when:.5e} {level + sign * value / 2:.6f}' for when, value in points)})")
     lines += [
         f"rclk clk_src clk {SOURCE_OHMS:g}",
         f"rclkb clkb_src clkb {SOURCE_OHMS:g}",
@@ -267,7 +270,7 @@ def offset(corner, seed, folder, code, instance="xdet", level=None, low=-0.5e-3,
     if count < 2:
         raise ValueError("the span holds fewer than two strobes")
     text = deck(vdd, instance, [code] * count, zero=False, level=level, period=STROBE_PERIOD,
-                difference=(low, high))
+                difference=(low, high), lag=AVERAGE_LAG * corner["rscale"] * corner["cscale"])
     table = simulate(text, seed, f"offset_{code}", folder)
     inputs, result = sample(table["time"], table["strobe"], table["hi"], table["avg_p"] - table["avg_n"],
                             vdd, count, STROBE_PERIOD)
@@ -289,7 +292,7 @@ def mean_power(time, current, vdd, edges):
 def settled_offset(corner, seed, folder, code, span=12e-3):
     """Offset at a code anywhere within span: a ramp of 1 mV steps, then one of 0.2 mV around its trip."""
     coarse = offset(corner, seed, folder, code, low=-span, high=span, step=1e-3)
-    return offset(corner, seed, folder, code, low=coarse - 1e-3, high=coarse + 1e-3, step=0.2e-3)
+    return offset(corner, seed, folder, code, low=coarse - 1.5e-3, high=coarse + 1.5e-3, step=0.2e-3)
 
 
 # BLOCK BENCH

@@ -2,8 +2,8 @@
 
 * AVERAGES
 * The first pole sets the time constant, 31 ns at tt and 20 ns at ff. The strobe is locked to
-* the clock, so ripple is sampled at a fixed phase and reads as duty. The first pole leaves 3 mV
-* of ripple at 3 GHz and ff, and the second pole (4 ns at tt) takes it under 0.1 mV.
+* the clock, so ripple is sampled at a fixed phase and reads as duty. The first pole leaves about
+* 1.5 mV of ripple at 4 GHz, and the second pole (4 ns at tt) takes it to tens of microvolts.
 Rap clk a1 {62.5k*rscale}   $ 62.5 kOhm and 500 fF: 20 ns at ff
 Cap a1 vss {500f*cscale}    $ 500 fF: the comparator's kickback moves it by about 1 mV
 Ran a1 a {40k*rscale}
