@@ -19,12 +19,12 @@ CODES = 16
 NEUTRAL = 8
 AVERAGE_LAG = 41.5e-9       # delay of duty_avg to a ramp, R1 (C1 + C2) + R2 C2, at rscale = cscale = 1
 MAX_STEP = 100e-12
-RETRY_STEP = 20e-12
+RETRY_STEP = 4e-12          # the whole-loop decks' step, for a run that stops at 100 ps twice
 SEEDS = range(1, 17)
 
 # The comparator's latches regenerate from a few microvolts. With the default tolerances ngspice
-# takes steps of 10 ps and more through a regeneration and can lose the run for good; gear,
-# a charge tolerance of 0.01 fC and trtol=1 keep the step near 1 ps there (doc/notes).
+# takes steps of 10 ps and more through a regeneration and can lose the run for good; gear, a
+# charge tolerance of 0.01 fC and trtol=1 keep the step near 1 ps there.
 OPTIONS = ".options method=gear klu rshunt=1e9 chgtol=1e-17 trtol=1"
 
 
@@ -152,18 +152,21 @@ def deck(vdd, instance, codes, zero, level, period, difference=None, lag=AVERAGE
     return "\n".join(lines)
 
 
-def simulate(text, seed, name, folder):
-    """Run the deck with every device of the detector mismatched by the seed (None: nominal).
-
-    A run that stops is run once more with a fifth of the largest step.
+def simulate(attempts, seed, name, folder):
+    """Run the first of the attempts (deck text, largest step) that finishes, with every device of
+    the detector mismatched by the seed (None: nominal). Every attempt counts in the bench's time.
     """
-    if seed is not None:
-        text, _ = mismatch.expand(text, seed)
-    try:
-        spice.run(text.replace("{max_step}", f"{MAX_STEP:.3e}"), name, folder)
-    except spice.SimulationError as first:
-        print(f"{name}: {first}; again at {RETRY_STEP * 1e12:g} ps", file=sys.stderr)
-        spice.run(text.replace("{max_step}", f"{RETRY_STEP:.3e}"), name + "_retry", folder)
+    for index, (text, step) in enumerate(attempts):
+        if seed is not None:
+            text, _ = mismatch.expand(text, seed)
+        try:
+            spice.run(text.replace("{max_step}", f"{step:.3e}"), name if index == 0 else f"{name}_retry{index}",
+                      folder)
+            break
+        except spice.SimulationError as failure:
+            if index == len(attempts) - 1:
+                raise
+            print(f"{name}: {failure}; attempt {index + 2}", file=sys.stderr)
     return read_result(os.path.join(folder, "result.txt"), ["strobe", "hi", "avg_p", "avg_n", "supply"])
 
 
@@ -248,7 +251,7 @@ def decisions(corner, seed, folder, instance="xdet", level=None):
     level = vdd / 2 if level is None else level
     codes = list(range(CODES))
     text = deck(vdd, instance, codes, zero=True, level=level, period=TABLE_PERIOD)
-    table = simulate(text, seed, "decisions", folder)
+    table = simulate([(text, MAX_STEP), (text, RETRY_STEP)], seed, "decisions", folder)
     _, result = sample(table["time"], table["strobe"], table["hi"], table["avg_p"] - table["avg_n"],
                        vdd, len(codes), TABLE_PERIOD)
     return [int(value) for value in result]
@@ -269,9 +272,16 @@ def offset(corner, seed, folder, code, instance="xdet", level=None, low=-0.5e-3,
     count = int(round((high - low) / step)) + 1
     if count < 2:
         raise ValueError("the span holds fewer than two strobes")
-    text = deck(vdd, instance, [code] * count, zero=False, level=level, period=STROBE_PERIOD,
-                difference=(low, high), lag=AVERAGE_LAG * corner["rscale"] * corner["cscale"])
-    table = simulate(text, seed, f"offset_{code}", folder)
+    lag = AVERAGE_LAG * corner["rscale"] * corner["cscale"]
+
+    def ramp(shift):
+        return deck(vdd, instance, [code] * count, zero=False, level=level, period=STROBE_PERIOD,
+                    difference=(low + shift, high + shift), lag=lag)
+
+    # A strobe that lands within microvolts of the trip regenerates for long enough to stop the
+    # run, so the second attempt moves the ramp by half a step and the third takes 4 ps steps.
+    table = simulate([(ramp(0.0), MAX_STEP), (ramp(step / 2), MAX_STEP), (ramp(0.0), RETRY_STEP)], seed,
+                     f"offset_{code}", folder)
     inputs, result = sample(table["time"], table["strobe"], table["hi"], table["avg_p"] - table["avg_n"],
                             vdd, count, STROBE_PERIOD)
     if power is not None:
@@ -298,7 +308,8 @@ def settled_offset(corner, seed, folder, code, span=12e-3):
 # BLOCK BENCH
 
 def main():
-    """Every seed's decision table, trim code, residue and untrimmed offset; the trim's ends and power."""
+    """Every seed's count of codes reading hi = 1, trim code, residue and untrimmed offset; the trim's
+    ends and power."""
     try:
         corner = spice.corner()
         folder = spice.work_dir()
@@ -312,7 +323,8 @@ def main():
             neutral = settled_offset(corner, seed, seed_folder, NEUTRAL)
             untrimmed.append(neutral)
             residues.append(residue)
-            print(f"seed{seed}_decisions = {''.join(str(value) for value in table)}")
+            print(f"seed{seed}_codes_high = {sum(table)}")
+            print(f"seed{seed}_monotonic = {int(table == sorted(table))}")
             print(f"seed{seed}_code = {code}")
             print(f"seed{seed}_residue_mv = {residue * 1e3:.2f}")
             print(f"seed{seed}_offset_mv = {neutral * 1e3:.2f}")

@@ -17,7 +17,7 @@ SLEW_STROBES = 3            # strobes spent moving from one level to the other
 FILTER_OHMS = 3.3e3         # the loop filter's R and C2, the impedance vctrl sees
 FILTER_C2 = 3.6e-12
 MAX_STEP = 100e-12
-RETRY_STEP = 20e-12
+RETRY_STEP = 4e-12
 SEEDS = range(1, 17)
 VECTORS = ["strobe", "vctrl", "v_lo", "v_hi", "vc_low", "vc_high"]
 
@@ -33,16 +33,19 @@ CROSSINGS = (
 
 # RAMP
 
-def ramp_plan(low, high):
-    """vctrl targets, one a strobe, and the crossing each strobe belongs to ('' while slewing)."""
+def ramp_plan(low, high, shift=0.0):
+    """vctrl targets, one a strobe, and the crossing each strobe belongs to ('' while slewing).
+
+    Each crossing is centred `shift` above its level.
+    """
     count = int(round(2 * SPAN / STEP)) + 1
     offsets = np.linspace(-SPAN, SPAN, count)
     targets = []
     labels = []
     for name, _, level, direction, _ in CROSSINGS:
-        centre = low if level == "v_lo" else high
+        centre = (low if level == "v_lo" else high) + shift
         if name == "high_up":
-            slew = np.linspace(low - SPAN, high - SPAN, SLEW_STROBES + 2)[1:-1]
+            slew = np.linspace(low + shift - SPAN, high + shift - SPAN, SLEW_STROBES + 2)[1:-1]
             targets.extend(slew)
             labels.extend([""] * len(slew))
         targets.extend(centre + offsets[::direction])
@@ -151,17 +154,27 @@ def mismatched(text, seed):
 
 
 def run_seed(corner, seed, folder):
-    """The seed's levels with the comparators idle, then one ramp through both (seed None: nominal)."""
+    """The seed's levels with the comparators idle, then one ramp through both (seed None: nominal).
+
+    A strobe that lands within microvolts of a trip regenerates for long enough to stop the run,
+    so a second attempt moves the ramp by half a step and a third takes 4 ps steps. Every attempt
+    counts in the bench's time.
+    """
     vdd = corner["vdd"]
     spice.run(mismatched(deck(vdd, corner["rscale"], corner["cscale"]), seed), "levels", folder)
     levels = read_levels(os.path.join(folder, "levels.txt"))
-    targets, labels = ramp_plan(levels["v_lo"], levels["v_hi"])
-    text = mismatched(deck(vdd, corner["rscale"], corner["cscale"], targets), seed)
-    try:
-        spice.run(text.replace("{max_step}", f"{MAX_STEP:.3e}"), "ramp", folder)
-    except spice.SimulationError as first:
-        print(f"seed {seed}: {first}; again at {RETRY_STEP * 1e12:g} ps", file=sys.stderr)
-        spice.run(text.replace("{max_step}", f"{RETRY_STEP:.3e}"), "ramp_retry", folder)
+    attempts = [(0.0, MAX_STEP), (STEP / 2, MAX_STEP), (0.0, RETRY_STEP)]
+    for index, (shift, step) in enumerate(attempts):
+        targets, labels = ramp_plan(levels["v_lo"], levels["v_hi"], shift)
+        text = mismatched(deck(vdd, corner["rscale"], corner["cscale"], targets), seed)
+        try:
+            spice.run(text.replace("{max_step}", f"{step:.3e}"), "ramp" if index == 0 else f"ramp_retry{index}",
+                      folder)
+            break
+        except spice.SimulationError as failure:
+            if index == len(attempts) - 1:
+                raise
+            print(f"seed {seed}: {failure}; attempt {index + 2}", file=sys.stderr)
     table = comparator.read_result(os.path.join(folder, "result.txt"), VECTORS)
     return levels, labels, table
 

@@ -134,3 +134,10 @@ def test_levels_read_from_the_operating_point():
 def test_levels_refuse_a_garbled_or_missing_file(name):
     with pytest.raises(spice.SimulationError):
         vc_monitor.read_levels(CASES / name)
+
+
+def test_ramp_moved_by_half_a_step_keeps_its_shape():
+    plain, labels = vc_monitor.ramp_plan(LEVELS["v_lo"], LEVELS["v_hi"])
+    moved, moved_labels = vc_monitor.ramp_plan(LEVELS["v_lo"], LEVELS["v_hi"], vc_monitor.STEP / 2)
+    assert moved_labels == labels
+    assert moved - plain == pytest.approx(np.full(plain.size, vc_monitor.STEP / 2))
