@@ -163,10 +163,12 @@ def simulate(attempts, seed, name, folder):
             spice.run(text.replace("{max_step}", f"{step:.3e}"), name if index == 0 else f"{name}_retry{index}",
                       folder)
             break
-        except spice.SimulationError as failure:
+        except spice.SimulationError:
             if index == len(attempts) - 1:
                 raise
-            print(f"{name}: {failure}; attempt {index + 2}", file=sys.stderr)
+            # ngspice's own words would read as a failed run, so the notice only names the log
+            print(f"{name}: attempt {index + 1} did not finish (see its log in {folder}); attempt {index + 2}",
+                  file=sys.stderr)
     return read_result(os.path.join(folder, "result.txt"), ["strobe", "hi", "avg_p", "avg_n", "supply"])
 
 

@@ -72,7 +72,9 @@ end
 
 * AVERAGES AND RIPPLE
 * Mean difference over 220 to 255 ns (chop 0, before the first strobe), and the peak-to-peak of
-* each comparator input over four clock periods before the first strobe.
+* the difference over four clock periods before the first strobe. The two inputs ripple in
+* opposite phase, so the difference carries twice the ripple of each, and both inputs still
+* settling drop out of it.
 foreach det 49 51
   let da = 0
   let inputs = v(xd{$det}.avg_p)-v(xd{$det}.avg_n)
@@ -80,17 +82,17 @@ foreach det 49 51
   let diff_mv = da*1e3
   echo "average_difference_{$det}_mv = $&diff_mv"
   let rp = 0
-  meas tran rp pp v(xd{$det}.avg_p) from=258n to=259n
+  meas tran rp pp inputs from=258n to=259n
   let ripple_uv = rp*1e6
   echo "ripple_{$det}_uv = $&ripple_uv"
 end
 
 * CHOPPING
-* The comparator's input difference at each strobe: chop swaps its sign, and the charge moved at
-* each swap takes some of its size until the averages recover.
+* The comparator's input difference 0.1 ns before each strobe: chop swaps its sign, and the charge
+* moved at each swap takes some of its size until the averages recover.
 foreach det 49 51
   foreach k 0 1 2 3
-    let at = 260n + $k*16n
+    let at = 259.9n + $k*16n
     let dp = 0
     let dn = 0
     meas tran dp find v(xd{$det}.avg_p) at=$&at

@@ -171,10 +171,12 @@ def run_seed(corner, seed, folder):
             spice.run(text.replace("{max_step}", f"{step:.3e}"), "ramp" if index == 0 else f"ramp_retry{index}",
                       folder)
             break
-        except spice.SimulationError as failure:
+        except spice.SimulationError:
             if index == len(attempts) - 1:
                 raise
-            print(f"seed {seed}: {failure}; attempt {index + 2}", file=sys.stderr)
+            # ngspice's own words would read as a failed run, so the notice only names the log
+            print(f"seed {seed}: ramp attempt {index + 1} did not finish (see its log in {folder});"
+                  f" attempt {index + 2}", file=sys.stderr)
     table = comparator.read_result(os.path.join(folder, "result.txt"), VECTORS)
     return levels, labels, table
 

@@ -6,11 +6,11 @@
 * 1.5 mV of ripple at 4 GHz, and the second pole (4 ns at tt) takes it to tens of microvolts.
 Rap clk a1 {62.5k*rscale}   $ 62.5 kOhm and 500 fF: 20 ns at ff
 Cap a1 vss {500f*cscale}    $ 500 fF: the comparator's kickback moves it by about 1 mV
-Ran a1 a {40k*rscale}
+Ran a1 a {40k*rscale}       $ 40 kOhm and 100 fF: the second pole, 4 ns
 Can a vss {100f*cscale}
-Rbp clkb b1 {62.5k*rscale}
-Cbp b1 vss {500f*cscale}
-Rbn b1 b {40k*rscale}
+Rbp clkb b1 {62.5k*rscale}  $ as Rap
+Cbp b1 vss {500f*cscale}    $ as Cap
+Rbn b1 b {40k*rscale}       $ as Ran
 Cbn b vss {100f*cscale}
 
 * SWITCH DECODE
@@ -45,8 +45,8 @@ Npan a selnb avg_n vdd pmos_lvt l=20n nfin=1        $ minimum
 * COMPARATOR INPUTS
 * The comparator's kickback through unequal switches read as up to 10 mV of offset. These
 * capacitors hold both inputs through the decision, and the switches recharge them between strobes.
-Cinp avg_p vss {20f*cscale}
-Cinn avg_n vss {20f*cscale}
+Cinp avg_p vss {20f*cscale}   $ 20 fF: 50 fF gives the same trim codes
+Cinn avg_n vss {20f*cscale}   $ as Cinp
 
 * WIRE LOAD
 Cw_a1 a1 vss {cwire}

@@ -2,12 +2,12 @@
 
 * REFERENCE DECOUPLING
 * vctrl sits on the filter's C2, but v_lo and v_hi come from followers with about 0.5 kOhm at
-* the comparators' speed, so the kickback of each decision pulled the level and not vctrl: 9 mV
-* of trip error at tt. Each level reaches its comparator through an RC of its own.
-Rlo v_lo lo_ref {10k*rscale}
-Clo lo_ref vss {2p*cscale}
-Rhi v_hi hi_ref {10k*rscale}
-Chi hi_ref vss {2p*cscale}
+* the comparators' speed, so the kickback of each decision pulled the level and not vctrl: vc_high
+* tripped 6.7 mV early at tt. Each level reaches its comparator through an RC of its own.
+Rlo v_lo lo_ref {10k*rscale}  $ 10 kOhm: the follower sees the capacitor only below 8 MHz
+Clo lo_ref vss {2p*cscale}    $ 2 pF: a decision moves it by about 0.5 mV
+Rhi v_hi hi_ref {10k*rscale}  $ as Rlo
+Chi hi_ref vss {2p*cscale}    $ as Clo
 
 * WINDOW ALARMS
 * The comparators have no trim, so the trim pins sit at code 8.
