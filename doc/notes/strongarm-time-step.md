@@ -23,8 +23,7 @@ above the latches' own time constants of a few picoseconds.
 ## Fix
 
 Every deck with a strongarm uses gear, `chgtol=1e-17`, `trtol=1`, a largest step of 100 ps, and
-`.ic` on the held latch (s low, sb high), which only picks one of its two stable states. A run
-that stops is run once more at 20 ps, and both count in the bench's time. With these settings:
+`.ic` on the held latch (s low, sb high), which only picks one of its two stable states. With these settings:
 
 | deck | largest step | runs | corners | stopped |
 |---|---|---|---|---|
@@ -32,7 +31,13 @@ that stops is run once more at 20 ps, and both count in the bench's time. With t
 | staircase at 0.32 vdd | 100 ps | 16 | tt, ff | 0 |
 | staircase at 0.32 vdd | 200 ps | 16 | tt, ff | 1 (ff) |
 | duty_det decisions at every code | 100 ps | 48 | tt, ss, ff | 0 |
-| vc_monitor ramp | 100 ps | 16 | tt | 0 |
+| vc_monitor ramp | 100 ps | 48 | tt, ss, ff | 3 (ff) |
+
+The three vc_monitor runs that stopped had a strobe within microvolts of a trip, where the latch
+regenerates for hundreds of picoseconds from a tiny imbalance and the step grows to 19 ps inside
+the regeneration; a second run of one of them at 20 ps stopped at the same strobe. A run that
+stops is therefore run again with its ramp moved by half a step, which took two of the three
+through, and then at 4 ps, which took the third. Every attempt counts in the bench's time.
 
 With `chgtol=1e-16` a vc_monitor run took about half the time, but 5 of 12 runs stopped at
 trtol=1 (one of them again at 20 ps), and all 12 at trtol=3.
