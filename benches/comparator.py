@@ -7,10 +7,6 @@ import numpy as np
 from benches import measure, mismatch, spice
 
 STROBE_PERIOD = 16e-9       # duty_strobe, the reference divided by 4
-# With both inputs on one average the comparator's kickback is common to both, and every node
-# that could carry one strobe's decision to the next settles within a nanosecond, so the
-# decision table is strobed at the reference rate. The ramp keeps duty_strobe's rate.
-TABLE_PERIOD = 16e-9
 FIRST_STROBE = 4e-9
 DECIDE_AFTER = 0.35         # hi is read this part of a period after each rising strobe edge
 EDGE = 20e-12
@@ -19,7 +15,7 @@ CODES = 16
 NEUTRAL = 8
 AVERAGE_LAG = 41.5e-9       # delay of duty_avg to a ramp, R1 (C1 + C2) + R2 C2, at rscale = cscale = 1
 MAX_STEP = 100e-12
-RETRY_STEP = 4e-12          # the whole-loop decks' step, for a run that stops at 100 ps twice
+RETRY_STEP = 4e-12          # the whole-loop decks' step, for a run that stops at 100 ps
 SEEDS = range(1, 17)
 
 # The comparator's latches regenerate from a few microvolts. With the default tolerances ngspice
@@ -252,10 +248,10 @@ def decisions(corner, seed, folder, instance="xdet", level=None):
     vdd = corner["vdd"]
     level = vdd / 2 if level is None else level
     codes = list(range(CODES))
-    text = deck(vdd, instance, codes, zero=True, level=level, period=TABLE_PERIOD)
+    text = deck(vdd, instance, codes, zero=True, level=level, period=STROBE_PERIOD)
     table = simulate([(text, MAX_STEP), (text, RETRY_STEP)], seed, "decisions", folder)
     _, result = sample(table["time"], table["strobe"], table["hi"], table["avg_p"] - table["avg_n"],
-                       vdd, len(codes), TABLE_PERIOD)
+                       vdd, len(codes), STROBE_PERIOD)
     return [int(value) for value in result]
 
 
