@@ -15,5 +15,5 @@ The ramp crosses each level up and down at 3 mV a strobe over 12 mV each side, t
 limit, so a trip beyond it fails the row in any case. Each figure then lies within 1.5 mV of the
 trip. The crossings of one level follow each other, so the ramp slews between the levels once,
 in 3 strobes. Its source leads the filter's RC, so vctrl passes each target at its strobe. The
-bench takes 363, 324 and 478 CPU seconds at tt, ss and ff (ff with four attempts repeated), six to
+bench takes 374, 332 and 478 CPU seconds at tt, ss and ff (ff with four attempts repeated), six to
 eight times its target. A charge tolerance of 1e-16 would halve it, but runs then stop.
