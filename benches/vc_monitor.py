@@ -4,99 +4,59 @@ import sys
 
 import numpy as np
 
-from benches import blocks, comparator, mismatch, spice
+from benches import comparator, mismatch, spice
 
 T_REF = 4e-9
-FIRST_STROBE = 4e-9
-DECIDE_AFTER = 0.35         # of a period after each rising strobe edge
+FIRST_STROBE = 1e-9
+DECIDE_AFTER = 0.35         # of a period after the rising strobe edge
 EDGE = 20e-12
 WINDOW_EDGE = 0.22          # V from either rail: the control window's ends
-SPAN = 12e-3                # V each side of a level; a trip beyond it fails the row anyway
-STEP = 3e-3                 # V of vctrl a strobe while crossing a level
-SLEW_STROBES = 3            # strobes spent moving from one level to the other
+SPAN = 12e-3                # V each side of a level, the trip row's own limit
+PROBES = 4                  # halvings of the span: the trip lies within 0.75 mV of its figure,
+                            # 0.8 mV where a retry moved a probe
 FILTER_OHMS = 3.3e3         # the loop filter's R and C2, the impedance vctrl sees
 FILTER_C2 = 3.6e-12
 MAX_STEP = 100e-12
 RETRY_STEP = 4e-12
+RETRY_SHIFT = 0.1e-3        # V, moves a probe off a trip that regenerates for too long
 SEEDS = range(1, 17)
-VECTORS = ["strobe", "vctrl", "v_lo", "v_hi", "vc_low", "vc_high"]
+VECTORS = ["strobe", "vc_low", "vc_high"]
 
-# Crossings in the order the ramp makes them: the comparator, its level, the ramp's direction
-# and the decision once vctrl has passed the level.
+# Crossings: the comparator, its level, the direction vctrl comes from and the decision once
+# vctrl has passed the level.
 CROSSINGS = (
-    ("low_up", "vc_low", "v_lo", +1, 0),
-    ("low_down", "vc_low", "v_lo", -1, 1),
-    ("high_up", "vc_high", "v_hi", +1, 1),
-    ("high_down", "vc_high", "v_hi", -1, 0),
+    ("low_up", "vc_low", "low", +1, 0),
+    ("low_down", "vc_low", "low", -1, 1),
+    ("high_up", "vc_high", "high", +1, 1),
+    ("high_down", "vc_high", "high", -1, 0),
 )
-
-
-# RAMP
-
-def ramp_plan(low, high, shift=0.0):
-    """vctrl targets, one a strobe, and the crossing each strobe belongs to ('' while slewing).
-
-    Each crossing is centred `shift` above its level.
-    """
-    count = int(round(2 * SPAN / STEP)) + 1
-    offsets = np.linspace(-SPAN, SPAN, count)
-    targets = []
-    labels = []
-    for name, _, level, direction, _ in CROSSINGS:
-        centre = (low if level == "v_lo" else high) + shift
-        if name == "high_up":
-            slew = np.linspace(low + shift - SPAN, high + shift - SPAN, SLEW_STROBES + 2)[1:-1]
-            targets.extend(slew)
-            labels.extend([""] * len(slew))
-        targets.extend(centre + offsets[::direction])
-        labels.extend([name] * count)
-    return np.array(targets), labels
-
-
-def strobe_edges(count):
-    return FIRST_STROBE + T_REF * np.arange(count)
-
-
-def ramp_source(targets, edges, lag):
-    """PWL points of a source that drives vctrl through a first-order lag along the targets.
-
-    The source leads each straight piece by lag times its slope, so the RC follows the line.
-    """
-    slopes = np.append(np.diff(targets) / np.diff(edges), 0.0)
-    points = [f"0 {targets[0]:.6f}"]
-    before = 0.0
-    for when, target, slope in zip(edges, targets, slopes):
-        points.append(f"{when:.6e} {target + lag * before:.6f}")
-        points.append(f"{when + EDGE:.6e} {target + lag * slope:.6f}")
-        before = slope
-    return points
 
 
 # DECK
 
-def deck(vdd, rscale, cscale, targets=None):
-    """bias_gen and vc_monitor, vctrl through the filter's impedance, strobed by the reference.
+def latch_state(vdd, instance, decision):
+    """.ic values of a comparator's held latch for a held decision (hi follows s)."""
+    return [f"v(xmon.{instance}.s)={vdd * decision:g}", f"v(xmon.{instance}.sb)={vdd * (1 - decision):g}"]
 
-    With no targets the deck solves the operating point with the strobe low, which gives the
-    levels that bias_gen sets with the comparators idle. With targets, vctrl passes each target at
-    its strobe's rising edge, on straight lines between them.
+
+def deck(vdd, rscale, cscale, vctrl=None, held=(0, 0)):
+    """vc_monitor with vctrl behind the filter's impedance and one strobe from the reference.
+
+    With no vctrl the deck solves the operating point with the strobe low, which gives the
+    monitor's levels with the comparators idle. With vctrl, both comparators start precharged
+    with the held decisions (vc_low, vc_high) and decide once.
     """
-    if targets is None:
-        source = f"vramp ramp 0 {WINDOW_EDGE}"
-    else:
-        edges = strobe_edges(len(targets))
-        stop = edges[-1] + (DECIDE_AFTER + 0.1) * T_REF
-        source = f"vramp ramp 0 pwl({' '.join(ramp_source(targets, edges, FILTER_OHMS * rscale * FILTER_C2 * cscale))})"
     lines = [
-        "vc_monitor: vctrl ramped through both alarm levels, strobed by the reference",
+        "vc_monitor: one decision of both alarms at a held vctrl, strobed by the reference",
         spice.netlist_includes().rstrip(),
         spice.circuit_include("vc_monitor").rstrip(),
         "",
-        *blocks.supply_and_bias(vdd),
+        "* SUPPLY",
+        f"vdd vdd 0 {vdd}",
         "",
         "* VCTRL",
         "* A source behind the loop filter's R into its C2, the impedance the pump sees at vctrl.",
-        source,
+        f"vramp ramp 0 {WINDOW_EDGE if vctrl is None else vctrl:.6f}",
         f"rramp ramp vctrl {FILTER_OHMS * rscale:.1f}",
         f"cramp vctrl 0 {FILTER_C2 * cscale:.4e}",
         "",
@@ -111,21 +71,24 @@ def deck(vdd, rscale, cscale, targets=None):
         "Nns2 strobe st_mid 0 0 nmos_lvt l=20n nfin=4",
         "",
         "* MONITOR AND THE LOGIC INPUTS IT DRIVES",
-        "xmon vctrl v_lo v_hi strobe vc_low vc_high vdd 0 vc_monitor",
+        "xmon vctrl strobe vc_low vc_high vdd 0 vc_monitor",
         "Npl lowb vc_low vdd vdd pmos_lvt l=20n nfin=1",
         "Nnl lowb vc_low 0 0 nmos_lvt l=20n nfin=1",
         "Nph highb vc_high vdd vdd pmos_lvt l=20n nfin=1",
         "Nnh highb vc_high 0 0 nmos_lvt l=20n nfin=1",
         "",
-        # Held decisions start low: a latch left at its balance point resolves at a random step.
-        f".ic v(xmon.xlow.s)=0 v(xmon.xlow.sb)={vdd} v(xmon.xhigh.s)=0 v(xmon.xhigh.sb)={vdd}",
+        # A held latch left at its balance point by the operating point resolves at a random step.
+        ".ic " + " ".join(latch_state(vdd, "xlow", held[0]) + latch_state(vdd, "xhigh", held[1])),
         comparator.OPTIONS,
         ".control",
         "set num_threads=1",
     ]
-    if targets is None:
-        lines += ["op", "wrdata levels.txt v(v_lo) v(v_hi)"]
+    if vctrl is None:
+        lines += ["op", "wrdata levels.txt v(xmon.lo_ref) v(xmon.hi_ref)"]
     else:
+        # The run ends before the strobe falls: the precharge after it costs a third of a
+        # strobe's time points and tells nothing, since the operating point starts precharged.
+        stop = FIRST_STROBE + (DECIDE_AFTER + 0.1) * T_REF
         lines += [
             "save " + " ".join(f"v({name})" for name in VECTORS),
             f"tran 1p {stop:.5e} 0 {{max_step}}",
@@ -137,7 +100,7 @@ def deck(vdd, rscale, cscale, targets=None):
 
 
 def read_levels(path):
-    """v_lo and v_hi of the operating point, written by wrdata as one row."""
+    """The monitor's low and high levels at the operating point, written by wrdata as one row."""
     if not os.path.isfile(path):
         raise spice.SimulationError(f"missing simulation output {path}")
     try:
@@ -145,79 +108,102 @@ def read_levels(path):
     except ValueError as garbled:
         raise spice.SimulationError(f"{path}: {garbled}") from None
     if data.shape != (1, 4) or not np.all(np.isfinite(data)):
-        raise spice.SimulationError(f"{path}: not one operating point of v_lo and v_hi")
-    return {"v_lo": float(data[0, 1]), "v_hi": float(data[0, 3])}
+        raise spice.SimulationError(f"{path}: not one operating point of both levels")
+    return {"low": float(data[0, 1]), "high": float(data[0, 3])}
 
 
 def mismatched(text, seed):
     return text if seed is None else mismatch.expand(text, seed)[0]
 
 
-def run_seed(corner, seed, folder):
-    """The seed's levels with the comparators idle, then one ramp through both (seed None: nominal).
+# SEARCH
 
-    A strobe that lands within microvolts of a trip regenerates for long enough to stop the run,
-    so a second attempt moves the ramp by half a step and a third takes 4 ps steps. Every attempt
-    counts in the bench's time.
+def bisect(decide, direction, after, span=SPAN, probes=PROBES):
+    """Trip offset from the level by halving the span `probes` times.
+
+    decide(offset) gives the decision and the offset it was taken at, which a retry may have moved.
+    The decision is `after` on the side of the trip that vctrl moves to (direction +1: above). An
+    interval left at an end of the span needs that end to show the trip inside, or the trip lies
+    beyond the span.
+    """
+    low, high = -span, span
+    for _ in range(probes):
+        decision, taken = decide((low + high) / 2)
+        if (decision == after) == (direction > 0):
+            high = taken
+        else:
+            low = taken
+    for end, inside in ((-span, low), (span, high)):
+        if end == inside and (decide(end)[0] == after) != (end * direction > 0):
+            raise ValueError(f"the decision at {1e3 * end:+.1f} mV from the level is on the wrong side:"
+                             " the trip lies beyond the span")
+    return (low + high) / 2
+
+
+def run_decision(corner, seed, folder, vctrl, held, output, name):
+    """One strobe at a held vctrl (seed None: nominal devices).
+
+    A probe within microvolts of a trip regenerates for long enough to stop the run, so a second
+    attempt moves it by RETRY_SHIFT and a third takes 4 ps steps. Every attempt counts in the
+    bench's time. Returns the decision and the vctrl it was taken at.
     """
     vdd = corner["vdd"]
-    spice.run(mismatched(deck(vdd, corner["rscale"], corner["cscale"]), seed), "levels", folder)
-    levels = read_levels(os.path.join(folder, "levels.txt"))
-    attempts = [(0.0, MAX_STEP), (STEP / 2, MAX_STEP), (0.0, RETRY_STEP)]
-    for index, (shift, step) in enumerate(attempts):
-        targets, labels = ramp_plan(levels["v_lo"], levels["v_hi"], shift)
-        text = mismatched(deck(vdd, corner["rscale"], corner["cscale"], targets), seed)
+    attempts = [(vctrl, MAX_STEP), (vctrl + RETRY_SHIFT, MAX_STEP), (vctrl, RETRY_STEP)]
+    for index, (value, step) in enumerate(attempts):
+        text = mismatched(deck(vdd, corner["rscale"], corner["cscale"], value, held), seed)
         try:
-            spice.run(text.replace("{max_step}", f"{step:.3e}"), "ramp" if index == 0 else f"ramp_retry{index}",
+            spice.run(text.replace("{max_step}", f"{step:.3e}"), name if index == 0 else f"{name}_retry{index}",
                       folder)
             break
         except spice.SimulationError:
             if index == len(attempts) - 1:
                 raise
             # ngspice's own words would read as a failed run, so the notice only names the log
-            print(f"seed {seed}: ramp attempt {index + 1} did not finish (see its log in {folder});"
-                  f" attempt {index + 2}", file=sys.stderr)
-    table = comparator.read_result(os.path.join(folder, "result.txt"), VECTORS)
-    return levels, labels, table
+            print(f"{name}: attempt {index + 1} did not finish (see its log in {folder}); attempt {index + 2}",
+                  file=sys.stderr)
+    # each probe keeps its record, since the next run writes result.txt again
+    record = os.path.join(folder, f"{name}.txt")
+    os.replace(os.path.join(folder, "result.txt"), record)
+    table = comparator.read_result(record, VECTORS)
+    _, decisions = comparator.sample(table["time"], table["strobe"], table[output], table["strobe"], vdd, 1, T_REF)
+    return int(decisions[0]), value
+
+
+def run_seed(corner, seed, folder):
+    """The seed's levels with the comparators idle, then each crossing's trip by bisection."""
+    vdd = corner["vdd"]
+    spice.run(mismatched(deck(vdd, corner["rscale"], corner["cscale"]), seed), "levels", folder)
+    levels = read_levels(os.path.join(folder, "levels.txt"))
+    trips = {}
+    for name, output, level, direction, after in CROSSINGS:
+        # vctrl comes from the other side of the level, so the held decision is the one before it
+        held = (1 - after, 0) if output == "vc_low" else (0, 1 - after)
+        probes = []
+
+        def decide(offset):
+            decision, value = run_decision(corner, seed, folder, levels[level] + offset, held, output,
+                                           f"{name}_{len(probes)}")
+            probes.append((value, decision))
+            return decision, value - levels[level]
+
+        trips[name] = levels[level] + bisect(decide, direction, after)
+        for value, decision in probes:
+            print(f"seed{seed}_{name}: {1e3 * (value - levels[level]):+.2f} mV -> {output} = {decision}",
+                  file=sys.stderr)
+    return levels, trips
 
 
 # MEASUREMENT
 
-def crossing(values, decisions, after):
-    """vctrl where the decision changes along one monotonic crossing, halfway between the strobes.
-
-    The decision must change exactly once, to `after`.
-    """
-    values = np.asarray(values, dtype=float)
-    decisions = np.asarray(decisions)
-    if values.size != decisions.size or values.size < 2:
-        raise ValueError("values and decisions must pair up, at least two of each")
-    steps = np.diff(values)
-    if not (np.all(steps > 0) or np.all(steps < 0)):
-        raise ValueError("vctrl does not move one way through the crossing")
-    changes = np.flatnonzero(np.diff(decisions) != 0)
-    if changes.size == 0:
-        raise ValueError(f"the decision stays {decisions[0]} from {values[0]:.4f} to {values[-1]:.4f} V")
-    if changes.size > 1 or decisions[-1] != after:
-        raise ValueError(f"the decision does not turn once to {after}: {decisions.tolist()}")
-    return float((values[changes[0]] + values[changes[0] + 1]) / 2)
-
-
-def judge(levels, labels, table, vdd):
+def judge(levels, trips, vdd):
     """Each crossing's trip, its error against the idle level, and its distance from the window end."""
-    count = len(labels)
-    labels = np.array(labels)
     results = {}
-    for name, output, level, _, after in CROSSINGS:
-        values, decisions = comparator.sample(table["time"], table["strobe"], table[output], table["vctrl"],
-                                              vdd, count, T_REF)
-        serves = labels == name
-        trip = crossing(values[serves], decisions[serves], after)
-        end = WINDOW_EDGE if level == "v_lo" else vdd - WINDOW_EDGE
+    for name, _, level, _, _ in CROSSINGS:
+        end = WINDOW_EDGE if level == "low" else vdd - WINDOW_EDGE
         results[name] = {
-            "trip_v": trip,
-            "error_mv": 1e3 * (trip - levels[level]),
-            "window_mv": 1e3 * (trip - end),
+            "trip_v": trips[name],
+            "error_mv": 1e3 * (trips[name] - levels[level]),
+            "window_mv": 1e3 * (trips[name] - end),
         }
     return results
 
@@ -238,10 +224,10 @@ def main():
         errors = []
         windows = []
         for seed in SEEDS:
-            levels, labels, table = run_seed(corner, seed, os.path.join(folder, f"seed{seed}"))
-            results = judge(levels, labels, table, vdd)
-            print(f"seed{seed}_v_lo_v = {levels['v_lo']:.5f}")
-            print(f"seed{seed}_v_hi_v = {levels['v_hi']:.5f}")
+            levels, trips = run_seed(corner, seed, os.path.join(folder, f"seed{seed}"))
+            results = judge(levels, trips, vdd)
+            print(f"seed{seed}_low_level_v = {levels['low']:.5f}")
+            print(f"seed{seed}_high_level_v = {levels['high']:.5f}")
             for name, result in results.items():
                 print(f"seed{seed}_{name}_trip_v = {result['trip_v']:.5f}")
                 print(f"seed{seed}_{name}_error_mv = {result['error_mv']:.2f}")

@@ -28,7 +28,7 @@ Xdiv div_clk ds1 ds0 fb_clk vdd vss divider
 * DUTY DETECTORS AND WINDOW ALARMS
 Xdet_i clk_i clk_ib strobe chop zero ci3 ci2 ci1 ci0 duty_i_hi vdd vss duty_det
 Xdet_q clk_q clk_qb strobe chop zero cq3 cq2 cq1 cq0 duty_q_hi vdd vss duty_det
-Xmon vctrl v_lo v_hi ref vc_low vc_high vdd vss vc_monitor
+Xmon vctrl ref vc_low vc_high vdd vss vc_monitor
 
 Cw_ref ref vss {cwire}
 Cw_fbpfd fb vss {cwire}

@@ -1,13 +1,19 @@
-.subckt vc_monitor vctrl v_lo v_hi strobe vc_low vc_high vdd vss
+.subckt vc_monitor vctrl strobe vc_low vc_high vdd vss
 
-* REFERENCE DECOUPLING
-* vctrl sits on the filter's C2, but v_lo and v_hi come from followers with about 0.5 kOhm at
-* the comparators' speed, so the kickback of each decision pulled the level and not vctrl: vc_high
-* tripped 6.7 mV early at tt. Each level reaches its comparator through an RC of its own.
-Rlo v_lo lo_ref {10k*rscale}  $ 10 kOhm: the follower sees the capacitor only below 8 MHz
-Clo lo_ref vss {2p*cscale}    $ 2 pF: a decision moves it by about 0.5 mV
-Rhi v_hi hi_ref {10k*rscale}  $ as Rlo
-Chi hi_ref vss {2p*cscale}    $ as Clo
+* ALARM LEVELS
+* The levels come from a divider of vdd of their own: bias_gen's v_lo and v_hi pass through
+* followers whose offsets spread them by 10 to 17 mV sigma, and ideal resistors carry no
+* mismatch. Taps at 11/35 and 24/35 of vdd sit nearest 0.22 V and vdd - 0.22 V over 0.665 to
+* 0.735 V, 11 mV off at either end of the supply.
+Rtop vdd hi_ref {55k*rscale}    $ 11/35 of the string: hi_ref at 24/35 vdd
+Rmid hi_ref lo_ref {65k*rscale} $ 13/35 of the string
+Rbot lo_ref vss {55k*rscale}    $ 11/35 of the string; 175 kOhm in all, 2.8 uW at 0.7 V
+
+* KICKBACK DECOUPLING
+* Each decision pulls charge from both comparator inputs and the precharge returns it, so the
+* taps carry no mean current, but the tap must hold through the decision.
+Clo lo_ref vss {2p*cscale}      $ 2 pF: a decision moves the tap by about 0.5 mV
+Chi hi_ref vss {2p*cscale}      $ as Clo
 
 * WINDOW ALARMS
 * The comparators have no trim, so the trim pins sit at code 8.
