@@ -1,5 +1,12 @@
 import math
 
+DIVIDER = (11 / 35, 24 / 35)    # vc_monitor's own taps, as fractions of vdd
+
+
+def divider_levels(vdd):
+    """Trip levels of vc_monitor's divider at a supply."""
+    return tuple(fraction * vdd for fraction in DIVIDER)
+
 
 class VcMonitor:
     """vc_monitor: two clocked comparators on vctrl, sampled on the reference edge.

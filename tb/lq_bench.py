@@ -77,7 +77,7 @@ class Bench:
         self.loop.frequency_scale = scale
         self.duty_params = duty_params or duty.load(corner)
         self.detectors = {name: duty.Detector(self.duty_params, name) for name in ("i", "q")}
-        self.monitor = monitor.VcMonitor(self.params.window, *monitor_offsets)
+        self.monitor = monitor.VcMonitor(monitor.divider_levels(self.params.vdd), *monitor_offsets)
         self.forced_decisions = None
         self.strobe = 0
         self.duty_outputs = {}
@@ -709,7 +709,7 @@ async def monitor_offset(dut, offset_mv):
     n, inside, cycles = 16, 0.006, 800
     bench = await cold_lock(dut, "tt", n, monitor_offsets=(-offset, offset))
     band = bench.history[-1]["band"]
-    high = bench.params.window[1]
+    high = bench.monitor.high
     final = n * F_REF / float(bench.params.band_frequency(band, high - inside))
     start, first = bench.scale, len(bench.history)
     for k in range(cycles):

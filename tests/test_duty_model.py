@@ -172,3 +172,10 @@ def test_monitor_refuses_garbled_input():
         VcMonitor((0.22, 0.48), offset_high=float("nan"))
     with pytest.raises(ValueError):
         VcMonitor((0.22, 0.48)).sample(float("nan"))
+
+
+def test_monitor_divider_levels_follow_the_supply():
+    from model.monitor import divider_levels
+    assert divider_levels(0.7) == pytest.approx((0.22, 0.48))
+    low, high = divider_levels(0.665)
+    assert low == pytest.approx(0.209) and high == pytest.approx(0.456)

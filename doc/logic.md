@@ -154,11 +154,9 @@ Two models in model/ stand for the analog blocks that the logic reads. Their out
 after the reference edge, as a clocked comparator's do.
 
 - vc_monitor (model/monitor.py) samples the model's vctrl on each reference edge and trips at the
-  window ends. Each comparator has an input offset that adds to vctrl, 0 unless a case sets it.
-  The model trips at the hold levels of its parameter sets, which sit up to 15.5 mV inside the
-  window ends at ff and up to 7.9 mV outside them at ss (v_hi). The circuit compares against a
-  divider of its own at 11/35 and 24/35 of vdd, 11 mV outside the window ends at ss and inside
-  them at ff.
+  levels of the circuit's own divider, 11/35 and 24/35 of vdd. At tt these are the window ends,
+  and at ss and ff they sit 11 mV outside and inside them. Each comparator has an input offset
+  that adds to vctrl, 0 unless a case sets it.
 - duty_det (model/duty.py), one for I and one for Q, takes the converter's duty as
   0.5 + error + step (code - 8), averages vdd duty and vdd (1 - duty) through a 20 ns RC each
   reference cycle, swaps the averages on chop after the RC, puts both comparator inputs on the
