@@ -3,8 +3,8 @@ PYTHON ?= python3
 
 APT_TOOLS := make verilator iverilog
 
-.PHONY: setup test lock loop osc model settle hold logic flow pump noise-check signoff signoff-0p15 model-params \
-	sizing plots phase-noise logic-layout wire-load-report clean
+.PHONY: setup test lock loop osc model settle hold logic flow pump trim iq vc-monitor noise-corners noise-check signoff signoff-0p15 \
+	model-params sizing plots phase-noise iq-plot logic-layout wire-load-report datasheet clean
 
 # SET-UP
 # The pinned Python packages go into whichever python3 runs make, which is also the one the
@@ -46,6 +46,20 @@ flow: setup
 pump: setup
 	signoff sim $(CONFIG) pump --corner tt
 
+trim: setup
+	signoff sim $(CONFIG) trim --corner tt
+
+iq: setup
+	signoff sim $(CONFIG) iq --corner tt
+
+vc-monitor: setup
+	signoff sim $(CONFIG) vc_monitor --corner tt
+
+# RANDOM JITTER AT TT AND FF
+noise-corners: setup
+	signoff sim $(CONFIG) noise_corners --corner tt
+	signoff sim $(CONFIG) noise_corners --corner ff
+
 # CHECK OF THE RING NOISE METHOD
 noise-check: setup
 	signoff sim $(CONFIG) noise_check --corner tt
@@ -83,6 +97,12 @@ logic-layout:
 wire-load-report:
 	$(PYTHON) -m benches.wire_load_report collect $(RUNS)
 	$(PYTHON) -m benches.wire_load_report write
+
+# RUNS holds LABEL=FOLDER, one for each signoff output folder at 0.3 fF; a later folder replaces an
+# earlier one's figures of a bench at a corner.
+datasheet:
+	$(PYTHON) -m benches.datasheet collect $(RUNS)
+	$(PYTHON) -m benches.datasheet write
 
 clean:
 	rm -rf build

@@ -3,6 +3,7 @@ import os
 import resource
 import sys
 import time
+import tomllib
 
 import numpy as np
 
@@ -13,6 +14,8 @@ from model import edge, search
 from model import loop as loop_model
 from model import noise as noise_model
 
+LIMITS = "signoff/lizard_quad.limits.toml"
+JITTER_FIGURE = "model.rj_ps"
 PARAMS_FILE = "model_params.json"
 NOISE_FILE = "phase_noise.json"
 DIV_SELS = {12: 0, 14: 1, 16: 2}
@@ -104,7 +107,7 @@ def edge_against_linear(params, n, band):
     return 100 * np.max(np.abs(errors - linear)) / (STEP_PS * 1e-12)
 
 
-def run(corner, folder):
+def run(corner, folder, every_corner=False):
     start = time.time()
     data, extra = measure_blocks(corner, folder)
     first = edge.Params.from_dict(data)
@@ -190,10 +193,24 @@ def run(corner, folder):
         raise spice.SimulationError(f"no committed parameter set to compare with: {error}") from None
     print(f"params_drift_pct = {drift_pct(params, committed):.2f}")
 
-    random_jitter(corner, folder, params, outcomes[16].band)
+    if every_corner or corner["name"] in jitter_corners():
+        random_jitter(corner, folder, params, outcomes[16].band)
+    else:
+        print(f"random jitter estimate not run at {corner['name']}, where no row judges it "
+              "(bench noise_corners runs it)")
 
 
 # RANDOM JITTER
+# The estimate takes about as long as the rest of the bench, so it runs only at the corners where
+# its row is judged; the bench noise_corners (make noise-corners) runs it at the others.
+
+def jitter_corners():
+    with open(LIMITS, "rb") as handle:
+        rows = [spec for spec in tomllib.load(handle).get("spec", []) if spec.get("figure") == JITTER_FIGURE]
+    if len(rows) != 1:
+        raise spice.SimulationError(f"{LIMITS}: {len(rows)} rows judge {JITTER_FIGURE}")
+    return set(rows[0].get("corners", ("tt", "ss", "ff")))
+
 
 def cpu_s():
     usage = resource.getrusage(resource.RUSAGE_CHILDREN)
@@ -276,7 +293,7 @@ def main():
     try:
         corner = spice.corner()
         folder = spice.work_dir()
-        run(corner, folder)
+        run(corner, folder, every_corner="noise-corners" in sys.argv[1:])
     except (spice.SimulationError, edge.ParameterError, ValueError) as failure:
         print(f"model bench failed: {failure}", file=sys.stderr)
         return 1

@@ -63,3 +63,25 @@ def test_measured_loop_refuses_an_unreachable_band():
     params = edge.load(os.path.join(os.path.dirname(__file__), "cases", "edge_params.json"))
     with pytest.raises(ValueError):
         loop_model.measured(params, 12, 15)
+
+
+# CORNERS OF THE JITTER ESTIMATE
+
+def test_jitter_corners_follow_the_row(tmp_path, monkeypatch):
+    from benches import model as model_bench
+    limits = tmp_path / "limits.toml"
+    limits.write_text('[[spec]]\nname = "random_jitter"\nfigure = "model.rj_ps"\nmax = 4\ncorners = ["ss"]\n')
+    monkeypatch.setattr(model_bench, "LIMITS", str(limits))
+    assert model_bench.jitter_corners() == {"ss"}
+    limits.write_text('[[spec]]\nname = "random_jitter"\nfigure = "model.rj_ps"\nmax = 4\n')
+    assert model_bench.jitter_corners() == {"tt", "ss", "ff"}
+
+
+def test_jitter_corners_need_exactly_one_row(tmp_path, monkeypatch):
+    from benches import model as model_bench
+    from benches import spice
+    limits = tmp_path / "limits.toml"
+    limits.write_text('[[spec]]\nname = "other"\nfigure = "model.bw"\nmax = 4\n')
+    monkeypatch.setattr(model_bench, "LIMITS", str(limits))
+    with pytest.raises(spice.SimulationError):
+        model_bench.jitter_corners()
