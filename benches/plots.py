@@ -127,8 +127,75 @@ def phase_noise(path, folder):
     fig.savefig(path, dpi=90)
 
 
+# I AND Q
+
+IQ_FILE = "iq.json"
+IQ_VECTORS = ["clk_i", "clk_ib", "clk_q", "clk_qb"]
+
+
+def iq_record(path):
+    """The iq bench's record of one run, checked for every part the plot uses."""
+    with open(path) as handle:
+        record = json.load(handle)
+    for key in ("corner", "folder", "worst_trimmed_seed", "seeds"):
+        if key not in record:
+            raise KeyError(f"{path} has no {key}")
+    seeds = record["seeds"]
+    if not seeds:
+        raise ValueError(f"{path} holds no seed")
+    for seed in seeds:
+        final = seed.get("final", {})
+        untrimmed = seed.get("duty_by_code_pct", {})
+        values = [final.get(key) for key in ("duty_i_pct", "duty_q_pct", "quadrature_deg")]
+        values += [untrimmed.get(side, [None] * 16)[8] for side in ("i", "q")]
+        if any(not isinstance(value, (int, float)) or not np.isfinite(value) for value in values):
+            raise ValueError(f"{path}: seed {seed.get('seed')} lacks a figure")
+    if record["worst_trimmed_seed"] not in [seed["seed"] for seed in seeds]:
+        raise ValueError(f"{path}: the worst seed is not among the seeds")
+    return record
+
+
+def iq(path, folder):
+    record = iq_record(os.path.join(folder, IQ_FILE))
+    worst = record["worst_trimmed_seed"]
+    waves = spice.read_table(os.path.join(folder, f"seed{worst:02d}_final.txt"), IQ_VECTORS)
+    seeds = [seed["seed"] for seed in record["seeds"]]
+    fig, (top, middle, bottom) = plt.subplots(3, 1, figsize=(8, 8))
+    for name, color, style in (("clk_i", "tab:blue", "-"), ("clk_ib", "tab:blue", ":"),
+                               ("clk_q", "tab:red", "-"), ("clk_qb", "tab:red", ":")):
+        top.plot(waves["time"] * 1e12, waves[name], color=color, linestyle=style, linewidth=1, label=name)
+    top.set_xlabel("time in the final run (ps)")
+    top.set_ylabel("V")
+    top.legend(fontsize=8, ncol=4, loc="upper right")
+    top.set_title(f"seed {worst}, the worst after trim, at its chosen codes", fontsize=9)
+    for side, color in (("i", "tab:blue"), ("q", "tab:red")):
+        middle.plot(seeds, [seed["duty_by_code_pct"][side][8] for seed in record["seeds"]], "o", color=color,
+                    markerfacecolor="none", label=f"{side.upper()} at code 8")
+        middle.plot(seeds, [seed["final"][f"duty_{side}_pct"] for seed in record["seeds"]], "s", color=color,
+                    label=f"{side.upper()} trimmed")
+    middle.axhspan(48.5, 51.5, color="0.92", zorder=0)
+    middle.set_ylabel("duty (%)")
+    middle.legend(fontsize=8, ncol=4)
+    bottom.plot(seeds, [seed["final"]["quadrature_deg"] for seed in record["seeds"]], "o-", color="black")
+    bottom.axhspan(-5, 5, color="0.92", zorder=0)
+    bottom.axhline(0, color="0.6", linewidth=0.8)
+    bottom.set_ylabel("Q after I - 90 (deg)")
+    bottom.set_xlabel("mismatch seed")
+    for axis in (middle, bottom):
+        axis.set_xticks(seeds)
+    fig.suptitle(f"I and Q at 4.0 GHz, {record['corner']} (iq bench, schematic with mismatch)
+"
+                 f"run folder {record['folder']}; grey bands are the specification's limits", fontsize=9)
+    fig.tight_layout()
+    fig.savefig(path, dpi=90)
+
+
 def main(args):
     os.makedirs(OUT, exist_ok=True)
+    if args[:1] == ["iq"]:
+        folder = args[1] if len(args) > 1 else run_folder("iq", "tt")
+        iq(os.path.join(OUT, "iq.png"), folder)
+        return 0
     if args[:1] == ["phase-noise"]:
         folder = args[1] if len(args) > 1 else run_folder("model", "ss")
         phase_noise(os.path.join(OUT, "phase_noise.png"), folder)

@@ -1,0 +1,283 @@
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from benches import iq, spice
+from model import edge
+
+CASES = Path(__file__).parent / "cases"
+VDD = 0.7
+PERIOD = 250e-12
+EDGE = 20e-12
+STEP = 0.5e-12
+
+
+def clock(duty, delay=0.0, cycles=12, period=PERIOD, low=0.0, high=VDD):
+    """Trapezoid clock: rising ramps centred at delay + k period, falling ramps duty later."""
+    time = np.arange(0.0, cycles * period, STEP) + 0.13e-12
+    phase = ((time - delay) / period) % 1.0 * period
+    rise = np.clip((phase + EDGE / 2) / EDGE, 0, 1)
+    fall = np.clip((phase - duty * period + EDGE / 2) / EDGE, 0, 1)
+    wrap = np.clip((phase - period + EDGE / 2) / EDGE, 0, 1)
+    return time, low + (high - low) * (rise - fall + wrap)
+
+
+# DUTY
+
+def test_duty_of_a_known_clock():
+    time, wave = clock(0.40, delay=30e-12)
+    _, complement = clock(0.55, delay=30e-12 + 0.40 * PERIOD)
+    figures = iq.duty(time, wave, complement, VDD / 2, 0.0, time[-1])
+    assert figures["duty_pct"] == pytest.approx(40.0, abs=0.02)
+    assert figures["period_s"] == pytest.approx(PERIOD, rel=1e-4)
+    assert figures["difference_v"] == pytest.approx(VDD * (0.40 - 0.55), abs=0.2e-3)
+    assert figures["cycles"] >= 10
+
+
+def test_duty_takes_whole_cycles_only():
+    time, wave = clock(0.45, delay=60e-12)
+    figures = iq.duty(time, wave, wave, VDD / 2, 100e-12, 100e-12 + 3.0 * PERIOD)
+    assert figures["cycles"] == 2
+    assert figures["duty_pct"] == pytest.approx(45.0, abs=0.02)
+    assert figures["difference_v"] == pytest.approx(0.0, abs=1e-9)
+
+
+def test_duty_of_the_inverted_clock_is_the_rest():
+    time, wave = clock(0.40)
+    figures = iq.duty(time, VDD - wave, wave, VDD / 2, 0.0, time[-1])
+    assert figures["duty_pct"] == pytest.approx(60.0, abs=0.02)
+    assert figures["difference_v"] == pytest.approx(0.2 * VDD, abs=0.2e-3)
+
+
+def test_duty_fails_without_a_whole_cycle():
+    time, wave = clock(0.5)
+    with pytest.raises(ValueError, match="no whole cycle"):
+        iq.duty(time, wave, wave, VDD / 2, 100e-12, 100e-12 + 0.9 * PERIOD)
+
+
+def test_duty_fails_on_a_flat_or_garbled_wave():
+    time, wave = clock(0.5)
+    with pytest.raises(ValueError):
+        iq.duty(time, np.full_like(time, VDD), wave, VDD / 2, 0.0, time[-1])
+    broken = wave.copy()
+    broken[100] = np.nan
+    with pytest.raises(ValueError, match="not finite"):
+        iq.duty(time, broken, wave, VDD / 2, 0.0, time[-1])
+    with pytest.raises(ValueError):
+        iq.duty(time[:-5], wave, wave, VDD / 2, 0.0, time[-1])
+
+
+# QUADRATURE
+
+@pytest.mark.parametrize("error_deg", [0.0, 3.0, -4.5])
+def test_quadrature_of_a_known_lag(error_deg):
+    time, clock_i = clock(0.5, delay=40e-12)
+    _, clock_q = clock(0.48, delay=40e-12 + (90.0 + error_deg) / 360 * PERIOD)
+    assert iq.quadrature(time, clock_i, clock_q, VDD / 2, 0.0, time[-1]) == pytest.approx(error_deg, abs=0.02)
+
+
+def test_quadrature_with_i_and_q_swapped():
+    time, clock_i = clock(0.5, delay=40e-12)
+    _, clock_q = clock(0.5, delay=40e-12 + PERIOD / 4)
+    assert iq.quadrature(time, clock_q, clock_i, VDD / 2, 0.0, time[-1]) == pytest.approx(180.0, abs=0.02)
+
+
+def test_quadrature_uses_rising_edges():
+    time, clock_i = clock(0.5, delay=40e-12)
+    _, clock_q = clock(0.5, delay=40e-12 + PERIOD / 4)
+    # Q inverted puts its rising edge half a cycle away
+    result = iq.quadrature(time, clock_i, VDD - clock_q, VDD / 2, 0.0, time[-1])
+    assert result == pytest.approx(180.0, abs=0.02)
+
+
+def test_quadrature_fails_when_q_stops():
+    time, clock_i = clock(0.5)
+    _, clock_q = clock(0.5, delay=PERIOD / 4)
+    clock_q[time > 5 * PERIOD] = 0.0
+    with pytest.raises(ValueError, match="clk_q"):
+        iq.quadrature(time, clock_i, clock_q, VDD / 2, 0.0, time[-1])
+
+
+# STEPPING PLAN
+
+def test_stepping_plan_puts_one_cycle_of_i_and_q_in_every_window():
+    phase, period = -37e-12, 251e-12
+    schedule, windows, stop = iq.stepping_plan(phase, period, lead=1.2e-9)
+    assert [row[1] for row in schedule] == list(iq.SEQUENCE)
+    assert schedule[0][0] == 0.0
+    switches = np.array([row[0] for row in schedule[1:]])
+    assert switches[0] >= 1.2e-9
+    assert np.allclose(np.diff(switches), iq.CYCLES_PER_CODE * period)
+    rising_i = phase + np.arange(0, 80) * period
+    assert np.allclose((switches + iq.ALIGN - phase) / period % 1.0, 0.0, atol=1e-6)
+    for opens, closes in windows:
+        for rising in (rising_i, rising_i + period / 4):
+            inside = rising[(rising >= opens) & (rising <= closes)]
+            assert inside.size == 2
+    assert stop == windows[-1][1]
+
+
+def test_trim_sources_follow_the_schedule():
+    schedule = [(0.0, 5, 8), (1e-9, 10, 8)]
+    lines = {line.split()[0]: line for line in iq.trim_sources(schedule, VDD)}
+    assert lines["vti3"] == "vti3 ti3 0 pwl(0 0.0 1.00000e-09 0.0 1.02000e-09 0.7)"
+    assert lines["vti2"].startswith("vti2 ti2 0 pwl(0 0.7 1.00000e-09 0.7 1.02000e-09 0.0")
+    assert lines["vti0"].endswith("1.02000e-09 0.0)")
+    assert lines["vtq3"] == "vtq3 tq3 0 0.7"
+    assert lines["vtq0"] == "vtq0 tq0 0 0.0"
+
+
+# DUTY LOOP RULE
+
+def comparator_table(flip):
+    """hi at every trial code from flip up: the offset needs a code below flip."""
+    return [1 if code >= flip else 0 for code in iq.CODES]
+
+
+@pytest.mark.parametrize("flip, code", [(11, 10), (3, 2), (8, 7), (9, 8), (0, 0), (16, 15)])
+def test_offset_search_ends_below_the_flip(flip, code):
+    assert iq.offset_code(comparator_table(flip)) == code
+
+
+def test_offset_search_fails_on_a_short_or_garbled_table():
+    with pytest.raises(iq.RuleError):
+        iq.offset_code([0] * 15)
+    with pytest.raises(iq.RuleError):
+        iq.offset_code([0] * 15 + [2])
+    with pytest.raises(iq.RuleError):
+        iq.offset_code(None)
+
+
+def test_pair_reads_both_chop_states():
+    assert iq.pair(5e-3, 2e-3) == 1
+    assert iq.pair(-5e-3, 2e-3) == -1
+    assert iq.pair(1e-3, 2e-3) == 0
+    assert iq.pair(-1e-3, 2e-3) == 0
+    # the residue cancels in the pair whatever its sign
+    assert iq.pair(1e-3, -2e-3) == 0
+    assert iq.pair(3e-3, -2e-3) == 1
+    assert iq.pair(-3e-3, -2e-3) == -1
+
+
+def ramp(zero_between, slope=5e-3):
+    """Detector differences rising with the code, through zero between two codes."""
+    return [slope * (code - zero_between) for code in iq.CODES]
+
+
+def test_first_trim_climbs_and_stops_past_the_zero():
+    code, path, reason = iq.first_trim(ramp(10.4), 0.0)
+    assert (code, path, reason) == (11, [8, 9, 10, 11], "reversal")
+
+
+def test_first_trim_falls_and_stops_past_the_zero():
+    code, path, reason = iq.first_trim(ramp(5.6), 0.0)
+    assert (code, path, reason) == (5, [8, 7, 6, 5], "reversal")
+
+
+def test_first_trim_stops_on_a_disagreeing_pair():
+    differences = ramp(10.4)
+    code, path, reason = iq.first_trim(differences, 3e-3)
+    assert (code, reason) == (10, "disagreeing pair")
+    assert path == [8, 9, 10]
+    code, _, reason = iq.first_trim(differences, -3e-3)
+    assert (code, reason) == (10, "disagreeing pair")
+
+
+def test_first_trim_holds_at_an_end():
+    code, path, reason = iq.first_trim(ramp(20.0), 0.0)
+    assert (code, reason) == (15, "held at an end")
+    assert path == list(range(8, 16))
+    code, _, reason = iq.first_trim(ramp(-3.0), 0.0)
+    assert (code, reason) == (0, "held at an end")
+
+
+def test_first_trim_fails_on_garbled_differences():
+    with pytest.raises(iq.RuleError):
+        iq.first_trim(ramp(4.5)[:-1], 0.0)
+    broken = ramp(4.5)
+    broken[3] = float("nan")
+    with pytest.raises(iq.RuleError):
+        iq.first_trim(broken, 0.0)
+    broken[3] = "high"
+    with pytest.raises(iq.RuleError):
+        iq.first_trim(broken, 0.0)
+
+
+def test_tracking_walks_to_the_zero_and_dithers_there():
+    assert iq.track(ramp(10.4), 0.0, start=5) == [10, 11]
+    assert iq.track(ramp(3.6), 0.0, start=12) == [3, 4]
+
+
+def test_tracking_stops_in_the_comparator_band():
+    assert iq.track(ramp(10.4), 3e-3, start=5) == [10]
+
+
+def test_tracking_needs_track_pairs_a_step():
+    assert iq.track(ramp(10.4), 0.0, start=5, pairs=iq.TRACK - 1) == [5]
+    assert iq.track(ramp(10.4), 0.0, start=5, pairs=iq.TRACK) == [5, 6]
+
+
+def test_tracking_fails_on_a_bad_start():
+    with pytest.raises(iq.RuleError):
+        iq.track(ramp(10.4), 0.0, start=16)
+
+
+# WORST SEED
+
+def result(duty_i, duty_q, untrimmed_i, untrimmed_q, quadrature):
+    by_code = {side: [{"duty_pct": 50.0}] * len(iq.CODES) for side in ("i", "q")}
+    by_code["i"] = [{"duty_pct": untrimmed_i}] * len(iq.CODES)
+    by_code["q"] = [{"duty_pct": untrimmed_q}] * len(iq.CODES)
+    return {"steps": {"by_code": by_code},
+            "final": {"i": {"duty_pct": duty_i}, "q": {"duty_pct": duty_q}, "quadrature_deg": quadrature}}
+
+
+def test_seed_figures_take_the_worse_of_i_and_q_in_both_orders():
+    first = iq.seed_figures(result(50.3, 49.2, 51.0, 48.5, -3.0))
+    second = iq.seed_figures(result(49.2, 50.3, 48.5, 51.0, 3.0))
+    for figures in (first, second):
+        assert figures["trimmed"] == pytest.approx(0.8)
+        assert figures["untrimmed"] == pytest.approx(1.5)
+        assert figures["quadrature"] == pytest.approx(3.0)
+
+
+# BAND
+
+def test_nearest_band_follows_the_scale(params):
+    unscaled = iq.nearest_band(params)
+    slower = iq.nearest_band(params, 0.8)
+    faster = iq.nearest_band(params, 1.2)
+    assert slower > unscaled > faster
+    v_mid = params.vc_hold_levels["v_mid"]
+    frequencies = [float(params.band_frequency(band, v_mid)) for band in range(edge.BAND_COUNT)]
+    assert abs(frequencies[unscaled] - iq.F_TARGET) == min(abs(f - iq.F_TARGET) for f in frequencies)
+
+
+# STATE FILES
+
+def test_carried_state_drops_the_sources(tmp_path):
+    out = iq.carried_state(str(CASES / "iq_state_good.ic"), str(tmp_path / "state.ic"))
+    lines = Path(out).read_text().splitlines()
+    nodes = [line.split("(")[1].split(")")[0] for line in lines]
+    assert "vdd" not in nodes and "ti3" not in nodes and "b2" not in nodes
+    assert "xvco.s1p" in nodes and "nbias" in nodes
+    assert all(line.startswith(".ic v(") for line in lines)
+
+
+def test_carried_state_keeps_only_the_latches(tmp_path):
+    out = iq.carried_state(str(CASES / "iq_state_good.ic"), str(tmp_path / "latches.ic"), iq.latch_node,
+                           card=".nodeset")
+    nodes = [line.split("(")[1].split(")")[0] for line in Path(out).read_text().splitlines()]
+    assert "xvco.s1p" in nodes and "clk_i" in nodes
+    assert "nbias" not in nodes and "xvco.xring.vbp" not in nodes and "xvco.xring.xrep.rep" not in nodes
+
+
+@pytest.mark.parametrize("name, message", [
+    ("iq_state_garbled.ic", "unreadable value"),
+    ("iq_state_short.ic", "node voltages"),
+    ("no_such_state.ic", "missing state file"),
+])
+def test_carried_state_fails_on_a_bad_file(tmp_path, name, message):
+    with pytest.raises(spice.SimulationError, match=message):
+        iq.carried_state(str(CASES / name), str(tmp_path / "state.ic"))
