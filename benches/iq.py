@@ -27,7 +27,7 @@ KICK_CHARGE = 0.7e-15           # C into stage 1, as the ring decks' step of vdd
 KICK_EDGE = 10e-12
 # Mismatch moves the ring by tens of percent at one band and vctrl, so every seed gets its own
 # band and vctrl of 4.0 GHz from short starts of the ring.
-PROBE = 1.0e-9                  # a whole cycle after the first two at 3 GHz
+PROBE = 1.4e-9                  # two whole cycles after the first two at 3 GHz, the start slower at ss
 PROBE_ON = 1.0e-9               # the ring carried on into another band settles within two cycles
 PROBE_ON_CYCLES = 4.4
 FREQUENCY_TOLERANCE = 0.01      # of F_TARGET; duty and quadrature move with it by a share of it
@@ -483,6 +483,14 @@ def probe(corner, folder, seed, point, band, vctrl, temp, name, before=None, sto
     return 1.0 / figures["period_s"], rising[-1] - stop, end, devices
 
 
+def bracketing_band(readings):
+    """Of two neighbouring bands whose readings at v_mid bracket 4.0 GHz, the nearer; else None."""
+    for band in sorted(readings):
+        if band + 1 in readings and readings[band] <= F_TARGET < readings[band + 1]:
+            return band if F_TARGET - readings[band] < readings[band + 1] - F_TARGET else band + 1
+    return None
+
+
 def start_up(corner, folder, seed, point, temp=None, tag=""):
     """Band and vctrl of 4.0 GHz for this seed, as the loop's search and lock would find them.
 
@@ -512,10 +520,9 @@ def start_up(corner, folder, seed, point, temp=None, tag=""):
     at_mid, band = {}, point["band"]
     while True:
         at_mid[band] = reading(band, v_mid)
-        below = [b for b in at_mid if at_mid[b] <= F_TARGET and b + 1 in at_mid and at_mid[b + 1] > F_TARGET]
-        if below:
-            low = below[0]
-            band = low if F_TARGET - at_mid[low] < at_mid[low + 1] - F_TARGET else low + 1
+        chosen = bracketing_band(at_mid)
+        if chosen is not None:
+            band = chosen
             break
         step = 1 if at_mid[band] < F_TARGET else -1
         guess = nearest_band(params, at_mid[band] / float(params.band_frequency(band, v_mid)))

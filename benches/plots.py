@@ -145,10 +145,15 @@ def iq_record(path):
         raise ValueError(f"{path} holds no seed")
     for seed in seeds:
         final = seed.get("final", {})
-        untrimmed = seed.get("duty_by_code_pct", {})
+        tables = seed.get("duty_by_code_pct", {})
         values = [final.get(key) for key in ("duty_i_pct", "duty_q_pct", "quadrature_deg")]
-        values += [untrimmed.get(side, [None] * 16)[8] for side in ("i", "q")]
-        if any(not isinstance(value, (int, float)) or not np.isfinite(value) for value in values):
+        for side in ("i", "q"):
+            table = tables.get(side)
+            if not isinstance(table, list) or len(table) != 16:
+                raise ValueError(f"{path}: seed {seed.get('seed')} has no duty at each of 16 codes on {side}")
+            values += table
+        if any(isinstance(value, bool) or not isinstance(value, (int, float)) or not np.isfinite(value)
+               for value in values):
             raise ValueError(f"{path}: seed {seed.get('seed')} lacks a figure")
     if record["worst_trimmed_seed"] not in [seed["seed"] for seed in seeds]:
         raise ValueError(f"{path}: the worst seed is not among the seeds")
@@ -183,8 +188,7 @@ def iq(path, folder):
     bottom.set_xlabel("mismatch seed")
     for axis in (middle, bottom):
         axis.set_xticks(seeds)
-    fig.suptitle(f"I and Q at 4.0 GHz, {record['corner']} (iq bench, schematic with mismatch)
-"
+    fig.suptitle(f"I and Q at 4.0 GHz, {record['corner']} (iq bench, schematic with mismatch)\n"
                  f"run folder {record['folder']}; grey bands are the specification's limits", fontsize=9)
     fig.tight_layout()
     fig.savefig(path, dpi=90)

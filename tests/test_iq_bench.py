@@ -3,7 +3,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from benches import iq, spice
+from benches import iq, plots, spice
 from model import edge
 
 CASES = Path(__file__).parent / "cases"
@@ -281,3 +281,25 @@ def test_carried_state_keeps_only_the_latches(tmp_path):
 def test_carried_state_fails_on_a_bad_file(tmp_path, name, message):
     with pytest.raises(spice.SimulationError, match=message):
         iq.carried_state(str(CASES / name), str(tmp_path / "state.ic"))
+
+
+# PLOT INPUT
+
+def test_plot_reads_a_good_record():
+    record = plots.iq_record(str(CASES / "iq_record_good.json"))
+    assert [seed["seed"] for seed in record["seeds"]] == [1, 5]
+    assert record["worst_trimmed_seed"] == 5
+
+
+@pytest.mark.parametrize("case", ["iq_record_no_quadrature", "iq_record_wrong_worst", "iq_record_short_table"])
+def test_plot_refuses_a_garbled_record(case):
+    with pytest.raises((KeyError, ValueError)):
+        plots.iq_record(str(CASES / f"{case}.json"))
+
+
+def test_bracketing_band_keeps_the_nearer_in_both_orders():
+    assert iq.bracketing_band({8: 3.90e9, 9: 4.20e9}) == 8
+    assert iq.bracketing_band({9: 4.05e9, 8: 3.80e9}) == 9
+    assert iq.bracketing_band({6: 3.5e9, 7: 3.7e9, 8: 4.1e9}) == 8
+    assert iq.bracketing_band({8: 4.2e9, 6: 3.7e9}) is None
+    assert iq.bracketing_band({8: 3.9e9}) is None

@@ -1,0 +1,26 @@
+# vco: mismatch moves the ring by tens of percent
+
+## Cause
+At tt, at the band and vctrl that give 4.0 GHz without mismatch (band 8, 0.3813 V), seeds 1 to 11
+of the iq bench's mismatch ran the ring from 3.04 GHz (seed 7) to 4.71 GHz (seed 3). Mismatch in
+one block at a time, with the rest nominal (1 ns runs of the iq deck, schematic):
+
+| mismatched | seed 7 (GHz) | seed 3 (GHz) |
+|---|---|---|
+| every block | 3.04 | 4.72 |
+| replica_bias | 3.31 | 4.47 |
+| bias_gen | 3.58 | 4.22 |
+| bias_gen's diode Nd alone | 3.43 | 3.83 |
+| tune_vi | 4.15 | 4.09 |
+| the four delay cells | 4.10 | 4.05 |
+
+The replica's half-cell and tail set the swing that every stage copies, and Nd (2 fins, 10.6 mV
+sigma) sets nbias, the gate of every tail leg, so their offsets reach the frequency almost whole.
+Each band leg is mismatched on its own, so the share also differs from band to band: seed 16 ran
+11% fast in band 8 and 3% fast in band 6.
+
+## Fix
+None in the circuits yet. The loop's band search absorbs the spread as long as the bands reach
+it, and the band rows are judged without mismatch. The iq bench therefore finds each seed's band
+and vctrl as the search and the lock would: it reads the bands at v_mid until two neighbours
+bracket 4.0 GHz, keeps the nearer, and moves vctrl until the ring runs within 1% of 4.0 GHz.
