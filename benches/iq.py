@@ -609,15 +609,19 @@ def choose(by_code, comparators):
 
 def trim_seed(corner, folder, seed, point, temp=None, tag="", final=True):
     """Comparator offsets, start-up at 4.0 GHz, the stepping run, the rule's codes and the final run."""
+    spent = cpu_seconds()
     comparators = {side: comparator_trim(corner, folder, seed, side, temp) for side in ("i", "q")}
+    comparator_cpu = cpu_seconds() - spent
     start = start_up(corner, folder, seed, point, temp, tag)
     steps = stepping_run(corner, folder, seed, start, temp, tag)
     codes, paths, reasons = choose(steps["by_code"], comparators)
     result = {"seed": seed, "comparators": comparators, "start": start, "steps": steps, "codes": codes,
-              "paths": paths, "reasons": reasons}
+              "paths": paths, "reasons": reasons, "comparator_cpu_s": comparator_cpu}
+    if final:
+        result["final"] = final_run(corner, folder, seed, start, codes, steps["state"], temp, tag)
+    result["spice_cpu_s"] = cpu_seconds() - spent
     if not final:
         return result
-    result["final"] = final_run(corner, folder, seed, start, codes, steps["state"], temp, tag)
     drift = {side: result["final"][side]["duty_pct"] - steps["by_code"][side][codes[side]]["duty_pct"]
              for side in ("i", "q")}
     result["drift_pct"] = max(drift.values(), key=abs)
@@ -678,6 +682,16 @@ def run(corner, folder):
     untrimmed = [figure["untrimmed"] for figure in figures]
     print(f"duty_error_untrimmed_pct = {max(untrimmed):.3f}")
     print(f"duty_error_untrimmed_mean_pct = {np.mean(untrimmed):.3f}")
+    for side in ("i", "q"):
+        at_neutral = [result["steps"]["by_code"][side][NEUTRAL]["duty_pct"] for result in results]
+        trimmed = [result["final"][side]["duty_pct"] for result in results]
+        print(f"duty_untrimmed_{side}_mean_pct = {np.mean(at_neutral):.3f}")
+        print(f"duty_untrimmed_{side}_sigma_pct = {np.std(at_neutral):.3f}")
+        print(f"duty_trimmed_{side}_mean_pct = {np.mean(trimmed):.3f}")
+        print(f"duty_trimmed_{side}_sigma_pct = {np.std(trimmed):.3f}")
+    quadratures = [result["final"]["quadrature_deg"] for result in results]
+    print(f"quadrature_mean_deg = {np.mean(quadratures):.3f}")
+    print(f"quadrature_sigma_deg = {np.std(quadratures):.3f}")
     print(f"duty_error_untrimmed_worst_seed = {SEEDS[worst['untrimmed']]}")
     print(f"duty_error_pct = {figures[worst['trimmed']]['trimmed']:.3f}")
     print(f"duty_error_worst_seed = {SEEDS[worst['trimmed']]}")
@@ -691,8 +705,10 @@ def run(corner, folder):
               "worst_trimmed_seed": SEEDS[worst["trimmed"]], "seeds": [summary(result) for result in results]}
     if corner["name"] == "tt":
         seed = SEEDS[worst["trimmed"]]
+        spent = cpu_seconds()
         case = temperature_case(corner, folder, seed, point)
         report_temperature(case)
+        print(f"track_spice_cpu_s = {cpu_seconds() - spent:.1f}")
         record["temperature_case"] = case
     with open(os.path.join(folder, "iq.json"), "w") as handle:
         json.dump(record, handle, indent=1)
@@ -739,6 +755,8 @@ def report_seed(result):
     print(f"{tag}_vctrl_v = {result['start']['vctrl']:.4f}")
     print(f"{tag}_probe_runs = {result['start']['runs']}")
     print(f"{tag}_drift_pct = {result['drift_pct']:.3f}")
+    print(f"{tag}_comparator_cpu_s = {result['comparator_cpu_s']:.1f}")
+    print(f"{tag}_spice_cpu_s = {result['spice_cpu_s']:.1f}")
 
 
 def report_temperature(case):
