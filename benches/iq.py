@@ -7,49 +7,53 @@ import sys
 
 import numpy as np
 
-from benches import blocks, measure, mismatch, spice
+from benches import blocks, comparator, measure, mismatch, spice
 from model import edge
 
 N = 16
 F_TARGET = N * blocks.F_REF
-T_TARGET = 1.0 / F_TARGET
 SEEDS = tuple(range(1, 17))
 BITS = 4
 CODES = tuple(range(1 << BITS))
 NEUTRAL = 8
+SIDES = ("i", "q")
+NEUTRAL_CODES = {side: NEUTRAL for side in SIDES}
 
 # RUN PLAN
 # The step is the ring decks' largest: 1.5 ps moves duty by 0.01% and quadrature by 0.05 deg,
 # 4 ps moves them five times as much.
 MAX_STEP = 3e-12
-BIT_EDGE = 20e-12
 KICK_CHARGE = 0.7e-15           # C into stage 1, as the ring decks' step of vdd through 1 fF
 KICK_EDGE = 10e-12
-# Mismatch moves the ring by tens of percent at one band and vctrl, so every seed gets its own
-# band and vctrl of 4.0 GHz from short starts of the ring.
-PROBE = 1.4e-9                  # two whole cycles after the first two at 3 GHz, the start slower at ss
-PROBE_ON = 1.0e-9               # the ring carried on into another band settles within two cycles
-PROBE_ON_CYCLES = 4.4
-FREQUENCY_TOLERANCE = 0.01      # of F_TARGET; duty and quadrature move with it by a share of it
-PROBE_TRIES = 8
-# The converters' AC-coupled inputs settle their bias with a time constant near 1.5 ns: duty is
-# 0.13% short of its final value 2 ns after the ring starts, and 0.03% short after 4 ns. The
-# codes far from 8 come first, so the ones the duty loop visits most are measured last.
-START = 4e-9
-SEQUENCE = (0, 15, 1, 14, 2, 13, 3, 12, 4, 11, 5, 10, 6, 9, 7, 8)
-# A code change falls ALIGN before a rising edge of clk_i: the next cycle of I, and of Q a quarter
-# cycle later, is measured, and the change after it comes before the edge that follows. The edges
-# may then move 45 ps either way before a measured cycle is missed.
-CYCLES_PER_CODE = 2
-ALIGN = 125e-12
-SWITCH_SETTLE = 60e-12          # from the end of a code change to the first measured edge
-FINAL_SETTLE = 150e-12
-FINAL_STOP = 3.6 * T_TARGET
-DRIFT_LIMIT_PCT = 0.1           # final run against the stepping run at the same code
 
-# DUTY LOOP
-TRACK = 4                       # agreeing pairs in one direction for a tracking step
-TRACK_PAIRS = 4 * TRACK * len(CODES)
+# START
+# Mismatch moves the ring by tens of percent at one band and vctrl, so every seed gets its own
+# band and vctrl of 4.0 GHz from short runs of the ring.
+PROBE = 1.4e-9                  # two whole cycles after the first two at 3 GHz, the start slower at ss
+PROBE_ON = 0.8e-9
+PROBE_ON_CYCLES = 2.4           # cycles read in a run carried on, after the ones left out
+PROBE_ON_SHARE = 0.85
+FREQUENCY_TOLERANCE = 0.01      # of F_TARGET; duty and quadrature move with it by a share of it
+PROBE_TRIES = 10
+BAND_MOVES = 4
+
+# CODE RUNS
+# The trim acts on the converters' self-bias through 500 kOhm. A code change settles to 0.03% of
+# duty within 6 cycles at tt, and 7 left 0.103% at ss. The wait is 7 cycles at tt and follows the
+# resistors' and capacitors' scales at the other corners (11 at ss, 5 at ff); every run checks that
+# the two cycles before the measured ones read as they do. Single cycles read 0.03% apart on the
+# 3 ps step, so four are averaged.
+SETTLE_CYCLES = 7
+MEASURE_CYCLES = 4
+SETTLED_LIMIT_PCT = 0.1         # the two cycles before the measured ones against the measured ones
+MIN_SETTLE_CYCLES = 3
+MAX_CODE_RUNS = 2 * len(CODES)
+
+# COMPARATOR RAMPS (low, high, step in V)
+# The offset left after the trim lies between 0 and one code step, about 1.2 mV.
+RESIDUE_RAMP = (-0.5e-3, 2.5e-3, 0.25e-3)
+WIDE_RAMP = (-12e-3, 12e-3, 1e-3)
+FINE_STEP = 0.2e-3
 
 # TEMPERATURE CASE
 COLD = -40.0
@@ -62,12 +66,14 @@ HOT = 125.0
 # which converges, sets these nodes as initial conditions, and the run's own operating point
 # solves the bias, tune_vi and the replica, which the larger rshunt would have moved.
 STATE_RSHUNT = "1e8"
-STATE_KEEP = ("xvco.", "xprescaler.", "clk_", "div_clk", "half")
+STATE_KEEP = ("xvco.", "xprescaler.", "clk_", "div_clk", "half", "xdeti.", "xdetq.", "hi_", "hib_")
 STATE_SKIP = ("xvco.xring.xtune.", "xvco.xring.xrep.", "xvco.xring.vfine", "xvco.xring.vbp")
 MIN_STATE_NODES = 50
 
 VECTORS = ("clk_i", "clk_ib", "clk_q", "clk_qb")
-SOURCE_NODES = ("vdd", "en", "vctls", "b3", "b2", "b1", "b0", "ti3", "ti2", "ti1", "ti0", "tq3", "tq2", "tq1", "tq0")
+AVERAGE_NODES = ("a1", "a", "b1", "b")      # duty_avg's RC nodes
+SOURCE_NODES = ("vdd", "en", "vctls", "b3", "b2", "b1", "b0", "ti3", "ti2", "ti1", "ti0", "tq3", "tq2", "tq1", "tq0",
+                "det_strobe", "det_chop", "det_zero", "oi3", "oi2", "oi1", "oi0", "oq3", "oq2", "oq1", "oq0")
 
 
 class RuleError(ValueError):
@@ -85,41 +91,48 @@ def bits(code):
 
 # DECK
 
-def trim_sources(schedule, vdd):
-    """Trim bits of I and Q, driven straight as the band bits are; schedule rows are
-    (time, code_i, code_q), each code held until the next row."""
+def trim_sources(codes, vdd):
+    """Trim bits of I and Q from the logic's flip-flops, static and driven straight as the band
+    bits are; codes maps "i" and "q" to a code."""
     lines = []
-    for side, column in (("i", 1), ("q", 2)):
-        for index in range(BITS):
-            bit = f"t{side}{BITS - 1 - index}"
-            levels = [vdd * bits(row[column])[index] for row in schedule]
-            if len(set(levels)) == 1:
-                lines.append(f"v{bit} {bit} 0 {levels[0]}")
-                continue
-            points = [f"0 {levels[0]}"]
-            for row, before, after in zip(schedule[1:], levels[:-1], levels[1:]):
-                points.append(f"{row[0]:.5e} {before} {row[0] + BIT_EDGE:.5e} {after}")
-            lines.append(f"v{bit} {bit} 0 pwl({' '.join(points)})")
+    for side in SIDES:
+        for index, bit in enumerate(bits(codes[side])):
+            name = f"t{side}{BITS - 1 - index}"
+            lines.append(f"v{name} {name} 0 {vdd * bit}")
     return lines
 
 
-def detector_lines():
-    """The duty detectors on clk_i, clk_ib and clk_q, clk_qb.
-
-    STAND-IN until duty_avg lands: its RC averages, 200 kOhm into 100 fF (20 ns), as the load
-    the detector puts on the outputs.
-    """
-    lines = []
-    for side in ("i", "q"):
-        for suffix in ("", "b"):
-            node = f"clk_{side}{suffix}"
-            lines += [f"rstand_{side}{suffix} {node} avg_{side}{suffix} {{200k*rscale}}",
-                      f"cstand_{side}{suffix} avg_{side}{suffix} 0 {{100f*cscale}}"]
+def detector_lines(vdd, offset_codes):
+    """Both duty detectors on their outputs, as load. The strobe is held low, so the comparators
+    stay in precharge; their decisions come from the comparator runs, at the same instance paths
+    and so with the same mismatch. Their offset trims sit at the codes those runs found."""
+    lines = ["vdet_strobe det_strobe 0 0", "vdet_chop det_chop 0 0", "vdet_zero det_zero 0 0"]
+    for side in SIDES:
+        trims = [f"o{side}{BITS - 1 - index}" for index in range(BITS)]
+        lines += [f"v{name} {name} 0 {vdd * bit}" for name, bit in zip(trims, bits(offset_codes[side]))]
+        lines += [
+            f"xdet{side} clk_{side} clk_{side}b det_strobe det_chop det_zero {' '.join(trims)} hi_{side} vdd 0 duty_det",
+            # the logic's input on the decision
+            f"nphi_{side} hib_{side} hi_{side} vdd vdd pmos_lvt l=20n nfin=1",
+            f"nnhi_{side} hib_{side} hi_{side} 0 0 nmos_lvt l=20n nfin=1",
+        ]
     return lines
 
 
-def deck(corner, band, vctrl, schedule, stop, name, temp=None, state=None, guess=None, kick=True,
-         operating_point=False, rshunt="1e9"):
+def average_nodes_present():
+    """duty_avg must still have the RC nodes that a start sets, or ngspice ignores the setting."""
+    path = os.path.join("circuits", "duty_avg.sp")
+    if not os.path.isfile(path):
+        raise spice.SimulationError(f"missing {path}")
+    with open(path) as handle:
+        words = set(re.findall(r"[\w.]+", handle.read().lower()))
+    missing = [node for node in AVERAGE_NODES if node not in words]
+    if missing:
+        raise spice.SimulationError(f"duty_avg has no nodes {', '.join(missing)}")
+
+
+def deck(corner, band, vctrl, codes, stop, name, temp=None, state=None, guess=None, kick=True,
+         operating_point=False, rshunt="1e9", offset_codes=None):
     """Ring from bias_gen, both converters with their buffers, the divider's and the dummy
     prescaler, the duty detectors and the output loads, vctrl forced behind 100 Ohm."""
     vdd = corner["vdd"]
@@ -128,6 +141,7 @@ def deck(corner, band, vctrl, schedule, stop, name, temp=None, state=None, guess
         spice.netlist_includes().rstrip(),
         spice.circuit_include("ring").rstrip(),
         spice.circuit_include("vco").rstrip(),
+        spice.circuit_include("duty_det").rstrip(),
     ]
     if temp is not None:
         lines.append(f".temp {temp:g}")
@@ -137,7 +151,7 @@ def deck(corner, band, vctrl, schedule, stop, name, temp=None, state=None, guess
               "rctl vctls vctrl 100",
               "cpad vctrl 0 5f"]
     lines += [f"v{bit} {bit} 0 {level}" for bit, level in blocks.band_levels(band, vdd).items()]
-    lines += ["", "* TRIM CODES", *trim_sources(schedule, vdd)]
+    lines += ["", "* TRIM CODES", *trim_sources(codes, vdd)]
     lines += [
         "",
         "* OSCILLATOR AND OUTPUTS",
@@ -153,7 +167,7 @@ def deck(corner, band, vctrl, schedule, stop, name, temp=None, state=None, guess
         "nncounter halfb half 0 0 nmos_lvt l=20n nfin=2",
         "",
         "* DUTY DETECTORS",
-        *detector_lines(),
+        *detector_lines(vdd, offset_codes or NEUTRAL_CODES),
         "",
         "* WIRE LOAD",
     ]
@@ -164,6 +178,12 @@ def deck(corner, band, vctrl, schedule, stop, name, temp=None, state=None, guess
         peak = KICK_CHARGE / KICK_EDGE
         lines += ["", "* START-UP",
                   f"ikick 0 xvco.s1p pwl(0 0 5p 0 {5e-12 + KICK_EDGE:.4e} {peak:.4e} {5e-12 + 2 * KICK_EDGE:.4e} 0)"]
+        # the comparators' held decisions start low, as in the comparator runs
+        lines += [f".ic v(xdet{side}.xcmp.s)=0 v(xdet{side}.xcmp.sb)={vdd}" for side in SIDES]
+        # The averages start at their settled level. From the operating point's rails they would
+        # draw 5 uA from the clock buffers for tens of ns, which moves the duty by 0.3%.
+        lines += [f".ic {' '.join(f'v(xdet{side}.xavg.{node})={vdd / 2:.4f}' for node in AVERAGE_NODES)}"
+                  for side in SIDES]
     if state:
         lines += ["", "* STATE", f'.include "{state}"']
     if guess:
@@ -276,46 +296,89 @@ def quadrature(time, clock_i, clock_q, level, start, stop):
     return float(np.mean(phases)) - 90.0
 
 
-def slot_figures(table, level, schedule, windows):
-    """Duty and detector difference of I and Q in the window of every code of the stepping run."""
-    rows = []
-    for (_, code_i, code_q), (opens, closes) in zip(schedule, windows):
-        row = {"code_i": code_i, "code_q": code_q}
-        for side in ("i", "q"):
-            row[side] = duty(table["time"], table[f"clk_{side}"], table[f"clk_{side}b"], level, opens, closes,
-                             name=f"clk_{side}")
-            if row[side]["cycles"] != 1:
-                raise ValueError(f"clk_{side}: {row[side]['cycles']} cycles in the window from {opens:.6g} s")
-        rows.append(row)
-    return rows
+def code_figures(table, level):
+    """Duty and detector difference of I and Q over the last MEASURE_CYCLES whole cycles of a code
+    run, how far the two cycles before them read from them, and the quadrature over I's cycles."""
+    figures = {}
+    margin = 1e-12
+    for side in SIDES:
+        clock, complement = table[f"clk_{side}"], table[f"clk_{side}b"]
+        rising, _ = _edges(table["time"], clock, level, f"clk_{side}")
+        if rising.size < MEASURE_CYCLES + 3:
+            raise ValueError(f"clk_{side}: {rising.size} rising edges, {MEASURE_CYCLES + 3} are needed")
+        opens = rising[-MEASURE_CYCLES - 1]
+        measured = duty(table["time"], clock, complement, level, opens - margin, rising[-1] + margin,
+                        f"clk_{side}")
+        before = duty(table["time"], clock, complement, level, rising[-MEASURE_CYCLES - 3] - margin,
+                      opens + margin, f"clk_{side}")
+        figures[side] = {**measured, "moved_pct": measured["duty_pct"] - before["duty_pct"]}
+        if side == "i":
+            window = (opens - margin, rising[-1] + margin)
+    figures["quadrature_deg"] = quadrature(table["time"], table["clk_i"], table["clk_q"], level, *window)
+    return figures
 
 
 # DUTY LOOP RULE
 
-def _table(values, name, kind=float):
+def _table(values, name):
     if values is None or len(values) != len(CODES):
         raise RuleError(f"{name} needs one value for each of the {len(CODES)} codes")
     try:
-        table = [kind(value) for value in values]
+        table = [float(value) for value in values]
     except (TypeError, ValueError):
         raise RuleError(f"{name} holds a value that is not a number") from None
-    if kind is float and not all(np.isfinite(table)):
+    if not all(np.isfinite(table)):
         raise RuleError(f"{name} holds a value that is not finite")
     return table
 
 
+def _difference(value):
+    try:
+        value = float(value)
+    except (TypeError, ValueError):
+        raise RuleError(f"detector difference {value!r} is not a number") from None
+    if not np.isfinite(value):
+        raise RuleError("detector difference is not finite")
+    return value
+
+
+class OffsetTrim:
+    """The comparator's offset trim: successive approximation from the MSB, with both inputs on one
+    average. The bit under trial is set; hi = 1 clears it again."""
+
+    def __init__(self):
+        self.code = 0
+        self.bit = BITS - 1
+        self.decisions = {}
+
+    @property
+    def done(self):
+        return self.bit < 0
+
+    @property
+    def trial(self):
+        return self.code | (1 << self.bit)
+
+    def feed(self, hi):
+        if self.done:
+            raise RuleError("the offset trim has ended")
+        if hi not in (0, 1):
+            raise RuleError(f"an offset decision {hi!r} is neither 0 nor 1")
+        self.decisions[self.trial] = int(hi)
+        if not hi:
+            self.code = self.trial
+        self.bit -= 1
+        return self.code
+
+
 def offset_code(decisions):
-    """Successive approximation from the MSB; decisions[code] is the comparator's hi at that
-    trial code with both inputs on one average. hi clears the bit under trial."""
+    """The offset trim's code on a table of the comparator's hi at every trial code."""
     if decisions is None or len(decisions) != len(CODES):
         raise RuleError(f"offset decisions need one value for each of the {len(CODES)} codes")
-    if not all(value in (0, 1) for value in decisions):
-        raise RuleError("an offset decision is neither 0 nor 1")
-    code = 0
-    for bit in reversed(range(BITS)):
-        trial = code | (1 << bit)
-        code = code if decisions[trial] else trial
-    return code
+    trim = OffsetTrim()
+    while not trim.done:
+        trim.feed(decisions[trim.trial])
+    return trim.code
 
 
 def pair(difference, residue):
@@ -333,59 +396,147 @@ def pair(difference, residue):
     return 0
 
 
-def first_trim(differences, residue, start=NEUTRAL):
-    """Code where the first trim ends, the codes it passed and why it ended."""
-    differences = _table(differences, "differences")
-    residue = float(residue)
-    code, direction, path = start, 0, [start]
-    while True:
-        reading = pair(differences[code], residue)
-        if reading == 0:
-            return code, path, "disagreeing pair"
+class FirstTrim:
+    """The first trim of one output from code 8, a code at a time. Each code's settled detector
+    difference gives the same chopped pair at every strobe, so one reading stands for them."""
+
+    def __init__(self, residue, start=NEUTRAL):
+        self.residue = float(residue)
+        self.code = start
+        self.path = [start]
+        self.direction = 0
+        self.reason = None
+
+    @property
+    def done(self):
+        return self.reason is not None
+
+    def feed(self, difference):
+        """The detector difference at the present code; returns the code to run next."""
+        if self.done:
+            raise RuleError("the first trim has ended")
+        reading = pair(_difference(difference), self.residue)
         step = -reading
-        if direction and step != direction:
-            return code, path, "reversal"
-        if not 0 <= code + step <= CODES[-1]:
-            return code, path, "held at an end"
-        code += step
-        direction = step
-        path.append(code)
-
-
-def track(differences, residue, start, pairs=TRACK_PAIRS):
-    """Codes that tracking settles on from start: one step after TRACK agreeing pairs in one
-    direction, a disagreeing pair clears the count. Returns the codes of the last 2 TRACK pairs."""
-    differences = _table(differences, "differences")
-    residue = float(residue)
-    if start not in CODES:
-        raise RuleError(f"start code {start!r} is not a code")
-    code, count, last, visited = start, 0, 0, []
-    for _ in range(pairs):
-        reading = pair(differences[code], residue)
         if reading == 0:
-            count, last = 0, 0
+            self.reason = "disagreeing pair"
+        elif self.direction and step != self.direction:
+            self.reason = "reversal"
+        elif not CODES[0] <= self.code + step <= CODES[-1]:
+            self.reason = "held at an end"
         else:
-            count = count + 1 if reading == last else 1
-            last = reading
-            if count == TRACK:
-                code = min(max(code - reading, CODES[0]), CODES[-1])
-                count = 0
-        visited.append(code)
-    return sorted(set(visited[-2 * TRACK:]))
+            self.code += step
+            self.direction = step
+            self.path.append(self.code)
+        return self.code
+
+
+class Tracking:
+    """Tracking of one output from a start code, a code at a time. A settled code gives TRACK
+    agreeing pairs one way or none, so it either steps or holds; a step back to a code already
+    visited means the code alternates between the two."""
+
+    def __init__(self, residue, start):
+        if start not in CODES:
+            raise RuleError(f"start code {start!r} is not a code")
+        self.residue = float(residue)
+        self.code = start
+        self.path = [start]
+        self.reason = None
+        self.codes = [start]
+
+    @property
+    def done(self):
+        return self.reason is not None
+
+    def feed(self, difference):
+        if self.done:
+            raise RuleError("tracking has settled")
+        reading = pair(_difference(difference), self.residue)
+        following = self.code - reading
+        if reading == 0:
+            self.reason = "disagreeing pair"
+        elif not CODES[0] <= following <= CODES[-1]:
+            self.reason = "held at an end"
+        elif following in self.path:
+            self.reason = "alternates"
+            self.codes = sorted([self.code, following])
+        else:
+            self.code = following
+            self.path.append(following)
+            self.codes = [following]
+        return self.code
+
+
+def first_trim(differences, residue, start=NEUTRAL):
+    """Code where the first trim ends on a table of settled detector differences, the codes it
+    passed and why it ended."""
+    differences = _table(differences, "differences")
+    trim = FirstTrim(residue, start)
+    while not trim.done:
+        trim.feed(differences[trim.code])
+    return trim.code, trim.path, trim.reason
+
+
+def track(differences, residue, start):
+    """Codes that tracking settles on from start, on a table of settled detector differences."""
+    differences = _table(differences, "differences")
+    tracking = Tracking(residue, start)
+    while not tracking.done:
+        tracking.feed(differences[tracking.code])
+    return tracking.codes
 
 
 # COMPARATOR
 
-def comparator_trim(corner, folder, seed, side, temp=None):
-    """Offset decisions at every trim code and the residual offset (V) at the chosen code.
+def at_temperature(text, temp):
+    """A comparator deck at another temperature than its corner's."""
+    marker = spice.circuit_include("duty_det").rstrip()
+    if marker not in text:
+        raise spice.SimulationError("the comparator deck does not include duty_det")
+    return text.replace(marker, f"{marker}\n.temp {temp:g}", 1)
 
-    STAND-IN until benches/comparator.py lands: a comparator without offset whose trim moves it
-    by 1 mV a code. It is printed as a stand-in.
-    """
-    step = 1e-3
-    decisions = [1 if (code - NEUTRAL) * step > 0 else 0 for code in CODES]
-    code = offset_code(decisions)
-    return {"decisions": decisions, "code": code, "residue_v": -(code - NEUTRAL) * step, "stand_in": True}
+
+def comparator_run(corner, seed, folder, side, codes, zero, period, difference, temp, name):
+    """Inputs and decisions at each strobe of one comparator deck at the iq deck's detector."""
+    vdd = corner["vdd"]
+    text = comparator.deck(vdd, f"xdet{side}", codes, zero=zero, level=vdd / 2, period=period, difference=difference)
+    if temp is not None:
+        text = at_temperature(text, temp)
+    table = comparator.simulate(text, seed, name, folder)
+    return comparator.sample(table["time"], table["strobe"], table["hi"], table["avg_p"] - table["avg_n"], vdd,
+                             len(codes), period)
+
+
+def comparator_offset(corner, seed, folder, side, code, temp, low, high, step):
+    count = int(round((high - low) / step)) + 1
+    inputs, decisions = comparator_run(corner, seed, folder, side, [code] * count, False, comparator.STROBE_PERIOD,
+                                       (low, high), temp, f"offset_{code}")
+    return comparator.trip(inputs, decisions)
+
+
+def comparator_trim(corner, folder, seed, side, temp=None, tag=""):
+    """The offset trim of one detector's comparator, and the input offset left at its code (V),
+    from the comparator's own runs of duty_det at the iq deck's instance path. Each trial code gets
+    a run of one strobe with both inputs on one average, as the logic holds a trial for its
+    decision. The offset is read on a ramp that covers one code step and, where it lies outside,
+    on a wider one."""
+    where = os.path.join(folder, f"seed{seed:02d}{tag}_comparator_{side}")
+    trim = OffsetTrim()
+    try:
+        while not trim.done:
+            _, hi = comparator_run(corner, seed, where, side, [trim.trial], True, comparator.TABLE_PERIOD, None,
+                                   temp, f"trial_{trim.trial}")
+            trim.feed(int(hi[0]))
+        code = trim.code
+        try:
+            residue = comparator_offset(corner, seed, where, side, code, temp, *RESIDUE_RAMP)
+        except ValueError:
+            coarse = comparator_offset(corner, seed, where, side, code, temp, *WIDE_RAMP)
+            residue = comparator_offset(corner, seed, where, side, code, temp, coarse - WIDE_RAMP[2],
+                                        coarse + WIDE_RAMP[2], FINE_STEP)
+    except ValueError as error:
+        raise spice.SimulationError(f"seed {seed}{tag} comparator {side}: {error}") from None
+    return {"decisions": trim.decisions, "code": code, "residue_v": residue}
 
 
 # RUNS
@@ -414,26 +565,28 @@ def ring_point(corner):
 
 def first_guess(corner, folder, point, temp):
     """Operating point of the deck without mismatch at the corner's band and vctrl, as .nodeset
-    lines. From it every seed's operating point takes tens of iterations, not over a thousand."""
+    lines. From it every seed's operating point takes tens of iterations, not over a thousand.
+    It is solved with the tenfold rshunt, with which it converges at ff as well; a guess needs no
+    more."""
     key = "guess" if temp is None else f"guess_{temp:g}"
     if key not in point:
         name = "nominal" if temp is None else f"nominal_t{temp:g}"
-        text = deck(corner, point["band"], point["vctrl"], [(0.0, SEQUENCE[0], SEQUENCE[0])], 0.0, name, temp,
-                    kick=False, operating_point=True)
+        text = deck(corner, point["band"], point["vctrl"], NEUTRAL_CODES, 0.0, name, temp, kick=False,
+                    operating_point=True, rshunt=STATE_RSHUNT)
         spice.run(text, name, folder)
         point[key] = carried_state(os.path.join(folder, f"{name}.ic"),
                                    os.path.join(folder, f"{name}_nodeset.inc"), card=".nodeset")
     return point[key]
 
 
-def segment(corner, folder, seed, band, vctrl, schedule, stop, name, temp=None, state=None, guess=None):
+def segment(corner, folder, seed, band, vctrl, codes, stop, name, temp=None, state=None, guess=None, offsets=None):
     """One mismatched run, carried on from state or started with the kick; returns its waves, the
     node voltages at its end and the count of mismatched devices.
 
     A start's operating point is tried with guess, then without it, then from the latches' state."""
     def run(state, guess, kick, operating_point=False, tag="", rshunt="1e9"):
-        text = deck(corner, band, vctrl, schedule, stop, name + tag, temp, state, guess, kick, operating_point,
-                    rshunt)
+        text = deck(corner, band, vctrl, codes, stop, name + tag, temp, state, guess, kick, operating_point,
+                    rshunt, offsets)
         expanded, devices = mismatch.expand(text, seed)
         spice.run(expanded, name + tag, folder)
         return len(devices)
@@ -462,25 +615,27 @@ def carried_on(end, name, nodes=lambda node: node not in SOURCE_NODES):
     return carried_state(end, os.path.join(os.path.dirname(end), f"{name}.ic"), nodes)
 
 
-def probe(corner, folder, seed, point, band, vctrl, temp, name, before=None, stop=PROBE):
-    """Frequency and phase of clk_i, from a fresh start of the ring or, with the end of an earlier
-    run as before, from its ring, latches and prescalers with the bias solved again.
-
-    A fresh start leaves out the kick's own crossing and a first cycle 2% fast; a run carried on
-    leaves out two cycles."""
-    state = carried_on(before, f"{name}_latches", latch_node) if before else None
-    table, end, devices = segment(corner, folder, seed, band, vctrl, [(0.0, SEQUENCE[0], SEQUENCE[0])], stop,
-                                  name, temp, state, first_guess(corner, folder, point, temp))
+def probe(corner, folder, seed, point, band, vctrl, codes, temp, name, before=None, stop=PROBE, offsets=None,
+          skipped=2):
+    """Frequency of clk_i after `skipped` rising edges, from a fresh start of the ring or, with the
+    end of an earlier run as before, from its ring, latches, prescalers and detectors with the bias
+    solved again."""
+    if before:
+        state = carried_on(before, f"{name}_latches", latch_node)
+        guess = carried_state(before, os.path.join(folder, f"{name}_bias.inc"),
+                              lambda node: not latch_node(node) and node not in SOURCE_NODES, ".nodeset")
+    else:
+        state, guess = None, first_guess(corner, folder, point, temp)
+    table, end, devices = segment(corner, folder, seed, band, vctrl, codes, stop, name, temp, state, guess, offsets)
     level = corner["vdd"] / 2
     try:
         rising = measure.crossings(table["time"], table["clk_i"], level)
-        skipped = 2
         if rising.size < skipped + 2:
             raise ValueError(f"clk_i: {rising.size} rising edges in the run")
         figures = duty(table["time"], table["clk_i"], table["clk_ib"], level, rising[skipped], stop, "clk_i")
     except ValueError as error:
         raise spice.SimulationError(f"{name}: {error}") from None
-    return 1.0 / figures["period_s"], rising[-1] - stop, end, devices
+    return 1.0 / figures["period_s"], end, devices
 
 
 def bracketing_band(readings):
@@ -491,144 +646,138 @@ def bracketing_band(readings):
     return None
 
 
-def start_up(corner, folder, seed, point, temp=None, tag=""):
-    """Band and vctrl of 4.0 GHz for this seed, as the loop's search and lock would find them.
+def start_up(corner, folder, seed, point, codes, offsets, temp=None, tag=""):
+    """Band and vctrl of 4.0 GHz for this seed.
 
-    With vctrl at v_mid the bands are read, from the corner's band towards 4.0 GHz, until two
-    neighbours bracket it, and the nearer is kept, as the search does. In that band vctrl moves on
-    the band table's curve scaled to the reading, then on the line through the last two readings,
-    until the ring runs within FREQUENCY_TOLERANCE of 4.0 GHz. The ring is carried on from run to
+    A reading of the ring at the corner's band with vctrl at v_mid scales the parameter set's band
+    table, and the band nearest 4.0 GHz at v_mid on the scaled table is the search's. In that band
+    vctrl moves on the band's curve scaled to the last reading, then on the line through the last
+    two readings, until the ring runs within FREQUENCY_TOLERANCE of 4.0 GHz; a band whose vctrl
+    would leave the control window gives way to its neighbour. The ring is carried on from run to
     run with its bias solved again, so the replica's lag stays out of the readings."""
     params = point["params"]
     v_mid = params.vc_hold_levels["v_mid"]
     name = f"seed{seed:02d}{tag}_probe"
-    last = {"runs": 0, "end": None, "elapsed": 0.0}
+    last = {"runs": 0, "end": None}
 
     def reading(band, vctrl):
         if last["runs"] == PROBE_TRIES:
             raise spice.SimulationError(f"seed {seed}{tag}: no band and vctrl within {FREQUENCY_TOLERANCE:.1%} "
                                         f"of 4.0 GHz in {PROBE_TRIES} runs")
-        # a run carried on reads whole cycles after two, even 10% slower than the last reading
-        stop = max(PROBE_ON, PROBE_ON_CYCLES / last["frequency"]) if last["end"] else PROBE
-        frequency, phase, end, devices = probe(corner, folder, seed, point, band, vctrl, temp,
-                                               f"{name}{last['runs']}", last["end"], stop)
-        last.update(band=band, vctrl=vctrl, frequency=frequency, phase=phase, end=end, devices=devices,
-                    runs=last["runs"] + 1, elapsed=last["elapsed"] + stop)
+        # A fresh start leaves out the kick's own crossing and a first cycle 2% fast. A run carried
+        # on into another band leaves out two cycles and may run 15% slower than the table's share
+        # predicts; one with vctrl moved leaves out one cycle and runs within 5% of it.
+        stop, skipped = PROBE, 2
+        if last["end"]:
+            same = band == last["band"]
+            skipped = 1 if same else 2
+            predicted = (last["frequency"] * float(params.band_frequency(band, vctrl))
+                         / float(params.band_frequency(last["band"], last["vctrl"])))
+            stop = max(PROBE_ON, (skipped + PROBE_ON_CYCLES) / ((0.95 if same else PROBE_ON_SHARE) * predicted))
+        frequency, end, devices = probe(corner, folder, seed, point, band, vctrl, codes, temp,
+                                        f"{name}{last['runs']}", last["end"], stop, offsets, skipped)
+        last.update(band=band, vctrl=vctrl, frequency=frequency, end=end, devices=devices, stop=stop,
+                    runs=last["runs"] + 1)
         return frequency
 
     # SEARCH AT V_MID
-    at_mid, band = {}, point["band"]
-    while True:
-        at_mid[band] = reading(band, v_mid)
-        chosen = bracketing_band(at_mid)
-        if chosen is not None:
-            band = chosen
-            break
-        step = 1 if at_mid[band] < F_TARGET else -1
-        guess = nearest_band(params, at_mid[band] / float(params.band_frequency(band, v_mid)))
-        following = guess if (guess - band) * step > 0 and guess not in at_mid else band + step
-        if not 0 <= following < edge.BAND_COUNT:
-            break
-        band = following
+    at_mid = reading(point["band"], v_mid)
+    band = nearest_band(params, at_mid / float(params.band_frequency(point["band"], v_mid)))
 
     # LOCK
-    points = [(v_mid, at_mid[band])]
-    while abs(points[-1][1] / F_TARGET - 1) >= FREQUENCY_TOLERANCE:
+    low, high = blocks.WINDOW_EDGE, corner["vdd"] - blocks.WINDOW_EDGE
+    points = [(v_mid, at_mid)] if band == point["band"] else []
+    scale = at_mid / float(params.band_frequency(point["band"], v_mid))
+    moves = 0
+    while not points or abs(points[-1][1] / F_TARGET - 1) >= FREQUENCY_TOLERANCE:
         if len(points) >= 2 and points[-1][1] != points[-2][1]:
             (v0, f0), (v1, f1) = points[-2:]
             vctrl = v1 + (F_TARGET - f1) * (v1 - v0) / (f1 - f0)
         else:
-            vctrl = params.locked_vctrl(band, N, scale=points[-1][1] / float(params.band_frequency(band, v_mid)))
-        if vctrl is None or not blocks.WINDOW_EDGE <= vctrl <= corner["vdd"] - blocks.WINDOW_EDGE:
-            readings = ", ".join(f"{f / 1e9:.3f} GHz at {v:.3f} V" for v, f in points)
-            raise spice.SimulationError(f"seed {seed}{tag}: band {band} needs vctrl beyond the control window "
-                                        f"for 4.0 GHz ({readings})")
-        points.append((vctrl, reading(band, vctrl)))
+            vctrl = params.locked_vctrl(band, N, scale=scale)
+            if vctrl is None:
+                vctrl = low if scale * float(params.band_frequency(band, low)) > F_TARGET else high
+        if not low <= vctrl <= high:
+            if not points:
+                # The band's own share differs from the last one's, so it is read at the window's
+                # end first.
+                vctrl = min(max(vctrl, low), high)
+            else:
+                following = band + (1 if vctrl > high else -1)
+                if moves == BAND_MOVES or not 0 <= following < edge.BAND_COUNT:
+                    readings = ", ".join(f"{f / 1e9:.3f} GHz at {v:.3f} V" for v, f in points)
+                    raise spice.SimulationError(f"seed {seed}{tag}: band {band} needs vctrl beyond the control "
+                                                f"window for 4.0 GHz ({readings})")
+                band, points, moves = following, [], moves + 1
+                continue
+        frequency = reading(band, vctrl)
+        points.append((vctrl, frequency))
+        scale = frequency / float(params.band_frequency(band, vctrl))
     if (last["band"], last["vctrl"]) != (band, points[-1][0]):
         reading(band, points[-1][0])
-    return {"band": band, "vctrl": last["vctrl"], "frequency": last["frequency"], "phase": last["phase"],
-            "elapsed": last["elapsed"], "state": carried_on(last["end"], f"{name}{last['runs'] - 1}_end"),
-            "runs": last["runs"], "devices": last["devices"], "at_mid_hz": at_mid}
+    return {"band": band, "vctrl": last["vctrl"], "frequency": last["frequency"], "runs": last["runs"],
+            "offsets": offsets,
+            "held_s": last["stop"], "state": carried_on(last["end"], f"{name}{last['runs'] - 1}_end"),
+            "devices": last["devices"]}
 
 
-def stepping_plan(phase, period, lead):
-    """Code changes two cycles apart, each ALIGN ahead of a rising edge of clk_i predicted from the
-    start-up's last edge (phase) and period, and the window that holds each code's measured cycle.
-    A window that misses its cycle, because an edge moved by more than ALIGN allows, fails."""
-    earliest = max(lead, FINAL_SETTLE) + CYCLES_PER_CODE * period - BIT_EDGE - SWITCH_SETTLE
-    first = math.ceil((earliest + ALIGN - phase) / period)
-    switches = [phase + (first + CYCLES_PER_CODE * k) * period - ALIGN for k in range(len(SEQUENCE) - 1)]
-    schedule = [(0.0, SEQUENCE[0], SEQUENCE[0])] + [(time, code, code) for time, code in zip(switches, SEQUENCE[1:])]
-    opens = [switches[0] - CYCLES_PER_CODE * period] + switches
-    windows = [(time + BIT_EDGE + SWITCH_SETTLE, time + CYCLES_PER_CODE * period) for time in opens]
-    return schedule, windows, windows[-1][1]
-
-
-def stepping_run(corner, folder, seed, start, temp=None, tag=""):
-    """Every code on I and Q in one transient carried on from the start-up; the first code is
-    held until START has passed since the ring started."""
-    lead = max(START - start["elapsed"], 0.0)
-    schedule, windows, stop = stepping_plan(start["phase"], 1.0 / start["frequency"], lead)
-    name = f"seed{seed:02d}{tag}_steps"
-    table, end, _ = segment(corner, folder, seed, start["band"], start["vctrl"], schedule, stop, name, temp,
-                            start["state"])
+def code_run(corner, folder, seed, start, codes, state, settle_cycles, name, temp=None):
+    """The ring carried on at codes for settle_cycles and MEASURE_CYCLES more, and its figures."""
+    stop = (settle_cycles + MEASURE_CYCLES + 1) / start["frequency"]
+    table, end, _ = segment(corner, folder, seed, start["band"], start["vctrl"], codes, stop, name, temp, state,
+                            offsets=start["offsets"])
     try:
-        rows = slot_figures(table, corner["vdd"] / 2, schedule, windows)
+        figures = code_figures(table, corner["vdd"] / 2)
     except ValueError as error:
         raise spice.SimulationError(f"{name}: {error}") from None
-    by_code = {side: [None] * len(CODES) for side in ("i", "q")}
-    for row in rows:
-        for side in ("i", "q"):
-            by_code[side][row[f"code_{side}"]] = row[side]
-    return {"by_code": by_code, "state": carried_on(end, f"{name}_end")}
+    moved = max((figures[side]["moved_pct"] for side in SIDES), key=abs)
+    if abs(moved) > SETTLED_LIMIT_PCT:
+        raise spice.SimulationError(f"{name}: duty still moves {moved:+.3f}% over the two cycles before the "
+                                    f"measured ones, {settle_cycles} cycles after the codes changed")
+    return {"codes": dict(codes), **figures, "state": carried_on(end, f"{name}_end")}
 
 
-def final_run(corner, folder, seed, start, codes, state, temp=None, tag=""):
-    """The stepping run carried on at the chosen codes: duty of I and Q and quadrature."""
-    name = f"seed{seed:02d}{tag}_final"
-    table, _, _ = segment(corner, folder, seed, start["band"], start["vctrl"], [(0.0, codes["i"], codes["q"])],
-                          FINAL_STOP, name, temp, state)
-    level = corner["vdd"] / 2
-    try:
-        result = {side: duty(table["time"], table[f"clk_{side}"], table[f"clk_{side}b"], level, FINAL_SETTLE,
-                             FINAL_STOP, name=f"clk_{side}") for side in ("i", "q")}
-        result["quadrature_deg"] = quadrature(table["time"], table["clk_i"], table["clk_q"], level, FINAL_SETTLE,
-                                              FINAL_STOP)
-    except ValueError as error:
-        raise spice.SimulationError(f"{name}: {error}") from None
-    return result
+def settle_cycles(corner):
+    return max(MIN_SETTLE_CYCLES, math.ceil(SETTLE_CYCLES * corner["rscale"] * corner["cscale"] - 1e-9))
 
 
-def choose(by_code, comparators):
-    chosen, paths, reasons = {}, {}, {}
-    for side in ("i", "q"):
-        differences = [figures["difference_v"] for figures in by_code[side]]
-        chosen[side], paths[side], reasons[side] = first_trim(differences, comparators[side]["residue_v"])
-    return chosen, paths, reasons
+def walk(corner, folder, seed, start, rules, temp=None, tag=""):
+    """Code runs, carried on one from the other, as the rules of I and Q ask for codes, until both
+    have ended. Every run measures both outputs after the codes have settled."""
+    codes = {side: rules[side].code for side in SIDES}
+    state = start["state"]
+    # the start ran at these codes already
+    settle = max(settle_cycles(corner) - int(start["held_s"] * start["frequency"]), MIN_SETTLE_CYCLES)
+    runs = []
+    for index in range(MAX_CODE_RUNS):
+        run = code_run(corner, folder, seed, start, codes, state, settle, f"seed{seed:02d}{tag}_codes{index}", temp)
+        runs.append(run)
+        state = run["state"]
+        for side in SIDES:
+            if not rules[side].done:
+                codes[side] = rules[side].feed(run[side]["difference_v"])
+        if all(rules[side].done for side in SIDES):
+            return runs
+        settle = settle_cycles(corner)
+    raise spice.SimulationError(f"seed {seed}{tag}: the duty loop has not ended after {MAX_CODE_RUNS} code runs")
 
 
-def trim_seed(corner, folder, seed, point, temp=None, tag="", final=True):
-    """Comparator offsets, start-up at 4.0 GHz, the stepping run, the rule's codes and the final run."""
+def trim_seed(corner, folder, seed, point, temp=None, tag=""):
+    """Comparator offsets, band and vctrl of 4.0 GHz, then the first trim of I and Q from code 8 in
+    code runs; the last run, at the codes where both ended, gives duty and quadrature."""
     spent = cpu_seconds()
-    comparators = {side: comparator_trim(corner, folder, seed, side, temp) for side in ("i", "q")}
+    comparators = {side: comparator_trim(corner, folder, seed, side, temp, tag) for side in SIDES}
     comparator_cpu = cpu_seconds() - spent
-    start = start_up(corner, folder, seed, point, temp, tag)
-    steps = stepping_run(corner, folder, seed, start, temp, tag)
-    codes, paths, reasons = choose(steps["by_code"], comparators)
-    result = {"seed": seed, "comparators": comparators, "start": start, "steps": steps, "codes": codes,
-              "paths": paths, "reasons": reasons, "comparator_cpu_s": comparator_cpu}
-    if final:
-        result["final"] = final_run(corner, folder, seed, start, codes, steps["state"], temp, tag)
-    result["spice_cpu_s"] = cpu_seconds() - spent
-    if not final:
-        return result
-    drift = {side: result["final"][side]["duty_pct"] - steps["by_code"][side][codes[side]]["duty_pct"]
-             for side in ("i", "q")}
-    result["drift_pct"] = max(drift.values(), key=abs)
-    if abs(result["drift_pct"]) > DRIFT_LIMIT_PCT:
-        raise spice.SimulationError(f"seed {seed}{tag}: the final run's duty moves {result['drift_pct']:+.3f}% "
-                                    "from the stepping run's at the same code")
-    return result
+    offsets = {side: comparators[side]["code"] for side in SIDES}
+    start = start_up(corner, folder, seed, point, NEUTRAL_CODES, offsets, temp, tag)
+    rules = {side: FirstTrim(comparators[side]["residue_v"]) for side in SIDES}
+    runs = walk(corner, folder, seed, start, rules, temp, tag)
+    return {"seed": seed, "comparators": comparators, "start": start, "runs": runs,
+            "codes": {side: rules[side].code for side in SIDES},
+            "paths": {side: rules[side].path for side in SIDES},
+            "reasons": {side: rules[side].reason for side in SIDES},
+            "untrimmed": runs[0], "final": runs[-1],
+            "comparator_cpu_s": comparator_cpu, "spice_cpu_s": cpu_seconds() - spent}
 
 
 def error_pct(value):
@@ -636,77 +785,99 @@ def error_pct(value):
 
 
 def seed_figures(result):
-    steps, final = result["steps"]["by_code"], result["final"]
+    untrimmed, final = result["untrimmed"], result["final"]
     return {
-        "untrimmed": max(error_pct(steps[side][NEUTRAL]["duty_pct"]) for side in ("i", "q")),
-        "trimmed": max(error_pct(final[side]["duty_pct"]) for side in ("i", "q")),
+        "untrimmed": max(error_pct(untrimmed[side]["duty_pct"]) for side in SIDES),
+        "trimmed": max(error_pct(final[side]["duty_pct"]) for side in SIDES),
         "quadrature": abs(final["quadrature_deg"]),
     }
+
+
+def measured_codes(runs, side):
+    """Duty and detector difference of one output at every code that a run measured, the last
+    reading of a code kept."""
+    return {run["codes"][side]: {key: run[side][key] for key in ("duty_pct", "difference_v")} for run in runs}
 
 
 # TEMPERATURE CASE
 
 def temperature_case(corner, folder, seed, point):
-    """The seed trimmed at COLD, then the code it tracks to at HOT from there."""
-    cold = trim_seed(corner, folder, seed, point, COLD, "_cold", final=False)
-    hot = trim_seed(corner, folder, seed, point, HOT, "_hot", final=False)
+    """The seed trimmed at COLD, then carried to HOT at the cold codes and tracked from there."""
+    cold = trim_seed(corner, folder, seed, point, COLD, "_cold")
+    comparators = {side: comparator_trim(corner, folder, seed, side, HOT, "_hot") for side in SIDES}
+    offsets = {side: comparators[side]["code"] for side in SIDES}
+    start = start_up(corner, folder, seed, point, cold["codes"], offsets, HOT, "_hot")
+    rules = {side: Tracking(comparators[side]["residue_v"], cold["codes"][side]) for side in SIDES}
+    runs = walk(corner, folder, seed, start, rules, HOT, "_hot")
     rows = {}
-    for side in ("i", "q"):
-        differences = [figures["difference_v"] for figures in hot["steps"]["by_code"][side]]
+    for side in SIDES:
+        hot = measured_codes(runs, side)
         cold_code = cold["codes"][side]
-        tracked = track(differences, hot["comparators"][side]["residue_v"], cold_code)
-        duties = [hot["steps"]["by_code"][side][code]["duty_pct"] for code in tracked]
         rows[side] = {"cold_code": cold_code,
-                      "cold_duty_pct": cold["steps"]["by_code"][side][cold_code]["duty_pct"],
-                      "hot_duty_cold_code_pct": hot["steps"]["by_code"][side][cold_code]["duty_pct"],
-                      "tracked_codes": tracked, "hot_duty_tracked_pct": max(duties, key=error_pct)}
+                      "cold_duty_pct": cold["final"][side]["duty_pct"],
+                      "hot_duty_cold_code_pct": runs[0][side]["duty_pct"],
+                      "tracked_codes": rules[side].codes,
+                      "reason": rules[side].reason,
+                      "hot_duty_tracked_pct": max((hot[code]["duty_pct"] for code in rules[side].codes),
+                                                  key=error_pct)}
     return {"seed": seed, "cold_band": cold["start"]["band"], "cold_vctrl": cold["start"]["vctrl"],
-            "hot_band": hot["start"]["band"], "hot_vctrl": hot["start"]["vctrl"], "rows": rows}
+            "hot_band": start["band"], "hot_vctrl": start["vctrl"], "rows": rows}
 
 
 # REPORT
 
 def run(corner, folder):
+    average_nodes_present()
     point = ring_point(corner)
     print(f"corner_band = {point['band']}")
     print(f"corner_vctrl_v = {point['vctrl']:.4f}")
     print("mismatch: delvtrand on every transistor of the IP's cells, 15 mV over the square root of its fins, "
           f"seeds {SEEDS[0]} to {SEEDS[-1]}")
-    results = []
+    results, failures = [], []
     for seed in SEEDS:
-        result = trim_seed(corner, folder, seed, point)
+        # a seed that fails is reported and the others still run, so that one run shows them all
+        try:
+            result = trim_seed(corner, folder, seed, point)
+        except (spice.SimulationError, RuleError) as failure:
+            print(f"seed{seed:02d} failed: {failure}")
+            failures.append(seed)
+            continue
         results.append(result)
         report_seed(result)
+    if failures:
+        with open(os.path.join(folder, "iq.json"), "w") as handle:
+            json.dump({"corner": corner["name"], "failed_seeds": failures,
+                       "seeds": [summary(result) for result in results]}, handle, indent=1)
+        raise spice.SimulationError(f"seeds {', '.join(str(seed) for seed in failures)} failed")
     figures = [seed_figures(result) for result in results]
     worst = {key: max(range(len(SEEDS)), key=lambda index: figures[index][key]) for key in figures[0]}
     untrimmed = [figure["untrimmed"] for figure in figures]
     print(f"duty_error_untrimmed_pct = {max(untrimmed):.3f}")
     print(f"duty_error_untrimmed_mean_pct = {np.mean(untrimmed):.3f}")
-    for side in ("i", "q"):
-        at_neutral = [result["steps"]["by_code"][side][NEUTRAL]["duty_pct"] for result in results]
-        trimmed = [result["final"][side]["duty_pct"] for result in results]
-        print(f"duty_untrimmed_{side}_mean_pct = {np.mean(at_neutral):.3f}")
-        print(f"duty_untrimmed_{side}_sigma_pct = {np.std(at_neutral):.3f}")
-        print(f"duty_trimmed_{side}_mean_pct = {np.mean(trimmed):.3f}")
-        print(f"duty_trimmed_{side}_sigma_pct = {np.std(trimmed):.3f}")
-    quadratures = [result["final"]["quadrature_deg"] for result in results]
-    print(f"quadrature_mean_deg = {np.mean(quadratures):.3f}")
-    print(f"quadrature_sigma_deg = {np.std(quadratures):.3f}")
     print(f"duty_error_untrimmed_worst_seed = {SEEDS[worst['untrimmed']]}")
     print(f"duty_error_pct = {figures[worst['trimmed']]['trimmed']:.3f}")
     print(f"duty_error_worst_seed = {SEEDS[worst['trimmed']]}")
     print(f"quad_error_deg = {figures[worst['quadrature']]['quadrature']:.3f}")
     print(f"quad_error_worst_seed = {SEEDS[worst['quadrature']]}")
-    for side in ("i", "q"):
+    for side in SIDES:
+        at_neutral = [result["untrimmed"][side]["duty_pct"] for result in results]
+        trimmed = [result["final"][side]["duty_pct"] for result in results]
         codes = [result["codes"][side] for result in results]
+        print(f"duty_untrimmed_{side}_mean_pct = {np.mean(at_neutral):.3f}")
+        print(f"duty_untrimmed_{side}_sigma_pct = {np.std(at_neutral):.3f}")
+        print(f"duty_trimmed_{side}_mean_pct = {np.mean(trimmed):.3f}")
+        print(f"duty_trimmed_{side}_sigma_pct = {np.std(trimmed):.3f}")
         print(f"code_{side}_min = {min(codes)}")
         print(f"code_{side}_max = {max(codes)}")
+    quadratures = [result["final"]["quadrature_deg"] for result in results]
+    print(f"quadrature_mean_deg = {np.mean(quadratures):.3f}")
+    print(f"quadrature_sigma_deg = {np.std(quadratures):.3f}")
+    print(f"seeds_spice_cpu_s = {sum(result['spice_cpu_s'] for result in results):.1f}")
     record = {"corner": corner["name"], "folder": os.path.relpath(os.path.abspath(folder)),
               "worst_trimmed_seed": SEEDS[worst["trimmed"]], "seeds": [summary(result) for result in results]}
     if corner["name"] == "tt":
-        seed = SEEDS[worst["trimmed"]]
         spent = cpu_seconds()
-        case = temperature_case(corner, folder, seed, point)
+        case = temperature_case(corner, folder, SEEDS[worst["trimmed"]], point)
         report_temperature(case)
         print(f"track_spice_cpu_s = {cpu_seconds() - spent:.1f}")
         record["temperature_case"] = case
@@ -717,44 +888,42 @@ def run(corner, folder):
 def summary(result):
     return {
         "seed": result["seed"],
+        "band": result["start"]["band"],
+        "vctrl_v": result["start"]["vctrl"],
         "codes": result["codes"],
         "paths": result["paths"],
         "reasons": result["reasons"],
-        "offset_codes": {side: result["comparators"][side]["code"] for side in ("i", "q")},
-        "residue_v": {side: result["comparators"][side]["residue_v"] for side in ("i", "q")},
-        "duty_by_code_pct": {side: [figures["duty_pct"] for figures in result["steps"]["by_code"][side]]
-                             for side in ("i", "q")},
-        "difference_by_code_v": {side: [figures["difference_v"] for figures in result["steps"]["by_code"][side]]
-                                 for side in ("i", "q")},
-        "drift_pct": result["drift_pct"],
-        "band": result["start"]["band"],
-        "vctrl_v": result["start"]["vctrl"],
-        "probe_runs": result["start"]["runs"],
+        "offset_codes": {side: result["comparators"][side]["code"] for side in SIDES},
+        "residue_v": {side: result["comparators"][side]["residue_v"] for side in SIDES},
+        "untrimmed_pct": {side: result["untrimmed"][side]["duty_pct"] for side in SIDES},
+        "measured": {side: {str(code): figures for code, figures in measured_codes(result["runs"], side).items()}
+                     for side in SIDES},
         "final": {"duty_i_pct": result["final"]["i"]["duty_pct"], "duty_q_pct": result["final"]["q"]["duty_pct"],
                   "quadrature_deg": result["final"]["quadrature_deg"],
                   "frequency_hz": 1.0 / result["final"]["i"]["period_s"]},
+        "final_run": len(result["runs"]) - 1,
     }
 
 
 def report_seed(result):
-    seed = result["seed"]
-    steps, final = result["steps"]["by_code"], result["final"]
-    tag = f"seed{seed:02d}"
-    for side in ("i", "q"):
+    tag = f"seed{result['seed']:02d}"
+    for side in SIDES:
         comparator = result["comparators"][side]
-        if comparator["stand_in"]:
-            print(f"{tag}_{side}: comparator offset from a stand-in without offset")
+        trials = " ".join(f"{trial}:{hi}" for trial, hi in comparator["decisions"].items())
+        print(f"{tag}_offset_trials_{side}: {trials}")
         print(f"{tag}_offset_code_{side} = {comparator['code']}")
         print(f"{tag}_residue_{side}_mv = {comparator['residue_v'] * 1e3:.3f}")
-        print(f"{tag}_untrimmed_duty_{side}_pct = {steps[side][NEUTRAL]['duty_pct']:.3f}")
+        print(f"{tag}_untrimmed_duty_{side}_pct = {result['untrimmed'][side]['duty_pct']:.3f}")
         print(f"{tag}_code_{side} = {result['codes'][side]}")
-        print(f"{tag}_trimmed_duty_{side}_pct = {final[side]['duty_pct']:.3f}")
-    print(f"{tag}_quadrature_deg = {final['quadrature_deg']:.3f}")
-    print(f"{tag}_frequency_ghz = {1e-9 / final['i']['period_s']:.4f}")
+        print(f"{tag}_path_{side}: {' '.join(str(code) for code in result['paths'][side])}, "
+              f"{result['reasons'][side]}")
+        print(f"{tag}_trimmed_duty_{side}_pct = {result['final'][side]['duty_pct']:.3f}")
+    print(f"{tag}_quadrature_deg = {result['final']['quadrature_deg']:.3f}")
+    print(f"{tag}_frequency_ghz = {1e-9 / result['final']['i']['period_s']:.4f}")
     print(f"{tag}_band = {result['start']['band']}")
     print(f"{tag}_vctrl_v = {result['start']['vctrl']:.4f}")
     print(f"{tag}_probe_runs = {result['start']['runs']}")
-    print(f"{tag}_drift_pct = {result['drift_pct']:.3f}")
+    print(f"{tag}_code_runs = {len(result['runs'])}")
     print(f"{tag}_comparator_cpu_s = {result['comparator_cpu_s']:.1f}")
     print(f"{tag}_spice_cpu_s = {result['spice_cpu_s']:.1f}")
 
@@ -768,7 +937,7 @@ def report_temperature(case):
         print(f"{tag}_cold_code_{side} = {row['cold_code']}")
         print(f"{tag}_cold_duty_{side}_pct = {row['cold_duty_pct']:.3f}")
         print(f"{tag}_hot_duty_cold_code_{side}_pct = {row['hot_duty_cold_code_pct']:.3f}")
-        print(f"{tag}_tracked_codes_{side}: {' '.join(str(code) for code in row['tracked_codes'])}")
+        print(f"{tag}_tracked_codes_{side}: {' '.join(str(code) for code in row['tracked_codes'])}, {row['reason']}")
         print(f"{tag}_hot_duty_tracked_{side}_pct = {row['hot_duty_tracked_pct']:.3f}")
 
 

@@ -145,16 +145,14 @@ def iq_record(path):
         raise ValueError(f"{path} holds no seed")
     for seed in seeds:
         final = seed.get("final", {})
-        tables = seed.get("duty_by_code_pct", {})
+        untrimmed = seed.get("untrimmed_pct", {})
         values = [final.get(key) for key in ("duty_i_pct", "duty_q_pct", "quadrature_deg")]
-        for side in ("i", "q"):
-            table = tables.get(side)
-            if not isinstance(table, list) or len(table) != 16:
-                raise ValueError(f"{path}: seed {seed.get('seed')} has no duty at each of 16 codes on {side}")
-            values += table
+        values += [untrimmed.get(side) for side in ("i", "q")]
         if any(isinstance(value, bool) or not isinstance(value, (int, float)) or not np.isfinite(value)
                for value in values):
             raise ValueError(f"{path}: seed {seed.get('seed')} lacks a figure")
+        if not isinstance(seed.get("final_run"), int) or seed["final_run"] < 0:
+            raise ValueError(f"{path}: seed {seed.get('seed')} names no final run")
     if record["worst_trimmed_seed"] not in [seed["seed"] for seed in seeds]:
         raise ValueError(f"{path}: the worst seed is not among the seeds")
     return record
@@ -163,18 +161,19 @@ def iq_record(path):
 def iq(path, folder):
     record = iq_record(os.path.join(folder, IQ_FILE))
     worst = record["worst_trimmed_seed"]
-    waves = spice.read_table(os.path.join(folder, f"seed{worst:02d}_final.txt"), IQ_VECTORS)
+    final_run = next(seed["final_run"] for seed in record["seeds"] if seed["seed"] == worst)
+    waves = spice.read_table(os.path.join(folder, f"seed{worst:02d}_codes{final_run}.txt"), IQ_VECTORS)
     seeds = [seed["seed"] for seed in record["seeds"]]
     fig, (top, middle, bottom) = plt.subplots(3, 1, figsize=(8, 8))
     for name, color, style in (("clk_i", "tab:blue", "-"), ("clk_ib", "tab:blue", ":"),
                                ("clk_q", "tab:red", "-"), ("clk_qb", "tab:red", ":")):
         top.plot(waves["time"] * 1e12, waves[name], color=color, linestyle=style, linewidth=1, label=name)
-    top.set_xlabel("time in the final run (ps)")
+    top.set_xlabel("time in the last code run (ps)")
     top.set_ylabel("V")
     top.legend(fontsize=8, ncol=4, loc="upper right")
     top.set_title(f"seed {worst}, the worst after trim, at its chosen codes", fontsize=9)
     for side, color in (("i", "tab:blue"), ("q", "tab:red")):
-        middle.plot(seeds, [seed["duty_by_code_pct"][side][8] for seed in record["seeds"]], "o", color=color,
+        middle.plot(seeds, [seed["untrimmed_pct"][side] for seed in record["seeds"]], "o", color=color,
                     markerfacecolor="none", label=f"{side.upper()} at code 8")
         middle.plot(seeds, [seed["final"][f"duty_{side}_pct"] for seed in record["seeds"]], "s", color=color,
                     label=f"{side.upper()} trimmed")

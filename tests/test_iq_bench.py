@@ -99,33 +99,54 @@ def test_quadrature_fails_when_q_stops():
         iq.quadrature(time, clock_i, clock_q, VDD / 2, 0.0, time[-1])
 
 
-# STEPPING PLAN
+# DECK
 
-def test_stepping_plan_puts_one_cycle_of_i_and_q_in_every_window():
-    phase, period = -37e-12, 251e-12
-    schedule, windows, stop = iq.stepping_plan(phase, period, lead=1.2e-9)
-    assert [row[1] for row in schedule] == list(iq.SEQUENCE)
-    assert schedule[0][0] == 0.0
-    switches = np.array([row[0] for row in schedule[1:]])
-    assert switches[0] >= 1.2e-9
-    assert np.allclose(np.diff(switches), iq.CYCLES_PER_CODE * period)
-    rising_i = phase + np.arange(0, 80) * period
-    assert np.allclose((switches + iq.ALIGN - phase) / period % 1.0, 0.0, atol=1e-6)
-    for opens, closes in windows:
-        for rising in (rising_i, rising_i + period / 4):
-            inside = rising[(rising >= opens) & (rising <= closes)]
-            assert inside.size == 2
-    assert stop == windows[-1][1]
-
-
-def test_trim_sources_follow_the_schedule():
-    schedule = [(0.0, 5, 8), (1e-9, 10, 8)]
-    lines = {line.split()[0]: line for line in iq.trim_sources(schedule, VDD)}
-    assert lines["vti3"] == "vti3 ti3 0 pwl(0 0.0 1.00000e-09 0.0 1.02000e-09 0.7)"
-    assert lines["vti2"].startswith("vti2 ti2 0 pwl(0 0.7 1.00000e-09 0.7 1.02000e-09 0.0")
-    assert lines["vti0"].endswith("1.02000e-09 0.0)")
+def test_trim_sources_give_each_bit_its_level():
+    lines = {line.split()[0]: line for line in iq.trim_sources({"i": 5, "q": 8}, VDD)}
+    assert lines["vti3"] == "vti3 ti3 0 0.0"
+    assert lines["vti2"] == "vti2 ti2 0 0.7"
+    assert lines["vti1"] == "vti1 ti1 0 0.0"
+    assert lines["vti0"] == "vti0 ti0 0 0.7"
     assert lines["vtq3"] == "vtq3 tq3 0 0.7"
     assert lines["vtq0"] == "vtq0 tq0 0 0.0"
+
+
+# CODE RUN FIGURES
+
+def code_table(duty_i, duty_q, lag_deg=90.0, cycles=16):
+    time, clock_i = clock(duty_i, delay=40e-12, cycles=cycles)
+    _, clock_ib = clock(1 - duty_i, delay=40e-12 + duty_i * PERIOD, cycles=cycles)
+    delay_q = 40e-12 + lag_deg / 360 * PERIOD
+    _, clock_q = clock(duty_q, delay=delay_q, cycles=cycles)
+    _, clock_qb = clock(1 - duty_q, delay=delay_q + duty_q * PERIOD, cycles=cycles)
+    return {"time": time, "clk_i": clock_i, "clk_ib": clock_ib, "clk_q": clock_q, "clk_qb": clock_qb}
+
+
+def test_code_figures_of_known_clocks():
+    figures = iq.code_figures(code_table(0.48, 0.515, lag_deg=93.0), VDD / 2)
+    assert figures["i"]["duty_pct"] == pytest.approx(48.0, abs=0.02)
+    assert figures["q"]["duty_pct"] == pytest.approx(51.5, abs=0.02)
+    assert figures["i"]["difference_v"] == pytest.approx(VDD * (0.48 - 0.52), abs=0.3e-3)
+    assert figures["q"]["difference_v"] == pytest.approx(VDD * (0.515 - 0.485), abs=0.3e-3)
+    assert figures["i"]["cycles"] == iq.MEASURE_CYCLES
+    assert figures["quadrature_deg"] == pytest.approx(3.0, abs=0.02)
+    assert abs(figures["i"]["moved_pct"]) < 0.01
+
+
+def test_code_figures_show_a_duty_still_moving():
+    table = code_table(0.5, 0.5)
+    late = table["time"] > table["time"][-1] - (iq.MEASURE_CYCLES + 0.7) * PERIOD
+    _, later = clock(0.52, delay=40e-12, cycles=16)
+    table["clk_i"] = np.where(late, later, table["clk_i"])
+    figures = iq.code_figures(table, VDD / 2)
+    assert figures["i"]["moved_pct"] == pytest.approx(2.0, abs=0.05)
+    assert abs(figures["q"]["moved_pct"]) < 0.01
+
+
+def test_code_figures_fail_on_a_short_run():
+    table = code_table(0.5, 0.5, cycles=iq.MEASURE_CYCLES + 1)
+    with pytest.raises(ValueError, match="rising edges"):
+        iq.code_figures(table, VDD / 2)
 
 
 # DUTY LOOP RULE
@@ -138,6 +159,25 @@ def comparator_table(flip):
 @pytest.mark.parametrize("flip, code", [(11, 10), (3, 2), (8, 7), (9, 8), (0, 0), (16, 15)])
 def test_offset_search_ends_below_the_flip(flip, code):
     assert iq.offset_code(comparator_table(flip)) == code
+
+
+def test_offset_trim_asks_for_the_trial_codes_in_turn():
+    trim = iq.OffsetTrim()
+    asked = []
+    for hi in (0, 1, 0, 1):
+        asked.append(trim.trial)
+        trim.feed(hi)
+    assert asked == [8, 12, 10, 11]
+    assert trim.done and trim.code == 10
+    assert trim.decisions == {8: 0, 12: 1, 10: 0, 11: 1}
+    with pytest.raises(iq.RuleError):
+        trim.feed(0)
+
+
+def test_settle_cycles_follow_the_corner_scales():
+    assert iq.settle_cycles({"rscale": 1.0, "cscale": 1.0}) == iq.SETTLE_CYCLES
+    assert iq.settle_cycles({"rscale": 1.2, "cscale": 1.2}) == 11
+    assert iq.settle_cycles({"rscale": 0.8, "cscale": 0.8}) == 5
 
 
 def test_offset_search_fails_on_a_short_or_garbled_table():
@@ -204,18 +244,26 @@ def test_first_trim_fails_on_garbled_differences():
         iq.first_trim(broken, 0.0)
 
 
-def test_tracking_walks_to_the_zero_and_dithers_there():
+def test_tracking_walks_to_the_zero_and_alternates_there():
     assert iq.track(ramp(10.4), 0.0, start=5) == [10, 11]
     assert iq.track(ramp(3.6), 0.0, start=12) == [3, 4]
 
 
 def test_tracking_stops_in_the_comparator_band():
     assert iq.track(ramp(10.4), 3e-3, start=5) == [10]
+    assert iq.track(ramp(10.4), 3e-3, start=10) == [10]
 
 
-def test_tracking_needs_track_pairs_a_step():
-    assert iq.track(ramp(10.4), 0.0, start=5, pairs=iq.TRACK - 1) == [5]
-    assert iq.track(ramp(10.4), 0.0, start=5, pairs=iq.TRACK) == [5, 6]
+def test_tracking_holds_at_an_end():
+    assert iq.track(ramp(20.0), 0.0, start=12) == [15]
+
+
+def test_tracking_records_its_path():
+    tracking = iq.Tracking(0.0, 6)
+    while not tracking.done:
+        tracking.feed(ramp(8.5)[tracking.code])
+    assert tracking.path == [6, 7, 8, 9]
+    assert tracking.reason == "alternates"
 
 
 def test_tracking_fails_on_a_bad_start():
@@ -223,13 +271,21 @@ def test_tracking_fails_on_a_bad_start():
         iq.track(ramp(10.4), 0.0, start=16)
 
 
+def test_rules_refuse_a_reading_after_their_end():
+    trim = iq.FirstTrim(0.0)
+    for difference in (-1e-3, -1e-3, 1e-3):
+        trim.feed(difference)
+    assert trim.done and trim.code == 10
+    with pytest.raises(iq.RuleError):
+        trim.feed(1e-3)
+    with pytest.raises(iq.RuleError):
+        iq.FirstTrim(0.0).feed(float("nan"))
+
+
 # WORST SEED
 
 def result(duty_i, duty_q, untrimmed_i, untrimmed_q, quadrature):
-    by_code = {side: [{"duty_pct": 50.0}] * len(iq.CODES) for side in ("i", "q")}
-    by_code["i"] = [{"duty_pct": untrimmed_i}] * len(iq.CODES)
-    by_code["q"] = [{"duty_pct": untrimmed_q}] * len(iq.CODES)
-    return {"steps": {"by_code": by_code},
+    return {"untrimmed": {"i": {"duty_pct": untrimmed_i}, "q": {"duty_pct": untrimmed_q}},
             "final": {"i": {"duty_pct": duty_i}, "q": {"duty_pct": duty_q}, "quadrature_deg": quadrature}}
 
 
@@ -240,6 +296,16 @@ def test_seed_figures_take_the_worse_of_i_and_q_in_both_orders():
         assert figures["trimmed"] == pytest.approx(0.8)
         assert figures["untrimmed"] == pytest.approx(1.5)
         assert figures["quadrature"] == pytest.approx(3.0)
+
+
+def test_measured_codes_keep_the_last_reading():
+    runs = [{"codes": {"i": 8, "q": 8}, "i": {"duty_pct": 49.0, "difference_v": -0.01},
+             "q": {"duty_pct": 50.0, "difference_v": 0.0}},
+            {"codes": {"i": 9, "q": 8}, "i": {"duty_pct": 49.6, "difference_v": -0.004},
+             "q": {"duty_pct": 50.1, "difference_v": 0.001}}]
+    assert iq.measured_codes(runs, "i") == {8: {"duty_pct": 49.0, "difference_v": -0.01},
+                                            9: {"duty_pct": 49.6, "difference_v": -0.004}}
+    assert iq.measured_codes(runs, "q") == {8: {"duty_pct": 50.1, "difference_v": 0.001}}
 
 
 # BAND
