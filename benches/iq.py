@@ -1,5 +1,4 @@
 import json
-import math
 import os
 import re
 import resource
@@ -39,11 +38,11 @@ BAND_MOVES = 4
 
 # CODE RUNS
 # The trim acts on the converters' self-bias through 500 kOhm. A code change settles to 0.03% of
-# duty within 6 cycles at tt, and 7 left 0.103% at ss. The wait is 7 cycles at tt and follows the
-# resistors' and capacitors' scales at the other corners (11 at ss, 5 at ff); every run checks that
-# the two cycles before the measured ones read as they do. Single cycles read 0.03% apart on the
-# 3 ps step, so four are averaged.
-SETTLE_CYCLES = 7
+# duty within 6 cycles at tt, but 7 cycles left 0.103% at ss and 5 left 0.153% at ff, so every
+# corner waits 10, as the trim bench does. Every run checks that the two cycles before the
+# measured ones read as they do. Single cycles read 0.03% apart on the 3 ps step, so four are
+# averaged.
+SETTLE_CYCLES = 10
 MEASURE_CYCLES = 4
 SETTLED_LIMIT_PCT = 0.1         # the two cycles before the measured ones against the measured ones
 MIN_SETTLE_CYCLES = 3
@@ -320,18 +319,6 @@ def code_figures(table, level):
 
 # DUTY LOOP RULE
 
-def _table(values, name):
-    if values is None or len(values) != len(CODES):
-        raise RuleError(f"{name} needs one value for each of the {len(CODES)} codes")
-    try:
-        table = [float(value) for value in values]
-    except (TypeError, ValueError):
-        raise RuleError(f"{name} holds a value that is not a number") from None
-    if not all(np.isfinite(table)):
-        raise RuleError(f"{name} holds a value that is not finite")
-    return table
-
-
 def _difference(value):
     try:
         value = float(value)
@@ -465,25 +452,6 @@ class Tracking:
             self.path.append(following)
             self.codes = [following]
         return self.code
-
-
-def first_trim(differences, residue, start=NEUTRAL):
-    """Code where the first trim ends on a table of settled detector differences, the codes it
-    passed and why it ended."""
-    differences = _table(differences, "differences")
-    trim = FirstTrim(residue, start)
-    while not trim.done:
-        trim.feed(differences[trim.code])
-    return trim.code, trim.path, trim.reason
-
-
-def track(differences, residue, start):
-    """Codes that tracking settles on from start, on a table of settled detector differences."""
-    differences = _table(differences, "differences")
-    tracking = Tracking(residue, start)
-    while not tracking.done:
-        tracking.feed(differences[tracking.code])
-    return tracking.codes
 
 
 # COMPARATOR
@@ -638,14 +606,6 @@ def probe(corner, folder, seed, point, band, vctrl, codes, temp, name, before=No
     return 1.0 / figures["period_s"], end, devices
 
 
-def bracketing_band(readings):
-    """Of two neighbouring bands whose readings at v_mid bracket 4.0 GHz, the nearer; else None."""
-    for band in sorted(readings):
-        if band + 1 in readings and readings[band] <= F_TARGET < readings[band + 1]:
-            return band if F_TARGET - readings[band] < readings[band + 1] - F_TARGET else band + 1
-    return None
-
-
 def start_up(corner, folder, seed, point, codes, offsets, temp=None, tag=""):
     """Band and vctrl of 4.0 GHz for this seed.
 
@@ -737,17 +697,13 @@ def code_run(corner, folder, seed, start, codes, state, settle_cycles, name, tem
     return {"codes": dict(codes), **figures, "state": carried_on(end, f"{name}_end")}
 
 
-def settle_cycles(corner):
-    return max(MIN_SETTLE_CYCLES, math.ceil(SETTLE_CYCLES * corner["rscale"] * corner["cscale"] - 1e-9))
-
-
 def walk(corner, folder, seed, start, rules, temp=None, tag=""):
     """Code runs, carried on one from the other, as the rules of I and Q ask for codes, until both
     have ended. Every run measures both outputs after the codes have settled."""
     codes = {side: rules[side].code for side in SIDES}
     state = start["state"]
     # the start ran at these codes already
-    settle = max(settle_cycles(corner) - int(start["held_s"] * start["frequency"]), MIN_SETTLE_CYCLES)
+    settle = max(SETTLE_CYCLES - int(start["held_s"] * start["frequency"]), MIN_SETTLE_CYCLES)
     runs = []
     for index in range(MAX_CODE_RUNS):
         run = code_run(corner, folder, seed, start, codes, state, settle, f"seed{seed:02d}{tag}_codes{index}", temp)
@@ -758,7 +714,7 @@ def walk(corner, folder, seed, start, rules, temp=None, tag=""):
                 codes[side] = rules[side].feed(run[side]["difference_v"])
         if all(rules[side].done for side in SIDES):
             return runs
-        settle = settle_cycles(corner)
+        settle = SETTLE_CYCLES
     raise spice.SimulationError(f"seed {seed}{tag}: the duty loop has not ended after {MAX_CODE_RUNS} code runs")
 
 
@@ -791,6 +747,11 @@ def seed_figures(result):
         "trimmed": max(error_pct(final[side]["duty_pct"]) for side in SIDES),
         "quadrature": abs(final["quadrature_deg"]),
     }
+
+
+def worst_seeds(figures):
+    """Index of the worst seed for each figure."""
+    return {key: max(range(len(figures)), key=lambda index: figures[index][key]) for key in figures[0]}
 
 
 def measured_codes(runs, side):
@@ -850,7 +811,7 @@ def run(corner, folder):
                        "seeds": [summary(result) for result in results]}, handle, indent=1)
         raise spice.SimulationError(f"seeds {', '.join(str(seed) for seed in failures)} failed")
     figures = [seed_figures(result) for result in results]
-    worst = {key: max(range(len(SEEDS)), key=lambda index: figures[index][key]) for key in figures[0]}
+    worst = worst_seeds(figures)
     untrimmed = [figure["untrimmed"] for figure in figures]
     print(f"duty_error_untrimmed_pct = {max(untrimmed):.3f}")
     print(f"duty_error_untrimmed_mean_pct = {np.mean(untrimmed):.3f}")

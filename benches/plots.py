@@ -131,6 +131,7 @@ def phase_noise(path, folder):
 
 IQ_FILE = "iq.json"
 IQ_VECTORS = ["clk_i", "clk_ib", "clk_q", "clk_qb"]
+IQ_SHOWN = 1.1e-9           # the last code run's four measured cycles
 
 
 def iq_record(path):
@@ -165,10 +166,12 @@ def iq(path, folder):
     waves = spice.read_table(os.path.join(folder, f"seed{worst:02d}_codes{final_run}.txt"), IQ_VECTORS)
     seeds = [seed["seed"] for seed in record["seeds"]]
     fig, (top, middle, bottom) = plt.subplots(3, 1, figsize=(8, 8))
+    shown = waves["time"] > waves["time"][-1] - IQ_SHOWN
     for name, color, style in (("clk_i", "tab:blue", "-"), ("clk_ib", "tab:blue", ":"),
                                ("clk_q", "tab:red", "-"), ("clk_qb", "tab:red", ":")):
-        top.plot(waves["time"] * 1e12, waves[name], color=color, linestyle=style, linewidth=1, label=name)
-    top.set_xlabel("time in the last code run (ps)")
+        top.plot(waves["time"][shown] * 1e12, waves[name][shown], color=color, linestyle=style, linewidth=1,
+                 label=name)
+    top.set_xlabel("time in the last code run (ps), its measured cycles")
     top.set_ylabel("V")
     top.legend(fontsize=8, ncol=4, loc="upper right")
     top.set_title(f"seed {worst}, the worst after trim, at its chosen codes", fontsize=9)

@@ -151,6 +151,21 @@ def test_code_figures_fail_on_a_short_run():
 
 # DUTY LOOP RULE
 
+def first_trim(differences, residue, start=iq.NEUTRAL):
+    """The first trim run on a table of settled detector differences, one per code."""
+    trim = iq.FirstTrim(residue, start)
+    while not trim.done:
+        trim.feed(differences[trim.code])
+    return trim.code, trim.path, trim.reason
+
+
+def track(differences, residue, start):
+    tracking = iq.Tracking(residue, start)
+    while not tracking.done:
+        tracking.feed(differences[tracking.code])
+    return tracking.codes
+
+
 def comparator_table(flip):
     """hi at every trial code from flip up: the offset needs a code below flip."""
     return [1 if code >= flip else 0 for code in iq.CODES]
@@ -172,12 +187,6 @@ def test_offset_trim_asks_for_the_trial_codes_in_turn():
     assert trim.decisions == {8: 0, 12: 1, 10: 0, 11: 1}
     with pytest.raises(iq.RuleError):
         trim.feed(0)
-
-
-def test_settle_cycles_follow_the_corner_scales():
-    assert iq.settle_cycles({"rscale": 1.0, "cscale": 1.0}) == iq.SETTLE_CYCLES
-    assert iq.settle_cycles({"rscale": 1.2, "cscale": 1.2}) == 11
-    assert iq.settle_cycles({"rscale": 0.8, "cscale": 0.8}) == 5
 
 
 def test_offset_search_fails_on_a_short_or_garbled_table():
@@ -206,56 +215,52 @@ def ramp(zero_between, slope=5e-3):
 
 
 def test_first_trim_climbs_and_stops_past_the_zero():
-    code, path, reason = iq.first_trim(ramp(10.4), 0.0)
+    code, path, reason = first_trim(ramp(10.4), 0.0)
     assert (code, path, reason) == (11, [8, 9, 10, 11], "reversal")
 
 
 def test_first_trim_falls_and_stops_past_the_zero():
-    code, path, reason = iq.first_trim(ramp(5.6), 0.0)
+    code, path, reason = first_trim(ramp(5.6), 0.0)
     assert (code, path, reason) == (5, [8, 7, 6, 5], "reversal")
 
 
 def test_first_trim_stops_on_a_disagreeing_pair():
     differences = ramp(10.4)
-    code, path, reason = iq.first_trim(differences, 3e-3)
+    code, path, reason = first_trim(differences, 3e-3)
     assert (code, reason) == (10, "disagreeing pair")
     assert path == [8, 9, 10]
-    code, _, reason = iq.first_trim(differences, -3e-3)
+    code, _, reason = first_trim(differences, -3e-3)
     assert (code, reason) == (10, "disagreeing pair")
 
 
 def test_first_trim_holds_at_an_end():
-    code, path, reason = iq.first_trim(ramp(20.0), 0.0)
+    code, path, reason = first_trim(ramp(20.0), 0.0)
     assert (code, reason) == (15, "held at an end")
     assert path == list(range(8, 16))
-    code, _, reason = iq.first_trim(ramp(-3.0), 0.0)
+    code, _, reason = first_trim(ramp(-3.0), 0.0)
     assert (code, reason) == (0, "held at an end")
 
 
-def test_first_trim_fails_on_garbled_differences():
-    with pytest.raises(iq.RuleError):
-        iq.first_trim(ramp(4.5)[:-1], 0.0)
-    broken = ramp(4.5)
-    broken[3] = float("nan")
-    with pytest.raises(iq.RuleError):
-        iq.first_trim(broken, 0.0)
-    broken[3] = "high"
-    with pytest.raises(iq.RuleError):
-        iq.first_trim(broken, 0.0)
+def test_rules_refuse_a_garbled_difference():
+    for value in (float("nan"), "high", None):
+        with pytest.raises(iq.RuleError):
+            iq.FirstTrim(0.0).feed(value)
+        with pytest.raises(iq.RuleError):
+            iq.Tracking(0.0, 8).feed(value)
 
 
 def test_tracking_walks_to_the_zero_and_alternates_there():
-    assert iq.track(ramp(10.4), 0.0, start=5) == [10, 11]
-    assert iq.track(ramp(3.6), 0.0, start=12) == [3, 4]
+    assert track(ramp(10.4), 0.0, start=5) == [10, 11]
+    assert track(ramp(3.6), 0.0, start=12) == [3, 4]
 
 
 def test_tracking_stops_in_the_comparator_band():
-    assert iq.track(ramp(10.4), 3e-3, start=5) == [10]
-    assert iq.track(ramp(10.4), 3e-3, start=10) == [10]
+    assert track(ramp(10.4), 3e-3, start=5) == [10]
+    assert track(ramp(10.4), 3e-3, start=10) == [10]
 
 
 def test_tracking_holds_at_an_end():
-    assert iq.track(ramp(20.0), 0.0, start=12) == [15]
+    assert track(ramp(20.0), 0.0, start=12) == [15]
 
 
 def test_tracking_records_its_path():
@@ -268,7 +273,7 @@ def test_tracking_records_its_path():
 
 def test_tracking_fails_on_a_bad_start():
     with pytest.raises(iq.RuleError):
-        iq.track(ramp(10.4), 0.0, start=16)
+        track(ramp(10.4), 0.0, start=16)
 
 
 def test_rules_refuse_a_reading_after_their_end():
@@ -296,6 +301,13 @@ def test_seed_figures_take_the_worse_of_i_and_q_in_both_orders():
         assert figures["trimmed"] == pytest.approx(0.8)
         assert figures["untrimmed"] == pytest.approx(1.5)
         assert figures["quadrature"] == pytest.approx(3.0)
+
+
+def test_worst_seeds_in_both_orders():
+    first = {"untrimmed": 1.2, "trimmed": 0.4, "quadrature": 3.5}
+    second = {"untrimmed": 2.1, "trimmed": 0.3, "quadrature": 4.1}
+    assert iq.worst_seeds([first, second]) == {"untrimmed": 1, "trimmed": 0, "quadrature": 1}
+    assert iq.worst_seeds([second, first]) == {"untrimmed": 0, "trimmed": 1, "quadrature": 0}
 
 
 def test_measured_codes_keep_the_last_reading():
@@ -353,19 +365,11 @@ def test_carried_state_fails_on_a_bad_file(tmp_path, name, message):
 
 def test_plot_reads_a_good_record():
     record = plots.iq_record(str(CASES / "iq_record_good.json"))
-    assert [seed["seed"] for seed in record["seeds"]] == [1, 5]
-    assert record["worst_trimmed_seed"] == 5
+    assert [seed["seed"] for seed in record["seeds"]] == [1, 9]
+    assert record["worst_trimmed_seed"] == 9
 
 
-@pytest.mark.parametrize("case", ["iq_record_no_quadrature", "iq_record_wrong_worst", "iq_record_short_table"])
+@pytest.mark.parametrize("case", ["iq_record_no_quadrature", "iq_record_wrong_worst", "iq_record_garbled_untrimmed"])
 def test_plot_refuses_a_garbled_record(case):
     with pytest.raises((KeyError, ValueError)):
         plots.iq_record(str(CASES / f"{case}.json"))
-
-
-def test_bracketing_band_keeps_the_nearer_in_both_orders():
-    assert iq.bracketing_band({8: 3.90e9, 9: 4.20e9}) == 8
-    assert iq.bracketing_band({9: 4.05e9, 8: 3.80e9}) == 9
-    assert iq.bracketing_band({6: 3.5e9, 7: 3.7e9, 8: 4.1e9}) == 8
-    assert iq.bracketing_band({8: 4.2e9, 6: 3.7e9}) is None
-    assert iq.bracketing_band({8: 3.9e9}) is None

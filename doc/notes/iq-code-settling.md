@@ -14,7 +14,8 @@ sixth on. Sixteen codes at ten cycles each would take 40 ns a seed, near 20 CPU 
 
 ## Fix
 The bench follows the duty loop a code at a time. Each code run carries on from the state at the
-end of the one before, waits 7 cycles after the codes change and measures 4. It fails when the two
+end of the one before, waits 10 cycles after the codes change and measures 4. It fails when the two
 cycles before the measured ones read more than 0.1% from them. Only the codes the loop visits are
 measured, and the last run, at the codes where the first trim ended, gives the trimmed duty and the
-quadrature.
+quadrature. A wait of 7 cycles left seed 6 at ss still 0.103% off, and one of 5 cycles left seed
+13 at ff 0.153% off, so the wait is 10 cycles at every corner, as in the trim bench.

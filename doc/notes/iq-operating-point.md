@@ -3,7 +3,8 @@
 ## Cause
 With every device mismatched, the operating point of the iq deck (ring, converters with their
 latches, two prescalers with dynamic nodes, bias_gen) took over 1400 Newton iterations for most
-seeds, through failed gmin stepping and then source stepping, about 1.5 s of a 2 s start. For
+seeds, through failed gmin stepping and then source stepping, about 1.5 s of a 2 s start (the
+bench's first deck, with RC loads standing in for the detectors). For
 seed 12 at tt in band 6 (vctrl 0.300 V) it failed outright with the first guess from the nominal
 deck, and succeeded without it. Guided by the nominal guess on the latches alone it converged, on
 the bias nodes alone it failed. The same seed in band 8 converged either way.

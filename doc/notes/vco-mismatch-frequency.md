@@ -3,7 +3,8 @@
 ## Cause
 At tt, at the band and vctrl that give 4.0 GHz without mismatch (band 8, 0.3813 V), seeds 1 to 11
 of the iq bench's mismatch ran the ring from 3.04 GHz (seed 7) to 4.71 GHz (seed 3). Mismatch in
-one block at a time, with the rest nominal (1 ns runs of the iq deck, schematic):
+one block at a time, with the rest nominal (1 ns runs of the iq deck, schematic, with the converter
+before its trim moved into the self-bias and RC loads standing in for the detectors):
 
 | mismatched | seed 7 (GHz) | seed 3 (GHz) |
 |---|---|---|
@@ -22,5 +23,8 @@ Each band leg is mismatched on its own, so the share also differs from band to b
 ## Fix
 None in the circuits yet. The loop's band search absorbs the spread as long as the bands reach
 it, and the band rows are judged without mismatch. The iq bench therefore finds each seed's band
-and vctrl as the search and the lock would: it reads the bands at v_mid until two neighbours
-bracket 4.0 GHz, keeps the nearer, and moves vctrl until the ring runs within 1% of 4.0 GHz.
+and vctrl of 4.0 GHz: a reading at the corner's band with vctrl at v_mid scales the model's band
+table, the band nearest 4.0 GHz at v_mid on the scaled table is kept, and vctrl moves until the
+ring runs within 1% of 4.0 GHz. A band whose own share would need vctrl beyond the control window
+gives way to its neighbour, as for seed 7 at ff (2.80 GHz in band 8 at v_mid, 4.55 GHz in band 15
+at the window's top, locked in band 14 at 0.3215 V).
