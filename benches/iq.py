@@ -1,3 +1,4 @@
+import contextlib
 import json
 import os
 import re
@@ -48,10 +49,11 @@ SETTLED_LIMIT_PCT = 0.1         # the two cycles before the measured ones agains
 MIN_SETTLE_CYCLES = 3
 MAX_CODE_RUNS = 2 * len(CODES)
 
-# COMPARATOR RAMPS (low, high, step in V)
-# The offset left after the trim lies between 0 and one code step, about 1.2 mV.
-RESIDUE_RAMP = (-0.5e-3, 2.5e-3, 0.25e-3)
-WIDE_RAMP = (-12e-3, 12e-3, 1e-3)
+# COMPARATOR
+# The offset left after the trim lies within one code step, the comparator's default ramp; one
+# outside it is found on a wider ramp first.
+WIDE_SPAN = 12e-3
+WIDE_STEP = 1e-3
 FINE_STEP = 0.2e-3
 
 # TEMPERATURE CASE
@@ -130,7 +132,7 @@ def average_nodes_present():
         raise spice.SimulationError(f"duty_avg has no nodes {', '.join(missing)}")
 
 
-def deck(corner, band, vctrl, codes, stop, name, temp=None, state=None, guess=None, kick=True,
+def deck(corner, band, vctrl, codes, stop, name, state=None, guess=None, kick=True,
          operating_point=False, rshunt="1e9", offset_codes=None):
     """Ring from bias_gen, both converters with their buffers, the divider's and the dummy
     prescaler, the duty detectors and the output loads, vctrl forced behind 100 Ohm."""
@@ -142,8 +144,6 @@ def deck(corner, band, vctrl, codes, stop, name, temp=None, state=None, guess=No
         spice.circuit_include("vco").rstrip(),
         spice.circuit_include("duty_det").rstrip(),
     ]
-    if temp is not None:
-        lines.append(f".temp {temp:g}")
     lines += ["", *blocks.supply_and_bias(vdd), "",
               "* CONTROL",
               f"vctl vctls 0 {vctrl:.5f}",
@@ -177,6 +177,7 @@ def deck(corner, band, vctrl, codes, stop, name, temp=None, state=None, guess=No
         peak = KICK_CHARGE / KICK_EDGE
         lines += ["", "* START-UP",
                   f"ikick 0 xvco.s1p pwl(0 0 5p 0 {5e-12 + KICK_EDGE:.4e} {peak:.4e} {5e-12 + 2 * KICK_EDGE:.4e} 0)"]
+    if not state:
         # the comparators' held decisions start low, as in the comparator runs
         lines += [f".ic v(xdet{side}.xcmp.s)=0 v(xdet{side}.xcmp.sb)={vdd}" for side in SIDES]
         # The averages start at their settled level. From the operating point's rails they would
@@ -456,55 +457,45 @@ class Tracking:
 
 # COMPARATOR
 
-def at_temperature(text, temp):
-    """A comparator deck at another temperature than its corner's."""
-    marker = spice.circuit_include("duty_det").rstrip()
-    if marker not in text:
-        raise spice.SimulationError("the comparator deck does not include duty_det")
-    return text.replace(marker, f"{marker}\n.temp {temp:g}", 1)
-
-
-def comparator_run(corner, seed, folder, side, codes, zero, period, difference, temp, name):
-    """Inputs and decisions at each strobe of one comparator deck at the iq deck's detector."""
+def comparator_deck(corner, side, codes, zero, difference=None):
     vdd = corner["vdd"]
-    text = comparator.deck(vdd, f"xdet{side}", codes, zero=zero, level=vdd / 2, period=period, difference=difference)
-    if temp is not None:
-        text = at_temperature(text, temp)
-    table = comparator.simulate(text, seed, name, folder)
-    return comparator.sample(table["time"], table["strobe"], table["hi"], table["avg_p"] - table["avg_n"], vdd,
-                             len(codes), period)
+    lag = comparator.AVERAGE_LAG * corner["rscale"] * corner["cscale"]
+    return comparator.deck(vdd, f"xdet{side}", codes, zero=zero, level=vdd / 2, period=comparator.STROBE_PERIOD,
+                           difference=difference, lag=lag)
 
 
-def comparator_offset(corner, seed, folder, side, code, temp, low, high, step):
-    count = int(round((high - low) / step)) + 1
-    inputs, decisions = comparator_run(corner, seed, folder, side, [code] * count, False, comparator.STROBE_PERIOD,
-                                       (low, high), temp, f"offset_{code}")
-    return comparator.trip(inputs, decisions)
+def comparator_trial(corner, seed, folder, side, code):
+    """The comparator's decision at one trial code, with both inputs on one average."""
+    text = comparator_deck(corner, side, [code], zero=True)
+    table = comparator.simulate([(text, comparator.MAX_STEP), (text, comparator.RETRY_STEP)], seed,
+                                f"trial_{code}", folder)
+    _, decisions = comparator.sample(table["time"], table["strobe"], table["hi"], table["avg_p"] - table["avg_n"],
+                                     corner["vdd"], 1, comparator.STROBE_PERIOD)
+    return int(decisions[0])
 
 
-def comparator_trim(corner, folder, seed, side, temp=None, tag=""):
+def comparator_trim(corner, folder, seed, side, tag=""):
     """The offset trim of one detector's comparator, and the input offset left at its code (V),
-    from the comparator's own runs of duty_det at the iq deck's instance path. Each trial code gets
-    a run of one strobe with both inputs on one average, as the logic holds a trial for its
-    decision. The offset is read on a ramp that covers one code step and, where it lies outside,
-    on a wider one."""
+    from the comparator's own runs of duty_det at the iq deck's instance path, so with the same
+    mismatch. Each trial code gets a run of one strobe, as the logic holds a trial for its
+    decision. The offset is read on the comparator's ramp that covers one code step and, where it
+    lies outside, on a wider one."""
     where = os.path.join(folder, f"seed{seed:02d}{tag}_comparator_{side}")
+    instance = f"xdet{side}"
     trim = OffsetTrim()
     try:
         while not trim.done:
-            _, hi = comparator_run(corner, seed, where, side, [trim.trial], True, comparator.TABLE_PERIOD, None,
-                                   temp, f"trial_{trim.trial}")
-            trim.feed(int(hi[0]))
-        code = trim.code
+            trim.feed(comparator_trial(corner, seed, where, side, trim.trial))
         try:
-            residue = comparator_offset(corner, seed, where, side, code, temp, *RESIDUE_RAMP)
+            residue = comparator.offset(corner, seed, where, trim.code, instance)
         except ValueError:
-            coarse = comparator_offset(corner, seed, where, side, code, temp, *WIDE_RAMP)
-            residue = comparator_offset(corner, seed, where, side, code, temp, coarse - WIDE_RAMP[2],
-                                        coarse + WIDE_RAMP[2], FINE_STEP)
+            coarse = comparator.offset(corner, seed, where, trim.code, instance, low=-WIDE_SPAN, high=WIDE_SPAN,
+                                       step=WIDE_STEP)
+            residue = comparator.offset(corner, seed, where, trim.code, instance, low=coarse - 1.5 * WIDE_STEP,
+                                        high=coarse + 1.5 * WIDE_STEP, step=FINE_STEP)
     except ValueError as error:
         raise spice.SimulationError(f"seed {seed}{tag} comparator {side}: {error}") from None
-    return {"decisions": trim.decisions, "code": code, "residue_v": residue}
+    return {"decisions": trim.decisions, "code": trim.code, "residue_v": residue}
 
 
 # RUNS
@@ -531,29 +522,41 @@ def ring_point(corner):
     return {"params": params, "band": band, "vctrl": vctrl}
 
 
-def first_guess(corner, folder, point, temp):
+def first_guess(corner, folder, point):
     """Operating point of the deck without mismatch at the corner's band and vctrl, as .nodeset
     lines. From it every seed's operating point takes tens of iterations, not over a thousand.
     It is solved with the tenfold rshunt, with which it converges at ff as well; a guess needs no
     more."""
-    key = "guess" if temp is None else f"guess_{temp:g}"
-    if key not in point:
-        name = "nominal" if temp is None else f"nominal_t{temp:g}"
-        text = deck(corner, point["band"], point["vctrl"], NEUTRAL_CODES, 0.0, name, temp, kick=False,
-                    operating_point=True, rshunt=STATE_RSHUNT)
-        spice.run(text, name, folder)
-        point[key] = carried_state(os.path.join(folder, f"{name}.ic"),
-                                   os.path.join(folder, f"{name}_nodeset.inc"), card=".nodeset")
-    return point[key]
+    header = os.environ.get("SIGNOFF_HEADER", "")
+    guesses = point.setdefault("guesses", {})
+    if header not in guesses:
+        name = f"nominal{len(guesses)}"
+        guesses[header] = None
+        # As on the ring decks, an operating point that fails is often found 1 mV away, which a
+        # guess does not mind. Without any, the seeds' starts take longer or fall back on the
+        # latches' state.
+        for nudge in blocks.RING_NUDGES:
+            text = deck(corner, point["band"], point["vctrl"] + nudge, NEUTRAL_CODES, 0.0, name, kick=False,
+                        operating_point=True, rshunt=STATE_RSHUNT)
+            try:
+                spice.run(text, name, folder)
+            except spice.SimulationError:
+                continue
+            guesses[header] = carried_state(os.path.join(folder, f"{name}.ic"),
+                                            os.path.join(folder, f"{name}_nodeset.inc"), card=".nodeset")
+            break
+        else:
+            print(f"{name}: no operating point without mismatch, the seeds start without a first guess")
+    return guesses[header]
 
 
-def segment(corner, folder, seed, band, vctrl, codes, stop, name, temp=None, state=None, guess=None, offsets=None):
+def segment(corner, folder, seed, band, vctrl, codes, stop, name, state=None, guess=None, offsets=None):
     """One mismatched run, carried on from state or started with the kick; returns its waves, the
     node voltages at its end and the count of mismatched devices.
 
     A start's operating point is tried with guess, then without it, then from the latches' state."""
     def run(state, guess, kick, operating_point=False, tag="", rshunt="1e9"):
-        text = deck(corner, band, vctrl, codes, stop, name + tag, temp, state, guess, kick, operating_point,
+        text = deck(corner, band, vctrl, codes, stop, name + tag, state, guess, kick, operating_point,
                     rshunt, offsets)
         expanded, devices = mismatch.expand(text, seed)
         spice.run(expanded, name + tag, folder)
@@ -583,7 +586,7 @@ def carried_on(end, name, nodes=lambda node: node not in SOURCE_NODES):
     return carried_state(end, os.path.join(os.path.dirname(end), f"{name}.ic"), nodes)
 
 
-def probe(corner, folder, seed, point, band, vctrl, codes, temp, name, before=None, stop=PROBE, offsets=None,
+def probe(corner, folder, seed, point, band, vctrl, codes, name, before=None, stop=PROBE, offsets=None,
           skipped=2):
     """Frequency of clk_i after `skipped` rising edges, from a fresh start of the ring or, with the
     end of an earlier run as before, from its ring, latches, prescalers and detectors with the bias
@@ -593,8 +596,8 @@ def probe(corner, folder, seed, point, band, vctrl, codes, temp, name, before=No
         guess = carried_state(before, os.path.join(folder, f"{name}_bias.inc"),
                               lambda node: not latch_node(node) and node not in SOURCE_NODES, ".nodeset")
     else:
-        state, guess = None, first_guess(corner, folder, point, temp)
-    table, end, devices = segment(corner, folder, seed, band, vctrl, codes, stop, name, temp, state, guess, offsets)
+        state, guess = None, first_guess(corner, folder, point)
+    table, end, devices = segment(corner, folder, seed, band, vctrl, codes, stop, name, state, guess, offsets)
     level = corner["vdd"] / 2
     try:
         rising = measure.crossings(table["time"], table["clk_i"], level)
@@ -606,7 +609,7 @@ def probe(corner, folder, seed, point, band, vctrl, codes, temp, name, before=No
     return 1.0 / figures["period_s"], end, devices
 
 
-def start_up(corner, folder, seed, point, codes, offsets, temp=None, tag=""):
+def start_up(corner, folder, seed, point, codes, offsets, tag=""):
     """Band and vctrl of 4.0 GHz for this seed.
 
     A reading of the ring at the corner's band with vctrl at v_mid scales the parameter set's band
@@ -634,7 +637,7 @@ def start_up(corner, folder, seed, point, codes, offsets, temp=None, tag=""):
             predicted = (last["frequency"] * float(params.band_frequency(band, vctrl))
                          / float(params.band_frequency(last["band"], last["vctrl"])))
             stop = max(PROBE_ON, (skipped + PROBE_ON_CYCLES) / ((0.95 if same else PROBE_ON_SHARE) * predicted))
-        frequency, end, devices = probe(corner, folder, seed, point, band, vctrl, codes, temp,
+        frequency, end, devices = probe(corner, folder, seed, point, band, vctrl, codes,
                                         f"{name}{last['runs']}", last["end"], stop, offsets, skipped)
         last.update(band=band, vctrl=vctrl, frequency=frequency, end=end, devices=devices, stop=stop,
                     runs=last["runs"] + 1)
@@ -681,10 +684,10 @@ def start_up(corner, folder, seed, point, codes, offsets, temp=None, tag=""):
             "devices": last["devices"]}
 
 
-def code_run(corner, folder, seed, start, codes, state, settle_cycles, name, temp=None):
+def code_run(corner, folder, seed, start, codes, state, settle_cycles, name):
     """The ring carried on at codes for settle_cycles and MEASURE_CYCLES more, and its figures."""
     stop = (settle_cycles + MEASURE_CYCLES + 1) / start["frequency"]
-    table, end, _ = segment(corner, folder, seed, start["band"], start["vctrl"], codes, stop, name, temp, state,
+    table, end, _ = segment(corner, folder, seed, start["band"], start["vctrl"], codes, stop, name, state,
                             offsets=start["offsets"])
     try:
         figures = code_figures(table, corner["vdd"] / 2)
@@ -697,7 +700,7 @@ def code_run(corner, folder, seed, start, codes, state, settle_cycles, name, tem
     return {"codes": dict(codes), **figures, "state": carried_on(end, f"{name}_end")}
 
 
-def walk(corner, folder, seed, start, rules, temp=None, tag=""):
+def walk(corner, folder, seed, start, rules, tag=""):
     """Code runs, carried on one from the other, as the rules of I and Q ask for codes, until both
     have ended. Every run measures both outputs after the codes have settled."""
     codes = {side: rules[side].code for side in SIDES}
@@ -706,7 +709,7 @@ def walk(corner, folder, seed, start, rules, temp=None, tag=""):
     settle = max(SETTLE_CYCLES - int(start["held_s"] * start["frequency"]), MIN_SETTLE_CYCLES)
     runs = []
     for index in range(MAX_CODE_RUNS):
-        run = code_run(corner, folder, seed, start, codes, state, settle, f"seed{seed:02d}{tag}_codes{index}", temp)
+        run = code_run(corner, folder, seed, start, codes, state, settle, f"seed{seed:02d}{tag}_codes{index}")
         runs.append(run)
         state = run["state"]
         for side in SIDES:
@@ -718,16 +721,16 @@ def walk(corner, folder, seed, start, rules, temp=None, tag=""):
     raise spice.SimulationError(f"seed {seed}{tag}: the duty loop has not ended after {MAX_CODE_RUNS} code runs")
 
 
-def trim_seed(corner, folder, seed, point, temp=None, tag=""):
+def trim_seed(corner, folder, seed, point, tag=""):
     """Comparator offsets, band and vctrl of 4.0 GHz, then the first trim of I and Q from code 8 in
     code runs; the last run, at the codes where both ended, gives duty and quadrature."""
     spent = cpu_seconds()
-    comparators = {side: comparator_trim(corner, folder, seed, side, temp, tag) for side in SIDES}
+    comparators = {side: comparator_trim(corner, folder, seed, side, tag) for side in SIDES}
     comparator_cpu = cpu_seconds() - spent
     offsets = {side: comparators[side]["code"] for side in SIDES}
-    start = start_up(corner, folder, seed, point, NEUTRAL_CODES, offsets, temp, tag)
+    start = start_up(corner, folder, seed, point, NEUTRAL_CODES, offsets, tag)
     rules = {side: FirstTrim(comparators[side]["residue_v"]) for side in SIDES}
-    runs = walk(corner, folder, seed, start, rules, temp, tag)
+    runs = walk(corner, folder, seed, start, rules, tag)
     return {"seed": seed, "comparators": comparators, "start": start, "runs": runs,
             "codes": {side: rules[side].code for side in SIDES},
             "paths": {side: rules[side].path for side in SIDES},
@@ -762,14 +765,35 @@ def measured_codes(runs, side):
 
 # TEMPERATURE CASE
 
+@contextlib.contextmanager
+def temperature(folder, temp):
+    """Every deck built inside, the comparators' too, at temp: the corner's header is copied with
+    its temperature set again at the end, which ngspice takes over the first."""
+    original = os.environ.get("SIGNOFF_HEADER", "")
+    if not os.path.isfile(original):
+        raise spice.SimulationError("SIGNOFF_HEADER does not name a file")
+    path = os.path.abspath(os.path.join(folder, f"header_t{temp:g}.spice"))
+    with open(original) as handle:
+        text = handle.read()
+    with open(path, "w") as handle:
+        handle.write(text.rstrip("\n") + f"\n.temp {temp:g}\n")
+    os.environ["SIGNOFF_HEADER"] = path
+    try:
+        yield
+    finally:
+        os.environ["SIGNOFF_HEADER"] = original
+
+
 def temperature_case(corner, folder, seed, point):
     """The seed trimmed at COLD, then carried to HOT at the cold codes and tracked from there."""
-    cold = trim_seed(corner, folder, seed, point, COLD, "_cold")
-    comparators = {side: comparator_trim(corner, folder, seed, side, HOT, "_hot") for side in SIDES}
-    offsets = {side: comparators[side]["code"] for side in SIDES}
-    start = start_up(corner, folder, seed, point, cold["codes"], offsets, HOT, "_hot")
-    rules = {side: Tracking(comparators[side]["residue_v"], cold["codes"][side]) for side in SIDES}
-    runs = walk(corner, folder, seed, start, rules, HOT, "_hot")
+    with temperature(folder, COLD):
+        cold = trim_seed(corner, folder, seed, point, "_cold")
+    with temperature(folder, HOT):
+        comparators = {side: comparator_trim(corner, folder, seed, side, "_hot") for side in SIDES}
+        offsets = {side: comparators[side]["code"] for side in SIDES}
+        start = start_up(corner, folder, seed, point, cold["codes"], offsets, "_hot")
+        rules = {side: Tracking(comparators[side]["residue_v"], cold["codes"][side]) for side in SIDES}
+        runs = walk(corner, folder, seed, start, rules, "_hot")
     rows = {}
     for side in SIDES:
         hot = measured_codes(runs, side)

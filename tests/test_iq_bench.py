@@ -1,3 +1,4 @@
+import os
 from pathlib import Path
 
 import numpy as np
@@ -373,3 +374,23 @@ def test_plot_reads_a_good_record():
 def test_plot_refuses_a_garbled_record(case):
     with pytest.raises((KeyError, ValueError)):
         plots.iq_record(str(CASES / f"{case}.json"))
+
+
+# TEMPERATURE
+
+def test_temperature_sets_the_header_again_and_restores_it(tmp_path, monkeypatch):
+    header = tmp_path / "header.spice"
+    header.write_text("* tt\n.temp 25\n.param vdd=0.7\n")
+    monkeypatch.setenv("SIGNOFF_HEADER", str(header))
+    with iq.temperature(str(tmp_path), -40.0):
+        inside = Path(os.environ["SIGNOFF_HEADER"]).read_text().splitlines()
+        assert inside[:3] == ["* tt", ".temp 25", ".param vdd=0.7"]
+        assert inside[-1] == ".temp -40"
+    assert os.environ["SIGNOFF_HEADER"] == str(header)
+
+
+def test_temperature_fails_without_a_header(tmp_path, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_HEADER", str(tmp_path / "none.spice"))
+    with pytest.raises(spice.SimulationError):
+        with iq.temperature(str(tmp_path), 125.0):
+            pass
