@@ -26,5 +26,5 @@ it, and the band rows are judged without mismatch. The iq bench therefore finds 
 and vctrl of 4.0 GHz: a reading at the corner's band with vctrl at v_mid scales the model's band
 table, the band nearest 4.0 GHz at v_mid on the scaled table is kept, and vctrl moves until the
 ring runs within 1% of 4.0 GHz. A band whose own share would need vctrl beyond the control window
-gives way to its neighbour, as for seed 7 at ff (2.80 GHz in band 8 at v_mid, 4.55 GHz in band 15
-at the window's top, locked in band 14 at 0.3215 V).
+gives way to its neighbour. Seed 7 at ff read 2.76 GHz in band 7 at v_mid and 4.28 GHz in band
+15 at v_mid, the band the scaled table picked, and locked in band 14 at 0.3248 V (iq bench at ff).

@@ -2,12 +2,12 @@
 
 ## Cause
 The iq bench reads quadrature on rising edges at the codes where the duty loop ends. Its worst
-seeds gave 4.998 deg at tt (seed 16), 5.246 deg at ss (seed 11) and 4.490 deg at ff (seed 16),
-against 5 deg. Two parts add up.
+seeds gave 3.894 deg at tt (seed 16), 5.253 deg at ss (seed 11, I at code 9 and Q at 7) and
+4.217 deg at ff (seed 16), against 5 deg. Two parts add up.
 
 - The trim moves the rising edge. It shifts the converter's crossing along the ring's edge, so a
   code moves the rising edge by about half the duty step. On the ss deck without mismatch, at band
-  9 and 0.3733 V, quadrature reads +0.01 deg with I and Q at code 8, +2.50 deg with I at 9 and Q at
+  9 and 0.3733 V (seed 11's lock point), quadrature reads +0.01 deg with I and Q at code 8, +2.50 deg with I at 9 and Q at
   7, and -2.52 deg with I at 7 and Q at 9 (4 ns runs, schematic). The duty loop sets the two codes
   apart whenever the two converters' duty errors differ.
 - Mismatch in the ring's tail legs and in clk_buf. For seed 11 at ss, at codes 9 and 7, each group
