@@ -87,6 +87,10 @@ plots:
 phase-noise:
 	$(PYTHON) -m benches.plots phase-noise $(RUN)
 
+# The newest iq run at tt unless RUN names a run folder (build/signoff/NAME/spec/iq/CORNER).
+iq-plot:
+	$(PYTHON) -m benches.plots iq $(RUN)
+
 # The klayout module lives in the EDA tools' own Python, not in python3.
 logic-layout:
 	$(or $(PYTHON_EXE),$(error PYTHON_EXE must name the Python that has the klayout module)) \

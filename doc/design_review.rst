@@ -4,7 +4,8 @@ Design review
 The plan was reviewed before circuit design by readers who had only the requirements and the plan.
 They worked concrete cases by hand and reported faults they could show. A second reading of the plan
 added cases 13 to 16, a reading of the first release, with short runs at one corner, added cases
-17 to 24, and the third release's noise estimate and its runs at the doubled wire load added 25 and 26. The table keeps each failing case, how severe it is, the fix taken and the run or test that
+17 to 24, the third release's noise estimate and its runs at the doubled wire load added 25 and 26, and the
+fourth release's duty path, vc_monitor and iq bench added 27 to 31. The table keeps each failing case, how severe it is, the fix taken and the run or test that
 covers it. Status says what has been run in this release: met means the row passed on the schematic,
 or in the model where the row is the model's, in `signoff run`; a row marked open is on the pending
 list.
@@ -87,13 +88,13 @@ list.
      - Chopping on alternate strobes, RC of 20 ns or more, trim step 0.7% or less, saturation with a status
        bit.
      - Row duty_trimmed; logic bench case for trim saturation.
-     - open (duty path)
+     - duty_trimmed met at tt, ss, ff (iq bench, 0.85, 0.77, 0.88%); saturation case run (logic bench)
    * - 10
      - The divider loads only the I converter, which adds up to 7 deg of quadrature error.
      - high
      - div_buf after each converter and a clocked dummy tspc_div2 on Q.
      - Row quadrature.
-     - built; row open (iq bench)
+     - built; quadrature missed at ss (iq bench, 5.25 deg), met at tt and ff
    * - 11
      - Quadrature is set by ring stages 2 and 3 as much as by the converters; 8-fin pairs give 4.9 deg at the
        worst of 16 seeds, and the planned bench held only converters.
@@ -101,7 +102,7 @@ list.
      - The iq bench holds ring, replica, converters, buffers, dummy and detectors with every device
        mismatched. Delay-cell pairs sized for quadrature.
      - Row quadrature.
-     - open (iq bench)
+     - iq bench built as planned; quadrature missed at ss (5.25 deg, case 29)
    * - 12
      - A faster filter (5.2 kOhm, 15 pF) gives 14.4 MHz at ff once Kvco's 1/rscale is counted.
      - medium
@@ -125,7 +126,7 @@ list.
      - Alarm levels at the window ends, and monitor offset below the margin the search guarantees (about 12 mV
        at ss).
      - vc_monitor bench and a logic case of a lock near the window end.
-     - logic case run; vc_monitor open
+     - vc_monitor_trip and vc_monitor_window met at tt, ss, ff (vc_monitor bench); logic case run
    * - 15
      - Acting only on agreeing chopped decisions turns comparator offset into a dead zone: a 3-sigma offset of
        20 mV leaves duty 1.4% off, and a pair that disagrees from the start never ends the trim.
@@ -133,14 +134,14 @@ list.
      - Offset trim of the comparator with both inputs on one average before duty trimming; a disagreeing pair
        ends the trim.
      - iq bench at the worst seed; logic case with a large comparator offset.
-     - open (duty path not built)
+     - offset trim built (strongarm, duty_zero, lq_duty_loop); duty_trimmed met at the worst seed; logic case run
    * - 16
      - The duty loop stops at its first toggle, so trims set cold stay cold as the die warms to 125 C, and the
        1.5% row has only 0.25% to spare.
      - medium
      - The duty loop keeps running after lock, one code per several agreeing decisions.
      - iq case trimmed at one temperature and tracked to the other.
-     - open (duty path not built)
+     - tracking built; logic case run; iq case at tt trimmed at -40 C and tracked at 125 C (seed 9: 50.68% and 51.00%)
    * - 17
      - The hold switches put C1 (22 to 34 pF) straight onto the bias ladder taps, and v_lo sets every
        current. At ff a hold to v_mid from 0.45 V leaves v_lo 17% high for 30 ns, nbias 1.65 mV high at
@@ -196,9 +197,12 @@ list.
      - The duty trim step works against a 13 fF capacitor and shrinks from 0.68% at ss to 0.24% at ff,
        so the trim reaches +1.3% at ff against about +1.7% at the worst of 8 seeds.
      - high
-     - A trim step that holds over corners with 4 bits.
-     - Row duty_trimmed at the worst of 16 seeds.
-     - open (duty path)
+     - A trim step that holds over corners with 4 bits: the trim moved into the first inverter's
+       self-bias as a 4-bit ladder, so a code shifts the crossing by a fraction of vdd along the ring's
+       own edge.
+     - Rows trim_step_max, trim_reach_low, trim_reach_high, trim_monotonic (bench trim); row
+       duty_trimmed.
+     - met on the trim bench at tt, ss, ff: largest step 0.565, 0.556, 0.591%, reach at least 3.71% up and 4.30% down (rows trim_*, fault trim_dac_rungs_swapped)
    * - 24
      - lock, loop and osc took 45.4, 30.0 and 8.0 CPU minutes at tt, and a clean-clone CI on another
        machine of the same kind timed out on osc, loop and lock.
@@ -227,6 +231,46 @@ list.
      - The preset takes the last secant step, and the window opens after 16 lead cycles instead of 4.
      - Row loop_window_held of our configuration (bench loop).
      - met at tt, ss, ff at 0.3 fF (0.55, 0.68 and 1.52 ps)
+
+   * - 27
+     - vc_monitor compared vctrl with bias_gen's hold levels, which the followers' offsets spread by 17 mV
+       (v_lo) and 10 mV (v_hi) sigma, so an alarm tripped 34 to 45 mV from its window end at the worst of
+       16 seeds.
+     - high
+     - vc_monitor takes its levels from a divider of its own at 11/35 and 24/35 of vdd, which has no
+       mismatch and sits within 11 mV of the window ends over the supply range.
+     - Rows vc_monitor_trip and vc_monitor_window of our configuration (bench vc_monitor).
+     - met at tt, ss, ff (trip 6.75 mV; window 6.73, 17.73, 17.74 mV)
+   * - 28
+     - Mismatch moves the free-running ring from 3.04 to 4.71 GHz at tt's band 8 and 0.3813 V, mostly
+       through replica_bias and bias_gen's diode, so one band and vctrl for every seed measures most
+       seeds far from 4.0 GHz.
+     - medium
+     - The band search absorbs it in the loop; the iq bench finds each seed's own band and vctrl.
+     - iq bench, each seed's band and vctrl printed.
+     - built
+   * - 29
+     - The duty trim shifts the converter's crossing, so it moves the rising edge about 1.25 deg a code. At
+       ss seed 11 ends with I at code 9 and Q at 7 and reads 5.25 deg; mismatch in the delay cells' tail
+       legs and in clk_buf adds about 1.1 deg each.
+     - high
+     - Not made yet; attempts recorded in doc/notes/vco-quadrature-after-trim.md.
+     - Row quadrature (bench iq).
+     - open (pending)
+   * - 30
+     - The detectors' averages, left on the rails at the start of a run, draw 5 uA from the clock buffers
+       and moved duty by about 0.3%.
+     - medium
+     - The iq bench presets the averages at vdd/2 and carries them from run to run, as the loop holds them.
+     - iq bench.
+     - built
+   * - 31
+     - vc_monitor's comparators kick vctrl at every reference edge: the loop bench's spur at tt rises from
+       -92.5 to about -58 dBc.
+     - low
+     - None needed; the kick is a small fraction of the filter's charge and the row is -33 dBc.
+     - Row reference_spur (bench loop, with vc_monitor and both detectors in the deck).
+     - met (loop bench)
 
 Changes made during design
 --------------------------
@@ -290,6 +334,17 @@ block benches run on the schematic with `signoff sim`.
        fb_clk.
      - Setup slack in the fb_clk domain is 1.70 ns at the slow corner (flow bench). The Gray-coded handover
        to ref_clk is not timed, since the clocks are asynchronous groups.
+   * - The StrongARM's decision passes two inverters into a NOR latch; the latch is not on x and y.
+     - A latch on x and y loaded them by the held decision and gave 1 to 3 mV of hysteresis.
+     - Offset and its trim (comparator bench), doc/notes/strongarm-latch-hysteresis.md.
+   * - Each comparator input of the duty detector carries 20 fF after the chopping switches.
+     - The comparator's kickback through the switches moved the offset past the trim's range at 2 of 16
+       seeds.
+     - The averages' settling (duty_det deck), doc/notes/duty_avg-kickback-offset.md.
+   * - The comparator decks run with gear, chgtol=1e-17, trtol=1 and 100 ps steps.
+     - Under trap with long steps the runs stopped at the latches.
+     - Only the comparator's own decks (comparator, vc_monitor, iq's comparator runs),
+       doc/notes/strongarm-time-step.md.
    * - Every bench signs off at 0.3 fF of wire load on every local net; `-D wire_load=0p15` keeps the
        specification's 0.15 fF one setting away.
      - Nothing analog is drawn on ASAP7, so the doubled load stands for the layout.

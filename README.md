@@ -4,26 +4,32 @@ lizard-quad is a 3.0 to 4.0 GHz clock generator for a system-on-chip. It is an i
 with a 250 MHz reference and divide ratios of 12, 14 and 16, built around a four-stage differential ring
 whose stages 1 and 3 give I and Q clocks 90 degrees apart. Every analog block is a hand-written ngspice
 netlist on the ASAP7 low-threshold FinFET models at 0.7 V plus or minus 5%, from -40 to 125 C. Logic in
-SystemVerilog, clocked by the reference, starts the loop, searches the band and watches lock.
+SystemVerilog, clocked by the reference, starts the loop, searches the band, watches lock and holds I
+and Q at 50% duty through a trim in each converter. doc/datasheet.md is the IP's datasheet.
 
 ```
               +-----+  up/dn  +----+ icp  +--------+ vctrl +---------+  +------------------------------+
  ref_in -buf->| PFD |-------->| CP |----->| R C1 C2|--+--->| tune_vi |->| ring: 4 x delay_cell          |
               +-----+         +----+      +--------+  |    +---------+  | replica_bias sets vbp         |
-                 ^ fb (buf)      ^ icp_sel (N/2)      |       ^ v_tune  | band[3:0] switches the tail   |
+                 ^ fb (buf)      ^ icp_sel (N/2)      +-> vc_monitor    | band[3:0] switches the tail   |
                  |                                    +-- hold to v_lo, | stage 1 -> dse -> clk_buf -> clk_i, clk_ib
                  |                                        v_mid, v_hi   | stage 3 -> dse -> clk_buf -> clk_q, clk_qb
            +-----------+     +-----------+     +--------+               |
     fb_clk | div678    |<----| tspc_div2 |<----| div_buf|<-- dse (I) ----+  dse (Q) -> div_buf -> dummy tspc_div2
        +---+-----------+     +-----------+     +--------+
-       |
+       |                         clk_i, clk_ib -> duty_det (I) -> duty_i_hi
+       |                         clk_q, clk_qb -> duty_det (Q) -> duty_q_hi
        v          +------------------------------------------------------------+
-   lq_ctrl (rtl/) | sequencer, band search, fb counter, lock detect, registers  |--> enable, band, div_sel,
-   ref clock      +------------------------------------------------------------+    vc_hold, trims
+   lq_ctrl (rtl/) | sequencer, band search, fb counter, lock detect, duty loop, |--> enable, band, div_sel,
+   ref clock      | registers                                                  |    vc_hold, trims, strobe
+                  +------------------------------------------------------------+
 ```
 
 bias_gen feeds the pump, the ring's tails, tune_vi (through its quiet ladder tap v_tune) and the three
-hold levels, each driven by a follower of its own.
+hold levels, each driven by a follower of its own. Each duty detector averages an output and its
+complement over 20 ns or more, swaps the averages on alternate strobes and compares them in a clocked
+StrongARM comparator with a 4-bit offset trim. vc_monitor compares vctrl with a divider of its own at
+the window ends on every reference edge.
 
 ## Results
 
@@ -118,7 +124,8 @@ nothing analog is drawn on ASAP7 and the load stands for the layout.
 - **loop** (every corner) starts the same deck in lock, waits 16 cycles, measures 24 locked cycles, moves
   the reference 40 ps later and runs 24 more. It gives the count of output cycles per reference cycle,
   the sign of the correction, the spur and deterministic jitter of the locked window with the drift of
-  its mean phase, and the supply power. It then starts the edge model in lock with this bench's own
+  its mean phase, and the supply power. Both duty detectors and vc_monitor are in the deck, strobed
+  and chopped on the reference's timing as the logic drives them. It then starts the edge model in lock with this bench's own
   pump, PFD, divider, filter and hold measurements and the committed band table, whose locked band is
   moved to give 4.0 GHz at the forced runs' vctrl, applies the same step and compares the responses.
 - **settle** (every corner) closes the loop around the transistor PFD, pump, filter, bias and tune_vi
@@ -130,9 +137,23 @@ nothing analog is drawn on ASAP7 and the load stands for the layout.
   each N, the PFD's both-high width, the 16 bands at five vctrl points, the replica pole, the divider
   delay, the hold levels and their settling), runs the logic's band search and lock on the edge model,
   and gives bandwidth, phase margin and window margin at the band picked at each N. It fails when its
-  fresh fit differs by more than 1% from the committed parameter set of the corner. At N = 16 it also
-  estimates random jitter from the ring's impulse sensitivity and the .noise of pump, bias_gen, tune_vi
-  and the replica, each taken to frequency through a gain measured on the ring (doc/model.md).
+  fresh fit differs by more than 1% from the committed parameter set of the corner. At ss, the corner
+  where its row is judged, it also estimates random jitter at N = 16 from the ring's impulse
+  sensitivity and the .noise of pump, bias_gen, tune_vi and the replica, each taken to frequency
+  through a gain measured on the ring (doc/model.md). The bench noise_corners (`make noise-corners`)
+  runs the same estimate at tt and ff.
+- **iq** (every corner) runs the ring from bias_gen with both converters, clk_buf, div_buf, both
+  prescalers and both duty detectors, every IP transistor given a seeded threshold offset of 15 mV over
+  the square root of its fins, for seeds 1 to 16. Each seed gets its comparators' offset trims and
+  residues from duty_det runs at the same instances, its own band and vctrl of 4.0 GHz, then the duty
+  loop's first trim from code 8, one code at a time. The last run gives duty at half supply and
+  quadrature (Q's rising edge after I's, minus 90 degrees). At tt the worst seed is trimmed at -40 C
+  and tracked at 125 C.
+- **trim** (every corner) steps the 16 converter trim codes in one transient at 4.0 GHz from ring-like
+  inputs into clk_buf, div_buf and tspc_div2, and judges the largest step, the reach on either side of
+  code 8 and monotonicity.
+- **vc_monitor** (every corner) finds each alarm's trip by bisection, one strobe a run, to 0.75 mV,
+  with vctrl behind the filter's R into C2 and the reference as strobe, for 16 mismatch seeds.
 - **osc** (every corner) forces vctrl to 0.22 V and vdd - 0.22 V in each of the 16 bands, with bias_gen
   as the bias and the converters, buffers and divider buffer as load. It fails if the frequency drifts
   within a run or nbias or vswing moves.
@@ -144,14 +165,17 @@ nothing analog is drawn on ASAP7 and the load stands for the layout.
   with the tt, ss and ff parameter sets (doc/logic.md lists its cases).
 - **flow** takes the logic through the stock OpenROAD flow on ASAP7 and times it at the kit's slow and
   fast Liberty with a 5% derate (doc/flow.md).
-- Block benches (pump, pfd, div, bias, outpath) judge no row, so `signoff run` skips them. They are run
-  one corner at a time with `signoff sim` while designing and for the corner crossings.
+- Block benches (pump, pfd, div, bias, outpath, duty_det, comparator, trim_3g, trim_settling) judge no
+  row, so `signoff run` skips them. They are run one corner at a time with `signoff sim` while
+  designing and for the corner crossings. comparator gives each of 16 seeds' comparator offset, the
+  code its offset trim ends on and the offset left there.
 
 Every run starts from the locked loop's bias: the operating point is solved with the hold open, and
-the hold closes only over the divider's power-up edges (doc/notes/loop-start-state.md). The three faults
+the hold closes only over the divider's power-up edges (doc/notes/loop-start-state.md). The four faults
 planted in copies of the project are a pump group given twice its fins, which bandwidth_high catches at
-ff, a band search that keeps the farther band, which the logic bench catches, and fb_clk's period
-written in ns in the flow's constraints, which logic_setup_slack catches.
+ff, a band search that keeps the farther band, which the logic bench catches, fb_clk's period
+written in ns in the flow's constraints, which logic_setup_slack catches, and two rungs of the
+converter's trim ladder that take each other's bit, which trim_monotonic catches.
 
 ## Running it
 
@@ -169,7 +193,8 @@ runs them. make itself comes from apt (`apt-get install make`).
 | `make signoff` | every bench at every corner, judged against the specification's rows |
 
 `bash .ci/run` is what CI runs: it installs make if it is missing and calls the two commands. `make lock`,
-`make loop`, `make osc`, `make model`, `make settle`, `make hold`, `make logic` and `make flow` run one
+`make loop`, `make osc`, `make model`, `make settle`, `make hold`, `make logic`, `make flow`, `make iq`,
+`make trim` and `make vc-monitor` run one
 bench at the typical corner while designing, and `make model-params` remakes the model's committed
 parameter sets. These make targets are longer runs whose results are recorded in the documents:
 
@@ -177,9 +202,12 @@ parameter sets. These make targets are longer runs whose results are recorded in
 |---|---|
 | `make signoff-0p15` | every bench again at the specification's 0.15 fF wire load (`-D wire_load=0p15`) |
 | `make wire-load-report RUNS=...` | the tables of doc/wire_load_report.md from the runs at both loads |
+| `make noise-corners` | the random jitter estimate at tt and ff (bench noise_corners) |
 | `make noise-check` | the ring noise method against seeded white noise at tt (doc/noise_check.md) |
 | `make phase-noise` | doc/plots/phase_noise.png from the newest model run at ss, or from `RUN=folder` |
+| `make iq-plot` | doc/plots/iq.png from the newest iq run at tt, or from `RUN=folder` |
 | `make logic-layout` | doc/plots/logic_layout.png from the newest flow run, with the klayout module of `$PYTHON_EXE` |
+| `make datasheet RUNS=...` | the tables of doc/datasheet.md from signoff output folders at 0.3 fF |
 
 ## Bench time
 
