@@ -152,19 +152,9 @@ def simulate(attempts, seed, name, folder):
     """Run the first of the attempts (deck text, largest step) that finishes, with every device of
     the detector mismatched by the seed (None: nominal). Every attempt counts in the bench's time.
     """
-    for index, (text, step) in enumerate(attempts):
-        if seed is not None:
-            text, _ = mismatch.expand(text, seed)
-        try:
-            spice.run(text.replace("{max_step}", f"{step:.3e}"), name if index == 0 else f"{name}_retry{index}",
-                      folder)
-            break
-        except spice.SimulationError:
-            if index == len(attempts) - 1:
-                raise
-            # ngspice's own words would read as a failed run, so the notice only names the log
-            print(f"{name}: attempt {index + 1} did not finish (see its log in {folder}); attempt {index + 2}",
-                  file=sys.stderr)
+    decks = [(text if seed is None else mismatch.expand(text, seed)[0]).replace("{max_step}", f"{step:.3e}")
+             for text, step in attempts]
+    spice.run_first(decks, name, folder)
     return read_result(os.path.join(folder, "result.txt"), ["strobe", "hi", "avg_p", "avg_n", "supply"])
 
 

@@ -84,15 +84,8 @@ def run_table(runs):
 
 def write(figures_path, datasheet_path):
     table, runs = read(figures_path)
-    with open(datasheet_path) as handle:
-        text = handle.read()
-    if BEGIN not in text or END not in text:
-        raise ValueError(f"{datasheet_path} has no generated section")
-    head, rest = text.split(BEGIN, 1)
-    tail = rest.split(END, 1)[1]
-    body = characteristics(table) + "\n\nThe run behind each figure:\n\n" + run_table(runs)
-    with open(datasheet_path, "w") as handle:
-        handle.write(head + BEGIN + "\n\n" + body + "\n\n" + END + tail)
+    figures.replace_section(datasheet_path, BEGIN, END, lambda: characteristics(table) +
+                            "\n\nThe run behind each figure:\n\n" + run_table(runs))
 
 
 def main(arguments):

@@ -94,16 +94,8 @@ OPEN_VECTORS = ["v_lo", "v_mid", "v_hi", "nbias", "iref"]
 
 
 def read_open(path):
-    """The operating point, written by wrdata as one row."""
-    if not os.path.isfile(path):
-        raise spice.SimulationError(f"missing simulation output {path}")
-    try:
-        data = np.loadtxt(path, ndmin=2)
-    except ValueError as garbled:
-        raise spice.SimulationError(f"{path}: {garbled}") from None
-    if data.shape != (1, 2 * len(OPEN_VECTORS)) or not np.all(np.isfinite(data)):
-        raise spice.SimulationError(f"{path}: not one operating point of {len(OPEN_VECTORS)} values")
-    return {name: data[0, 2 * index + 1] for index, name in enumerate(OPEN_VECTORS)}
+    """The operating point with the hold open."""
+    return spice.read_point(path, OPEN_VECTORS)
 
 
 # MEASUREMENT

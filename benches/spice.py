@@ -1,5 +1,6 @@
 import os
 import subprocess
+import sys
 
 import numpy as np
 
@@ -75,14 +76,37 @@ def run(deck, name, folder):
     return text
 
 
-def read_table(path, names):
-    """Columns written by wrdata: each vector comes as a (scale, value) pair."""
+def run_first(decks, name, folder):
+    """Run the first of the decks that finishes, each later one a retry with a log of its own.
+
+    Every attempt counts in the bench's time. Returns the index of the deck that finished.
+    """
+    for index, deck in enumerate(decks):
+        try:
+            run(deck, name if index == 0 else f"{name}_retry{index}", folder)
+            return index
+        except SimulationError:
+            if index == len(decks) - 1:
+                raise
+            # ngspice's own words would read as a failed run, so the notice only names the log
+            print(f"{name}: attempt {index + 1} did not finish (see its log in {folder}); attempt {index + 2}",
+                  file=sys.stderr)
+    raise SimulationError(f"{name}: no deck to run")
+
+
+def loaded(path):
+    """The numbers of a wrdata file."""
     if not os.path.isfile(path):
         raise SimulationError(f"missing simulation output {path}")
     try:
-        data = np.loadtxt(path, ndmin=2)
+        return np.loadtxt(path, ndmin=2)
     except ValueError as garbled:
         raise SimulationError(f"{path}: {garbled}") from None
+
+
+def read_table(path, names):
+    """Columns written by wrdata: each vector comes as a (scale, value) pair."""
+    data = loaded(path)
     if data.size == 0 or not np.all(np.isfinite(data)) or np.any(np.diff(data[:, 0]) <= 0):
         raise SimulationError(f"{path}: empty, non-finite or unsorted")
     if data.shape[1] != 2 * len(names):
@@ -91,6 +115,14 @@ def read_table(path, names):
     for index, name in enumerate(names):
         table[name] = data[:, 2 * index + 1]
     return table
+
+
+def read_point(path, names):
+    """One operating point written by wrdata as one row of (scale, value) pairs."""
+    data = loaded(path)
+    if data.shape != (1, 2 * len(names)) or not np.all(np.isfinite(data)):
+        raise SimulationError(f"{path}: not one operating point of {len(names)} values")
+    return {name: float(data[0, 2 * index + 1]) for index, name in enumerate(names)}
 
 
 def read_raw(path):

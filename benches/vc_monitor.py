@@ -100,16 +100,8 @@ def deck(vdd, rscale, cscale, vctrl=None, held=(0, 0)):
 
 
 def read_levels(path):
-    """The monitor's low and high levels at the operating point, written by wrdata as one row."""
-    if not os.path.isfile(path):
-        raise spice.SimulationError(f"missing simulation output {path}")
-    try:
-        data = np.loadtxt(path, ndmin=2)
-    except ValueError as garbled:
-        raise spice.SimulationError(f"{path}: {garbled}") from None
-    if data.shape != (1, 4) or not np.all(np.isfinite(data)):
-        raise spice.SimulationError(f"{path}: not one operating point of both levels")
-    return {"low": float(data[0, 1]), "high": float(data[0, 3])}
+    """The monitor's low and high levels at the operating point."""
+    return spice.read_point(path, ("low", "high"))
 
 
 def mismatched(text, seed):
@@ -149,18 +141,9 @@ def run_decision(corner, seed, folder, vctrl, held, output, name):
     """
     vdd = corner["vdd"]
     attempts = [(vctrl, MAX_STEP), (vctrl + RETRY_SHIFT, MAX_STEP), (vctrl, RETRY_STEP)]
-    for index, (value, step) in enumerate(attempts):
-        text = mismatched(deck(vdd, corner["rscale"], corner["cscale"], value, held), seed)
-        try:
-            spice.run(text.replace("{max_step}", f"{step:.3e}"), name if index == 0 else f"{name}_retry{index}",
-                      folder)
-            break
-        except spice.SimulationError:
-            if index == len(attempts) - 1:
-                raise
-            # ngspice's own words would read as a failed run, so the notice only names the log
-            print(f"{name}: attempt {index + 1} did not finish (see its log in {folder}); attempt {index + 2}",
-                  file=sys.stderr)
+    decks = [mismatched(deck(vdd, corner["rscale"], corner["cscale"], value, held), seed)
+             .replace("{max_step}", f"{step:.3e}") for value, step in attempts]
+    value = attempts[spice.run_first(decks, name, folder)][0]
     # each probe keeps its record, since the next run writes result.txt again
     record = os.path.join(folder, f"{name}.txt")
     os.replace(os.path.join(folder, "result.txt"), record)

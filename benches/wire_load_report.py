@@ -178,16 +178,23 @@ def tables(table, runs):
     return "\n".join(lines)
 
 
+def replace_section(path, begin, end, body):
+    """The document with the text between its two markers replaced by body(), made once the markers
+    are found."""
+    with open(path) as handle:
+        text = handle.read()
+    if begin not in text or end not in text:
+        raise ValueError(f"{path} has no generated section")
+    head, rest = text.split(begin, 1)
+    tail = rest.split(end, 1)[1]
+    text = head + begin + "\n\n" + body() + "\n\n" + end + tail
+    with open(path, "w") as handle:
+        handle.write(text)
+
+
 def write_report(figures_path, report_path):
     table, runs = read_figures(figures_path)
-    with open(report_path) as handle:
-        text = handle.read()
-    if BEGIN not in text or END not in text:
-        raise ValueError(f"{report_path} has no generated section")
-    head, rest = text.split(BEGIN, 1)
-    tail = rest.split(END, 1)[1]
-    with open(report_path, "w") as handle:
-        handle.write(head + BEGIN + "\n\n" + tables(table, runs) + "\n\n" + END + tail)
+    replace_section(report_path, BEGIN, END, lambda: tables(table, runs))
 
 
 def main(arguments):
