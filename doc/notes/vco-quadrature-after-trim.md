@@ -19,6 +19,142 @@ seeds gave 3.894 deg at tt (seed 16), 5.253 deg at ss (seed 11, I at code 9 and 
   -3.55 deg: its fixed leg Nfix (19 fins) drew -11.6 mV, 3.4 sigma.
 
 ## Fix
-None yet. A trim that moves only the falling edge would leave the rising edges in place, and the
-tail legs and clk_buf could get more fins. The specification leaves a phase trim to later work.
-The row stays on the pending list with the ss figure.
+None in the design yet. A trim that moves only the falling edge would leave the rising edges in place,
+and the specification leaves a phase trim to later work. We tried more fins in the two mismatch groups
+instead, each on copies of the cells with every other file as released. Each attempt ran once with
+`signoff sim signoff/lizard_quad.toml iq --corner ss --out /work/runs/quad/attemptN` (schematic,
+16 seeds, 0.3 fF of wire load).
+
+| attempt | change | quad_error_deg at ss | worst seed | duty_error_pct | power or band notes | run folder |
+|---|---|---|---|---|---|---|
+| 1 | clk_buf with twice the fins on every device, prescalers and div_buf as released | 4.590 | 11 (I at 10, Q at 8) | 0.743 | each of the two clk_buf from 58.9 to 73.1 uW at tt and from 53.4 to 65.5 uW at ss, bands 7 to 13 with the released tail | /work/runs/quad/attempt1 |
+| 2 | delay cell tail legs, band switches and Nfine with four times the fins at four times the length | 4.187 | 11 (I at 9, Q at 7) | 0.622 | 13 of 16 seeds one band higher than in attempt 1, bands 8 to 13 | /work/runs/quad/attempt2 |
+| 3 | both 1 and 2 | 3.373 | 11 (I at 10, Q at 8) | 0.605 | as 1 and 2 | /work/runs/quad/attempt3 |
+
+The released cells read 5.253 deg at ss in the iq run under Cause (seed 11, I at 9 and Q at 7). The
+sigma of the quadrature over the seeds was 2.43, 1.76 and 1.58 deg in attempts 1, 2 and 3, and
+ngspice took 603, 625 and 587 CPU seconds.
+
+- Every attempt meets 5 deg at ss, attempt 1 by 0.41 deg only. None of them has run at tt or ff.
+- The bench draws each device's offset as 15 mV over the square root of its fins and gives no
+  credit for length. Attempt 2 therefore halves the tail legs' sigma in the bench, where the area
+  would give a quarter.
+- At four times the length the legs draw less current from the same nbias, so the ring runs slower
+  in a band. The seed bands of attempt 2 were 11 10 8 9 11 8 13 9 11 11 10 8 10 11 10 9 (seeds 1 to
+  16), against 10 9 7 8 10 8 13 8 10 10 9 7 10 10 9 8 with the released tail in attempt 1. vctrl at
+  4.0 GHz spanned 0.281 to 0.386 V, against 0.272 to 0.374 V.
+- The clk_buf power comes from a deck of its own: the buffer on a supply of its own at 4 GHz, driven
+  through a copy of the converter's output stage from a 20 ps pulse behind 1 kOhm, with div_buf's
+  inverter beside it and 10 fF on each output (schematic, decks and logs in /work/runs/quad/power).
+  It leaves out the converter's own extra current into the doubled input.
+
+Attempt 1, clk_buf:
+
+```
+--- a/circuits/clk_buf.sp
++++ b/circuits/clk_buf.sp
+@@ -1,36 +1,36 @@
+ .subckt clk_buf in out outb vdd vss
+ 
+ * SPLIT
+-Npa a in vdd vdd pmos_lvt l=20n nfin=3 $ 3 fins: Ion 38.9 against 43.3 uA a fin at tt, equal edges from 2 NMOS fins
+-Nna a in vss vss nmos_lvt l=20n nfin=2 $ 2 fins: light load on the converter
+-Npb b a vdd vdd pmos_lvt l=20n nfin=3 $ as Npa
+-Nnb b a vss vss nmos_lvt l=20n nfin=2 $ as Nna
++Npa a in vdd vdd pmos_lvt l=20n nfin=6 $ twice the released 3 fins, for mismatch
++Nna a in vss vss nmos_lvt l=20n nfin=4 $ twice the released 2 fins, for mismatch
++Npb b a vdd vdd pmos_lvt l=20n nfin=6 $ twice the released 3 fins, for mismatch
++Nnb b a vss vss nmos_lvt l=20n nfin=4 $ twice the released 2 fins, for mismatch
+ 
+ * An always-on transmission gate in the complement path stands in for the delay of Npb and Nnb.
+-Nptg a vss a2 vdd pmos_lvt l=20n nfin=2 $ 2 fins: about one inverter delay
+-Nntg a vdd a2 vss nmos_lvt l=20n nfin=2 $ as Nptg
++Nptg a vss a2 vdd pmos_lvt l=20n nfin=4 $ twice the released 2 fins, for mismatch
++Nntg a vdd a2 vss nmos_lvt l=20n nfin=4 $ twice the released 2 fins, for mismatch
+ 
+ * ALIGNMENT LATCHES
+-Npla b a2 vdd vdd pmos_lvt l=20n nfin=1 $ 1 fin: pulls the split edges together
+-Nnla b a2 vss vss nmos_lvt l=20n nfin=1 $ as Npla
+-Nplb a2 b vdd vdd pmos_lvt l=20n nfin=1 $ as Npla
+-Nnlb a2 b vss vss nmos_lvt l=20n nfin=1 $ as Npla
+-Nplc d c vdd vdd pmos_lvt l=20n nfin=2 $ 2 fins: aligns the predriver edges
+-Nnlc d c vss vss nmos_lvt l=20n nfin=2 $ as Nplc
+-Npld c d vdd vdd pmos_lvt l=20n nfin=2 $ as Nplc
+-Nnld c d vss vss nmos_lvt l=20n nfin=2 $ as Nplc
++Npla b a2 vdd vdd pmos_lvt l=20n nfin=2 $ twice the released 1 fins, for mismatch
++Nnla b a2 vss vss nmos_lvt l=20n nfin=2 $ twice the released 1 fins, for mismatch
++Nplb a2 b vdd vdd pmos_lvt l=20n nfin=2 $ twice the released 1 fins, for mismatch
++Nnlb a2 b vss vss nmos_lvt l=20n nfin=2 $ twice the released 1 fins, for mismatch
++Nplc d c vdd vdd pmos_lvt l=20n nfin=4 $ twice the released 2 fins, for mismatch
++Nnlc d c vss vss nmos_lvt l=20n nfin=4 $ twice the released 2 fins, for mismatch
++Npld c d vdd vdd pmos_lvt l=20n nfin=4 $ twice the released 2 fins, for mismatch
++Nnld c d vss vss nmos_lvt l=20n nfin=4 $ twice the released 2 fins, for mismatch
+ 
+ * PREDRIVERS
+-Nppc c a2 vdd vdd pmos_lvt l=20n nfin=4 $ 4 fins: as Npa in ratio, fanout 3 into the drivers
+-Nnpc c a2 vss vss nmos_lvt l=20n nfin=3 $ 3 fins
+-Nppd d b vdd vdd pmos_lvt l=20n nfin=4 $ as Nppc
+-Nnpd d b vss vss nmos_lvt l=20n nfin=3 $ as Nnpc
++Nppc c a2 vdd vdd pmos_lvt l=20n nfin=8 $ twice the released 4 fins, for mismatch
++Nnpc c a2 vss vss nmos_lvt l=20n nfin=6 $ twice the released 3 fins, for mismatch
++Nppd d b vdd vdd pmos_lvt l=20n nfin=8 $ twice the released 4 fins, for mismatch
++Nnpd d b vss vss nmos_lvt l=20n nfin=6 $ twice the released 3 fins, for mismatch
+ 
+ * DRIVERS
+-Npdo out d vdd vdd pmos_lvt l=20n nfin=10 $ 10 fins: 24 ps edge (10-90%) into 10 fF at tt, out and outb within 1 ps
+-Nndo out d vss vss nmos_lvt l=20n nfin=8 $ 8 fins: Ion 43.3 uA a fin at tt
+-Npdb outb c vdd vdd pmos_lvt l=20n nfin=10 $ as Npdo
+-Nndb outb c vss vss nmos_lvt l=20n nfin=8 $ as Nndo
++Npdo out d vdd vdd pmos_lvt l=20n nfin=20 $ twice the released 10 fins, for mismatch
++Nndo out d vss vss nmos_lvt l=20n nfin=16 $ twice the released 8 fins, for mismatch
++Npdb outb c vdd vdd pmos_lvt l=20n nfin=20 $ twice the released 10 fins, for mismatch
++Nndb outb c vss vss nmos_lvt l=20n nfin=16 $ twice the released 8 fins, for mismatch
+ 
+ * WIRE LOAD
+ Cwa a vss {cwire}
+```
+
+Attempt 2, delay_cell:
+
+```
+--- a/circuits/delay_cell.sp
++++ b/circuits/delay_cell.sp
+@@ -22,16 +22,16 @@
+ Ncn vss outn vss vss nmos_lvt l=40n nfin=200 $ as Ncp
+ 
+ * TAIL
+-Nfix tail nbias vss vss nmos_lvt l=40n nfin=19 $ fixed leg, 95 uA
+-Ns3 tail b3 l3 vss nmos_lvt l=20n nfin=24 $ band switch, fins as its leg
+-Nb3 l3 nbias vss vss nmos_lvt l=40n nfin=24 $ band leg 8, 120 uA
+-Ns2 tail b2 l2 vss nmos_lvt l=20n nfin=12 $ band switch
+-Nb2 l2 nbias vss vss nmos_lvt l=40n nfin=12 $ band leg 4, 60 uA
+-Ns1 tail b1 l1 vss nmos_lvt l=20n nfin=6 $ band switch
+-Nb1 l1 nbias vss vss nmos_lvt l=40n nfin=6 $ band leg 2, 30 uA
+-Ns0 tail b0 l0 vss nmos_lvt l=20n nfin=3 $ band switch
+-Nb0 l0 nbias vss vss nmos_lvt l=40n nfin=3 $ band leg 1, 15 uA
+-Nfine tail vfine vss vss nmos_lvt l=40n nfin=9 $ fine leg, 4.5 times the tune_vi diode: 7 to 37 uA over the window at tt
++Nfix tail nbias vss vss nmos_lvt l=160n nfin=76 $ four times the released 19 fins at four times 40 nm, for mismatch
++Ns3 tail b3 l3 vss nmos_lvt l=80n nfin=96 $ four times the released 24 fins at four times 20 nm, for mismatch
++Nb3 l3 nbias vss vss nmos_lvt l=160n nfin=96 $ four times the released 24 fins at four times 40 nm, for mismatch
++Ns2 tail b2 l2 vss nmos_lvt l=80n nfin=48 $ four times the released 12 fins at four times 20 nm, for mismatch
++Nb2 l2 nbias vss vss nmos_lvt l=160n nfin=48 $ four times the released 12 fins at four times 40 nm, for mismatch
++Ns1 tail b1 l1 vss nmos_lvt l=80n nfin=24 $ four times the released 6 fins at four times 20 nm, for mismatch
++Nb1 l1 nbias vss vss nmos_lvt l=160n nfin=24 $ four times the released 6 fins at four times 40 nm, for mismatch
++Ns0 tail b0 l0 vss nmos_lvt l=80n nfin=12 $ four times the released 3 fins at four times 20 nm, for mismatch
++Nb0 l0 nbias vss vss nmos_lvt l=160n nfin=12 $ four times the released 3 fins at four times 40 nm, for mismatch
++Nfine tail vfine vss vss nmos_lvt l=160n nfin=36 $ four times the released 9 fins at four times 40 nm, for mismatch
+ 
+ * WIRE LOAD
+ Cw_outp outp vss {cwire}
+```
+
+Attempt 3 is both patches together.
+
+To adopt an attempt, its cells go into the design and every bench that holds them reruns at tt, ss
+and ff. For clk_buf these are iq, outpath, trim, trim_3g, trim_settling, lock, loop, settle, model,
+noise_corners, noise_check and osc. The delay cell adds no bench to that list, but its band plan
+moves, so the osc band rows, the model's band table and the loop's band search must be read again,
+and the comment on each changed device must give its size's reason.
+
+The row stays on the pending list until a change is adopted and the iq bench has run at all three
+corners.
