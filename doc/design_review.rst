@@ -254,9 +254,11 @@ list.
        ss seed 11 ends with I at code 9 and Q at 7 and reads 5.25 deg; mismatch in the delay cells' tail
        legs and in clk_buf adds about 1.1 deg each.
      - high
-     - Not made yet; attempts recorded in doc/notes/vco-quadrature-after-trim.md.
+     - clk_buf with twice the fins on every device, the first of three recorded attempts on copies
+       (4.59, 4.19 and 3.37 deg at ss; doc/notes/vco-quadrature-after-trim.md). Each clk_buf takes
+       about 24% more power.
      - Row quadrature (bench iq).
-     - open (pending)
+     - met at tt, ss, ff with clk_buf doubled (iq bench: 4.35, 4.59, 4.58 deg)
    * - 30
      - The detectors' averages, left on the rails at the start of a run, draw 5 uA from the clock buffers
        and moved duty by about 0.3%.
