@@ -3,7 +3,7 @@ PYTHON ?= python3
 
 APT_TOOLS := make verilator iverilog
 
-.PHONY: setup test lock loop osc model settle hold logic flow pump trim iq vc-monitor noise-corners noise-check signoff signoff-0p15 \
+.PHONY: setup test lock loop osc model settle hold logic flow pump trim iq vc-monitor crossings noise-corners noise-check signoff signoff-0p15 \
 	model-params sizing plots phase-noise iq-plot logic-layout wire-load-report datasheet clean
 
 # SET-UP
@@ -54,6 +54,12 @@ iq: setup
 
 vc-monitor: setup
 	signoff sim $(CONFIG) vc_monitor --corner tt
+
+# CORNER CROSSINGS
+# Each block's shortest bench at the pairings of process, supply, temperature and passives that
+# the sign-off corners leave out (doc/crossings.md).
+crossings: setup
+	$(PYTHON) -m benches.crossings run
 
 # RANDOM JITTER AT TT AND FF
 noise-corners: setup

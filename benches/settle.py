@@ -43,7 +43,7 @@ FIT_RUNS = 5
 BIAS_NODES = ("nbias", "vswing", "v_mid", "v_lo")
 
 
-def ring_deck(corner, band, before, after, stop, name):
+def ring_deck(corner, band, before, after, stop, name, rshunt="1e9"):
     """Forced-vctrl transient of the ring, converters, buffers and bias_gen, with a vctrl step."""
     vdd = corner["vdd"]
     lines = [
@@ -90,7 +90,7 @@ def ring_deck(corner, band, before, after, stop, name):
         "Ckickp kick s1p 1f",
         "Ckickn vdd s1n 1f",
         # same rshunt as the settling deck, so that both solve one bias
-        ".options method=trap klu rshunt=1e9",
+        f".options method=trap klu rshunt={rshunt}",
         "",
         ".control",
         "set num_threads=1",
@@ -144,7 +144,11 @@ def ring_run(corner, folder, band, vctrl, tag, step=0.0):
     """Frequency at vctrl; with a step also the frequency after it and the replica lag."""
     stop = STEP_AT + (STEP_SETTLE + RING_SPAN if step else 0.0)
     path = os.path.join(folder, f"{tag}.txt")
-    spice.run(ring_deck(corner, band, vctrl, vctrl + step, stop, tag), tag, folder)
+    try:
+        spice.run(ring_deck(corner, band, vctrl, vctrl + step, stop, tag), tag, folder)
+    except spice.SimulationError:
+        spice.run(ring_deck(corner, band, vctrl, vctrl + step, stop, tag, rshunt=spice.SHUNT_FALLBACK),
+                  f"{tag}_shunt", folder)
     table = spice.read_table(path, ["s1p", "s1n"] + list(BIAS_NODES))
     edges = ring_edges(table)
     result = {"bias": {node: table[node][0] for node in BIAS_NODES}}

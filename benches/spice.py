@@ -7,6 +7,10 @@ import numpy as np
 PDK_ROOT = os.environ.get("PDK_ROOT", "/opt/pdk")
 OSDI = os.path.join(PDK_ROOT, "asap7", "models", "osdi", "bsimcmg.osdi")
 DONE_MARK = "deck_finished"
+# At ff some ring points have no operating point with the converters' 500 kOhm self-bias and the
+# usual rshunt of 1e9; a tenfold rshunt finds one. Its 10 nA moves that bias by about 5 mV, so a
+# bench takes it only as its last attempt.
+SHUNT_FALLBACK = "1e8"
 
 
 class SimulationError(RuntimeError):

@@ -90,6 +90,10 @@ so no figure here comes from a noisy run. Each source is a .noise density or the
 sensitivity at the locked band and vctrl of the corner, taken to the output phase through a gain
 measured on the ring, and then shaped by the loop of the linear part.
 
+The model bench makes the estimate at ss, the only corner where its row is judged, since it takes
+about as long as the rest of the bench. The bench noise_corners (`make noise-corners`) runs the
+same bench with the estimate at tt and ff.
+
 ### Sources
 
 | source | noise | path to the output phase |
@@ -142,8 +146,10 @@ the newest run at ss (or `RUN=folder`) as doc/plots/phase_noise.png.
 
 ### Results
 
-From the model bench at each corner in the clean-clone CI run of this release at 23d7661, at 0.3 fF
-of wire load. Every figure is a model estimate. Each source's column gives its share of the integral
+From the model bench at each corner in the third release's clean-clone CI run at 23d7661, at 0.3 fF
+of wire load. In the fourth release the converter's trim and the ring's dummy converters changed,
+and the estimate, run again with the model bench at ss and with noise_corners at tt and ff
+(`signoff sim` at db0701d and fc95bb6), gave 9.60, 11.74 and 8.42 ps. Every figure is a model estimate. Each source's column gives its share of the integral
 and, in brackets, the jitter it would give alone (ps rms). At 0.15 fF (`signoff sim` runs of the same
 bench with `-D wire_load=0p15`) the totals were 9.63, 11.73 and 8.28 ps (doc/wire_load_report.md). The largest change of a share
 is tune_vi's at ff, 14.5% at 0.15 fF against 11.3%: there the search picks band 8 instead of 7 at
