@@ -15,12 +15,18 @@ Rbot lo_ref vss {55k*rscale}    $ 11/35 of the string; 175 kOhm in all, 2.8 uW a
 Clo lo_ref vss {2p*cscale}      $ 2 pF: a decision moves the tap by about 0.5 mV
 Chi hi_ref vss {2p*cscale}      $ as Clo
 
+* The same charge on vctrl, one kick on every reference edge, sits in the loop. The comparators see
+* vctrl through an RC far slower than a cycle, so the loop sees only what leaks back through it.
+Rsense vctrl sense {100k*rscale} $ 100 kOhm: 200 ns with Csense, the alarm lags about 1 us
+Csense sense vss {2p*cscale}    $ as Clo
+
 * WINDOW ALARMS
 * The comparators have no trim, so the trim pins sit at code 8.
-Xlow lo_ref vctrl strobe vc_low vdd vss vss vss vdd vss strongarm
-Xhigh vctrl hi_ref strobe vc_high vdd vss vss vss vdd vss strongarm
+Xlow lo_ref sense strobe vc_low vdd vss vss vss vdd vss strongarm
+Xhigh sense hi_ref strobe vc_high vdd vss vss vss vdd vss strongarm
 
 * WIRE LOAD
 Cw_lo_ref lo_ref vss {cwire}
 Cw_hi_ref hi_ref vss {cwire}
+Cw_sense sense vss {cwire}
 .ends
