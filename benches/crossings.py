@@ -20,6 +20,8 @@ CROSSINGS = {
     "fast_devices_slow_passives": ("ff", (("rscale", "1.2"), ("cscale", "1.2"))),
 }
 
+PASSIVE_ONLY = ("slow_devices_fast_passives", "fast_devices_slow_passives")
+
 # each block's shortest bench and the figures the table shows
 BENCHES = {
     "pump": ("window_low_v", "window_high_v", "leak_na"),
@@ -33,27 +35,39 @@ BENCHES = {
 }
 
 
-def folder(name):
-    return os.path.join(OUT, name)
+def folder(name, bench):
+    return os.path.join(OUT, name, bench)
 
 
-def command(name, cores):
+def command(name, bench, cores):
     corner, settings = CROSSINGS[name]
-    arguments = ["signoff", "sim", CONFIG, *BENCHES, "--corner", corner, "-j", str(cores), "--out", folder(name)]
+    arguments = ["signoff", "sim", CONFIG, bench, "--corner", corner, "-j", str(cores),
+                 "--out", folder(name, bench)]
     for key, value in settings:
         arguments += ["--at", f"{key}={value}"]
     return arguments
 
 
 def run(cores):
-    """Every crossing, one signoff sim each; signoff's verdict is printed, since a block that misses
-    a row here is a finding to record, not a failure of the run."""
+    """Each bench at each crossing, one signoff sim each. signoff's verdict is printed, since a
+    block that misses a row here is a finding to record, not a failure of the run. A bench with no
+    resistor or capacitor of its own is refused a passive setting and is listed as such."""
     for name in CROSSINGS:
-        result = subprocess.run(command(name, cores), capture_output=True, text=True)
-        print(f"{name}: " + (result.stdout.strip().splitlines() or ["no output"])[-1])
-        logs = glob.glob(os.path.join(folder(name), "spec", "*", "*", "*.log"))
-        if not logs:
-            raise RuntimeError(f"{name}: no bench logs under {folder(name)}")
+        for bench in BENCHES:
+            result = subprocess.run(command(name, bench, cores), capture_output=True, text=True)
+            last = (result.stdout.strip().splitlines() or ["no output"])[-1]
+            print(f"{name} {bench}: {last}")
+            logs = glob.glob(os.path.join(folder(name, bench), "spec", "*", "*", "*.log"))
+            if not logs and "never uses" not in last:
+                raise RuntimeError(f"{name} {bench}: no bench logs under {folder(name, bench)}")
+
+
+def collected(name, label):
+    rows = []
+    for bench in BENCHES:
+        if glob.glob(os.path.join(folder(name, bench), "spec", "*", "*", "*.log")):
+            rows += figures.collect("crossing", label, folder(name, bench))
+    return rows
 
 
 def table(runs):
@@ -66,13 +80,16 @@ def table(runs):
              "|---|---|" + "---|" * len(CROSSINGS)]
     for bench, names in BENCHES.items():
         for figure in names:
-            cells = [values.get((name, bench, figure), "not run") for name in CROSSINGS]
+            cells = [values.get((name, bench, figure), "no passive of its own" if name in PASSIVE_ONLY
+                                 else "not run") for name in CROSSINGS]
             lines.append(f"| {bench} | {figure} | " + " | ".join(cells) + " |")
     return "\n".join(lines)
 
 
 def write(label):
-    runs = {name: figures.collect("crossing", label, folder(name)) for name in CROSSINGS}
+    runs = {name: collected(name, label) for name in CROSSINGS}
+    if not any(runs.values()):
+        raise FileNotFoundError(f"no crossing runs under {OUT}")
     figures.replace_section(REPORT, BEGIN, END, lambda: table(runs))
 
 

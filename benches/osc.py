@@ -246,7 +246,8 @@ def run_with_retry(vdd, runs, folder, name):
     counts = deck_counts(folder, name)
     retried = [run for run in runs if not finished(folder, run)]
     nudged = 0
-    attempts = [(nudge, "1e9") for nudge in (0.0,) + INWARD_NUDGES] + [(0.0, spice.SHUNT_FALLBACK)]
+    attempts = ([(nudge, "1e9") for nudge in (0.0,) + INWARD_NUDGES]
+                + [(0.0, rshunt) for rshunt in spice.SHUNT_FALLBACKS])
     for attempt, (nudge, rshunt) in enumerate(attempts):
         again = [(run[0], run[1], run[2] + (nudge if run[2] < vdd / 2 else -nudge), run[3],
                   run[4] / RETRY_STEP_DIVISOR) for run in runs if not finished(folder, run)]
@@ -254,7 +255,7 @@ def run_with_retry(vdd, runs, folder, name):
             break
         nudged += len(again) if nudge else 0
         deck_name = (f"{name}_retry" if attempt == 0 else f"{name}_nudge{attempt}" if nudge
-                     else f"{name}_shunt")
+                     else f"{name}_shunt{rshunt}")
         try:
             spice.run(ring_deck(vdd, again, method="gear", rshunt=rshunt), deck_name, folder)
         except spice.SimulationError:

@@ -144,11 +144,9 @@ def ring_run(corner, folder, band, vctrl, tag, step=0.0):
     """Frequency at vctrl; with a step also the frequency after it and the replica lag."""
     stop = STEP_AT + (STEP_SETTLE + RING_SPAN if step else 0.0)
     path = os.path.join(folder, f"{tag}.txt")
-    try:
-        spice.run(ring_deck(corner, band, vctrl, vctrl + step, stop, tag), tag, folder)
-    except spice.SimulationError:
-        spice.run(ring_deck(corner, band, vctrl, vctrl + step, stop, tag, rshunt=spice.SHUNT_FALLBACK),
-                  f"{tag}_shunt", folder)
+    decks = [ring_deck(corner, band, vctrl, vctrl + step, stop, tag, rshunt=rshunt)
+             for rshunt in ("1e9",) + spice.SHUNT_FALLBACKS]
+    spice.run_first(decks, tag, folder)
     table = spice.read_table(path, ["s1p", "s1n"] + list(BIAS_NODES))
     edges = ring_edges(table)
     result = {"bias": {node: table[node][0] for node in BIAS_NODES}}

@@ -4,11 +4,10 @@ from benches import crossings
 
 
 def test_command_sets_the_crossing_over_its_corner():
-    arguments = crossings.command("fast_hot_low_supply", 4)
-    assert arguments[:3] == ["signoff", "sim", crossings.CONFIG]
+    arguments = crossings.command("fast_hot_low_supply", "pfd", 4)
+    assert arguments[:4] == ["signoff", "sim", crossings.CONFIG, "pfd"]
     assert arguments[arguments.index("--corner") + 1] == "ff"
     assert "temp=125" in arguments and "vdd=0.665" in arguments
-    assert all(bench in arguments for bench in crossings.BENCHES)
 
 
 def test_table_puts_each_figure_under_its_crossing():
@@ -16,7 +15,7 @@ def test_table_puts_each_figure_under_its_crossing():
             "fast_hot_low_supply": [("crossing", "pfd", "ff_temp_125.0_vdd_0.665", "reset_pulse_ps", "86.0", "run")]}
     row = next(line for line in crossings.table(runs).splitlines() if "reset_pulse_ps" in line)
     cells = [cell.strip() for cell in row.strip("|").split("|")]
-    assert cells == ["pfd", "reset_pulse_ps", "91.2", "86.0", "not run", "not run"]
+    assert cells == ["pfd", "reset_pulse_ps", "91.2", "86.0", "no passive of its own", "no passive of its own"]
 
 
 def test_write_fails_without_runs(tmp_path, monkeypatch):
