@@ -29,14 +29,17 @@ SOURCES = {
 # COLLECT
 
 def collect(entries):
-    """Figures of signoff output folders, LABEL=FOLDER each; a later folder replaces an earlier
-    one's figures of a bench at a corner."""
+    """Figures of signoff output folders, LABEL=FOLDER or LABEL=FOLDER=BENCH,BENCH each (only those
+    benches); a later folder replaces an earlier one's figures of a bench at a corner."""
     rows = []
     for entry in entries:
-        label, separator, folder = entry.partition("=")
-        if not separator or not label or not folder:
-            raise ValueError(f"'{entry}' is not LABEL=FOLDER")
-        rows += figures.collect(LOAD, label, folder)
+        parts = entry.split("=")
+        if len(parts) not in (2, 3) or not all(parts):
+            raise ValueError(f"'{entry}' is not LABEL=FOLDER or LABEL=FOLDER=BENCHES")
+        found = figures.collect(LOAD, parts[0], parts[1])
+        if len(parts) == 3:
+            found = [row for row in found if row[1] in parts[2].split(",")]
+        rows += found
     return figures.merge(rows)
 
 
@@ -50,7 +53,9 @@ def read(path):
 
 def worst_margin(spec, values):
     margins = [figures.margin(spec, value) for value in values if value is not None]
-    if not margins or margins[0] is None:
+    if not margins:
+        return "not run"
+    if margins[0] is None:
         return ""
     worst = min(margins)
     unit = spec.get("unit", "")
@@ -64,14 +69,15 @@ def characteristics(table):
         bench, figure = spec["figure"].split(".")
         corners = spec.get("corners", CORNERS)
         values = [table.get((bench, corner, figure)) if corner in corners else None for corner in CORNERS]
-        if all(value is None for value in values):
-            raise KeyError(f"no figure for row {spec['name']} ({spec['figure']})")
         cells = ["" if corner not in corners else figures.number(value)
                  for corner, value in zip(CORNERS, values)]
         if bench not in SOURCES:
             raise KeyError(f"bench {bench} has no source named")
+        margin = worst_margin(spec, values)
+        if any(value is None for corner, value in zip(CORNERS, values) if corner in corners) and margin != "not run":
+            margin += " at the corners run"
         lines.append(f"| {spec['name']} | {figures.limit_text(spec)} | {' | '.join(cells)} | "
-                     f"{worst_margin(spec, values)} | {bench} | {SOURCES[bench]} |")
+                     f"{margin} | {bench} | {SOURCES[bench]} |")
     return "\n".join(lines)
 
 
@@ -92,7 +98,7 @@ def main(arguments):
     parser = argparse.ArgumentParser(prog="python3 -m benches.datasheet")
     commands = parser.add_subparsers(dest="command", required=True)
     gather = commands.add_parser("collect", help="figures of signoff output folders into the CSV")
-    gather.add_argument("runs", nargs="+", metavar="LABEL=FOLDER")
+    gather.add_argument("runs", nargs="+", metavar="LABEL=FOLDER[=BENCHES]")
     commands.add_parser("write", help="the datasheet's tables from the CSV")
     options = parser.parse_args(arguments)
     if options.command == "collect":

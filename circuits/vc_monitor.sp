@@ -17,8 +17,8 @@ Chi hi_ref vss {2p*cscale}      $ as Clo
 
 * The same charge on vctrl, one kick on every reference edge, sits in the loop. The comparators see
 * vctrl through an RC far slower than a cycle, so the loop sees only what leaks back through it.
-Rsense vctrl sense {100k*rscale} $ 100 kOhm: 200 ns with Csense, the alarm lags about 1 us
-Csense sense vss {2p*cscale}    $ as Clo
+Rsense vctrl sense {1meg*rscale} $ 1 MOhm: far above C2's 11 kOhm at the loop's crossover, so the loop keeps its filter
+Csense sense vss {1p*cscale}    $ 1 pF: 1 us with Rsense, a kick moves it about 2 mV; the alarm lags about 5 us
 
 * WINDOW ALARMS
 * The comparators have no trim, so the trim pins sit at code 8.

@@ -24,9 +24,12 @@ def test_collect_needs_label_and_folder(tmp_path):
         datasheet.collect([f"run={tmp_path}"])
 
 
-def test_every_row_needs_a_figure():
-    with pytest.raises(KeyError, match="no figure"):
-        datasheet.characteristics({("osc", "tt", "f_low_ghz"): 1.76})
+def test_a_row_without_figures_says_not_run():
+    table = datasheet.characteristics({("osc", "tt", "f_low_ghz"): 1.76})
+    band_low = next(line for line in table.splitlines() if line.startswith("| band_low |"))
+    assert "| 1.76 | not run | not run | 1.09 GHz at the corners run |" in band_low
+    band_high = next(line for line in table.splitlines() if line.startswith("| band_high |"))
+    assert band_high.count("not run") == 4
 
 
 def test_write_fills_the_section(tmp_path, monkeypatch):
@@ -49,3 +52,12 @@ def test_write_needs_the_section(tmp_path):
     sheet.write_text("no markers\n")
     with pytest.raises(ValueError):
         datasheet.write(str(figures), str(sheet))
+
+
+def test_collect_keeps_only_the_benches_named(tmp_path):
+    for bench in ("osc", "loop"):
+        folder = tmp_path / "spec" / bench / "tt"
+        folder.mkdir(parents=True)
+        (folder / "command.log").write_text("f_low_ghz = 1.76\n")
+    rows = datasheet.collect([f"run={tmp_path}=osc"])
+    assert [row[1] for row in rows] == ["osc"]

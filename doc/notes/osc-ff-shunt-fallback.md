@@ -14,3 +14,15 @@ more Newton iterations and a larger gmin did not help.
 Both benches keep rshunt at 1e9 and add a last attempt at 1e8 for a point that fails at every
 other. The shunt's 10 nA moves the converter's self-bias by about 5 mV, which leaves the ring's
 frequency as it is, and it is taken only where nothing else converges.
+
+## What is left
+
+The clean-clone CI run at 8ab00c6 ran the osc bench at ff through the 1e8 attempt, but the settle
+bench's first ring fit at ff (vctrl 0.4256 V) failed at 1e8 as well. A deck of that point found its
+operating point at 1e7 and not with gear or a 1 mV nudge, so the settle bench now tries 1e7 last.
+Its run at ff (`signoff sim` at 36e7167) passed lock_all and lock_all_held (5.11 and 0.023 ps), but
+the point taken at 1e7 read 3.63 GHz where the runs at 1e9 read 4.00 GHz at 0.4251 V: at 1e7 the
+shunt's current moves bias_gen's filtered nodes enough to move the ring. That fit point is not sound.
+The cause of the missing operating point, somewhere between bias_gen's enable path (ngspice names
+xbias.enb) and the converters' self-bias, is not found yet; an initial state from a converged
+neighbouring point, as the loop bench does, is the next thing to try.
