@@ -20,7 +20,7 @@ CROSSINGS = {
     "fast_devices_slow_passives": ("ff", (("rscale", "1.2"), ("cscale", "1.2"))),
 }
 
-PASSIVE_ONLY = ("slow_devices_fast_passives", "fast_devices_slow_passives")
+REFUSED = "refused.txt"
 
 # each block's shortest bench and the figures the table shows
 BENCHES = {
@@ -58,7 +58,11 @@ def run(cores):
             last = (result.stdout.strip().splitlines() or ["no output"])[-1]
             print(f"{name} {bench}: {last}")
             logs = glob.glob(os.path.join(folder(name, bench), "spec", "*", "*", "*.log"))
-            if not logs and "never uses" not in last:
+            if "never uses" in last:
+                os.makedirs(folder(name, bench), exist_ok=True)
+                with open(os.path.join(folder(name, bench), REFUSED), "w") as handle:
+                    handle.write(last + "\n")
+            elif not logs:
                 raise RuntimeError(f"{name} {bench}: no bench logs under {folder(name, bench)}")
 
 
@@ -70,8 +74,9 @@ def collected(name, label):
     return rows
 
 
-def table(runs):
-    """One row a bench and figure, one column a crossing; runs maps crossing to its collected rows."""
+def table(runs, refused=()):
+    """One row a bench and figure, one column a crossing; runs maps crossing to its collected rows
+    and refused holds the (crossing, bench) pairs that signoff refused."""
     values = {}
     for name, rows in runs.items():
         for _, bench, _, figure, value, _ in rows:
@@ -80,8 +85,8 @@ def table(runs):
              "|---|---|" + "---|" * len(CROSSINGS)]
     for bench, names in BENCHES.items():
         for figure in names:
-            cells = [values.get((name, bench, figure), "no passive of its own" if name in PASSIVE_ONLY
-                                 else "not run") for name in CROSSINGS]
+            cells = [values.get((name, bench, figure), "refused" if (name, bench) in refused else "not run")
+                     for name in CROSSINGS]
             lines.append(f"| {bench} | {figure} | " + " | ".join(cells) + " |")
     return "\n".join(lines)
 
@@ -90,7 +95,9 @@ def write(label):
     runs = {name: collected(name, label) for name in CROSSINGS}
     if not any(runs.values()):
         raise FileNotFoundError(f"no crossing runs under {OUT}")
-    figures.replace_section(REPORT, BEGIN, END, lambda: table(runs))
+    refused = {(name, bench) for name in CROSSINGS for bench in BENCHES
+               if os.path.isfile(os.path.join(folder(name, bench), REFUSED))}
+    figures.replace_section(REPORT, BEGIN, END, lambda: table(runs, refused))
 
 
 def main(arguments):

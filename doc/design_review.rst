@@ -240,7 +240,8 @@ list.
      - vc_monitor takes its levels from a divider of its own at 11/35 and 24/35 of vdd, which has no
        mismatch and sits within 11 mV of the window ends over the supply range.
      - Rows vc_monitor_trip and vc_monitor_window of our configuration (bench vc_monitor).
-     - met at tt, ss, ff (trip 6.75 mV; window 6.73, 17.73, 17.74 mV)
+     - met at tt, ss, ff with the sense RC of case 31 (trip 8.25, 8.25, 6.75 mV; window 8.23, 19.23,
+       17.74 mV)
    * - 28
      - Mismatch moves the free-running ring from 3.04 to 4.71 GHz at tt's band 8 and 0.3813 V, mostly
        through replica_bias and bias_gen's diode, so one band and vctrl for every seed measures most
@@ -267,12 +268,26 @@ list.
      - iq bench.
      - built
    * - 31
-     - vc_monitor's comparators kick vctrl at every reference edge: the loop bench's spur at tt rises from
-       -92.5 to about -58 dBc.
-     - low
-     - None needed; the kick is a small fraction of the filter's charge and the row is -33 dBc.
-     - Row reference_spur (bench loop, with vc_monitor and both detectors in the deck).
-     - met (loop bench)
+     - vc_monitor's comparators took vctrl straight from the filter, and their kick on every reference
+       edge sat in the loop. With both detectors and vc_monitor in the loop deck the spur at tt rose
+       from -92.5 to -56.8 dBc, and at ss the static phase offset reached -26.4 ps, the locked window
+       drifted 5.41 ps and the model's agreement fell to 28.6% (loop bench, CI run at c704124).
+     - high
+     - The comparators see vctrl through 100 kOhm and 2 pF (doc/notes/vc_monitor-vctrl-kickback.md).
+     - Rows reference_spur, loop_window_held and model_agreement (bench loop, with vc_monitor and both
+       detectors in the deck); rows vc_monitor_trip and vc_monitor_window.
+     - open: vc_monitor rows met with the 1 MOhm and 1 pF sense RC; the loop bench has not run to its
+       end with it
+   * - 32
+     - At ff the ring decks of the osc and settle benches found no operating point at some points
+       (band 1 at 0.22 V in osc, the first fit point at 0.4256 V in settle) once the converter's trim
+       moved into its self-bias (CI run at c704124).
+     - high
+     - A last attempt with a tenfold, then a hundredfold rshunt (doc/notes/osc-ff-shunt-fallback.md).
+       The hundredfold shunt moves the ring by about 9% at the settle bench's point, so that fit point
+       is not sound.
+     - Rows band_low, band_high, band_overlap (osc) and lock_all, lock_all_held (settle) at ff.
+     - open: osc at ff passes at 1e8; settle at ff passes at 1e7 with the unsound point
 
 Changes made during design
 --------------------------

@@ -33,47 +33,66 @@ the window ends on every reference edge.
 
 ## Results
 
-Every figure below comes from `signoff run` in `bash .ci/run` on a clean clone of this release at
-23d7661, with an empty HOME and a fresh Python (46 minutes on 8 cores, SIGNOFF OPEN: every failure is
-on the pending list, and the three planted faults were caught). Every bench ran at 0.3 fF of wire
-load. The column "from" says what was simulated: the schematic (transistors with estimated wire
-load), the model (the edge and linear model on parameters from block simulations at the corner), the
-settle bench's stand-in oscillator and dividers around the transistor PFD, pump, filter and bias, or
-the routed logic. Rows marked "our row" are the project's own; stretch rows gate nothing.
+The fourth release's clean-clone CI run (`bash .ci/run` at 8ab00c6, empty HOME, fresh Python) did
+not end and is not green. It was stopped after its loop bench showed a fault in vc_monitor's new
+sense RC (design review case 31) and its settle bench failed at ff (case 32). The table takes osc,
+hold, iq, model, trim, logic, flow and settle at tt and ss from that run, since their circuits and
+benches have not changed since, and the rest from `signoff sim` runs of the later commits named in
+doc/datasheet.md, whose last table names the run behind every figure. No fault was rerun in this
+release. Every bench ran at 0.3 fF of wire load. The column "from" says what was simulated: the
+schematic (transistors with estimated wire load), the model (the edge and linear model on parameters
+from block simulations at the corner), the settle bench's stand-in oscillator and dividers around
+the transistor PFD, pump, filter and bias, or the routed logic. Rows marked "our row" are the
+project's own; stretch rows gate nothing.
 
 | row | limit | tt | ss | ff | worst margin | bench | from |
 |---|---|---|---|---|---|---|---|
-| band_low | at most 2.85 GHz | 1.76 | 1.85 | 1.65 | 1.00 GHz | osc | schematic |
-| band_high | at least 4.2 GHz | 5.60 | 5.18 | 5.87 | 0.979 GHz | osc | schematic |
-| band_overlap | at least 25% | 49.38 | 41.18 | 54.6 | 16.18 points | osc | schematic |
-| bandwidth_low | at least 4 MHz | 7.42 | 5.87 | 8.69 | 1.87 MHz | model | model |
-| bandwidth_high | at most 14 MHz | 8.15 | 6.32 | 9.81 | 4.19 MHz | model | model |
-| phase_margin | at least 45 deg | 52.24 | 51.93 | 51.14 | 6.14 deg | model | model |
-| window_margin | at least 20 mV | 98.71 | 64.7 | 89.51 | 44.7 mV | model | model |
-| random_jitter | at most 4 ps rms at ss | 9.59 | 11.79 | 8.20 | missed by 7.79 ps | model | model (estimate) |
-| lock_typical | at most 50 ps | 3.59 |  |  | 46.41 ps | lock | schematic |
-| lock_typical_held | at most 2 ps | 0.07 |  |  | 1.93 ps | lock | schematic |
-| lock_all | at most 50 ps | 5.90 | 5.65 | 5.06 | 44.1 ps | settle | stand-in oscillator and dividers, rest schematic |
-| lock_all_held | at most 2 ps | 0.154 | 0.228 | 0.041 | 1.77 ps | settle | stand-in oscillator and dividers, rest schematic |
-| lock_count | 0 cycles | 0 | 0 | 0 | met | loop | schematic |
-| lock_correction | +1 | +1 | +1 | +1 | met | loop | schematic |
-| reference_spur | at most -33 dBc | -92.47 | -90.15 | -81.68 | 48.68 dB | loop | schematic |
-| deterministic_jitter | at most 5 ps pk-pk | 0.131 | 0.042 | 0.063 | 4.87 ps | loop | schematic |
-| power | at most 20 mW at tt | 1.90 |  |  | 18.11 mW | loop | schematic |
-| model_agreement | at most 20% | 11.36 | 12.2 | 10.74 | 7.8 points | loop | schematic against model |
-| logic_bench | 0 failures | 0 |  |  | met | logic | cocotb around the model's tt, ss, ff sets |
-| logic_cases | at least 6 | 19 |  |  | 13 cases | logic | cocotb around the model's tt, ss, ff sets |
-| logic_reset | 0 unknown | 0 |  |  | met | logic | Icarus reset test |
-| logic_setup_slack | at least 0 ns | 1.70 |  |  | 1.70 ns | flow | routed logic, ASAP7 slow and fast Liberty, 5% derate |
-| logic_hold_slack | at least 0 ns | 0.0204 |  |  | 0.0204 ns | flow | routed logic, ASAP7 slow and fast Liberty, 5% derate |
-| logic_route | 0 violations | 0 |  |  | met | flow | routed logic |
-| reset_to_lock | at most 3 us (stretch) | 6.53 | 6.53 | 6.91 | missed | model | model |
-| reference_spur_stretch | at most -35 dBc (stretch) | -92.47 | -90.15 | -81.68 | met | loop | schematic |
-| hold_vctrl | at most 2 mV (our row) | 0.0306 | 0.252 | 0.0187 | 1.75 mV | hold | schematic |
-| hold_reference | at most 0.1% (our row) | 0.00322 | 0.00243 | 0.0021 | 0.0968 points | hold | schematic |
-| hold_pump_off | at most 100 mV (our row) | 0.0036 | 0.0587 | 0.0048 | 99.94 mV | hold | schematic |
-| loop_window_held | at most 2 ps (our row) | 0.55 | 0.679 | 1.52 | 0.481 ps | loop | schematic |
-| model_params_current | at most 1% (our row) | 0 | 0 | 0 | 1 point | model | model |
+| band_low | at most 2.85 GHz | 1.772 | 1.867 | 1.661 | 0.983 GHz | osc | schematic |
+| band_high | at least 4.2 GHz | 5.617 | 5.195 | 5.885 | 0.995 GHz | osc | schematic |
+| band_overlap | at least 25 % | 49.38 | 41.19 | 49.59 | 16.2 % | osc | schematic |
+| bandwidth_low | at least 4 MHz | 7.443 | 5.94 | 8.546 | 1.94 MHz | model | model |
+| bandwidth_high | at most 14 MHz | 8.166 | 6.419 | 9.688 | 4.31 MHz | model | model |
+| phase_margin | at least 45 deg | 52.21 | 51.79 | 51.1 | 6.1 deg | model | model |
+| window_margin | at least 20 mV | 104.3 | 75.2 | 89.23 | 55.2 mV | model | model |
+| random_jitter | at most 4 ps rms |  | 11.74 |  | missed by 7.74 ps rms | model | model |
+| reset_to_lock | at most 3 us (stretch) | 7.336 | 7.496 | 8.008 | missed by 5.01 us | model | model |
+| lock_typical | at most 50 ps | not run |  |  | not run | lock | schematic |
+| lock_typical_held | at most 2 ps | not run |  |  | not run | lock | schematic |
+| lock_all | at most 50 ps | 5.973 | 5.743 | 5.112 | 44 ps | settle | stand-in oscillator and dividers, rest schematic |
+| lock_all_held | at most 2 ps | 0.135 | 0.227 | 0.023 | 1.77 ps | settle | stand-in oscillator and dividers, rest schematic |
+| lock_count | at most 0 cycles | not run | not run | not run | not run | loop | schematic |
+| lock_correction | at least 1 | not run | not run | not run | not run | loop | schematic |
+| reference_spur | at most -33 dBc | not run | not run | not run | not run | loop | schematic |
+| reference_spur_stretch | at most -35 dBc (stretch) | not run | not run | not run | not run | loop | schematic |
+| deterministic_jitter | at most 5 ps pk-pk | not run | not run | not run | not run | loop | schematic |
+| power | at most 20 mW | not run |  |  | not run | loop | schematic |
+| model_agreement | at most 20 % | not run | not run | not run | not run | loop | schematic |
+| duty_trimmed | at most 1.5 % | 0.703 | 0.743 | 0.728 | 0.757 % | iq | schematic, 16 mismatch seeds |
+| duty_untrimmed | printed only (stretch) | 2.293 | 2.693 | 2.196 |  | iq | schematic, 16 mismatch seeds |
+| quadrature | at most 5 deg | 4.35 | 4.59 | 4.582 | 0.41 deg | iq | schematic, 16 mismatch seeds |
+| logic_bench | at most 0 | 0 |  |  | 0 | logic | cocotb and Icarus benches |
+| logic_cases | at least 6 | 27 |  |  | 21 | logic | cocotb and Icarus benches |
+| logic_reset | at most 0 | 0 |  |  | 0 | logic | cocotb and Icarus benches |
+| logic_setup_slack | at least 0 ns | 1.698 |  |  | 1.7 ns | flow | routed logic |
+| logic_hold_slack | at least 0 ns | 0.02021 |  |  | 0.0202 ns | flow | routed logic |
+| logic_route | at most 0 | 0 |  |  | 0 | flow | routed logic |
+| loop_window_held | at most 2 ps | not run | not run | not run | not run | loop | schematic |
+| vc_monitor_trip | at most 12 mV | 8.25 | 8.25 | 6.75 | 3.75 mV | vc_monitor | schematic, 16 mismatch seeds |
+| vc_monitor_window | at most 20 mV | 8.23 | 19.23 | 17.74 | 0.77 mV | vc_monitor | schematic, 16 mismatch seeds |
+| hold_vctrl | at most 2 mV | 0.03057 | 0.2515 | 0.01867 | 1.75 mV | hold | schematic |
+| hold_reference | at most 0.1 % | 0.00322 | 0.002429 | 0.002096 | 0.0968 % | hold | schematic |
+| hold_pump_off | at most 100 mV | 0.003605 | 0.05867 | 0.004798 | 99.9 mV | hold | schematic |
+| model_params_current | at most 1 % | 0.01 | 0.02 | 0.02 | 0.98 % | model | model |
+| trim_step_max | at most 0.7 % | 0.562 | 0.5555 | 0.5893 | 0.111 % | trim | schematic |
+| trim_reach_low | at least 2.5 % | 4.453 | 4.299 | 4.661 | 1.8 % | trim | schematic |
+| trim_reach_high | at least 2.5 % | 3.886 | 3.719 | 4.091 | 1.22 % | trim | schematic |
+| trim_monotonic | at most 0 steps | 0 | 0 | 0 | 0 steps | trim | schematic |
+
+The loop bench (every corner) and the lock bench (tt) did not run to their end on the last commit in
+this session, so their rows read "not run" here. The stopped CI run at c704124, with vc_monitor's
+comparators straight on vctrl, gave count 0, sign +1, spurs of -56.8, -66.6 and -53.2 dBc,
+deterministic jitter of 0.46, 0.09 and 0.42 ps and 1.78 mW at tt, but a window drift of 5.41 ps and
+a model agreement of 28.6% at ss (design review case 31).
 
 The loop bench also prints the static phase offset over its locked window, the band it chose and the
 oscillator gain from its forced-vctrl runs. The model bench prints, at N = 12, 14 and 16, the band the
@@ -85,17 +104,19 @@ Random jitter is a model estimate, not a noisy run. The model bench takes the ri
 sensitivity (20 charge kicks through one cycle of one transient, with .noise of a delay cell held at 16
 points of the cycle) and the .noise of pump, bias_gen, tune_vi and the replica, takes each to the
 output through a gain measured on the ring, shapes it by the loop and integrates 10 kHz to 100 MHz at
-4.0 GHz (doc/model.md). It misses its row by about three times:
+4.0 GHz (doc/model.md). The model bench makes the estimate at ss, where the row is judged; the tt and
+ff columns come from the bench noise_corners (`signoff sim` at fc95bb6, same circuits but for
+clk_buf, which is not in the estimate's path). It misses its row by about three times:
 
 | source | tt | ss | ff |
 |---|---|---|---|
-| ring's own devices | 41.2% (6.15 ps alone) | 52.6% (8.56) | 34.9% (4.85) |
-| replica's half-cell, through vbp | 39.4% (6.02) | 28.6% (6.31) | 47.7% (5.66) |
-| tune_vi, through vfine | 15.1% (3.73) | 15.1% (4.58) | 11.3% (2.76) |
-| nbias | 3.5% (1.79) | 2.8% (1.99) | 5.1% (1.84) |
-| vswing, pump, filter resistor | 0.8% | 0.8% | 0.9% |
-| **rj, 10 kHz to 100 MHz** | **9.59 ps** | **11.79 ps** | **8.20 ps** |
-| ring's L(1 MHz), free-running | -76.5 dBc/Hz | -74.9 dBc/Hz | -77.7 dBc/Hz |
+| ring's own devices | 41.4% (6.17 ps alone) | 52.9% (8.53) | 33.9% (4.90) |
+| replica's half-cell, through vbp | 39.6% (6.04) | 28.8% (6.30) | 46.1% (5.72) |
+| tune_vi, through vfine | 14.7% (3.68) | 14.7% (4.49) | 14.5% (3.21) |
+| nbias | 3.5% (1.79) | 2.8% (1.96) | 4.5% (1.79) |
+| vswing, pump, filter resistor | under 1% | under 1% | under 1% |
+| **rj, 10 kHz to 100 MHz** | **9.60 ps** | **11.74 ps** | **8.42 ps** |
+| ring's L(1 MHz), free-running | -76.5 dBc/Hz | -74.9 dBc/Hz | -77.6 dBc/Hz |
 
 Each ring stage runs on about 0.24 mA in band 8 and tune_vi on 10 uA. Three recorded attempts on
 copies of the cells brought the ss figure to 6.35 ps at best, and the row needs about sixteen times
@@ -103,12 +124,34 @@ their current (doc/notes/vco-random-jitter.md). The row stays on the pending lis
 (`make noise-check`, doc/noise_check.md) runs the ring with seeded white noise sized from the same
 .noise and finds its accumulated jitter 0.27 dB under the prediction at 8 cycles.
 
-The flow takes the logic through the kit's stock OpenROAD flow to a routed block of 1455 cells, 171.8
-um2 of standard cells in a 274.8 um2 core, with 1.70 ns of setup slack and 20 ps of hold slack at the
-kit's slow and fast Liberty with a 5% derate and no route violation (doc/flow.md).
+The I and Q rows come from the iq bench, which runs the ring, the converters, the buffers, the
+prescalers and both duty detectors with every IP transistor mismatched (15 mV over the square root
+of its fins) for 16 fixed seeds at each corner. Each seed's comparators trim their offset, the seed
+finds its own band for 4.0 GHz, and the duty loop's first trim runs from code 8 by the logic's rule.
+The worst seed judges each row, and the bench prints every seed's codes, duties and quadrature.
 
-The I and Q rows are not built in this release; signoff/pending lists them with every other part not
-built yet. doc/wire_load_report.md puts every row's figure at 0.3 fF beside its figure at 0.15 fF.
+| figure | tt | ss | ff |
+|---|---|---|---|
+| duty error before trim, worst seed (printed) | 2.29% (seed 10) | 2.69% (seed 3) | 2.20% (seed 10) |
+| duty error after trim, worst seed (row at most 1.5%) | 0.70% (seed 9) | 0.74% (seed 9) | 0.73% (seed 6) |
+| quadrature error, worst seed (row at most 5 deg) | 4.35 deg (seed 2) | 4.59 deg (seed 11) | 4.58 deg (seed 10) |
+
+Quadrature is read on rising edges, so it also carries the duty trim's own shift of the rising edge,
+about 1.25 degrees a code. clk_buf now has twice the fins on every device, the first of three
+recorded attempts (doc/notes/vco-quadrature-after-trim.md), which took the ss figure from 5.25 to 4.59
+degrees. At tt the worst seed's trim made at -40 C gives 50.80% (I) and 50.72% (Q) at 125 C, where
+tracking holds the same codes. The converter's trim steps at most 0.59% a code at every corner (trim
+bench), the comparators trim their offset to within about 1.3 mV (comparator bench), and vc_monitor
+trips within 8.3 mV of its levels (vc_monitor bench, 16 seeds).
+
+The flow takes the logic, the duty loop included, through the kit's stock OpenROAD flow to a routed
+block of 1954 cells, 229.1 um2 of standard cells in a 372.7 um2 core, with 1.70 ns of
+setup slack and 20 ps of hold slack at the kit's slow and fast Liberty with a 5% derate and no
+route violation (doc/flow.md).
+
+doc/datasheet.md gathers these figures with the pins, registers and start-up sequence.
+doc/wire_load_report.md puts every row's figure of the third release at 0.3 fF beside its figure at
+0.15 fF.
 
 ## How the loop is checked
 
@@ -211,34 +254,35 @@ parameter sets. These make targets are longer runs whose results are recorded in
 
 ## Bench time
 
-CPU minutes on one core in the clean-clone CI run above: ngspice's own counts for the analog benches
-(the benches' spice_cpu_s) and the flow's own step counts for the flow. For its first 30 minutes the
-run shared the machine's 8 cores with other ngspice runs of ours. The first release's figures are at tt.
+CPU minutes on one core, from ngspice's own counts (the benches' spice_cpu_s) and the flow's own step
+counts, in the runs behind the results table: the CI run at 8ab00c6 and the later `signoff sim` runs.
+Both shared the machine's 8 cores with other runs, which makes every figure larger than on a quiet
+machine. The fault reruns did not run in this release; their figures are their benches' own.
 
-| bench | tt | ss | ff | target | minutes (time-out) | first release |
-|---|---|---|---|---|---|---|
-| lock | 24.0 | | | at most 30 | 75 | 45.4 |
-| loop | 12.6 | 11.8 | 15.9 | at most 15 | 80 | 30.0 |
-| osc | 2.9 | 2.7 | 3.3 | at most 4 | 12 | 8.0 |
-| model (noise part within it) | 7.8 (3.1) | 7.4 (3.0) | 8.5 (3.2) | 9 | 34 | |
-| settle | 2.7 | 2.7 | 2.8 | 8 | 10 | |
-| hold | 1.7 | 1.7 | 2.1 | 2 | 7 | |
-| logic | about 1 (Icarus and cocotb; it prints no CPU figure) | | | 2 | 10 | |
-| flow | 2.7 | | | 6 | 10 | |
-| fault pump_leg_doubled (model bench) | 9.4 | 8.9 | 11.0 | | as model | |
-| fault search_keeps_farther (logic bench) | about 1 | | | | as logic | |
-| fault flow_fb_clock_in_ns (flow bench) | 3.2 | | | | as flow | |
+| bench | tt | ss | ff | minutes (time-out) |
+|---|---|---|---|---|
+| lock | not run to its end | | | 95 |
+| loop (CI run at c704124, vc_monitor straight on vctrl) | 21.2 | 28.5 | 36.1 | 80 |
+| osc | 3.7 | 3.8 | 6.2 | 12 |
+| model (jitter estimate at ss only) | 7.3 | 10.0 | 8.5 | 34 |
+| iq | 10.7 | 8.6 | 9.2 | 40 |
+| settle | 3.0 | 3.1 | 3.4 | 10 |
+| hold | 2.0 | 1.9 | 2.3 | 7 |
+| trim | 0.5 | 0.6 | 0.5 | 3 |
+| vc_monitor | 1.2 | 1.0 | 1.4 | 5 |
+| logic | about 1.5 (Icarus and cocotb; it prints no CPU figure) | | | 10 |
+| flow | 3.8 | | | 10 |
+| fault pump_leg_doubled (model bench) | 7.3 | 10.0 | 8.5 | as model |
+| fault search_keeps_farther (logic bench) | about 1.5 | | | as logic |
+| fault flow_fb_clock_in_ns (flow bench) | 3.8 | | | as flow |
+| fault trim_dac_rungs_swapped (trim bench) | 0.5 | 0.6 | 0.5 | as trim |
 
-The benches sum to 114.5 CPU minutes and their reruns for the three faults to 33.5, 148.0 in all
-against 150. The whole `.ci/run`, with Python, the tests and the installs, used 150.6 minutes of user
-and 0.5 of system CPU by time's count. That is 1.1 minutes over 150; part of it is the contention of
-its first half, and the model bench's kick runs and the loop bench's 24 step cycles are where the next
-minutes would come from. The loop bench misses its 15-minute target at ff by 0.9 minutes: the 12 lead
-cycles added in this release (doc/notes/loop-window-lead.md) cost about 2.4 minutes there. At 0.3 fF
-the ff runs no longer stall at 4 ps. `make noise-check` (not part of CI) takes 8.2 CPU minutes with a
-25-minute time-out. After this run the time-outs of hold, flow and model were raised to three times
-their slowest run in it, the faults' reruns included (hold 2.1 at ff, flow 3.2 in its fault, model 11.0
-in the pump fault at ff).
+Without the lock bench, the benches sum to 180.0 CPU minutes and the faults' benches to 32.7, 212.7
+in all, against the 190 this release allowed; the lock bench adds about 25 more. The row is not met.
+Most of the excess is the loop decks: with both duty detectors and vc_monitor in them each Newton
+iteration costs about 45% more, and at ss and ff the runs stall at 4 ps and run again at 2.5 ps.
+Keeping the duty detectors, which do not act on the loop, out of the whole-loop decks is the next
+step, with vc_monitor kept in them.
 
 ## Plots
 
@@ -246,8 +290,10 @@ doc/plots/tuning_curves.png shows the band ends over the control window at each 
 and doc/plots/lock_transient.png the phase error and vctrl of the lock bench's settling run at tt.
 Both are generated by `make plots` from the newest run folders under build/signoff.
 doc/plots/phase_noise.png shows phase noise by source at ss, open and closed loop, with each source's
-share (model estimate, `make phase-noise`). doc/plots/logic_layout.png shows the routed logic
-(`make logic-layout`). All four come from the clean-clone CI run above, at 0.3 fF.
+share (model estimate, `make phase-noise`). doc/plots/iq.png shows I and Q of the worst seed with
+duty and quadrature over the 16 seeds (iq bench at tt, `make iq-plot`). doc/plots/logic_layout.png
+shows the routed logic (`make logic-layout`). The tuning curves, phase noise, I and Q and layout pictures come from the clean-clone CI run at
+8ab00c6 (build/signoff/lizard_quad); the lock transient is the third release's, since the lock bench has not run to its end on this release.
 
 ## Design notes
 
@@ -259,12 +305,12 @@ doc/model.md. The sizing tables that device comments cite are doc/sizing.md (gen
 
 | folder | contents |
 |---|---|
-| circuits/ | one block a file (ngspice subcircuits), the levels ring, vco, divider and lizard_quad, and the wire load at 0.3 and 0.15 fF |
-| benches/ | bench decks and the command benches (lock and loop, model and its block measurements, noise, settle, osc, hold), the sizing sweep, measurement code, the wire-load report |
+| circuits/ | one block a file (ngspice subcircuits), the levels ring, vco, divider, duty_det, vc_monitor and lizard_quad, and the wire load at 0.3 and 0.15 fF |
+| benches/ | bench decks and the command benches (lock and loop, model and its block measurements, noise, settle, osc, hold, iq, trim, comparator, vc_monitor), mismatch, the sizing sweep, measurement code, the wire-load report, the datasheet's tables and the corner crossings |
 | flow/ | the logic's OpenROAD configuration, constraints, bench script and layout picture |
 | model/ | edge model (edge.py), band search emulation (search.py), linear part (loop.py), parameter sets (params/, made by `make model-params`) |
 | rtl/ | SystemVerilog control logic (lq_*) |
 | tb/ | Icarus reset test and the cocotb bench around the edge model |
 | signoff/ | configuration, the locked limits, the pending list |
-| doc/ | design review, logic, model and flow descriptions, the noise check, the wire-load report, sizing tables, design notes, plots |
+| doc/ | datasheet, design review, logic, model and flow descriptions, the noise check, the wire-load report, the corner crossings, sizing tables, design notes, plots |
 | tests/ | pytest tests, the inputs they read (cases) and the planted faults |

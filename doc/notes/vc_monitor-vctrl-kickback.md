@@ -13,8 +13,13 @@ their rows (-2.2 and -1.6 ps of offset, drift 0.34 and 1.35 ps).
 
 ## Fix
 
-The comparators see vctrl through 100 kOhm and 2 pF (200 ns at tt), far slower than a reference
-cycle, so the kick lands on that capacitor and the loop sees only what leaks back through the
-resistor. The alarm then lags vctrl by about 1 us, which the band search's alarm does not mind.
-The vc_monitor bench after the change (`signoff sim` at 8ab00c6, ss) gives a trip error of 8.25 mV
-against 12 and a window distance of 17.73 mV against 20.
+The comparators see vctrl through an RC far slower than a reference cycle, so the kick lands on
+its capacitor and the loop sees only what leaks back through the resistor.
+
+- First, 100 kOhm and 2 pF (CI run at 8ab00c6). The 2 pF behind 100 kOhm sat across C2 at the
+  loop's crossover and changed the filter: the loop bench at tt read a spur of -72.5 dBc, a static
+  offset of +6.5 ps and a window drift of 2.64 ps against the 2 ps of loop_window_held.
+- Now 1 MOhm and 1 pF (1 us at tt), far above C2's 11 kOhm at the crossover. The alarm lags vctrl
+  by about 5 us, which the band search's alarm does not mind. The vc_monitor bench (`signoff sim` at
+  2b42173) gives trip errors of 8.25, 8.25 and 6.75 mV against 12 and window distances
+  of 8.23, 19.23 and 17.74 mV against 20 at tt, ss and ff.

@@ -1,0 +1,224 @@
+# lizard-quad datasheet
+
+lizard-quad is a clock generator IP for a system-on-chip. It multiplies a 250 MHz reference to 3.0,
+3.5 or 4.0 GHz and delivers I and Q clocks 90 degrees apart, each with its complement. The PLL is an
+integer-N charge-pump loop around a four-stage differential ring. Stages 1 and 3 of the ring give I
+and Q, so the quadrature comes from the ring's symmetry and needs no phase trim. Each output is held
+at 50% duty by its own correction loop. Control logic clocked by the reference starts the loop,
+picks the oscillator band, watches lock and runs the duty loops.
+
+The design is a pre-layout schematic on the ASAP7 low-threshold FinFET models at 0.7 V plus or minus
+5%, from -40 to 125 C. Nothing analog is drawn, so every local net carries 0.3 fF of estimated wire
+load, twice the specification's estimate, and every figure below comes from the schematic, from the
+loop model fed by block simulations, or from the routed logic, as each row says.
+
+## Block diagram
+
+```
+              +-----+  up/dn  +----+ icp  +--------+ vctrl +---------+  +------------------------------+
+ ref_in -buf->| PFD |-------->| CP |----->| R C1 C2|--+--->| tune_vi |->| ring: 4 x delay_cell          |
+              +-----+         +----+      +--------+  |    +---------+  | replica_bias sets vbp         |
+                 ^ fb (buf)      ^ icp_sel (N/2)      +-> vc_monitor    | band[3:0] switches the tail   |
+                 |                                    |   (vc_low,      | stage 1 -> dse -> clk_buf -> clk_i, clk_ib
+                 |                                    |    vc_high)     | stage 3 -> dse -> clk_buf -> clk_q, clk_qb
+           +-----------+     +-----------+     +--------+               |
+    fb_clk | div678    |<----| tspc_div2 |<----| div_buf|<-- dse (I) ----+  dse (Q) -> div_buf -> dummy tspc_div2
+       +---+-----------+     +-----------+     +--------+
+       |                       clk_i, clk_ib -> duty_det (I) -> duty_i_hi
+       |                       clk_q, clk_qb -> duty_det (Q) -> duty_q_hi
+       v          +------------------------------------------------------------+
+   lq_ctrl (rtl/) | sequencer, band search, fb counter, lock detect, duty loop, |--> enable, band, div_sel, vc_hold,
+   ref clock      | registers                                                  |    trim_i, trim_q, cmp_trim_i,
+                  +------------------------------------------------------------+    cmp_trim_q, strobe, chop, zero
+```
+
+bias_gen feeds the pump, the ring's tails, tune_vi and the three hold levels v_lo, v_mid and v_hi.
+Each duty detector (duty_det) averages an output and its complement over 20 ns or more, swaps the
+two averages on alternate strobes (chopping) and compares them in a clocked StrongARM comparator with
+a 4-bit offset trim. vc_monitor compares vctrl with v_lo and v_hi on every reference edge.
+
+## Pins
+
+| pin | direction | meaning |
+|---|---|---|
+| ref_in | in | 250 MHz reference |
+| clk_i, clk_ib, clk_q, clk_qb | out | I and Q outputs and their complements, 3.0 to 4.0 GHz, each into 10 fF |
+| fb_clk | out | divider output, for the logic's frequency counter |
+| vctrl | analog | control voltage, a test point on the loop filter |
+| enable | in | powers the bias and the ring |
+| b3..b0 | in | oscillator band |
+| ds1, ds0 | in | div_sel: 0 for N = 12, 1 for 14, 2 for 16 (3 is held as 16) |
+| vh1, vh0 | in | vc_hold: 0 loop closed, 1 vctrl at v_mid, 2 at v_lo, 3 at v_hi |
+| ti3..ti0, tq3..tq0 | in | converter duty trims, offset binary, 8 neutral, a rising code raises the duty |
+| ci3..ci0, cq3..cq0 | in | duty comparator offset trims, offset binary, 8 neutral |
+| strobe | in | duty comparator clock, the reference divided by 4 |
+| chop | in | swaps the two averages at the comparator's inputs |
+| zero | in | both comparator inputs on the average of the clock, for the offset trim |
+| duty_i_hi, duty_q_hi | out | comparator decisions, high when the average of the clock is above its complement's |
+| vc_low, vc_high | out | window alarms, sampled on every reference edge |
+| vdd, vss | supply | 0.7 V plus or minus 5% |
+
+The digital pins connect to lq_ctrl (rtl/), whose ports carry the same names in vector form
+(band, div_sel, vc_hold, trim_i, trim_q, cmp_trim_i, cmp_trim_q, duty_strobe, duty_chop, duty_zero).
+Every analog control leaves a flip-flop of the logic.
+
+## Registers
+
+The register block sits in the reference domain. A write is taken on the reference edge and a read is
+combinational on the address.
+
+| address | name | access | bits |
+|---|---|---|---|
+| 0 | CONTROL | read, write | 0 enable, 2:1 div_sel (reset 2), 3 restart (write 1, reads 0) |
+| 1 | STATUS | read | 0 lock, 1 cal_fail, 2 alarm_masked, 6:4 state |
+| 2 | READBACK | read | 3:0 band, 5:4 div_sel, 7:6 vc_hold, as driven to the analog |
+| 3 | OVERRIDE | read, write | 0 band, 1 vc_hold, 2 div_sel |
+| 4 | MANUAL | read, write | 3:0 band (reset 8), 5:4 vc_hold (reset 1), 7:6 div_sel (reset 2) |
+| 5 | TRIM | read | 3:0 trim_i, 7:4 trim_q |
+| 6 | DUTY | read | 0 duty_i_hi, 1 duty_q_hi, 2 trim_i at an end, 3 trim_q at an end, 4 trim_i tracking, 5 trim_q tracking, 7:6 duty loop phase |
+| 7 | COMPARATOR | read | 3:0 cmp_trim_i, 7:4 cmp_trim_q |
+
+STATUS state codes are 0 IDLE, 1 BIAS, 2 SEARCH, 3 LOCKING, 4 LOCKED, 5 FAIL and 6 MANUAL. The duty
+loop phase is 0 IDLE, 1 OFFSET, 2 READY and 3 RUN. An override replaces its control with the MANUAL
+field.
+
+## Start-up
+
+1. Release reset_n with enable clear. Every analog control sits at its reset value: vctrl held at
+   v_mid, band 8, N = 16, every trim at 8.
+2. Write CONTROL with enable set and the divide ratio. The bias settles for 256 reference cycles.
+3. The band search holds vctrl at v_mid, runs a binary search over the 16 bands on 64-cycle counts
+   of fb_clk, then compares bands b and b+1 over 256 cycles each and keeps the nearer. A search
+   that ends at band 0 or 15 checks that band at the window end and sets cal_fail if the target lies
+   beyond every band. During the search both duty comparators trim their offset with their inputs
+   on one average (duty loop phase OFFSET, 144 reference cycles).
+4. The loop is released and lock is reported after 4 windows of 32 reference cycles that each count
+   exactly 32 feedback cycles.
+5. From lock, each duty loop steps its converter trim by one code on every agreeing pair of chopped
+   decisions until a pair disagrees or asks for the other direction, then tracks for as long as the
+   loop stays locked, one code after 4 agreeing pairs.
+6. A lost lock, a window alarm from vc_monitor, a restart or a change of div_sel starts a new search.
+   A search started by an alarm that keeps its band masks further alarms (STATUS alarm_masked).
+
+The model's reset to lock with the duty trims settled is in the table below (row reset_to_lock,
+a stretch row).
+
+## Operating conditions
+
+| corner | process | supply | temperature | resistors and capacitors |
+|---|---|---|---|---|
+| tt | typical | 0.7 V | 25 C | nominal |
+| ss | slow | 0.665 V | 125 C | 1.2 times nominal |
+| ff | fast | 0.735 V | -40 C | 0.8 times nominal |
+
+## Electrical characteristics
+
+Every row of the specification and of the project's own configuration, at each corner where it is
+judged, at 0.3 fF of wire load. The margin is the distance from the worst corner's figure to the
+limit in the row's unit. "From" says what was simulated.
+
+<!-- tables generated by python3 -m benches.datasheet write; do not edit below -->
+
+| row | limit | tt | ss | ff | worst margin | bench | from |
+|---|---|---|---|---|---|---|---|
+| band_low | at most 2.85 GHz | 1.772 | 1.867 | 1.661 | 0.983 GHz | osc | schematic |
+| band_high | at least 4.2 GHz | 5.617 | 5.195 | 5.885 | 0.995 GHz | osc | schematic |
+| band_overlap | at least 25 % | 49.38 | 41.19 | 49.59 | 16.2 % | osc | schematic |
+| bandwidth_low | at least 4 MHz | 7.443 | 5.94 | 8.546 | 1.94 MHz | model | model |
+| bandwidth_high | at most 14 MHz | 8.166 | 6.419 | 9.688 | 4.31 MHz | model | model |
+| phase_margin | at least 45 deg | 52.21 | 51.79 | 51.1 | 6.1 deg | model | model |
+| window_margin | at least 20 mV | 104.3 | 75.2 | 89.23 | 55.2 mV | model | model |
+| random_jitter | at most 4 ps rms |  | 11.74 |  | missed by 7.74 ps rms | model | model |
+| reset_to_lock | at most 3 us (stretch) | 7.336 | 7.496 | 8.008 | missed by 5.01 us | model | model |
+| lock_typical | at most 50 ps | not run |  |  | not run | lock | schematic |
+| lock_typical_held | at most 2 ps | not run |  |  | not run | lock | schematic |
+| lock_all | at most 50 ps | 5.973 | 5.743 | 5.112 | 44 ps | settle | stand-in oscillator and dividers, rest schematic |
+| lock_all_held | at most 2 ps | 0.135 | 0.227 | 0.023 | 1.77 ps | settle | stand-in oscillator and dividers, rest schematic |
+| lock_count | at most 0 cycles | not run | not run | not run | not run | loop | schematic |
+| lock_correction | at least 1 | not run | not run | not run | not run | loop | schematic |
+| reference_spur | at most -33 dBc | not run | not run | not run | not run | loop | schematic |
+| reference_spur_stretch | at most -35 dBc (stretch) | not run | not run | not run | not run | loop | schematic |
+| deterministic_jitter | at most 5 ps pk-pk | not run | not run | not run | not run | loop | schematic |
+| power | at most 20 mW | not run |  |  | not run | loop | schematic |
+| model_agreement | at most 20 % | not run | not run | not run | not run | loop | schematic |
+| duty_trimmed | at most 1.5 % | 0.703 | 0.743 | 0.728 | 0.757 % | iq | schematic, 16 mismatch seeds |
+| duty_untrimmed | printed only (stretch) | 2.293 | 2.693 | 2.196 |  | iq | schematic, 16 mismatch seeds |
+| quadrature | at most 5 deg | 4.35 | 4.59 | 4.582 | 0.41 deg | iq | schematic, 16 mismatch seeds |
+| logic_bench | at most 0 | 0 |  |  | 0 | logic | cocotb and Icarus benches |
+| logic_cases | at least 6 | 27 |  |  | 21 | logic | cocotb and Icarus benches |
+| logic_reset | at most 0 | 0 |  |  | 0 | logic | cocotb and Icarus benches |
+| logic_setup_slack | at least 0 ns | 1.698 |  |  | 1.7 ns | flow | routed logic |
+| logic_hold_slack | at least 0 ns | 0.02021 |  |  | 0.0202 ns | flow | routed logic |
+| logic_route | at most 0 | 0 |  |  | 0 | flow | routed logic |
+| loop_window_held | at most 2 ps | not run | not run | not run | not run | loop | schematic |
+| vc_monitor_trip | at most 12 mV | 8.25 | 8.25 | 6.75 | 3.75 mV | vc_monitor | schematic, 16 mismatch seeds |
+| vc_monitor_window | at most 20 mV | 8.23 | 19.23 | 17.74 | 0.77 mV | vc_monitor | schematic, 16 mismatch seeds |
+| hold_vctrl | at most 2 mV | 0.03057 | 0.2515 | 0.01867 | 1.75 mV | hold | schematic |
+| hold_reference | at most 0.1 % | 0.00322 | 0.002429 | 0.002096 | 0.0968 % | hold | schematic |
+| hold_pump_off | at most 100 mV | 0.003605 | 0.05867 | 0.004798 | 99.9 mV | hold | schematic |
+| model_params_current | at most 1 % | 0.01 | 0.02 | 0.02 | 0.98 % | model | model |
+| trim_step_max | at most 0.7 % | 0.562 | 0.5555 | 0.5893 | 0.111 % | trim | schematic |
+| trim_reach_low | at least 2.5 % | 4.453 | 4.299 | 4.661 | 1.8 % | trim | schematic |
+| trim_reach_high | at least 2.5 % | 3.886 | 3.719 | 4.091 | 1.22 % | trim | schematic |
+| trim_monotonic | at most 0 steps | 0 | 0 | 0 | 0 steps | trim | schematic |
+
+The run behind each figure:
+
+| bench | corner | run |
+|---|---|---|
+| flow | tt | CI run at 8ab00c6, stopped |
+| hold | ff | CI run at 8ab00c6, stopped |
+| hold | ss | CI run at 8ab00c6, stopped |
+| hold | tt | CI run at 8ab00c6, stopped |
+| iq | ff | CI run at 8ab00c6, stopped |
+| iq | ss | CI run at 8ab00c6, stopped |
+| iq | tt | CI run at 8ab00c6, stopped |
+| logic | tt | CI run at 8ab00c6, stopped |
+| model | ff | CI run at 8ab00c6, stopped |
+| model | ss | CI run at 8ab00c6, stopped |
+| model | tt | CI run at 8ab00c6, stopped |
+| osc | ff | CI run at 8ab00c6, stopped |
+| osc | ss | CI run at 8ab00c6, stopped |
+| osc | tt | CI run at 8ab00c6, stopped |
+| settle | ff | signoff sim at 36e7167 |
+| settle | ss | CI run at 8ab00c6, stopped |
+| settle | tt | CI run at 8ab00c6, stopped |
+| trim | ff | CI run at 8ab00c6, stopped |
+| trim | ss | CI run at 8ab00c6, stopped |
+| trim | tt | CI run at 8ab00c6, stopped |
+| vc_monitor | ff | signoff sim at 2b42173 |
+| vc_monitor | ss | signoff sim at 2b42173 |
+| vc_monitor | tt | signoff sim at 2b42173 |
+
+<!-- end of generated tables -->
+
+## Rows not met
+
+One binding row is not met.
+
+- **random_jitter** (at most 4 ps rms at ss, model estimate): 11.74 ps at ss (9.60 at tt and 8.42 at
+  ff from the bench noise_corners). The ring's own devices, the replica's half-cell through vbp and
+  tune_vi through vfine each give more than 4 ps alone. Three recorded attempts on copies of the
+  cells brought the figure to 6.35 ps at best (tune_vi, the replica's half-cell and the delay cell
+  four times wider). The row needs about sixteen times the current of the ring, the replica and
+  tune_vi, about 15 mW for the loop, with the band plan, the replica loop and the filter made again.
+  It stays on the pending list.
+
+One stretch row is missed. Stretch rows gate nothing.
+
+- **reset_to_lock** (at most 3 us, model): 7.34, 7.50 and 8.01 us at tt, ss and ff. The sequence's
+  own waits take longer than 3 us: 256 reference cycles of bias settling, a binary search of
+  64-cycle counts with a wait after each change, and two 256-cycle counts of the nearest bands,
+  before 4 lock windows of 32 cycles. The duty trims add 0.81 to 0.97 us after lock.
+
+## Plots
+
+Each plot is made by a make target from a run folder that the target names in its output.
+
+| plot | make target | shows |
+|---|---|---|
+| doc/plots/tuning_curves.png | `make plots` | the 16 bands over the control window at each corner, five points a band (osc bench) |
+| doc/plots/lock_transient.png | `make plots` | phase error and vctrl of the lock bench's settling run at tt |
+| doc/plots/phase_noise.png | `make phase-noise` | phase noise by source at ss, open and closed loop (model estimate) |
+| doc/plots/iq.png | `make iq-plot` | I and Q of the worst seed, duty and quadrature over the 16 seeds (iq bench) |
+| doc/plots/logic_layout.png | `make logic-layout` | the routed logic |
