@@ -276,8 +276,8 @@ list.
      - The comparators see vctrl through 100 kOhm and 2 pF (doc/notes/vc_monitor-vctrl-kickback.md).
      - Rows reference_spur, loop_window_held and model_agreement (bench loop, with vc_monitor and both
        detectors in the deck); rows vc_monitor_trip and vc_monitor_window.
-     - open: vc_monitor rows met with the 1 MOhm and 1 pF sense RC; the loop bench has not run to its
-       end with it
+     - met at tt with the 1 MOhm and 1 pF sense RC (window drift 0.35 ps, agreement 3.3%, spur
+       -71.6 dBc); loop at ss and ff not run to its end with it
    * - 32
      - At ff the ring decks of the osc and settle benches found no operating point at some points
        (band 1 at 0.22 V in osc, the first fit point at 0.4256 V in settle) once the converter's trim

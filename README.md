@@ -60,13 +60,13 @@ project's own; stretch rows gate nothing.
 | lock_typical_held | at most 2 ps | not run |  |  | not run | lock | schematic |
 | lock_all | at most 50 ps | 5.973 | 5.743 | 5.112 | 44 ps | settle | stand-in oscillator and dividers, rest schematic |
 | lock_all_held | at most 2 ps | 0.135 | 0.227 | 0.023 | 1.77 ps | settle | stand-in oscillator and dividers, rest schematic |
-| lock_count | at most 0 cycles | not run | not run | not run | not run | loop | schematic |
-| lock_correction | at least 1 | not run | not run | not run | not run | loop | schematic |
-| reference_spur | at most -33 dBc | not run | not run | not run | not run | loop | schematic |
-| reference_spur_stretch | at most -35 dBc (stretch) | not run | not run | not run | not run | loop | schematic |
-| deterministic_jitter | at most 5 ps pk-pk | not run | not run | not run | not run | loop | schematic |
-| power | at most 20 mW | not run |  |  | not run | loop | schematic |
-| model_agreement | at most 20 % | not run | not run | not run | not run | loop | schematic |
+| lock_count | at most 0 cycles | 0 | not run | not run | 0 cycles at the corners run | loop | schematic |
+| lock_correction | at least 1 | 1 | not run | not run | 0 at the corners run | loop | schematic |
+| reference_spur | at most -33 dBc | -71.6 | not run | not run | 38.6 dBc at the corners run | loop | schematic |
+| reference_spur_stretch | at most -35 dBc (stretch) | -71.6 | not run | not run | 36.6 dBc at the corners run | loop | schematic |
+| deterministic_jitter | at most 5 ps pk-pk | 0.238 | not run | not run | 4.76 ps pk-pk at the corners run | loop | schematic |
+| power | at most 20 mW | 1.775 |  |  | 18.2 mW | loop | schematic |
+| model_agreement | at most 20 % | 3.28 | not run | not run | 16.7 % at the corners run | loop | schematic |
 | duty_trimmed | at most 1.5 % | 0.703 | 0.743 | 0.728 | 0.757 % | iq | schematic, 16 mismatch seeds |
 | duty_untrimmed | printed only (stretch) | 2.293 | 2.693 | 2.196 |  | iq | schematic, 16 mismatch seeds |
 | quadrature | at most 5 deg | 4.35 | 4.59 | 4.582 | 0.41 deg | iq | schematic, 16 mismatch seeds |
@@ -76,7 +76,7 @@ project's own; stretch rows gate nothing.
 | logic_setup_slack | at least 0 ns | 1.698 |  |  | 1.7 ns | flow | routed logic |
 | logic_hold_slack | at least 0 ns | 0.02021 |  |  | 0.0202 ns | flow | routed logic |
 | logic_route | at most 0 | 0 |  |  | 0 | flow | routed logic |
-| loop_window_held | at most 2 ps | not run | not run | not run | not run | loop | schematic |
+| loop_window_held | at most 2 ps | 0.346 | not run | not run | 1.65 ps at the corners run | loop | schematic |
 | vc_monitor_trip | at most 12 mV | 8.25 | 8.25 | 6.75 | 3.75 mV | vc_monitor | schematic, 16 mismatch seeds |
 | vc_monitor_window | at most 20 mV | 8.23 | 19.23 | 17.74 | 0.77 mV | vc_monitor | schematic, 16 mismatch seeds |
 | hold_vctrl | at most 2 mV | 0.03057 | 0.2515 | 0.01867 | 1.75 mV | hold | schematic |
@@ -88,8 +88,8 @@ project's own; stretch rows gate nothing.
 | trim_reach_high | at least 2.5 % | 3.886 | 3.719 | 4.091 | 1.22 % | trim | schematic |
 | trim_monotonic | at most 0 steps | 0 | 0 | 0 | 0 steps | trim | schematic |
 
-The loop bench (every corner) and the lock bench (tt) did not run to their end on the last commit in
-this session, so their rows read "not run" here. The stopped CI run at c704124, with vc_monitor's
+The loop bench at tt ran on the last circuits (`signoff sim` at 2b42173); at ss and ff, and the lock
+bench at tt, it did not run to its end in this session, so those rows read "not run" here. The stopped CI run at c704124, with vc_monitor's
 comparators straight on vctrl, gave count 0, sign +1, spurs of -56.8, -66.6 and -53.2 dBc,
 deterministic jitter of 0.46, 0.09 and 0.42 ps and 1.78 mW at tt, but a window drift of 5.41 ps and
 a model agreement of 28.6% at ss (design review case 31).
@@ -262,7 +262,7 @@ machine. The fault reruns did not run in this release; their figures are their b
 | bench | tt | ss | ff | minutes (time-out) |
 |---|---|---|---|---|
 | lock | not run to its end | | | 95 |
-| loop (CI run at c704124, vc_monitor straight on vctrl) | 21.2 | 28.5 | 36.1 | 80 |
+| loop (tt at 2b42173; ss and ff from the CI run at c704124, vc_monitor straight on vctrl) | 22.5 | 28.5 | 36.1 | 80 |
 | osc | 3.7 | 3.8 | 6.2 | 12 |
 | model (jitter estimate at ss only) | 7.3 | 10.0 | 8.5 | 34 |
 | iq | 10.7 | 8.6 | 9.2 | 40 |
@@ -277,7 +277,7 @@ machine. The fault reruns did not run in this release; their figures are their b
 | fault flow_fb_clock_in_ns (flow bench) | 3.8 | | | as flow |
 | fault trim_dac_rungs_swapped (trim bench) | 0.5 | 0.6 | 0.5 | as trim |
 
-Without the lock bench, the benches sum to 180.0 CPU minutes and the faults' benches to 32.7, 212.7
+Without the lock bench, the benches sum to 181.3 CPU minutes and the faults' benches to 32.7, 214.0
 in all, against the 190 this release allowed; the lock bench adds about 25 more. The row is not met.
 Most of the excess is the loop decks: with both duty detectors and vc_monitor in them each Newton
 iteration costs about 45% more, and at ss and ff the runs stall at 4 ps and run again at 2.5 ps.

@@ -134,13 +134,13 @@ limit in the row's unit. "From" says what was simulated.
 | lock_typical_held | at most 2 ps | not run |  |  | not run | lock | schematic |
 | lock_all | at most 50 ps | 5.973 | 5.743 | 5.112 | 44 ps | settle | stand-in oscillator and dividers, rest schematic |
 | lock_all_held | at most 2 ps | 0.135 | 0.227 | 0.023 | 1.77 ps | settle | stand-in oscillator and dividers, rest schematic |
-| lock_count | at most 0 cycles | not run | not run | not run | not run | loop | schematic |
-| lock_correction | at least 1 | not run | not run | not run | not run | loop | schematic |
-| reference_spur | at most -33 dBc | not run | not run | not run | not run | loop | schematic |
-| reference_spur_stretch | at most -35 dBc (stretch) | not run | not run | not run | not run | loop | schematic |
-| deterministic_jitter | at most 5 ps pk-pk | not run | not run | not run | not run | loop | schematic |
-| power | at most 20 mW | not run |  |  | not run | loop | schematic |
-| model_agreement | at most 20 % | not run | not run | not run | not run | loop | schematic |
+| lock_count | at most 0 cycles | 0 | not run | not run | 0 cycles at the corners run | loop | schematic |
+| lock_correction | at least 1 | 1 | not run | not run | 0 at the corners run | loop | schematic |
+| reference_spur | at most -33 dBc | -71.6 | not run | not run | 38.6 dBc at the corners run | loop | schematic |
+| reference_spur_stretch | at most -35 dBc (stretch) | -71.6 | not run | not run | 36.6 dBc at the corners run | loop | schematic |
+| deterministic_jitter | at most 5 ps pk-pk | 0.238 | not run | not run | 4.76 ps pk-pk at the corners run | loop | schematic |
+| power | at most 20 mW | 1.775 |  |  | 18.2 mW | loop | schematic |
+| model_agreement | at most 20 % | 3.28 | not run | not run | 16.7 % at the corners run | loop | schematic |
 | duty_trimmed | at most 1.5 % | 0.703 | 0.743 | 0.728 | 0.757 % | iq | schematic, 16 mismatch seeds |
 | duty_untrimmed | printed only (stretch) | 2.293 | 2.693 | 2.196 |  | iq | schematic, 16 mismatch seeds |
 | quadrature | at most 5 deg | 4.35 | 4.59 | 4.582 | 0.41 deg | iq | schematic, 16 mismatch seeds |
@@ -150,7 +150,7 @@ limit in the row's unit. "From" says what was simulated.
 | logic_setup_slack | at least 0 ns | 1.698 |  |  | 1.7 ns | flow | routed logic |
 | logic_hold_slack | at least 0 ns | 0.02021 |  |  | 0.0202 ns | flow | routed logic |
 | logic_route | at most 0 | 0 |  |  | 0 | flow | routed logic |
-| loop_window_held | at most 2 ps | not run | not run | not run | not run | loop | schematic |
+| loop_window_held | at most 2 ps | 0.346 | not run | not run | 1.65 ps at the corners run | loop | schematic |
 | vc_monitor_trip | at most 12 mV | 8.25 | 8.25 | 6.75 | 3.75 mV | vc_monitor | schematic, 16 mismatch seeds |
 | vc_monitor_window | at most 20 mV | 8.23 | 19.23 | 17.74 | 0.77 mV | vc_monitor | schematic, 16 mismatch seeds |
 | hold_vctrl | at most 2 mV | 0.03057 | 0.2515 | 0.01867 | 1.75 mV | hold | schematic |
@@ -174,6 +174,7 @@ The run behind each figure:
 | iq | ss | CI run at 8ab00c6, stopped |
 | iq | tt | CI run at 8ab00c6, stopped |
 | logic | tt | CI run at 8ab00c6, stopped |
+| loop | tt | signoff sim at 2b42173 |
 | model | ff | CI run at 8ab00c6, stopped |
 | model | ss | CI run at 8ab00c6, stopped |
 | model | tt | CI run at 8ab00c6, stopped |
