@@ -284,6 +284,11 @@ iteration costs about 45% more, and at ss and ff the runs stall at 4 ps and run 
 Keeping the duty detectors, which do not act on the loop, out of the whole-loop decks is the next
 step, with vc_monitor kept in them.
 
+Four benches ran over a third of their time-out at their slowest corner in these runs, which the
+project does not allow: loop at ss and ff (28.5 and 36.1 against 80 minutes), osc at ff (6.2 against
+12, the rshunt fallback's extra decks) and settle at ff (3.4 against 10). The time-outs are left as
+they are until the loop decks are made cheaper and the ff operating points are mended.
+
 ## Plots
 
 doc/plots/tuning_curves.png shows the band ends over the control window at each corner (osc bench)
