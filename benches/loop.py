@@ -16,7 +16,7 @@ F_TARGET = N * F_REF
 EDGE = 20e-12
 HOLD_MARGIN = 0.1e-9
 PHASE_ERROR = 25e-12
-STROBE_DELAY = 50e-12
+CHOP_DELAY = 50e-12
 REFERENCE_STEP = 40e-12
 VCTRL_TOLERANCE = 2e-3
 VCTRL_AIM = 1e-3
@@ -29,7 +29,11 @@ LEAD_CYCLES = 16
 BEFORE_STEP_CYCLES = 4
 FORCED_START = 2e-9
 FORCED_STOP = 7e-9
-LEVELS = ("ring", "vco", "divider", "duty_det", "vc_monitor", "lizard_quad")
+# The duty detectors act on nothing in the loop and add to every Newton iteration, so the
+# decks hold pll_core, and the detectors' first stage, duty_avg, loads the outputs in their place.
+LEVELS = ("ring", "vco", "divider", "vc_monitor", "pll_core")
+# gate of the strongarm's 64-fin input pair, about 45 aF a fin (sizing tables)
+STRONGARM_INPUT = "3f"
 
 # Largest time steps. Above 4 ps the transistor deck stalls on convergence. At ff a run stalls at
 # 4 ps as soon as the ring's first edges reach the converters and the divider, and at 3 ps after
@@ -68,7 +72,9 @@ def deck(corner, band, reference, tstop, tmax, raw, vforce=None, vpreset=None, v
     lines += [spice.circuit_include(level) for level in LEVELS]
     lines += [
         "Vdd vdd 0 {vdd}",
-        f"Vref ref_src 0 PWL({reference})",
+        # A behavioural source sets no breakpoints. At ss two runs stalled at 4 ps exactly on a
+        # corner of the PWL source's edges, where ngspice restarts its integration.
+        f"Bref ref_src 0 V=pwl(time, {', '.join(reference.split())})",
         "Rref ref_src ref_in 200",
     ]
     controls = {
@@ -77,8 +83,6 @@ def deck(corner, band, reference, tstop, tmax, raw, vforce=None, vpreset=None, v
         "ds": bits(2, 2),
         "ti": bits(8, 4),
         "tq": bits(8, 4),
-        "ci": bits(8, 4),
-        "cq": bits(8, 4),
         "zero": [0],
     }
     # static control levels
@@ -97,24 +101,26 @@ def deck(corner, band, reference, tstop, tmax, raw, vforce=None, vpreset=None, v
     lines += [f"Vvh0 vh0_src 0 {level}", "Rvh0 vh0_src vh0 1k", "Vvh1 vh1_src 0 0", "Rvh1 vh1_src vh1 1k"]
     # Pad capacitance on the driven inputs. Without it the 1 fs time constants of source
     # resistance and gate stall the time step.
-    # The logic's strobe and chop flip-flops switch a flip-flop delay after a reference edge, the
-    # strobe every fourth edge and the chop every eighth, as in the duty loop's RUN phase.
-    strobe_at = reference_edge % (4 * T_REF) + STROBE_DELAY - EDGE / 2
+    # The logic's chop flip-flop switches a flip-flop delay after every eighth reference edge, as
+    # in the duty loop's RUN phase.
+    chop_at = reference_edge % (4 * T_REF) + CHOP_DELAY - EDGE / 2
     lines += [
-        f"Vstrobe strobe_src 0 PULSE(0 {vdd} {strobe_at:.4e} {EDGE} {EDGE} {2 * T_REF - EDGE:.4e} {4 * T_REF:.4e})",
-        "Rstrobe strobe_src strobe 1k",
-        f"Vchop chop_src 0 PULSE(0 {vdd} {strobe_at:.4e} {EDGE} {EDGE} {4 * T_REF - EDGE:.4e} {8 * T_REF:.4e})",
+        f"Vchop chop_src 0 PULSE(0 {vdd} {chop_at:.4e} {EDGE} {EDGE} {4 * T_REF - EDGE:.4e} {8 * T_REF:.4e})",
         "Rchop chop_src chop 1k",
     ]
-    lines += [f"Cpad_{node} {node} 0 5f" for node in ("ref_in", "vh0", "vh1", "strobe", "chop")]
+    lines += [f"Cpad_{node} {node} 0 5f" for node in ("ref_in", "vh0", "vh1", "chop")]
     lines += [
         "Xdut ref_in clk_i clk_ib clk_q clk_qb fb_clk vctrl en b3 b2 b1 b0 ds1 ds0 vh1 vh0 "
-        "ti3 ti2 ti1 ti0 tq3 tq2 tq1 tq0 ci3 ci2 ci1 ci0 cq3 cq2 cq1 cq0 strobe chop zero "
-        "duty_i_hi duty_q_hi vc_low vc_high vdd 0 lizard_quad",
+        "ti3 ti2 ti1 ti0 tq3 tq2 tq1 tq0 vc_low vc_high vdd 0 pll_core",
         "Cload_i clk_i 0 10f", "Cload_ib clk_ib 0 10f", "Cload_q clk_q 0 10f", "Cload_qb clk_qb 0 10f",
         "Cload_fb fb_clk 0 1f",
+        "Xavg_i clk_i clk_ib chop zero avg_ip avg_in vdd 0 duty_avg",
+        "Xavg_q clk_q clk_qb chop zero avg_qp avg_qn vdd 0 duty_avg",
+    ]
+    lines += [f"Cin_{node} {node} 0 {STRONGARM_INPUT}" for node in ("avg_ip", "avg_in", "avg_qp", "avg_qn")]
+    lines += [
         # the logic's synchronisers
-        "Cload_dih duty_i_hi 0 1f", "Cload_dqh duty_q_hi 0 1f", "Cload_vcl vc_low 0 1f", "Cload_vch vc_high 0 1f",
+        "Cload_vcl vc_low 0 1f", "Cload_vch vc_high 0 1f",
     ]
     if vforce is not None:
         lines += [f"Vforce vforce 0 {vforce:.6f}", "Rforce vforce vctrl 1"]
@@ -150,17 +156,32 @@ def deck(corner, band, reference, tstop, tmax, raw, vforce=None, vpreset=None, v
     return "\n".join(lines) + "\n"
 
 
+# Trapezoidal steps lengthen the ring's period: at ss the preset found at 4 ps ran 3.0 MHz fast
+# at 2.5 ps, and the loop spent its locked window pulling vctrl 2 mV. So once a run stalls, every
+# later run of the bench takes the fallback step, and a preset found at the larger step is found
+# again.
+STEP = {"max": MAX_STEP}
+
+
+class StepChanged(Exception):
+    """A run stalled at the largest step; the bench starts again at the fallback step."""
+
+
 def simulate(text, name, folder):
-    """Run a deck; a run that stalls at the largest step is run again at the fallback step."""
+    """Run a deck at the bench's step. A run that stalls at the largest step moves the bench to
+    the fallback step and raises StepChanged."""
+    slower = text.replace(f" 0 {MAX_STEP:.3e}\n", f" 0 {FALLBACK_STEP:.3e}\n")
+    if slower == text:
+        raise spice.SimulationError(f"{name}: no largest step in the deck")
+    if STEP["max"] == FALLBACK_STEP:
+        return spice.run(slower, f"{name}_fallback", folder)
     try:
         return spice.run(text, name, folder)
     except spice.SimulationError as failure:
         if "timestep too small" not in str(failure).lower():
             raise
-    slower = text.replace(f" 0 {MAX_STEP:.3e}\n", f" 0 {FALLBACK_STEP:.3e}\n")
-    if slower == text:
-        raise spice.SimulationError(f"{name}: stalled at its largest step")
-    return spice.run(slower, f"{name}_fallback", folder)
+    STEP["max"] = FALLBACK_STEP
+    raise StepChanged(name)
 
 
 # START STATE
@@ -172,7 +193,7 @@ def simulate(text, name, folder):
 # pump, the filter, tune_vi and the replica, which the larger rshunt would have moved.
 STATE_RSHUNT = "1e8"
 STATE_KEEP = ("xdut.xpfd.", "xdut.xdiv.", "xdut.xvco.", "xdut.xref.", "xdut.xfbbuf.", "xdut.ref", "xdut.fb",
-              "xdut.div_clk", "fb_clk", "clk_", "xdut.xdet_", "xdut.xmon.", "duty_", "vc_")
+              "xdut.div_clk", "fb_clk", "clk_", "xavg_", "avg_", "xdut.xmon.", "vc_")
 STATE_SKIP = ("xdut.xpfd.run", "xdut.xpfd.held", "xdut.xpfd.resetn", "xdut.xpfd.xhold", "xdut.xpfd.xreset",
               "xdut.xvco.xring.xtune.", "xdut.xvco.xring.xrep.", "xdut.xvco.xring.vfine", "xdut.xvco.xring.vbp")
 
@@ -312,32 +333,54 @@ def compensated_preset(corner, folder, band, vctrl, hold, state):
 
 # BENCHES
 
-def after_start(fb, ref):
-    """Feedback edges from a quarter period before the first reference edge on.
+def release_time(hold):
+    return hold[1] + EDGE if hold else 0.0
 
-    Earlier edges are the divider leaving its power-up state while the PFD is held.
+
+def after_start(fb, ref, release=0.0):
+    """Feedback edges from a quarter period before the first reference edge and from the hold's
+    release on.
+
+    Earlier edges are the divider leaving its power-up state while the PFD is held. The last of
+    them fell 23 ps after the quarter-period mark in the lock bench at tt.
     """
-    return fb[fb > ref[0] - T_REF / 4]
+    return fb[(fb > ref[0] - T_REF / 4) & (fb > release)]
+
+
+def on_one_step(run):
+    """Runs the preset search and the settling run at one step: if any of them stalls at the
+    largest step, all of them run again at the fallback step."""
+    try:
+        return run()
+    except StepChanged as stalled:
+        print(f"{stalled} stalled at {MAX_STEP * 1e12:.1f} ps; every run again at {FALLBACK_STEP * 1e12:.1f} ps",
+              file=sys.stderr)
+    return run()
 
 
 def run_lock(corner, folder):
-    band, vctrl, kvco, forced, runs, state = find_preset(corner, folder)
-    loop_filter = blocks.filter_values(os.environ.get("SIGNOFF_NETLIST", ""), corner["rscale"], corner["cscale"])
-    loop = loop_model.design(N, corner["rscale"], corner["cscale"], kvco=kvco,
-                             r=loop_filter["r_nominal_ohm"], c1=loop_filter["c1_nominal_f"])
-    settle = loop_model.settle_cycles(loop, PHASE_ERROR, VCTRL_TOLERANCE)
-    cycles = settle + LOCKED_CYCLES
-    hold, start = start_timing(forced, PHASE_ERROR)
-    preset = compensated_preset(corner, folder, band, vctrl, hold, state)
-    tstop = start + (cycles + 0.5) * T_REF
+    def run():
+        band, vctrl, kvco, forced, runs, state = find_preset(corner, folder)
+        loop_filter = blocks.filter_values(os.environ.get("SIGNOFF_NETLIST", ""), corner["rscale"],
+                                           corner["cscale"])
+        loop = loop_model.design(N, corner["rscale"], corner["cscale"], kvco=kvco,
+                                 r=loop_filter["r_nominal_ohm"], c1=loop_filter["c1_nominal_f"])
+        settle = loop_model.settle_cycles(loop, PHASE_ERROR, VCTRL_TOLERANCE)
+        cycles = settle + LOCKED_CYCLES
+        hold, start = start_timing(forced, PHASE_ERROR)
+        preset = compensated_preset(corner, folder, band, vctrl, hold, state)
+        tstop = start + (cycles + 0.5) * T_REF
+        text = deck(corner, band, reference_pwl(start, cycles + 1, corner["vdd"]), tstop, MAX_STEP, raw,
+                    vpreset=preset, hold=hold, state=state, reference_edge=start)
+        simulate(text, "lock", folder)
+        return band, vctrl, kvco, runs, settle, hold
+
     raw = os.path.join(folder, "lock.raw")
-    text = deck(corner, band, reference_pwl(start, cycles + 1, corner["vdd"]), tstop, MAX_STEP, raw,
-                vpreset=preset, hold=hold, state=state, reference_edge=start)
-    simulate(text, "lock", folder)
+    band, vctrl, kvco, runs, settle, hold = on_one_step(run)
     waves = spice.read_raw(raw)
     level = corner["vdd"] / 2
     ref = measure.crossings(waves["time"], waves["v(xdut.ref)"], level)
-    fb = after_start(measure.crossings(waves["time"], waves["v(xdut.fb)"], level), ref)
+    fb = after_start(measure.crossings(waves["time"], waves["v(xdut.fb)"], level), ref, release_time(hold))
     _, errors = measure.phase_errors(ref, fb)
     phase_ps, drift_ps = measure.settle_figures(errors, LOCKED_CYCLES, LOCKED_CYCLES // 2)
     print(f"band = {band}")
@@ -345,6 +388,7 @@ def run_lock(corner, folder):
     print(f"hold_release_ns = {(hold[1] if hold else 0.0) * 1e9:.3f}")
     print(f"kvco_ghz_per_v = {kvco / 1e9:.3f}")
     print(f"forced_runs = {runs}")
+    print(f"max_step_ps = {STEP['max'] * 1e12:.1f}")
     print(f"settle_cycles = {settle}")
     print(f"vctrl_end_v = {waves['v(vctrl)'][-1]:.4f}")
     print(f"phase_ps = {phase_ps:.3f}")
@@ -391,21 +435,25 @@ def model_step_errors(params, band, vctrl, phase, cycles):
 
 
 def run_loop(corner, folder):
-    band, vctrl, kvco, forced, runs, state = find_preset(corner, folder)
+    def run():
+        band, vctrl, kvco, forced, runs, state = find_preset(corner, folder)
+        hold, start = start_timing(forced, 0.0)
+        preset = compensated_preset(corner, folder, band, vctrl, hold, state)
+        tstop = start + (cycles + 0.5) * T_REF
+        reference = reference_pwl(start, cycles + 1, corner["vdd"], LEAD_CYCLES + WINDOW_CYCLES, REFERENCE_STEP)
+        text = deck(corner, band, reference, tstop, MAX_STEP, raw, vpreset=preset, hold=hold, state=state,
+                    reference_edge=start)
+        simulate(text, "loop", folder)
+        return band, vctrl, kvco, runs, hold
+
     cycles = LEAD_CYCLES + WINDOW_CYCLES + STEP_CYCLES
-    hold, start = start_timing(forced, 0.0)
-    preset = compensated_preset(corner, folder, band, vctrl, hold, state)
-    tstop = start + (cycles + 0.5) * T_REF
     raw = os.path.join(folder, "loop.raw")
-    reference = reference_pwl(start, cycles + 1, corner["vdd"], LEAD_CYCLES + WINDOW_CYCLES, REFERENCE_STEP)
-    text = deck(corner, band, reference, tstop, MAX_STEP, raw, vpreset=preset, hold=hold, state=state,
-                reference_edge=start)
-    simulate(text, "loop", folder)
+    band, vctrl, kvco, runs, hold = on_one_step(run)
     waves = spice.read_raw(raw)
     level = corner["vdd"] / 2
     t = waves["time"]
     ref = measure.crossings(t, waves["v(xdut.ref)"], level)
-    fb = after_start(measure.crossings(t, waves["v(xdut.fb)"], level), ref)
+    fb = after_start(measure.crossings(t, waves["v(xdut.fb)"], level), ref, release_time(hold))
     clock = measure.crossings(t, waves["v(clk_i)"], level)
     ref_times, errors = measure.phase_errors(ref, fb)
     window_start, window_end = ref[LEAD_CYCLES], ref[LEAD_CYCLES + WINDOW_CYCLES]
@@ -419,6 +467,7 @@ def run_loop(corner, folder):
     print(f"hold_release_ns = {(hold[1] if hold else 0.0) * 1e9:.3f}")
     print(f"kvco_ghz_per_v = {kvco / 1e9:.3f}")
     print(f"forced_runs = {runs}")
+    print(f"max_step_ps = {STEP['max'] * 1e12:.1f}")
     print(f"window_drift_ps = {abs(window_drift):.3f}")
     print(f"count_error = {measure.count_error(clock, ref[LEAD_CYCLES:], N)}")
     print(f"correction_sign = {measure.correction_sign(errors[locked], errors[stepped], REFERENCE_STEP)}")

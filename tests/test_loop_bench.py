@@ -68,3 +68,9 @@ def test_model_step_starts_one_step_behind_and_recovers():
     assert errors.size == 12
     assert errors[0] == pytest.approx(-2e-12 - loop.REFERENCE_STEP, abs=1.5e-12)
     assert errors[-1] > errors[0] + 0.5 * loop.REFERENCE_STEP
+
+
+def test_after_start_drops_edges_before_the_release():
+    fb = np.array([0.90e-9, 1.9e-9, 5.9e-9])
+    ref = np.array([1.878e-9, 5.878e-9])
+    assert list(loop.after_start(fb, ref, release=1.02e-9)) == [1.9e-9, 5.9e-9]

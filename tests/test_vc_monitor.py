@@ -110,7 +110,7 @@ def ports(text, name):
 
 def test_top_level_wires_every_monitor_port():
     monitor = ports((CIRCUITS / "vc_monitor.sp").read_text(), "vc_monitor")
-    line = re.search(r"^Xmon (.*) vc_monitor$", (CIRCUITS / "lizard_quad.sp").read_text(), re.M).group(1).split()
+    line = re.search(r"^Xmon (.*) vc_monitor$", (CIRCUITS / "pll_core.sp").read_text(), re.M).group(1).split()
     assert monitor == ["vctrl", "strobe", "vc_low", "vc_high", "vdd", "vss"]
     assert len(line) == len(monitor)
 
