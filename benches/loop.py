@@ -259,12 +259,20 @@ def find_preset(corner, folder):
     v_mid = vdd / 2
     band = PRESET_BAND[corner["name"]]
     runs = 0
+    tried = {}
     for _ in range(4):
         state = start_state(corner, folder, band)
         result = forced_run(corner, folder, band, v_mid, f"band{band}", state)
         runs += 1
+        tried[band] = (result, state)
         offset = round((F_TARGET - result["frequency"]) / BAND_STEP_HZ)
         if offset == 0 or not 0 <= band + offset <= 15:
+            break
+        # At ff bands 7 and 8 sit 115 and 120 MHz either side of 4.0 GHz at v_mid, and each
+        # pointed at the other.
+        if band + offset in tried:
+            band = min(tried, key=lambda b: abs(F_TARGET - tried[b][0]["frequency"]))
+            result, state = tried[band]
             break
         band += offset
     points = [(v_mid, result)]

@@ -5,7 +5,7 @@ The plan was reviewed before circuit design by readers who had only the requirem
 They worked concrete cases by hand and reported faults they could show. A second reading of the plan
 added cases 13 to 16, a reading of the first release, with short runs at one corner, added cases
 17 to 24, the third release's noise estimate and its runs at the doubled wire load added 25 and 26, and the
-fourth release's duty path, vc_monitor and iq bench added 27 to 31. The table keeps each failing case, how severe it is, the fix taken and the run or test that
+fourth release's duty path, vc_monitor and iq bench added 27 to 32 and its CI runs 33 and 34. The table keeps each failing case, how severe it is, the fix taken and the run or test that
 covers it. Status says what has been run in this release: met means the row passed on the schematic,
 or in the model where the row is the model's, in `signoff run`; a row marked open is on the pending
 list.
@@ -270,14 +270,16 @@ list.
    * - 31
      - vc_monitor's comparators took vctrl straight from the filter, and their kick on every reference
        edge sat in the loop. With both detectors and vc_monitor in the loop deck the spur at tt rose
-       from -92.5 to -56.8 dBc, and at ss the static phase offset reached -26.4 ps, the locked window
-       drifted 5.41 ps and the model's agreement fell to 28.6% (loop bench, CI run at c704124).
+       from -92.5 to -56.8 dBc (loop bench, CI run at c704124). The same run's figures at ss, a static
+       offset of -26.4 ps, a window drift of 5.41 ps and an agreement of 28.6%, were first read as the
+       kick too; they came from the bench's time step (case 33).
      - high
-     - The comparators see vctrl through 100 kOhm and 2 pF (doc/notes/vc_monitor-vctrl-kickback.md).
+     - The comparators see vctrl through 1 MOhm and 1 pF; 100 kOhm and 2 pF loaded the filter
+       (doc/notes/vc_monitor-vctrl-kickback.md).
      - Rows reference_spur, loop_window_held and model_agreement (bench loop, with vc_monitor and both
        detectors in the deck); rows vc_monitor_trip and vc_monitor_window.
-     - met at tt with the 1 MOhm and 1 pF sense RC (window drift 0.35 ps, agreement 3.3%, spur
-       -71.6 dBc); loop at ss and ff not run to its end with it
+     - met at tt, ss and ff (loop bench, `signoff sim` at 998582f: spur -78.9, -96.7 and FF_SPUR
+       dBc)
    * - 32
      - At ff the ring decks of the osc and settle benches found no operating point at some points
        (band 1 at 0.22 V in osc, the first fit point at 0.4256 V in settle) once the converter's trim
@@ -288,6 +290,27 @@ list.
        is not sound.
      - Rows band_low, band_high, band_overlap (osc) and lock_all, lock_all_held (settle) at ff.
      - open: osc at ff passes at 1e8; settle at ff passes at 1e7 with the unsound point
+   * - 33
+     - The loop and lock benches found their preset in forced runs at 4 ps, and a settling run that
+       stalled ran again at 2.5 ps, where the ring runs 7e-4 faster at the same vctrl. At ss the loop
+       began 3 MHz off and pulled vctrl 2.2 mV through its locked window: drift 5.73 ps, agreement
+       24.2%, static offset -24.5 ps (loop bench, `signoff sim` at 2b42173; CI run at 8b4e413).
+     - high
+     - One step for every run of a bench; the first stall moves the preset search and the settling
+       run to 2.5 ps together. The reference is a behavioural source without breakpoints, since both
+       stalls at ss fell on corners of the PWL source (doc/notes/loop-preset-step.md).
+     - Rows loop_window_held and model_agreement (bench loop) at ss and ff; rows lock_typical and
+       lock_typical_held (bench lock).
+     - met at ss at 4 ps (drift 0.55 ps, agreement 1.4%) and at ff at 2.5 ps (FF_FIGURES)
+   * - 34
+     - The lock bench took the divider's power-up feedback edge, 23 ps past its quarter-period mark,
+       as the loop's and stopped on two feedback edges within half a period of the first reference
+       edge (CI run at 8b4e413).
+     - high
+     - Feedback edges before the hold's release are dropped; the PFD was held over them
+       (doc/notes/lock-power-up-edge.md).
+     - Rows lock_typical and lock_typical_held (bench lock).
+     - LOCK_STATUS
 
 Changes made during design
 --------------------------
@@ -367,3 +390,10 @@ block benches run on the schematic with `signoff sim`.
      - Nothing analog is drawn on ASAP7, so the doubled load stands for the layout.
      - No circuit change was forced. The loop bench's start and window changed (case 26). Every row's
        figure at both loads is in doc/wire_load_report.md.
+   * - The lock and loop decks hold pll_core, the top level without the two duty detectors; each
+       detector's duty_avg loads its pair of outputs, with 3 fF for the comparator's input pair.
+     - The detectors act on nothing in the loop. With them in the deck one Newton iteration took
+       3.85 ms at tt, without them 2.55 and 2.97 ms (loop bench at 2b42173, on the tree before
+       998582f and at 998582f; the runs shared the machine with four to seven others).
+     - The supply power of the loop bench leaves out the detectors' comparators, strobed once in 16 ns.
+       The detectors with the ring and buffers run in the iq bench and the duty_det deck.

@@ -74,3 +74,19 @@ def test_after_start_drops_edges_before_the_release():
     fb = np.array([0.90e-9, 1.9e-9, 5.9e-9])
     ref = np.array([1.878e-9, 5.878e-9])
     assert list(loop.after_start(fb, ref, release=1.02e-9)) == [1.9e-9, 5.9e-9]
+
+
+def test_preset_search_keeps_the_nearer_of_two_bands_that_point_at_each_other(monkeypatch, tmp_path):
+    at_mid = {7: 3.885e9, 8: 4.120e9}
+    corner = {"name": "ff", "vdd": 0.735}
+
+    def forced(corner, folder, band, vctrl, tag, state):
+        assert state == band
+        return {"frequency": at_mid[band] + 2.0e9 * (vctrl - corner["vdd"] / 2)}
+
+    monkeypatch.setattr(loop, "start_state", lambda corner, folder, band: band)
+    monkeypatch.setattr(loop, "forced_run", forced)
+    band, vctrl, kvco, result, runs, state = loop.find_preset(corner, str(tmp_path))
+    assert band == 7 and state == 7
+    assert vctrl == pytest.approx(0.3675 + 0.115 / 2.0, abs=1e-4)
+    assert runs <= 5

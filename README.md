@@ -167,10 +167,15 @@ nothing analog is drawn on ASAP7 and the load stands for the layout.
 - **loop** (every corner) starts the same deck in lock, waits 16 cycles, measures 24 locked cycles, moves
   the reference 40 ps later and runs 24 more. It gives the count of output cycles per reference cycle,
   the sign of the correction, the spur and deterministic jitter of the locked window with the drift of
-  its mean phase, and the supply power. Both duty detectors and vc_monitor are in the deck, strobed
-  and chopped on the reference's timing as the logic drives them. It then starts the edge model in lock with this bench's own
+  its mean phase, and the supply power. It then starts the edge model in lock with this bench's own
   pump, PFD, divider, filter and hold measurements and the committed band table, whose locked band is
   moved to give 4.0 GHz at the forced runs' vctrl, applies the same step and compares the responses.
+- The lock and loop decks hold pll_core, the top level without the duty detectors, which act on
+  nothing in the loop. Each pair of outputs drives a detector's duty_avg, chopped on the reference's
+  timing as the logic drives it, into 3 fF for the comparator's input pair. vc_monitor is in the
+  deck, clocked by the reference. All runs of a bench take one maximum step, 4 ps, or 2.5 ps for
+  every run once one stalls, since the ring's frequency moves by 7e-4 between the two
+  (doc/notes/loop-preset-step.md).
 - **settle** (every corner) closes the loop around the transistor PFD, pump, filter, bias and tune_vi
   with a stand-in oscillator and dividers fitted at the corner (the ring with bias_gen and its loads at
   the band for 4.0 GHz, a vctrl step for the replica lag, a short run of tspc_div2 and div678). The

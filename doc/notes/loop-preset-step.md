@@ -18,5 +18,15 @@ the 1 MOhm sense RC did not change it.
 
 The step is the bench's, not a run's. The first run that stalls at 4 ps moves the bench to 2.5 ps,
 and the preset search, the hold compensation and the settling run all run again at 2.5 ps. The
-bench prints max_step_ps. At ss the settling run with pll_core stalls at 34.94 ns, so ss and ff
-run at 2.5 ps.
+bench prints max_step_ps. With it the loop bench at ss read a window drift of 0.70 ps, an
+agreement of 2.5% and a static offset of -0.22 ps, all at 2.5 ps (`signoff sim` of the working tree
+before 998582f, with the step rule and the PWL reference, schematic).
+
+Both ss stalls, at 12.94 ns with the detectors in the deck and at 34.94 ns with pll_core, fell
+exactly on a corner of the reference's PWL source, with the trapezoidal rule and with gear, and at
+tstep 0.5, 2 and 4 ps alike. ngspice cuts its step to land on a source's corner and restarts there.
+The reference is now a behavioural source of the same waveform, which sets no breakpoints: the run
+that stalled at 34.94 ns passed it, and the loop bench at ss ran whole at 4 ps (window drift
+0.55 ps, agreement 1.4%, static offset -0.62 ps, 15.6 CPU minutes, `signoff sim` at 998582f). At ff
+the first forced run still stalls at 4 ps at 0.41 ns, away from any corner, and every run of the
+bench takes 2.5 ps.
