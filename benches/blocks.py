@@ -34,6 +34,15 @@ def supply_and_bias(vdd):
     ]
 
 
+# CONVERTER LATCH
+# Each converter's first stages bias themselves at their trip points, so at DC the latch after them
+# has a metastable solution, and with clk_buf's latches behind it gmin stepping ends on a singular
+# matrix at -40 C. The latches therefore start decided, cp high and cn low. They settle from the
+# rails to their own levels within a few picoseconds, long before any edge is measured.
+def latch_start(vdd, converters=("xconvi", "xconvq")):
+    return ".ic " + " ".join(f"v({name}.cp)={vdd} v({name}.cn)=0" for name in converters)
+
+
 # FILTER VALUES
 
 def filter_values(netlist_path, rscale, cscale):

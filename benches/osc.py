@@ -29,7 +29,7 @@ def guess_ghz(band, vctrl_high):
     return low + 0.5 if vctrl_high else low
 
 
-def ring_deck(vdd, runs, vctrl_source=None, method="trap", rshunt="1e9"):
+def ring_deck(vdd, runs, vctrl_source=None, method="trap"):
     """One ngspice session: stage outputs and supply currents of every run in `runs`.
 
     Each run is (name, band, vctrl, stop time, step). vctrl_source replaces the DC control
@@ -95,9 +95,10 @@ def ring_deck(vdd, runs, vctrl_source=None, method="trap", rshunt="1e9"):
         f"vkick kick 0 pulse(0 {vdd} 5p 15p 15p 1 2)",
         "ckickp kick s1p 1f",
         "ckickn vdda s1n 1f",
+        blocks.latch_start(vdd),
         # The MOS capacitors' inner drain nodes and the kit's unused thermal nodes float, so the
         # operating point needs rshunt.
-        f".options klu rshunt={rshunt} method={method}",
+        f".options klu rshunt=1e9 method={method}",
         "",
         ".control",
         "set num_threads=1",
@@ -246,18 +247,16 @@ def run_with_retry(vdd, runs, folder, name):
     counts = deck_counts(folder, name)
     retried = [run for run in runs if not finished(folder, run)]
     nudged = 0
-    attempts = ([(nudge, "1e9") for nudge in (0.0,) + INWARD_NUDGES]
-                + [(0.0, rshunt) for rshunt in spice.SHUNT_FALLBACKS])
-    for attempt, (nudge, rshunt) in enumerate(attempts):
+    attempts = (0.0,) + INWARD_NUDGES
+    for attempt, nudge in enumerate(attempts):
         again = [(run[0], run[1], run[2] + (nudge if run[2] < vdd / 2 else -nudge), run[3],
                   run[4] / RETRY_STEP_DIVISOR) for run in runs if not finished(folder, run)]
         if not again:
             break
         nudged += len(again) if nudge else 0
-        deck_name = (f"{name}_retry" if attempt == 0 else f"{name}_nudge{attempt}" if nudge
-                     else f"{name}_shunt{rshunt}")
+        deck_name = f"{name}_retry" if attempt == 0 else f"{name}_nudge{attempt}"
         try:
-            spice.run(ring_deck(vdd, again, method="gear", rshunt=rshunt), deck_name, folder)
+            spice.run(ring_deck(vdd, again, method="gear"), deck_name, folder)
         except spice.SimulationError:
             if attempt == len(attempts) - 1:
                 raise

@@ -6,7 +6,7 @@ import sys
 
 import numpy as np
 
-from benches import measure, spice
+from benches import blocks, measure, spice
 from model import loop as loop_model
 
 F_REF = 250e6
@@ -43,7 +43,7 @@ FIT_RUNS = 5
 BIAS_NODES = ("nbias", "vswing", "v_mid", "v_lo")
 
 
-def ring_deck(corner, band, before, after, stop, name, rshunt="1e9"):
+def ring_deck(corner, band, before, after, stop, name):
     """Forced-vctrl transient of the ring, converters, buffers and bias_gen, with a vctrl step."""
     vdd = corner["vdd"]
     lines = [
@@ -89,8 +89,9 @@ def ring_deck(corner, band, before, after, stop, name, rshunt="1e9"):
         f"Vkick kick 0 PULSE(0 {vdd} 5p 15p 15p 1 2)",
         "Ckickp kick s1p 1f",
         "Ckickn vdd s1n 1f",
+        blocks.latch_start(vdd),
         # same rshunt as the settling deck, so that both solve one bias
-        f".options method=trap klu rshunt={rshunt}",
+        ".options method=trap klu rshunt=1e9",
         "",
         ".control",
         "set num_threads=1",
@@ -144,9 +145,7 @@ def ring_run(corner, folder, band, vctrl, tag, step=0.0):
     """Frequency at vctrl; with a step also the frequency after it and the replica lag."""
     stop = STEP_AT + (STEP_SETTLE + RING_SPAN if step else 0.0)
     path = os.path.join(folder, f"{tag}.txt")
-    decks = [ring_deck(corner, band, vctrl, vctrl + step, stop, tag, rshunt=rshunt)
-             for rshunt in ("1e9",) + spice.SHUNT_FALLBACKS]
-    spice.run_first(decks, tag, folder)
+    spice.run(ring_deck(corner, band, vctrl, vctrl + step, stop, tag), tag, folder)
     table = spice.read_table(path, ["s1p", "s1n"] + list(BIAS_NODES))
     edges = ring_edges(table)
     result = {"bias": {node: table[node][0] for node in BIAS_NODES}}

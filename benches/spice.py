@@ -7,11 +7,6 @@ import numpy as np
 PDK_ROOT = os.environ.get("PDK_ROOT", "/opt/pdk")
 OSDI = os.path.join(PDK_ROOT, "asap7", "models", "osdi", "bsimcmg.osdi")
 DONE_MARK = "deck_finished"
-# At ff some ring points have no operating point with the converters' 500 kOhm self-bias and the
-# usual rshunt of 1e9; a tenfold or hundredfold rshunt finds one. The shunt's current moves the
-# converters' self-bias and bias_gen's filtered nodes by a few to a few tens of mV, so a bench takes
-# these only as its last attempts, in this order.
-SHUNT_FALLBACKS = ("1e8", "1e7")
 
 
 class SimulationError(RuntimeError):

@@ -112,3 +112,13 @@ def test_solver_counts_fail_on_a_missing_or_garbled_count():
         osc.solver_counts((CASES / "osc_rusage_garbled.log").read_text())
     with pytest.raises(spice.SimulationError):
         osc.solver_counts("")
+
+
+def test_ring_deck_starts_both_converter_latches_decided(tmp_path, monkeypatch):
+    for key in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST"):
+        path = tmp_path / f"{key.lower()}.spice"
+        path.write_text("* empty\n")
+        monkeypatch.setenv(key, str(path))
+    deck = osc.ring_deck(VDD, [("band01_low", 1, 0.22, 7e-9, 3e-12)]).splitlines()
+    assert ".ic v(xconvi.cp)=0.7 v(xconvi.cn)=0 v(xconvq.cp)=0.7 v(xconvq.cn)=0" in deck
+    assert ".options klu rshunt=1e9 method=trap" in deck

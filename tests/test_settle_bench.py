@@ -100,3 +100,19 @@ def test_causal_delay_needs_a_steady_divider():
     fb = np.array([1.0, 4.0, 10.0, 14.0]) * 1e-9
     with pytest.raises(spice.SimulationError):
         settle.causal_delay(clock, clock[::2], fb)
+
+
+def ring_fit_deck(tmp_path, monkeypatch):
+    for key in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST"):
+        path = tmp_path / f"{key.lower()}.spice"
+        path.write_text("* empty\n")
+        monkeypatch.setenv(key, str(path))
+    corner = {"name": "ff", "vdd": 0.735, "temp": -40.0, "rscale": 0.8, "cscale": 0.8}
+    return settle.ring_deck(corner, 7, 0.42, 0.42, 6e-9, "ring_fit0")
+
+
+def test_ring_fit_starts_both_converter_latches_decided(tmp_path, monkeypatch):
+    deck = ring_fit_deck(tmp_path, monkeypatch).splitlines()
+    assert ".ic v(xconvi.cp)=0.735 v(xconvi.cn)=0 v(xconvq.cp)=0.735 v(xconvq.cn)=0" in deck
+    assert ".options method=trap klu rshunt=1e9" in deck
+    assert not any("uic" in line for line in deck if line.startswith("tran"))

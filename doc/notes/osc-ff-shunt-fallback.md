@@ -26,3 +26,9 @@ shunt's current moves bias_gen's filtered nodes enough to move the ring. That fi
 The cause of the missing operating point, somewhere between bias_gen's enable path (ngspice names
 xbias.enb) and the converters' self-bias, is not found yet; an initial state from a converged
 neighbouring point, as the loop bench does, is the next thing to try.
+
+## Since
+
+The cause was the converters' latch at DC, with clk_buf behind it. Both benches now start the
+latches decided and no longer take the shunt attempts (design note "Ring decks at ff: the
+converters' latch at DC").
