@@ -285,11 +285,10 @@ list.
        (band 1 at 0.22 V in osc, the first fit point at 0.4256 V in settle) once the converter's trim
        moved into its self-bias (CI run at c704124).
      - high
-     - A last attempt with a tenfold, then a hundredfold rshunt (doc/notes/osc-ff-shunt-fallback.md).
-       The hundredfold shunt moves the ring by about 9% at the settle bench's point, so that fit point
-       is not sound.
+     - Each converter's latch starts decided through .ic on cp and cn in the osc and settle ring decks;
+       the tenfold and hundredfold rshunt attempts are gone (doc/notes/ring-ff-operating-point.md).
      - Rows band_low, band_high, band_overlap (osc) and lock_all, lock_all_held (settle) at ff.
-     - open: osc at ff passes at 1e8; settle at ff passes at 1e7 with the unsound point
+     - CASE32_STATUS
    * - 33
      - The loop and lock benches found their preset in forced runs at 4 ps, and a settling run that
        stalled ran again at 2.5 ps, where the ring runs 7e-4 faster at the same vctrl. At ss the loop
