@@ -278,8 +278,7 @@ list.
        (doc/notes/vc_monitor-vctrl-kickback.md).
      - Rows reference_spur, loop_window_held and model_agreement (bench loop, with vc_monitor and both
        detectors in the deck); rows vc_monitor_trip and vc_monitor_window.
-     - met at tt, ss and ff (loop bench, `signoff sim` at 998582f: spur -78.9, -96.7 and FF_SPUR
-       dBc)
+     - met at tt, ss and ff (loop bench, CI run at 40489b9: spurs of -78.9, -96.7 and -77.9 dBc)
    * - 32
      - At ff the ring decks of the osc and settle benches found no operating point at some points
        (band 1 at 0.22 V in osc, the first fit point at 0.4256 V in settle) once the converter's trim
@@ -288,7 +287,8 @@ list.
      - Each converter's latch starts decided through .ic on cp and cn in the osc and settle ring decks;
        the tenfold and hundredfold rshunt attempts are gone (doc/notes/ring-ff-operating-point.md).
      - Rows band_low, band_high, band_overlap (osc) and lock_all, lock_all_held (settle) at ff.
-     - CASE32_STATUS
+     - met at ff at rshunt 1e9 with no retry (CI run at 40489b9: band_overlap 54.57%, lock_all
+       5.12 ps, lock_all_held 0.024 ps)
    * - 33
      - The loop and lock benches found their preset in forced runs at 4 ps, and a settling run that
        stalled ran again at 2.5 ps, where the ring runs 7e-4 faster at the same vctrl. At ss the loop
@@ -300,7 +300,8 @@ list.
        stalls at ss fell on corners of the PWL source (doc/notes/loop-preset-step.md).
      - Rows loop_window_held and model_agreement (bench loop) at ss and ff; rows lock_typical and
        lock_typical_held (bench lock).
-     - met at ss at 4 ps (drift 0.55 ps, agreement 1.4%) and at ff at 2.5 ps (FF_FIGURES)
+     - met at ss at 4 ps (drift 0.55 ps, agreement 1.4%) and at ff at 2.5 ps (1.00 ps, 3.8%); lock
+       met at tt (CI run at 40489b9)
    * - 34
      - The lock bench took the divider's power-up feedback edge, 23 ps past its quarter-period mark,
        as the loop's and stopped on two feedback edges within half a period of the first reference
@@ -309,7 +310,7 @@ list.
      - Feedback edges before the hold's release are dropped; the PFD was held over them
        (doc/notes/lock-power-up-edge.md).
      - Rows lock_typical and lock_typical_held (bench lock).
-     - LOCK_STATUS
+     - met (lock bench, CI run at 40489b9: 1.11 ps, drift 0.016 ps)
 
 Changes made during design
 --------------------------

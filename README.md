@@ -33,40 +33,39 @@ the window ends on every reference edge.
 
 ## Results
 
-The fourth release's clean-clone CI run (`bash .ci/run` at 8ab00c6, empty HOME, fresh Python) did
-not end and is not green. It was stopped after its loop bench showed a fault in vc_monitor's new
-sense RC (design review case 31) and its settle bench failed at ff (case 32). The table takes osc,
-hold, iq, model, trim, logic, flow and settle at tt and ss from that run, since their circuits and
-benches have not changed since, and the rest from `signoff sim` runs of the later commits named in
-doc/datasheet.md, whose last table names the run behind every figure. No fault was rerun in this
-release. Every bench ran at 0.3 fF of wire load. The column "from" says what was simulated: the
-schematic (transistors with estimated wire load), the model (the edge and linear model on parameters
-from block simulations at the corner), the settle bench's stand-in oscillator and dividers around
-the transistor PFD, pump, filter and bias, or the routed logic. Rows marked "our row" are the
-project's own; stretch rows gate nothing.
+Every figure below comes from the fourth release's clean-clone CI run (`bash .ci/run` at 40489b9,
+empty HOME, fresh Python, the machine's 8 cores), which ended SIGNOFF OPEN: every row is met but
+random_jitter, which stays on the pending list, and each of the four faults failed its row on a
+patched copy (bandwidth_high 17.07 MHz at ff, logic_bench 19 failing cases, logic_setup_slack
+-0.29 ns, trim_monotonic 2 steps at every corner). Every bench ran at 0.3 fF of wire
+load. The column "from" says what was simulated: the schematic (transistors with estimated wire
+load), the model (the edge and linear model on parameters from block simulations at the corner),
+the settle bench's stand-in oscillator and dividers around the transistor PFD, pump, filter and
+bias, or the routed logic. The rows from loop_window_held on are the project's own; stretch rows
+gate nothing.
 
 | row | limit | tt | ss | ff | worst margin | bench | from |
 |---|---|---|---|---|---|---|---|
 | band_low | at most 2.85 GHz | 1.772 | 1.867 | 1.661 | 0.983 GHz | osc | schematic |
 | band_high | at least 4.2 GHz | 5.617 | 5.195 | 5.885 | 0.995 GHz | osc | schematic |
-| band_overlap | at least 25 % | 49.38 | 41.19 | 49.59 | 16.2 % | osc | schematic |
+| band_overlap | at least 25 % | 49.38 | 41.19 | 54.57 | 16.2 % | osc | schematic |
 | bandwidth_low | at least 4 MHz | 7.443 | 5.94 | 8.546 | 1.94 MHz | model | model |
 | bandwidth_high | at most 14 MHz | 8.166 | 6.419 | 9.688 | 4.31 MHz | model | model |
 | phase_margin | at least 45 deg | 52.21 | 51.79 | 51.1 | 6.1 deg | model | model |
 | window_margin | at least 20 mV | 104.3 | 75.2 | 89.23 | 55.2 mV | model | model |
 | random_jitter | at most 4 ps rms |  | 11.74 |  | missed by 7.74 ps rms | model | model |
 | reset_to_lock | at most 3 us (stretch) | 7.336 | 7.496 | 8.008 | missed by 5.01 us | model | model |
-| lock_typical | at most 50 ps | not run |  |  | not run | lock | schematic |
-| lock_typical_held | at most 2 ps | not run |  |  | not run | lock | schematic |
-| lock_all | at most 50 ps | 5.973 | 5.743 | 5.112 | 44 ps | settle | stand-in oscillator and dividers, rest schematic |
-| lock_all_held | at most 2 ps | 0.135 | 0.227 | 0.023 | 1.77 ps | settle | stand-in oscillator and dividers, rest schematic |
-| lock_count | at most 0 cycles | 0 | not run | not run | 0 cycles at the corners run | loop | schematic |
-| lock_correction | at least 1 | 1 | not run | not run | 0 at the corners run | loop | schematic |
-| reference_spur | at most -33 dBc | -71.6 | not run | not run | 38.6 dBc at the corners run | loop | schematic |
-| reference_spur_stretch | at most -35 dBc (stretch) | -71.6 | not run | not run | 36.6 dBc at the corners run | loop | schematic |
-| deterministic_jitter | at most 5 ps pk-pk | 0.238 | not run | not run | 4.76 ps pk-pk at the corners run | loop | schematic |
-| power | at most 20 mW | 1.775 |  |  | 18.2 mW | loop | schematic |
-| model_agreement | at most 20 % | 3.28 | not run | not run | 16.7 % at the corners run | loop | schematic |
+| lock_typical | at most 50 ps | 1.107 |  |  | 48.9 ps | lock | schematic |
+| lock_typical_held | at most 2 ps | 0.016 |  |  | 1.98 ps | lock | schematic |
+| lock_all | at most 50 ps | 5.99 | 5.737 | 5.124 | 44 ps | settle | stand-in oscillator and dividers, rest schematic |
+| lock_all_held | at most 2 ps | 0.148 | 0.228 | 0.024 | 1.77 ps | settle | stand-in oscillator and dividers, rest schematic |
+| lock_count | at most 0 cycles | 0 | 0 | 0 | 0 cycles | loop | schematic |
+| lock_correction | at least 1 | 1 | 1 | 1 | 0 | loop | schematic |
+| reference_spur | at most -33 dBc | -78.85 | -96.74 | -77.93 | 44.9 dBc | loop | schematic |
+| reference_spur_stretch | at most -35 dBc (stretch) | -78.85 | -96.74 | -77.93 | 42.9 dBc | loop | schematic |
+| deterministic_jitter | at most 5 ps pk-pk | 0.09 | 0.097 | 0.053 | 4.9 ps pk-pk | loop | schematic |
+| power | at most 20 mW | 1.773 |  |  | 18.2 mW | loop | schematic |
+| model_agreement | at most 20 % | 4.1 | 1.36 | 3.84 | 15.9 % | loop | schematic |
 | duty_trimmed | at most 1.5 % | 0.703 | 0.743 | 0.728 | 0.757 % | iq | schematic, 16 mismatch seeds |
 | duty_untrimmed | printed only (stretch) | 2.293 | 2.693 | 2.196 |  | iq | schematic, 16 mismatch seeds |
 | quadrature | at most 5 deg | 4.35 | 4.59 | 4.582 | 0.41 deg | iq | schematic, 16 mismatch seeds |
@@ -76,7 +75,7 @@ project's own; stretch rows gate nothing.
 | logic_setup_slack | at least 0 ns | 1.698 |  |  | 1.7 ns | flow | routed logic |
 | logic_hold_slack | at least 0 ns | 0.02021 |  |  | 0.0202 ns | flow | routed logic |
 | logic_route | at most 0 | 0 |  |  | 0 | flow | routed logic |
-| loop_window_held | at most 2 ps | 0.346 | not run | not run | 1.65 ps at the corners run | loop | schematic |
+| loop_window_held | at most 2 ps | 0.196 | 0.551 | 0.997 | 1 ps | loop | schematic |
 | vc_monitor_trip | at most 12 mV | 8.25 | 8.25 | 6.75 | 3.75 mV | vc_monitor | schematic, 16 mismatch seeds |
 | vc_monitor_window | at most 20 mV | 8.23 | 19.23 | 17.74 | 0.77 mV | vc_monitor | schematic, 16 mismatch seeds |
 | hold_vctrl | at most 2 mV | 0.03057 | 0.2515 | 0.01867 | 1.75 mV | hold | schematic |
@@ -88,11 +87,8 @@ project's own; stretch rows gate nothing.
 | trim_reach_high | at least 2.5 % | 3.886 | 3.719 | 4.091 | 1.22 % | trim | schematic |
 | trim_monotonic | at most 0 steps | 0 | 0 | 0 | 0 steps | trim | schematic |
 
-The loop bench at tt ran on the last circuits (`signoff sim` at 2b42173); at ss and ff, and the lock
-bench at tt, it did not run to its end in this session, so those rows read "not run" here. The stopped CI run at c704124, with vc_monitor's
-comparators straight on vctrl, gave count 0, sign +1, spurs of -56.8, -66.6 and -53.2 dBc,
-deterministic jitter of 0.46, 0.09 and 0.42 ps and 1.78 mW at tt, but a window drift of 5.41 ps and
-a model agreement of 28.6% at ss (design review case 31).
+The loop bench's power at tt leaves out the duty detectors' comparators, which its deck does not
+hold (design review, changes made during design); they are strobed once in 16 ns.
 
 The loop bench also prints the static phase offset over its locked window, the band it chose and the
 oscillator gain from its forced-vctrl runs. The model bench prints, at N = 12, 14 and 16, the band the
@@ -259,40 +255,41 @@ parameter sets. These make targets are longer runs whose results are recorded in
 
 ## Bench time
 
-CPU minutes on one core, from ngspice's own counts (the benches' spice_cpu_s) and the flow's own step
-counts, in the runs behind the results table: the CI run at 8ab00c6 and the later `signoff sim` runs.
-Both shared the machine's 8 cores with other runs, which makes every figure larger than on a quiet
-machine. The fault reruns did not run in this release; their figures are their benches' own.
+CPU minutes on one core in the CI run at 40489b9, from ngspice's own counts (the benches'
+spice_cpu_s), the user and system time of each OpenROAD and Yosys step of the flow, and cocotb's own
+real time for the logic, which prints no CPU figure. The run's benches shared the machine's 8 cores
+with each other.
 
 | bench | tt | ss | ff | minutes (time-out) |
 |---|---|---|---|---|
-| lock | not run to its end | | | 95 |
-| loop (tt at 2b42173; ss and ff from the CI run at c704124, vc_monitor straight on vctrl) | 22.5 | 28.5 | 36.1 | 80 |
-| osc | 3.7 | 3.8 | 6.2 | 12 |
-| model (jitter estimate at ss only) | 7.3 | 10.0 | 8.5 | 34 |
-| iq | 10.7 | 8.6 | 9.2 | 40 |
-| settle | 3.0 | 3.1 | 3.4 | 10 |
-| hold | 2.0 | 1.9 | 2.3 | 7 |
-| trim | 0.5 | 0.6 | 0.5 | 3 |
-| vc_monitor | 1.2 | 1.0 | 1.4 | 5 |
-| logic | about 1.5 (Icarus and cocotb; it prints no CPU figure) | | | 10 |
-| flow | 3.8 | | | 10 |
-| fault pump_leg_doubled (model bench) | 7.3 | 10.0 | 8.5 | as model |
-| fault search_keeps_farther (logic bench) | about 1.5 | | | as logic |
-| fault flow_fb_clock_in_ns (flow bench) | 3.8 | | | as flow |
+| lock | 34.3 | | | 95 |
+| loop | 18.8 | 16.6 | 30.0 (2.5 ps) | 80 |
+| osc | 2.9 | 2.8 | 3.3 | 12 |
+| model (jitter estimate at ss only) | 7.8 | 10.8 | 8.8 | 34 |
+| iq | 12.7 | 10.1 | 11.1 | 40 |
+| settle | 3.0 | 3.1 | 3.1 | 10 |
+| hold | 2.6 | 2.4 | 2.9 | 7 |
+| trim | 0.7 | 0.7 | 0.6 | 3 |
+| vc_monitor | 1.2 | 1.1 | 1.5 | 5 |
+| logic | 2.4 | | | 10 |
+| flow | 5.1 | | | 10 |
+| fault pump_leg_doubled (model bench) | 7.7 | 10.8 | 9.8 | as model |
+| fault search_keeps_farther (logic bench) | 1.7 | | | as logic |
+| fault flow_fb_clock_in_ns (flow bench) | 4.6 | | | as flow |
 | fault trim_dac_rungs_swapped (trim bench) | 0.5 | 0.6 | 0.5 | as trim |
 
-Without the lock bench, the benches sum to 181.3 CPU minutes and the faults' benches to 32.7, 214.0
-in all, against the 190 this release allowed; the lock bench adds about 25 more. The row is not met.
-Most of the excess is the loop decks: with both duty detectors and vc_monitor in them each Newton
-iteration costs about 45% more, and at ss and ff the runs stall at 4 ps and run again at 2.5 ps.
-Keeping the duty detectors, which do not act on the loop, out of the whole-loop decks is the next
-step, with vc_monitor kept in them.
+The benches sum to 200.4 CPU minutes and the faults' benches to 36.1, 236.4 in all, against the 190
+this release allowed: not met. The whole .ci/run took 239.9 minutes of user CPU and 55 minutes on the
+wall. The machine's load moves the counts little: one Newton iteration of the loop bench at tt took
+3.33 ms in this run and 3.03 ms with one other run on the machine (`signoff sim` at 40489b9, 17.8
+against 18.8 CPU minutes). The lock and loop benches are 42% of the sum, and the model bench with its rerun
+under the pump fault another 24%, most of it the 16 bands at five points that the osc bench also
+runs. The ff loop's stall at 4 ps and one band table for both benches are the next places to cut.
 
-Four benches ran over a third of their time-out at their slowest corner in these runs, which the
-project does not allow: loop at ss and ff (28.5 and 36.1 against 80 minutes), osc at ff (6.2 against
-12, the rshunt fallback's extra decks) and settle at ff (3.4 against 10). The time-outs are left as
-they are until the loop decks are made cheaper and the ff operating points are mended.
+Four benches ran over a third of their time-out at their slowest corner, which the project does not
+allow: loop at ff (30.0 of 80 minutes; every run at 2.5 ps, since the first forced run stalls at 4 ps
+0.41 ns into its start), lock (34.3 of 95), hold at ff (2.9 of 7) and flow (5.1 of 10). The
+time-outs are left as they are.
 
 ## Plots
 
@@ -302,8 +299,8 @@ Both are generated by `make plots` from the newest run folders under build/signo
 doc/plots/phase_noise.png shows phase noise by source at ss, open and closed loop, with each source's
 share (model estimate, `make phase-noise`). doc/plots/iq.png shows I and Q of the worst seed with
 duty and quadrature over the 16 seeds (iq bench at tt, `make iq-plot`). doc/plots/logic_layout.png
-shows the routed logic (`make logic-layout`). The tuning curves, phase noise, I and Q and layout pictures come from the clean-clone CI run at
-8ab00c6 (build/signoff/lizard_quad); the lock transient is the third release's, since the lock bench has not run to its end on this release.
+shows the routed logic (`make logic-layout`). Every plot comes from the clean-clone CI run
+at 40489b9 (its build/signoff/lizard_quad).
 
 ## Design notes
 

@@ -10,8 +10,9 @@ other setting stays at the corner's own.
 with `--at`), and `python3 -m benches.crossings write LABEL` fills the table below from the runs.
 Every figure is from the schematic at 0.3 fF of wire load.
 
-We ran them once in this release, with `signoff sim` at 36e7167 and at 2b42173 (vc_monitor). The
-run at the fast devices with slow passives was stopped before vc_monitor ran. signoff refuses a
+We ran them once in this release, with `signoff sim` at 36e7167 and at 2b42173 (vc_monitor), and
+vc_monitor at the fast devices with slow passives, whose first run was stopped, at 40489b9 (the
+circuits of vc_monitor and strongarm are those of 2b42173). signoff refuses a
 passive setting for a deck that never names {cscale} itself (pfd, div, bias, outpath and duty_det,
 whose passives sit in the cells), so those read "refused"; their passive crossings are not run.
 
@@ -52,7 +53,7 @@ to 0.60% at every crossing.
 | trim | nonmonotonic_steps | 0 | 0 | 0 | 0 |
 | duty_det | detector_power_uw | 0.288594 | 0.499766 | refused | refused |
 | duty_det | failed_checks | 0 | 0 | refused | refused |
-| vc_monitor | trip_error_mv | 6.75 | 8.25 | 8.25 | not run |
-| vc_monitor | window_distance_mv | 17.73 | 19.23 | 19.23 | not run |
+| vc_monitor | trip_error_mv | 6.75 | 8.25 | 8.25 | 6.75 |
+| vc_monitor | window_distance_mv | 17.73 | 19.23 | 19.23 | 17.73 |
 
 <!-- end of generated tables -->
