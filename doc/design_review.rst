@@ -211,8 +211,8 @@ list.
        evaluation 85% of the time. The loop decks run at 4 ps, the forced runs are 7 ns, the osc runs
        are shorter and every time-out is three times its bench's slowest corner.
      - CPU minutes of every bench and their sum in the README.
-     - lock and osc within target; loop at ff 15.9 CPU minutes against 15; the benches with the faults'
-       reruns 148.0 of 150, the whole .ci/run 151.1
+     - open: 236.4 CPU minutes with the faults' benches against this release's 190; loop at ff, lock,
+       hold at ff and flow over a third of their time-outs (README, CI run at 40489b9)
    * - 25
      - The model's noise estimate gives 11.79 ps rms at ss against 4 ps. The ring's own devices (L(1 MHz)
        of -74.9 dBc/Hz free-running), the replica's half-cell through vbp and tune_vi through vfine each
