@@ -30,3 +30,7 @@ that stalled at 34.94 ns passed it, and the loop bench at ss ran whole at 4 ps (
 0.55 ps, agreement 1.4%, static offset -0.62 ps, 15.6 CPU minutes, `signoff sim` at 998582f). At ff
 the first forced run still stalls at 4 ps at 0.41 ns, away from any corner, and every run of the
 bench takes 2.5 ps.
+
+At ff the first forced run passes at 4 ps with chgtol=1e-17 (69 s of transient) or with chgtol=1e-16
+and trtol=1 (98 s), against 32 s for the same run at 2.5 ps (deck of the CI run at 40489b9), so ff
+keeps the fallback step.
