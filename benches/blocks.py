@@ -118,6 +118,7 @@ def ring_deck(vdd, runs, vctrl_source=None, method="trap", extra=()):
         f"vkick kick 0 pulse(0 {vdd} 5p 15p 15p 1 2)",
         "ckickp kick s1p 1f",
         "ckickn vdd s1n 1f",
+        latch_start(vdd),
         f".options klu rshunt=1e9 method={method}",
         *extra,
         "",
