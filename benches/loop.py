@@ -40,6 +40,11 @@ STRONGARM_INPUT = "3f"
 # about 28 ns, so a run that stalls is run again at 2.5 ps.
 MAX_STEP = 4e-12
 FALLBACK_STEP = 2.5e-12
+# Trapezoidal steps lengthen the ring's period: at ss the preset found at 4 ps ran 3.0 MHz fast
+# at 2.5 ps, and the loop spent its locked window pulling vctrl 2 mV. So once a run stalls, every
+# later run of the bench takes the fallback step, and a preset found at the larger step is found
+# again.
+STEP = {"max": MAX_STEP}
 
 # Preset band for 4.0 GHz at each corner, from the osc bench's band table.
 PRESET_BAND = {"tt": 8, "ss": 9, "ff": 7}
@@ -65,7 +70,7 @@ def reference_pwl(first_edge, cycles, vdd, step_after=None, step=0.0):
     return " ".join(f"{t:.6e} {v:.4g}" for t, v in points)
 
 
-def deck(corner, band, reference, tstop, tmax, raw, vforce=None, vpreset=None, vectors=None,
+def deck(corner, band, reference, tstop, raw, vforce=None, vpreset=None, vectors=None,
          hold=None, state=None, op_only=False, reference_edge=1e-9):
     vdd = corner["vdd"]
     lines = ["* lizard_quad whole loop at 4.0 GHz", spice.netlist_includes()]
@@ -144,7 +149,7 @@ def deck(corner, band, reference, tstop, tmax, raw, vforce=None, vpreset=None, v
     else:
         lines += [
             f"save {' '.join(saved)}",
-            f"tran 0.5p {tstop:.6e} 0 {tmax:.3e}",
+            f"tran 0.5p {tstop:.6e} 0 {STEP['max']:.3e}",
             "rusage all",
             f"write {raw} {' '.join(saved)}",
         ]
@@ -156,13 +161,6 @@ def deck(corner, band, reference, tstop, tmax, raw, vforce=None, vpreset=None, v
     return "\n".join(lines) + "\n"
 
 
-# Trapezoidal steps lengthen the ring's period: at ss the preset found at 4 ps ran 3.0 MHz fast
-# at 2.5 ps, and the loop spent its locked window pulling vctrl 2 mV. So once a run stalls, every
-# later run of the bench takes the fallback step, and a preset found at the larger step is found
-# again.
-STEP = {"max": MAX_STEP}
-
-
 class StepChanged(Exception):
     """A run stalled at the largest step; the bench starts again at the fallback step."""
 
@@ -170,11 +168,8 @@ class StepChanged(Exception):
 def simulate(text, name, folder):
     """Run a deck at the bench's step. A run that stalls at the largest step moves the bench to
     the fallback step and raises StepChanged."""
-    slower = text.replace(f" 0 {MAX_STEP:.3e}\n", f" 0 {FALLBACK_STEP:.3e}\n")
-    if slower == text:
-        raise spice.SimulationError(f"{name}: no largest step in the deck")
     if STEP["max"] == FALLBACK_STEP:
-        return spice.run(slower, f"{name}_fallback", folder)
+        return spice.run(text, f"{name}_fallback", folder)
     try:
         return spice.run(text, name, folder)
     except spice.SimulationError as failure:
@@ -200,7 +195,7 @@ STATE_SKIP = ("xdut.xpfd.run", "xdut.xpfd.held", "xdut.xpfd.resetn", "xdut.xpfd.
 
 def start_state(corner, folder, band):
     raw = os.path.join(folder, f"state_band{band}.raw")
-    text = deck(corner, band, "0 0 1 0", 0.0, MAX_STEP, raw, op_only=True)
+    text = deck(corner, band, "0 0 1 0", 0.0, raw, op_only=True)
     spice.run(text, f"state_band{band}", folder)
     state = {}
     for name, values in spice.read_raw(raw).items():
@@ -228,7 +223,7 @@ PRESET_NODES = ("xdut.xlf.zero",)
 def forced_run(corner, folder, band, vctrl, tag, state):
     raw = os.path.join(folder, f"forced_{tag}.raw")
     reference = reference_pwl(1e-9, int(FORCED_STOP / T_REF) + 1, corner["vdd"])
-    text = deck(corner, band, reference, FORCED_STOP, MAX_STEP, raw, vforce=vctrl,
+    text = deck(corner, band, reference, FORCED_STOP, raw, vforce=vctrl,
                 vectors=["v(xdut.ref)", "v(ref_in)", "v(xdut.fb)", "v(clk_i)"], state=state)
     simulate(text, f"forced_{tag}", folder)
     waves = spice.read_raw(raw)
@@ -330,7 +325,7 @@ def compensated_preset(corner, folder, band, vctrl, hold, state):
     preset = vctrl
     for attempt in range(2):
         raw = os.path.join(folder, f"preset_{attempt}.raw")
-        text = deck(corner, band, reference_pwl(release + T_REF, 1, corner["vdd"]), release, MAX_STEP, raw,
+        text = deck(corner, band, reference_pwl(release + T_REF, 1, corner["vdd"]), release, raw,
                     vpreset=preset, vectors=["v(xdut.xlf.zero)"], hold=hold, state=state,
                     reference_edge=release + T_REF)
         simulate(text, f"preset_{attempt}", folder)
@@ -378,7 +373,7 @@ def run_lock(corner, folder):
         hold, start = start_timing(forced, PHASE_ERROR)
         preset = compensated_preset(corner, folder, band, vctrl, hold, state)
         tstop = start + (cycles + 0.5) * T_REF
-        text = deck(corner, band, reference_pwl(start, cycles + 1, corner["vdd"]), tstop, MAX_STEP, raw,
+        text = deck(corner, band, reference_pwl(start, cycles + 1, corner["vdd"]), tstop, raw,
                     vpreset=preset, hold=hold, state=state, reference_edge=start)
         simulate(text, "lock", folder)
         return band, vctrl, kvco, runs, settle, hold
@@ -449,7 +444,7 @@ def run_loop(corner, folder):
         preset = compensated_preset(corner, folder, band, vctrl, hold, state)
         tstop = start + (cycles + 0.5) * T_REF
         reference = reference_pwl(start, cycles + 1, corner["vdd"], LEAD_CYCLES + WINDOW_CYCLES, REFERENCE_STEP)
-        text = deck(corner, band, reference, tstop, MAX_STEP, raw, vpreset=preset, hold=hold, state=state,
+        text = deck(corner, band, reference, tstop, raw, vpreset=preset, hold=hold, state=state,
                     reference_edge=start)
         simulate(text, "loop", folder)
         return band, vctrl, kvco, runs, hold

@@ -90,3 +90,28 @@ def test_preset_search_keeps_the_nearer_of_two_bands_that_point_at_each_other(mo
     assert band == 7 and state == 7
     assert vctrl == pytest.approx(0.3675 + 0.115 / 2.0, abs=1e-4)
     assert runs <= 5
+
+
+def test_a_stall_moves_every_later_deck_to_the_fallback_step(monkeypatch, tmp_path):
+    names = []
+
+    def run(text, name, folder):
+        names.append(name)
+        if f" 0 {loop.MAX_STEP:.3e}\n" in text:
+            raise spice.SimulationError(f"{name}: doAnalyses: TRAN: Timestep too small")
+        assert f" 0 {loop.FALLBACK_STEP:.3e}\n" in text
+        return ""
+
+    monkeypatch.setattr(loop.spice, "run", run)
+    monkeypatch.setattr(loop.spice, "netlist_includes", lambda: "")
+    monkeypatch.setattr(loop.spice, "circuit_include", lambda level: "")
+    monkeypatch.setattr(loop, "STEP", {"max": loop.MAX_STEP})
+    corner = {"vdd": 0.7}
+
+    def settling_run():
+        text = loop.deck(corner, 8, "0 0 1e-9 0.7", 1e-9, str(tmp_path / "loop.raw"))
+        loop.simulate(text, "loop", str(tmp_path))
+        return loop.STEP["max"]
+
+    assert loop.on_one_step(settling_run) == loop.FALLBACK_STEP
+    assert names == ["loop", "loop_fallback"]
