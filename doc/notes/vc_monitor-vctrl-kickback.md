@@ -10,8 +10,9 @@ end, schematic) the reference spur at tt rose from -92.5 to -56.8 dBc. At ss the
 static phase offset fell to -26.4 ps, the locked window still drifted 5.41 ps between its halves
 against the 2 ps of loop_window_held, and the model's agreement was 28.6% against 20%. tt and ff kept
 their rows (-2.2 and -1.6 ps of offset, drift 0.34 and 1.35 ps). We read the ss figures as the kick
-too; they were not. With the sense RC below, the same run at ss read -24.5 ps, 5.73 ps and 24.2%,
-and the cause was the loop bench's time step (doc/notes/loop-preset-step.md).
+too; they were not. With the sense RC below, the loop bench at ss read -24.5 ps, 5.73 ps and 24.2%
+(`signoff sim` at 2b42173, schematic), and the cause was the loop bench's time step
+(doc/notes/loop-preset-step.md).
 
 ## Fix
 
