@@ -37,16 +37,6 @@ def run_folder(bench, corner):
     return folders[-1]
 
 
-def printed(folder, name):
-    """A figure the bench printed into its command log."""
-    with open(os.path.join(folder, "command.log")) as handle:
-        for line in handle:
-            key, _, value = line.partition("=")
-            if key.strip() == name:
-                return float(value)
-    raise ValueError(f"{name} is not in the command log of {folder}")
-
-
 # TUNING CURVES
 
 def tuning(path):
@@ -77,7 +67,10 @@ def lock(path):
     waves = spice.read_raw(os.path.join(folder, "lock.raw"))
     level = 0.35
     ref = measure.crossings(waves["time"], waves["v(xdut.ref)"], level)
-    release = printed(folder, "hold_release_ns") * 1e-9 + loop.EDGE
+    printed = figures(os.path.join(folder, "command.log"))
+    if "hold_release_ns" not in printed:
+        raise KeyError(f"lock at tt printed no hold_release_ns in {folder}")
+    release = printed["hold_release_ns"] * 1e-9 + loop.EDGE
     fb = loop.after_start(measure.crossings(waves["time"], waves["v(xdut.fb)"], level), ref, release)
     ref_times, errors = measure.phase_errors(ref, fb)
     fig, (top, bottom) = plt.subplots(2, 1, figsize=(7, 5), sharex=True)
