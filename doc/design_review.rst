@@ -284,8 +284,9 @@ list.
        (band 1 at 0.22 V in osc, the first fit point at 0.4256 V in settle) once the converter's trim
        moved into its self-bias (CI run at c704124).
      - high
-     - Each converter's latch starts decided through .ic on cp and cn in the osc and settle ring decks;
-       the tenfold and hundredfold rshunt attempts are gone (doc/notes/ring-ff-operating-point.md).
+     - Each converter's latch starts decided through .ic on cp and cn in the osc, settle and model
+       ring decks; the tenfold and hundredfold rshunt attempts are gone
+       (doc/notes/ring-ff-operating-point.md).
      - Rows band_low, band_high, band_overlap (osc) and lock_all, lock_all_held (settle) at ff.
      - met at ff at rshunt 1e9 with no retry (CI run at 40489b9: band_overlap 54.57%, lock_all
        5.12 ps, lock_all_held 0.024 ps)

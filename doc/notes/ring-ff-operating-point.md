@@ -50,7 +50,7 @@ its inward nudges for transients that stop early.
 
 ## Bench runs at ff
 
-`signoff sim` of both benches at ff, schematic:
+`signoff sim` of both benches at ff at a88b3ae, schematic:
 
 | bench | figures | retries | ngspice CPU |
 |---|---|---|---|
@@ -64,10 +64,16 @@ within 0.003% of the run above. The other 8 differ by 0.03 to 0.18%, and those a
 operating point had failed in that deck while their transients ran on and were kept. The release's
 table has 49.59% overlap at ff from an earlier run, which we did not trace point by point.
 
+## The model bench's ring deck
+
+The model bench's ring deck has the same converters and clk_buf. With the latch start there too
+(`signoff sim` at 2713abf, schematic) the band table needed 0, 0 and 1 nudged points at tt, ss
+and ff, against 10, 0 and 11 in the CI run at 40489b9, and the bench took 5.3, 8.5 and 6.0 CPU
+minutes against 7.8, 10.8 and 8.8. Its fit moved from the committed sets by 0.04, 0.42 and 0.01%,
+and the sets were made again from those runs.
+
 ## What is left
 
 - The osc bench keeps a point whose transient ran to its end in a session whose log shows an
   error, and ngspice runs the transient on after a failed operating point. With the latch start no
   point fails there, but the bench should still refuse such a run.
-- The model bench's ring deck has the same converters and clk_buf and still relies on its nudges.
-  We have not run it with the latch start.
