@@ -212,7 +212,8 @@ list.
        are shorter and every time-out is three times its bench's slowest corner.
      - CPU minutes of every bench and their sum in the README.
      - open: 236.4 CPU minutes with the faults' benches against this release's 190; loop at ff, lock,
-       hold at ff and flow over a third of their time-outs (README, CI run at 40489b9)
+       hold at ff and flow over a third of their time-outs (README, CI run at 40489b9); 206.9 with
+       the model bench's latch start, lock, settle at ff and flow over a third (CI run at 835c658)
    * - 25
      - The model's noise estimate gives 11.79 ps rms at ss against 4 ps. The ring's own devices (L(1 MHz)
        of -74.9 dBc/Hz free-running), the replica's half-cell through vbp and tune_vi through vfine each
@@ -259,7 +260,7 @@ list.
        (4.59, 4.19 and 3.37 deg at ss; doc/notes/vco-quadrature-after-trim.md). Each clk_buf takes
        about 24% more power.
      - Row quadrature (bench iq).
-     - met at tt, ss, ff with clk_buf doubled (iq bench: 4.35, 4.59, 4.58 deg)
+     - met at tt, ss, ff with clk_buf doubled (iq bench: 4.35, 4.60, 4.58 deg, CI run at 835c658)
    * - 30
      - The detectors' averages, left on the rails at the start of a run, draw 5 uA from the clock buffers
        and moved duty by about 0.3%.
@@ -278,7 +279,7 @@ list.
        (doc/notes/vc_monitor-vctrl-kickback.md).
      - Rows reference_spur, loop_window_held and model_agreement (bench loop, with vc_monitor and both
        detectors in the deck); rows vc_monitor_trip and vc_monitor_window.
-     - met at tt, ss and ff (loop bench, CI run at 40489b9: spurs of -78.9, -96.7 and -77.9 dBc)
+     - met at tt, ss and ff (loop bench, CI run at 835c658: spurs of -78.9, -96.7 and -77.9 dBc)
    * - 32
      - At ff the ring decks of the osc and settle benches found no operating point at some points
        (band 1 at 0.22 V in osc, the first fit point at 0.4256 V in settle) once the converter's trim
@@ -288,7 +289,7 @@ list.
        ring decks; the tenfold and hundredfold rshunt attempts are gone
        (doc/notes/ring-ff-operating-point.md).
      - Rows band_low, band_high, band_overlap (osc) and lock_all, lock_all_held (settle) at ff.
-     - met at ff at rshunt 1e9 with no retry (CI run at 40489b9: band_overlap 54.57%, lock_all
+     - met at ff at rshunt 1e9 with no retry (CI run at 835c658: band_overlap 54.57%, lock_all
        5.12 ps, lock_all_held 0.024 ps)
    * - 33
      - The loop and lock benches found their preset in forced runs at 4 ps, and a settling run that
@@ -301,8 +302,8 @@ list.
        stalls at ss fell on corners of the PWL source (doc/notes/loop-preset-step.md).
      - Rows loop_window_held and model_agreement (bench loop) at ss and ff; rows lock_typical and
        lock_typical_held (bench lock).
-     - met at ss at 4 ps (drift 0.55 ps, agreement 1.4%) and at ff at 2.5 ps (1.00 ps, 3.8%); lock
-       met at tt (CI run at 40489b9)
+     - met at ss at 4 ps (drift 0.55 ps, agreement 1.3%) and at ff at 2.5 ps (1.00 ps, 3.85%); lock
+       met at tt (CI run at 835c658)
    * - 34
      - The lock bench took the divider's power-up feedback edge, 23 ps past its quarter-period mark,
        as the loop's and stopped on two feedback edges within half a period of the first reference
@@ -311,7 +312,7 @@ list.
      - Feedback edges before the hold's release are dropped; the PFD was held over them
        (doc/notes/lock-power-up-edge.md).
      - Rows lock_typical and lock_typical_held (bench lock).
-     - met (lock bench, CI run at 40489b9: 1.11 ps, drift 0.016 ps)
+     - met (lock bench, CI run at 835c658: 1.11 ps, drift 0.016 ps)
 
 Changes made during design
 --------------------------

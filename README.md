@@ -33,7 +33,7 @@ the window ends on every reference edge.
 
 ## Results
 
-Every figure below comes from the fourth release's clean-clone CI run (`bash .ci/run` at 40489b9,
+Every figure below comes from the fourth release's clean-clone CI run (`bash .ci/run` at 835c658,
 empty HOME, fresh Python, the machine's 8 cores), which ended SIGNOFF OPEN: every row is met but
 random_jitter, which stays on the pending list, and each of the four faults failed its row on a
 patched copy (bandwidth_high 17.07 MHz at ff, logic_bench 19 failing cases, logic_setup_slack
@@ -49,11 +49,11 @@ gate nothing.
 | band_low | at most 2.85 GHz | 1.772 | 1.867 | 1.661 | 0.983 GHz | osc | schematic |
 | band_high | at least 4.2 GHz | 5.617 | 5.195 | 5.885 | 0.995 GHz | osc | schematic |
 | band_overlap | at least 25 % | 49.38 | 41.19 | 54.57 | 16.2 % | osc | schematic |
-| bandwidth_low | at least 4 MHz | 7.443 | 5.94 | 8.546 | 1.94 MHz | model | model |
-| bandwidth_high | at most 14 MHz | 8.166 | 6.419 | 9.688 | 4.31 MHz | model | model |
-| phase_margin | at least 45 deg | 52.21 | 51.79 | 51.1 | 6.1 deg | model | model |
-| window_margin | at least 20 mV | 104.3 | 75.2 | 89.23 | 55.2 mV | model | model |
-| random_jitter | at most 4 ps rms |  | 11.74 |  | missed by 7.74 ps rms | model | model |
+| bandwidth_low | at least 4 MHz | 7.443 | 5.953 | 8.541 | 1.95 MHz | model | model |
+| bandwidth_high | at most 14 MHz | 8.166 | 6.419 | 9.683 | 4.32 MHz | model | model |
+| phase_margin | at least 45 deg | 52.21 | 51.78 | 51.1 | 6.1 deg | model | model |
+| window_margin | at least 20 mV | 104.3 | 75.2 | 89.22 | 55.2 mV | model | model |
+| random_jitter | at most 4 ps rms |  | 11.73 |  | missed by 7.73 ps rms | model | model |
 | reset_to_lock | at most 3 us (stretch) | 7.336 | 7.496 | 8.008 | missed by 5.01 us | model | model |
 | lock_typical | at most 50 ps | 1.107 |  |  | 48.9 ps | lock | schematic |
 | lock_typical_held | at most 2 ps | 0.016 |  |  | 1.98 ps | lock | schematic |
@@ -65,10 +65,10 @@ gate nothing.
 | reference_spur_stretch | at most -35 dBc (stretch) | -78.85 | -96.74 | -77.93 | 42.9 dBc | loop | schematic |
 | deterministic_jitter | at most 5 ps pk-pk | 0.09 | 0.097 | 0.053 | 4.9 ps pk-pk | loop | schematic |
 | power | at most 20 mW | 1.773 |  |  | 18.2 mW | loop | schematic |
-| model_agreement | at most 20 % | 4.1 | 1.36 | 3.84 | 15.9 % | loop | schematic |
-| duty_trimmed | at most 1.5 % | 0.703 | 0.743 | 0.728 | 0.757 % | iq | schematic, 16 mismatch seeds |
-| duty_untrimmed | printed only (stretch) | 2.293 | 2.693 | 2.196 |  | iq | schematic, 16 mismatch seeds |
-| quadrature | at most 5 deg | 4.35 | 4.59 | 4.582 | 0.41 deg | iq | schematic, 16 mismatch seeds |
+| model_agreement | at most 20 % | 4.1 | 1.27 | 3.85 | 15.9 % | loop | schematic |
+| duty_trimmed | at most 1.5 % | 0.703 | 0.743 | 0.731 | 0.757 % | iq | schematic, 16 mismatch seeds |
+| duty_untrimmed | printed only (stretch) | 2.293 | 2.693 | 2.197 |  | iq | schematic, 16 mismatch seeds |
+| quadrature | at most 5 deg | 4.35 | 4.598 | 4.582 | 0.402 deg | iq | schematic, 16 mismatch seeds |
 | logic_bench | at most 0 | 0 |  |  | 0 | logic | cocotb and Icarus benches |
 | logic_cases | at least 6 | 27 |  |  | 21 | logic | cocotb and Icarus benches |
 | logic_reset | at most 0 | 0 |  |  | 0 | logic | cocotb and Icarus benches |
@@ -81,7 +81,7 @@ gate nothing.
 | hold_vctrl | at most 2 mV | 0.03057 | 0.2515 | 0.01867 | 1.75 mV | hold | schematic |
 | hold_reference | at most 0.1 % | 0.00322 | 0.002429 | 0.002096 | 0.0968 % | hold | schematic |
 | hold_pump_off | at most 100 mV | 0.003605 | 0.05867 | 0.004798 | 99.9 mV | hold | schematic |
-| model_params_current | at most 1 % | 0.01 | 0.02 | 0.02 | 0.98 % | model | model |
+| model_params_current | at most 1 % | 0 | 0 | 0 | 1 % | model | model |
 | trim_step_max | at most 0.7 % | 0.562 | 0.5555 | 0.5893 | 0.111 % | trim | schematic |
 | trim_reach_low | at least 2.5 % | 4.453 | 4.299 | 4.661 | 1.8 % | trim | schematic |
 | trim_reach_high | at least 2.5 % | 3.886 | 3.719 | 4.091 | 1.22 % | trim | schematic |
@@ -111,7 +111,7 @@ clk_buf, which is not in the estimate's path). It misses its row by about three 
 | tune_vi, through vfine | 14.7% (3.68) | 14.7% (4.49) | 14.5% (3.21) |
 | nbias | 3.5% (1.79) | 2.8% (1.96) | 4.5% (1.79) |
 | vswing, pump, filter resistor | under 1% | under 1% | under 1% |
-| **rj, 10 kHz to 100 MHz** | **9.60 ps** | **11.74 ps** | **8.42 ps** |
+| **rj, 10 kHz to 100 MHz** | **9.60 ps** | **11.73 ps** | **8.42 ps** |
 | ring's L(1 MHz), free-running | -76.5 dBc/Hz | -74.9 dBc/Hz | -77.6 dBc/Hz |
 
 Each ring stage runs on about 0.24 mA in band 8 and tune_vi on 10 uA. Three recorded attempts on
@@ -130,11 +130,11 @@ The worst seed judges each row, and the bench prints every seed's codes, duties 
 |---|---|---|---|
 | duty error before trim, worst seed (printed) | 2.29% (seed 10) | 2.69% (seed 3) | 2.20% (seed 10) |
 | duty error after trim, worst seed (row at most 1.5%) | 0.70% (seed 9) | 0.74% (seed 9) | 0.73% (seed 6) |
-| quadrature error, worst seed (row at most 5 deg) | 4.35 deg (seed 2) | 4.59 deg (seed 11) | 4.58 deg (seed 10) |
+| quadrature error, worst seed (row at most 5 deg) | 4.35 deg (seed 2) | 4.60 deg (seed 11) | 4.58 deg (seed 10) |
 
 Quadrature is read on rising edges, so it also carries the duty trim's own shift of the rising edge,
 about 1.25 degrees a code. clk_buf now has twice the fins on every device, the first of three
-recorded attempts (doc/notes/vco-quadrature-after-trim.md), which took the ss figure from 5.25 to 4.59
+recorded attempts (doc/notes/vco-quadrature-after-trim.md), which took the ss figure from 5.25 to 4.60
 degrees. At tt the worst seed's trim made at -40 C gives 50.80% (I) and 50.72% (Q) at 125 C, where
 tracking holds the same codes. The converter's trim steps at most 0.59% a code at every corner (trim
 bench), the comparators trim their offset to within about 1.3 mV (comparator bench), and vc_monitor
@@ -255,41 +255,43 @@ parameter sets. These make targets are longer runs whose results are recorded in
 
 ## Bench time
 
-CPU minutes on one core in the CI run at 40489b9, from ngspice's own counts (the benches'
+CPU minutes on one core in the CI run at 835c658, from ngspice's own counts (the benches'
 spice_cpu_s), the user and system time of each OpenROAD and Yosys step of the flow, and cocotb's own
 real time for the logic, which prints no CPU figure. The run's benches shared the machine's 8 cores
 with each other.
 
 | bench | tt | ss | ff | minutes (time-out) |
 |---|---|---|---|---|
-| lock | 34.3 | | | 95 |
-| loop | 18.8 | 16.6 | 30.0 (2.5 ps) | 80 |
-| osc | 2.9 | 2.8 | 3.3 | 12 |
-| model (jitter estimate at ss only) | 7.8 | 10.8 | 8.8 | 34 |
-| iq | 12.7 | 10.1 | 11.1 | 40 |
-| settle | 3.0 | 3.1 | 3.1 | 10 |
-| hold | 2.6 | 2.4 | 2.9 | 7 |
-| trim | 0.7 | 0.7 | 0.6 | 3 |
-| vc_monitor | 1.2 | 1.1 | 1.5 | 5 |
-| logic | 2.4 | | | 10 |
-| flow | 5.1 | | | 10 |
-| fault pump_leg_doubled (model bench) | 7.7 | 10.8 | 9.8 | as model |
-| fault search_keeps_farther (logic bench) | 1.7 | | | as logic |
-| fault flow_fb_clock_in_ns (flow bench) | 4.6 | | | as flow |
-| fault trim_dac_rungs_swapped (trim bench) | 0.5 | 0.6 | 0.5 | as trim |
+| lock | 32.1 | | | 95 |
+| loop | 17.6 | 16.7 | 26.4 (2.5 ps) | 80 |
+| osc | 3.3 | 3.1 | 3.5 | 12 |
+| model (jitter estimate at ss only) | 5.4 | 8.5 | 6.1 | 34 |
+| iq | 12.4 | 9.8 | 10.2 | 40 |
+| settle | 3.3 | 3.5 | 3.6 | 10 |
+| hold | 1.8 | 1.8 | 2.3 | 7 |
+| trim | 0.5 | 0.5 | 0.5 | 3 |
+| vc_monitor | 1.0 | 0.9 | 1.1 | 5 |
+| logic | 2.1 | | | 10 |
+| flow | 4.1 | | | 10 |
+| fault pump_leg_doubled (model bench) | 4.9 | 7.7 | 5.4 | as model |
+| fault search_keeps_farther (logic bench) | 1.4 | | | as logic |
+| fault flow_fb_clock_in_ns (flow bench) | 3.8 | | | as flow |
+| fault trim_dac_rungs_swapped (trim bench) | 0.5 | 0.5 | 0.5 | as trim |
 
-The benches sum to 200.4 CPU minutes and the faults' benches to 36.1, 236.4 in all, against the 190
-this release allowed: not met. The whole .ci/run took 239.9 minutes of user CPU and 55 minutes on the
+The benches sum to 182.0 CPU minutes and the faults' benches to 24.8, 206.9 in all, against the 190
+this release allowed: not met. The whole .ci/run took 209.8 minutes of user CPU and 44 minutes on the
 wall. The machine's load moves the counts little: one Newton iteration of the loop bench at tt took
-3.33 ms in this run and 3.03 ms with one other run on the machine (`signoff sim` at 40489b9, 17.8
-against 18.8 CPU minutes). The lock and loop benches are 42% of the sum, and the model bench with its rerun
-under the pump fault another 24%, most of it the 16 bands at five points that the osc bench also
-runs. The ff loop's stall at 4 ps and one band table for both benches are the next places to cut.
+3.06 ms in this run and 3.03 ms with one other run on the machine (`signoff sim` at 40489b9, 17.8
+CPU minutes). The lock and loop benches are 45% of the sum, and the model bench with its rerun under
+the pump fault another 18%. The model bench's ring deck now starts the converters' latches decided,
+as the osc and settle decks do, which took its band table from 21 nudged reruns over the corners to
+one and the model bench and its fault rerun from 55.6 to 38.0 CPU minutes (CI runs at 40489b9 and
+835c658). The ff loop's stall at 4 ps is the next place to cut.
 
-Four benches ran over a third of their time-out at their slowest corner, which the project does not
-allow: loop at ff (30.0 of 80 minutes; every run at 2.5 ps, since the first forced run stalls at 4 ps
-0.41 ns into its start), lock (34.3 of 95), hold at ff (2.9 of 7) and flow (5.1 of 10). The
-time-outs are left as they are.
+Three benches ran over a third of their time-out at their slowest corner, which the project does
+not allow: lock (32.1 of 95 minutes), settle at ff (3.6 of 10) and flow (4.1 of 10). Loop at ff
+(26.4 of 80, every run at 2.5 ps, since the first forced run stalls at 4 ps 0.41 ns into its start)
+and hold at ff (2.3 of 7) are just under. The time-outs are left as they are.
 
 ## Plots
 
@@ -300,7 +302,7 @@ doc/plots/phase_noise.png shows phase noise by source at ss, open and closed loo
 share (model estimate, `make phase-noise`). doc/plots/iq.png shows I and Q of the worst seed with
 duty and quadrature over the 16 seeds (iq bench at tt, `make iq-plot`). doc/plots/logic_layout.png
 shows the routed logic (`make logic-layout`). Every plot comes from the clean-clone CI run
-at 40489b9 (its build/signoff/lizard_quad).
+at 835c658 (its build/signoff/lizard_quad).
 
 ## Design notes
 
