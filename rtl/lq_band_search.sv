@@ -137,8 +137,9 @@ module lq_band_search #(
                             end
 
                             CHECK: begin
-                                // On a pass the loop is released from the check level, which
-                                // lies nearer the lock than v_mid.
+                                // On a pass the loop is released from the check level. The
+                                // lock lies nearer it than v_mid only when the end band misses
+                                // the target at v_mid; otherwise the loop pulls in across v_mid.
                                 cal_fail <= beyond;
                                 if (beyond) vc_hold <= HOLD_MID;
                                 step     <= IDLE;

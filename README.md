@@ -262,17 +262,17 @@ with each other.
 
 | bench | tt | ss | ff | minutes (time-out) |
 |---|---|---|---|---|
-| lock | 32.1 | | | 95 |
-| loop | 17.6 | 16.7 | 26.4 (2.5 ps) | 80 |
-| osc | 3.3 | 3.1 | 3.5 | 12 |
-| model (jitter estimate at ss only) | 5.4 | 8.5 | 6.1 | 34 |
-| iq | 12.4 | 9.8 | 10.2 | 40 |
-| settle | 3.3 | 3.5 | 3.6 | 10 |
-| hold | 1.8 | 1.8 | 2.3 | 7 |
-| trim | 0.5 | 0.5 | 0.5 | 3 |
-| vc_monitor | 1.0 | 0.9 | 1.1 | 5 |
-| logic | 2.1 | | | 10 |
-| flow | 4.1 | | | 10 |
+| lock | 32.1 | | | 225 |
+| loop | 17.6 | 16.7 | 26.4 (2.5 ps) | 185 |
+| osc | 3.3 | 3.1 | 3.5 | 25 |
+| model (jitter estimate at ss only) | 5.4 | 8.5 | 6.1 | 60 |
+| iq | 12.4 | 9.8 | 10.2 | 87 |
+| settle | 3.3 | 3.5 | 3.6 | 26 |
+| hold | 1.8 | 1.8 | 2.3 | 17 |
+| trim | 0.5 | 0.5 | 0.5 | 4 |
+| vc_monitor | 1.0 | 0.9 | 1.1 | 8 |
+| logic | 2.1 | | | 15 |
+| flow | 4.1 | | | 29 |
 | fault pump_leg_doubled (model bench) | 4.9 | 7.7 | 5.4 | as model |
 | fault search_keeps_farther (logic bench) | 1.4 | | | as logic |
 | fault flow_fb_clock_in_ns (flow bench) | 3.8 | | | as flow |
@@ -288,10 +288,13 @@ as the osc and settle decks do, which took its band table from 21 nudged reruns 
 one and the model bench and its fault rerun from 55.6 to 38.0 CPU minutes (CI runs at 40489b9 and
 835c658). The ff loop's stall at 4 ps is the next place to cut.
 
-Three benches ran over a third of their time-out at their slowest corner, which the project does
-not allow: lock (32.1 of 95 minutes), settle at ff (3.6 of 10) and flow (4.1 of 10). Loop at ff
-(26.4 of 80, every run at 2.5 ps, since the first forced run stalls at 4 ps 0.41 ns into its start)
-and hold at ff (2.3 of 7) are just under. The time-outs are left as they are.
+The time-outs are now seven times each bench's CPU minutes in that run (lock seven times its 32.1),
+so that they hold on a host 2.5 times slower under full load. Such a host is not rare: a later
+machine of the same kind ran the unchanged trim bench in 81 CPU seconds at tt against 30 here, and
+its loop bench at ff took about 90 minutes on the wall. On that machine the whole CI comes near its
+120 minutes, since the faults' reruns start only when the last bench, the loop at ff, has finished.
+The tests now run beside the sign-off in .ci/run rather than before it, which takes their five to
+seven minutes off the wall time.
 
 ## Plots
 
