@@ -290,11 +290,12 @@ one and the model bench and its fault rerun from 55.6 to 38.0 CPU minutes (CI ru
 
 The time-outs are now seven times each bench's CPU minutes in that run (lock seven times its 32.1),
 so that they hold on a host 2.5 times slower under full load. Such a host is not rare: a later
-machine of the same kind ran the unchanged trim bench in 81 CPU seconds at tt against 30 here, and
-its loop bench at ff took about 90 minutes on the wall. On that machine the whole CI comes near its
-120 minutes, since the faults' reruns start only when the last bench, the loop at ff, has finished.
-The tests now run beside the sign-off in .ci/run rather than before it, which takes their five to
-seven minutes off the wall time.
+machine of the same kind ran the unchanged trim bench in 81 CPU seconds at tt against 30 here. By
+that factor the loop at ff takes about 70 minutes there, and the faults' reruns start only when the
+last bench has finished, so the whole CI comes near its 120 minutes (an estimate from the figures
+above; the whole CI was not run on these circuits on that machine, nor on two cores). The tests now
+run beside the sign-off in .ci/run rather than before it, which takes their three to eight minutes
+off the wall time.
 
 ## Plots
 
