@@ -21,6 +21,12 @@ REFERENCE_STEP = 40e-12
 VCTRL_TOLERANCE = 2e-3
 VCTRL_AIM = 1e-3
 LOCKED_CYCLES = 32
+# The lock bench's settling run lasts until the model, started with the bench's phase error and a
+# preset off by up to LOCK_VCTRL_AIM either way, moves its mean error by at most half the row's
+# 2 ps across the measured window.
+LOCK_VCTRL_AIM = 0.3e-3
+SETTLED_DRIFT = 1e-12
+MAX_SETTLE_CYCLES = 160
 WINDOW_CYCLES = 24
 STEP_CYCLES = 24
 # The run starts at zero phase error and the loop settles to its static offset, -5 ps at tt, with
@@ -35,14 +41,15 @@ LEVELS = ("ring", "vco", "divider", "vc_monitor", "pll_core")
 # gate of the strongarm's 64-fin input pair, about 45 aF a fin (sizing tables)
 STRONGARM_INPUT = "3f"
 
-# Largest time steps. Above 4 ps the transistor deck stalls on convergence. At ff a run stalls at
-# 4 ps as soon as the ring's first edges reach the converters and the divider, and at 3 ps after
-# about 28 ns, so a run that stalls is run again at 2.5 ps.
+# Largest time steps. Above 4 ps the transistor deck stalls on convergence. At ff the first forced
+# run stalls at 4 ps at 0.41 ns, as the ring's first edges reach the converters and the divider,
+# and passes whole at 3.5 ps, which costs 13% fewer Newton iterations than 2.5 ps. A run that stalls
+# moves the bench to the next step down.
 MAX_STEP = 4e-12
-FALLBACK_STEP = 2.5e-12
+FALLBACK_STEPS = (3.5e-12, 2.5e-12)
 # Trapezoidal steps lengthen the ring's period: at ss the preset found at 4 ps ran 3.0 MHz fast
 # at 2.5 ps, and the loop spent its locked window pulling vctrl 2 mV. So once a run stalls, every
-# later run of the bench takes the fallback step, and a preset found at the larger step is found
+# later run of the bench takes the smaller step, and a preset found at the larger step is found
 # again.
 STEP = {"max": MAX_STEP}
 
@@ -162,20 +169,26 @@ def deck(corner, band, reference, tstop, raw, vforce=None, vpreset=None, vectors
 
 
 class StepChanged(Exception):
-    """A run stalled at the largest step; the bench starts again at the fallback step."""
+    """A run stalled at the bench's step; the bench starts again at the next step down."""
+
+
+def step_name(name):
+    """Runs at a smaller step keep logs of their own."""
+    if STEP["max"] == MAX_STEP:
+        return name
+    return f"{name}_step{STEP['max'] * 1e12:.1f}".replace(".", "p")
 
 
 def simulate(text, name, folder):
-    """Run a deck at the bench's step. A run that stalls at the largest step moves the bench to
-    the fallback step and raises StepChanged."""
-    if STEP["max"] == FALLBACK_STEP:
-        return spice.run(text, f"{name}_fallback", folder)
+    """Run a deck at the bench's step. A run that stalls moves the bench to the next step down
+    and raises StepChanged; at the smallest step a stall is a failure."""
     try:
-        return spice.run(text, name, folder)
+        return spice.run(text, step_name(name), folder)
     except spice.SimulationError as failure:
-        if "timestep too small" not in str(failure).lower():
+        if "timestep too small" not in str(failure).lower() or STEP["max"] == FALLBACK_STEPS[-1]:
             raise
-    STEP["max"] = FALLBACK_STEP
+    steps = (MAX_STEP,) + FALLBACK_STEPS
+    STEP["max"] = steps[steps.index(STEP["max"]) + 1]
     raise StepChanged(name)
 
 
@@ -248,7 +261,7 @@ def buffer_delay(waves, level):
     return float(inner[0] - pad[0])
 
 
-def find_preset(corner, folder):
+def find_preset(corner, folder, aim=VCTRL_AIM):
     """Band and vctrl that give exactly 4.0 GHz, from forced runs of the whole deck."""
     vdd = corner["vdd"]
     v_mid = vdd / 2
@@ -284,7 +297,7 @@ def find_preset(corner, folder):
         # The last secant step is taken without a run of its own. A preset left up to 1 mV off
         # starts a tail with the filter zero's 30-cycle time constant, which moved the mean phase
         # 2.7 ps across the locked window at tt.
-        if abs(error) < VCTRL_AIM:
+        if abs(error) < aim:
             return band, vctrl + error, kvco, result, runs, state
         vctrl += error
     raise spice.SimulationError(f"vctrl for 4.0 GHz not found within {VCTRL_TOLERANCE * 1e3:.0f} mV")
@@ -351,24 +364,42 @@ def after_start(fb, ref, release=0.0):
 
 
 def on_one_step(run):
-    """Runs the preset search and the settling run at one step: if any of them stalls at the
-    largest step, all of them run again at the fallback step."""
-    try:
-        return run()
-    except StepChanged as stalled:
-        print(f"{stalled} stalled at {MAX_STEP * 1e12:.1f} ps; every run again at {FALLBACK_STEP * 1e12:.1f} ps",
-              file=sys.stderr)
-    return run()
+    """Runs the preset search and the settling run at one step: if any of them stalls, all of them
+    run again at the next step down."""
+    while True:
+        stalled_at = STEP["max"]
+        try:
+            return run()
+        except StepChanged as stalled:
+            print(f"{stalled} stalled at {stalled_at * 1e12:.1f} ps; every run again at {STEP['max'] * 1e12:.1f} ps",
+                  file=sys.stderr)
+
+
+def lock_settle_cycles(loop, aim=LOCK_VCTRL_AIM):
+    """Fewest reference cycles before the measured window after which the model's drift across
+    the window stays within SETTLED_DRIFT, for a preset up to `aim` off either way."""
+    t = np.arange(MAX_SETTLE_CYCLES + LOCKED_CYCLES) * loop.t_ref
+    block = LOCKED_CYCLES // 2
+    drifts = []
+    for vctrl_error in (-aim, 0.0, aim):
+        error = loop_model.phase_error(loop, t, PHASE_ERROR, vctrl_error)
+        means = np.convolve(error, np.ones(block) / block, mode="valid")
+        drifts.append(np.abs(means[block:] - means[:-block]))
+    outside = np.nonzero(np.max(drifts, axis=0) > SETTLED_DRIFT)[0]
+    settle = int(outside[-1]) + 1 if outside.size else 0
+    if settle > MAX_SETTLE_CYCLES:
+        raise spice.SimulationError(f"the model does not settle within {MAX_SETTLE_CYCLES} cycles")
+    return max(settle, LOCKED_CYCLES)
 
 
 def run_lock(corner, folder):
     def run():
-        band, vctrl, kvco, forced, runs, state = find_preset(corner, folder)
+        band, vctrl, kvco, forced, runs, state = find_preset(corner, folder, LOCK_VCTRL_AIM)
         loop_filter = blocks.filter_values(os.environ.get("SIGNOFF_NETLIST", ""), corner["rscale"],
                                            corner["cscale"])
         loop = loop_model.design(N, corner["rscale"], corner["cscale"], kvco=kvco,
                                  r=loop_filter["r_nominal_ohm"], c1=loop_filter["c1_nominal_f"])
-        settle = loop_model.settle_cycles(loop, PHASE_ERROR, VCTRL_TOLERANCE)
+        settle = lock_settle_cycles(loop)
         cycles = settle + LOCKED_CYCLES
         hold, start = start_timing(forced, PHASE_ERROR)
         preset = compensated_preset(corner, folder, band, vctrl, hold, state)

@@ -3,6 +3,7 @@ import pytest
 
 from benches import loop, spice
 from model import edge
+from model import loop as loop_model
 
 T = loop.T_REF
 
@@ -92,14 +93,14 @@ def test_preset_search_keeps_the_nearer_of_two_bands_that_point_at_each_other(mo
     assert runs <= 5
 
 
-def test_a_stall_moves_every_later_deck_to_the_fallback_step(monkeypatch, tmp_path):
+def stalling_bench(monkeypatch, tmp_path, stalls):
+    """A loop bench whose decks stall at the given steps; returns the names run and the run."""
     names = []
 
     def run(text, name, folder):
         names.append(name)
-        if f" 0 {loop.MAX_STEP:.3e}\n" in text:
+        if any(f" 0 {step:.3e}\n" in text for step in stalls):
             raise spice.SimulationError(f"{name}: doAnalyses: TRAN: Timestep too small")
-        assert f" 0 {loop.FALLBACK_STEP:.3e}\n" in text
         return ""
 
     monkeypatch.setattr(loop.spice, "run", run)
@@ -113,5 +114,40 @@ def test_a_stall_moves_every_later_deck_to_the_fallback_step(monkeypatch, tmp_pa
         loop.simulate(text, "loop", str(tmp_path))
         return loop.STEP["max"]
 
-    assert loop.on_one_step(settling_run) == loop.FALLBACK_STEP
-    assert names == ["loop", "loop_fallback"]
+    return names, settling_run
+
+
+def test_a_stall_moves_every_later_deck_to_the_next_step(monkeypatch, tmp_path):
+    names, settling_run = stalling_bench(monkeypatch, tmp_path, [loop.MAX_STEP])
+    assert loop.on_one_step(settling_run) == loop.FALLBACK_STEPS[0]
+    assert names == ["loop", "loop_step3p5"]
+
+
+def test_stalls_walk_down_to_the_smallest_step(monkeypatch, tmp_path):
+    names, settling_run = stalling_bench(monkeypatch, tmp_path, [loop.MAX_STEP, loop.FALLBACK_STEPS[0]])
+    assert loop.on_one_step(settling_run) == loop.FALLBACK_STEPS[-1]
+    assert names == ["loop", "loop_step3p5", "loop_step2p5"]
+
+
+def test_a_stall_at_the_smallest_step_fails(monkeypatch, tmp_path):
+    steps = [loop.MAX_STEP, *loop.FALLBACK_STEPS]
+    names, settling_run = stalling_bench(monkeypatch, tmp_path, steps)
+    with pytest.raises(spice.SimulationError):
+        loop.on_one_step(settling_run)
+    assert names == ["loop", "loop_step3p5", "loop_step2p5"]
+
+
+def test_lock_run_settles_longer_for_a_slower_loop():
+    slow = loop_model.design(16, kvco=1.6e9, r=3.3e3, c1=36e-12)
+    fast = loop_model.design(16, kvco=2.6e9, r=3.3e3, c1=36e-12)
+    assert loop.lock_settle_cycles(slow) > loop.lock_settle_cycles(fast) >= loop.LOCKED_CYCLES
+
+
+def test_lock_run_leaves_the_model_settled_within_half_the_row():
+    model = loop_model.design(16, kvco=1.8e9, r=3.3e3, c1=36e-12)
+    settle = loop.lock_settle_cycles(model)
+    for vctrl_error in (-loop.LOCK_VCTRL_AIM, 0.0, loop.LOCK_VCTRL_AIM):
+        drift = loop_model.drift_after(model, settle + loop.LOCKED_CYCLES, loop.PHASE_ERROR, vctrl_error)
+        assert abs(drift) <= loop.SETTLED_DRIFT
+    early = loop_model.drift_after(model, settle + loop.LOCKED_CYCLES - 8, loop.PHASE_ERROR, -loop.LOCK_VCTRL_AIM)
+    assert abs(early) > loop.SETTLED_DRIFT
