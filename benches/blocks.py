@@ -238,6 +238,33 @@ def band_points(vdd, v_mid):
     return [low, 0.5 * (low + v_mid), v_mid, 0.5 * (v_mid + high), high]
 
 
+# The other points of a band are sized from its measured centre along the plan's slope, which put
+# every point of the committed parameter sets within 5.2% of its guess (ff).
+MEASURED_SPREAD = 0.08
+
+
+def ring_run(band, vctrl, vdd, index, centre_hz=None, centre_v=None):
+    """One band point's run. The step always comes from the plan, so that it does not move with the
+    guess; the length comes from the band's measured centre where there is one."""
+    stop, step = ring_plan(band, vctrl, vdd)
+    if centre_hz is not None:
+        guess = centre_hz * guess_hz(band, vctrl, vdd) / guess_hz(band, centre_v, vdd)
+        stop = (RING_SKIP_CYCLES + RING_CYCLES + 1.5) / ((1 - MEASURED_SPREAD) * guess)
+    name = f"band{band:02d}_{index}" + ("_counted" if band == 8 and index == 2 else "")
+    return (name, band, vctrl, stop, step, RING_VECTORS)
+
+
+def complete_runs(vdd, runs, folder, name):
+    """Run every point, and once more at twice the length a point that gave too few cycles.
+    Returns each run's vctrl offset and the count of longer runs."""
+    offsets = run_ring(vdd, runs, folder, name)
+    short = [run for run in runs if not long_enough(os.path.join(folder, f"{run[0]}.txt"))]
+    if short:
+        longer = [run[:3] + (2 * run[3],) + run[4:] for run in short]
+        offsets.update(run_ring(vdd, longer, folder, f"{name}_longer"))
+    return offsets, len(short)
+
+
 def band_table(corner, folder, v_mid):
     """Frequency of every band at five points across the window.
 
@@ -245,17 +272,15 @@ def band_table(corner, folder, v_mid):
     """
     vdd = corner["vdd"]
     points = band_points(vdd, v_mid)
-    runs = []
-    for band in BANDS:
-        for index, vctrl in enumerate(points):
-            name = f"band{band:02d}_{index}" + ("_counted" if band == 8 and index == 2 else "")
-            runs.append((name, band, vctrl) + ring_plan(band, vctrl, vdd) + (RING_VECTORS,))
-    offsets = run_ring(vdd, runs, folder, "bands")
-    short = [run for run in runs if not long_enough(os.path.join(folder, f"{run[0]}.txt"))]
-    if short:
-        # a band further off the plan than the run allows gets one run of twice the length
-        longer = [run[:3] + (2 * run[3],) + run[4:] for run in short]
-        offsets.update(run_ring(vdd, longer, folder, "bands_longer"))
+    centre = points.index(v_mid)
+    centre_runs = [ring_run(band, v_mid, vdd, centre) for band in BANDS]
+    offsets, longer = complete_runs(vdd, centre_runs, folder, "bands_centre")
+    centre_hz = {band: ring_frequency(os.path.join(folder, f"{name}.txt")) for name, band, *_ in centre_runs}
+    other_runs = [ring_run(band, vctrl, vdd, index, centre_hz[band], v_mid)
+                  for band in BANDS for index, vctrl in enumerate(points) if index != centre]
+    more_offsets, more_longer = complete_runs(vdd, other_runs, folder, "bands")
+    offsets.update(more_offsets)
+    runs = centre_runs + other_runs
     table = np.zeros((len(BANDS), len(points)))
     for name, band, vctrl, *_ in runs:
         table[band, points.index(vctrl)] = ring_frequency(os.path.join(folder, f"{name}.txt"))
@@ -266,7 +291,7 @@ def band_table(corner, folder, v_mid):
             slope = (table[band, right] - table[band, left]) / (points[right] - points[left])
             table[band, index] -= slope * offsets[name]
     nudged = sum(1 for offset in offsets.values() if offset)
-    return {"vctrl_v": points, "band_hz": table.tolist(), "nudged_runs": nudged, "longer_runs": len(short)}
+    return {"vctrl_v": points, "band_hz": table.tolist(), "nudged_runs": nudged, "longer_runs": longer + more_longer}
 
 
 # PUMP CURRENTS AND HOLD LEVELS

@@ -41,15 +41,14 @@ LEVELS = ("ring", "vco", "divider", "vc_monitor", "pll_core")
 # gate of the strongarm's 64-fin input pair, about 45 aF a fin (sizing tables)
 STRONGARM_INPUT = "3f"
 
-# Largest time steps. Above 4 ps the transistor deck stalls on convergence. At ff the first forced
-# run stalls at 4 ps at 0.41 ns, as the ring's first edges reach the converters and the divider,
-# and passes whole at 3.5 ps, which costs 13% fewer Newton iterations than 2.5 ps. A run that stalls
-# moves the bench to the next step down.
+# Largest time steps. Above 4 ps the transistor deck stalls on convergence. At ff a run stalls at
+# 4 ps as soon as the ring's first edges reach the converters and the divider, and at 3 ps after
+# about 28 ns, so a run that stalls is run again at 2.5 ps.
 MAX_STEP = 4e-12
-FALLBACK_STEPS = (3.5e-12, 2.5e-12)
+FALLBACK_STEP = 2.5e-12
 # Trapezoidal steps lengthen the ring's period: at ss the preset found at 4 ps ran 3.0 MHz fast
 # at 2.5 ps, and the loop spent its locked window pulling vctrl 2 mV. So once a run stalls, every
-# later run of the bench takes the smaller step, and a preset found at the larger step is found
+# later run of the bench takes the fallback step, and a preset found at the larger step is found
 # again.
 STEP = {"max": MAX_STEP}
 
@@ -169,26 +168,20 @@ def deck(corner, band, reference, tstop, raw, vforce=None, vpreset=None, vectors
 
 
 class StepChanged(Exception):
-    """A run stalled at the bench's step; the bench starts again at the next step down."""
-
-
-def step_name(name):
-    """Runs at a smaller step keep logs of their own."""
-    if STEP["max"] == MAX_STEP:
-        return name
-    return f"{name}_step{STEP['max'] * 1e12:.1f}".replace(".", "p")
+    """A run stalled at the largest step; the bench starts again at the fallback step."""
 
 
 def simulate(text, name, folder):
-    """Run a deck at the bench's step. A run that stalls moves the bench to the next step down
-    and raises StepChanged; at the smallest step a stall is a failure."""
+    """Run a deck at the bench's step. A run that stalls at the largest step moves the bench to
+    the fallback step and raises StepChanged."""
+    if STEP["max"] == FALLBACK_STEP:
+        return spice.run(text, f"{name}_fallback", folder)
     try:
-        return spice.run(text, step_name(name), folder)
+        return spice.run(text, name, folder)
     except spice.SimulationError as failure:
-        if "timestep too small" not in str(failure).lower() or STEP["max"] == FALLBACK_STEPS[-1]:
+        if "timestep too small" not in str(failure).lower():
             raise
-    steps = (MAX_STEP,) + FALLBACK_STEPS
-    STEP["max"] = steps[steps.index(STEP["max"]) + 1]
+    STEP["max"] = FALLBACK_STEP
     raise StepChanged(name)
 
 
@@ -364,15 +357,14 @@ def after_start(fb, ref, release=0.0):
 
 
 def on_one_step(run):
-    """Runs the preset search and the settling run at one step: if any of them stalls, all of them
-    run again at the next step down."""
-    while True:
-        stalled_at = STEP["max"]
-        try:
-            return run()
-        except StepChanged as stalled:
-            print(f"{stalled} stalled at {stalled_at * 1e12:.1f} ps; every run again at {STEP['max'] * 1e12:.1f} ps",
-                  file=sys.stderr)
+    """Runs the preset search and the settling run at one step: if any of them stalls at the
+    largest step, all of them run again at the fallback step."""
+    try:
+        return run()
+    except StepChanged as stalled:
+        print(f"{stalled} stalled at {MAX_STEP * 1e12:.1f} ps; every run again at {FALLBACK_STEP * 1e12:.1f} ps",
+              file=sys.stderr)
+    return run()
 
 
 def lock_settle_cycles(loop, aim=LOCK_VCTRL_AIM):

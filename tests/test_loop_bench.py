@@ -93,14 +93,14 @@ def test_preset_search_keeps_the_nearer_of_two_bands_that_point_at_each_other(mo
     assert runs <= 5
 
 
-def stalling_bench(monkeypatch, tmp_path, stalls):
-    """A loop bench whose decks stall at the given steps; returns the names run and the run."""
+def test_a_stall_moves_every_later_deck_to_the_fallback_step(monkeypatch, tmp_path):
     names = []
 
     def run(text, name, folder):
         names.append(name)
-        if any(f" 0 {step:.3e}\n" in text for step in stalls):
+        if f" 0 {loop.MAX_STEP:.3e}\n" in text:
             raise spice.SimulationError(f"{name}: doAnalyses: TRAN: Timestep too small")
+        assert f" 0 {loop.FALLBACK_STEP:.3e}\n" in text
         return ""
 
     monkeypatch.setattr(loop.spice, "run", run)
@@ -114,27 +114,8 @@ def stalling_bench(monkeypatch, tmp_path, stalls):
         loop.simulate(text, "loop", str(tmp_path))
         return loop.STEP["max"]
 
-    return names, settling_run
-
-
-def test_a_stall_moves_every_later_deck_to_the_next_step(monkeypatch, tmp_path):
-    names, settling_run = stalling_bench(monkeypatch, tmp_path, [loop.MAX_STEP])
-    assert loop.on_one_step(settling_run) == loop.FALLBACK_STEPS[0]
-    assert names == ["loop", "loop_step3p5"]
-
-
-def test_stalls_walk_down_to_the_smallest_step(monkeypatch, tmp_path):
-    names, settling_run = stalling_bench(monkeypatch, tmp_path, [loop.MAX_STEP, loop.FALLBACK_STEPS[0]])
-    assert loop.on_one_step(settling_run) == loop.FALLBACK_STEPS[-1]
-    assert names == ["loop", "loop_step3p5", "loop_step2p5"]
-
-
-def test_a_stall_at_the_smallest_step_fails(monkeypatch, tmp_path):
-    steps = [loop.MAX_STEP, *loop.FALLBACK_STEPS]
-    names, settling_run = stalling_bench(monkeypatch, tmp_path, steps)
-    with pytest.raises(spice.SimulationError):
-        loop.on_one_step(settling_run)
-    assert names == ["loop", "loop_step3p5", "loop_step2p5"]
+    assert loop.on_one_step(settling_run) == loop.FALLBACK_STEP
+    assert names == ["loop", "loop_fallback"]
 
 
 def test_lock_run_settles_longer_for_a_slower_loop():
