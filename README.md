@@ -258,40 +258,55 @@ parameter sets. These make targets are longer runs whose results are recorded in
 CPU minutes on one core in the CI run at 835c658, from ngspice's own counts (the benches'
 spice_cpu_s), the user and system time of each OpenROAD and Yosys step of the flow, and cocotb's own
 real time for the logic, which prints no CPU figure. The run's benches shared the machine's 8 cores
-with each other.
+with each other. The time-outs are seven times each bench's slowest corner, so that they hold on a
+host 2.5 times slower under full load.
 
 | bench | tt | ss | ff | minutes (time-out) |
 |---|---|---|---|---|
-| lock | 32.1 | | | 95 |
-| loop | 17.6 | 16.7 | 26.4 (2.5 ps) | 80 |
-| osc | 3.3 | 3.1 | 3.5 | 12 |
-| model (jitter estimate at ss only) | 5.4 | 8.5 | 6.1 | 34 |
-| iq | 12.4 | 9.8 | 10.2 | 40 |
-| settle | 3.3 | 3.5 | 3.6 | 10 |
-| hold | 1.8 | 1.8 | 2.3 | 7 |
-| trim | 0.5 | 0.5 | 0.5 | 3 |
-| vc_monitor | 1.0 | 0.9 | 1.1 | 5 |
-| logic | 2.1 | | | 10 |
-| flow | 4.1 | | | 10 |
+| lock | 32.1 | | | 165 (from about 23, an estimate) |
+| loop | 17.6 | 16.7 | 26.4 (2.5 ps) | 185 |
+| osc | 3.3 | 3.1 | 3.5 | 25 |
+| model (jitter estimate at ss only) | 5.4 | 8.5 | 6.1 | 60 |
+| iq | 12.4 | 9.8 | 10.2 | 87 |
+| settle | 3.3 | 3.5 | 3.6 | 26 |
+| hold | 1.8 | 1.8 | 2.3 | 17 |
+| trim | 0.5 | 0.5 | 0.5 | 4 |
+| vc_monitor | 1.0 | 0.9 | 1.1 | 8 |
+| logic | 2.1 | | | 15 |
+| flow | 4.1 | | | 29 |
 | fault pump_leg_doubled (model bench) | 4.9 | 7.7 | 5.4 | as model |
 | fault search_keeps_farther (logic bench) | 1.4 | | | as logic |
 | fault flow_fb_clock_in_ns (flow bench) | 3.8 | | | as flow |
 | fault trim_dac_rungs_swapped (trim bench) | 0.5 | 0.5 | 0.5 | as trim |
 
 The benches sum to 182.0 CPU minutes and the faults' benches to 24.8, 206.9 in all, against the 190
-this release allowed: not met. The whole .ci/run took 209.8 minutes of user CPU and 44 minutes on the
-wall. The machine's load moves the counts little: one Newton iteration of the loop bench at tt took
-3.06 ms in this run and 3.03 ms with one other run on the machine (`signoff sim` at 40489b9, 17.8
-CPU minutes). The lock and loop benches are 45% of the sum, and the model bench with its rerun under
-the pump fault another 18%. The model bench's ring deck now starts the converters' latches decided,
-as the osc and settle decks do, which took its band table from 21 nudged reruns over the corners to
-one and the model bench and its fault rerun from 55.6 to 38.0 CPU minutes (CI runs at 40489b9 and
-835c658). The ff loop's stall at 4 ps is the next place to cut.
+this release allowed and the 150 it aims at: not met. The lock and loop benches are 45% of the sum,
+and the model bench with its rerun under the pump fault another 18%.
 
-Three benches ran over a third of their time-out at their slowest corner, which the project does
-not allow: lock (32.1 of 95 minutes), settle at ff (3.6 of 10) and flow (4.1 of 10). Loop at ff
-(26.4 of 80, every run at 2.5 ps, since the first forced run stalls at 4 ps 0.41 ns into its start)
-and hold at ff (2.3 of 7) are just under. The time-outs are left as they are.
+Since that run we worked on three benches, each run with `signoff sim` on the working tree of this
+release on a machine that ran about eleven simulations on its eight cores, where one Newton
+iteration of the whole loop deck took about three times as long as in the CI run:
+
+- The lock bench settles for as long as the linear model needs to move its mean error by at most
+  1 ps across the measured window, from its 25 ps phase error and a preset up to 0.3 mV off
+  (doc/notes/lock-settling-length.md). At tt that is 57 cycles before the 32 measured, 89 against
+  128. The run at tt had not finished when we stopped, so it has no CPU total and no row figures
+  yet. Its time-out of 165 minutes is seven times the 23 CPU minutes we expect from the shorter
+  run, an estimate.
+- The model bench sizes each band's other four points from the band's measured centre
+  (doc/notes/model-bench-time.md). At ss its band table took 49,293 time points against 51,917,
+  about 0.2 CPU minutes of each model run, and its fit moved 0.003%. At tt the whole bench took
+  18.3 CPU minutes on that machine, 47,868 time points in its band table, and its fit moved 0.02% (row
+  model_params_current), with bandwidth 7.46 to 8.16 MHz, phase margin 52.21 degrees and window
+  margin 104.26 mV.
+- The loop bench at ff still takes every run at 2.5 ps. A step of 3.5 ps passed the first forced
+  run and stalled in the second, and no solver setting we tried takes the converter's edges at
+  4 ps (doc/notes/loop-ff-step.md).
+
+Time-outs at seven times the slowest corner put lock and loop over CI's 120 minutes, so either of
+them run out to its time-out would stop CI first. comparator, noise_check and trim_settling have no
+figure in this table and keep their time-outs. trim_3g takes trim's, and noise_corners 65 minutes,
+seven times our estimate for the model bench at ff with the jitter estimate added.
 
 ## Plots
 
