@@ -21,6 +21,12 @@ REFERENCE_STEP = 40e-12
 VCTRL_TOLERANCE = 2e-3
 VCTRL_AIM = 1e-3
 LOCKED_CYCLES = 32
+# The lock bench's settling run lasts until the model, started with the bench's phase error and a
+# preset off by up to LOCK_VCTRL_AIM either way, moves its mean error by at most half the row's
+# 2 ps across the measured window.
+LOCK_VCTRL_AIM = 0.3e-3
+SETTLED_DRIFT = 1e-12
+MAX_SETTLE_CYCLES = 160
 WINDOW_CYCLES = 24
 STEP_CYCLES = 24
 # The run starts at zero phase error and the loop settles to its static offset, -5 ps at tt, with
@@ -45,6 +51,9 @@ FALLBACK_STEP = 2.5e-12
 # later run of the bench takes the fallback step, and a preset found at the larger step is found
 # again.
 STEP = {"max": MAX_STEP}
+# Every run at ff so far stalled at 4 ps in its first forced run (doc/notes/loop-ff-step.md), so
+# the bench starts there at the fallback step.
+FALLBACK_CORNERS = ("ff",)
 
 # Preset band for 4.0 GHz at each corner, from the osc bench's band table.
 PRESET_BAND = {"tt": 8, "ss": 9, "ff": 7}
@@ -140,6 +149,12 @@ def deck(corner, band, reference, tstop, raw, vforce=None, vpreset=None, vectors
     lines += [
         # floating inner nodes of MOS capacitors and dynamic divider nodes need rshunt
         f".options method=trap klu rshunt={STATE_RSHUNT if op_only else '1e9'}",
+    ]
+    if not op_only:
+        # With the start state as .ic, gmin stepping took 70 s of a run's operating point at tt
+        # and source stepping 12 s, to the same voltages within 16 uV.
+        lines.append(".options gminsteps=0")
+    lines += [
         ".control",
         "set num_threads=1",
         "set filetype=binary",
@@ -248,7 +263,7 @@ def buffer_delay(waves, level):
     return float(inner[0] - pad[0])
 
 
-def find_preset(corner, folder):
+def find_preset(corner, folder, aim=VCTRL_AIM):
     """Band and vctrl that give exactly 4.0 GHz, from forced runs of the whole deck."""
     vdd = corner["vdd"]
     v_mid = vdd / 2
@@ -284,7 +299,7 @@ def find_preset(corner, folder):
         # The last secant step is taken without a run of its own. A preset left up to 1 mV off
         # starts a tail with the filter zero's 30-cycle time constant, which moved the mean phase
         # 2.7 ps across the locked window at tt.
-        if abs(error) < VCTRL_AIM:
+        if abs(error) < aim:
             return band, vctrl + error, kvco, result, runs, state
         vctrl += error
     raise spice.SimulationError(f"vctrl for 4.0 GHz not found within {VCTRL_TOLERANCE * 1e3:.0f} mV")
@@ -361,14 +376,31 @@ def on_one_step(run):
     return run()
 
 
+def lock_settle_cycles(loop, aim=LOCK_VCTRL_AIM):
+    """Fewest reference cycles before the measured window after which the model's drift across
+    the window stays within SETTLED_DRIFT, for a preset up to `aim` off either way."""
+    t = np.arange(MAX_SETTLE_CYCLES + LOCKED_CYCLES) * loop.t_ref
+    block = LOCKED_CYCLES // 2
+    drifts = []
+    for vctrl_error in (-aim, 0.0, aim):
+        error = loop_model.phase_error(loop, t, PHASE_ERROR, vctrl_error)
+        means = np.convolve(error, np.ones(block) / block, mode="valid")
+        drifts.append(np.abs(means[block:] - means[:-block]))
+    outside = np.nonzero(np.max(drifts, axis=0) > SETTLED_DRIFT)[0]
+    settle = int(outside[-1]) + 1 if outside.size else 0
+    if settle > MAX_SETTLE_CYCLES:
+        raise spice.SimulationError(f"the model does not settle within {MAX_SETTLE_CYCLES} cycles")
+    return max(settle, LOCKED_CYCLES)
+
+
 def run_lock(corner, folder):
     def run():
-        band, vctrl, kvco, forced, runs, state = find_preset(corner, folder)
+        band, vctrl, kvco, forced, runs, state = find_preset(corner, folder, LOCK_VCTRL_AIM)
         loop_filter = blocks.filter_values(os.environ.get("SIGNOFF_NETLIST", ""), corner["rscale"],
                                            corner["cscale"])
         loop = loop_model.design(N, corner["rscale"], corner["cscale"], kvco=kvco,
                                  r=loop_filter["r_nominal_ohm"], c1=loop_filter["c1_nominal_f"])
-        settle = loop_model.settle_cycles(loop, PHASE_ERROR, VCTRL_TOLERANCE)
+        settle = lock_settle_cycles(loop)
         cycles = settle + LOCKED_CYCLES
         hold, start = start_timing(forced, PHASE_ERROR)
         preset = compensated_preset(corner, folder, band, vctrl, hold, state)
@@ -494,6 +526,8 @@ def main(argv):
         return 2
     corner = spice.corner()
     folder = spice.work_dir()
+    if corner["name"] in FALLBACK_CORNERS:
+        STEP["max"] = FALLBACK_STEP
     try:
         if argv[1] == "lock":
             run_lock(corner, folder)

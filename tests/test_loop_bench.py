@@ -3,6 +3,7 @@ import pytest
 
 from benches import loop, spice
 from model import edge
+from model import loop as loop_model
 
 T = loop.T_REF
 
@@ -115,3 +116,19 @@ def test_a_stall_moves_every_later_deck_to_the_fallback_step(monkeypatch, tmp_pa
 
     assert loop.on_one_step(settling_run) == loop.FALLBACK_STEP
     assert names == ["loop", "loop_fallback"]
+
+
+def test_lock_run_settles_longer_for_a_slower_loop():
+    slow = loop_model.design(16, kvco=1.6e9, r=3.3e3, c1=36e-12)
+    fast = loop_model.design(16, kvco=2.6e9, r=3.3e3, c1=36e-12)
+    assert loop.lock_settle_cycles(slow) > loop.lock_settle_cycles(fast) >= loop.LOCKED_CYCLES
+
+
+def test_lock_run_leaves_the_model_settled_within_half_the_row():
+    model = loop_model.design(16, kvco=1.8e9, r=3.3e3, c1=36e-12)
+    settle = loop.lock_settle_cycles(model)
+    for vctrl_error in (-loop.LOCK_VCTRL_AIM, 0.0, loop.LOCK_VCTRL_AIM):
+        drift = loop_model.drift_after(model, settle + loop.LOCKED_CYCLES, loop.PHASE_ERROR, vctrl_error)
+        assert abs(drift) <= loop.SETTLED_DRIFT
+    early = loop_model.drift_after(model, settle + loop.LOCKED_CYCLES - 8, loop.PHASE_ERROR, -loop.LOCK_VCTRL_AIM)
+    assert abs(early) > loop.SETTLED_DRIFT

@@ -258,7 +258,8 @@ parameter sets. These make targets are longer runs whose results are recorded in
 CPU minutes on one core in the CI run at 835c658, from ngspice's own counts (the benches'
 spice_cpu_s), the user and system time of each OpenROAD and Yosys step of the flow, and cocotb's own
 real time for the logic, which prints no CPU figure. The run's benches shared the machine's 8 cores
-with each other.
+with each other. The time-outs are seven times each bench's slowest corner, so that they hold on a
+host 2.5 times slower under full load.
 
 | bench | tt | ss | ff | minutes (time-out) |
 |---|---|---|---|---|
@@ -279,14 +280,8 @@ with each other.
 | fault trim_dac_rungs_swapped (trim bench) | 0.5 | 0.5 | 0.5 | as trim |
 
 The benches sum to 182.0 CPU minutes and the faults' benches to 24.8, 206.9 in all, against the 190
-this release allowed: not met. The whole .ci/run took 209.8 minutes of user CPU and 44 minutes on the
-wall. The machine's load moves the counts little: one Newton iteration of the loop bench at tt took
-3.06 ms in this run and 3.03 ms with one other run on the machine (`signoff sim` at 40489b9, 17.8
-CPU minutes). The lock and loop benches are 45% of the sum, and the model bench with its rerun under
-the pump fault another 18%. The model bench's ring deck now starts the converters' latches decided,
-as the osc and settle decks do, which took its band table from 21 nudged reruns over the corners to
-one and the model bench and its fault rerun from 55.6 to 38.0 CPU minutes (CI runs at 40489b9 and
-835c658). The ff loop's stall at 4 ps is the next place to cut.
+this release allowed and the 150 it aims at: not met. The lock and loop benches are 45% of the sum,
+and the model bench with its rerun under the pump fault another 18%.
 
 The time-outs are now seven times each bench's CPU minutes in that run (lock seven times its 32.1),
 so that they hold on a host 2.5 times slower under full load. Such a host is not rare: a later
