@@ -16,6 +16,7 @@ SOURCES = {
     "lock": "schematic",
     "loop": "schematic",
     "hold": "schematic",
+    "pump_params": "schematic",
     "iq": "schematic, 16 mismatch seeds",
     "trim": "schematic",
     "vc_monitor": "schematic, 16 mismatch seeds",

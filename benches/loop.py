@@ -51,6 +51,10 @@ FALLBACK_STEP = 2.5e-12
 # later run of the bench takes the fallback step, and a preset found at the larger step is found
 # again.
 STEP = {"max": MAX_STEP}
+# The transient decks find their operating point by source stepping; where that fails, by gmin
+# stepping.
+SOURCE_STEPPING = ".options gminsteps=0"
+NO_OPERATING_POINT = "transient op failed"
 # Every run at ff so far stalled at 4 ps in its first forced run (doc/notes/loop-ff-step.md), so
 # the bench starts there at the fallback step.
 FALLBACK_CORNERS = ("ff",)
@@ -153,7 +157,7 @@ def deck(corner, band, reference, tstop, raw, vforce=None, vpreset=None, vectors
     if not op_only:
         # With the start state as .ic, gmin stepping took 70 s of a run's operating point at tt
         # and source stepping 12 s, to the same voltages within 16 uV.
-        lines.append(".options gminsteps=0")
+        lines.append(SOURCE_STEPPING)
     lines += [
         ".control",
         "set num_threads=1",
@@ -180,13 +184,25 @@ class StepChanged(Exception):
     """A run stalled at the largest step; the bench starts again at the fallback step."""
 
 
+def run_deck(text, name, folder):
+    """One run. Where source stepping finds no operating point, the same deck runs again with
+    gmin stepping, as the settling run at ff at -40 C needed."""
+    try:
+        return spice.run(text, name, folder)
+    except spice.SimulationError as failure:
+        if NO_OPERATING_POINT not in str(failure).lower() or SOURCE_STEPPING not in text:
+            raise
+    print(f"{name}: no operating point by source stepping; again with gmin stepping", file=sys.stderr)
+    return spice.run(text.replace(SOURCE_STEPPING + "\n", ""), f"{name}_gmin", folder)
+
+
 def simulate(text, name, folder):
     """Run a deck at the bench's step. A run that stalls at the largest step moves the bench to
     the fallback step and raises StepChanged."""
     if STEP["max"] == FALLBACK_STEP:
-        return spice.run(text, f"{name}_fallback", folder)
+        return run_deck(text, f"{name}_fallback", folder)
     try:
-        return spice.run(text, name, folder)
+        return run_deck(text, name, folder)
     except spice.SimulationError as failure:
         if "timestep too small" not in str(failure).lower():
             raise

@@ -5,7 +5,7 @@ The plan was reviewed before circuit design by readers who had only the requirem
 They worked concrete cases by hand and reported faults they could show. A second reading of the plan
 added cases 13 to 16, a reading of the first release, with short runs at one corner, added cases
 17 to 24, the third release's noise estimate and its runs at the doubled wire load added 25 and 26, and the
-fourth release's duty path, vc_monitor and iq bench added 27 to 32 and its CI runs 33 and 34. The table keeps each failing case, how severe it is, the fix taken and the run or test that
+fourth release's duty path, vc_monitor and iq bench added 27 to 32 and its CI runs 33 and 34. A review of the fourth release added 35 to 40. The table keeps each failing case, how severe it is, the fix taken and the run or test that
 covers it. Status says what has been run in this release: met means the row passed on the schematic,
 or in the model where the row is the model's, in `signoff run`; a row marked open is on the pending
 list.
@@ -313,6 +313,56 @@ list.
        (doc/notes/lock-power-up-edge.md).
      - Rows lock_typical and lock_typical_held (bench lock).
      - met (lock bench, CI run at 835c658: 1.11 ps, drift 0.016 ps)
+   * - 35
+     - Cold start: the bias wait of 256 reference cycles (1.02 us) is shorter than nbias and vswing take
+       through 80 kOhm and 20 pF, and C1 waits at vdd while disabled, so the first counts see a ring at
+       a fraction of its current.
+     - high
+     - Not in this tree. A fast start of bias_gen, a disabled state that parks v_mid at vdd/2, a bias
+       wait of 1280 cycles and the start bench were built and run on the fifth release's redesign
+       (doc/notes/fifth-release-ci-time.md), which does not yet fit CI's time.
+     - New bench start at every corner, from the disabled operating point through the first count.
+     - open
+   * - 36
+     - The duty loop's tracking steps with no hysteresis, so a duty between two codes alternates; the
+       first trim stops one code past the reversal in 11 to 16 of 32 channels.
+     - high
+     - Not in this tree; a rule that keeps the nearer code and tracks with a dead band was built on a
+       branch and raised quadrature to 5.65 deg at tt.
+     - iq bench over the visited codes; cocotb case of a duty between two codes.
+     - open
+   * - 37
+     - One mismatch seed moves the whole ring by about a fifth through bias_gen's unit diode, and the band
+       rows are judged on nominal devices only.
+     - high
+     - Not in this tree; band rows at the worst of 16 seeds were built on the redesign, where
+       band_overlap_seeds was missed.
+     - Band rows at the worst of 16 seeds at every corner.
+     - open
+   * - 38
+     - random_jitter 11.73 ps at ss against 4.
+     - high
+     - Not in this tree; the redesign's oscillator at 13 times its current gave 3.17 ps at ss (model
+       bench, CI run at 5b760be of that branch).
+     - Row random_jitter (bench model at ss).
+     - open (pending)
+   * - 39
+     - Bench time 206.9 CPU minutes against 190, and a slower host took 2.4 times as long; the CI run of
+       this tree's circuits on such a host stopped at 120 minutes in the faults' reruns, the model bench
+       under the pump fault last.
+     - high
+     - The lock bench settles for the model's drift within half its row; the loop decks' operating
+       points skip gmin stepping; the loop at ff starts at its 2.5 ps step; the pump fault is judged on
+       a short bench of the model's pump (row pump_params_current) (doc/notes/ci-fault-phase.md).
+     - README bench time.
+     - open: see the README's bench time
+   * - 40
+     - Quadrature has no real margin: the worst of 16 seeds is a draw; seeds 17 to 32 give 6.03 deg at ss.
+     - high
+     - Not in this tree; row quadrature_sigma was built on the redesign, where it read 1.85 deg at tt
+       against 1.5.
+     - Row quadrature_sigma (bench iq, every corner).
+     - open
 
 Changes made during design
 --------------------------

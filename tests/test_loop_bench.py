@@ -132,3 +132,30 @@ def test_lock_run_leaves_the_model_settled_within_half_the_row():
         assert abs(drift) <= loop.SETTLED_DRIFT
     early = loop_model.drift_after(model, settle + loop.LOCKED_CYCLES - 8, loop.PHASE_ERROR, -loop.LOCK_VCTRL_AIM)
     assert abs(early) > loop.SETTLED_DRIFT
+
+
+def test_no_operating_point_by_source_stepping_runs_again_with_gmin_stepping(monkeypatch, tmp_path):
+    names = []
+
+    def run(text, name, folder):
+        names.append(name)
+        if loop.SOURCE_STEPPING in text:
+            raise spice.SimulationError(f"{name}: Error: Transient op failed, timestep too small")
+        return ""
+
+    monkeypatch.setattr(loop.spice, "run", run)
+    monkeypatch.setattr(loop.spice, "netlist_includes", lambda: "")
+    monkeypatch.setattr(loop.spice, "circuit_include", lambda level: "")
+    monkeypatch.setattr(loop, "STEP", {"max": loop.MAX_STEP})
+    text = loop.deck({"vdd": 0.7}, 8, "0 0 1e-9 0.7", 1e-9, str(tmp_path / "loop.raw"))
+    assert loop.SOURCE_STEPPING in text
+    loop.simulate(text, "loop", str(tmp_path))
+    assert names == ["loop", "loop_gmin"]
+    assert loop.STEP["max"] == loop.MAX_STEP
+
+
+def test_the_start_state_keeps_gmin_stepping(monkeypatch, tmp_path):
+    monkeypatch.setattr(loop.spice, "netlist_includes", lambda: "")
+    monkeypatch.setattr(loop.spice, "circuit_include", lambda level: "")
+    text = loop.deck({"vdd": 0.7}, 8, "0 0 1 0", 0.0, str(tmp_path / "state.raw"), op_only=True)
+    assert loop.SOURCE_STEPPING not in text

@@ -158,8 +158,10 @@ every local net carries 0.3 fF of estimated wire load, twice the specification's
 nothing analog is drawn on ASAP7 and the load stands for the layout.
 
 - **lock** (tt) finds the band and the vctrl that give exactly 4.0 GHz from forced-vctrl runs of the
-  same deck (within 1 mV), presets C1 there, starts the reference 25 ps ahead of the feedback and runs
-  for the linear model's settling time (at least 96 reference cycles) plus 32 measured cycles.
+  same deck (within 0.3 mV), presets C1 there, starts the reference 25 ps ahead of the feedback and
+  runs until the linear model, started the same way with a preset up to 0.3 mV off, moves its mean
+  error by at most 1 ps, half the row, between the two halves of the measured window, plus 32
+  measured cycles (doc/notes/lock-settling-length.md).
 - **loop** (every corner) starts the same deck in lock, waits 16 cycles, measures 24 locked cycles, moves
   the reference 40 ps later and runs 24 more. It gives the count of output cycles per reference cycle,
   the sign of the correction, the spur and deterministic jitter of the locked window with the drift of
@@ -171,7 +173,9 @@ nothing analog is drawn on ASAP7 and the load stands for the layout.
   timing as the logic drives it, into 3 fF for the comparator's input pair. vc_monitor is in the
   deck, clocked by the reference. All runs of a bench take one maximum step, 4 ps, or 2.5 ps for
   every run once one stalls, since the ring's frequency moves by 7e-4 between the two
-  (doc/notes/loop-preset-step.md).
+  (doc/notes/loop-preset-step.md). At ff every run has stalled at 4 ps, so there the bench starts at
+  2.5 ps. The transient decks' operating points skip gmin stepping, which took most of their time
+  (doc/notes/loop-ff-step.md).
 - **settle** (every corner) closes the loop around the transistor PFD, pump, filter, bias and tune_vi
   with a stand-in oscillator and dividers fitted at the corner (the ring with bias_gen and its loads at
   the band for 4.0 GHz, a vctrl step for the replica lag, a short run of tspc_div2 and div678). The
@@ -201,6 +205,10 @@ nothing analog is drawn on ASAP7 and the load stands for the layout.
 - **osc** (every corner) forces vctrl to 0.22 V and vdd - 0.22 V in each of the 16 bands, with bias_gen
   as the bias and the converters, buffers and divider buffer as load. It fails if the frequency drifts
   within a run or nbias or vswing moves.
+- **pump_params** (every corner) runs the model bench's own pump deck, bias_gen feeding the pump with
+  vctrl forced, and compares the up and down currents over the window at N = 12, 14 and 16 and the
+  hold levels with the committed parameter set of the corner, in seconds where the model bench takes
+  minutes.
 - **hold** (every corner) solves the operating point with the hold open, presets C1 and C2 at either
   window end and closes the hold to v_mid, v_lo and v_hi with the reference running. It judges vctrl
   against the open level and the reference current over 24 cycles after a wait of 20, and checks that
@@ -216,8 +224,8 @@ nothing analog is drawn on ASAP7 and the load stands for the layout.
 
 Every run starts from the locked loop's bias: the operating point is solved with the hold open, and
 the hold closes only over the divider's power-up edges (doc/notes/loop-start-state.md). The four faults
-planted in copies of the project are a pump group given twice its fins, which bandwidth_high catches at
-ff, a band search that keeps the farther band, which the logic bench catches, fb_clk's period
+planted in copies of the project are a pump group given twice its fins, which pump_params_current
+catches at every corner (the model's bandwidth_high also moves past its limit at ff), a band search that keeps the farther band, which the logic bench catches, fb_clk's period
 written in ns in the flow's constraints, which logic_setup_slack catches, and two rungs of the
 converter's trim ladder that take each other's bit, which trim_monotonic catches.
 
@@ -237,7 +245,7 @@ runs them. make itself comes from apt (`apt-get install make`).
 | `make signoff` | every bench at every corner, judged against the specification's rows |
 
 `bash .ci/run` is what CI runs: it installs make if it is missing and calls the two commands. `make lock`,
-`make loop`, `make osc`, `make model`, `make settle`, `make hold`, `make logic`, `make flow`, `make iq`,
+`make loop`, `make osc`, `make model`, `make settle`, `make hold`, `make pump-params`, `make logic`, `make flow`, `make iq`,
 `make trim` and `make vc-monitor` run one
 bench at the typical corner while designing, and `make model-params` remakes the model's committed
 parameter sets. These make targets are longer runs whose results are recorded in the documents:
@@ -314,7 +322,7 @@ doc/model.md. The sizing tables that device comments cite are doc/sizing.md (gen
 | folder | contents |
 |---|---|
 | circuits/ | one block a file (ngspice subcircuits), the levels ring, vco, divider, duty_det, vc_monitor and lizard_quad, and the wire load at 0.3 and 0.15 fF |
-| benches/ | bench decks and the command benches (lock and loop, model and its block measurements, noise, settle, osc, hold, iq, trim, comparator, vc_monitor), mismatch, the sizing sweep, measurement code, the wire-load report, the datasheet's tables and the corner crossings |
+| benches/ | bench decks and the command benches (lock and loop, model and its block measurements, the model's pump, noise, settle, osc, hold, iq, trim, comparator, vc_monitor), mismatch, the sizing sweep, measurement code, the wire-load report, the datasheet's tables and the corner crossings |
 | flow/ | the logic's OpenROAD configuration, constraints, bench script and layout picture |
 | model/ | edge model (edge.py), band search emulation (search.py), linear part (loop.py), parameter sets (params/, made by `make model-params`) |
 | rtl/ | SystemVerilog control logic (lq_*) |

@@ -37,3 +37,40 @@ start state's 1400 node voltages as `.ic`, one iteration of the operating point 
 6 ms without them (preset_0 of the lock bench at tt, run alone: 407 iterations, 34.4 s), since
 ngspice clears a matrix row for every such node at every load. The lock bench runs five of these
 and the loop bench six or more. We left the start state as it is.
+
+## Since: operating points by source stepping, and the two causes of the stall
+Most of each operating point was gmin stepping. With `gminsteps=0` ngspice goes straight to
+source stepping: preset_0 of the fifth release's redesign at tt (five such runs at once on eight
+cores) took 24.6 CPU seconds against 80.4, to the same voltages within 16 uV over its 1800 nodes,
+and its preset runs at ss and ff ended within 1 nV of the runs with gmin stepping. The transient
+decks of the loop and lock benches now take it. The start state's own operating point (`op`, hold
+closed) stays as it was: on that deck at ss source stepping left clk_buf's inner nodes in the other of their
+two static states.
+
+Every run at ff took 2.5 ps, so the bench now starts there at that step, which saves the first
+forced run at 4 ps that always stalled.
+
+We then found what stalls a run at ff at 4 ps, on forced runs of the loop deck run by hand in
+ngspice:
+
+| deck | change from the bench's deck at ff, 4 ps | result |
+|---|---|---|
+| redesign, secant run | none | stalled at 0.40 ns |
+| redesign, secant run | 0.8 fF on the converters' dummy outputs outd | finished 7 ns: 1782 points, 9007 iterations (11454 at 2.5 ps) |
+| redesign, secant run | outd loaded by MOS gates of 8 P and 6 N fins, as out by clk_buf and div_buf | finished 7 ns: 1782 points, 9011 iterations |
+| this release, bands 7 and 8 | the MOS gates | finished 7 ns |
+| this release, secant run | the MOS gates | stalled at 5.05 ns, at a reference edge, ngspice naming ref_in |
+| this release, secant run | the MOS gates, reference through 1 kOhm in place of 200 Ohm | finished 7 ns: 1795 points, 9480 iterations |
+| this release, secant run | the MOS gates, trap with xmu = 0.4 | finished 7 ns: 1785 points, 9611 iterations |
+| this release, secant run | the MOS gates, gear | stalled at 2.87 ns |
+
+The converters are the same in both.
+
+So the first stall is dse's dummy inverter, whose output carries only its wire and swings in one
+step, and the second the reference input's 1.5 ps time constant (200 Ohm into 5 fF and ref_buf's
+gate), which rings under trap. With both changed the loop bench at ff did not get past its start
+state: at -40 C the operating point with the hold closed failed every method, ngspice finding the
+new MOS gates' inner drain nodes singular. We kept neither change. A dummy load for outd that
+converges at -40 C, then the whole loop at 4 ps and the iq bench's quadrature with it, are the
+next runs to make.
+
