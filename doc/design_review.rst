@@ -355,7 +355,9 @@ list.
        points skip gmin stepping; the loop at ff starts at its 2.5 ps step; the pump fault is judged on
        a short bench of the model's pump (row pump_params_current) (doc/notes/ci-fault-phase.md).
      - README bench time.
-     - open: see the README's bench time
+     - open: clean-clone CI at 70339c5 in 93 minutes on 8 cores, SIGNOFF OPEN; about 190 CPU minutes
+       at the earlier machine's speed against 150, the loop at ff about 29 against 25; not run on two
+       cores
    * - 40
      - Quadrature has no real margin: the worst of 16 seeds is a draw; seeds 17 to 32 give 6.03 deg at ss.
      - high

@@ -33,11 +33,12 @@ the window ends on every reference edge.
 
 ## Results
 
-Every figure below comes from the fourth release's clean-clone CI run (`bash .ci/run` at 835c658,
-empty HOME, fresh Python, the machine's 8 cores), which ended SIGNOFF OPEN: every row is met but
-random_jitter, which stays on the pending list, and each of the four faults failed its row on a
-patched copy (bandwidth_high 17.07 MHz at ff, logic_bench 19 failing cases, logic_setup_slack
--0.29 ns, trim_monotonic 2 steps at every corner). Every bench ran at 0.3 fF of wire
+Every figure below comes from the clean-clone CI run at 70339c5 (`bash .ci/run`, empty HOME, the
+machine's 8 cores), which ended SIGNOFF OPEN after 93 minutes: every row is met but random_jitter,
+which stays on the pending list, and each of the four faults failed its row on a patched copy
+(pump_params_current 67.9% to 85.7%, logic_bench 19 failing cases, logic_setup_slack -0.29 ns,
+trim_monotonic 2 steps at every corner). The circuits are the fourth release's; the fifth release's
+redesign is not in this tree (signoff/pending lists its parts). Every bench ran at 0.3 fF of wire
 load. The column "from" says what was simulated: the schematic (transistors with estimated wire
 load), the model (the edge and linear model on parameters from block simulations at the corner),
 the settle bench's stand-in oscillator and dividers around the transistor PFD, pump, filter and
@@ -49,23 +50,23 @@ gate nothing.
 | band_low | at most 2.85 GHz | 1.772 | 1.867 | 1.661 | 0.983 GHz | osc | schematic |
 | band_high | at least 4.2 GHz | 5.617 | 5.195 | 5.885 | 0.995 GHz | osc | schematic |
 | band_overlap | at least 25 % | 49.38 | 41.19 | 54.57 | 16.2 % | osc | schematic |
-| bandwidth_low | at least 4 MHz | 7.443 | 5.953 | 8.541 | 1.95 MHz | model | model |
-| bandwidth_high | at most 14 MHz | 8.166 | 6.419 | 9.683 | 4.32 MHz | model | model |
-| phase_margin | at least 45 deg | 52.21 | 51.78 | 51.1 | 6.1 deg | model | model |
-| window_margin | at least 20 mV | 104.3 | 75.2 | 89.22 | 55.2 mV | model | model |
+| bandwidth_low | at least 4 MHz | 7.46 | 5.953 | 8.561 | 1.95 MHz | model | model |
+| bandwidth_high | at most 14 MHz | 8.161 | 6.423 | 9.677 | 4.32 MHz | model | model |
+| phase_margin | at least 45 deg | 52.21 | 51.78 | 51.11 | 6.11 deg | model | model |
+| window_margin | at least 20 mV | 104.3 | 75.2 | 89.34 | 55.2 mV | model | model |
 | random_jitter | at most 4 ps rms |  | 11.73 |  | missed by 7.73 ps rms | model | model |
 | reset_to_lock | at most 3 us (stretch) | 7.336 | 7.496 | 8.008 | missed by 5.01 us | model | model |
-| lock_typical | at most 50 ps | 1.107 |  |  | 48.9 ps | lock | schematic |
-| lock_typical_held | at most 2 ps | 0.016 |  |  | 1.98 ps | lock | schematic |
+| lock_typical | at most 50 ps | 2.185 |  |  | 47.8 ps | lock | schematic |
+| lock_typical_held | at most 2 ps | 0.481 |  |  | 1.52 ps | lock | schematic |
 | lock_all | at most 50 ps | 5.99 | 5.737 | 5.124 | 44 ps | settle | stand-in oscillator and dividers, rest schematic |
 | lock_all_held | at most 2 ps | 0.148 | 0.228 | 0.024 | 1.77 ps | settle | stand-in oscillator and dividers, rest schematic |
 | lock_count | at most 0 cycles | 0 | 0 | 0 | 0 cycles | loop | schematic |
 | lock_correction | at least 1 | 1 | 1 | 1 | 0 | loop | schematic |
-| reference_spur | at most -33 dBc | -78.85 | -96.74 | -77.93 | 44.9 dBc | loop | schematic |
-| reference_spur_stretch | at most -35 dBc (stretch) | -78.85 | -96.74 | -77.93 | 42.9 dBc | loop | schematic |
+| reference_spur | at most -33 dBc | -78.81 | -96.74 | -77.93 | 44.9 dBc | loop | schematic |
+| reference_spur_stretch | at most -35 dBc (stretch) | -78.81 | -96.74 | -77.93 | 42.9 dBc | loop | schematic |
 | deterministic_jitter | at most 5 ps pk-pk | 0.09 | 0.097 | 0.053 | 4.9 ps pk-pk | loop | schematic |
 | power | at most 20 mW | 1.773 |  |  | 18.2 mW | loop | schematic |
-| model_agreement | at most 20 % | 4.1 | 1.27 | 3.85 | 15.9 % | loop | schematic |
+| model_agreement | at most 20 % | 4.11 | 1.27 | 3.85 | 15.9 % | loop | schematic |
 | duty_trimmed | at most 1.5 % | 0.703 | 0.743 | 0.731 | 0.757 % | iq | schematic, 16 mismatch seeds |
 | duty_untrimmed | printed only (stretch) | 2.293 | 2.693 | 2.197 |  | iq | schematic, 16 mismatch seeds |
 | quadrature | at most 5 deg | 4.35 | 4.598 | 4.582 | 0.402 deg | iq | schematic, 16 mismatch seeds |
@@ -75,13 +76,14 @@ gate nothing.
 | logic_setup_slack | at least 0 ns | 1.698 |  |  | 1.7 ns | flow | routed logic |
 | logic_hold_slack | at least 0 ns | 0.02021 |  |  | 0.0202 ns | flow | routed logic |
 | logic_route | at most 0 | 0 |  |  | 0 | flow | routed logic |
-| loop_window_held | at most 2 ps | 0.196 | 0.551 | 0.997 | 1 ps | loop | schematic |
+| loop_window_held | at most 2 ps | 0.182 | 0.551 | 0.997 | 1 ps | loop | schematic |
 | vc_monitor_trip | at most 12 mV | 8.25 | 8.25 | 6.75 | 3.75 mV | vc_monitor | schematic, 16 mismatch seeds |
 | vc_monitor_window | at most 20 mV | 8.23 | 19.23 | 17.74 | 0.77 mV | vc_monitor | schematic, 16 mismatch seeds |
 | hold_vctrl | at most 2 mV | 0.03057 | 0.2515 | 0.01867 | 1.75 mV | hold | schematic |
 | hold_reference | at most 0.1 % | 0.00322 | 0.002429 | 0.002096 | 0.0968 % | hold | schematic |
 | hold_pump_off | at most 100 mV | 0.003605 | 0.05867 | 0.004798 | 99.9 mV | hold | schematic |
-| model_params_current | at most 1 % | 0 | 0 | 0 | 1 % | model | model |
+| model_params_current | at most 1 % | 0.02 | 0 | 0.28 | 0.72 % | model | model |
+| pump_params_current | at most 1 % | 0 | 0 | 0 | 1 % | pump_params | schematic |
 | trim_step_max | at most 0.7 % | 0.562 | 0.5555 | 0.5893 | 0.111 % | trim | schematic |
 | trim_reach_low | at least 2.5 % | 4.453 | 4.299 | 4.661 | 1.8 % | trim | schematic |
 | trim_reach_high | at least 2.5 % | 3.886 | 3.719 | 4.091 | 1.22 % | trim | schematic |
@@ -263,42 +265,48 @@ parameter sets. These make targets are longer runs whose results are recorded in
 
 ## Bench time
 
-CPU minutes on one core in the CI run at 835c658, from ngspice's own counts (the benches'
-spice_cpu_s), the user and system time of each OpenROAD and Yosys step of the flow, and cocotb's own
-real time for the logic, which prints no CPU figure. The run's benches shared the machine's 8 cores
-with each other. The time-outs are seven times each bench's slowest corner, so that they hold on a
-host 2.5 times slower under full load.
+CPU minutes on one core in the clean-clone CI run at 70339c5, from ngspice's own counts (the
+benches' spice_cpu_s), the user and system time of each OpenROAD and Yosys step of the flow, and
+cocotb's own real time for the logic, which prints no CPU figure. The run's benches shared the
+machine's 8 cores with each other. That machine is slower than the one of the run at 835c658: the
+unchanged osc, settle and iq benches took 2.2 to 2.3 times their CPU minutes there. The time-outs are
+seven times each bench's slowest corner in this run.
 
 | bench | tt | ss | ff | minutes (time-out) |
 |---|---|---|---|---|
-| lock | 32.1 | | | 225 |
-| loop | 17.6 | 16.7 | 26.4 (2.5 ps) | 185 |
-| osc | 3.3 | 3.1 | 3.5 | 25 |
-| model (jitter estimate at ss only) | 5.4 | 8.5 | 6.1 | 60 |
-| iq | 12.4 | 9.8 | 10.2 | 87 |
-| settle | 3.3 | 3.5 | 3.6 | 26 |
-| hold | 1.8 | 1.8 | 2.3 | 17 |
-| trim | 0.5 | 0.5 | 0.5 | 4 |
-| vc_monitor | 1.0 | 0.9 | 1.1 | 8 |
-| logic | 2.1 | | | 15 |
-| flow | 4.1 | | | 29 |
-| fault pump_leg_doubled (model bench) | 4.9 | 7.7 | 5.4 | as model |
-| fault search_keeps_farther (logic bench) | 1.4 | | | as logic |
-| fault flow_fb_clock_in_ns (flow bench) | 3.8 | | | as flow |
-| fault trim_dac_rungs_swapped (trim bench) | 0.5 | 0.5 | 0.5 | as trim |
+| lock | 54.6 | | | 383 |
+| loop | 41.9 | 39.0 | 66.5 (2.5 ps) | 466 |
+| osc | 7.5 | 7.0 | 8.0 | 57 |
+| model (jitter estimate at ss only) | 10.9 | 18.0 | 12.5 | 126 |
+| iq | 27.0 | 21.2 | 23.2 | 190 |
+| settle | 8.2 | 8.0 | 8.0 | 58 |
+| hold | 5.4 | 5.1 | 6.6 | 47 |
+| pump_params | 0.1 | 0.2 | 0.1 | 10 |
+| trim | 1.3 | 1.4 | 1.2 | 10 |
+| vc_monitor | 2.3 | 2.1 | 2.9 | 21 |
+| logic | 6.6 | | | 47 |
+| flow | 12.2 | | | 86 |
+| fault pump_leg_doubled (pump_params bench) | 0.2 | 0.2 | 0.2 | as pump_params |
+| fault search_keeps_farther (logic bench) | 7.9 | | | as logic |
+| fault flow_fb_clock_in_ns (flow bench) | 13.3 | | | as flow |
+| fault trim_dac_rungs_swapped (trim bench) | 1.2 | 1.3 | 1.3 | as trim |
 
-The benches sum to 182.0 CPU minutes and the faults' benches to 24.8, 206.9 in all, against the 190
-this release allowed and the 150 it aims at: not met. The lock and loop benches are 45% of the sum,
-and the model bench with its rerun under the pump fault another 18%.
+The benches sum to 409.0 CPU minutes and the faults' benches to 25.6, 434.6 in all. The whole CI
+took 93 minutes on the wall: the benches 79 (the loop at ff last, from minute 15), the faults'
+reruns 14 and the tests beside them. At the ratio of the unchanged osc, settle and iq benches (2.2
+to 2.3) that is about 190 minutes on the machine of the run at 835c658, where the same benches then
+took 206.9 (an estimate): against the 150 aimed at, not met. The pump fault's rerun fell from 18.0
+of those minutes to 0.2 of this machine's, and the lock bench from 32.1 to 54.6 here, about 24
+there. The loop benches took 2.3 to 2.5 times their minutes of that run, so the minute of
+operating point that each of their runs saves does not show beside the machine's ratio. The loop at ff, at 66.5 minutes here (about 29 there), is over the 25 a bench
+may take. The lock and loop benches are 49% of the sum (doc/notes/ci-fault-phase.md).
 
-The time-outs are now seven times each bench's CPU minutes in that run (lock seven times its 32.1),
-so that they hold on a host 2.5 times slower under full load. Such a host is not rare: a later
-machine of the same kind ran the unchanged trim bench in 81 CPU seconds at tt against 30 here. By
-that factor the loop at ff takes about 70 minutes there, and the faults' reruns start only when the
-last bench has finished, so the whole CI comes near its 120 minutes (an estimate from the figures
-above; the whole CI was not run on these circuits on that machine, nor on two cores). The tests now
-run beside the sign-off in .ci/run rather than before it, which takes their three to eight minutes
-off the wall time.
+Time-outs at seven times the slowest corner put lock and loop over CI's 120 minutes, so either of
+them run out to its time-out would stop CI first. comparator, noise_check and trim_settling have no
+figure in this table and keep their time-outs; trim_3g takes trim's, and noise_corners 176
+minutes, seven times the model bench at ff with the jitter estimate's part at ss added. The whole CI
+was not run on two cores: at this machine's speed its 435 CPU minutes would take over three hours
+there.
 
 ## Plots
 
@@ -309,7 +317,8 @@ doc/plots/phase_noise.png shows phase noise by source at ss, open and closed loo
 share (model estimate, `make phase-noise`). doc/plots/iq.png shows I and Q of the worst seed with
 duty and quadrature over the 16 seeds (iq bench at tt, `make iq-plot`). doc/plots/logic_layout.png
 shows the routed logic (`make logic-layout`). Every plot comes from the clean-clone CI run
-at 835c658 (its build/signoff/lizard_quad).
+at 70339c5 (its build/signoff/lizard_quad); only the lock transient differs from the run at 835c658,
+since the lock bench now settles for a shorter time.
 
 ## Design notes
 

@@ -33,3 +33,9 @@ machine that ran about eleven simulations on its eight cores:
 The settling run had reached 278 ns after 75 minutes when we stopped, so this change has no
 measured CPU total and no row figures yet. From its 89 cycles against 128 we expect about 23 CPU minutes at
 the CI run's speed, under the 25 a bench may take but not under 20. The operating points are a third of each short run's time here (doc/notes/loop-ff-step.md).
+
+## Since
+In the clean-clone CI run at 70339c5 the lock bench took 57 settling cycles at tt, then its 32
+measured ones: phase 2.185 ps and drift 0.481 ps against the rows' 50 and 2, in 54.6 CPU minutes on
+a machine where the unchanged osc, settle and iq benches took 2.2 to 2.3 times their minutes of the
+run at 835c658 (about 24 there).
