@@ -24,8 +24,9 @@ list.
      - A settling run of 32 cycles from 50 ps does not settle: the mean error still moves 3 to 5 ps between
        the last two blocks of 16, and a preset vctrl 10 mV off leaves 61 to 92 ps in the measured window.
      - high
-     - Run length from the model's settling time at the corner, at least 96 cycles, then 32 measured. vctrl is
-       preset from forced-vctrl runs of the same deck within 2 mV.
+     - Run length from the model at the corner: until its mean error moves at most 1 ps across the measured
+       window (57 cycles at tt), then 32 measured. vctrl is preset from forced-vctrl runs of the same deck
+       within 0.3 mV (doc/notes/lock-settling-length.md).
      - Rows lock_typical and lock_typical_held (bench lock); model test of the drift left by the preset error.
      - met at tt (lock); lock_all and lock_all_held met at tt, ss, ff (settle)
    * - 2

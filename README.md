@@ -176,7 +176,8 @@ nothing analog is drawn on ASAP7 and the load stands for the layout.
   deck, clocked by the reference. All runs of a bench take one maximum step, 4 ps, or 2.5 ps for
   every run once one stalls, since the ring's frequency moves by 7e-4 between the two
   (doc/notes/loop-preset-step.md). At ff every run has stalled at 4 ps, so there the bench starts at
-  2.5 ps. The transient decks' operating points skip gmin stepping, which took most of their time
+  2.5 ps. The transient decks' operating points skip gmin stepping, which took most of their time,
+  and a deck whose operating point source stepping misses runs again with it
   (doc/notes/loop-ff-step.md).
 - **settle** (every corner) closes the loop around the transistor PFD, pump, filter, bias and tune_vi
   with a stand-in oscillator and dividers fitted at the corner (the ring with bias_gen and its loads at
@@ -225,9 +226,10 @@ nothing analog is drawn on ASAP7 and the load stands for the layout.
   code its offset trim ends on and the offset left there.
 
 Every run starts from the locked loop's bias: the operating point is solved with the hold open, and
-the hold closes only over the divider's power-up edges (doc/notes/loop-start-state.md). The four faults
-planted in copies of the project are a pump group given twice its fins, which pump_params_current
-catches at every corner (the model's bandwidth_high also moves past its limit at ff), a band search that keeps the farther band, which the logic bench catches, fb_clk's period
+the hold closes only over the divider's power-up edges (doc/notes/loop-start-state.md). The four
+faults planted in copies of the project are a pump group given twice its fins, which
+pump_params_current catches at every corner (the model's bandwidth_high also moves past its limit at
+ff), a band search that keeps the farther band, which the logic bench catches, fb_clk's period
 written in ns in the flow's constraints, which logic_setup_slack catches, and two rungs of the
 converter's trim ladder that take each other's bit, which trim_monotonic catches.
 
@@ -246,11 +248,11 @@ runs them. make itself comes from apt (`apt-get install make`).
 | `make test` | the tests: measurement code, bench helpers, loop model, parameter sets and the logic's lint |
 | `make signoff` | every bench at every corner, judged against the specification's rows |
 
-`bash .ci/run` is what CI runs: it installs make if it is missing and calls the two commands. `make lock`,
-`make loop`, `make osc`, `make model`, `make settle`, `make hold`, `make pump-params`, `make logic`, `make flow`, `make iq`,
-`make trim` and `make vc-monitor` run one
-bench at the typical corner while designing, and `make model-params` remakes the model's committed
-parameter sets. These make targets are longer runs whose results are recorded in the documents:
+`bash .ci/run` is what CI runs: it installs make if it is missing and calls the two commands. `make
+lock`, `make loop`, `make osc`, `make model`, `make settle`, `make hold`, `make pump-params`, `make
+logic`, `make flow`, `make iq`, `make trim` and `make vc-monitor` run one bench at the typical
+corner while designing, and `make model-params` remakes the model's committed parameter sets. These
+make targets are longer runs whose results are recorded in the documents:
 
 | command | what it does |
 |---|---|
@@ -297,9 +299,10 @@ reruns 14 and the tests beside them. At the ratio of the unchanged osc, settle a
 to 2.3) that is about 190 minutes on the machine of the run at 835c658, where the same benches then
 took 206.9 (an estimate): against the 150 aimed at, not met. The pump fault's rerun fell from 18.0
 of those minutes to 0.2 of this machine's, and the lock bench from 32.1 to 54.6 here, about 24
-there. The loop benches took 2.3 to 2.5 times their minutes of that run, so the minute of
-operating point that each of their runs saves does not show beside the machine's ratio. The loop at ff, at 66.5 minutes here (about 29 there), is over the 25 a bench
-may take. The lock and loop benches are 49% of the sum (doc/notes/ci-fault-phase.md).
+there. The loop benches took 2.3 to 2.5 times their minutes of that run, so the minute of operating
+point that each of their runs saves does not show beside the machine's ratio. The loop at ff, at
+66.5 minutes here (about 29 there), is over the 25 a bench may take. The lock and loop benches are
+49% of the sum (doc/notes/ci-fault-phase.md).
 
 Time-outs at seven times the slowest corner put lock and loop over CI's 120 minutes, so either of
 them run out to its time-out would stop CI first. comparator, noise_check and trim_settling have no

@@ -31,7 +31,8 @@ run at 835c658 but the lock bench's (phase 2.185 ps against 1.107, drift 0.481 p
 after 57 settling cycles against 96), the model's, whose band table moved by at most 0.28%, and the
 loop bench's at tt, where the operating points by source stepping moved the spur from -78.85 to
 -78.81 dBc and the window drift from 0.196 to 0.182 ps. The CPU minutes are in the README's bench
-time.
+time. A second clean-clone run at c05f555, which changed only documents and time-outs, ended the
+same way in 82 minutes (benches 72, faults 10).
 
 The benches still take about 190 CPU minutes at the speed of the machine that ran 835c658, against
 150, and the loop at ff about 29 against 25: the loop benches at 2.5 ps and the lock bench are what

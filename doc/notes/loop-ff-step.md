@@ -70,7 +70,10 @@ So the first stall is dse's dummy inverter, whose output carries only its wire a
 step, and the second the reference input's 1.5 ps time constant (200 Ohm into 5 fF and ref_buf's
 gate), which rings under trap. With both changed the loop bench at ff did not get past its start
 state: at -40 C the operating point with the hold closed failed every method, ngspice finding the
-new MOS gates' inner drain nodes singular. We kept neither change. A dummy load for outd that
-converges at -40 C, then the whole loop at 4 ps and the iq bench's quadrature with it, are the
-next runs to make.
+new MOS gates' inner drain nodes singular. With the MOS gates and xmu = 0.4 in place of the
+1 kOhm, the bench at ff passed its start state, forced runs and preset runs at 4 ps, and its
+settling run stalled at 49.9 ns, ngspice naming a node inside the PFD's up flip-flop; every run
+then went again at 2.5 ps. We kept neither change. A third cause in
+the PFD's kit flip-flops, a dummy load for outd that converges at -40 C, and the iq bench's
+quadrature with it are the next runs to make.
 
