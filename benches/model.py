@@ -59,6 +59,28 @@ def fit_step(corner, folder, params, band, n):
     return {"band": band, "n": n, "vctrl_v": vctrl, **blocks.ring_step(corner, folder, band, vctrl, f"step_{n}")}
 
 
+def pump_and_hold_pairs(vctrl, up, down, levels, committed):
+    """Fresh and committed pump currents on 27 points across the committed window at each N, and
+    the hold levels. up and down map N to currents over vctrl."""
+    inside = np.linspace(committed.window[0], committed.window[1], 27)
+    pairs = [(levels[k], committed.vc_hold_levels[k]) for k in committed.vc_hold_levels]
+    for n in committed.pump_up:
+        for fresh, kept in ((up, committed.pump_up), (down, committed.pump_down)):
+            pairs.append((np.interp(inside, vctrl, fresh[n]), np.interp(inside, committed.pump_vctrl, kept[n])))
+    return pairs
+
+
+def largest_pct(pairs):
+    """Largest relative difference over pairs of values or arrays, in percent."""
+    worst = 0.0
+    for a, b in pairs:
+        a, b = np.asarray(a, dtype=float), np.asarray(b, dtype=float)
+        if a.shape != b.shape:
+            return float("inf")
+        worst = max(worst, float(np.max(np.abs(a - b) / np.abs(b))))
+    return 100.0 * worst
+
+
 def drift_pct(fresh, committed):
     """Largest relative difference between two parameter sets, in percent."""
     pairs = [
@@ -71,19 +93,10 @@ def drift_pct(fresh, committed):
         (fresh.c1, committed.c1),
         (fresh.c2, committed.c2),
     ]
-    pairs += [(fresh.vc_hold_levels[k], committed.vc_hold_levels[k]) for k in fresh.vc_hold_levels]
-    low, high = fresh.window
-    inside = np.linspace(low, high, 27)
-    for n in fresh.pump_up:
-        for a, b in ((fresh.pump_up, committed.pump_up), (fresh.pump_down, committed.pump_down)):
-            pairs.append((np.interp(inside, fresh.pump_vctrl, a[n]), np.interp(inside, committed.pump_vctrl, b[n])))
-    worst = 0.0
-    for a, b in pairs:
-        a, b = np.asarray(a, dtype=float), np.asarray(b, dtype=float)
-        if a.shape != b.shape:
-            return float("inf")
-        worst = max(worst, float(np.max(np.abs(a - b) / np.abs(b))))
-    return 100.0 * worst
+    if set(fresh.pump_up) != set(committed.pump_up) or set(fresh.vc_hold_levels) != set(committed.vc_hold_levels):
+        return float("inf")
+    pairs += pump_and_hold_pairs(fresh.pump_vctrl, fresh.pump_up, fresh.pump_down, fresh.vc_hold_levels, committed)
+    return largest_pct(pairs)
 
 
 # LOOP FIGURES

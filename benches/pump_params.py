@@ -1,34 +1,20 @@
-import os
 import resource
 import sys
 
 import numpy as np
 
 from benches import blocks, spice
+from benches.model import largest_pct, pump_and_hold_pairs
 from model import edge
 
-# Points across the control window at which the fresh and committed currents are compared, as the
-# model bench's drift figure does.
-WINDOW_POINTS = 27
 
-
-def drift_pct(fresh_pump, fresh_levels, committed):
+def drift_pct(pump, levels, committed):
     """Largest relative difference of the pump currents over the window and of the hold levels."""
-    vctrl = np.asarray(fresh_pump["vctrl_v"], dtype=float)
-    inside = np.linspace(committed.window[0], committed.window[1], WINDOW_POINTS)
-    pairs = []
-    for n in committed.pump_up:
-        for side, table in (("up_a", committed.pump_up), ("down_a", committed.pump_down)):
-            if str(n) not in fresh_pump[side]:
-                raise spice.SimulationError(f"pump bench gave no {side} current at N = {n}")
-            fresh = np.interp(inside, vctrl, np.asarray(fresh_pump[side][str(n)], dtype=float))
-            pairs.append((fresh, np.interp(inside, committed.pump_vctrl, table[n])))
-    pairs += [(fresh_levels[name], committed.vc_hold_levels[name]) for name in committed.vc_hold_levels]
-    worst = 0.0
-    for a, b in pairs:
-        a, b = np.asarray(a, dtype=float), np.asarray(b, dtype=float)
-        worst = max(worst, float(np.max(np.abs(a - b) / np.abs(b))))
-    return 100.0 * worst
+    if set(map(str, committed.pump_up)) - set(pump["up_a"]) or set(map(str, committed.pump_up)) - set(pump["down_a"]):
+        raise spice.SimulationError("the pump bench gave no current at some N of the committed set")
+    up = {n: np.asarray(pump["up_a"][str(n)], dtype=float) for n in committed.pump_up}
+    down = {n: np.asarray(pump["down_a"][str(n)], dtype=float) for n in committed.pump_up}
+    return largest_pct(pump_and_hold_pairs(np.asarray(pump["vctrl_v"], dtype=float), up, down, levels, committed))
 
 
 def main():
