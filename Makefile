@@ -3,7 +3,7 @@ PYTHON ?= python3
 
 APT_TOOLS := make verilator iverilog
 
-.PHONY: setup test lock loop osc model settle hold logic flow pump pump-params trim iq vc-monitor crossings noise-corners noise-check signoff signoff-0p15 \
+.PHONY: setup test lock loop osc model settle hold logic flow pump pump-params start trim iq vc-monitor crossings noise-corners noise-check signoff signoff-0p15 \
 	model-params sizing plots phase-noise iq-plot logic-layout wire-load-report datasheet clean
 
 # SET-UP
@@ -48,6 +48,9 @@ pump: setup
 
 pump-params: setup
 	signoff sim $(CONFIG) pump_params --corner tt
+
+start: setup
+	signoff sim $(CONFIG) start --corner tt
 
 trim: setup
 	signoff sim $(CONFIG) trim --corner tt

@@ -29,23 +29,9 @@ def guess_ghz(band, vctrl_high):
     return low + 0.5 if vctrl_high else low
 
 
-def ring_deck(vdd, runs, vctrl_source=None, method="trap"):
-    """One ngspice session: stage outputs and supply currents of every run in `runs`.
-
-    Each run is (name, band, vctrl, stop time, step). vctrl_source replaces the DC control
-    source, and a run's vctrl of None leaves it as it is.
-    """
-    lines = [
-        "osc: ring with converters and buffers, vctrl forced",
-        spice.netlist_includes().rstrip(),
-        spice.circuit_include("ring").rstrip(),
-        "",
-        "* SUPPLIES",
-        f"vring vddr 0 {vdd}",
-        f"vconv vddc 0 {vdd}",
-        f"vbuf vddb 0 {vdd}",
-        f"vbias vdda 0 {vdd}",
-        "",
+def bias_gen_lines():
+    """bias_gen enabled, with the pump's input leg and the comparator diode as its loads."""
+    return [
         "* BIAS",
         "ven ensrc 0 {vdd}",
         "ren ensrc enable 1k",
@@ -61,6 +47,30 @@ def ring_deck(vdd, runs, vctrl_source=None, method="trap"):
         "cwvhi v_hi 0 {cwire}",
         "cwicp ibias_cp 0 {cwire}",
         "cwicmp ibias_cmp 0 {cwire}",
+    ]
+
+
+def ring_deck(vdd, runs, vctrl_source=None, method="trap", bias=None):
+    """One ngspice session: stage outputs and supply currents of every run in `runs`.
+
+    Each run is (name, band, vctrl, stop time, step) and may end with a dict of DC sources to
+    alter for it. vctrl_source replaces the DC control source, and a run's vctrl of None leaves it
+    as it is. bias replaces bias_gen by lines that drive nbias, vswing and v_tune.
+    """
+    lines = [
+        "osc: ring with converters and buffers, vctrl forced",
+        spice.netlist_includes().rstrip(),
+        spice.circuit_include("ring").rstrip(),
+        "",
+        "* SUPPLIES",
+        f"vring vddr 0 {vdd}",
+        f"vconv vddc 0 {vdd}",
+        f"vbuf vddb 0 {vdd}",
+        f"vbias vdda 0 {vdd}",
+        "",
+    ]
+    lines += bias or bias_gen_lines()
+    lines += [
         "",
         "* CONTROL",
         vctrl_source or f"vctl vctls 0 {WINDOW_EDGE}",
@@ -103,10 +113,12 @@ def ring_deck(vdd, runs, vctrl_source=None, method="trap"):
         ".control",
         "set num_threads=1",
     ]
-    for name, band, vctrl, fstop, step in runs:
+    for run in runs:
+        name, band, vctrl, fstop, step = run[:5]
         lines += [f"alter v{bit} dc={level}" for bit, level in blocks.band_levels(band, vdd).items()]
         if vctrl is not None:
             lines.append(f"alter vctl dc={vctrl:.4f}")
+        lines += [f"alter {source} dc={value:.6f}" for source, value in (run[5] if len(run) > 5 else {}).items()]
         lines += [
             f"tran {step:.4e} {fstop:.4e} 0 {step:.4e}",
             f"wrdata {name}.txt v(s1p) v(s1n) i(vring) i(vconv) v(nbias) v(vswing)",
@@ -228,7 +240,7 @@ def deck_counts(folder, name):
 INWARD_NUDGES = (1e-3, 2e-3)
 
 
-def run_with_retry(vdd, runs, folder, name):
+def run_with_retry(vdd, runs, folder, name, bias=None):
     """Run every point; a point whose transient stops early is run again, finer and with gear,
     first at its own vctrl and then nudged inside the window.
 
@@ -241,7 +253,7 @@ def run_with_retry(vdd, runs, folder, name):
         if os.path.exists(path):
             os.remove(path)
     try:
-        spice.run(ring_deck(vdd, runs), name, folder)
+        spice.run(ring_deck(vdd, runs, bias=bias), name, folder)
     except spice.SimulationError:
         pass
     counts = deck_counts(folder, name)
@@ -250,13 +262,13 @@ def run_with_retry(vdd, runs, folder, name):
     attempts = (0.0,) + INWARD_NUDGES
     for attempt, nudge in enumerate(attempts):
         again = [(run[0], run[1], run[2] + (nudge if run[2] < vdd / 2 else -nudge), run[3],
-                  run[4] / RETRY_STEP_DIVISOR) for run in runs if not finished(folder, run)]
+                  run[4] / RETRY_STEP_DIVISOR) + tuple(run[5:]) for run in runs if not finished(folder, run)]
         if not again:
             break
         nudged += len(again) if nudge else 0
         deck_name = f"{name}_retry" if attempt == 0 else f"{name}_nudge{attempt}"
         try:
-            spice.run(ring_deck(vdd, again, method="gear"), deck_name, folder)
+            spice.run(ring_deck(vdd, again, method="gear", bias=bias), deck_name, folder)
         except spice.SimulationError:
             if attempt == len(attempts) - 1:
                 raise

@@ -65,8 +65,10 @@ list.
      - high
      - tune_vi is a differential pair against v_mid. vc_monitor alarms near the window ends and the logic
        searches again.
-     - osc bench at every corner; logic bench case with a -40 to 125 C drift.
-     - tune_vi on the quiet tap v_tune; drift case run (logic bench)
+     - osc bench at slow devices and -40 C, the crossing no sign-off corner covers; logic bench case
+       with a -40 to 125 C drift.
+     - tune_vi on the quiet tap v_tune; osc at ss and -40 C tunes every band across the window (band 8
+       3.694 to 4.104 GHz, 1.82 GHz/V; crossing run, doc/crossings.md); drift case run (logic bench)
    * - 7
      - Phase margin leaves out the sampling delay (T_ref/2) and the replica loop's pole; with a 30 MHz
        replica pole the margin is 39.8 deg at ff.
@@ -319,10 +321,12 @@ list.
        through 80 kOhm and 20 pF, and C1 waits at vdd while disabled, so the first counts see a ring at
        a fraction of its current.
      - high
-     - Not in this tree. A fast start of bias_gen, a disabled state that parks v_mid at vdd/2, a bias
-       wait of 1280 cycles and the start bench were built and run on the fifth release's redesign
-       (doc/notes/fifth-release-ci-time.md), which does not yet fit CI's time.
-     - New bench start at every corner, from the disabled operating point through the first count.
+     - The start bench measures it (doc/notes/bias-fast-start.md): at the first count the ring does
+       not oscillate and vctrl stands 257 to 331 mV off at every corner. A first fast start with
+       parked filters reached 6.5% of a band step at tt and 11.1% at ss, but its start-up transient
+       stopped on a time step too small at ff, so it is not in this tree.
+     - Bench start (every corner, from the disabled operating point through the counts of b and b+1);
+       its rows come with the fast start.
      - open
    * - 36
      - The duty loop's tracking steps with no hysteresis, so a duty between two codes alternates; the

@@ -138,8 +138,10 @@ module lq_band_search #(
 
                             CHECK: begin
                                 // On a pass the loop is released from the check level. The
-                                // lock lies nearer it than v_mid only when the end band misses
-                                // the target at v_mid; otherwise the loop pulls in across v_mid.
+                                // lock lies between it and v_mid only when the end band is on
+                                // that side of the target at v_mid (band 0 fast, band 15 slow);
+                                // band 0 slow or band 15 fast at v_mid puts the lock beyond
+                                // v_mid, and the loop pulls in across v_mid from the check level.
                                 cal_fail <= beyond;
                                 if (beyond) vc_hold <= HOLD_MID;
                                 step     <= IDLE;

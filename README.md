@@ -212,6 +212,13 @@ nothing analog is drawn on ASAP7 and the load stands for the layout.
   vctrl forced, and compares the up and down currents over the window at N = 12, 14 and 16 and the
   hold levels with the committed parameter set of the corner, in seconds where the model bench takes
   minutes.
+- **start** (every corner) runs bias_gen, the hold at v_mid, tune_vi, the replica and the stages' bias
+  loads from the disabled operating point through enable and the band search at N = 16, with the bias
+  wait read from the RTL. Short ring runs at the levels the start-up has reached at each end of the
+  first count and of the b and b+1 counts give the ring's error in band steps, and vctrl's distance from
+  its level. It judges no row yet: bias_gen has no fast start (design review case 35, signoff/pending),
+  and on these circuits the first count sees a ring that does not oscillate
+  (doc/notes/bias-fast-start.md).
 - **hold** (every corner) solves the operating point with the hold open, presets C1 and C2 at either
   window end and closes the hold to v_mid, v_lo and v_hi with the reference running. It judges vctrl
   against the open level and the reference current over 24 cycles after a wait of 20, and checks that
@@ -220,8 +227,8 @@ nothing analog is drawn on ASAP7 and the load stands for the layout.
   with the tt, ss and ff parameter sets (doc/logic.md lists its cases).
 - **flow** takes the logic through the stock OpenROAD flow on ASAP7 and times it at the kit's slow and
   fast Liberty with a 5% derate (doc/flow.md).
-- Block benches (pump, pfd, div, bias, outpath, duty_det, comparator, trim_3g, trim_settling) judge no
-  row, so `signoff run` skips them. They are run one corner at a time with `signoff sim` while
+- Block benches (pump, pfd, div, bias, outpath, duty_det, comparator, trim_3g, trim_settling) and
+  start judge no row, so `signoff run` skips them. They are run one corner at a time with `signoff sim` while
   designing and for the corner crossings. comparator gives each of 16 seeds' comparator offset, the
   code its offset trim ends on and the offset left there.
 
@@ -250,7 +257,7 @@ runs them. make itself comes from apt (`apt-get install make`).
 
 `bash .ci/run` is what CI runs: it installs make if it is missing and calls the two commands. `make
 lock`, `make loop`, `make osc`, `make model`, `make settle`, `make hold`, `make pump-params`, `make
-logic`, `make flow`, `make iq`, `make trim` and `make vc-monitor` run one bench at the typical
+start`, `make logic`, `make flow`, `make iq`, `make trim` and `make vc-monitor` run one bench at the typical
 corner while designing, and `make model-params` remakes the model's committed parameter sets. These
 make targets are longer runs whose results are recorded in the documents:
 
@@ -334,7 +341,7 @@ doc/model.md. The sizing tables that device comments cite are doc/sizing.md (gen
 | folder | contents |
 |---|---|
 | circuits/ | one block a file (ngspice subcircuits), the levels ring, vco, divider, duty_det, vc_monitor and lizard_quad, and the wire load at 0.3 and 0.15 fF |
-| benches/ | bench decks and the command benches (lock and loop, model and its block measurements, the model's pump, noise, settle, osc, hold, iq, trim, comparator, vc_monitor), mismatch, the sizing sweep, measurement code, the wire-load report, the datasheet's tables and the corner crossings |
+| benches/ | bench decks and the command benches (lock and loop, model and its block measurements, the model's pump, noise, settle, osc, start, hold, iq, trim, comparator, vc_monitor), mismatch, the sizing sweep, measurement code, the wire-load report, the datasheet's tables and the corner crossings |
 | flow/ | the logic's OpenROAD configuration, constraints, bench script and layout picture |
 | model/ | edge model (edge.py), band search emulation (search.py), linear part (loop.py), parameter sets (params/, made by `make model-params`) |
 | rtl/ | SystemVerilog control logic (lq_*) |

@@ -56,7 +56,7 @@ edge.
 | strobe | in | duty comparator clock, the reference divided by 4 |
 | chop | in | swaps the two averages at the comparator's inputs |
 | zero | in | both comparator inputs on the average of the clock, for the offset trim |
-| duty_i_hi, duty_q_hi | out | comparator decisions, high when the average of the clock is above its complement's |
+| duty_i_hi, duty_q_hi | out | comparator decisions: with chop low, high when the average of the clock is above its complement's; chop high swaps the averages and so inverts the decision |
 | vc_low, vc_high | out | window alarms, sampled on every reference edge |
 | vdd, vss | supply | 0.7 V plus or minus 5% |
 
