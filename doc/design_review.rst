@@ -322,9 +322,10 @@ list.
        a fraction of its current.
      - high
      - The start bench measures it (doc/notes/bias-fast-start.md): at the first count the ring does
-       not oscillate and vctrl stands 257 to 331 mV off at every corner. A first fast start with
-       parked filters reached 6.5% of a band step at tt and 11.1% at ss, but its start-up transient
-       stopped on a time step too small at ff, so it is not in this tree.
+       not oscillate and vctrl stands 257 to 331 mV off at every corner. A fast start of slow ramps
+       with parked filters met the bench's rows at every corner (2.81% of a band step at worst, vctrl
+       within 0.40 mV, BIAS_WAIT 512), but its CI run failed three rows at ff, where the band picked
+       for 4.0 GHz moved from 7 to 8, so it is not in this tree yet.
      - Bench start (every corner, from the disabled operating point through the counts of b and b+1);
        its rows come with the fast start.
      - open
@@ -360,9 +361,9 @@ list.
        points skip gmin stepping; the loop at ff starts at its 2.5 ps step; the pump fault is judged on
        a short bench of the model's pump (row pump_params_current) (doc/notes/ci-fault-phase.md).
      - README bench time.
-     - open: clean-clone CI at 70339c5 in 93 minutes on 8 cores, SIGNOFF OPEN; about 190 CPU minutes
-       at the earlier machine's speed against 150, the loop at ff about 29 against 25; not run on two
-       cores
+     - open: clean-clone CI at bc31c4c in 48 minutes on 8 cores of a faster machine, SIGNOFF OPEN,
+       236 CPU minutes there (70339c5: 93 minutes, about 190 CPU minutes at the earlier machine's speed,
+       against 150); the loop at ff 35.1 against 25; not run on two cores
    * - 40
      - Quadrature has no real margin: the worst of 16 seeds is a draw; seeds 17 to 32 give 6.03 deg at ss.
      - high

@@ -33,13 +33,13 @@ the window ends on every reference edge.
 
 ## Results
 
-Every figure below comes from the clean-clone CI run at 70339c5 (`bash .ci/run`, empty HOME, the
-machine's 8 cores), which ended SIGNOFF OPEN after 93 minutes: every row is met but random_jitter,
-which stays on the pending list, and each of the four faults failed its row on a patched copy
-(pump_params_current 67.9% to 85.7%, logic_bench 19 failing cases, logic_setup_slack -0.29 ns,
-trim_monotonic 2 steps at every corner). The circuits are the fourth release's; the fifth release's
-redesign is not in this tree (signoff/pending lists its parts). Every bench ran at 0.3 fF of wire
-load. The column "from" says what was simulated: the schematic (transistors with estimated wire
+Every figure below comes from the clean-clone CI run at bc31c4c (`bash .ci/run`, empty HOME, the
+machine's 8 cores), which ended SIGNOFF OPEN after 48 minutes: every row is met but random_jitter,
+which stays on the pending list, each of the four faults failed its row on a patched copy, and the
+481 tests passed. Every circuit figure is the same as in the run at 70339c5 on the same circuits;
+only the CPU figures differ. The circuits are the fourth release's; the fifth release's redesign and
+bias_gen's fast start are not in this tree (signoff/pending lists its parts). Every bench ran at
+0.3 fF of wire load. The column "from" says what was simulated: the schematic (transistors with estimated wire
 load), the model (the edge and linear model on parameters from block simulations at the corner),
 the settle bench's stand-in oscillator and dividers around the transistor PFD, pump, filter and
 bias, or the routed logic. The rows from loop_window_held on are the project's own; stretch rows
@@ -274,49 +274,49 @@ make targets are longer runs whose results are recorded in the documents:
 
 ## Bench time
 
-CPU minutes on one core in the clean-clone CI run at 70339c5, from ngspice's own counts (the
-benches' spice_cpu_s), the user and system time of each OpenROAD and Yosys step of the flow, and
-cocotb's own real time for the logic, which prints no CPU figure. The run's benches shared the
-machine's 8 cores with each other. That machine is slower than the one of the run at 835c658: the
-unchanged osc, settle and iq benches took 2.2 to 2.3 times their CPU minutes there. The time-outs are
-seven times each bench's slowest corner in this run.
+CPU minutes on one core in the clean-clone CI run at bc31c4c. The spice benches' figures come from
+ngspice's own counts (their spice_cpu_s). The flow's figure is the user and system time of each
+OpenROAD and Yosys step. The logic bench prints no CPU figure, so its figure is cocotb's own real
+time. The benches shared the machine's 8 cores with each other.
+
+This machine is faster than the one of the run at 70339c5: lock took 28.7 minutes against 54.6,
+and the loop at ff 35.1 against 66.5. The time-outs are still seven times each bench's slowest corner
+in that slower run, so each is at least seven times its figure here too. start, which `signoff run`
+skips, shows its figures from runs by hand.
 
 | bench | tt | ss | ff | minutes (time-out) |
 |---|---|---|---|---|
-| lock | 54.6 | | | 383 |
-| loop | 41.9 | 39.0 | 66.5 (2.5 ps) | 466 |
-| osc | 7.5 | 7.0 | 8.0 | 57 |
-| model (jitter estimate at ss only) | 10.9 | 18.0 | 12.5 | 126 |
-| iq | 27.0 | 21.2 | 23.2 | 190 |
-| settle | 8.2 | 8.0 | 8.0 | 58 |
-| hold | 5.4 | 5.1 | 6.6 | 47 |
-| pump_params | 0.1 | 0.2 | 0.1 | 10 |
-| trim | 1.3 | 1.4 | 1.2 | 10 |
-| vc_monitor | 2.3 | 2.1 | 2.9 | 21 |
-| logic | 6.6 | | | 47 |
-| flow | 12.2 | | | 86 |
-| fault pump_leg_doubled (pump_params bench) | 0.2 | 0.2 | 0.2 | as pump_params |
-| fault search_keeps_farther (logic bench) | 7.9 | | | as logic |
-| fault flow_fb_clock_in_ns (flow bench) | 13.3 | | | as flow |
-| fault trim_dac_rungs_swapped (trim bench) | 1.2 | 1.3 | 1.3 | as trim |
+| lock | 28.7 | | | 383 |
+| loop | 22.4 | 19.7 | 35.1 (2.5 ps) | 466 |
+| osc | 3.7 | 3.5 | 4.1 | 57 |
+| model (jitter estimate at ss only) | 5.9 | 9.7 | 6.5 | 126 |
+| iq | 14.8 | 11.9 | 12.6 | 190 |
+| settle | 3.9 | 4.0 | 4.2 | 58 |
+| hold | 2.5 | 2.4 | 3.2 | 47 |
+| pump_params | 0.1 | 0.1 | 0.1 | 10 |
+| trim | 0.7 | 0.7 | 0.7 | 10 |
+| vc_monitor | 1.2 | 1.1 | 1.4 | 21 |
+| logic | 3.6 | | | 47 |
+| flow | 11.2 | | | 86 |
+| start (by hand, not in `signoff run`) | 1.8 | 1.8 | 2.0 | 15 |
+| fault pump_leg_doubled (pump_params bench) | 0.1 | 0.1 | 0.1 | as pump_params |
+| fault search_keeps_farther (logic bench) | 3.0 | | | as logic |
+| fault flow_fb_clock_in_ns (flow bench) | 11.0 | | | as flow |
+| fault trim_dac_rungs_swapped (trim bench) | 0.7 | 0.7 | 0.7 | as trim |
 
-The benches sum to 409.0 CPU minutes and the faults' benches to 25.6, 434.6 in all. The whole CI
-took 93 minutes on the wall: the benches 79 (the loop at ff last, from minute 15), the faults'
-reruns 14 and the tests beside them. At the ratio of the unchanged osc, settle and iq benches (2.2
-to 2.3) that is about 190 minutes on the machine of the run at 835c658, where the same benches then
-took 206.9 (an estimate): against the 150 aimed at, not met. The pump fault's rerun fell from 18.0
-of those minutes to 0.2 of this machine's, and the lock bench from 32.1 to 54.6 here, about 24
-there. The loop benches took 2.3 to 2.5 times their minutes of that run, so the minute of operating
-point that each of their runs saves does not show beside the machine's ratio. The loop at ff, at
-66.5 minutes here (about 29 there), is over the 25 a bench may take. The lock and loop benches are
-49% of the sum (doc/notes/ci-fault-phase.md).
-
-Time-outs at seven times the slowest corner put lock and loop over CI's 120 minutes, so either of
-them run out to its time-out would stop CI first. comparator, noise_check and trim_settling have no
-figure in this table and keep their time-outs; trim_3g takes trim's, and noise_corners 176
-minutes, seven times the model bench at ff with the jitter estimate's part at ss added. The whole CI
-was not run on two cores: at this machine's speed its 435 CPU minutes would take over three hours
-there.
+- **Totals:** the benches sum to 219.7 CPU minutes and the faults' benches to 16.4, 236.1 in all.
+  The whole CI took 48 minutes on the wall.
+- **Design review case 39 is not met.**
+  - Its 150 CPU minutes were set on the machine of the run at 835c658; there this run would take
+    well over 150.
+  - The loop at ff, at 35.1 minutes, is over the 25 a bench may take.
+  - The lock and loop benches are 48% of the sum.
+- **Time-outs.** At seven times the slowest corner of the run at 70339c5, lock and loop are over
+  CI's 120 minutes, so either of them run out to its time-out would stop CI first. comparator,
+  noise_check and trim_settling have no figure in this table and keep their time-outs. trim_3g
+  takes trim's. noise_corners has 176 minutes, seven times the model bench at ff with the jitter
+  estimate's part at ss added.
+- **Two cores.** The whole CI was not run on two cores.
 
 ## Plots
 

@@ -1,4 +1,4 @@
-# bias_gen: cold start, the start bench and a first fast start
+# bias_gen: cold start, the start bench and the fast start
 
 ## Cause
 
@@ -9,33 +9,58 @@
   start-up has reached then, against runs at the enabled operating point.
 - On the circuits of this tree (schematic, 0.3 fF, `signoff sim ... start` at each corner) the first
   count comes 1.28 us after enable. The ring does not oscillate at its levels there (nbias about
-  0.16 V against 0.369 V at tt), and vctrl stands 331, 312 and 257 mV from its level at tt, ss and ff,
-  since C1 waits at vdd while disabled. The error at the counts of b and b+1, 3.4 to 5.0 us after
-  enable, is still 0.86 to 22 band steps (ff to ss). These figures counted a ring with no steady
-  cycles as 0 GHz.
+  0.16 V against 0.369 V at tt). vctrl stands 331, 312 and 257 mV from its level at tt, ss and ff,
+  since C1 waits at vdd while disabled. At the counts of b and b+1, 3.4 to 5.0 us after enable, the
+  error is still 0.86 to 22 band steps (ff to ss). These figures count a ring with no steady cycles
+  as 0 GHz.
 
-## What was tried, not in this tree
+## First attempt: logic gates in the bias
 
-- Parking while disabled: dividers of 700 kOhm put nbias, vswing and v_mid at their ratios of vdd
-  (0.53, 0.643 and 0.5). Switches in series with Rfn and Rfs stay open until the mirrors carry
-  current, or the diode and Rsw drain the parked filters. At tt the parked levels were within 0.6, 3.3
-  and 1.8 mV.
-- Fast start: a 1 uA leg into 0.2 pF marks that the mirrors carry current, and a 1 uA leg into 4 pF
-  times about 1.4 us. Meanwhile switches short Rfn, Rfs and the followers' 5 MOhm gate bias.
-- Start bench at BIAS_WAIT 256: first count 6.5% of a band step at tt, 11.1% at ss (vswing 1.5 mV low
-  on the 0.5 us tail of Rsw and Cfs); vctrl within 1 mV.
-- It was not adopted:
-  - The start-up transient stopped on a time step too small at the edge of the detector's output:
-    at ff 80 ns after enable, and at tt once the followers' bias switch was removed. ngspice named
-    the enable pin each time. Larger caps on the gate nodes, shorter steps, trap, gmin and abstol
-    did not clear it at every corner. Without rshunt it passed at tt and ss, but the disabled
-    operating point then failed at ff.
-  - At ss (125 C) the parked v_mid read 0.469 V against 0.333 V: the v_mid follower's 32-fin pull-up
-    leaks about 0.8 uA with its gate at vdd.
+- Parking dividers of 700 kOhm and a fast start driven by a detector inverter, a nand and a timer
+  inverter inside bias_gen.
+- At BIAS_WAIT 256 it reached 6.5% of a band step at tt and 11.1% at ss.
+- The start-up transient stopped on a time step too small at the detector's edge: at ff 80 ns after
+  enable, and at tt once one switch was removed. ngspice named the enable pin each time. Larger caps,
+  shorter steps, trap, gmin and abstol did not clear it at every corner.
+
+## Second attempt: slow ramps, not in this tree
+
+- **Design:**
+  - The same dividers park nbias, vswing and v_mid while disabled; at tt they land within 0.9, 3.4
+    and 0.5 mV.
+  - Switches in series with Rfn and Rfs stay open until the mirrors carry current.
+  - cu (1 uA into 1 pF) and cd (half the unit diode into 0.5 pF) mark that current. PMOS pairs
+    short Rfn, Rfs and the followers' 5 MOhm gate bias from cd's fall, and fade out as a timer (1 uA
+    into 9 pF) rises.
+  - The v_mid follower's pull-up stays off until cu rises.
+- **Start bench:** it ran at every corner with rshunt at 1 GOhm; at 10 GOhm the disabled operating
+  point failed at tt. At BIAS_WAIT 512 the first count read 2.36, 1.82 and 2.81% of a band step at
+  tt, ss and ff, with vctrl within 0.40 mV. At 128, a planted quarter of the wait, vctrl stood
+  55.1 mV off at ss.
+- **At 125 C the parked v_mid reads 0.13 V high.** The off v_lo and v_hi hold switches, with
+  0.3 V across them, leak into C1. The fast start brings it back within 1.4 us.
+- **Clean-clone CI of 644ee73 (stopped in its faults):** the start rows were met at every corner
+  (same figures). Three rows failed at ff:
+  - model_params_current 8.09%: the replica pole was measured at band 8, not band 7.
+  - loop_window_held 2.098 ps against 2: the loop now locks in band 8 at 0.311 V, 56 mV below v_mid.
+    The committed set has band 7 at 0.426 V, 58 mV above. The two bands lie almost equally far from
+    v_mid at ff, and the new bias_gen moves the ring by about 0.2% there (band_high 5.873 against
+    5.885 GHz).
+  - The iq bench stopped on seed 9: its duty still moved 0.104% ten cycles after a code change.
 
 ## Next
 
-The fast start's controls should move slowly, with no logic edge inside the bias solve. The v_mid
-follower's pull-up needs cutting off while disabled. vswing needs a faster path than Rsw into 20 pF.
-BIAS_WAIT then comes from the start bench at the slowest corner with margin, and the bench's rows and
-the fault that guards them follow.
+- The 0.2% move at ff comes with nbias 0.125 mV and vswing 0.25 mV lower on the enabled operating
+  point (osc deck, band 7 at vdd - 0.22 V: 4.1453 against 4.1362 GHz). The parking dividers' off
+  switches are the likely path: one off NMOS has 0.37 to 0.47 V across it. Stacking each switch
+  made the osc deck's operating point fail at ff, since a node between two off devices is
+  undetermined there. Without the nbias and vswing dividers the move halves (4.1415 GHz, nbias 0.05
+  and vswing 0.13 mV low), but the start fails: nbias starts from 0 V, and the PMOS-only fast
+  switches cannot pull it up against the diode's 10 uA. The ring does not oscillate at the first count
+  at tt and ff, and reads 2.5 band steps off at ss. Dividers that leak less, or parking that does not
+  hang on the filter nodes, come next.
+- Make the loop bench's preset correct vctrl as well as C1 after the hold's release, far from v_mid.
+- Regenerate the ff parameter set.
+- Let the iq bench's code runs carry on while the duty still moves.
+- Then the second attempt, its rows start_frequency and start_vctrl, and the fault bias_wait_quarter
+  can land.
