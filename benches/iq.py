@@ -47,6 +47,9 @@ SETTLE_CYCLES = 10
 MEASURE_CYCLES = 4
 SETTLED_LIMIT_PCT = 0.1         # the two cycles before the measured ones against the measured ones
 MIN_SETTLE_CYCLES = 3
+# Some seeds' duty still swings by about 0.1% from cycle to cycle after 10 cycles (seed 9 at ff: 0.104%
+# after a code change), so a run whose duty still moves carries on at the same codes, at most twice.
+SETTLE_EXTENSIONS = 2
 MAX_CODE_RUNS = 2 * len(CODES)
 
 # COMPARATOR
@@ -685,19 +688,27 @@ def start_up(corner, folder, seed, point, codes, offsets, tag=""):
 
 
 def code_run(corner, folder, seed, start, codes, state, settle_cycles, name):
-    """The ring carried on at codes for settle_cycles and MEASURE_CYCLES more, and its figures."""
-    stop = (settle_cycles + MEASURE_CYCLES + 1) / start["frequency"]
-    table, end, _ = segment(corner, folder, seed, start["band"], start["vctrl"], codes, stop, name, state,
-                            offsets=start["offsets"])
-    try:
-        figures = code_figures(table, corner["vdd"] / 2)
-    except ValueError as error:
-        raise spice.SimulationError(f"{name}: {error}") from None
-    moved = max((figures[side]["moved_pct"] for side in SIDES), key=abs)
-    if abs(moved) > SETTLED_LIMIT_PCT:
-        raise spice.SimulationError(f"{name}: duty still moves {moved:+.3f}% over the two cycles before the "
-                                    f"measured ones, {settle_cycles} cycles after the codes changed")
-    return {"codes": dict(codes), **figures, "state": carried_on(end, f"{name}_end")}
+    """The ring carried on at codes for settle_cycles and MEASURE_CYCLES more, and its figures; a run
+    whose duty still moves goes on at the same codes for SETTLE_CYCLES more, at most
+    SETTLE_EXTENSIONS times."""
+    waited = 0
+    for extension in range(SETTLE_EXTENSIONS + 1):
+        part = name if extension == 0 else f"{name}_on{extension}"
+        stop = (settle_cycles + MEASURE_CYCLES + 1) / start["frequency"]
+        table, end, _ = segment(corner, folder, seed, start["band"], start["vctrl"], codes, stop, part, state,
+                                offsets=start["offsets"])
+        try:
+            figures = code_figures(table, corner["vdd"] / 2)
+        except ValueError as error:
+            raise spice.SimulationError(f"{part}: {error}") from None
+        waited += settle_cycles if extension == 0 else settle_cycles + MEASURE_CYCLES + 1
+        state = carried_on(end, f"{part}_end")
+        moved = max((figures[side]["moved_pct"] for side in SIDES), key=abs)
+        if abs(moved) <= SETTLED_LIMIT_PCT:
+            return {"codes": dict(codes), **figures, "state": state, "extensions": extension}
+        settle_cycles = SETTLE_CYCLES
+    raise spice.SimulationError(f"{name}: duty still moves {moved:+.3f}% over the two cycles before the "
+                                f"measured ones, {waited} cycles after the codes changed")
 
 
 def walk(corner, folder, seed, start, rules, tag=""):
@@ -909,6 +920,7 @@ def report_seed(result):
     print(f"{tag}_vctrl_v = {result['start']['vctrl']:.4f}")
     print(f"{tag}_probe_runs = {result['start']['runs']}")
     print(f"{tag}_code_runs = {len(result['runs'])}")
+    print(f"{tag}_settle_extensions = {sum(run.get('extensions', 0) for run in result['runs'])}")
     print(f"{tag}_comparator_cpu_s = {result['comparator_cpu_s']:.1f}")
     print(f"{tag}_spice_cpu_s = {result['spice_cpu_s']:.1f}")
 

@@ -29,11 +29,12 @@ def guess_ghz(band, vctrl_high):
     return low + 0.5 if vctrl_high else low
 
 
-def bias_gen_lines():
-    """bias_gen enabled, with the pump's input leg and the comparator diode as its loads."""
+def bias_gen_lines(enable=("ven ensrc 0 {vdd}",)):
+    """bias_gen with the pump's input leg and the comparator diode as its loads; enable's source
+    drives it through 1 kOhm."""
     return [
         "* BIAS",
-        "ven ensrc 0 {vdd}",
+        *enable,
         "ren ensrc enable 1k",
         "xbias enable nbias ibias_cp vswing v_lo v_mid v_hi v_tune ibias_cmp vdda 0 bias_gen",
         "Ncp ibias_cp ibias_cp 0 0 nmos_lvt l=40n nfin=4",    # the pump's input leg

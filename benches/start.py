@@ -84,20 +84,13 @@ def bias_deck(vdd, windows, stop):
         # as in the bias bench: nodes between two off devices are undetermined at -40 C
         ".options rshunt=1e10 method=gear",
         "",
-        "* SUPPLY AND ENABLE",
+        "* SUPPLY",
         f"vbias vdda 0 {vdd}",
-        f"ven ensrc 0 dc {vdd} pwl(0 0 {ENABLE_AT:.4e} 0 {ENABLE_AT + ENABLE_EDGE:.4e} {vdd})",
-        "ren ensrc enable 1k",
-        "xbias enable nbias ibias_cp vswing v_lo v_mid v_hi v_tune ibias_cmp vdda 0 bias_gen",
-        "Ncp ibias_cp ibias_cp 0 0 nmos_lvt l=40n nfin=4",    # the pump's input leg
-        "Ncmp ibias_cmp ibias_cmp 0 0 nmos_lvt l=40n nfin=1",  # the comparator diode of the top level
-        "cwenable enable 0 {cwire}",
-        "cwnbias nbias 0 {cwire}",
-        "cwvswing vswing 0 {cwire}",
-        "cwvlo v_lo 0 {cwire}",
-        "cwvmid v_mid 0 {cwire}",
-        "cwvtune v_tune 0 {cwire}",
-        "cwvhi v_hi 0 {cwire}",
+        "",
+    ]
+    lines += osc.bias_gen_lines(
+        enable=(f"ven ensrc 0 dc {vdd} pwl(0 0 {ENABLE_AT:.4e} 0 {ENABLE_AT + ENABLE_EDGE:.4e} {vdd})",))
+    lines += [
         "",
         "* HOLD AT V_MID",
         "vh1 h1 0 0",
