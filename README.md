@@ -37,7 +37,10 @@ Every figure below comes from the clean-clone CI run at bc31c4c (`bash .ci/run`,
 machine's 8 cores), which ended SIGNOFF OPEN after 48 minutes: every row is met but random_jitter,
 which stays on the pending list, each of the four faults failed its row on a patched copy, and the
 481 tests passed. Every circuit figure is the same as in the run at 70339c5 on the same circuits;
-only the CPU figures differ. The circuits are the fourth release's; the fifth release's redesign and
+only the CPU figures differ. The clean-clone run at d3602cd (the start bench's bias section taken from
+osc, and the iq bench's code runs carried on while the duty still moves, which no seed needed) ended
+the same way in 50 minutes, with every figure the same but the CPU. The circuits are the fourth
+release's; the fifth release's redesign and
 bias_gen's fast start are not in this tree (signoff/pending lists its parts). Every bench ran at
 0.3 fF of wire load. The column "from" says what was simulated: the schematic (transistors with estimated wire
 load), the model (the edge and linear model on parameters from block simulations at the corner),
