@@ -191,7 +191,6 @@ let i_cp_end_ua = @ncp[ids][last]*1e6
 echo "i_cp_end_ua = $&i_cp_end_ua"
 meas tran t_enable when v(enable)=$vdd_half rise=1
 meas tran t_settled when icp_error=0 fall=last
-meas tran t_nbias when nbias_error=0 fall=last
 meas tran icp_peak max @ncp[ids]
 let i_cp_overshoot_pct = (icp_peak/icp_final - 1)*100
 echo "i_cp_overshoot_pct = $&i_cp_overshoot_pct"
@@ -201,8 +200,15 @@ if icp_error[last] < 0
 else
   echo "start-up failed: i_cp is not within 5% of its operating point at the end of the run"
 end
+* Parked while disabled, nbias can stay within 1% through the whole start-up.
+let nbias_worst = vecmax(nbias_error)
 if nbias_error[last] < 0
-  let nbias_settle_us = (t_nbias - t_enable)*1e6
+  if nbias_worst < 0
+    let nbias_settle_us = 0
+  else
+    meas tran t_nbias when nbias_error=0 fall=last
+    let nbias_settle_us = (t_nbias - t_enable)*1e6
+  end
   echo "nbias_settle_us = $&nbias_settle_us"
 else
   echo "start-up failed: nbias is not within 1% of its operating point at the end of the run"

@@ -17,6 +17,7 @@ SOURCES = {
     "loop": "schematic",
     "hold": "schematic",
     "pump_params": "schematic",
+    "start": "schematic",
     "iq": "schematic, 16 mismatch seeds",
     "trim": "schematic",
     "vc_monitor": "schematic, 16 mismatch seeds",

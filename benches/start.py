@@ -81,15 +81,18 @@ def bias_deck(vdd, windows, stop):
     lines = [
         "start: bias cells from the disabled state, hold at v_mid",
         spice.netlist_includes().rstrip(),
-        # as in the bias bench: nodes between two off devices are undetermined at -40 C
-        ".options rshunt=1e10 method=gear",
+        # Nodes between two off devices are undetermined while disabled; at 10 GOhm, as in the bias
+        # bench, the disabled operating point failed at tt. 1 GOhm draws under 1 nA a node.
+        ".options rshunt=1e9 method=gear",
         "",
         "* SUPPLY",
         f"vbias vdda 0 {vdd}",
         "",
     ]
-    lines += osc.bias_gen_lines(
-        enable=(f"ven ensrc 0 dc {vdd} pwl(0 0 {ENABLE_AT:.4e} 0 {ENABLE_AT + ENABLE_EDGE:.4e} {vdd})",))
+    # The operating point takes a source's DC value, so vset lifts enable only for the settled one.
+    lines += osc.bias_gen_lines(enable=(
+        f"ven ensrc enset dc 0 pwl(0 0 {ENABLE_AT:.4e} 0 {ENABLE_AT + ENABLE_EDGE:.4e} {vdd})",
+        "vset enset 0 0"))
     lines += [
         "",
         "* HOLD AT V_MID",
@@ -98,13 +101,15 @@ def bias_deck(vdd, windows, stop):
         "xlf vctrl h1 h0 v_lo v_mid v_hi vdda 0 loop_filter",
         "",
         "* RING BIAS CELLS",
-        # Each stage takes its own outputs crossed, so it rests at its crossing with the ring's
-        # bias loads and cannot oscillate at the long steps of this run.
         "xtune vctrl v_tune nbias vfine vdda 0 tune_vi",
         "xrep vbp vswing nbias vfine b3 b2 b1 b0 vdda 0 replica_bias",
+        # The four stages held still at long steps made the operating point singular, so their
+        # gates stand as capacitance: 256 fins on nbias, 224 on vbp and 36 on vfine at the sizing
+        # tables' Cgg, about 60 aF a fin at L = 40 nm.
+        "cgnbias nbias 0 15f",
+        "cgvbp vbp vdda 17f",
+        "cgvfine vfine 0 2f",
     ]
-    lines += [f"x{stage} s{stage}n s{stage}p s{stage}p s{stage}n vbp nbias vfine b3 b2 b1 b0 vdda 0 delay_cell"
-              for stage in range(1, 5)]
     lines += [f"cw{node} {node} 0 {{cwire}}" for node in ("vbp", "vfine")]
     lines += ["", "* BAND BITS", "* the search's bands, set at the start of each settling wait"]
     changes = [(0.0, 8)] + [(ENABLE_AT + start_cycle * T_REF, band) for band, _, _, start_cycle in windows]
@@ -119,9 +124,11 @@ def bias_deck(vdd, windows, stop):
     lines += [
         ".control",
         "set num_threads=1",
+        f"alter vset dc={vdd}",
         "op",
         "wrdata start_settled.txt " + " ".join(f"v({node})" for node in BIAS_COLUMNS[:-1]) + " v(xlf.zero)",
         "destroy all",
+        "alter vset dc=0",
         f"tran {BIAS_STEP:.4e} {stop:.4e} 0 {BIAS_STEP:.4e}",
         "wrdata start_bias.txt " + " ".join(f"v({node})" for node in BIAS_COLUMNS[:-1]) + " v(xlf.zero)",
         "rusage all",

@@ -62,15 +62,45 @@ Nst vbp kick vss vss nmos_lvt l=40n nfin=1 $ start-up kick, about 30 uA at full 
 Csu su1 vss {2f*cscale}
 Ckick kick vss {2f*cscale}
 
+* FAST START
+* Every control here is a slow ramp with no logic edge; the start-up transient stopped on a time step
+* too small at such an edge (doc/notes/bias-fast-start.md). cu rises and cd falls once the mirrors
+* carry current, and tie the filters to the raw nodes; before that the raw nodes are far from their
+* levels and would drain the parked filters. Until the timer tp, a 1 uA leg into 9 pF, has risen
+* about 0.2 V, the fast switches short Rfn, Rfs and the followers' gate bias; they fade out as it
+* rises, with no step at the end.
+Npu1 pu1 vbp vdd vdd pmos_lvt l=40n nfin=1 $ one tenth of a unit leg, 1 uA
+Npu2 pu2 vbp pu1 vdd pmos_lvt l=40n nfin=1 $ one tenth of a unit leg
+Npu3 cu vbp pu2 vdd pmos_lvt l=40n nfin=1 $ one tenth of a unit leg
+Cu cu vss {1p*cscale}
+Ncuoff cu enb vss vss nmos_lvt l=20n nfin=1 $ empties Cu while disabled
+Ncd cd nraw vss vss nmos_lvt l=40n nfin=1 $ half the unit diode, 5 uA
+Cd cd vss {0.5p*cscale}
+Npcdoff cd on vdd vdd pmos_lvt l=20n nfin=1 $ fills Cd while disabled
+Npt1t pt1t vbp vdd vdd pmos_lvt l=40n nfin=1 $ one tenth of a unit leg, 1 uA
+Npt2t pt2t vbp pt1t vdd pmos_lvt l=40n nfin=1 $ one tenth of a unit leg
+Npt3t tp vbp pt2t vdd pmos_lvt l=40n nfin=1 $ one tenth of a unit leg
+Ctp tp vss {9p*cscale}
+Ntpoff tp enb vss vss nmos_lvt l=20n nfin=1 $ empties Ctp while disabled
+
 * NBIAS
 Npn1 pn1 vbp vdd vdd pmos_lvt l=40n nfin=10 $ unit leg
 Npn2 pn2 vbp pn1 vdd pmos_lvt l=40n nfin=10 $ unit leg
 Npn3 nraw vbp pn2 vdd pmos_lvt l=40n nfin=10 $ unit leg
 Nd nraw nraw vss vss nmos_lvt l=40n nfin=2 $ the unit diode of the ring's tail mirrors
 Nnoff1 nraw enb vss vss nmos_lvt l=40n nfin=1 $ pull-down while disabled
-Rfn nraw nbias {80k*rscale}
+* While disabled the divider parks nbias near its level, so that Cfn does not wait on the diode's
+* 10 uA. Enabled, the divider sits at 0 V behind an open switch and the tap is tied to nraw. The
+* benches' rshunt draws 0.4 nA from every node, so each device added on nbias itself would lower it
+* by 25 uV through Rfn; at ff a few of them moved the band the loop bench picks for 4.0 GHz.
+Rnpk1 enb nbd {330k*rscale}
+Rnpk2 nbd vss {370k*rscale} $ 0.53 vdd, nbias at tt
+Nnbd nbd enb nbt vss nmos_lvt l=40n nfin=1 $ divider switch, on while disabled
+* The ties are PMOS alone: each device on them adds a node that draws rshunt's current.
+Npft nraw cd nbt vdd pmos_lvt l=20n nfin=4 $ tie, open until the mirrors carry current
+Rfn nbt nbias {78k*rscale} $ 80 kOhm with the tie
 Cfn nbias vss {20p*cscale}
-Nnoff2 nbias enb vss vss nmos_lvt l=40n nfin=1 $ pull-down while disabled
+Npfn nbt tp nbias vdd pmos_lvt l=20n nfin=8 $ parks nbias, then shorts Rfn in the fast start; fades out as tp rises
 
 * PUMP AND COMPARATOR CURRENTS
 Npc1 pc1 vbp vdd vdd pmos_lvt l=40n nfin=10 $ unit leg
@@ -91,9 +121,16 @@ Rsd sd vss {7.5k*rscale}
 Nsw swraw nsd ss vss nmos_lvt l=40n nfin=8 $ matches Nsd
 Rss ss vss {7.5k*rscale}
 Rsw vdd swraw {24.8k*rscale}
-Rfs swraw vswing {80k*rscale}
+* While disabled the divider parks vswing at its ratio of vdd, which the mirror copies within
+* 1.5 mV. Enabled, the divider sits at vdd behind an open switch and the tap is tied to swraw, as
+* on nbias.
+Rspk1 vdd swd {250k*rscale}
+Rspk2 swd on {450k*rscale} $ 0.643 vdd, vswing at tt
+Npswd swd on swt vdd pmos_lvt l=40n nfin=1 $ divider switch, on while disabled
+Npfse swraw cd swt vdd pmos_lvt l=20n nfin=4 $ tie, open until the mirrors carry current
+Rfs swt vswing {78k*rscale} $ 80 kOhm with the tie
 Cfs vswing vdd {20p*cscale}
-Npsoff vswing on vdd vdd pmos_lvt l=40n nfin=1 $ pull-up to vdd while disabled
+Npfs swt tp vswing vdd pmos_lvt l=20n nfin=8 $ parks vswing, then shorts Rfs in the fast start; fades out as tp rises
 
 * HOLD LEVELS
 * A held C1 of up to 72 pF must reach its level within a few tens of ns from either window end, so
@@ -109,9 +146,9 @@ Nnbuf nbuf nbuf vss vss nmos_lvt l=40n nfin=2 $ 0.5 uA per fin, the density of t
 Nnbp pbuf nbuf vss vss nmos_lvt l=40n nfin=2 $ copies 1 uA into the PMOS diode
 Npbuf pbuf pbuf vdd vdd pmos_lvt l=40n nfin=2 $ 0.5 uA per fin, the density of the followers' PMOS
 Nnbufoff nbuf enb vss vss nmos_lvt l=40n nfin=1 $ pull-down while disabled
-Xfhi tap_hi v_hi nbuf vdd vss hold_follower_n nload=6 nout=96
-Xfmid v_tune v_mid nbuf vdd vss hold_follower_n
-Xflo tap_lo v_lo pbuf on enb vdd vss hold_follower_p nout=64
+Xfhi tap_hi v_hi nbuf cu cd tp vdd vss hold_follower_n nload=6 nout=96
+Xfmid v_tune v_mid nbuf cu cd tp vdd vss hold_follower_n
+Xflo tap_lo v_lo pbuf on enb cd tp vdd vss hold_follower_p nout=64
 Rz_hi v_hi zhi {500*rscale}
 Cz_hi zhi vss {5p*cscale}
 Rz_mid v_mid zmid {500*rscale}
@@ -119,7 +156,12 @@ Cz_mid zmid vss {5p*cscale}
 Rz_lo v_lo zlo {500*rscale}
 Cz_lo zlo vss {5p*cscale}
 Npzhi v_hi on vdd vdd pmos_lvt l=40n nfin=1 $ pull-up to vdd while disabled
-Npzmid v_mid on vdd vdd pmos_lvt l=40n nfin=1 $ pull-up to vdd while disabled
+* While disabled the hold is closed at v_mid, so v_mid is parked at vdd/2 and C1 with it. At 125 C
+* the off v_lo and v_hi switches, 0.3 V across them, lift it by about 0.13 V.
+Npzmid zmpk on vdd vdd pmos_lvt l=40n nfin=1 $ divider switch, on while disabled
+Rzmpk1 zmpk v_mid {350k*rscale}
+Rzmpk2 v_mid zmpn {350k*rscale} $ vdd/2, the ladder's v_tune
+Nnzmid zmpn enb vss vss nmos_lvt l=40n nfin=1 $ divider switch, on while disabled
 Npzlo v_lo on vdd vdd pmos_lvt l=40n nfin=1 $ pull-up to vdd while disabled
 
 * WIRE LOAD
@@ -171,9 +213,22 @@ Cw_sd sd vss {cwire}
 Cw_swraw swraw vss {cwire}
 Cw_ss ss vss {cwire}
 Cw_vswing vswing vss {cwire}
+Cw_nbt nbt vss {cwire}
+Cw_swt swt vss {cwire}
+Cw_nbd nbd vss {cwire}
+Cw_pu1 pu1 vss {cwire}
+Cw_pu2 pu2 vss {cwire}
+Cw_cu cu vss {cwire}
+Cw_cd cd vss {cwire}
+Cw_pt1t pt1t vss {cwire}
+Cw_pt2t pt2t vss {cwire}
+Cw_tp tp vss {cwire}
+Cw_swd swd vss {cwire}
+Cw_zmpk zmpk vss {cwire}
+Cw_zmpn zmpn vss {cwire}
 .ends
 
-.subckt hold_follower_n in out nbuf vdd vss nload=2 nout=32
+.subckt hold_follower_n in out nbuf cu cd tp vdd vss nload=2 nout=32
 
 * INPUT STAGE
 Nnt tail nbuf vss vss nmos_lvt l=40n nfin=4 $ 2 uA at the bias density
@@ -189,15 +244,23 @@ Npo out a vdd vdd pmos_lvt l=40n nfin={nout} $ 16 uA quiescent
 Nno out gn vss vss nmos_lvt l=40n nfin=32 $ 16 uA quiescent, the class AB sink
 Cc a gn {200f*cscale}
 Rb nbuf gn {5meg*rscale}
+Nprb1 nbuf cd rb1 vdd pmos_lvt l=20n nfin=1 $ shorts Rb in the fast start
+Nprb2 rb1 tp gn vdd pmos_lvt l=20n nfin=1 $ fades out as tp rises
+
+* DISABLE
+* With the tail off, a would sit half-way and the pull-up would drain the parked v_mid. Released
+* as cu rises, after the ladder's taps have come down from vdd, so v_mid does not follow them up.
+Npaoff a cu vdd vdd pmos_lvt l=40n nfin=1 $ holds the pull-up off, long for low leakage
 
 * WIRE LOAD
 Cw_tail tail vss {cwire}
 Cw_a a vss {cwire}
 Cw_d d vss {cwire}
 Cw_gn gn vss {cwire}
+Cw_rb1 rb1 vss {cwire}
 .ends
 
-.subckt hold_follower_p in out pbuf on enb vdd vss nout=32
+.subckt hold_follower_p in out pbuf on enb cd tp vdd vss nout=32
 
 * INPUT STAGE
 Npt tail pbuf vdd vdd pmos_lvt l=40n nfin=4 $ 2 uA at the bias density
@@ -211,6 +274,8 @@ Nno out a vss vss nmos_lvt l=40n nfin={nout} $ 16 uA quiescent at 32 fins
 Npo out gp vdd vdd pmos_lvt l=40n nfin={nout} $ as Nno
 Cc a gp {200f*cscale}
 Rb pbuf gp {5meg*rscale}
+Nprb1 pbuf cd rb1 vdd pmos_lvt l=20n nfin=1 $ shorts Rb in the fast start
+Nprb2 rb1 tp gp vdd pmos_lvt l=20n nfin=1 $ fades out as tp rises
 
 * DISABLE
 * With the taps and the output at vdd the input pair is off at both sides, so the tail and a
@@ -223,4 +288,5 @@ Cw_tail tail vss {cwire}
 Cw_a a vss {cwire}
 Cw_d d vss {cwire}
 Cw_gp gp vss {cwire}
+Cw_rb1 rb1 vss {cwire}
 .ends

@@ -2,7 +2,7 @@ from dataclasses import dataclass, field
 
 from model import duty, edge
 
-BIAS_WAIT = 256
+BIAS_WAIT = 512
 HOLD_WAIT = 64
 COARSE = 64
 FINE = 256
@@ -43,7 +43,7 @@ class Sequencer:
         self.hold_wait = hold_wait
         self.loop = edge.EdgeLoop(params, band=0, div_sel=div_sel, vc_hold=1)
         self.loop.frequency_scale = frequency_scale
-        # the filter starts discharged and the hold pulls it up during the bias wait
+        # the filter starts at start_vctrl and the hold pulls it to v_mid during the bias wait
         self.loop.v_c1 = self.loop.vctrl = self.loop.v_ring = start_vctrl
         self.cycles = 0
         self.counts = []
@@ -129,7 +129,8 @@ def reset_to_lock(params, div_sel, hold_wait=HOLD_WAIT, frequency_scale=1.0, dut
     converter trims start at lock.
     """
     duty_params = duty_params or duty.load(params.corner)
-    sequencer = Sequencer(params, div_sel, hold_wait, frequency_scale)
+    # while disabled bias_gen parks v_mid, and C1 with it, at vdd/2
+    sequencer = Sequencer(params, div_sel, hold_wait, frequency_scale, start_vctrl=params.vdd / 2)
     sequencer.wait(BIAS_WAIT)
     for searches in range(1, MAX_SEARCHES + 1):
         band, cal_fail = sequencer.search()

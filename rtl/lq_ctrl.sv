@@ -1,6 +1,6 @@
 // Control logic of the PLL, clocked by the reference.
 module lq_ctrl #(
-    parameter int BIAS_WAIT    = 256,
+    parameter int BIAS_WAIT    = 512,
     parameter int HOLD_WAIT    = 64,
     parameter int COARSE       = 64,
     parameter int FINE         = 256,

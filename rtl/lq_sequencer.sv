@@ -1,6 +1,6 @@
 // Start-up and run sequence: bias wait, band search, loop release, lock and re-search.
 module lq_sequencer #(
-    parameter int BIAS_WAIT    = 256,
+    parameter int BIAS_WAIT    = 512,
     parameter int LOCK_TIMEOUT = 4096
 ) (
     input  logic       clk,

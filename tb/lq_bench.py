@@ -24,7 +24,7 @@ DUTY_RUN = 3                # phase with the converter trims running
 DUTY_OUTPUTS = ("trim_i", "trim_q", "cmp_trim_i", "cmp_trim_q", "duty_strobe", "duty_chop", "duty_zero")
 
 # LOGIC CONSTANTS
-BIAS_WAIT, HOLD_WAIT, COARSE, FINE, LOCK_WINDOW, LOCK_TIMEOUT = 256, 64, 64, 256, 32, 4096
+BIAS_WAIT, HOLD_WAIT, COARSE, FINE, LOCK_WINDOW, LOCK_TIMEOUT = 512, 64, 64, 256, 32, 4096
 SEARCH_CYCLES = 4 * (HOLD_WAIT + COARSE) + 2 * (HOLD_WAIT + FINE) + HOLD_WAIT + COARSE + 64
 LOCK_LIMIT = BIAS_WAIT + SEARCH_CYCLES + 3000
 

@@ -88,7 +88,9 @@ field.
 
 1. Release reset_n with enable clear. Every analog control sits at its reset value: vctrl held at
    v_mid, band 8, N = 16, every trim at 8.
-2. Write CONTROL with enable set and the divide ratio. The bias settles for 256 reference cycles.
+2. Write CONTROL with enable set and the divide ratio. The bias settles for 512 reference cycles
+   (2.05 us); bias_gen's fast start brings nbias, vswing and the held vctrl to their levels in that
+   time from the disabled state, where they wait parked near their levels.
 3. The band search holds vctrl at v_mid, runs a binary search over the 16 bands on 64-cycle counts
    of fb_clk, then compares bands b and b+1 over 256 cycles each and keeps the nearer. A search
    that ends at band 0 or 15 checks that band at the window end and sets cal_fail if the target lies
@@ -219,7 +221,7 @@ One binding row is not met.
 One stretch row is missed. Stretch rows gate nothing.
 
 - **reset_to_lock** (at most 3 us, model): 7.34, 7.50 and 8.01 us at tt, ss and ff. The sequence's
-  own waits take longer than 3 us: 256 reference cycles of bias settling, a binary search of
+  own waits take longer than 3 us: 512 reference cycles of bias settling, a binary search of
   64-cycle counts with a wait after each change, and two 256-cycle counts of the nearest bands,
   before 4 lock windows of 32 cycles. The duty trims add 0.81 to 0.97 us after lock.
 

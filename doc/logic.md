@@ -44,7 +44,7 @@ Every analog control leaves a flip-flop, so an override never glitches the analo
 | state | code | vc_hold | leaves when |
 |---|---|---|---|
 | IDLE | 0 | 1 | enable is set |
-| BIAS | 1 | 1 | 256 reference cycles have passed |
+| BIAS | 1 | 1 | 512 reference cycles have passed |
 | SEARCH | 2 | from the search | the search ends: LOCKING, or FAIL on a calibration failure |
 | LOCKING | 3 | 0 | 4 windows in a row count exactly 32: LOCKED, or 4096 cycles without lock: SEARCH |
 | LOCKED | 4 | 0 | a window misses by more than 1, or an alarm comes: SEARCH |
