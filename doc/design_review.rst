@@ -321,14 +321,15 @@ list.
        through 80 kOhm and 20 pF, and C1 waits at vdd while disabled, so the first counts see a ring at
        a fraction of its current.
      - high
-     - The start bench measures it (doc/notes/bias-fast-start.md): at the first count the ring does
-       not oscillate and vctrl stands 257 to 331 mV off at every corner. A fast start of slow ramps
-       with parked filters met the bench's rows at every corner (2.81% of a band step at worst, vctrl
-       within 0.40 mV, BIAS_WAIT 512), but its CI run failed three rows at ff, where the band picked
-       for 4.0 GHz moved from 7 to 8, so it is not in this tree yet.
-     - Bench start (every corner, from the disabled operating point through the counts of b and b+1);
-       its rows come with the fast start.
-     - open
+     - bias_gen parks nbias, vswing and v_mid (so C1) near their levels while disabled, ties the
+       filters to the raw nodes once the mirrors carry current and shorts Rfn, Rfs and the hold
+       followers' gate bias until a timer of slow ramps rises (doc/notes/bias-fast-start.md).
+       BIAS_WAIT is 512 cycles; at 128 the first count at ss misses both start rows, which the fault
+       bias_wait_quarter plants. The model's search starts from C1 at vdd/2.
+     - Bench start (every corner, from the disabled operating point through the counts of b and
+       b+1), rows start_frequency and start_vctrl.
+     - met (start bench, CI run at 6d38f4e: at worst 3.56% of a band step at ff and vctrl within
+       0.40 mV; the fault bias_wait_quarter caught)
    * - 36
      - The duty loop's tracking steps with no hysteresis, so a duty between two codes alternates; the
        first trim stops one code past the reversal in 11 to 16 of 32 channels.
@@ -361,9 +362,10 @@ list.
        points skip gmin stepping; the loop at ff starts at its 2.5 ps step; the pump fault is judged on
        a short bench of the model's pump (row pump_params_current) (doc/notes/ci-fault-phase.md).
      - README bench time.
-     - open: clean-clone CI at bc31c4c in 48 minutes on 8 cores of a faster machine, SIGNOFF OPEN,
-       236 CPU minutes there (70339c5: 93 minutes, about 190 CPU minutes at the earlier machine's speed,
-       against 150); the loop at ff 35.1 against 25; not run on two cores
+     - open: clean-clone CI at 6d38f4e in 53 minutes on 8 cores of a faster machine, SIGNOFF OPEN,
+       273.6 CPU minutes there with the start bench and its fault (70339c5: 93 minutes, about 190 CPU
+       minutes at the earlier machine's speed, against 150); the loop at ff 36.4 against 25; not run
+       on two cores
    * - 40
      - Quadrature has no real margin: the worst of 16 seeds is a draw; seeds 17 to 32 give 6.03 deg at ss.
      - high

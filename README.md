@@ -33,59 +33,61 @@ the window ends on every reference edge.
 
 ## Results
 
-Every figure below comes from the clean-clone CI run at bc31c4c (`bash .ci/run`, empty HOME, the
-machine's 8 cores), which ended SIGNOFF OPEN after 48 minutes: every row is met but random_jitter,
-which stays on the pending list, each of the four faults failed its row on a patched copy, and the
-481 tests passed. Every circuit figure is the same as in the run at 70339c5 on the same circuits;
-only the CPU figures differ. The clean-clone run at d3602cd (the start bench's bias section taken from
-osc, and the iq bench's code runs carried on while the duty still moves, which no seed needed) ended
-the same way in 50 minutes, with every figure the same but the CPU. The circuits are the fourth
-release's; the fifth release's redesign and
-bias_gen's fast start are not in this tree (signoff/pending lists its parts). Every bench ran at
-0.3 fF of wire load. The column "from" says what was simulated: the schematic (transistors with estimated wire
-load), the model (the edge and linear model on parameters from block simulations at the corner),
-the settle bench's stand-in oscillator and dividers around the transistor PFD, pump, filter and
-bias, or the routed logic. The rows from loop_window_held on are the project's own; stretch rows
-gate nothing.
+Every figure below comes from the clean-clone CI run at 6d38f4e (`bash .ci/run`, empty HOME, the
+machine's 8 cores), which ended SIGNOFF OPEN after 53 minutes: every row is met but random_jitter,
+which stays on the pending list, each of the five faults failed its row on a patched copy, and the
+481 tests passed. For its first 28 minutes one other single-thread run shared the machine. This tree
+has bias_gen's fast start (design review case 35) and the start bench's rows. Against the run at
+d3602cd no worst margin shrank by more than 0.015 of its unit (loop_window_held, 1.003 to 0.988 ps),
+reset_to_lock grew by 1.0 to 1.3 us with the bias wait of 512 cycles, the ff quadrature's worst seed
+moved from 4.58 to 4.33 degrees, and the loop bench kept its bands (7 at ff). The fifth release's
+redesign is not in this tree (signoff/pending lists its parts). Every bench ran at 0.3 fF of wire
+load. The column "from" says what was simulated: the schematic (transistors with estimated wire
+load), the model (the edge and linear model on parameters from block simulations at the corner), the
+settle bench's stand-in oscillator and dividers around the transistor PFD, pump, filter and bias, or
+the routed logic. The rows from loop_window_held on are the project's own; stretch rows gate
+nothing.
 
 | row | limit | tt | ss | ff | worst margin | bench | from |
 |---|---|---|---|---|---|---|---|
-| band_low | at most 2.85 GHz | 1.772 | 1.867 | 1.661 | 0.983 GHz | osc | schematic |
-| band_high | at least 4.2 GHz | 5.617 | 5.195 | 5.885 | 0.995 GHz | osc | schematic |
-| band_overlap | at least 25 % | 49.38 | 41.19 | 54.57 | 16.2 % | osc | schematic |
-| bandwidth_low | at least 4 MHz | 7.46 | 5.953 | 8.561 | 1.95 MHz | model | model |
-| bandwidth_high | at most 14 MHz | 8.161 | 6.423 | 9.677 | 4.32 MHz | model | model |
-| phase_margin | at least 45 deg | 52.21 | 51.78 | 51.11 | 6.11 deg | model | model |
-| window_margin | at least 20 mV | 104.3 | 75.2 | 89.34 | 55.2 mV | model | model |
-| random_jitter | at most 4 ps rms |  | 11.73 |  | missed by 7.73 ps rms | model | model |
-| reset_to_lock | at most 3 us (stretch) | 7.336 | 7.496 | 8.008 | missed by 5.01 us | model | model |
-| lock_typical | at most 50 ps | 2.185 |  |  | 47.8 ps | lock | schematic |
-| lock_typical_held | at most 2 ps | 0.481 |  |  | 1.52 ps | lock | schematic |
-| lock_all | at most 50 ps | 5.99 | 5.737 | 5.124 | 44 ps | settle | stand-in oscillator and dividers, rest schematic |
-| lock_all_held | at most 2 ps | 0.148 | 0.228 | 0.024 | 1.77 ps | settle | stand-in oscillator and dividers, rest schematic |
+| band_low | at most 2.85 GHz | 1.771 | 1.866 | 1.66 | 0.984 GHz | osc | schematic |
+| band_high | at least 4.2 GHz | 5.615 | 5.194 | 5.883 | 0.994 GHz | osc | schematic |
+| band_overlap | at least 25 % | 49.4 | 41.17 | 54.59 | 16.2 % | osc | schematic |
+| bandwidth_low | at least 4 MHz | 7.456 | 5.94 | 8.551 | 1.94 MHz | model | model |
+| bandwidth_high | at most 14 MHz | 8.166 | 6.412 | 9.688 | 4.31 MHz | model | model |
+| phase_margin | at least 45 deg | 52.21 | 51.79 | 51.1 | 6.1 deg | model | model |
+| window_margin | at least 20 mV | 104.9 | 75.59 | 88.66 | 55.6 mV | model | model |
+| random_jitter | at most 4 ps rms |  | 11.72 |  | missed by 7.72 ps rms | model | model |
+| reset_to_lock | at most 3 us (stretch) | 8.616 | 8.52 | 9.16 | missed by 6.16 us | model | model |
+| lock_typical | at most 50 ps | 2.163 |  |  | 47.8 ps | lock | schematic |
+| lock_typical_held | at most 2 ps | 0.478 |  |  | 1.52 ps | lock | schematic |
+| lock_all | at most 50 ps | 5.975 | 5.733 | 5.125 | 44 ps | settle | stand-in oscillator and dividers, rest schematic |
+| lock_all_held | at most 2 ps | 0.146 | 0.217 | 0.028 | 1.78 ps | settle | stand-in oscillator and dividers, rest schematic |
 | lock_count | at most 0 cycles | 0 | 0 | 0 | 0 cycles | loop | schematic |
 | lock_correction | at least 1 | 1 | 1 | 1 | 0 | loop | schematic |
-| reference_spur | at most -33 dBc | -78.81 | -96.74 | -77.93 | 44.9 dBc | loop | schematic |
-| reference_spur_stretch | at most -35 dBc (stretch) | -78.81 | -96.74 | -77.93 | 42.9 dBc | loop | schematic |
-| deterministic_jitter | at most 5 ps pk-pk | 0.09 | 0.097 | 0.053 | 4.9 ps pk-pk | loop | schematic |
+| reference_spur | at most -33 dBc | -78.4 | -95.58 | -78 | 45 dBc | loop | schematic |
+| reference_spur_stretch | at most -35 dBc (stretch) | -78.4 | -95.58 | -78 | 43 dBc | loop | schematic |
+| deterministic_jitter | at most 5 ps pk-pk | 0.093 | 0.109 | 0.053 | 4.89 ps pk-pk | loop | schematic |
 | power | at most 20 mW | 1.773 |  |  | 18.2 mW | loop | schematic |
-| model_agreement | at most 20 % | 4.11 | 1.27 | 3.85 | 15.9 % | loop | schematic |
-| duty_trimmed | at most 1.5 % | 0.703 | 0.743 | 0.731 | 0.757 % | iq | schematic, 16 mismatch seeds |
-| duty_untrimmed | printed only (stretch) | 2.293 | 2.693 | 2.197 |  | iq | schematic, 16 mismatch seeds |
-| quadrature | at most 5 deg | 4.35 | 4.598 | 4.582 | 0.402 deg | iq | schematic, 16 mismatch seeds |
+| model_agreement | at most 20 % | 4.1 | 1.42 | 3.84 | 15.9 % | loop | schematic |
+| duty_trimmed | at most 1.5 % | 0.704 | 0.742 | 0.7 | 0.758 % | iq | schematic, 16 mismatch seeds |
+| duty_untrimmed | printed only (stretch) | 2.327 | 2.69 | 2.207 |  | iq | schematic, 16 mismatch seeds |
+| quadrature | at most 5 deg | 4.347 | 4.597 | 4.333 | 0.403 deg | iq | schematic, 16 mismatch seeds |
 | logic_bench | at most 0 | 0 |  |  | 0 | logic | cocotb and Icarus benches |
 | logic_cases | at least 6 | 27 |  |  | 21 | logic | cocotb and Icarus benches |
 | logic_reset | at most 0 | 0 |  |  | 0 | logic | cocotb and Icarus benches |
-| logic_setup_slack | at least 0 ns | 1.698 |  |  | 1.7 ns | flow | routed logic |
-| logic_hold_slack | at least 0 ns | 0.02021 |  |  | 0.0202 ns | flow | routed logic |
+| logic_setup_slack | at least 0 ns | 1.696 |  |  | 1.7 ns | flow | routed logic |
+| logic_hold_slack | at least 0 ns | 0.0204 |  |  | 0.0204 ns | flow | routed logic |
 | logic_route | at most 0 | 0 |  |  | 0 | flow | routed logic |
-| loop_window_held | at most 2 ps | 0.182 | 0.551 | 0.997 | 1 ps | loop | schematic |
+| loop_window_held | at most 2 ps | 0.198 | 0.554 | 1.012 | 0.988 ps | loop | schematic |
+| start_frequency | at most 10 % of a band step | 0.69 | 0.81 | 3.56 | 6.44 % of a band step | start | schematic |
+| start_vctrl | at most 2 mV | 0.22 | 0.061 | 0.402 | 1.6 mV | start | schematic |
 | vc_monitor_trip | at most 12 mV | 8.25 | 8.25 | 6.75 | 3.75 mV | vc_monitor | schematic, 16 mismatch seeds |
 | vc_monitor_window | at most 20 mV | 8.23 | 19.23 | 17.74 | 0.77 mV | vc_monitor | schematic, 16 mismatch seeds |
-| hold_vctrl | at most 2 mV | 0.03057 | 0.2515 | 0.01867 | 1.75 mV | hold | schematic |
-| hold_reference | at most 0.1 % | 0.00322 | 0.002429 | 0.002096 | 0.0968 % | hold | schematic |
-| hold_pump_off | at most 100 mV | 0.003605 | 0.05867 | 0.004798 | 99.9 mV | hold | schematic |
-| model_params_current | at most 1 % | 0.02 | 0 | 0.28 | 0.72 % | model | model |
+| hold_vctrl | at most 2 mV | 0.03059 | 0.2537 | 0.0187 | 1.75 mV | hold | schematic |
+| hold_reference | at most 0.1 % | 0.003216 | 0.002429 | 0.002099 | 0.0968 % | hold | schematic |
+| hold_pump_off | at most 100 mV | 0.003599 | 0.05919 | 0.004798 | 99.9 mV | hold | schematic |
+| model_params_current | at most 1 % | 0 | 0 | 0 | 1 % | model | model |
 | pump_params_current | at most 1 % | 0 | 0 | 0 | 1 % | pump_params | schematic |
 | trim_step_max | at most 0.7 % | 0.562 | 0.5555 | 0.5893 | 0.111 % | trim | schematic |
 | trim_reach_low | at least 2.5 % | 4.453 | 4.299 | 4.661 | 1.8 % | trim | schematic |
@@ -133,9 +135,9 @@ The worst seed judges each row, and the bench prints every seed's codes, duties 
 
 | figure | tt | ss | ff |
 |---|---|---|---|
-| duty error before trim, worst seed (printed) | 2.29% (seed 10) | 2.69% (seed 3) | 2.20% (seed 10) |
-| duty error after trim, worst seed (row at most 1.5%) | 0.70% (seed 9) | 0.74% (seed 9) | 0.73% (seed 6) |
-| quadrature error, worst seed (row at most 5 deg) | 4.35 deg (seed 2) | 4.60 deg (seed 11) | 4.58 deg (seed 10) |
+| duty error before trim, worst seed (printed) | 2.33% (seed 10) | 2.69% (seed 3) | 2.21% (seed 10) |
+| duty error after trim, worst seed (row at most 1.5%) | 0.70% (seed 9) | 0.74% (seed 9) | 0.70% (seed 11) |
+| quadrature error, worst seed (row at most 5 deg) | 4.35 deg (seed 2) | 4.60 deg (seed 11) | 4.33 deg (seed 10) |
 
 Quadrature is read on rising edges, so it also carries the duty trim's own shift of the rising edge,
 about 1.25 degrees a code. clk_buf now has twice the fins on every device, the first of three
@@ -146,7 +148,7 @@ bench), the comparators trim their offset to within about 1.3 mV (comparator ben
 trips within 8.3 mV of its levels (vc_monitor bench, 16 seeds).
 
 The flow takes the logic, the duty loop included, through the kit's stock OpenROAD flow to a routed
-block of 1954 cells, 229.1 um2 of standard cells in a 372.7 um2 core, with 1.70 ns of
+block of 1947 cells, 229.5 um2 of standard cells in a 371.6 um2 core, with 1.70 ns of
 setup slack and 20 ps of hold slack at the kit's slow and fast Liberty with a 5% derate and no
 route violation (doc/flow.md).
 
@@ -215,13 +217,13 @@ nothing analog is drawn on ASAP7 and the load stands for the layout.
   vctrl forced, and compares the up and down currents over the window at N = 12, 14 and 16 and the
   hold levels with the committed parameter set of the corner, in seconds where the model bench takes
   minutes.
-- **start** (every corner) runs bias_gen, the hold at v_mid, tune_vi, the replica and the stages' bias
-  loads from the disabled operating point through enable and the band search at N = 16, with the bias
-  wait read from the RTL. Short ring runs at the levels the start-up has reached at each end of the
-  first count and of the b and b+1 counts give the ring's error in band steps, and vctrl's distance from
-  its level. It judges no row yet: bias_gen has no fast start (design review case 35, signoff/pending),
-  and on these circuits the first count sees a ring that does not oscillate
-  (doc/notes/bias-fast-start.md).
+- **start** (every corner) runs bias_gen, the hold at v_mid, tune_vi and the replica from the disabled
+  operating point through enable and the band search at N = 16, with the bias wait read from the RTL;
+  the four stages' gates load nbias, vbp and vfine as capacitance. Short ring runs at the levels the
+  start-up has reached at each end of the first count and of the b and b+1 counts give the ring's
+  error against its settled frequency in the same band (row start_frequency, in band steps), and
+  vctrl's distance from its level (row start_vctrl). bias_gen parks its filters near their levels
+  while disabled and shorts their resistors for a timed fast start (doc/notes/bias-fast-start.md).
 - **hold** (every corner) solves the operating point with the hold open, presets C1 and C2 at either
   window end and closes the hold to v_mid, v_lo and v_hi with the reference running. It judges vctrl
   against the open level and the reference current over 24 cycles after a wait of 20, and checks that
@@ -230,18 +232,19 @@ nothing analog is drawn on ASAP7 and the load stands for the layout.
   with the tt, ss and ff parameter sets (doc/logic.md lists its cases).
 - **flow** takes the logic through the stock OpenROAD flow on ASAP7 and times it at the kit's slow and
   fast Liberty with a 5% derate (doc/flow.md).
-- Block benches (pump, pfd, div, bias, outpath, duty_det, comparator, trim_3g, trim_settling) and
-  start judge no row, so `signoff run` skips them. They are run one corner at a time with `signoff sim` while
+- Block benches (pump, pfd, div, bias, outpath, duty_det, comparator, trim_3g, trim_settling) judge
+  no row, so `signoff run` skips them. They are run one corner at a time with `signoff sim` while
   designing and for the corner crossings. comparator gives each of 16 seeds' comparator offset, the
   code its offset trim ends on and the offset left there.
 
 Every run starts from the locked loop's bias: the operating point is solved with the hold open, and
-the hold closes only over the divider's power-up edges (doc/notes/loop-start-state.md). The four
-faults planted in copies of the project are a pump group given twice its fins, which
-pump_params_current catches at every corner (the model's bandwidth_high also moves past its limit at
-ff), a band search that keeps the farther band, which the logic bench catches, fb_clk's period
-written in ns in the flow's constraints, which logic_setup_slack catches, and two rungs of the
-converter's trim ladder that take each other's bit, which trim_monotonic catches.
+the hold closes only over the divider's power-up edges (doc/notes/loop-start-state.md); the start
+bench alone starts from the disabled state. The five faults planted in copies of the project are a
+pump group given twice its fins, which pump_params_current catches at every corner (the model's
+bandwidth_high also moves past its limit at ff), a band search that keeps the farther band, which
+the logic bench catches, fb_clk's period written in ns in the flow's constraints, which
+logic_setup_slack catches, the bias wait cut to a quarter, which start_vctrl catches at ss, and two
+rungs of the converter's trim ladder that take each other's bit, which trim_monotonic catches.
 
 ## Running it
 
@@ -277,43 +280,46 @@ make targets are longer runs whose results are recorded in the documents:
 
 ## Bench time
 
-CPU minutes on one core in the clean-clone CI run at bc31c4c. The spice benches' figures come from
+CPU minutes on one core in the clean-clone CI run at 6d38f4e. The spice benches' figures come from
 ngspice's own counts (their spice_cpu_s). The flow's figure is the user and system time of each
 OpenROAD and Yosys step. The logic bench prints no CPU figure, so its figure is cocotb's own real
-time. The benches shared the machine's 8 cores with each other.
+time. The benches shared the machine's 8 cores with each other, and for the first 28 minutes with
+one other single-thread run. Against the run at bc31c4c on the same machine the figures run from 3%
+below (flow) to 44% above (osc at ff, 5.9 against 4.1); lock took 32.2 against 28.7.
 
-This machine is faster than the one of the run at 70339c5: lock took 28.7 minutes against 54.6,
-and the loop at ff 35.1 against 66.5. The time-outs are still seven times each bench's slowest corner
-in that slower run, so each is at least seven times its figure here too. start, which `signoff run`
-skips, shows its figures from runs by hand.
+This machine is faster than the one of the run at 70339c5: lock took 54.6 minutes there, and the
+loop at ff 66.5. The time-outs are still seven times each bench's slowest corner in that slower run,
+so each is at least seven times its figure here too. start's 15 minutes are ten times its slowest
+corner here.
 
 | bench | tt | ss | ff | minutes (time-out) |
 |---|---|---|---|---|
-| lock | 28.7 | | | 383 |
-| loop | 22.4 | 19.7 | 35.1 (2.5 ps) | 466 |
-| osc | 3.7 | 3.5 | 4.1 | 57 |
-| model (jitter estimate at ss only) | 5.9 | 9.7 | 6.5 | 126 |
-| iq | 14.8 | 11.9 | 12.6 | 190 |
-| settle | 3.9 | 4.0 | 4.2 | 58 |
-| hold | 2.5 | 2.4 | 3.2 | 47 |
-| pump_params | 0.1 | 0.1 | 0.1 | 10 |
+| lock | 32.2 | | | 383 |
+| loop | 24.6 | 22.6 | 36.4 (2.5 ps) | 466 |
+| osc | 4.7 | 4.4 | 5.9 | 57 |
+| model (jitter estimate at ss only) | 7.9 | 11.8 | 8.8 | 126 |
+| iq | 14.7 | 13.2 | 14.9 | 190 |
+| settle | 5.0 | 4.9 | 5.1 | 58 |
+| hold | 2.9 | 2.9 | 3.4 | 47 |
+| pump_params | 0.2 | 0.1 | 0.2 | 10 |
 | trim | 0.7 | 0.7 | 0.7 | 10 |
-| vc_monitor | 1.2 | 1.1 | 1.4 | 21 |
-| logic | 3.6 | | | 47 |
-| flow | 11.2 | | | 86 |
-| start (by hand, not in `signoff run`) | 1.8 | 1.8 | 2.0 | 15 |
-| fault pump_leg_doubled (pump_params bench) | 0.1 | 0.1 | 0.1 | as pump_params |
-| fault search_keeps_farther (logic bench) | 3.0 | | | as logic |
-| fault flow_fb_clock_in_ns (flow bench) | 11.0 | | | as flow |
+| vc_monitor | 1.4 | 1.2 | 1.6 | 21 |
+| logic | 4.8 | | | 47 |
+| flow | 10.9 | | | 86 |
+| start | 1.4 | 1.5 | 1.5 | 15 |
+| fault pump_leg_doubled (pump_params bench) | 0.2 | 0.1 | 0.2 | as pump_params |
+| fault search_keeps_farther (logic bench) | 3.4 | | | as logic |
+| fault flow_fb_clock_in_ns (flow bench) | 10.6 | | | as flow |
 | fault trim_dac_rungs_swapped (trim bench) | 0.7 | 0.7 | 0.7 | as trim |
+| fault bias_wait_quarter (start bench) | 1.3 | 1.2 | 1.3 | as start |
 
-- **Totals:** the benches sum to 219.7 CPU minutes and the faults' benches to 16.4, 236.1 in all.
-  The whole CI took 48 minutes on the wall.
+- **Totals:** the benches sum to 253.2 CPU minutes and the faults' benches to 20.4, 273.6 in all.
+  The whole CI took 53 minutes on the wall.
 - **Design review case 39 is not met.**
-  - Its 150 CPU minutes were set on the machine of the run at 835c658; there this run would take
-    well over 150.
-  - The loop at ff, at 35.1 minutes, is over the 25 a bench may take.
-  - The lock and loop benches are 48% of the sum.
+  - This run's 273.6 CPU minutes are over its 150 (set on the machine of the run at 835c658) on
+    this machine already; the start bench and its fault add 8.2.
+  - The loop at ff, at 36.4 minutes, is over the 25 a bench may take.
+  - The lock and loop benches are 46% of the sum.
 - **Time-outs.** At seven times the slowest corner of the run at 70339c5, lock and loop are over
   CI's 120 minutes, so either of them run out to its time-out would stop CI first. comparator,
   noise_check and trim_settling have no figure in this table and keep their time-outs. trim_3g

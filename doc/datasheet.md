@@ -90,7 +90,8 @@ field.
    v_mid, band 8, N = 16, every trim at 8.
 2. Write CONTROL with enable set and the divide ratio. The bias settles for 512 reference cycles
    (2.05 us); bias_gen's fast start brings nbias, vswing and the held vctrl to their levels in that
-   time from the disabled state, where they wait parked near their levels.
+   time from the disabled state, where they wait parked near their levels. The parking dividers
+   draw 3.0 uA at tt while the part is disabled.
 3. The band search holds vctrl at v_mid, runs a binary search over the 16 bands on 64-cycle counts
    of fb_clk, then compares bands b and b+1 over 256 cycles each and keeps the nearer. A search
    that ends at band 0 or 15 checks that band at the window end and sets cal_fail if the target lies
@@ -127,42 +128,44 @@ out the duty detectors' comparators, which are strobed once in 16 ns.
 
 | row | limit | tt | ss | ff | worst margin | bench | from |
 |---|---|---|---|---|---|---|---|
-| band_low | at most 2.85 GHz | 1.772 | 1.867 | 1.661 | 0.983 GHz | osc | schematic |
-| band_high | at least 4.2 GHz | 5.617 | 5.195 | 5.885 | 0.995 GHz | osc | schematic |
-| band_overlap | at least 25 % | 49.38 | 41.19 | 54.57 | 16.2 % | osc | schematic |
-| bandwidth_low | at least 4 MHz | 7.46 | 5.953 | 8.561 | 1.95 MHz | model | model |
-| bandwidth_high | at most 14 MHz | 8.161 | 6.423 | 9.677 | 4.32 MHz | model | model |
-| phase_margin | at least 45 deg | 52.21 | 51.78 | 51.11 | 6.11 deg | model | model |
-| window_margin | at least 20 mV | 104.3 | 75.2 | 89.34 | 55.2 mV | model | model |
-| random_jitter | at most 4 ps rms |  | 11.73 |  | missed by 7.73 ps rms | model | model |
-| reset_to_lock | at most 3 us (stretch) | 7.336 | 7.496 | 8.008 | missed by 5.01 us | model | model |
-| lock_typical | at most 50 ps | 2.185 |  |  | 47.8 ps | lock | schematic |
-| lock_typical_held | at most 2 ps | 0.481 |  |  | 1.52 ps | lock | schematic |
-| lock_all | at most 50 ps | 5.99 | 5.737 | 5.124 | 44 ps | settle | stand-in oscillator and dividers, rest schematic |
-| lock_all_held | at most 2 ps | 0.148 | 0.228 | 0.024 | 1.77 ps | settle | stand-in oscillator and dividers, rest schematic |
+| band_low | at most 2.85 GHz | 1.771 | 1.866 | 1.66 | 0.984 GHz | osc | schematic |
+| band_high | at least 4.2 GHz | 5.615 | 5.194 | 5.883 | 0.994 GHz | osc | schematic |
+| band_overlap | at least 25 % | 49.4 | 41.17 | 54.59 | 16.2 % | osc | schematic |
+| bandwidth_low | at least 4 MHz | 7.456 | 5.94 | 8.551 | 1.94 MHz | model | model |
+| bandwidth_high | at most 14 MHz | 8.166 | 6.412 | 9.688 | 4.31 MHz | model | model |
+| phase_margin | at least 45 deg | 52.21 | 51.79 | 51.1 | 6.1 deg | model | model |
+| window_margin | at least 20 mV | 104.9 | 75.59 | 88.66 | 55.6 mV | model | model |
+| random_jitter | at most 4 ps rms |  | 11.72 |  | missed by 7.72 ps rms | model | model |
+| reset_to_lock | at most 3 us (stretch) | 8.616 | 8.52 | 9.16 | missed by 6.16 us | model | model |
+| lock_typical | at most 50 ps | 2.163 |  |  | 47.8 ps | lock | schematic |
+| lock_typical_held | at most 2 ps | 0.478 |  |  | 1.52 ps | lock | schematic |
+| lock_all | at most 50 ps | 5.975 | 5.733 | 5.125 | 44 ps | settle | stand-in oscillator and dividers, rest schematic |
+| lock_all_held | at most 2 ps | 0.146 | 0.217 | 0.028 | 1.78 ps | settle | stand-in oscillator and dividers, rest schematic |
 | lock_count | at most 0 cycles | 0 | 0 | 0 | 0 cycles | loop | schematic |
 | lock_correction | at least 1 | 1 | 1 | 1 | 0 | loop | schematic |
-| reference_spur | at most -33 dBc | -78.81 | -96.74 | -77.93 | 44.9 dBc | loop | schematic |
-| reference_spur_stretch | at most -35 dBc (stretch) | -78.81 | -96.74 | -77.93 | 42.9 dBc | loop | schematic |
-| deterministic_jitter | at most 5 ps pk-pk | 0.09 | 0.097 | 0.053 | 4.9 ps pk-pk | loop | schematic |
+| reference_spur | at most -33 dBc | -78.4 | -95.58 | -78 | 45 dBc | loop | schematic |
+| reference_spur_stretch | at most -35 dBc (stretch) | -78.4 | -95.58 | -78 | 43 dBc | loop | schematic |
+| deterministic_jitter | at most 5 ps pk-pk | 0.093 | 0.109 | 0.053 | 4.89 ps pk-pk | loop | schematic |
 | power | at most 20 mW | 1.773 |  |  | 18.2 mW | loop | schematic |
-| model_agreement | at most 20 % | 4.11 | 1.27 | 3.85 | 15.9 % | loop | schematic |
-| duty_trimmed | at most 1.5 % | 0.703 | 0.743 | 0.731 | 0.757 % | iq | schematic, 16 mismatch seeds |
-| duty_untrimmed | printed only (stretch) | 2.293 | 2.693 | 2.197 |  | iq | schematic, 16 mismatch seeds |
-| quadrature | at most 5 deg | 4.35 | 4.598 | 4.582 | 0.402 deg | iq | schematic, 16 mismatch seeds |
+| model_agreement | at most 20 % | 4.1 | 1.42 | 3.84 | 15.9 % | loop | schematic |
+| duty_trimmed | at most 1.5 % | 0.704 | 0.742 | 0.7 | 0.758 % | iq | schematic, 16 mismatch seeds |
+| duty_untrimmed | printed only (stretch) | 2.327 | 2.69 | 2.207 |  | iq | schematic, 16 mismatch seeds |
+| quadrature | at most 5 deg | 4.347 | 4.597 | 4.333 | 0.403 deg | iq | schematic, 16 mismatch seeds |
 | logic_bench | at most 0 | 0 |  |  | 0 | logic | cocotb and Icarus benches |
 | logic_cases | at least 6 | 27 |  |  | 21 | logic | cocotb and Icarus benches |
 | logic_reset | at most 0 | 0 |  |  | 0 | logic | cocotb and Icarus benches |
-| logic_setup_slack | at least 0 ns | 1.698 |  |  | 1.7 ns | flow | routed logic |
-| logic_hold_slack | at least 0 ns | 0.02021 |  |  | 0.0202 ns | flow | routed logic |
+| logic_setup_slack | at least 0 ns | 1.696 |  |  | 1.7 ns | flow | routed logic |
+| logic_hold_slack | at least 0 ns | 0.0204 |  |  | 0.0204 ns | flow | routed logic |
 | logic_route | at most 0 | 0 |  |  | 0 | flow | routed logic |
-| loop_window_held | at most 2 ps | 0.182 | 0.551 | 0.997 | 1 ps | loop | schematic |
+| loop_window_held | at most 2 ps | 0.198 | 0.554 | 1.012 | 0.988 ps | loop | schematic |
+| start_frequency | at most 10 % of a band step | 0.69 | 0.81 | 3.56 | 6.44 % of a band step | start | schematic |
+| start_vctrl | at most 2 mV | 0.22 | 0.061 | 0.402 | 1.6 mV | start | schematic |
 | vc_monitor_trip | at most 12 mV | 8.25 | 8.25 | 6.75 | 3.75 mV | vc_monitor | schematic, 16 mismatch seeds |
 | vc_monitor_window | at most 20 mV | 8.23 | 19.23 | 17.74 | 0.77 mV | vc_monitor | schematic, 16 mismatch seeds |
-| hold_vctrl | at most 2 mV | 0.03057 | 0.2515 | 0.01867 | 1.75 mV | hold | schematic |
-| hold_reference | at most 0.1 % | 0.00322 | 0.002429 | 0.002096 | 0.0968 % | hold | schematic |
-| hold_pump_off | at most 100 mV | 0.003605 | 0.05867 | 0.004798 | 99.9 mV | hold | schematic |
-| model_params_current | at most 1 % | 0.02 | 0 | 0.28 | 0.72 % | model | model |
+| hold_vctrl | at most 2 mV | 0.03059 | 0.2537 | 0.0187 | 1.75 mV | hold | schematic |
+| hold_reference | at most 0.1 % | 0.003216 | 0.002429 | 0.002099 | 0.0968 % | hold | schematic |
+| hold_pump_off | at most 100 mV | 0.003599 | 0.05919 | 0.004798 | 99.9 mV | hold | schematic |
+| model_params_current | at most 1 % | 0 | 0 | 0 | 1 % | model | model |
 | pump_params_current | at most 1 % | 0 | 0 | 0 | 1 % | pump_params | schematic |
 | trim_step_max | at most 0.7 % | 0.562 | 0.5555 | 0.5893 | 0.111 % | trim | schematic |
 | trim_reach_low | at least 2.5 % | 4.453 | 4.299 | 4.661 | 1.8 % | trim | schematic |
@@ -173,36 +176,39 @@ The run behind each figure:
 
 | bench | corner | run |
 |---|---|---|
-| flow | tt | CI run at bc31c4c |
-| hold | ff | CI run at bc31c4c |
-| hold | ss | CI run at bc31c4c |
-| hold | tt | CI run at bc31c4c |
-| iq | ff | CI run at bc31c4c |
-| iq | ss | CI run at bc31c4c |
-| iq | tt | CI run at bc31c4c |
-| lock | tt | CI run at bc31c4c |
-| logic | tt | CI run at bc31c4c |
-| loop | ff | CI run at bc31c4c |
-| loop | ss | CI run at bc31c4c |
-| loop | tt | CI run at bc31c4c |
-| model | ff | CI run at bc31c4c |
-| model | ss | CI run at bc31c4c |
-| model | tt | CI run at bc31c4c |
-| osc | ff | CI run at bc31c4c |
-| osc | ss | CI run at bc31c4c |
-| osc | tt | CI run at bc31c4c |
-| pump_params | ff | CI run at bc31c4c |
-| pump_params | ss | CI run at bc31c4c |
-| pump_params | tt | CI run at bc31c4c |
-| settle | ff | CI run at bc31c4c |
-| settle | ss | CI run at bc31c4c |
-| settle | tt | CI run at bc31c4c |
-| trim | ff | CI run at bc31c4c |
-| trim | ss | CI run at bc31c4c |
-| trim | tt | CI run at bc31c4c |
-| vc_monitor | ff | CI run at bc31c4c |
-| vc_monitor | ss | CI run at bc31c4c |
-| vc_monitor | tt | CI run at bc31c4c |
+| flow | tt | CI run at 6d38f4e |
+| hold | ff | CI run at 6d38f4e |
+| hold | ss | CI run at 6d38f4e |
+| hold | tt | CI run at 6d38f4e |
+| iq | ff | CI run at 6d38f4e |
+| iq | ss | CI run at 6d38f4e |
+| iq | tt | CI run at 6d38f4e |
+| lock | tt | CI run at 6d38f4e |
+| logic | tt | CI run at 6d38f4e |
+| loop | ff | CI run at 6d38f4e |
+| loop | ss | CI run at 6d38f4e |
+| loop | tt | CI run at 6d38f4e |
+| model | ff | CI run at 6d38f4e |
+| model | ss | CI run at 6d38f4e |
+| model | tt | CI run at 6d38f4e |
+| osc | ff | CI run at 6d38f4e |
+| osc | ss | CI run at 6d38f4e |
+| osc | tt | CI run at 6d38f4e |
+| pump_params | ff | CI run at 6d38f4e |
+| pump_params | ss | CI run at 6d38f4e |
+| pump_params | tt | CI run at 6d38f4e |
+| settle | ff | CI run at 6d38f4e |
+| settle | ss | CI run at 6d38f4e |
+| settle | tt | CI run at 6d38f4e |
+| start | ff | CI run at 6d38f4e |
+| start | ss | CI run at 6d38f4e |
+| start | tt | CI run at 6d38f4e |
+| trim | ff | CI run at 6d38f4e |
+| trim | ss | CI run at 6d38f4e |
+| trim | tt | CI run at 6d38f4e |
+| vc_monitor | ff | CI run at 6d38f4e |
+| vc_monitor | ss | CI run at 6d38f4e |
+| vc_monitor | tt | CI run at 6d38f4e |
 
 <!-- end of generated tables -->
 
@@ -220,7 +226,7 @@ One binding row is not met.
 
 One stretch row is missed. Stretch rows gate nothing.
 
-- **reset_to_lock** (at most 3 us, model): 7.34, 7.50 and 8.01 us at tt, ss and ff. The sequence's
+- **reset_to_lock** (at most 3 us, model): 8.62, 8.52 and 9.16 us at tt, ss and ff. The sequence's
   own waits take longer than 3 us: 512 reference cycles of bias settling, a binary search of
   64-cycle counts with a wait after each change, and two 256-cycle counts of the nearest bands,
   before 4 lock windows of 32 cycles. The duty trims add 0.81 to 0.97 us after lock.

@@ -2,17 +2,18 @@
 
 ## Cause
 
-- The start bench (benches/start.py, `make start`) runs bias_gen, the hold at v_mid, tune_vi, the
-  replica and the stages' bias loads from the disabled operating point through enable and the search
-  at N = 16, with BIAS_WAIT read from the RTL. The ring's frequency at each end of the first count and
-  of the b and b+1 counts comes from short ring runs at the nbias, vswing, v_tune and vctrl that the
-  start-up has reached then, against runs at the enabled operating point.
-- On the circuits of this tree (schematic, 0.3 fF, `signoff sim ... start` at each corner) the first
-  count comes 1.28 us after enable. The ring does not oscillate at its levels there (nbias about
-  0.16 V against 0.369 V at tt). vctrl stands 331, 312 and 257 mV from its level at tt, ss and ff,
-  since C1 waits at vdd while disabled. At the counts of b and b+1, 3.4 to 5.0 us after enable, the
-  error is still 0.86 to 22 band steps (ff to ss). These figures count a ring with no steady cycles
-  as 0 GHz.
+- The start bench (benches/start.py, `make start`) runs bias_gen, the hold at v_mid, tune_vi and the
+  replica from the disabled operating point through enable and the search at N = 16, with BIAS_WAIT
+  read from the RTL. The four stages' gates load nbias, vbp and vfine as capacitance. The ring's
+  frequency at each end of the first count and of the b and b+1 counts comes from short ring runs at
+  the nbias, vswing, v_tune and vctrl that the start-up has reached then, against runs at the
+  enabled operating point.
+- On the fourth release's bias_gen (schematic, 0.3 fF, `signoff sim ... start` at each corner) the
+  first count comes 1.28 us after enable. The ring does not oscillate at its levels there (nbias
+  about 0.16 V against 0.369 V at tt). vctrl stands 331, 312 and 257 mV from its level at tt, ss and
+  ff, since C1 waits at vdd while disabled. At the counts of b and b+1, 3.4 to 5.0 us after enable,
+  the error is still 0.86 to 22 band steps (ff to ss). These figures count a ring with no steady
+  cycles as 0 GHz.
 
 ## First attempt: logic gates in the bias
 
@@ -23,44 +24,61 @@
   enable, and at tt once one switch was removed. ngspice named the enable pin each time. Larger caps,
   shorter steps, trap, gmin and abstol did not clear it at every corner.
 
-## Second attempt: slow ramps, not in this tree
+## Second attempt: slow ramps, switches on the filter nodes
 
-- **Design:**
-  - The same dividers park nbias, vswing and v_mid while disabled; at tt they land within 0.9, 3.4
-    and 0.5 mV.
-  - Switches in series with Rfn and Rfs stay open until the mirrors carry current.
-  - cu (1 uA into 1 pF) and cd (half the unit diode into 0.5 pF) mark that current. PMOS pairs
-    short Rfn, Rfs and the followers' 5 MOhm gate bias from cd's fall, and fade out as a timer (1 uA
-    into 9 pF) rises.
-  - The v_mid follower's pull-up stays off until cu rises.
-- **Start bench:** it ran at every corner with rshunt at 1 GOhm; at 10 GOhm the disabled operating
-  point failed at tt. At BIAS_WAIT 512 the first count read 2.36, 1.82 and 2.81% of a band step at
-  tt, ss and ff, with vctrl within 0.40 mV. At 128, a planted quarter of the wait, vctrl stood
-  55.1 mV off at ss.
-- **At 125 C the parked v_mid reads 0.13 V high.** The off v_lo and v_hi hold switches, with
-  0.3 V across them, leak into C1. The fast start brings it back within 1.4 us.
-- **Clean-clone CI of 644ee73 (stopped in its faults):** the start rows were met at every corner
-  (same figures). Three rows failed at ff:
-  - model_params_current 8.09%: the replica pole was measured at band 8, not band 7.
-  - loop_window_held 2.098 ps against 2: the loop now locks in band 8 at 0.311 V, 56 mV below v_mid.
-    The committed set has band 7 at 0.426 V, 58 mV above. The two bands lie almost equally far from
-    v_mid at ff, and the new bias_gen moves the ring by about 0.2% there (band_high 5.873 against
-    5.885 GHz).
-  - The iq bench stopped on seed 9: its duty still moved 0.104% ten cycles after a code change.
+- **Design:** the same dividers, switched at both ends, on nbias, vswing and v_mid. Switches in
+  series with Rfn and Rfs stayed open until the mirrors carried current. cu (1 uA into 1 pF) and cd
+  (half the unit diode into 0.5 pF) mark that current. PMOS pairs from the raw nodes shorted Rfn, Rfs
+  and the followers' 5 MOhm gate bias from cd's fall, and faded out as a timer (1 uA into 9 pF) rose.
+  The v_mid follower's pull-up stays off until cu rises. BIAS_WAIT 512.
+- **Start bench:** 2.36, 1.82 and 2.81% of a band step at tt, ss and ff, vctrl within 0.40 mV.
+- **Clean-clone CI of 644ee73 (stopped in its faults): three misses at ff.** The ring ran 0.24%
+  slow there, and the loop bench, whose bands 7 and 8 sat 115 and 120 MHz either side of 4.0 GHz at
+  v_mid, took band 8 at 0.311 V: loop_window_held 2.098 ps against 2, and model_params_current 8.09%
+  (the replica pole measured at the other band). The iq bench stopped on seed 9, whose duty still
+  moved after a code change; its code runs now carry on while it moves.
 
-## Next
+## Why the ring moved
 
-- The 0.2% move at ff comes with nbias 0.125 mV and vswing 0.25 mV lower on the enabled operating
-  point (osc deck, band 7 at vdd - 0.22 V: 4.1453 against 4.1362 GHz). The parking dividers' off
-  switches are the likely path: one off NMOS has 0.37 to 0.47 V across it. Stacking each switch
-  made the osc deck's operating point fail at ff, since a node between two off devices is
-  undetermined there. Without the nbias and vswing dividers the move halves (4.1415 GHz, nbias 0.05
-  and vswing 0.13 mV low), but the start fails: nbias starts from 0 V, and the PMOS-only fast
-  switches cannot pull it up against the diode's 10 uA. The ring does not oscillate at the first count
-  at tt and ff, and reads 2.5 band steps off at ss. Dividers that leak less, or parking that does not
-  hang on the filter nodes, come next.
-- Make the loop bench's preset correct vctrl as well as C1 after the hold's release, far from v_mid.
-- Regenerate the ff parameter set.
-- Let the iq bench's code runs carry on while the duty still moves.
-- Then the second attempt, its rows start_frequency and start_vctrl, and the fault bias_wait_quarter
-  can land.
+- On the enabled operating point at ff nbias stood 0.126 mV and vswing 0.25 mV low (op of bias_gen
+  alone). With the benches' rshunt of 1 GOhm raised to 1 TOhm in that op, the second attempt's nbias
+  and vswing equal the fourth release's to 0.5 uV, and so do this tree's: the devices' own leakage
+  moves them by less. rshunt draws V/1 GOhm from every node, the devices' inner nodes included, about
+  0.4 nA at nbias. Each device on nbias or vswing added that through Rfn or Rfs, and each node on
+  swraw through Rsw.
+- The sensitivity, fitted to two osc runs at ff (the second attempt, and a step towards this tree):
+  about 1.2e-3 % of the ring a microvolt of nbias and 2.7e-4 % a microvolt of vswing. The loop bench keeps band 7 at ff while the ring moves by less than about
+  0.06%.
+
+## Design in this tree
+
+- **Parking.** The nbias divider hangs from enb behind one switch, so that enabled it sits at 0 V and
+  draws nothing. The vswing divider hangs from on behind one switch and sits at vdd. The v_mid
+  divider is switched at both ends; v_mid is a follower's output and moves by tens of microvolts.
+- **Ties.** Rfn and Rfs hang from the divider taps. A PMOS tie from nraw and from swraw, gated by cd,
+  closes once the mirrors carry current. The divider's switch and the rshunt of the tap's nodes then
+  draw from the raw node, not through the filter's resistor.
+- **Fast start.** One PMOS on each filter, gated by the timer tp, parks the filter node while
+  disabled and shorts Rfn or Rfs from the tie's closing until tp has risen; it fades out as tp
+  rises. nbias and vswing each carry one device, as the pull-down and pull-up they replace did.
+- **Enabled operating point at ff:** nbias 16 uV and vswing 50 uV below the fourth release's (op of
+  bias_gen alone, rshunt 1 GOhm). osc at ff: band 7's high end 4.1440 against 4.1453 GHz (-0.03%).
+  The loop bench at ff (`signoff sim ... loop --corner ff`) took band 7 again, 116.8 and 118.7 MHz
+  either side of 4.0 GHz.
+- **Disabled current:** the three dividers draw about 1 uA each: bias_gen takes 3.0 uA at tt while
+  disabled (op of bias_gen alone), where the fourth release's took 0.07 uA.
+
+## Results (schematic, 0.3 fF, clean-clone CI run at 6d38f4e)
+
+| figure | tt | ss | ff |
+|---|---|---|---|
+| first count, % of a band step | 0.69 | 0.41 | 3.56 |
+| count of b, % of a band step | 0.26 | 0.81 | 0.46 |
+| count of b+1, % of a band step | 0.10 | 0.65 | 0.16 |
+| vctrl at the first count, mV | 0.22 | 0.061 | 0.40 |
+| planted BIAS_WAIT 128 (fault, worst count) | 2.75%, 0.42 mV | 20.76%, 55.0 mV | 11.09%, 1.19 mV |
+
+Rows start_frequency (at most 10% of a band step) and start_vctrl (at most 2 mV) are met at every
+corner; the fault bias_wait_quarter fails both at ss and start_frequency at ff. A variant without
+the fast short on Rfs, run by hand (`signoff sim ... start --corner ss`), gave 10.22% at the first
+count at ss: the vswing park is 1.4 mV off there and settles through Rfs alone.
