@@ -66,7 +66,7 @@ Ckick kick vss {2f*cscale}
 * Every control here is a slow ramp with no logic edge; the start-up transient stopped on a time step
 * too small at such an edge (doc/notes/bias-fast-start.md). cu rises and cd falls once the mirrors
 * carry current, and tie the filters to the raw nodes; before that the raw nodes are far from their
-* levels and would drain the parked filters. Until the timer tp, a 1 uA leg into 9 pF, has risen
+* levels and would drain the parked filters. Until the timer tp, a 1 uA leg into 18 pF, has risen
 * about 0.2 V, the fast switches short Rfn, Rfs and the followers' gate bias; they fade out as it
 * rises, with no step at the end.
 Npu1 pu1 vbp vdd vdd pmos_lvt l=40n nfin=1 $ one tenth of a unit leg, 1 uA
@@ -77,10 +77,15 @@ Ncuoff cu enb vss vss nmos_lvt l=20n nfin=1 $ empties Cu while disabled
 Ncd cd nraw vss vss nmos_lvt l=40n nfin=1 $ half the unit diode, 5 uA
 Cd cd vss {0.5p*cscale}
 Npcdoff cd on vdd vdd pmos_lvt l=20n nfin=1 $ fills Cd while disabled
+* vswing's tie waits for cds, a slower copy of cd: swraw dips about 0.1 V while the mirrors start,
+* and tied at once it drew the parked vswing 13 mV off, which then settled through Rsw into Cfs.
+Ncds cds nraw vss vss nmos_lvt l=40n nfin=1 $ half the unit diode, 5 uA
+Cds cds vss {4p*cscale} $ eight times Cd: the tie closes about 0.4 us after cd's
+Npcdsoff cds on vdd vdd pmos_lvt l=40n nfin=1 $ fills Cds while disabled, long for low leakage
 Npt1t pt1t vbp vdd vdd pmos_lvt l=40n nfin=1 $ one tenth of a unit leg, 1 uA
 Npt2t pt2t vbp pt1t vdd pmos_lvt l=40n nfin=1 $ one tenth of a unit leg
 Npt3t tp vbp pt2t vdd pmos_lvt l=40n nfin=1 $ one tenth of a unit leg
-Ctp tp vss {9p*cscale}
+Ctp tp vss {18p*cscale}
 Ntpoff tp enb vss vss nmos_lvt l=20n nfin=1 $ empties Ctp while disabled
 
 * NBIAS
@@ -127,7 +132,7 @@ Rsw vdd swraw {24.8k*rscale}
 Rspk1 vdd swd {250k*rscale}
 Rspk2 swd on {450k*rscale} $ 0.643 vdd, vswing at tt
 Npswd swd on swt vdd pmos_lvt l=40n nfin=1 $ divider switch, on while disabled
-Npfse swraw cd swt vdd pmos_lvt l=20n nfin=4 $ tie, open until the mirrors carry current
+Npfse swraw cds swt vdd pmos_lvt l=20n nfin=4 $ tie, open until swraw has come down
 Rfs swt vswing {78k*rscale} $ 80 kOhm with the tie
 Cfs vswing vdd {20p*cscale}
 Npfs swt tp vswing vdd pmos_lvt l=20n nfin=8 $ parks vswing, then shorts Rfs in the fast start; fades out as tp rises
@@ -220,6 +225,7 @@ Cw_pu1 pu1 vss {cwire}
 Cw_pu2 pu2 vss {cwire}
 Cw_cu cu vss {cwire}
 Cw_cd cd vss {cwire}
+Cw_cds cds vss {cwire}
 Cw_pt1t pt1t vss {cwire}
 Cw_pt2t pt2t vss {cwire}
 Cw_tp tp vss {cwire}
