@@ -327,9 +327,10 @@ list.
        BIAS_WAIT is 512 cycles; at 128 the first count at ss misses both start rows, which the fault
        bias_wait_quarter plants. The model's search starts from C1 at vdd/2.
      - Bench start (every corner, from the disabled operating point through the counts of b and
-       b+1), rows start_frequency and start_vctrl.
-     - met (start bench, CI run at 6d38f4e: at worst 3.56% of a band step at ff and vctrl within
-       0.40 mV; the fault bias_wait_quarter caught)
+       b+1), rows start_frequency and start_vctrl; by hand at the four corner crossings
+       (doc/crossings.md).
+     - met (start bench, CI run at ec41fae: at worst 2.75% of a band step at ss and vctrl within
+       0.12 mV; the fault bias_wait_quarter caught; at the crossings 5.67% at worst, by hand)
    * - 36
      - The duty loop's tracking steps with no hysteresis, so a duty between two codes alternates; the
        first trim stops one code past the reversal in 11 to 16 of 32 channels.
@@ -362,10 +363,10 @@ list.
        points skip gmin stepping; the loop at ff starts at its 2.5 ps step; the pump fault is judged on
        a short bench of the model's pump (row pump_params_current) (doc/notes/ci-fault-phase.md).
      - README bench time.
-     - open: clean-clone CI at 6d38f4e in 53 minutes on 8 cores of a faster machine, SIGNOFF OPEN,
-       273.6 CPU minutes there with the start bench and its fault (70339c5: 93 minutes, about 190 CPU
-       minutes at the earlier machine's speed, against 150); the loop at ff 36.4 against 25; not run
-       on two cores
+     - open: clean-clone CI at ec41fae in 61 minutes on 8 cores of a faster machine, SIGNOFF OPEN,
+       321.4 CPU minutes there with the start bench and its fault (6d38f4e: 273.6 on the same machine;
+       70339c5: 93 minutes, about 190 CPU minutes at the earlier machine's speed, against 150); the
+       loop at ff 46.1 against 25; not run on two cores
    * - 40
      - Quadrature has no real margin: the worst of 16 seeds is a draw; seeds 17 to 32 give 6.03 deg at ss.
      - high

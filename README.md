@@ -33,20 +33,22 @@ the window ends on every reference edge.
 
 ## Results
 
-Every figure below comes from the clean-clone CI run at 6d38f4e (`bash .ci/run`, empty HOME, the
-machine's 8 cores), which ended SIGNOFF OPEN after 53 minutes: every row is met but random_jitter,
+Every figure below comes from the clean-clone CI run at ec41fae (`bash .ci/run`, empty HOME, the
+machine's 8 cores), which ended SIGNOFF OPEN after 61 minutes: every row is met but random_jitter,
 which stays on the pending list, each of the five faults failed its row on a patched copy, and the
-481 tests passed. For its first 28 minutes one other single-thread run shared the machine. This tree
-has bias_gen's fast start (design review case 35) and the start bench's rows. Against the run at
-d3602cd no worst margin shrank by more than 0.015 of its unit (loop_window_held, 1.003 to 0.988 ps),
-reset_to_lock grew by 1.0 to 1.3 us with the bias wait of 512 cycles, the ff quadrature's worst seed
-moved from 4.58 to 4.33 degrees, and the loop bench kept its bands (7 at ff). The fifth release's
-redesign is not in this tree (signoff/pending lists its parts). Every bench ran at 0.3 fF of wire
-load. The column "from" says what was simulated: the schematic (transistors with estimated wire
-load), the model (the edge and linear model on parameters from block simulations at the corner), the
-settle bench's stand-in oscillator and dividers around the transistor PFD, pump, filter and bias, or
-the routed logic. The rows from loop_window_held on are the project's own; stretch rows gate
-nothing.
+481 tests passed. This tree has bias_gen's fast start (design review case 35) and the start bench's
+rows. Against the run at d3602cd, before the fast start, no worst margin shrank by more than 0.1 of
+its unit (model_params_current, 0.72 to 0.63%; loop_window_held, 1.003 to 0.988 ps), reset_to_lock
+grew by 1.0 to 1.3 us with the bias wait of 512 cycles, the ff quadrature's worst seed moved from
+4.58 to 4.33 degrees, and the loop bench kept its bands (7 at ff). The run at 6d38f4e, with the fast
+start's first timing, ended the same way in 53 minutes; besides the start rows its figures differ
+from these by small amounts (model_params_current at ff 0 against 0.37%, lock_all at ff 5.125
+against 5.163 ps). The fifth release's redesign is not in this tree (signoff/pending lists its
+parts). Every bench ran at 0.3 fF of wire load. The column "from" says what was simulated: the
+schematic (transistors with estimated wire load), the model (the edge and linear model on parameters
+from block simulations at the corner), the settle bench's stand-in oscillator and dividers around
+the transistor PFD, pump, filter and bias, or the routed logic. The rows from loop_window_held on
+are the project's own; stretch rows gate nothing.
 
 | row | limit | tt | ss | ff | worst margin | bench | from |
 |---|---|---|---|---|---|---|---|
@@ -55,21 +57,21 @@ nothing.
 | band_overlap | at least 25 % | 49.4 | 41.17 | 54.59 | 16.2 % | osc | schematic |
 | bandwidth_low | at least 4 MHz | 7.456 | 5.94 | 8.551 | 1.94 MHz | model | model |
 | bandwidth_high | at most 14 MHz | 8.166 | 6.412 | 9.688 | 4.31 MHz | model | model |
-| phase_margin | at least 45 deg | 52.21 | 51.79 | 51.1 | 6.1 deg | model | model |
+| phase_margin | at least 45 deg | 52.21 | 51.79 | 51.11 | 6.11 deg | model | model |
 | window_margin | at least 20 mV | 104.9 | 75.59 | 88.66 | 55.6 mV | model | model |
 | random_jitter | at most 4 ps rms |  | 11.72 |  | missed by 7.72 ps rms | model | model |
 | reset_to_lock | at most 3 us (stretch) | 8.616 | 8.52 | 9.16 | missed by 6.16 us | model | model |
-| lock_typical | at most 50 ps | 2.163 |  |  | 47.8 ps | lock | schematic |
+| lock_typical | at most 50 ps | 2.165 |  |  | 47.8 ps | lock | schematic |
 | lock_typical_held | at most 2 ps | 0.478 |  |  | 1.52 ps | lock | schematic |
-| lock_all | at most 50 ps | 5.975 | 5.733 | 5.125 | 44 ps | settle | stand-in oscillator and dividers, rest schematic |
-| lock_all_held | at most 2 ps | 0.146 | 0.217 | 0.028 | 1.78 ps | settle | stand-in oscillator and dividers, rest schematic |
+| lock_all | at most 50 ps | 5.986 | 5.744 | 5.163 | 44 ps | settle | stand-in oscillator and dividers, rest schematic |
+| lock_all_held | at most 2 ps | 0.149 | 0.229 | 0.031 | 1.77 ps | settle | stand-in oscillator and dividers, rest schematic |
 | lock_count | at most 0 cycles | 0 | 0 | 0 | 0 cycles | loop | schematic |
 | lock_correction | at least 1 | 1 | 1 | 1 | 0 | loop | schematic |
-| reference_spur | at most -33 dBc | -78.4 | -95.58 | -78 | 45 dBc | loop | schematic |
-| reference_spur_stretch | at most -35 dBc (stretch) | -78.4 | -95.58 | -78 | 43 dBc | loop | schematic |
+| reference_spur | at most -33 dBc | -78.35 | -95.58 | -78 | 45 dBc | loop | schematic |
+| reference_spur_stretch | at most -35 dBc (stretch) | -78.35 | -95.58 | -78 | 43 dBc | loop | schematic |
 | deterministic_jitter | at most 5 ps pk-pk | 0.093 | 0.109 | 0.053 | 4.89 ps pk-pk | loop | schematic |
 | power | at most 20 mW | 1.773 |  |  | 18.2 mW | loop | schematic |
-| model_agreement | at most 20 % | 4.1 | 1.42 | 3.84 | 15.9 % | loop | schematic |
+| model_agreement | at most 20 % | 4.11 | 1.42 | 3.84 | 15.9 % | loop | schematic |
 | duty_trimmed | at most 1.5 % | 0.704 | 0.742 | 0.7 | 0.758 % | iq | schematic, 16 mismatch seeds |
 | duty_untrimmed | printed only (stretch) | 2.327 | 2.69 | 2.207 |  | iq | schematic, 16 mismatch seeds |
 | quadrature | at most 5 deg | 4.347 | 4.597 | 4.333 | 0.403 deg | iq | schematic, 16 mismatch seeds |
@@ -79,16 +81,16 @@ nothing.
 | logic_setup_slack | at least 0 ns | 1.696 |  |  | 1.7 ns | flow | routed logic |
 | logic_hold_slack | at least 0 ns | 0.0204 |  |  | 0.0204 ns | flow | routed logic |
 | logic_route | at most 0 | 0 |  |  | 0 | flow | routed logic |
-| loop_window_held | at most 2 ps | 0.198 | 0.554 | 1.012 | 0.988 ps | loop | schematic |
-| start_frequency | at most 10 % of a band step | 0.69 | 0.81 | 3.56 | 6.44 % of a band step | start | schematic |
-| start_vctrl | at most 2 mV | 0.22 | 0.061 | 0.402 | 1.6 mV | start | schematic |
+| loop_window_held | at most 2 ps | 0.197 | 0.554 | 1.012 | 0.988 ps | loop | schematic |
+| start_frequency | at most 10 % of a band step | 1.78 | 2.75 | 1.14 | 7.25 % of a band step | start | schematic |
+| start_vctrl | at most 2 mV | 0.039 | 0.104 | 0.117 | 1.88 mV | start | schematic |
 | vc_monitor_trip | at most 12 mV | 8.25 | 8.25 | 6.75 | 3.75 mV | vc_monitor | schematic, 16 mismatch seeds |
 | vc_monitor_window | at most 20 mV | 8.23 | 19.23 | 17.74 | 0.77 mV | vc_monitor | schematic, 16 mismatch seeds |
-| hold_vctrl | at most 2 mV | 0.03059 | 0.2537 | 0.0187 | 1.75 mV | hold | schematic |
-| hold_reference | at most 0.1 % | 0.003216 | 0.002429 | 0.002099 | 0.0968 % | hold | schematic |
-| hold_pump_off | at most 100 mV | 0.003599 | 0.05919 | 0.004798 | 99.9 mV | hold | schematic |
-| model_params_current | at most 1 % | 0 | 0 | 0 | 1 % | model | model |
-| pump_params_current | at most 1 % | 0 | 0 | 0 | 1 % | pump_params | schematic |
+| hold_vctrl | at most 2 mV | 0.03059 | 0.2537 | 0.01869 | 1.75 mV | hold | schematic |
+| hold_reference | at most 0.1 % | 0.003223 | 0.002424 | 0.002099 | 0.0968 % | hold | schematic |
+| hold_pump_off | at most 100 mV | 0.003605 | 0.05867 | 0.004798 | 99.9 mV | hold | schematic |
+| model_params_current | at most 1 % | 0.01 | 0.01 | 0.37 | 0.63 % | model | model |
+| pump_params_current | at most 1 % | 0 | 0.007 | 0.001 | 0.993 % | pump_params | schematic |
 | trim_step_max | at most 0.7 % | 0.562 | 0.5555 | 0.5893 | 0.111 % | trim | schematic |
 | trim_reach_low | at least 2.5 % | 4.453 | 4.299 | 4.661 | 1.8 % | trim | schematic |
 | trim_reach_high | at least 2.5 % | 3.886 | 3.719 | 4.091 | 1.22 % | trim | schematic |
@@ -280,46 +282,47 @@ make targets are longer runs whose results are recorded in the documents:
 
 ## Bench time
 
-CPU minutes on one core in the clean-clone CI run at 6d38f4e. The spice benches' figures come from
+CPU minutes on one core in the clean-clone CI run at ec41fae. The spice benches' figures come from
 ngspice's own counts (their spice_cpu_s). The flow's figure is the user and system time of each
 OpenROAD and Yosys step. The logic bench prints no CPU figure, so its figure is cocotb's own real
-time. The benches shared the machine's 8 cores with each other, and for the first 28 minutes with
-one other single-thread run. Against the run at bc31c4c on the same machine the figures run from 3%
-below (flow) to 44% above (osc at ff, 5.9 against 4.1); lock took 32.2 against 28.7.
+time. The benches shared the machine's 8 cores with each other and, for about a minute, with one
+run by hand. This run was slower than the one at 6d38f4e on the same machine, whose circuits differ
+only in the fast start's timing: lock took 37.9 minutes against 32.2 and the loop at ff 46.1 against
+36.4. The same host differs that much from run to run.
 
-This machine is faster than the one of the run at 70339c5: lock took 54.6 minutes there, and the
-loop at ff 66.5. The time-outs are still seven times each bench's slowest corner in that slower run,
-so each is at least seven times its figure here too. start's 15 minutes are ten times its slowest
-corner here.
+The time-outs were set at seven times each bench's slowest corner in the run at 70339c5, on a slower
+machine. In this run the flow (13.8) and start (2.2) came over a seventh of theirs, so after it the
+flow's time-out was raised from 86 to 100 minutes and start's from 15 to 20; every other bench's is
+at least seven times its figure here.
 
 | bench | tt | ss | ff | minutes (time-out) |
 |---|---|---|---|---|
-| lock | 32.2 | | | 383 |
-| loop | 24.6 | 22.6 | 36.4 (2.5 ps) | 466 |
-| osc | 4.7 | 4.4 | 5.9 | 57 |
-| model (jitter estimate at ss only) | 7.9 | 11.8 | 8.8 | 126 |
-| iq | 14.7 | 13.2 | 14.9 | 190 |
-| settle | 5.0 | 4.9 | 5.1 | 58 |
-| hold | 2.9 | 2.9 | 3.4 | 47 |
+| lock | 37.9 | | | 383 |
+| loop | 30.3 | 28.8 | 46.1 (2.5 ps) | 466 |
+| osc | 4.5 | 4.0 | 5.1 | 57 |
+| model (jitter estimate at ss only) | 7.5 | 11.7 | 8.7 | 126 |
+| iq | 19.8 | 16.3 | 17.3 | 190 |
+| settle | 4.4 | 5.1 | 5.0 | 58 |
+| hold | 4.4 | 3.8 | 5.0 | 47 |
 | pump_params | 0.2 | 0.1 | 0.2 | 10 |
-| trim | 0.7 | 0.7 | 0.7 | 10 |
-| vc_monitor | 1.4 | 1.2 | 1.6 | 21 |
-| logic | 4.8 | | | 47 |
-| flow | 10.9 | | | 86 |
-| start | 1.4 | 1.5 | 1.5 | 15 |
+| trim | 1.0 | 1.0 | 0.9 | 10 |
+| vc_monitor | 1.9 | 1.6 | 2.0 | 21 |
+| logic | 4.7 | | | 47 |
+| flow | 13.8 | | | 100 |
+| start | 1.7 | 1.9 | 2.2 | 20 |
 | fault pump_leg_doubled (pump_params bench) | 0.2 | 0.1 | 0.2 | as pump_params |
-| fault search_keeps_farther (logic bench) | 3.4 | | | as logic |
-| fault flow_fb_clock_in_ns (flow bench) | 10.6 | | | as flow |
-| fault trim_dac_rungs_swapped (trim bench) | 0.7 | 0.7 | 0.7 | as trim |
-| fault bias_wait_quarter (start bench) | 1.3 | 1.2 | 1.3 | as start |
+| fault search_keeps_farther (logic bench) | 3.7 | | | as logic |
+| fault flow_fb_clock_in_ns (flow bench) | 11.8 | | | as flow |
+| fault trim_dac_rungs_swapped (trim bench) | 0.7 | 0.8 | 0.8 | as trim |
+| fault bias_wait_quarter (start bench) | 1.4 | 1.4 | 1.4 | as start |
 
-- **Totals:** the benches sum to 253.2 CPU minutes and the faults' benches to 20.4, 273.6 in all.
-  The whole CI took 53 minutes on the wall.
+- **Totals:** the benches sum to 298.9 CPU minutes and the faults' benches to 22.5, 321.4 in all.
+  The whole CI took 61 minutes on the wall. The run at 6d38f4e took 273.6 in all and 53 minutes.
 - **Design review case 39 is not met.**
-  - This run's 273.6 CPU minutes are over its 150 (set on the machine of the run at 835c658) on
-    this machine already; the start bench and its fault add 8.2.
-  - The loop at ff, at 36.4 minutes, is over the 25 a bench may take.
-  - The lock and loop benches are 46% of the sum.
+  - This run's 321.4 CPU minutes are over its 150 (set on the machine of the run at 835c658) on
+    this machine already; the start bench and its fault add 10.0.
+  - The loop at ff, at 46.1 minutes, is over the 25 a bench may take.
+  - The lock and loop benches are 48% of the sum.
 - **Time-outs.** At seven times the slowest corner of the run at 70339c5, lock and loop are over
   CI's 120 minutes, so either of them run out to its time-out would stop CI first. comparator,
   noise_check and trim_settling have no figure in this table and keep their time-outs. trim_3g

@@ -133,21 +133,21 @@ out the duty detectors' comparators, which are strobed once in 16 ns.
 | band_overlap | at least 25 % | 49.4 | 41.17 | 54.59 | 16.2 % | osc | schematic |
 | bandwidth_low | at least 4 MHz | 7.456 | 5.94 | 8.551 | 1.94 MHz | model | model |
 | bandwidth_high | at most 14 MHz | 8.166 | 6.412 | 9.688 | 4.31 MHz | model | model |
-| phase_margin | at least 45 deg | 52.21 | 51.79 | 51.1 | 6.1 deg | model | model |
+| phase_margin | at least 45 deg | 52.21 | 51.79 | 51.11 | 6.11 deg | model | model |
 | window_margin | at least 20 mV | 104.9 | 75.59 | 88.66 | 55.6 mV | model | model |
 | random_jitter | at most 4 ps rms |  | 11.72 |  | missed by 7.72 ps rms | model | model |
 | reset_to_lock | at most 3 us (stretch) | 8.616 | 8.52 | 9.16 | missed by 6.16 us | model | model |
-| lock_typical | at most 50 ps | 2.163 |  |  | 47.8 ps | lock | schematic |
+| lock_typical | at most 50 ps | 2.165 |  |  | 47.8 ps | lock | schematic |
 | lock_typical_held | at most 2 ps | 0.478 |  |  | 1.52 ps | lock | schematic |
-| lock_all | at most 50 ps | 5.975 | 5.733 | 5.125 | 44 ps | settle | stand-in oscillator and dividers, rest schematic |
-| lock_all_held | at most 2 ps | 0.146 | 0.217 | 0.028 | 1.78 ps | settle | stand-in oscillator and dividers, rest schematic |
+| lock_all | at most 50 ps | 5.986 | 5.744 | 5.163 | 44 ps | settle | stand-in oscillator and dividers, rest schematic |
+| lock_all_held | at most 2 ps | 0.149 | 0.229 | 0.031 | 1.77 ps | settle | stand-in oscillator and dividers, rest schematic |
 | lock_count | at most 0 cycles | 0 | 0 | 0 | 0 cycles | loop | schematic |
 | lock_correction | at least 1 | 1 | 1 | 1 | 0 | loop | schematic |
-| reference_spur | at most -33 dBc | -78.4 | -95.58 | -78 | 45 dBc | loop | schematic |
-| reference_spur_stretch | at most -35 dBc (stretch) | -78.4 | -95.58 | -78 | 43 dBc | loop | schematic |
+| reference_spur | at most -33 dBc | -78.35 | -95.58 | -78 | 45 dBc | loop | schematic |
+| reference_spur_stretch | at most -35 dBc (stretch) | -78.35 | -95.58 | -78 | 43 dBc | loop | schematic |
 | deterministic_jitter | at most 5 ps pk-pk | 0.093 | 0.109 | 0.053 | 4.89 ps pk-pk | loop | schematic |
 | power | at most 20 mW | 1.773 |  |  | 18.2 mW | loop | schematic |
-| model_agreement | at most 20 % | 4.1 | 1.42 | 3.84 | 15.9 % | loop | schematic |
+| model_agreement | at most 20 % | 4.11 | 1.42 | 3.84 | 15.9 % | loop | schematic |
 | duty_trimmed | at most 1.5 % | 0.704 | 0.742 | 0.7 | 0.758 % | iq | schematic, 16 mismatch seeds |
 | duty_untrimmed | printed only (stretch) | 2.327 | 2.69 | 2.207 |  | iq | schematic, 16 mismatch seeds |
 | quadrature | at most 5 deg | 4.347 | 4.597 | 4.333 | 0.403 deg | iq | schematic, 16 mismatch seeds |
@@ -157,16 +157,16 @@ out the duty detectors' comparators, which are strobed once in 16 ns.
 | logic_setup_slack | at least 0 ns | 1.696 |  |  | 1.7 ns | flow | routed logic |
 | logic_hold_slack | at least 0 ns | 0.0204 |  |  | 0.0204 ns | flow | routed logic |
 | logic_route | at most 0 | 0 |  |  | 0 | flow | routed logic |
-| loop_window_held | at most 2 ps | 0.198 | 0.554 | 1.012 | 0.988 ps | loop | schematic |
-| start_frequency | at most 10 % of a band step | 0.69 | 0.81 | 3.56 | 6.44 % of a band step | start | schematic |
-| start_vctrl | at most 2 mV | 0.22 | 0.061 | 0.402 | 1.6 mV | start | schematic |
+| loop_window_held | at most 2 ps | 0.197 | 0.554 | 1.012 | 0.988 ps | loop | schematic |
+| start_frequency | at most 10 % of a band step | 1.78 | 2.75 | 1.14 | 7.25 % of a band step | start | schematic |
+| start_vctrl | at most 2 mV | 0.039 | 0.104 | 0.117 | 1.88 mV | start | schematic |
 | vc_monitor_trip | at most 12 mV | 8.25 | 8.25 | 6.75 | 3.75 mV | vc_monitor | schematic, 16 mismatch seeds |
 | vc_monitor_window | at most 20 mV | 8.23 | 19.23 | 17.74 | 0.77 mV | vc_monitor | schematic, 16 mismatch seeds |
-| hold_vctrl | at most 2 mV | 0.03059 | 0.2537 | 0.0187 | 1.75 mV | hold | schematic |
-| hold_reference | at most 0.1 % | 0.003216 | 0.002429 | 0.002099 | 0.0968 % | hold | schematic |
-| hold_pump_off | at most 100 mV | 0.003599 | 0.05919 | 0.004798 | 99.9 mV | hold | schematic |
-| model_params_current | at most 1 % | 0 | 0 | 0 | 1 % | model | model |
-| pump_params_current | at most 1 % | 0 | 0 | 0 | 1 % | pump_params | schematic |
+| hold_vctrl | at most 2 mV | 0.03059 | 0.2537 | 0.01869 | 1.75 mV | hold | schematic |
+| hold_reference | at most 0.1 % | 0.003223 | 0.002424 | 0.002099 | 0.0968 % | hold | schematic |
+| hold_pump_off | at most 100 mV | 0.003605 | 0.05867 | 0.004798 | 99.9 mV | hold | schematic |
+| model_params_current | at most 1 % | 0.01 | 0.01 | 0.37 | 0.63 % | model | model |
+| pump_params_current | at most 1 % | 0 | 0.007 | 0.001 | 0.993 % | pump_params | schematic |
 | trim_step_max | at most 0.7 % | 0.562 | 0.5555 | 0.5893 | 0.111 % | trim | schematic |
 | trim_reach_low | at least 2.5 % | 4.453 | 4.299 | 4.661 | 1.8 % | trim | schematic |
 | trim_reach_high | at least 2.5 % | 3.886 | 3.719 | 4.091 | 1.22 % | trim | schematic |
@@ -176,39 +176,39 @@ The run behind each figure:
 
 | bench | corner | run |
 |---|---|---|
-| flow | tt | CI run at 6d38f4e |
-| hold | ff | CI run at 6d38f4e |
-| hold | ss | CI run at 6d38f4e |
-| hold | tt | CI run at 6d38f4e |
-| iq | ff | CI run at 6d38f4e |
-| iq | ss | CI run at 6d38f4e |
-| iq | tt | CI run at 6d38f4e |
-| lock | tt | CI run at 6d38f4e |
-| logic | tt | CI run at 6d38f4e |
-| loop | ff | CI run at 6d38f4e |
-| loop | ss | CI run at 6d38f4e |
-| loop | tt | CI run at 6d38f4e |
-| model | ff | CI run at 6d38f4e |
-| model | ss | CI run at 6d38f4e |
-| model | tt | CI run at 6d38f4e |
-| osc | ff | CI run at 6d38f4e |
-| osc | ss | CI run at 6d38f4e |
-| osc | tt | CI run at 6d38f4e |
-| pump_params | ff | CI run at 6d38f4e |
-| pump_params | ss | CI run at 6d38f4e |
-| pump_params | tt | CI run at 6d38f4e |
-| settle | ff | CI run at 6d38f4e |
-| settle | ss | CI run at 6d38f4e |
-| settle | tt | CI run at 6d38f4e |
-| start | ff | CI run at 6d38f4e |
-| start | ss | CI run at 6d38f4e |
-| start | tt | CI run at 6d38f4e |
-| trim | ff | CI run at 6d38f4e |
-| trim | ss | CI run at 6d38f4e |
-| trim | tt | CI run at 6d38f4e |
-| vc_monitor | ff | CI run at 6d38f4e |
-| vc_monitor | ss | CI run at 6d38f4e |
-| vc_monitor | tt | CI run at 6d38f4e |
+| flow | tt | CI run at ec41fae |
+| hold | ff | CI run at ec41fae |
+| hold | ss | CI run at ec41fae |
+| hold | tt | CI run at ec41fae |
+| iq | ff | CI run at ec41fae |
+| iq | ss | CI run at ec41fae |
+| iq | tt | CI run at ec41fae |
+| lock | tt | CI run at ec41fae |
+| logic | tt | CI run at ec41fae |
+| loop | ff | CI run at ec41fae |
+| loop | ss | CI run at ec41fae |
+| loop | tt | CI run at ec41fae |
+| model | ff | CI run at ec41fae |
+| model | ss | CI run at ec41fae |
+| model | tt | CI run at ec41fae |
+| osc | ff | CI run at ec41fae |
+| osc | ss | CI run at ec41fae |
+| osc | tt | CI run at ec41fae |
+| pump_params | ff | CI run at ec41fae |
+| pump_params | ss | CI run at ec41fae |
+| pump_params | tt | CI run at ec41fae |
+| settle | ff | CI run at ec41fae |
+| settle | ss | CI run at ec41fae |
+| settle | tt | CI run at ec41fae |
+| start | ff | CI run at ec41fae |
+| start | ss | CI run at ec41fae |
+| start | tt | CI run at ec41fae |
+| trim | ff | CI run at ec41fae |
+| trim | ss | CI run at ec41fae |
+| trim | tt | CI run at ec41fae |
+| vc_monitor | ff | CI run at ec41fae |
+| vc_monitor | ss | CI run at ec41fae |
+| vc_monitor | tt | CI run at ec41fae |
 
 <!-- end of generated tables -->
 

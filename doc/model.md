@@ -62,8 +62,8 @@ trim. The duty part, from lock until both first trims are over, is added to rese
 printed alone as duty_trim_us. Until the duty path has its own bench, the detector takes stand-in
 figures for each corner (a 0.5% step, untrimmed errors within 2.5%, offsets within 8 mV). On the
 committed parameter sets, reset_to_lock at N = 12, 14 and 16 gives a duty part of 0.81 us at tt
-and 0.97 us at ss and ff, and 8.62, 8.52 and 9.16 us in all at the slowest N (model bench, CI run
-at 6d38f4e). The search starts with C1 at vdd/2, where bias_gen parks v_mid while disabled, and
+and 0.97 us at ss and ff, and 8.62, 8.52 and 9.16 us in all at the slowest N (model bench, CI runs
+at 6d38f4e and ec41fae). The search starts with C1 at vdd/2, where bias_gen parks v_mid while disabled, and
 waits 512 reference cycles for the bias.
 
 ## Filter recentring

@@ -50,7 +50,7 @@
   about 1.2e-3 % of the ring a microvolt of nbias and 2.7e-4 % a microvolt of vswing. The loop bench keeps band 7 at ff while the ring moves by less than about
   0.06%.
 
-## Design in this tree
+## Third attempt: the design of 6d38f4e
 
 - **Parking.** The nbias divider hangs from enb behind one switch, so that enabled it sits at 0 V and
   draws nothing. The vswing divider hangs from on behind one switch and sits at vdd. The v_mid
@@ -68,17 +68,50 @@
 - **Disabled current:** the three dividers draw about 1 uA each: bias_gen takes 3.0 uA at tt while
   disabled (op of bias_gen alone), where the fourth release's took 0.07 uA.
 
-## Results (schematic, 0.3 fF, clean-clone CI run at 6d38f4e)
+## At the corner crossings
+
+- The design of 6d38f4e met both rows at the sign-off corners (CI run at 6d38f4e: at worst 3.56% of a
+  band step at ff). Run by hand at the four crossings of doc/crossings.md (`signoff sim ... start
+  --corner ss --at temp=-40` and so on), it missed start_frequency at two of them:
+
+| crossing | start_frequency (% of a band step) | start_vctrl (mV) |
+|---|---|---|
+| slow devices, -40 C | 16.69 | 0.621 |
+| fast devices, 125 C, 0.665 V | 1.15 | 0.060 |
+| slow devices, fast passives | 1.99 | 0.011 |
+| fast devices, slow passives | 23.58 | 0.942 |
+
+- **Cause, nbias:** the divider parks nbias at 0.53 vdd, but the diode's level runs from 0.346 V
+  (fast devices, slow passives) to 0.398 V (slow devices, fast passives). The park was 43 mV high at
+  fast devices with slow passives. The short fades as tp rises, and what it left settled through Rfn
+  and Cfn, 2.3 us there: nbias stood 1.05 mV high at the first count (start deck by hand; 0.18 mV
+  with the timer below).
+- **Cause, vswing:** tied to swraw as soon as cd fell, the parked vswing followed swraw's dip of 80 to
+  120 mV while the mirrors start, stood 13 mV low at 0.3 us, and came back through Rsw into Cfs (0.72
+  us there); 1.26 mV low at the first count. swraw itself, without Cfs, is back within about 1 mV by 0.5 us.
+- **Fix (ec41fae):** the timer's capacitor is 18 pF in place of 9, so the short holds twice as long,
+  and vswing's tie is gated by cds, half the unit diode into 4 pF, which falls about 0.4 us after cd.
+  The enabled operating point is the same to 1 uV (op of bias_gen alone at tt, ss and ff), and osc
+  at ff gives the same band 7 high end, 4.1440 GHz.
+- **After the fix** (by hand, ec41fae): 5.67, 1.21, 0.64 and 5.24% of a band step at the four
+  crossings in the order of the table, vctrl within 0.234 mV.
+- At the sign-off corners the counts of b and b+1 now read up to 1.9% at ss, against 0.81 before:
+  while the short still conducts, nbias sits at nraw, 60 uV above the settled level, which carries
+  rshunt's drop through Rfn.
+
+## Results (schematic, 0.3 fF, clean-clone CI run at ec41fae)
 
 | figure | tt | ss | ff |
 |---|---|---|---|
-| first count, % of a band step | 0.69 | 0.41 | 3.56 |
-| count of b, % of a band step | 0.26 | 0.81 | 0.46 |
-| count of b+1, % of a band step | 0.10 | 0.65 | 0.16 |
-| vctrl at the first count, mV | 0.22 | 0.061 | 0.40 |
-| planted BIAS_WAIT 128 (fault, worst count) | 2.75%, 0.42 mV | 20.76%, 55.0 mV | 11.09%, 1.19 mV |
+| first count, % of a band step | 1.78 | 2.75 | 1.14 |
+| count of b, % of a band step | 0.94 | 1.87 | 0.21 |
+| count of b+1, % of a band step | 0.63 | 1.62 | 0.09 |
+| vctrl at the first count, mV | 0.039 | 0.104 | 0.117 |
+| planted BIAS_WAIT 128 (fault, worst count) | 12.67%, 1.36 mV | 13.59%, 53.4 mV | 11.55%, 0.23 mV |
 
 Rows start_frequency (at most 10% of a band step) and start_vctrl (at most 2 mV) are met at every
-corner; the fault bias_wait_quarter fails both at ss and start_frequency at ff. A variant without
-the fast short on Rfs, run by hand (`signoff sim ... start --corner ss`), gave 10.22% at the first
-count at ss: the vswing park is 1.4 mV off there and settles through Rfs alone.
+corner, and at the four crossings by hand (above). The fault bias_wait_quarter fails start_frequency
+at every corner and start_vctrl at ss. The CI run at 6d38f4e, before the timing of the crossings'
+fix, read 0.69, 0.81 and 3.56% at worst and vctrl within 0.40 mV. A variant without the fast short
+on Rfs, run by hand (`signoff sim ... start --corner ss`), gave 10.22% at the first count at ss: the
+vswing park is 1.4 mV off there and settles through Rfs alone.
