@@ -1,9 +1,10 @@
 import os
+import re
 
 import pytest
 
 from benches import spice, start
-from model import edge
+from model import edge, search
 
 CASES = os.path.join(os.path.dirname(__file__), "cases")
 TIMING = {"BIAS_WAIT": 256, "HOLD_WAIT": 64, "COARSE": 64, "FINE": 256, "HANDOVER": 3}
@@ -13,6 +14,18 @@ def test_the_wait_is_read_from_the_rtl():
     timing = start.logic_timing()
     assert timing["BIAS_WAIT"] == start.rtl_parameter(start.RTL_TOP, "BIAS_WAIT")
     assert timing["HANDOVER"] == 3
+
+
+def test_the_model_and_the_logic_bench_wait_as_the_rtl_does():
+    # the model's search and the cocotb bench keep their own copies of the logic's timing
+    for name in ("BIAS_WAIT", "HOLD_WAIT", "COARSE", "FINE"):
+        assert getattr(search, name) == start.rtl_parameter(start.RTL_TOP, name)
+    with open(os.path.join(os.path.dirname(__file__), "..", "tb", "lq_bench.py")) as handle:
+        constants = re.search(r"^BIAS_WAIT, HOLD_WAIT, COARSE, FINE, \w+, \w+ = (\d+), (\d+), (\d+), (\d+),",
+                              handle.read(), re.M)
+    assert constants, "tb/lq_bench.py names no logic constants"
+    assert [int(value) for value in constants.groups()] == [
+        start.rtl_parameter(start.RTL_TOP, name) for name in ("BIAS_WAIT", "HOLD_WAIT", "COARSE", "FINE")]
 
 
 def test_a_parameter_missing_from_the_rtl_stops_the_bench():

@@ -90,8 +90,9 @@ field.
    v_mid, band 8, N = 16, every trim at 8.
 2. Write CONTROL with enable set and the divide ratio. The bias settles for 512 reference cycles
    (2.05 us); bias_gen's fast start brings nbias, vswing and the held vctrl to their levels in that
-   time from the disabled state, where they wait parked near their levels. The parking dividers
-   draw 3.0 uA at tt while the part is disabled.
+   time from the disabled state, where they wait parked near their levels. While the part is
+   disabled its parking dividers draw 3.05, 2.71 and 3.97 uA at tt, ss and ff (schematic, operating
+   point of bias_gen alone at ec41fae, by hand).
 3. The band search holds vctrl at v_mid, runs a binary search over the 16 bands on 64-cycle counts
    of fb_clk, then compares bands b and b+1 over 256 cycles each and keeps the nearer. A search
    that ends at band 0 or 15 checks that band at the window end and sets cal_fail if the target lies
