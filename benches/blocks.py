@@ -98,9 +98,9 @@ def ring_deck(vdd, runs, vctrl_source=None, method="trap", extra=()):
     lines += [
         "",
         "* RING AND LOADS",
-        "xring vctrl v_tune nbias vswing b3 b2 b1 b0 s1p s1n s2p s2n s3p s3n s4p s4n vdd 0 ring",
-        "xconvi s1p s1n clki vdd 0 0 0 vdd 0 dse",
-        "xconvq s3p s3n clkq vdd 0 0 0 vdd 0 dse",
+        "xring vctrl v_tune nbias vswing b3 b2 b1 b0 vdd s1p s1n s2p s2n s3p s3n s4p s4n vdd 0 ring",
+        "xconvi s1p s1n clki vdd 0 0 0 vdd vdd 0 dse",
+        "xconvq s3p s3n clkq vdd 0 0 0 vdd vdd 0 dse",
         "xbufi clki outi outib vdd 0 clk_buf",
         "xbufq clkq outq outqb vdd 0 clk_buf",
         "couti outi 0 10f",
@@ -551,7 +551,7 @@ def hold_deck(vdd, start, code):
         "xbias en nbias icp vswing v_lo v_mid v_hi v_tune icmp vdd 0 bias_gen",
         "ncmp icmp icmp 0 0 nmos_lvt l=40n nfin=1",
         "ntail 0 nbias 0 0 nmos_lvt l=40n nfin=80",
-        "xtune vctrl v_tune nbias vfine vdd 0 tune_vi",
+        "xtune vctrl v_tune nbias vfine vdd vdd 0 tune_vi",
         "vs1 s1 0 0",
         "vs0 s0 0 0",
         # the held PFD keeps the pump off

@@ -18,6 +18,7 @@ SOURCES = {
     "hold": "schematic",
     "pump_params": "schematic",
     "start": "schematic",
+    "disabled": "schematic",
     "iq": "schematic, 16 mismatch seeds",
     "trim": "schematic",
     "vc_monitor": "schematic, 16 mismatch seeds",

@@ -58,7 +58,7 @@ def deck(vdd, start=None, level=None, stop=None, feedback=True):
         "xcp up upb dn dnb ds1 ds0 icp vctrl vdd 0 charge_pump",
         "xlf vctrl h1 h0 v_lo v_mid v_hi vdd 0 loop_filter",
         "xbias en nbias icp vswing v_lo v_mid v_hi v_tune icmp vdd 0 bias_gen",
-        "xtune vctrl v_tune nbias vfine vdd 0 tune_vi",
+        "xtune vctrl v_tune nbias vfine vdd vdd 0 tune_vi",
         "ncmp icmp icmp 0 0 nmos_lvt l=40n nfin=1",
         "",
     ]

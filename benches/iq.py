@@ -157,7 +157,7 @@ def deck(corner, band, vctrl, codes, stop, name, state=None, guess=None, kick=Tr
     lines += [
         "",
         "* OSCILLATOR AND OUTPUTS",
-        "xvco vctrl v_tune nbias vswing b3 b2 b1 b0 ti3 ti2 ti1 ti0 tq3 tq2 tq1 tq0 clk_i clk_ib clk_q clk_qb",
+        "xvco vctrl v_tune nbias vswing b3 b2 b1 b0 vdd ti3 ti2 ti1 ti0 tq3 tq2 tq1 tq0 clk_i clk_ib clk_q clk_qb",
         "+ div_clk vdd 0 vco",
         "cload_i clk_i 0 10f",
         "cload_ib clk_ib 0 10f",

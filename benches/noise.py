@@ -36,8 +36,8 @@ def bias_deck(vdd, band, vctrl):
         "",
         "* TUNING AND REPLICA",
         f"vctl vctrl 0 dc {vctrl:.5f} ac 1",
-        "xtune vctrl v_tune nbias vfine vdd 0 tune_vi",
-        "xrep vbp vswing nbias vfine b3 b2 b1 b0 vdd 0 replica_bias",
+        "xtune vctrl v_tune nbias vfine vdd vdd 0 tune_vi",
+        "xrep vbp vswing nbias vfine b3 b2 b1 b0 vdd vdd 0 replica_bias",
     ]
     lines += [f"v{bit} {bit} 0 {level}" for bit, level in blocks.band_levels(band, vdd).items()]
     lines += [

@@ -85,9 +85,9 @@ def ring_deck(vdd, runs, vctrl_source=None, method="trap", bias=None):
     lines += [
         "",
         "* RING AND LOADS",
-        "xring vctrl v_tune nbias vswing b3 b2 b1 b0 s1p s1n s2p s2n s3p s3n s4p s4n vddr 0 ring",
-        "xconvi s1p s1n clki vddc 0 0 0 vddc 0 dse",
-        "xconvq s3p s3n clkq vddc 0 0 0 vddc 0 dse",
+        "xring vctrl v_tune nbias vswing b3 b2 b1 b0 vddr s1p s1n s2p s2n s3p s3n s4p s4n vddr 0 ring",
+        "xconvi s1p s1n clki vddc 0 0 0 vddc vddc 0 dse",
+        "xconvq s3p s3n clkq vddc 0 0 0 vddc vddc 0 dse",
         "xbufi clki outi outib vddb 0 clk_buf",
         "xbufq clkq outq outqb vddb 0 clk_buf",
         "couti outi 0 10f",

@@ -18,7 +18,7 @@ Vn6 sn6 0 pulse({vdd} {vdd-0.25} 0 {0.3*per6} {0.3*per6} {0.2*per6} {per6})
 * MEASURED CHAIN AT 4 GHZ, TRIM 1000
 Rp4 sp4 ip4 1k
 Rn4 sn4 in4 1k
-Xdse4 ip4 in4 dse4 vdd 0 0 0 vdse 0 dse
+Xdse4 ip4 in4 dse4 vdd 0 0 0 vdse vdse 0 dse
 Xcb4 dse4 clkbuf4 clkbufb4 vcb 0 clk_buf
 Xdb4 dse4 divbuf4 vdb 0 div_buf
 Xdiv4 divbuf4 q4 vdd 0 tspc_div2
@@ -30,7 +30,7 @@ Nnq4 qb4 q4 0 0 nmos_lvt l=20n nfin=1     $ divider's next stage
 * CHAIN AT 6.2 GHZ, TRIM 1000
 Rp6 sp6 ip6 1k
 Rn6 sn6 in6 1k
-Xdse6 ip6 in6 dse6 vdd 0 0 0 vdd 0 dse
+Xdse6 ip6 in6 dse6 vdd 0 0 0 vdd vdd 0 dse
 Xcb6 dse6 clkbuf6 clkbufb6 vdd 0 clk_buf
 Xdb6 dse6 divbuf6 vdd 0 div_buf
 Xdiv6 divbuf6 q6 vdd 0 tspc_div2
@@ -52,19 +52,19 @@ Nng gb do vss vss nmos_lvt l=20n nfin=4  $ gate load of the divider's clock inpu
 .ends
 Rp4c0 sp4 ip4c0 1k
 Rn4c0 sn4 in4c0 1k
-Xdsec0 ip4c0 in4c0 trim0 0 0 0 0 vdd 0 dse
+Xdsec0 ip4c0 in4c0 trim0 0 0 0 0 vdd vdd 0 dse
 Xldc0 trim0 vdd 0 trim_load
 Rp4c7 sp4 ip4c7 1k
 Rn4c7 sn4 in4c7 1k
-Xdsec7 ip4c7 in4c7 trim7 0 vdd vdd vdd vdd 0 dse
+Xdsec7 ip4c7 in4c7 trim7 0 vdd vdd vdd vdd vdd 0 dse
 Xldc7 trim7 vdd 0 trim_load
 Rp4c9 sp4 ip4c9 1k
 Rn4c9 sn4 in4c9 1k
-Xdsec9 ip4c9 in4c9 trim9 vdd 0 0 vdd vdd 0 dse
+Xdsec9 ip4c9 in4c9 trim9 vdd 0 0 vdd vdd vdd 0 dse
 Xldc9 trim9 vdd 0 trim_load
 Rp4c15 sp4 ip4c15 1k
 Rn4c15 sn4 in4c15 1k
-Xdsec15 ip4c15 in4c15 trim15 vdd vdd vdd vdd vdd 0 dse
+Xdsec15 ip4c15 in4c15 trim15 vdd vdd vdd vdd vdd vdd 0 dse
 Xldc15 trim15 vdd 0 trim_load
 
 .control

@@ -43,7 +43,7 @@ GROUPS = {
     "cross pair": ("nxp", "nxn"),
     "loads": ("nlp", "nln", "rlp", "rln"),
     "load capacitors": ("ncp", "ncn"),
-    "tail legs": ("nfix", "nfine", "nb3", "nb2", "nb1", "nb0", "ns3", "ns2", "ns1", "ns0"),
+    "tail legs": ("nfix", "nfine", "nb3", "nb2", "nb1", "nb0", "ns3", "ns2", "ns1", "ns0", "nsfix", "nsfine"),
 }
 STAGES = 4
 FLICKER_SLOPE_SPREAD = 0.05     # 1/f noise must fall 10x over a decade within this share
@@ -218,7 +218,7 @@ def noise_deck(vdd, band, points):
     ]
     lines += [f"v{bit} {bit} 0 {level}" for bit, level in blocks.band_levels(band, vdd).items()]
     lines += [
-        "xcell inp inn outp outn vbp nbias vfine b3 b2 b1 b0 vdd 0 delay_cell",
+        "xcell inp inn outp outn vbp nbias vfine b3 b2 b1 b0 vdd vdd 0 delay_cell",
         # the current into each held node, as a voltage across 1 Ohm, for .noise
         "hsoutp soutp 0 voutp 1",
         "hsoutn soutn 0 voutn 1",

@@ -69,9 +69,9 @@ def ring_deck(corner, band, before, after, stop, name):
     lines += [
         "",
         "* RING AND LOADS",
-        "Xring vctrl v_tune nbias vswing b3 b2 b1 b0 s1p s1n s2p s2n s3p s3n s4p s4n vdd 0 ring",
-        "Xconvi s1p s1n clki vdd 0 0 0 vdd 0 dse",
-        "Xconvq s3p s3n clkq vdd 0 0 0 vdd 0 dse",
+        "Xring vctrl v_tune nbias vswing b3 b2 b1 b0 vdd s1p s1n s2p s2n s3p s3n s4p s4n vdd 0 ring",
+        "Xconvi s1p s1n clki vdd 0 0 0 vdd vdd 0 dse",
+        "Xconvq s3p s3n clkq vdd 0 0 0 vdd vdd 0 dse",
         "Xbufi clki outi outib vdd 0 clk_buf",
         "Xbufq clkq outq outqb vdd 0 clk_buf",
         "Couti outi 0 10f",
@@ -357,7 +357,7 @@ def settle_deck(corner, fit, phase0, cycles, tstop, raw, extra=()):
         "Xbias en nbias icp vswing v_lo v_mid v_hi v_tune icmp vdd 0 bias_gen",
         "Ncmp icmp icmp 0 0 nmos_lvt l=40n nfin=1",
         # tune_vi is the oscillator's load on vctrl
-        "Xtune vctrl v_tune nbias vfine vdd 0 tune_vi",
+        "Xtune vctrl v_tune nbias vfine vdd vdd 0 tune_vi",
         "",
         "* OSCILLATOR AND DIVIDERS",
         f"Xosc vctrl fb vdd 0 settle_stand_in f0={F_TARGET:.6e} v0={fit['vctrl']:.6f} kvco={fit['kvco']:.6e} "

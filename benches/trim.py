@@ -77,7 +77,7 @@ def deck(vdd, frequency=FREQUENCY, **timing):
         *[bit_source(bit, vdd, starts) for bit in BITS],
         "",
         "* CONVERTER AND ITS NEXT STAGES",
-        "xdse inp inn out t3 t2 t1 t0 vdse 0 dse",
+        "xdse inp inn out t3 t2 t1 t0 vdse vdse 0 dse",
         "xcb out clk clkb vdd 0 clk_buf",
         "cclk clk 0 10f",
         "cclkb clkb 0 10f",

@@ -73,20 +73,20 @@ Npu1 pu1 vbp vdd vdd pmos_lvt l=40n nfin=1 $ one tenth of a unit leg, 1 uA
 Npu2 pu2 vbp pu1 vdd pmos_lvt l=40n nfin=1 $ one tenth of a unit leg
 Npu3 cu vbp pu2 vdd pmos_lvt l=40n nfin=1 $ one tenth of a unit leg
 Cu cu vss {1p*cscale}
-Ncuoff cu enb vss vss nmos_lvt l=20n nfin=1 $ empties Cu while disabled
+Ncuoff cu enb vss vss nmos_lvt l=20n nfin=1 $ empties Cu while disabled, about 20 ns
 Ncd cd nraw vss vss nmos_lvt l=40n nfin=1 $ half the unit diode, 5 uA
 Cd cd vss {0.5p*cscale}
-Npcdoff cd on vdd vdd pmos_lvt l=20n nfin=1 $ fills Cd while disabled
+Npcdoff cd on vdd vdd pmos_lvt l=20n nfin=1 $ fills Cd while disabled, about 10 ns
 * vswing's tie waits for cds, a slower copy of cd: swraw dips about 0.1 V while the mirrors start,
 * and tied at once it drew the parked vswing 13 mV off, which then settled through Rsw into Cfs.
 Ncds cds nraw vss vss nmos_lvt l=40n nfin=1 $ half the unit diode, 5 uA
 Cds cds vss {4p*cscale} $ eight times Cd: the tie closes about 0.4 us after cd's
-Npcdsoff cds on vdd vdd pmos_lvt l=40n nfin=1 $ fills Cds while disabled, long for low leakage
+Npcdsoff cds on vdd vdd pmos_lvt l=20n nfin=4 $ 4 fins: fills Cds within about 20 ns of a disable, so the tie opens
 Npt1t pt1t vbp vdd vdd pmos_lvt l=40n nfin=1 $ one tenth of a unit leg, 1 uA
 Npt2t pt2t vbp pt1t vdd pmos_lvt l=40n nfin=1 $ one tenth of a unit leg
 Npt3t tp vbp pt2t vdd pmos_lvt l=40n nfin=1 $ one tenth of a unit leg
 Ctp tp vss {18p*cscale}
-Ntpoff tp enb vss vss nmos_lvt l=20n nfin=1 $ empties Ctp while disabled
+Ntpoff tp enb vss vss nmos_lvt l=20n nfin=16 $ 16 fins: empties Ctp within about 30 ns of a disable, so each enable starts a whole fast start
 
 * NBIAS
 Npn1 pn1 vbp vdd vdd pmos_lvt l=40n nfin=10 $ unit leg
@@ -150,9 +150,10 @@ Npbb3 nbuf vbp bb2 vdd pmos_lvt l=40n nfin=1 $ one tenth of a unit leg
 Nnbuf nbuf nbuf vss vss nmos_lvt l=40n nfin=2 $ 0.5 uA per fin, the density of the followers' NMOS
 Nnbp pbuf nbuf vss vss nmos_lvt l=40n nfin=2 $ copies 1 uA into the PMOS diode
 Npbuf pbuf pbuf vdd vdd pmos_lvt l=40n nfin=2 $ 0.5 uA per fin, the density of the followers' PMOS
-Nnbufoff nbuf enb vss vss nmos_lvt l=40n nfin=1 $ pull-down while disabled
-Xfhi tap_hi v_hi nbuf cu cd tp vdd vss hold_follower_n nload=6 nout=96
-Xfmid v_tune v_mid nbuf cu cd tp vdd vss hold_follower_n
+Nnbufoff nbuf enb vss vss nmos_lvt l=20n nfin=4 $ 4 fins: pull-down while disabled, takes both n followers' kicks
+Npbufoff pbuf on vdd vdd pmos_lvt l=20n nfin=4 $ 4 fins: pull-up while disabled, takes the p follower's kick
+Xfhi tap_hi v_hi nbuf on enb cu cd tp vdd vss hold_follower_n nload=6 nout=96
+Xfmid v_tune v_mid nbuf on enb cu cd tp vdd vss hold_follower_n
 Xflo tap_lo v_lo pbuf on enb cd tp vdd vss hold_follower_p nout=64
 Rz_hi v_hi zhi {500*rscale}
 Cz_hi zhi vss {5p*cscale}
@@ -234,7 +235,7 @@ Cw_zmpk zmpk vss {cwire}
 Cw_zmpn zmpn vss {cwire}
 .ends
 
-.subckt hold_follower_n in out nbuf cu cd tp vdd vss nload=2 nout=32
+.subckt hold_follower_n in out nbuf on enb cu cd tp vdd vss nload=2 nout=32
 
 * INPUT STAGE
 Nnt tail nbuf vss vss nmos_lvt l=40n nfin=4 $ 2 uA at the bias density
@@ -256,7 +257,14 @@ Nprb2 rb1 tp gn vdd pmos_lvt l=20n nfin=1 $ fades out as tp rises
 * DISABLE
 * With the tail off, a would sit half-way and the pull-up would drain the parked v_mid. Released
 * as cu rises, after the ladder's taps have come down from vdd, so v_mid does not follow them up.
+* When a rises at a disable, Cc lifts gn, whose only path is Rb, and the sink pulled v_mid and the
+* held C1 to ground within 80 ns. A switch across Rb ties gn to nbuf, which is held at vss, from
+* enb, which rises before cu falls. Rb carries no DC current, so the open switch leaks nothing.
+* gn's fall in turn pulls a down through Cc, and the pull-up lifted v_mid until cu fell, so a
+* second pull-up on a takes enable itself.
 Npaoff a cu vdd vdd pmos_lvt l=40n nfin=1 $ holds the pull-up off, long for low leakage
+Nngnoff gn enb nbuf vss nmos_lvt l=20n nfin=2 $ 2 fins: ties gn to nbuf against the kick through Cc
+Npaon a on vdd vdd pmos_lvt l=20n nfin=2 $ 2 fins: lifts a as gn falls; one L40 fin left C1 2.5 mV off at ff
 
 * WIRE LOAD
 Cw_tail tail vss {cwire}
@@ -285,9 +293,10 @@ Nprb2 rb1 tp gp vdd pmos_lvt l=20n nfin=1 $ fades out as tp rises
 
 * DISABLE
 * With the taps and the output at vdd the input pair is off at both sides, so the tail and a
-* would float.
+* would float. When a falls, Cc pulls gp down, so a switch across Rb ties gp to pbuf, held at vdd.
 Npoff tail on vdd vdd pmos_lvt l=40n nfin=1 $ holds the tail at vdd, long for low leakage
 Nnoff a enb vss vss nmos_lvt l=40n nfin=1 $ holds the sink off
+Npgpoff gp on pbuf vdd pmos_lvt l=20n nfin=2 $ 2 fins: ties gp to pbuf against the kick through Cc
 
 * WIRE LOAD
 Cw_tail tail vss {cwire}

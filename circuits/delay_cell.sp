@@ -1,4 +1,4 @@
-.subckt delay_cell inp inn outp outn vbp nbias vfine b3 b2 b1 b0 vdd vss
+.subckt delay_cell inp inn outp outn vbp nbias vfine b3 b2 b1 b0 en vdd vss
 
 * INPUT PAIR
 Ninp outn inp tail vss nmos_lvt l=20n nfin=64 $ 64 fins: 1.9 mV threshold sigma for quadrature, near weak inversion at half tail
@@ -22,7 +22,11 @@ Ncp vss outp vss vss nmos_lvt l=40n nfin=200 $ about 18 fF of gate, sets the ban
 Ncn vss outn vss vss nmos_lvt l=40n nfin=200 $ as Ncp
 
 * TAIL
-Nfix tail nbias vss vss nmos_lvt l=40n nfin=19 $ fixed leg, 95 uA
+* Every leg has a switch, so enable low stops the ring with nbias still parked. The ring gates the
+* band bits with enable, and the fixed and fine legs take the enable itself. A switch between nbias
+* and its filter capacitor would add its own thermal noise to nbias above the filter's corner.
+Nsfix tail en lfix vss nmos_lvt l=20n nfin=76 $ enable switch, four times its leg's fins: 19 mV across it at band 8, tt (band switches 64 mV)
+Nfix lfix nbias vss vss nmos_lvt l=40n nfin=19 $ fixed leg, 95 uA
 Ns3 tail b3 l3 vss nmos_lvt l=20n nfin=24 $ band switch, fins as its leg
 Nb3 l3 nbias vss vss nmos_lvt l=40n nfin=24 $ band leg 8, 120 uA
 Ns2 tail b2 l2 vss nmos_lvt l=20n nfin=12 $ band switch
@@ -31,7 +35,8 @@ Ns1 tail b1 l1 vss nmos_lvt l=20n nfin=6 $ band switch
 Nb1 l1 nbias vss vss nmos_lvt l=40n nfin=6 $ band leg 2, 30 uA
 Ns0 tail b0 l0 vss nmos_lvt l=20n nfin=3 $ band switch
 Nb0 l0 nbias vss vss nmos_lvt l=40n nfin=3 $ band leg 1, 15 uA
-Nfine tail vfine vss vss nmos_lvt l=40n nfin=9 $ fine leg, 4.5 times the tune_vi diode: 7 to 37 uA over the window at tt
+Nsfine tail en lfine vss nmos_lvt l=20n nfin=36 $ enable switch, four times its leg's fins, as Nsfix
+Nfine lfine vfine vss vss nmos_lvt l=40n nfin=9 $ fine leg, 4.5 times the tune_vi diode: 7 to 37 uA over the window at tt
 
 * WIRE LOAD
 Cw_outp outp vss {cwire}
@@ -41,4 +46,6 @@ Cw_l3 l3 vss {cwire}
 Cw_l2 l2 vss {cwire}
 Cw_l1 l1 vss {cwire}
 Cw_l0 l0 vss {cwire}
+Cw_lfix lfix vss {cwire}
+Cw_lfine lfine vss {cwire}
 .ends

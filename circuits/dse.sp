@@ -1,5 +1,9 @@
-.subckt dse inp inn out t3 t2 t1 t0 vdd vss
-Xfront inp inn cp cn t3 t2 t1 t0 vdd vss dse_front
+.subckt dse inp inn out t3 t2 t1 t0 en vdd vss
+Xfront inp inn cp cn t3 t2 t1 t0 en enb vdd vss dse_front
+
+* ENABLE
+Npenb enb en vdd vdd pmos_lvt l=20n nfin=1 $ minimum inverter, static
+Nnenb enb en vss vss nmos_lvt l=20n nfin=1 $ minimum inverter, static
 
 * OUTPUT
 * The copy on cn keeps the latch nodes equally loaded.
@@ -17,11 +21,12 @@ Cwtr tr vss {cwire}
 Cwtrd trd vss {cwire}
 Cwout out vss {cwire}
 Cwoutd outd vss {cwire}
+Cwenb enb vss {cwire}
 .ends
 
 * FRONT END
 * Also the ring's load dummy on stages 2 and 4, with the trim at 1000, so all four stages see this input.
-.subckt dse_front inp inn cp cn t3 t2 t1 t0 vdd vss
+.subckt dse_front inp inn cp cn t3 t2 t1 t0 en enb vdd vss
 * INPUT COUPLING
 * The ring swings between vdd - 0.25 V and vdd, far above an inverter's trip point, so each
 * input is AC-coupled and its first inverter biases itself through Rf.
@@ -41,6 +46,15 @@ Npap bp gp vdd vdd pmos_lvt l=20n nfin=2 $ 2 fins: gm/ID 12.6 at the trip point,
 Nnap bp gp vss vss nmos_lvt l=20n nfin=2 $ 2 fins: 1/sqrt(2) of the 1-fin offset, ring load near 0.42 fF
 Npan bn gn vdd vdd pmos_lvt l=20n nfin=2 $ as Npap
 Nnan bn gn vss vss nmos_lvt l=20n nfin=2 $ as Nnap
+
+* DISABLE
+* With the ring stopped each first-stage inverter would bias itself at its trip point, about 60 uA
+* a converter at tt. Enable low pulls gp up and gn down, so bp falls, bn rises and the latch agrees.
+* Each node also carries an off device of the other kind, so both see the same leakage when enabled.
+Npgpoff gp en vdd vdd pmos_lvt l=40n nfin=1 $ pulls gp up while disabled, long for low leakage
+Nngpmatch gp vss vss vss nmos_lvt l=40n nfin=1 $ off, matches the leakage of Nngnoff
+Nngnoff gn enb vss vss nmos_lvt l=40n nfin=1 $ pulls gn down while disabled, long for low leakage
+Npgnmatch gn vdd vdd vdd pmos_lvt l=40n nfin=1 $ off, matches the leakage of Npgpoff
 
 * TRIM DAC
 * R-2R ladders of 350 and 700 kOhm. The p side's open-circuit level is vdd code/16. The n side

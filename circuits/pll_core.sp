@@ -19,12 +19,12 @@ Xbias enable nbias icp vswing v_lo v_mid v_hi v_tune icmp vdd vss bias_gen
 Ncmp icmp icmp vss vss nmos_lvt l=40n nfin=1          $ diode load, 2 uA on one fin
 
 * OSCILLATOR, OUTPUTS AND DIVIDER
-Xvco vctrl v_tune nbias vswing b3 b2 b1 b0 ti3 ti2 ti1 ti0 tq3 tq2 tq1 tq0 clk_i clk_ib clk_q clk_qb div_clk
+Xvco vctrl v_tune nbias vswing b3 b2 b1 b0 enable ti3 ti2 ti1 ti0 tq3 tq2 tq1 tq0 clk_i clk_ib clk_q clk_qb div_clk
 + vdd vss vco
 Xdiv div_clk ds1 ds0 fb_clk vdd vss divider
 
 * WINDOW ALARMS
-Xmon vctrl ref vc_low vc_high vdd vss vc_monitor
+Xmon vctrl ref vc_low vc_high enable vdd vss vc_monitor
 
 Cw_ref ref vss {cwire}
 Cw_fbpfd fb vss {cwire}

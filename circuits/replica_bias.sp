@@ -1,4 +1,4 @@
-.subckt replica_bias vbp vswing nbias vfine b3 b2 b1 b0 vdd vss
+.subckt replica_bias vbp vswing nbias vfine b3 b2 b1 b0 en vdd vss
 
 * HALF-CELL REPLICA
 * The low side of a fully switched delay cell: both of its pull-down devices at vdd.
@@ -8,7 +8,9 @@ Nri rep vdd rtail vss nmos_lvt l=20n nfin=64 $ as the delay-cell input device
 Nrx rep vdd rtail vss nmos_lvt l=20n nfin=32 $ as the delay-cell cross-coupled device
 
 * REPLICA TAIL
-Nfix rtail nbias vss vss nmos_lvt l=40n nfin=19 $ as the delay cell
+* Every leg from nbias has an enable switch, as in the delay cell.
+Nsfix rtail en lfix vss nmos_lvt l=20n nfin=76 $ as the delay cell
+Nfix lfix nbias vss vss nmos_lvt l=40n nfin=19 $ as the delay cell
 Ns3 rtail b3 l3 vss nmos_lvt l=20n nfin=24 $ as the delay cell
 Nb3 l3 nbias vss vss nmos_lvt l=40n nfin=24 $ as the delay cell
 Ns2 rtail b2 l2 vss nmos_lvt l=20n nfin=12 $ as the delay cell
@@ -17,20 +19,23 @@ Ns1 rtail b1 l1 vss nmos_lvt l=20n nfin=6 $ as the delay cell
 Nb1 l1 nbias vss vss nmos_lvt l=40n nfin=6 $ as the delay cell
 Ns0 rtail b0 l0 vss nmos_lvt l=20n nfin=3 $ as the delay cell
 Nb0 l0 nbias vss vss nmos_lvt l=40n nfin=3 $ as the delay cell
-Nfine rtail vfine vss vss nmos_lvt l=40n nfin=9 $ as the delay cell
+Nsfine rtail en lfine vss nmos_lvt l=20n nfin=36 $ as the delay cell
+Nfine lfine vfine vss vss nmos_lvt l=40n nfin=9 $ as the delay cell
 
 * AMPLIFIER
 Nap am rep atail vss nmos_lvt l=40n nfin=256 $ 256 fins: 250 uA at 1 uA/fin, 6 mS at gm/ID 24, sizing tables tt L40
 Nan ao vswing atail vss nmos_lvt l=40n nfin=256 $ as Nap
 Nma am am vdd vdd pmos_lvt l=40n nfin=128 $ 128 fins: 250 uA near 2 uA/fin, so ao reaches vdd - 0.1 V
 Nmo ao am vdd vdd pmos_lvt l=40n nfin=128 $ as Nma
-Nat atail nbias vss vss nmos_lvt l=40n nfin=100 $ 500 uA, 50 units of nbias
+Nsat atail en at vss nmos_lvt l=20n nfin=100 $ enable switch, fins as its leg
+Nat at nbias vss vss nmos_lvt l=40n nfin=100 $ 500 uA, 50 units of nbias
 Cc ao vss {4p*cscale}
 
 * LEVEL SHIFT
 * The loads need vbp down to 0.1 V at ss, below the amplifier's output range.
 Nsf vdd ao vbp vss nmos_lvt l=40n nfin=128 $ 128 fins: 30 uA in weak inversion, shifts down about 0.23 V
-Nsb vbp nbias vss vss nmos_lvt l=40n nfin=6 $ 30 uA
+Nssb vbp en sb vss nmos_lvt l=20n nfin=24 $ enable switch, four times its leg: vbp comes down to 0.1 V
+Nsb sb nbias vss vss nmos_lvt l=40n nfin=6 $ 30 uA
 
 * WIRE LOAD
 Cw_vbp vbp vss {cwire}
@@ -43,4 +48,8 @@ Cw_l0 l0 vss {cwire}
 Cw_am am vss {cwire}
 Cw_ao ao vss {cwire}
 Cw_atail atail vss {cwire}
+Cw_at at vss {cwire}
+Cw_sb sb vss {cwire}
+Cw_lfix lfix vss {cwire}
+Cw_lfine lfine vss {cwire}
 .ends

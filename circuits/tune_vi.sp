@@ -1,7 +1,8 @@
-.subckt tune_vi vctrl v_mid nbias vfine vdd vss
+.subckt tune_vi vctrl v_mid nbias vfine en vdd vss
 
 * TAIL BIAS
-Nref pg nbias vss vss nmos_lvt l=40n nfin=2 $ unit of nbias, 10 uA
+Nsref pg en ref vss nmos_lvt l=20n nfin=2 $ enable switch, fins as its leg
+Nref ref nbias vss vss nmos_lvt l=40n nfin=2 $ unit of nbias, 10 uA
 Npg pg pg vdd vdd pmos_lvt l=40n nfin=64 $ 64 fins: weak inversion, so the tails keep their current down to 0.07 V
 Nta sa pg vdd vdd pmos_lvt l=40n nfin=32 $ half of Npg, 5 uA
 Ntb sb pg vdd vdd pmos_lvt l=40n nfin=32 $ as Nta
@@ -19,6 +20,7 @@ Ndf vfine vfine vss vss nmos_lvt l=40n nfin=2 $ unit diode, 10 uA design current
 
 * WIRE LOAD
 Cw_pg pg vss {cwire}
+Cw_ref ref vss {cwire}
 Cw_sa sa vss {cwire}
 Cw_sb sb vss {cwire}
 Cw_vfine vfine vss {cwire}

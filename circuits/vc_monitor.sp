@@ -1,4 +1,4 @@
-.subckt vc_monitor vctrl strobe vc_low vc_high vdd vss
+.subckt vc_monitor vctrl strobe vc_low vc_high enable vdd vss
 
 * ALARM LEVELS
 * The levels come from a divider of vdd of their own: bias_gen's v_lo and v_hi pass through
@@ -7,7 +7,15 @@
 * 0.735 V, 11 mV off at either end of the supply.
 Rtop vdd hi_ref {55k*rscale}    $ 11/35 of the string: hi_ref at 24/35 vdd
 Rmid hi_ref lo_ref {65k*rscale} $ 13/35 of the string
-Rbot lo_ref vss {55k*rscale}    $ 11/35 of the string; 175 kOhm in all, 2.8 uW at 0.7 V
+Rbot lo_ref foot {54.6k*rscale} $ 11/35 of the string less Nfoot's 0.4 kOhm; 175 kOhm in all, 2.8 uW at 0.7 V
+
+* STRING SWITCH
+* Enable low opens the string at its foot and both taps rise to vdd: nothing floats, and the
+* dynamic comparators draw no current there. Rbot is short by the switch's on-resistance at ss
+* 125 C over rscale (0.46 kOhm / 1.2), since vc_high's window margin is least at ss; the tt
+* figure would raise its level there by 0.07 mV. At tt and ff the levels sit up to 0.26 mV low.
+* After enable rises the taps are within 0.1 mV in 1.3 us at ss, inside the 2 us bias wait.
+Nfoot foot enable vss vss nmos_lvt l=20n nfin=16 $ 16 fins: 0.33 kOhm on at tt, 0.46 at ss 125 C; 36 nA off at ss 125 C
 
 * KICKBACK DECOUPLING
 * Each decision pulls charge from both comparator inputs and the precharge returns it, so the
@@ -29,4 +37,5 @@ Xhigh sense hi_ref strobe vc_high vdd vss vss vss vdd vss strongarm
 Cw_lo_ref lo_ref vss {cwire}
 Cw_hi_ref hi_ref vss {cwire}
 Cw_sense sense vss {cwire}
+Cw_foot foot vss {cwire}
 .ends

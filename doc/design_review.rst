@@ -5,7 +5,7 @@ The plan was reviewed before circuit design by readers who had only the requirem
 They worked concrete cases by hand and reported faults they could show. A second reading of the plan
 added cases 13 to 16, a reading of the first release, with short runs at one corner, added cases
 17 to 24, the third release's noise estimate and its runs at the doubled wire load added 25 and 26, and the
-fourth release's duty path, vc_monitor and iq bench added 27 to 32 and its CI runs 33 and 34. A review of the fourth release added 35 to 40. The table keeps each failing case, how severe it is, the fix taken and the run or test that
+fourth release's duty path, vc_monitor and iq bench added 27 to 32 and its CI runs 33 and 34. A review of the fourth release added 35 to 40, and a review of its fast start 41 to 44. The table keeps each failing case, how severe it is, the fix taken and the run or test that
 covers it. Status says what has been run in this release: met means the row passed on the schematic,
 or in the model where the row is the model's, in `signoff run`; a row marked open is on the pending
 list.
@@ -374,6 +374,47 @@ list.
        against 1.5.
      - Row quadrature_sigma (bench iq, every corner).
      - open
+   * - 41
+     - Disabled, the oscillator ran at full current: bias_gen parks nbias near its level, nbias is the
+       gate of every ring tail, and vco had no enable, so a disabled part drew about 1.3 mW with
+       clocks on its outputs.
+     - high
+     - An enable switch on every leg of the stages, the replica and tune_vi, band bits gated low,
+       the converters' inputs pulled to the rails, vc_monitor's string opened
+       (doc/notes/ring-disabled-current.md, doc/notes/dse-disabled-current.md,
+       doc/notes/vc_monitor-string-disabled.md). Outputs stop at stated levels (datasheet,
+       Power-down).
+     - Bench disabled (every corner): rows disabled_current and disabled_edges; the fault
+       ring_enable_tied_on.
+     - met (disabled bench at tt, ss and ff on this tree: 19.4, 34.5 and 23.9 uA, 0 edges; the fault
+       caught at 1007 uA)
+   * - 42
+     - Every disable pulled C1 towards ground through the v_mid follower's sink, kicked on through
+       Cc, and the park took about 8 us to restore it.
+     - high
+     - Switches across Rb tie the followers' output gates to their held bias lines, and a pull-up
+       on the v_mid and v_hi followers' node a takes enable itself (doc/notes/bias-disable-kick.md).
+     - Start bench from the enabled state through each off time: v_mid's and vctrl's largest
+       excursion while disabled (printed).
+     - met (start bench: vctrl within 0.57, 9.2 and 1.04 mV at tt, ss and ff, the ss figure from
+       the 1 us disable as C1 settles towards its park; 0.15 mV over 100 ns at ss)
+   * - 43
+     - A short disable left the fast start half reset, and 100 ns off put the ring 14.4% (tt) and
+       24.4% (ss) of a band step off at the first count.
+     - high
+     - Timers emptied and ties opened within a stated reset time, and a minimum off time of 65
+       reference cycles in the sequencer (doc/notes/bias-short-disable.md, doc/logic.md).
+     - Start bench from the enabled state with off times of 100 ns, 300 ns, 1 us and the logic's
+       minimum (rows start_frequency and start_vctrl at the worst start, reset time printed);
+       cocotb case minimum_off_time.
+     - met (start bench at tt, ss and ff: at worst 1.72, 2.68 and 1.10% of a band step and 0.059,
+       0.156 and 0.116 mV; reset within 56, 116 and 28 ns; cocotb case passed)
+   * - 44
+     - No row saw 41 to 43.
+     - high
+     - As 41 and 43.
+     - As 41 and 43.
+     - met with 41 and 43
 
 Changes made during design
 --------------------------

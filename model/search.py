@@ -1,7 +1,8 @@
-from dataclasses import dataclass, field
+from dataclasses import dataclass, field, replace
 
 from model import duty, edge
 
+MIN_OFF = 64
 BIAS_WAIT = 512
 HOLD_WAIT = 64
 COARSE = 64
@@ -131,6 +132,9 @@ def reset_to_lock(params, div_sel, hold_wait=HOLD_WAIT, frequency_scale=1.0, dut
     duty_params = duty_params or duty.load(params.corner)
     # while disabled bias_gen parks v_mid, and C1 with it, at vdd/2
     sequencer = Sequencer(params, div_sel, hold_wait, frequency_scale, start_vctrl=params.vdd / 2)
+    # enable rises MIN_OFF + 1 cycles after reset, and until then the analog part is off
+    enabled = MIN_OFF + 1
+    sequencer.cycles += enabled
     sequencer.wait(BIAS_WAIT)
     for searches in range(1, MAX_SEARCHES + 1):
         band, cal_fail = sequencer.search()
@@ -140,6 +144,10 @@ def reset_to_lock(params, div_sel, hold_wait=HOLD_WAIT, frequency_scale=1.0, dut
     outcome = Outcome(band=band, cal_fail=cal_fail, locked=locked, cycles=sequencer.cycles, searches=searches,
                       vctrl=sequencer.loop.vctrl, nearest_end=sequencer.nearest_end, counts=sequencer.counts)
     if locked:
-        outcome.duty_settling = duty.settle(duty_params, restart=sequencer.search_start, lock=sequencer.cycles)
+        # the duty loop's strobes count from the analog enable
+        settling = duty.settle(duty_params, restart=sequencer.search_start - enabled, lock=sequencer.cycles - enabled)
+        outcome.duty_settling = replace(
+            settling, offset_end=settling.offset_end + enabled, end=settling.end + enabled,
+            changes=[(cycle + enabled, name, code) for cycle, name, code in settling.changes])
         outcome.duty_cycles = outcome.duty_settling.end - sequencer.cycles
     return outcome

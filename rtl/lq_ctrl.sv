@@ -1,5 +1,6 @@
 // Control logic of the PLL, clocked by the reference.
 module lq_ctrl #(
+    parameter int MIN_OFF      = 64,
     parameter int BIAS_WAIT    = 512,
     parameter int HOLD_WAIT    = 64,
     parameter int COARSE       = 64,
@@ -162,6 +163,22 @@ module lq_ctrl #(
         .lost
     );
 
+    // MINIMUM OFF TIME
+    // The analog reset after a fall of enable takes tens of ns, so the counter holds enable low
+    // for MIN_OFF + 1 cycles after any fall and after reset. It is loaded while enable is high,
+    // so a running enable passes the register bit straight through.
+    localparam int OFF_WIDTH = $clog2(MIN_OFF + 1);
+
+    logic [OFF_WIDTH-1:0] off_count;
+    logic                 run_enable;
+
+    always_ff @(posedge ref_clk or negedge rst_n)
+        if (!rst_n)               off_count <= OFF_WIDTH'(MIN_OFF);
+        else if (enable)          off_count <= OFF_WIDTH'(MIN_OFF);
+        else if (off_count != '0) off_count <= off_count - 1'b1;
+
+    assign run_enable = enable_reg && (enable || off_count == '0);
+
     // SEQUENCER
     logic [1:0] sequence_hold;
 
@@ -171,7 +188,7 @@ module lq_ctrl #(
     ) sequencer (
         .clk          (ref_clk),
         .rst_n,
-        .enable       (enable_reg),
+        .enable       (run_enable),
         .div_sel      (div_sel_reg),
         .restart,
         .manual,
@@ -199,7 +216,7 @@ module lq_ctrl #(
             div_sel <= 2'd2;
             vc_hold <= 2'd1;
         end else begin
-            enable  <= enable_reg;
+            enable  <= run_enable;
             band    <= band_override ? manual_band : search_band;
             div_sel <= div_override ? manual_div : div_sel_reg;
             vc_hold <= hold_override ? manual_hold : sequence_hold;
@@ -212,7 +229,7 @@ module lq_ctrl #(
     ) duty_loop (
         .clk        (ref_clk),
         .rst_n,
-        .enable     (enable_reg),
+        .enable     (run_enable),
         .restart    (search_start),
         .locked,
         .duty_i_hi  (duty_i_sync),

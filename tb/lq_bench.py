@@ -25,8 +25,10 @@ DUTY_OUTPUTS = ("trim_i", "trim_q", "cmp_trim_i", "cmp_trim_q", "duty_strobe", "
 
 # LOGIC CONSTANTS
 BIAS_WAIT, HOLD_WAIT, COARSE, FINE, LOCK_WINDOW, LOCK_TIMEOUT = 512, 64, 64, 256, 32, 4096
+MIN_OFF = 64
 SEARCH_CYCLES = 4 * (HOLD_WAIT + COARSE) + 2 * (HOLD_WAIT + FINE) + HOLD_WAIT + COARSE + 64
-LOCK_LIMIT = BIAS_WAIT + SEARCH_CYCLES + 3000
+# from an enable write, which the minimum off time may hold back by MIN_OFF + 1 cycles
+LOCK_LIMIT = MIN_OFF + 1 + BIAS_WAIT + SEARCH_CYCLES + 3000
 
 
 class CheckFailure(AssertionError):
@@ -293,8 +295,9 @@ async def cold_start(dut, corner, n):
     bench = await cold_lock(dut, corner, n)
     history = bench.history
     check(bench.searches() == 1, f"{bench.searches()} searches for one cold start")
-    check(all(r["vc_hold"] == 1 for r in history[:BIAS_WAIT]), "vctrl not held during the bias wait")
-    check(all(r["vc_hold"] != 0 for r in history[:BIAS_WAIT + 4 * (HOLD_WAIT + COARSE)]),
+    enabled = first_index(history, lambda r: r["enable"])
+    check(all(r["vc_hold"] == 1 for r in history[:enabled + BIAS_WAIT]), "vctrl not held during the bias wait")
+    check(all(r["vc_hold"] != 0 for r in history[:enabled + BIAS_WAIT + 4 * (HOLD_WAIT + COARSE)]),
           "loop released during the search")
     await bench.hold_lock(128)
 
@@ -508,6 +511,58 @@ async def reset_during_search(dut):
     await bench.start(14)
     await bench.lock()
     bench.band_is_nearest(14)
+    await bench.hold_lock(128)
+
+
+def one_start_after_off(bench, first, low_from, low_cycles):
+    """From record first: enable low from record low_from for exactly low_cycles records, then
+    one rise, one bias wait from the edge that raised it and one search BIAS_WAIT later."""
+    history = bench.history
+    rises = [i for i in range(first + 1, len(history)) if history[i]["enable"] and not history[i - 1]["enable"]]
+    check(len(rises) == 1, f"enable rose {len(rises)} times after it fell")
+    rise = rises[0]
+    off = history[low_from:rise]
+    check(rise - low_from == low_cycles and not any(r["enable"] for r in off),
+          f"enable low for {rise - low_from} cycles, the minimum off time gives {low_cycles}")
+    check(all(r["state"] == IDLE for r in history[low_from:rise - 1]) and not any(r["duty_strobe"] for r in off),
+          "sequencer or strobe ran while enable was low")
+
+    # a record's controls show the previous edge, its status its own
+    states = [r["state"] for r in history[first - 1:]]
+    biased = [first - 1 + i for i in range(1, len(states)) if states[i] == BIAS and states[i - 1] != BIAS]
+    check(biased == [rise - 1], f"bias wait entered at records {biased}, enable rose at record {rise - 1}")
+    check(bench.searches(first) == 1, f"{bench.searches(first)} searches after one start")
+    searched = first_index(history, lambda r: r["state"] == SEARCH, rise)
+    check(searched == rise - 1 + BIAS_WAIT, f"search {searched - rise + 1} cycles after the enable rose")
+
+
+@cocotb.test()
+async def minimum_off_time(dut):
+    """enable cleared and set again one cycle apart while locked, then a reset of one cycle: each
+    time enable stays low for the minimum off time, then rises once, and one bias wait and one
+    search follow from its rise."""
+    bench = await cold_lock(dut, "tt", 16)
+    band = bench.history[-1]["band"]
+
+    # the register cleared at record first; enable falls at the next edge and shows a record later
+    first = len(bench.history)
+    await bench.write(CONTROL, DIV_SEL[16] << 1)
+    await bench.write(CONTROL, 1 | DIV_SEL[16] << 1)
+    await bench.lock()
+    one_start_after_off(bench, first, first + 2, MIN_OFF + 1)
+    check(bench.history[-1]["band"] == band, "relocked on another band")
+
+    # reset for one cycle between edges; a cycle in reset and two of the reset synchroniser come
+    # before the off time
+    first = len(bench.history)
+    now = round(get_sim_time())
+    bench.schedule(now + 1000, "reset_n", 0)
+    bench.schedule(now + 5000, "reset_n", 1)
+    await bench.run(6)
+    await bench.start(16)
+    await bench.lock()
+    one_start_after_off(bench, first, first + 1, 1 + 2 + MIN_OFF + 1)
+    check(bench.history[-1]["band"] == band, "relocked on another band after reset")
     await bench.hold_lock(128)
 
 

@@ -65,14 +65,16 @@ module lq_reset_tb;
         repeat (4) @(posedge ref_clk);
         #(REF_HALF / 2) check_all("after reset");
 
+        // enable rises after the minimum off time
         reg_write_data = 8'b0000_0101;
         reg_write = 1'b1;
+        @(posedge ref_clk);
         @(negedge ref_clk) reg_write = 1'b0;
-        repeat (8) @(posedge ref_clk);
+        repeat (dut.MIN_OFF + 8) @(posedge ref_clk);
         #(REF_HALF / 2) check_all("enabled");
 
         // past the bias wait, into the search and the comparator offset trim
-        repeat (320) @(posedge ref_clk);
+        repeat (dut.BIAS_WAIT + 32) @(posedge ref_clk);
         #(REF_HALF / 2) check_all("searching");
 
         $display("unknown_outputs = %0d", unknown_outputs);

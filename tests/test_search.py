@@ -29,8 +29,8 @@ def test_binary_search_takes_the_nearer_of_b_and_b_plus_1(params):
 
 def test_lock_time_counts_every_wait(params):
     outcome = search.reset_to_lock(params, 2, duty_params=DUTY)
-    least = (search.BIAS_WAIT + 4 * (search.HOLD_WAIT + search.COARSE) + 2 * (search.HOLD_WAIT + search.FINE)
-             + search.LOCK_WINDOWS * search.LOCK_WINDOW)
+    least = (search.MIN_OFF + 1 + search.BIAS_WAIT + 4 * (search.HOLD_WAIT + search.COARSE)
+             + 2 * (search.HOLD_WAIT + search.FINE) + search.LOCK_WINDOWS * search.LOCK_WINDOW)
     assert outcome.cycles >= least
     # tt's stand-ins: I from code 8 to 4 and Q to 11, four steps and the ending pair of 40 cycles
     # each, from the first strobe after lock

@@ -9,6 +9,7 @@ CASES = Path(__file__).parent / "cases"
 CIRCUITS = Path(__file__).parent.parent / "circuits"
 VDD = 0.7
 LEVELS = {"low": 0.22, "high": 0.48}
+SWITCH_SHARE = 0.4e3        # Ohm taken out of Rbot for the string switch
 
 
 def ideal(trip, direction, after, calls=None):
@@ -98,6 +99,8 @@ def test_deck_holds_vctrl_and_ends_before_the_strobe_falls(monkeypatch):
     assert "vramp ramp 0 0.221500" in text
     assert "xbias" not in text
     assert "v(xmon.xlow.s)=0.7" in text and "v(xmon.xhigh.s)=0" in text
+    assert "venable enable 0 0.7" in text
+    assert "xmon vctrl strobe vc_low vc_high enable vdd 0 vc_monitor" in text
     stop = float(re.search(r"^tran 1p (\S+)", text, re.M).group(1))
     assert stop < vc_monitor.FIRST_STROBE + vc_monitor.T_REF / 2
 
@@ -111,17 +114,37 @@ def ports(text, name):
 def test_top_level_wires_every_monitor_port():
     monitor = ports((CIRCUITS / "vc_monitor.sp").read_text(), "vc_monitor")
     line = re.search(r"^Xmon (.*) vc_monitor$", (CIRCUITS / "pll_core.sp").read_text(), re.M).group(1).split()
-    assert monitor == ["vctrl", "strobe", "vc_low", "vc_high", "vdd", "vss"]
+    assert monitor == ["vctrl", "strobe", "vc_low", "vc_high", "enable", "vdd", "vss"]
     assert len(line) == len(monitor)
+    assert line[monitor.index("enable")] == "enable"
+
+
+def string_ohms():
+    """Rtop, Rmid and Rbot at rscale 1, with the string switch's share on Rbot."""
+    text = (CIRCUITS / "vc_monitor.sp").read_text()
+    ohms = {name: 1e3 * float(value)
+            for name, value in re.findall(r"^R(top|mid|bot) \S+ \S+ \{([\d.]+)k\*rscale\}", text, re.M)}
+    ohms["bot"] += SWITCH_SHARE
+    return ohms
 
 
 def test_divider_levels_stay_near_the_window_ends_over_the_supply():
-    text = (CIRCUITS / "vc_monitor.sp").read_text()
-    ohms = {name: float(value) for name, value in re.findall(r"^R(top|mid|bot) \S+ \S+ \{(\d+)k\*rscale\}", text, re.M)}
+    ohms = string_ohms()
     total = sum(ohms.values())
     for vdd in (0.665, 0.7, 0.735):
         assert abs(vdd * ohms["bot"] / total - vc_monitor.WINDOW_EDGE) < 11.5e-3
         assert abs(vdd * (ohms["bot"] + ohms["mid"]) / total - (vdd - vc_monitor.WINDOW_EDGE)) < 11.5e-3
+
+
+def test_string_is_55_65_55_kohm_with_the_switch():
+    assert string_ohms() == pytest.approx({"top": 55e3, "mid": 65e3, "bot": 55e3})
+
+
+def test_enable_opens_the_string_at_its_foot():
+    text = (CIRCUITS / "vc_monitor.sp").read_text()
+    assert re.search(r"^Rbot lo_ref foot ", text, re.M)
+    assert re.search(r"^N\S+ foot enable vss vss nmos_lvt l=20n nfin=\d+ ", text, re.M)
+    assert not re.search(r"^R\S+ .*\bvss\b", text, re.M)
 
 
 # LEVELS

@@ -219,13 +219,23 @@ nothing analog is drawn on ASAP7 and the load stands for the layout.
   vctrl forced, and compares the up and down currents over the window at N = 12, 14 and 16 and the
   hold levels with the committed parameter set of the corner, in seconds where the model bench takes
   minutes.
-- **start** (every corner) runs bias_gen, the hold at v_mid, tune_vi and the replica from the disabled
-  operating point through enable and the band search at N = 16, with the bias wait read from the RTL;
-  the four stages' gates load nbias, vbp and vfine as capacitance. Short ring runs at the levels the
+- **start** (every corner) runs bias_gen, the hold at v_mid, tune_vi and the replica, behind the
+  ring's enable inverters and band gates, through enable and the band search at N = 16, with the
+  bias wait read from the RTL; the four stages' gates load nbias, vbp and vfine as capacitance. It
+  starts once from the disabled operating point and once from the enabled one for each off time of
+  100 ns, 300 ns, 1 us and the logic's minimum, read from the RTL. Short ring runs at the levels the
   start-up has reached at each end of the first count and of the b and b+1 counts give the ring's
   error against its settled frequency in the same band (row start_frequency, in band steps), and
-  vctrl's distance from its level (row start_vctrl). bias_gen parks its filters near their levels
+  vctrl's distance from its level (row start_vctrl), each the worst over the starts. It also prints
+  the time in which the fast start's timers empty and its ties open after enable falls, and the
+  largest excursion of v_mid and vctrl while disabled. bias_gen parks its filters near their levels
   while disabled and shorts their resistors for a timed fast start (doc/notes/bias-fast-start.md).
+- **disabled** (every corner) flattens lizard_quad down to its cells, with each cell instance on a
+  supply of its own, and loads the outputs as the whole-loop decks do. A run from the disabled
+  operating point raises enable for 2.9 ns with the ring kicked, lowers it with the reference
+  running, and counts the edges of clk_i, clk_q and fb_clk over 10 ns from 0.5 ns after the fall
+  (row disabled_edges). The operating point with enable and the reference low gives the supply
+  current by cell and in all (row disabled_current, judged at tt and printed at ss and ff).
 - **hold** (every corner) solves the operating point with the hold open, presets C1 and C2 at either
   window end and closes the hold to v_mid, v_lo and v_hi with the reference running. It judges vctrl
   against the open level and the reference current over 24 cycles after a wait of 20, and checks that
@@ -241,12 +251,13 @@ nothing analog is drawn on ASAP7 and the load stands for the layout.
 
 Every run starts from the locked loop's bias: the operating point is solved with the hold open, and
 the hold closes only over the divider's power-up edges (doc/notes/loop-start-state.md); the start
-bench alone starts from the disabled state. The five faults planted in copies of the project are a
+and disabled benches alone start from the disabled state. The six faults planted in copies of the project are a
 pump group given twice its fins, which pump_params_current catches at every corner (the model's
 bandwidth_high also moves past its limit at ff), a band search that keeps the farther band, which
 the logic bench catches, fb_clk's period written in ns in the flow's constraints, which
-logic_setup_slack catches, the bias wait cut to a quarter, which start_vctrl catches at ss, and two
-rungs of the converter's trim ladder that take each other's bit, which trim_monotonic catches.
+logic_setup_slack catches, the bias wait cut to a quarter, which start_vctrl catches at ss, two
+rungs of the converter's trim ladder that take each other's bit, which trim_monotonic catches, and
+the ring's enable tied on, which disabled_current catches.
 
 ## Running it
 

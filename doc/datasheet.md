@@ -47,7 +47,7 @@ edge.
 | clk_i, clk_ib, clk_q, clk_qb | out | I and Q outputs and their complements, 3.0 to 4.0 GHz, each into 10 fF |
 | fb_clk | out | divider output, for the logic's frequency counter |
 | vctrl | analog | control voltage, a test point on the loop filter |
-| enable | in | powers the bias and the ring |
+| enable | in | high runs the IP; low turns off every current but the bias filters' parking dividers and stops the outputs (see Power-down) |
 | b3..b0 | in | oscillator band |
 | ds1, ds0 | in | div_sel: 0 for N = 12, 1 for 14, 2 for 16 (3 is held as 16) |
 | vh1, vh0 | in | vc_hold: 0 loop closed, 1 vctrl at v_mid, 2 at v_lo, 3 at v_hi |
@@ -88,11 +88,10 @@ field.
 
 1. Release reset_n with enable clear. Every analog control sits at its reset value: vctrl held at
    v_mid, band 8, N = 16, every trim at 8.
-2. Write CONTROL with enable set and the divide ratio. The bias settles for 512 reference cycles
+2. Write CONTROL with enable set and the divide ratio. The logic raises the analog enable once the
+   minimum off time has passed (see Power-down). The bias then settles for 512 reference cycles
    (2.05 us); bias_gen's fast start brings nbias, vswing and the held vctrl to their levels in that
-   time from the disabled state, where they wait parked near their levels. While the part is
-   disabled its parking dividers draw 3.05, 2.71 and 3.97 uA at tt, ss and ff (schematic, operating
-   point of bias_gen alone at ec41fae, by hand).
+   time from the disabled state, where they wait parked near their levels.
 3. The band search holds vctrl at v_mid, runs a binary search over the 16 bands on 64-cycle counts
    of fb_clk, then compares bands b and b+1 over 256 cycles each and keeps the nearer. A search
    that ends at band 0 or 15 checks that band at the window end and sets cal_fail if the target lies
@@ -108,6 +107,52 @@ field.
 
 The model's reset to lock with the duty trims settled is in the table below (row reset_to_lock,
 a stretch row).
+
+## Power-down
+
+Clearing enable in CONTROL, or reset_n, takes the analog enable low at the next reference edge.
+The logic then keeps it low for at least 65 reference cycles (260 ns, MIN_OFF + 1 with MIN_OFF = 64),
+whatever the register holds, and starts again from step 2 of the start-up. Within that time
+bias_gen's analog reset completes: its fast-start timers empty and its ties open within 56, 116 and
+28 ns of the fall at tt, ss and ff (start bench). A start after any off time therefore meets the
+start rows, which the start bench judges after off times of 100 ns, 300 ns, 1 us and the minimum,
+and from the disabled state.
+
+While enable is low:
+
+| signal | state |
+|---|---|
+| clk_i, clk_q | high |
+| clk_ib, clk_qb | low |
+| fb_clk | held at the level the divider stopped on |
+| vctrl | held at v_mid with the hold closed; C1 stays parked near v_mid |
+| vc_low, vc_high | high and low while the reference runs, since the level string's taps sit at vdd; the sequencer reads alarms only when locked |
+| duty_i_hi, duty_q_hi | the comparators' last decisions |
+
+The ring, the replica, tune_vi, the converters' front ends, the pump and vc_monitor's level string
+are switched off. What still draws current is bias_gen's parking dividers, which keep the filters
+near their levels for the fast start, the converters' bias resistors and trim ladders with their
+inputs at the rails (doc/notes/dse-disabled-current.md), and leakage. The disabled bench holds
+every block of lizard_quad with the outputs loaded as in the loop decks; with enable and the
+reference low it reads the supply currents below (schematic, row disabled_current). With the
+reference running while disabled the reference buffers, the PFD and vc_monitor's comparators add
+their switching current.
+
+Figures in uA from `signoff sim signoff/lizard_quad.toml disabled` at each corner on this tree
+(schematic). Every node of the deck carries the simulator's rshunt of 300 MOhm to ground. What it
+draws is inside the blocks' figures and the total, and the row below them bounds it.
+
+| block | tt | ss | ff |
+|---|---|---|---|
+| bias_gen (parking dividers) | 3.28 | 3.23 | 4.21 |
+| I and Q converters (dse) | 6.67 | 5.63 | 8.70 |
+| dummy converter fronts | 5.25 | 4.37 | 6.85 |
+| PFD | 1.77 | 2.20 | 1.84 |
+| charge pump | 0.82 | 1.13 | 0.79 |
+| every other cell and level device | 1.63 | 17.89 | 1.55 |
+| **total, uA** | **19.4** | **34.5** | **23.9** |
+| of these, the simulator's rshunt, at most | 4.41 | 4.30 | 4.60 |
+| mean with the reference running, uA | 35.6 | 36.4 | 42.6 |
 
 ## Operating conditions
 

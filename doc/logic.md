@@ -26,7 +26,7 @@ band search and then holds the I and Q converters at 50% duty.
 | fb_clk | in | divider output |
 | vc_low, vc_high | in | window alarms, synchronised inside |
 | duty_i_hi, duty_q_hi | in | duty comparator decisions, synchronised inside |
-| enable | out | bias and ring enable |
+| enable | out | bias and ring enable, low for at least 65 cycles after each fall and after reset |
 | band[3:0] | out | oscillator band |
 | div_sel[1:0] | out | 0 for N = 12, 1 for 14, 2 for 16 |
 | vc_hold[1:0] | out | 0 loop closed, 1 vctrl at v_mid, 2 at v_lo, 3 at v_hi |
@@ -43,7 +43,7 @@ Every analog control leaves a flip-flop, so an override never glitches the analo
 
 | state | code | vc_hold | leaves when |
 |---|---|---|---|
-| IDLE | 0 | 1 | enable is set |
+| IDLE | 0 | 1 | enable is set and the minimum off time has passed |
 | BIAS | 1 | 1 | 512 reference cycles have passed |
 | SEARCH | 2 | from the search | the search ends: LOCKING, or FAIL on a calibration failure |
 | LOCKING | 3 | 0 | 4 windows in a row count exactly 32: LOCKED, or 4096 cycles without lock: SEARCH |
@@ -52,6 +52,15 @@ Every analog control leaves a flip-flop, so an override never glitches the analo
 | MANUAL | 6 | 0 | every override is cleared: SEARCH |
 
 A restart or a change of div_sel sends SEARCH, LOCKING, LOCKED and FAIL to a new search.
+
+The analog reset after enable falls empties the timers and opens the ties, which takes some tens
+of ns. We therefore keep the analog enable low for MIN_OFF + 1 reference cycles (MIN_OFF = 64, so
+65 cycles or 260 ns) after every fall and after reset, whatever the register holds. An off counter
+is loaded with MIN_OFF in reset and while enable is high, and counts down while it is low. The
+sequencer and the duty loop see the register's enable bit only once the counter is empty, so the
+bias wait and the band search start from the edge at which the analog enable rises. A write that
+clears enable and sets it again a cycle later still gives the full off time. After reset the two
+cycles of the reset synchroniser come on top.
 
 The search holds vctrl at v_mid and waits 64 cycles after each change of band or hold level
 before it counts, plus the four cycles by which the count and the band output lag. The binary
@@ -187,6 +196,7 @@ every converter code change, with its reference edge, to match that emulation ex
 | temperature_drift | frequency ramp worth 0.165 V of vctrl: a search, a lower band, nearest at the scale of its time |
 | divider_change | N = 16 to 12 while locked: one search, nearest band for N = 12 |
 | reset_during_search | reset values during reset, idle until enabled, then lock |
+| minimum_off_time | enable cleared and set a cycle later while locked, and a reset of one cycle: enable low for exactly 65 cycles after the fall, and 68 from the reset with its cycle and the synchroniser's two on top, idle with no strobe meanwhile, then one rise, the bias wait entered at its edge and one search 512 cycles later, relock on the same band |
 | register_overrides | outputs and read-back follow the overrides, control, trim, comparator and duty registers read back, lock on a forced band, search on release |
 | duty_trim at tt, ss, ff | offset trim between search start and lock, codes and change times as the rule's emulation, both duties within one step of 50% at the end of the first trim and over 256 locked cycles of tracking, DUTY reads both channels tracking in RUN |
 | trim_saturation | errors of -6% and +5.5%, beyond the trim: I runs 9 to 15 and Q 7 to 0 one code at a time, no code moves over the last 200 cycles, both at_end bits set, both still in the first trim |
@@ -208,3 +218,5 @@ Each new case was also run once against a deliberate slip in a working copy, the
 | duty_tracking | tracking never steps | duty 1.2% off 50% during the drift |
 | monitor_offset | vc_high not read by the sequencer | no alarm at 12 mV |
 | monitor_offset | vc_high's trip 10 mV early in the monitor model | a search at 0 mV, and none at the trip level at 12 mV |
+| minimum_off_time | enable passed from the register without the off counter | enable low for 1 cycle after the write, 65 expected |
+| minimum_off_time | off counter cleared in reset | enable low for 7 cycles from the reset, 68 expected |
