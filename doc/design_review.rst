@@ -386,7 +386,7 @@ list.
        Power-down).
      - Bench disabled (every corner): rows disabled_current and disabled_edges; the fault
        ring_enable_tied_on.
-     - met (disabled bench at tt, ss and ff on this tree: 19.4, 34.5 and 23.9 uA, 0 edges; the fault
+     - passed in `signoff sim`, the CI run not finished (disabled bench at tt, ss and ff: 19.4, 34.5 and 23.9 uA, 0 edges; the fault
        caught at 1007 uA)
    * - 42
      - Every disable pulled C1 towards ground through the v_mid follower's sink, kicked on through
@@ -396,7 +396,7 @@ list.
        on the v_mid and v_hi followers' node a takes enable itself (doc/notes/bias-disable-kick.md).
      - Start bench from the enabled state through each off time: v_mid's and vctrl's largest
        excursion while disabled (printed).
-     - met (start bench: vctrl within 0.57, 9.2 and 1.04 mV at tt, ss and ff, the ss figure from
+     - passed in `signoff sim`, the CI run not finished (start bench: vctrl within 0.57, 9.2 and 1.04 mV at tt, ss and ff, the ss figure from
        the 1 us disable as C1 settles towards its park; 0.15 mV over 100 ns at ss)
    * - 43
      - A short disable left the fast start half reset, and 100 ns off put the ring 14.4% (tt) and
@@ -407,14 +407,14 @@ list.
      - Start bench from the enabled state with off times of 100 ns, 300 ns, 1 us and the logic's
        minimum (rows start_frequency and start_vctrl at the worst start, reset time printed);
        cocotb case minimum_off_time.
-     - met (start bench at tt, ss and ff: at worst 1.72, 2.68 and 1.10% of a band step and 0.059,
+     - passed in `signoff sim`, the CI run not finished (start bench at tt, ss and ff: at worst 1.72, 2.68 and 1.10% of a band step and 0.059,
        0.156 and 0.116 mV; reset within 56, 116 and 28 ns; cocotb case passed)
    * - 44
      - No row saw 41 to 43.
      - high
      - As 41 and 43.
      - As 41 and 43.
-     - met with 41 and 43
+     - as 41 and 43
 
 Changes made during design
 --------------------------

@@ -33,6 +33,17 @@ the window ends on every reference edge.
 
 ## Results
 
+This tree adds the power-down and the start from any state (design review cases 41 to 44): the
+disabled bench with rows disabled_current and disabled_edges and the fault ring_enable_tied_on, the
+start bench's short disables, the logic's minimum off time and the model's regenerated parameter
+sets. Its clean-clone CI run was started at cf23067 and had not finished when this was written, so
+the table below is still the run at ec41fae, before those changes, and has no rows for the new
+bench. The new rows' figures come from `signoff sim` runs on this tree, one bench at one corner
+(datasheet, Power-down; doc/design_review.rst, cases 41 to 44): disabled_current 19.4, 34.5 and
+23.9 uA at tt, ss and ff, disabled_edges 0 at each, start_frequency at worst 1.72, 2.68 and 1.10% of
+a band step and start_vctrl 0.059, 0.156 and 0.116 mV. Every other row of the table is to be read
+again from the new run; the ring runs about 0.8% faster at band 8 than in it.
+
 Every figure below comes from the clean-clone CI run at ec41fae (`bash .ci/run`, empty HOME, the
 machine's 8 cores), which ended SIGNOFF OPEN after 61 minutes: every row is met but random_jitter,
 which stays on the pending list, each of the five faults failed its row on a patched copy, and the
@@ -304,7 +315,8 @@ only in the fast start's timing: lock took 37.9 minutes against 32.2 and the loo
 The time-outs were set at seven times each bench's slowest corner in the run at 70339c5, on a slower
 machine. In this run the flow (13.8) and start (2.2) came over a seventh of theirs, so after it the
 flow's time-out was raised from 86 to 100 minutes and start's from 15 to 20; every other bench's is
-at least seven times its figure here.
+at least seven times its figure here. With the short disables the start bench took 2.5, 3.3 and
+2.6 CPU minutes at tt, ss and ff in `signoff sim` runs on this tree, so its time-out is 25.
 
 | bench | tt | ss | ff | minutes (time-out) |
 |---|---|---|---|---|
@@ -320,7 +332,8 @@ at least seven times its figure here.
 | vc_monitor | 1.9 | 1.6 | 2.0 | 21 |
 | logic | 4.7 | | | 47 |
 | flow | 13.8 | | | 100 |
-| start | 1.7 | 1.9 | 2.2 | 20 |
+| start | 1.7 | 1.9 | 2.2 | 25 |
+| disabled (not in that run; `signoff sim` on this tree) | 1.0 | 0.9 | 1.1 | 10 |
 | fault pump_leg_doubled (pump_params bench) | 0.2 | 0.1 | 0.2 | as pump_params |
 | fault search_keeps_farther (logic bench) | 3.7 | | | as logic |
 | fault flow_fb_clock_in_ns (flow bench) | 11.8 | | | as flow |
