@@ -40,3 +40,8 @@ v_mid's excursion is a short pulse on the follower's own node. At ss vctrl's fig
 1 us disable and grows with the off time, because C1 then settles towards the parked level; over
 the 100 ns disable it moves by 0.15 mV. The v_lo and v_hi followers are not parked: their ladder
 taps rise to vdd while disabled and the outputs follow, and the hold connects neither to C1 then.
+
+Npaon loads node a and leaks into it at 125 C: on the model bench at ss the hold settles in
+14.5 ns against 13.5 ns before, and v_mid sits 0.4 mV lower (0.3330 V against 0.3335 V), which
+moved model_params_current to 7.4% at ss in the clean-clone CI run of cf23067. The ss parameter set
+was regenerated from `signoff sim signoff/lizard_quad.toml model --corner ss` on this tree.
