@@ -36,7 +36,8 @@ the window ends on every reference edge.
 This tree adds the power-down and the start from any state (design review cases 41 to 44): the
 disabled bench with rows disabled_current and disabled_edges and the fault ring_enable_tied_on, the
 start bench's short disables, the logic's minimum off time and the model's regenerated parameter
-sets. Its clean-clone CI run was started at cf23067 and had not finished when this was written, so
+sets. A clean-clone CI run was started at cf23067 and had not finished when this was written; it
+read model_params_current 7.4% at ss, and the ss parameter set was then regenerated on this tree. So
 the table below is still the run at ec41fae, before those changes, and has no rows for the new
 bench. The new rows' figures come from `signoff sim` runs on this tree, one bench at one corner
 (datasheet, Power-down; doc/design_review.rst, cases 41 to 44): disabled_current 19.4, 34.5 and
