@@ -7,6 +7,7 @@ from dataclasses import dataclass, field
 import numpy as np
 
 from benches import spice
+from benches.loop import bits
 
 T_REF = 4e-9
 EDGE = 20e-12
@@ -171,10 +172,6 @@ def level_texts():
 
 
 # DECK
-
-def bits(value, width):
-    return [(value >> k) & 1 for k in reversed(range(width))]
-
 
 def reference_pwl(vdd, stop):
     points = ["0 0"]
