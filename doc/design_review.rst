@@ -324,8 +324,8 @@ list.
      - bias_gen parks nbias, vswing and v_mid (so C1) near their levels while disabled, ties the
        filters to the raw nodes once the mirrors carry current and shorts Rfn, Rfs and the hold
        followers' gate bias until a timer of slow ramps rises (doc/notes/bias-fast-start.md).
-       BIAS_WAIT is 512 cycles; at 128 the first count at ss misses both start rows, which the fault
-       bias_wait_quarter plants. The model's search starts from C1 at vdd/2.
+       BIAS_WAIT is 512 cycles; at 128 the first count misses start_frequency at tt and ss (and
+       start_vctrl at ss), which the fault bias_wait_quarter plants. The model's search starts from C1 at vdd/2.
      - Bench start (every corner, from the disabled operating point through the counts of b and
        b+1), rows start_frequency and start_vctrl; by hand at the four corner crossings
        (doc/crossings.md).

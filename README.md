@@ -267,7 +267,8 @@ and disabled benches alone start from the disabled state. The six faults planted
 pump group given twice its fins, which pump_params_current catches at every corner (the model's
 bandwidth_high also moves past its limit at ff), a band search that keeps the farther band, which
 the logic bench catches, fb_clk's period written in ns in the flow's constraints, which
-logic_setup_slack catches, the bias wait cut to a quarter, which start_vctrl catches at ss, two
+logic_setup_slack catches, the bias wait cut to a quarter, which start_frequency catches (15.95% of a band step at tt and
+53.1% at ss, signoff sim on a patched copy), two
 rungs of the converter's trim ladder that take each other's bit, which trim_monotonic catches, and
 the ring's enable tied on, which disabled_current catches.
 
