@@ -43,7 +43,8 @@ GROUPS = {
     "cross pair": ("nxp", "nxn"),
     "loads": ("nlp", "nln", "rlp", "rln"),
     "load capacitors": ("ncp", "ncn"),
-    "tail legs": ("nfix", "nfine", "nb3", "nb2", "nb1", "nb0", "ns3", "ns2", "ns1", "ns0", "nsfix", "nsfine"),
+    "tail legs": ("nfixa", "nfixb", "nfine", "nb3a", "nb3b", "nb2a", "nb2b", "nb1a", "nb1b", "nb0a", "nb0b",
+                  "ns3", "ns2", "ns1", "ns0", "nsfix", "nsfine"),
 }
 STAGES = 4
 FLICKER_SLOPE_SPREAD = 0.05     # 1/f noise must fall 10x over a decade within this share
@@ -188,15 +189,24 @@ def cell_devices(netlist_path):
     return ports, devices
 
 
-def held_node(node, devices, ports):
-    """The held node a terminal's noise current reaches: itself, or the tail through a band switch."""
+def held_node(node, devices, ports, passed=()):
+    """The held node a terminal's noise current reaches: itself, or the tail through the devices
+    of its leg (a band switch, the upper half of a stacked leg)."""
     if node in HELD:
         return node
     if node in ports:
         return None
+    passed = set(passed) | {node}
     for first, second in devices.values():
-        if node in (first, second) and "tail" in (first, second):
+        if node not in (first, second):
+            continue
+        other = second if node == first else first
+        if other == "tail":
             return "tail"
+        if other not in passed and other not in ports and other not in HELD:
+            found = held_node(other, devices, ports, passed)
+            if found:
+                return found
     return None
 
 

@@ -25,16 +25,25 @@ Ncn vss outn vss vss nmos_lvt l=40n nfin=200 $ as Ncp
 * Every leg has a switch, so enable low stops the ring with nbias still parked. The ring gates the
 * band bits with enable, and the fixed and fine legs take the enable itself. A switch between nbias
 * and its filter capacitor would add its own thermal noise to nbias above the filter's corner.
-Nsfix tail en lfix vss nmos_lvt l=20n nfin=76 $ enable switch, four times its leg's fins: 19 mV across it at band 8, tt (band switches 64 mV)
-Nfix lfix nbias vss vss nmos_lvt l=40n nfin=19 $ fixed leg, 95 uA
-Ns3 tail b3 l3 vss nmos_lvt l=20n nfin=24 $ band switch, fins as its leg
-Nb3 l3 nbias vss vss nmos_lvt l=40n nfin=24 $ band leg 8, 120 uA
+* The fixed and band legs are two L40 devices in series at twice the fins: the current of one
+* device at four times its area, so each leg's offset halves. A single device of four times the
+* length would not do: at L160 the kit's devices carry 28 to 34% more than at L40 from the same
+* nbias, and nbias comes from an L40 diode.
+Nsfix tail en lfix vss nmos_lvt l=20n nfin=76 $ enable switch: 19 mV across it at band 8, tt (band switches 64 mV)
+Nfixa lfix nbias mfix vss nmos_lvt l=40n nfin=38 $ fixed leg, 93 uA: a stack of two at 38 fins, as 19 fins alone
+Nfixb mfix nbias vss vss nmos_lvt l=40n nfin=38 $ lower half of the fixed leg
+Ns3 tail b3 l3 vss nmos_lvt l=20n nfin=24 $ band switch, fins of one leg device
+Nb3a l3 nbias m3 vss nmos_lvt l=40n nfin=48 $ band leg 8, 117 uA, stacked as the fixed leg
+Nb3b m3 nbias vss vss nmos_lvt l=40n nfin=48 $ lower half
 Ns2 tail b2 l2 vss nmos_lvt l=20n nfin=12 $ band switch
-Nb2 l2 nbias vss vss nmos_lvt l=40n nfin=12 $ band leg 4, 60 uA
+Nb2a l2 nbias m2 vss nmos_lvt l=40n nfin=24 $ band leg 4, 59 uA
+Nb2b m2 nbias vss vss nmos_lvt l=40n nfin=24 $ lower half
 Ns1 tail b1 l1 vss nmos_lvt l=20n nfin=6 $ band switch
-Nb1 l1 nbias vss vss nmos_lvt l=40n nfin=6 $ band leg 2, 30 uA
+Nb1a l1 nbias m1 vss nmos_lvt l=40n nfin=12 $ band leg 2, 29 uA
+Nb1b m1 nbias vss vss nmos_lvt l=40n nfin=12 $ lower half
 Ns0 tail b0 l0 vss nmos_lvt l=20n nfin=3 $ band switch
-Nb0 l0 nbias vss vss nmos_lvt l=40n nfin=3 $ band leg 1, 15 uA
+Nb0a l0 nbias m0 vss nmos_lvt l=40n nfin=6 $ band leg 1, 15 uA
+Nb0b m0 nbias vss vss nmos_lvt l=40n nfin=6 $ lower half
 Nsfine tail en lfine vss nmos_lvt l=20n nfin=36 $ enable switch, four times its leg's fins, as Nsfix
 Nfine lfine vfine vss vss nmos_lvt l=40n nfin=9 $ fine leg, 4.5 times the tune_vi diode: 7 to 37 uA over the window at tt
 
@@ -47,5 +56,10 @@ Cw_l2 l2 vss {cwire}
 Cw_l1 l1 vss {cwire}
 Cw_l0 l0 vss {cwire}
 Cw_lfix lfix vss {cwire}
+Cw_mfix mfix vss {cwire}
+Cw_m3 m3 vss {cwire}
+Cw_m2 m2 vss {cwire}
+Cw_m1 m1 vss {cwire}
+Cw_m0 m0 vss {cwire}
 Cw_lfine lfine vss {cwire}
 .ends

@@ -10,15 +10,20 @@ Nrx rep vdd rtail vss nmos_lvt l=20n nfin=32 $ as the delay-cell cross-coupled d
 * REPLICA TAIL
 * Every leg from nbias has an enable switch, as in the delay cell.
 Nsfix rtail en lfix vss nmos_lvt l=20n nfin=76 $ as the delay cell
-Nfix lfix nbias vss vss nmos_lvt l=40n nfin=19 $ as the delay cell
+Nfixa lfix nbias mfix vss nmos_lvt l=40n nfin=38 $ as the delay cell
+Nfixb mfix nbias vss vss nmos_lvt l=40n nfin=38 $ as the delay cell
 Ns3 rtail b3 l3 vss nmos_lvt l=20n nfin=24 $ as the delay cell
-Nb3 l3 nbias vss vss nmos_lvt l=40n nfin=24 $ as the delay cell
+Nb3a l3 nbias m3 vss nmos_lvt l=40n nfin=48 $ as the delay cell
+Nb3b m3 nbias vss vss nmos_lvt l=40n nfin=48 $ as the delay cell
 Ns2 rtail b2 l2 vss nmos_lvt l=20n nfin=12 $ as the delay cell
-Nb2 l2 nbias vss vss nmos_lvt l=40n nfin=12 $ as the delay cell
+Nb2a l2 nbias m2 vss nmos_lvt l=40n nfin=24 $ as the delay cell
+Nb2b m2 nbias vss vss nmos_lvt l=40n nfin=24 $ as the delay cell
 Ns1 rtail b1 l1 vss nmos_lvt l=20n nfin=6 $ as the delay cell
-Nb1 l1 nbias vss vss nmos_lvt l=40n nfin=6 $ as the delay cell
+Nb1a l1 nbias m1 vss nmos_lvt l=40n nfin=12 $ as the delay cell
+Nb1b m1 nbias vss vss nmos_lvt l=40n nfin=12 $ as the delay cell
 Ns0 rtail b0 l0 vss nmos_lvt l=20n nfin=3 $ as the delay cell
-Nb0 l0 nbias vss vss nmos_lvt l=40n nfin=3 $ as the delay cell
+Nb0a l0 nbias m0 vss nmos_lvt l=40n nfin=6 $ as the delay cell
+Nb0b m0 nbias vss vss nmos_lvt l=40n nfin=6 $ as the delay cell
 Nsfine rtail en lfine vss nmos_lvt l=20n nfin=36 $ as the delay cell
 Nfine lfine vfine vss vss nmos_lvt l=40n nfin=9 $ as the delay cell
 
@@ -51,5 +56,10 @@ Cw_atail atail vss {cwire}
 Cw_at at vss {cwire}
 Cw_sb sb vss {cwire}
 Cw_lfix lfix vss {cwire}
+Cw_mfix mfix vss {cwire}
+Cw_m3 m3 vss {cwire}
+Cw_m2 m2 vss {cwire}
+Cw_m1 m1 vss {cwire}
+Cw_m0 m0 vss {cwire}
 Cw_lfine lfine vss {cwire}
 .ends

@@ -64,6 +64,8 @@ def test_cell_devices_and_their_held_nodes():
     assert devices["ninp"] == ("outn", "tail")
     assert devices["rlp"] == ("outp", "vdd")
     assert ring_noise.held_node("l3", devices, ports) == "tail"
+    assert ring_noise.held_node("m3", devices, ports) == "tail"
+    assert ring_noise.held_node("mfix", devices, ports) == "tail"
     assert ring_noise.held_node("vss", devices, ports) is None
     assert ring_noise.held_node("outp", devices, ports) == "outp"
 
