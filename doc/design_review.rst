@@ -324,7 +324,7 @@ list.
      - bias_gen parks nbias, vswing and v_mid (so C1) near their levels while disabled, ties the
        filters to the raw nodes once the mirrors carry current and shorts Rfn, Rfs and the hold
        followers' gate bias until a timer of slow ramps rises (doc/notes/bias-fast-start.md).
-       BIAS_WAIT is 512 cycles; at 128 the first count misses start_frequency at tt and ss (and
+       BIAS_WAIT is 512 cycles; at 128 the first count misses start_frequency at every corner (and
        start_vctrl at ss), which the fault bias_wait_quarter plants. The model's search starts from C1 at vdd/2.
      - Bench start (every corner, from the disabled operating point through the counts of b and
        b+1), rows start_frequency and start_vctrl; by hand at the four corner crossings
@@ -348,7 +348,7 @@ list.
      - Band rows at the worst of 16 seeds at every corner.
      - open
    * - 38
-     - random_jitter 11.73 ps at ss against 4.
+     - random_jitter 11.99 ps at ss against 4 (CI run at 02b7ac8).
      - high
      - Not in this tree; the redesign's oscillator at 13 times its current gave 3.17 ps at ss (model
        bench, CI run at 5b760be of that branch).
@@ -386,8 +386,8 @@ list.
        Power-down).
      - Bench disabled (every corner): rows disabled_current and disabled_edges; the fault
        ring_enable_tied_on.
-     - passed in `signoff sim`, the CI run not finished (disabled bench at tt, ss and ff: 19.4, 34.5 and 23.9 uA, 0 edges; the fault
-       caught at 1007 uA)
+     - met (disabled bench, CI run at 02b7ac8: 19.4, 34.5 and 23.9 uA at tt, ss and ff, 0 edges;
+       the fault ring_enable_tied_on caught at 999 uA)
    * - 42
      - Every disable pulled C1 towards ground through the v_mid follower's sink, kicked on through
        Cc, and the park took about 8 us to restore it.
@@ -396,8 +396,9 @@ list.
        on the v_mid and v_hi followers' node a takes enable itself (doc/notes/bias-disable-kick.md).
      - Start bench from the enabled state through each off time: v_mid's and vctrl's largest
        excursion while disabled (printed).
-     - passed in `signoff sim`, the CI run not finished (start bench: vctrl within 0.57, 9.2 and 1.04 mV at tt, ss and ff, the ss figure from
-       the 1 us disable as C1 settles towards its park; 0.15 mV over 100 ns at ss)
+     - met (start bench, CI run at 02b7ac8: vctrl within 0.57, 9.2 and 1.04 mV at tt, ss and ff,
+       the ss figure from the 1 us disable as C1 settles towards its park, 0.15 mV over 100 ns at
+       ss; v_mid within 9.5, 6.3 and 12.6 mV)
    * - 43
      - A short disable left the fast start half reset, and 100 ns off put the ring 14.4% (tt) and
        24.4% (ss) of a band step off at the first count.
@@ -407,14 +408,14 @@ list.
      - Start bench from the enabled state with off times of 100 ns, 300 ns, 1 us and the logic's
        minimum (rows start_frequency and start_vctrl at the worst start, reset time printed);
        cocotb case minimum_off_time.
-     - passed in `signoff sim`, the CI run not finished (start bench at tt, ss and ff: at worst 1.72, 2.68 and 1.10% of a band step and 0.059,
-       0.156 and 0.116 mV; reset within 56, 116 and 28 ns; cocotb case passed)
+     - met (start bench, CI run at 02b7ac8: at worst 1.76, 2.63 and 1.12% of a band step and 0.059,
+       0.156 and 0.116 mV at tt, ss and ff; reset within 56, 116 and 28 ns; cocotb case passed)
    * - 44
      - No row saw 41 to 43.
      - high
      - As 41 and 43.
      - As 41 and 43.
-     - as 41 and 43
+     - met, as 41 and 43
 
 Changes made during design
 --------------------------

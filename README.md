@@ -33,79 +33,76 @@ the window ends on every reference edge.
 
 ## Results
 
-This tree adds the power-down and the start from any state (design review cases 41 to 44): the
-disabled bench with rows disabled_current and disabled_edges and the fault ring_enable_tied_on, the
-start bench's short disables, the logic's minimum off time and the model's regenerated parameter
-sets. A clean-clone CI run was started at cf23067 and had not finished when this was written; it
-read model_params_current 7.4% at ss, and the ss parameter set was then regenerated on this tree. So
-the table below is still the run at ec41fae, before those changes, and has no rows for the new
-bench. The new rows' figures come from `signoff sim` runs on this tree, one bench at one corner
-(datasheet, Power-down; doc/design_review.rst, cases 41 to 44): disabled_current 19.4, 34.5 and
-23.9 uA at tt, ss and ff, disabled_edges 0 at each, start_frequency at worst 1.72, 2.68 and 1.10% of
-a band step and start_vctrl 0.059, 0.156 and 0.116 mV. Every other row of the table is to be read
-again from the new run; the ring runs about 0.8% faster at band 8 than in it.
+Every figure below comes from the clean-clone CI run at 02b7ac8 (`bash .ci/run`, empty HOME, the
+machine's 8 cores, shared for most of the run with up to five other simulations), which ended
+SIGNOFF OPEN after 65 minutes: every row is met but random_jitter, which stays on the pending list,
+each of the six faults failed its row on a patched copy, and the 513 tests passed. This tree has the
+power-down and the start from any state (design review cases 41 to 44): the disabled bench with rows
+disabled_current and disabled_edges and the fault ring_enable_tied_on, the start bench's short
+disables, the logic's minimum off time, and the ring's tail legs stacked two devices deep
+(doc/notes/vco-stacked-tail-legs.md).
 
-Every figure below comes from the clean-clone CI run at ec41fae (`bash .ci/run`, empty HOME, the
-machine's 8 cores), which ended SIGNOFF OPEN after 61 minutes: every row is met but random_jitter,
-which stays on the pending list, each of the five faults failed its row on a patched copy, and the
-481 tests passed. This tree has bias_gen's fast start (design review case 35) and the start bench's
-rows. Against the run at d3602cd, before the fast start, no worst margin shrank by more than 0.1 of
-its unit (model_params_current, 0.72 to 0.63%; loop_window_held, 1.003 to 0.988 ps), reset_to_lock
-grew by 1.0 to 1.3 us with the bias wait of 512 cycles, the ff quadrature's worst seed moved from
-4.58 to 4.33 degrees, and the loop bench kept its bands (7 at ff). The run at 6d38f4e, with the fast
-start's first timing, ended the same way in 53 minutes; besides the start rows its figures differ
-from these by small amounts (model_params_current at ff 0 against 0.37%, lock_all at ff 5.125
-against 5.163 ps). The fifth release's redesign is not in this tree (signoff/pending lists its
-parts). Every bench ran at 0.3 fF of wire load. The column "from" says what was simulated: the
-schematic (transistors with estimated wire load), the model (the edge and linear model on parameters
-from block simulations at the corner), the settle bench's stand-in oscillator and dividers around
-the transistor PFD, pump, filter and bias, or the routed logic. The rows from loop_window_held on
-are the project's own; stretch rows gate nothing.
+The CI run at 4b7ed04, before the stacked legs, failed in the iq bench at tt: the power-down's
+switches left the ring about 0.8% faster in a band, seed 16 moved from band 8 to band 7, where its
+quadrature read 5.24 deg, and at 125 C the same seed found no band within the control window. With
+the stacked legs the quadrature's spread over the seeds fell from 2.44 to 1.65 deg at tt. Against
+the run at ec41fae the ring now locks the loop bench at tt in band 9 at 0.300 V, 50 mV under v_mid,
+where it locked in band 8 near v_mid, and four margins shrank by more than a tenth of their row:
+loop_window_held (0.988 to 0.515 ps, tt now the worst corner), lock_typical_held (1.52 to 0.98 ps),
+model_agreement (15.9 to 4.8%, 15.2% at tt) and window_margin (55.6 to 27.6 mV at ss). The model's
+jitter estimate at ss moved from 11.73 to 11.99 ps. The fifth release's redesign is not in this tree
+(signoff/pending lists its parts). Every bench ran at 0.3 fF of wire load. The column "from" says
+what was simulated: the schematic (transistors with estimated wire load), the model (the edge and
+linear model on parameters from block simulations at the corner), the settle bench's stand-in
+oscillator and dividers around the transistor PFD, pump, filter and bias, or the routed logic. The
+rows from loop_window_held on are the project's own; stretch rows gate nothing.
 
 | row | limit | tt | ss | ff | worst margin | bench | from |
 |---|---|---|---|---|---|---|---|
-| band_low | at most 2.85 GHz | 1.771 | 1.866 | 1.66 | 0.984 GHz | osc | schematic |
-| band_high | at least 4.2 GHz | 5.615 | 5.194 | 5.883 | 0.994 GHz | osc | schematic |
-| band_overlap | at least 25 % | 49.4 | 41.17 | 54.59 | 16.2 % | osc | schematic |
-| bandwidth_low | at least 4 MHz | 7.456 | 5.94 | 8.551 | 1.94 MHz | model | model |
-| bandwidth_high | at most 14 MHz | 8.166 | 6.412 | 9.688 | 4.31 MHz | model | model |
-| phase_margin | at least 45 deg | 52.21 | 51.79 | 51.11 | 6.11 deg | model | model |
-| window_margin | at least 20 mV | 104.9 | 75.59 | 88.66 | 55.6 mV | model | model |
-| random_jitter | at most 4 ps rms |  | 11.72 |  | missed by 7.72 ps rms | model | model |
-| reset_to_lock | at most 3 us (stretch) | 8.616 | 8.52 | 9.16 | missed by 6.16 us | model | model |
-| lock_typical | at most 50 ps | 2.165 |  |  | 47.8 ps | lock | schematic |
-| lock_typical_held | at most 2 ps | 0.478 |  |  | 1.52 ps | lock | schematic |
-| lock_all | at most 50 ps | 5.986 | 5.744 | 5.163 | 44 ps | settle | stand-in oscillator and dividers, rest schematic |
-| lock_all_held | at most 2 ps | 0.149 | 0.229 | 0.031 | 1.77 ps | settle | stand-in oscillator and dividers, rest schematic |
 | lock_count | at most 0 cycles | 0 | 0 | 0 | 0 cycles | loop | schematic |
 | lock_correction | at least 1 | 1 | 1 | 1 | 0 | loop | schematic |
-| reference_spur | at most -33 dBc | -78.35 | -95.58 | -78 | 45 dBc | loop | schematic |
-| reference_spur_stretch | at most -35 dBc (stretch) | -78.35 | -95.58 | -78 | 43 dBc | loop | schematic |
-| deterministic_jitter | at most 5 ps pk-pk | 0.093 | 0.109 | 0.053 | 4.89 ps pk-pk | loop | schematic |
-| power | at most 20 mW | 1.773 |  |  | 18.2 mW | loop | schematic |
-| model_agreement | at most 20 % | 4.11 | 1.42 | 3.84 | 15.9 % | loop | schematic |
-| duty_trimmed | at most 1.5 % | 0.704 | 0.742 | 0.7 | 0.758 % | iq | schematic, 16 mismatch seeds |
-| duty_untrimmed | printed only (stretch) | 2.327 | 2.69 | 2.207 |  | iq | schematic, 16 mismatch seeds |
-| quadrature | at most 5 deg | 4.347 | 4.597 | 4.333 | 0.403 deg | iq | schematic, 16 mismatch seeds |
+| reference_spur | at most -33 dBc | -80.32 | -87.28 | -96.11 | 47.3 dBc | loop | schematic |
+| reference_spur_stretch | at most -35 dBc (stretch) | -80.32 | -87.28 | -96.11 | 45.3 dBc | loop | schematic |
+| deterministic_jitter | at most 5 ps pk-pk | 0.026 | 0.029 | 0.039 | 4.96 ps pk-pk | loop | schematic |
+| power | at most 20 mW | 1.747 |  |  | 18.3 mW | loop | schematic |
+| model_agreement | at most 20 % | 15.2 | 5.97 | 6.43 | 4.8 % | loop | schematic |
+| lock_typical | at most 50 ps | 6.232 |  |  | 43.8 ps | lock | schematic |
+| lock_typical_held | at most 2 ps | 1.017 |  |  | 0.983 ps | lock | schematic |
+| duty_trimmed | at most 1.5 % | 0.795 | 0.827 | 0.709 | 0.673 % | iq | schematic, 16 mismatch seeds |
+| duty_untrimmed | printed only (stretch) | 2.337 | 2.609 | 2.153 |  | iq | schematic, 16 mismatch seeds |
+| quadrature | at most 5 deg | 4.547 | 3.845 | 2.472 | 0.453 deg | iq | schematic, 16 mismatch seeds |
+| bandwidth_low | at least 4 MHz | 7.203 | 5.689 | 9.099 | 1.69 MHz | model | model |
+| bandwidth_high | at most 14 MHz | 8.27 | 6.173 | 10.1 | 3.9 MHz | model | model |
+| phase_margin | at least 45 deg | 52.1 | 52.05 | 51.26 | 6.26 deg | model | model |
+| window_margin | at least 20 mV | 78.26 | 47.65 | 136.7 | 27.6 mV | model | model |
+| random_jitter | at most 4 ps rms |  | 11.99 |  | missed by 7.99 ps rms | model | model |
+| reset_to_lock | at most 3 us (stretch) | 8.62 | 8.78 | 9.42 | missed by 6.42 us | model | model |
+| lock_all | at most 50 ps | 5.65 | 5.632 | 4.908 | 44.4 ps | settle | stand-in oscillator and dividers, rest schematic |
+| lock_all_held | at most 2 ps | 0.154 | 0.241 | 0.011 | 1.76 ps | settle | stand-in oscillator and dividers, rest schematic |
+| band_low | at most 2.85 GHz | 1.688 | 1.814 | 1.541 | 1.04 GHz | osc | schematic |
+| band_high | at least 4.2 GHz | 5.521 | 5.167 | 5.727 | 0.967 GHz | osc | schematic |
+| band_overlap | at least 25 % | 50.16 | 40.63 | 56.22 | 15.6 % | osc | schematic |
 | logic_bench | at most 0 | 0 |  |  | 0 | logic | cocotb and Icarus benches |
-| logic_cases | at least 6 | 27 |  |  | 21 | logic | cocotb and Icarus benches |
+| logic_cases | at least 6 | 28 |  |  | 22 | logic | cocotb and Icarus benches |
 | logic_reset | at most 0 | 0 |  |  | 0 | logic | cocotb and Icarus benches |
-| logic_setup_slack | at least 0 ns | 1.696 |  |  | 1.7 ns | flow | routed logic |
-| logic_hold_slack | at least 0 ns | 0.0204 |  |  | 0.0204 ns | flow | routed logic |
+| logic_setup_slack | at least 0 ns | 1.699 |  |  | 1.7 ns | flow | routed logic |
+| logic_hold_slack | at least 0 ns | 0.02015 |  |  | 0.0202 ns | flow | routed logic |
 | logic_route | at most 0 | 0 |  |  | 0 | flow | routed logic |
-| loop_window_held | at most 2 ps | 0.197 | 0.554 | 1.012 | 0.988 ps | loop | schematic |
-| start_frequency | at most 10 % of a band step | 1.78 | 2.75 | 1.14 | 7.25 % of a band step | start | schematic |
-| start_vctrl | at most 2 mV | 0.039 | 0.104 | 0.117 | 1.88 mV | start | schematic |
+| loop_window_held | at most 2 ps | 1.485 | 0.723 | 0.213 | 0.515 ps | loop | schematic |
+| start_frequency | at most 10 % of a band step | 1.76 | 2.63 | 1.12 | 7.37 % of a band step | start | schematic |
+| start_vctrl | at most 2 mV | 0.059 | 0.156 | 0.116 | 1.84 mV | start | schematic |
+| disabled_current | at most 50 uA | 19.42 |  |  | 30.6 uA | disabled | schematic |
+| disabled_edges | at most 0 edges | 0 | 0 | 0 | 0 edges | disabled | schematic |
 | vc_monitor_trip | at most 12 mV | 8.25 | 8.25 | 6.75 | 3.75 mV | vc_monitor | schematic, 16 mismatch seeds |
-| vc_monitor_window | at most 20 mV | 8.23 | 19.23 | 17.74 | 0.77 mV | vc_monitor | schematic, 16 mismatch seeds |
-| hold_vctrl | at most 2 mV | 0.03059 | 0.2537 | 0.01869 | 1.75 mV | hold | schematic |
-| hold_reference | at most 0.1 % | 0.003223 | 0.002424 | 0.002099 | 0.0968 % | hold | schematic |
-| hold_pump_off | at most 100 mV | 0.003605 | 0.05867 | 0.004798 | 99.9 mV | hold | schematic |
-| model_params_current | at most 1 % | 0.01 | 0.01 | 0.37 | 0.63 % | model | model |
-| pump_params_current | at most 1 % | 0 | 0.007 | 0.001 | 0.993 % | pump_params | schematic |
-| trim_step_max | at most 0.7 % | 0.562 | 0.5555 | 0.5893 | 0.111 % | trim | schematic |
-| trim_reach_low | at least 2.5 % | 4.453 | 4.299 | 4.661 | 1.8 % | trim | schematic |
-| trim_reach_high | at least 2.5 % | 3.886 | 3.719 | 4.091 | 1.22 % | trim | schematic |
+| vc_monitor_window | at most 20 mV | 8.03 | 19.21 | 17.48 | 0.79 mV | vc_monitor | schematic, 16 mismatch seeds |
+| hold_vctrl | at most 2 mV | 0.0307 | 0.2627 | 0.01869 | 1.74 mV | hold | schematic |
+| hold_reference | at most 0.1 % | 0.003271 | 0.002466 | 0.002125 | 0.0967 % | hold | schematic |
+| hold_pump_off | at most 100 mV | 0.003599 | 0.05867 | 0.004798 | 99.9 mV | hold | schematic |
+| model_params_current | at most 1 % | 0 | 0 | 0 | 1 % | model | model |
+| pump_params_current | at most 1 % | 0 | 0 | 0 | 1 % | pump_params | schematic |
+| trim_step_max | at most 0.7 % | 0.5647 | 0.5611 | 0.5917 | 0.108 % | trim | schematic |
+| trim_reach_low | at least 2.5 % | 4.461 | 4.314 | 4.673 | 1.81 % | trim | schematic |
+| trim_reach_high | at least 2.5 % | 3.896 | 3.727 | 4.098 | 1.23 % | trim | schematic |
 | trim_monotonic | at most 0 steps | 0 | 0 | 0 | 0 steps | trim | schematic |
 
 The loop bench's power at tt leaves out the duty detectors' comparators, which its deck does not
@@ -149,20 +146,22 @@ The worst seed judges each row, and the bench prints every seed's codes, duties 
 
 | figure | tt | ss | ff |
 |---|---|---|---|
-| duty error before trim, worst seed (printed) | 2.33% (seed 10) | 2.69% (seed 3) | 2.21% (seed 10) |
-| duty error after trim, worst seed (row at most 1.5%) | 0.70% (seed 9) | 0.74% (seed 9) | 0.70% (seed 11) |
-| quadrature error, worst seed (row at most 5 deg) | 4.35 deg (seed 2) | 4.60 deg (seed 11) | 4.33 deg (seed 10) |
+| duty error before trim, worst seed (printed) | 2.34% (seed 10) | 2.61% (seed 3) | 2.15% (seed 10) |
+| duty error after trim, worst seed (row at most 1.5%) | 0.80% (seed 16) | 0.83% (seed 9) | 0.71% (seed 8) |
+| quadrature error, worst seed (row at most 5 deg) | 4.55 deg (seed 12) | 3.85 deg (seed 3) | 2.47 deg (seed 12) |
+| quadrature sigma over the seeds (printed) | 1.65 deg | 1.70 deg | 1.28 deg |
 
 Quadrature is read on rising edges, so it also carries the duty trim's own shift of the rising edge,
 about 1.25 degrees a code. clk_buf now has twice the fins on every device, the first of three
 recorded attempts (doc/notes/vco-quadrature-after-trim.md), which took the ss figure from 5.25 to 4.60
-degrees. At tt the worst seed's trim made at -40 C gives 50.80% (I) and 50.72% (Q) at 125 C, where
-tracking holds the same codes. The converter's trim steps at most 0.59% a code at every corner (trim
+degrees. At tt seed 16's trim made at -40 C (I and Q at code 9) gives 50.64% (I) and 50.95% (Q) at 125 C
+at those codes; tracking then alternates I between codes 8 and 9 and Q between 7 and 8 (design
+review case 36), at worst 50.64% and 49.65%. The converter's trim steps at most 0.59% a code at every corner (trim
 bench), the comparators trim their offset to within about 1.3 mV (comparator bench), and vc_monitor
 trips within 8.3 mV of its levels (vc_monitor bench, 16 seeds).
 
 The flow takes the logic, the duty loop included, through the kit's stock OpenROAD flow to a routed
-block of 1947 cells, 229.5 um2 of standard cells in a 371.6 um2 core, with 1.70 ns of
+block of 2008 cells, 236.4 um2 of standard cells in a 382.1 um2 core, with 1.70 ns of
 setup slack and 20 ps of hold slack at the kit's slow and fast Liberty with a 5% derate and no
 route violation (doc/flow.md).
 
@@ -267,10 +266,11 @@ and disabled benches alone start from the disabled state. The six faults planted
 pump group given twice its fins, which pump_params_current catches at every corner (the model's
 bandwidth_high also moves past its limit at ff), a band search that keeps the farther band, which
 the logic bench catches, fb_clk's period written in ns in the flow's constraints, which
-logic_setup_slack catches, the bias wait cut to a quarter, which start_frequency catches (15.95% of a band step at tt and
-53.1% at ss, signoff sim on a patched copy), two
+logic_setup_slack catches, the bias wait cut to a quarter, which start_frequency catches (16.5, 54.3 and 11.7% of a band
+step at tt, ss and ff), two
 rungs of the converter's trim ladder that take each other's bit, which trim_monotonic catches, and
-the ring's enable tied on, which disabled_current catches.
+the ring's enable tied on, which disabled_current catches (999 uA at tt). The figures are from the
+CI run at 02b7ac8.
 
 ## Running it
 
@@ -306,54 +306,52 @@ make targets are longer runs whose results are recorded in the documents:
 
 ## Bench time
 
-CPU minutes on one core in the clean-clone CI run at ec41fae. The spice benches' figures come from
+CPU minutes on one core in the clean-clone CI run at 02b7ac8. The spice benches' figures come from
 ngspice's own counts (their spice_cpu_s). The flow's figure is the user and system time of each
 OpenROAD and Yosys step. The logic bench prints no CPU figure, so its figure is cocotb's own real
-time. The benches shared the machine's 8 cores with each other and, for about a minute, with one
-run by hand. This run was slower than the one at 6d38f4e on the same machine, whose circuits differ
-only in the fast start's timing: lock took 37.9 minutes against 32.2 and the loop at ff 46.1 against
-36.4. The same host differs that much from run to run.
+time. The benches shared the machine's 8 cores with each other and, for most of the run, with up
+to five simulations of other work, so these figures run high: lock took 39.9 minutes against 37.9
+in the run at ec41fae, and the loop at ff 46.8 against 46.1.
 
-The time-outs were set at seven times each bench's slowest corner in the run at 70339c5, on a slower
-machine. In this run the flow (13.8) and start (2.2) came over a seventh of theirs, so after it the
-flow's time-out was raised from 86 to 100 minutes and start's from 15 to 20; every other bench's is
-at least seven times its figure here. With the short disables the start bench took 2.5, 3.3 and
-2.6 CPU minutes at tt, ss and ff in `signoff sim` runs on this tree, so its time-out is 25.
+Each bench's time-out is at least seven times its slowest corner in this run, or in the run at
+70339c5 on a slower machine where that is larger. After this run start's was raised from 25 to 30
+minutes (its fault's rerun took 4.2 at ss) and disabled's from 10 to 50, since the fault
+ring_enable_tied_on reruns that bench with the ring running and took 6.9 minutes.
 
 | bench | tt | ss | ff | minutes (time-out) |
 |---|---|---|---|---|
-| lock | 37.9 | | | 383 |
-| loop | 30.3 | 28.8 | 46.1 (2.5 ps) | 466 |
-| osc | 4.5 | 4.0 | 5.1 | 57 |
-| model (jitter estimate at ss only) | 7.5 | 11.7 | 8.7 | 126 |
-| iq | 19.8 | 16.3 | 17.3 | 190 |
-| settle | 4.4 | 5.1 | 5.0 | 58 |
-| hold | 4.4 | 3.8 | 5.0 | 47 |
+| lock | 39.9 | | | 383 |
+| loop | 30.5 | 27.1 | 46.8 (2.5 ps) | 466 |
+| osc | 5.7 | 4.8 | 6.2 | 57 |
+| model (jitter estimate at ss only) | 9.9 | 13.4 | 10.1 | 126 |
+| iq | 17.9 | 19.0 | 16.8 | 190 |
+| settle | 4.7 | 4.9 | 5.8 | 58 |
+| hold | 3.6 | 3.1 | 3.5 | 47 |
 | pump_params | 0.2 | 0.1 | 0.2 | 10 |
-| trim | 1.0 | 1.0 | 0.9 | 10 |
-| vc_monitor | 1.9 | 1.6 | 2.0 | 21 |
-| logic | 4.7 | | | 47 |
-| flow | 13.8 | | | 100 |
-| start | 1.7 | 1.9 | 2.2 | 25 |
-| disabled (not in that run; `signoff sim` on this tree) | 1.0 | 0.9 | 1.1 | 10 |
+| trim | 0.8 | 0.8 | 0.8 | 10 |
+| vc_monitor | 1.4 | 1.2 | 1.7 | 21 |
+| logic | 4.8 | | | 47 |
+| flow | 8.1 | | | 100 |
+| start | 2.8 | 3.7 | 3.2 | 30 |
+| disabled | 1.3 | 1.3 | 1.6 | 50 |
 | fault pump_leg_doubled (pump_params bench) | 0.2 | 0.1 | 0.2 | as pump_params |
-| fault search_keeps_farther (logic bench) | 3.7 | | | as logic |
-| fault flow_fb_clock_in_ns (flow bench) | 11.8 | | | as flow |
-| fault trim_dac_rungs_swapped (trim bench) | 0.7 | 0.8 | 0.8 | as trim |
-| fault bias_wait_quarter (start bench) | 1.4 | 1.4 | 1.4 | as start |
+| fault search_keeps_farther (logic bench) | 5.5 | | | as logic |
+| fault flow_fb_clock_in_ns (flow bench) | 7.5 | | | as flow |
+| fault trim_dac_rungs_swapped (trim bench) | 0.9 | 1.0 | 1.0 | as trim |
+| fault bias_wait_quarter (start bench) | 4.1 | 4.2 | 3.9 | as start |
+| fault ring_enable_tied_on (disabled bench) | 6.9 | | | as disabled |
 
-- **Totals:** the benches sum to 298.9 CPU minutes and the faults' benches to 22.5, 321.4 in all.
-  The whole CI took 61 minutes on the wall. The run at 6d38f4e took 273.6 in all and 53 minutes.
+- **Totals:** the benches sum to 307.7 CPU minutes and the faults' benches to 35.5, 343.2 in all.
+  The whole CI took 65 minutes on the wall. The run at ec41fae took 321.4 in all and 61 minutes.
 - **Design review case 39 is not met.**
-  - This run's 321.4 CPU minutes are over its 150 (set on the machine of the run at 835c658) on
-    this machine already; the start bench and its fault add 10.0.
-  - The loop at ff, at 46.1 minutes, is over the 25 a bench may take.
-  - The lock and loop benches are 48% of the sum.
-- **Time-outs.** At seven times the slowest corner of the run at 70339c5, lock and loop are over
-  CI's 120 minutes, so either of them run out to its time-out would stop CI first. comparator,
-  noise_check and trim_settling have no figure in this table and keep their time-outs. trim_3g
-  takes trim's. noise_corners has 176 minutes, seven times the model bench at ff with the jitter
-  estimate's part at ss added.
+  - This run's 343.2 CPU minutes are over its 150.
+  - The loop at ff, at 46.8 minutes, is over the 25 a bench may take, and lock at 39.9 too.
+  - The lock and loop benches are 47% of the sum.
+- **Time-outs.** At seven times the slowest corner, lock and loop are over CI's 120 minutes, so
+  either of them run out to its time-out would stop CI first. comparator, noise_check and
+  trim_settling have no figure in this table and keep their time-outs. trim_3g takes trim's.
+  noise_corners has 176 minutes, seven times the model bench at ff with the jitter estimate's part
+  at ss added.
 - **Two cores.** The whole CI was not run on two cores.
 
 ## Plots
