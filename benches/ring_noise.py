@@ -194,19 +194,13 @@ def held_node(node, devices, ports, passed=()):
     of its leg (a band switch, the upper half of a stacked leg)."""
     if node in HELD:
         return node
-    if node in ports:
+    if node in ports or node in passed:
         return None
-    passed = set(passed) | {node}
     for first, second in devices.values():
-        if node not in (first, second):
-            continue
-        other = second if node == first else first
-        if other == "tail":
-            return "tail"
-        if other not in passed and other not in ports and other not in HELD:
-            found = held_node(other, devices, ports, passed)
-            if found:
-                return found
+        if node in (first, second):
+            other = second if node == first else first
+            if held_node(other, devices, ports, (*passed, node)) == "tail":
+                return "tail"
     return None
 
 

@@ -30,19 +30,19 @@ Ncn vss outn vss vss nmos_lvt l=40n nfin=200 $ as Ncp
 * length would not do: at L160 the kit's devices carry 28 to 34% more than at L40 from the same
 * nbias, and nbias comes from an L40 diode.
 Nsfix tail en lfix vss nmos_lvt l=20n nfin=76 $ enable switch: 19 mV across it at band 8, tt (band switches 64 mV)
-Nfixa lfix nbias mfix vss nmos_lvt l=40n nfin=38 $ fixed leg, 93 uA: a stack of two at 38 fins, as 19 fins alone
+Nfixa lfix nbias mfix vss nmos_lvt l=40n nfin=38 $ fixed leg: a stack of two at 38 fins carries 2.2% less than 19 fins alone at tt
 Nfixb mfix nbias vss vss nmos_lvt l=40n nfin=38 $ lower half of the fixed leg
 Ns3 tail b3 l3 vss nmos_lvt l=20n nfin=24 $ band switch, fins of one leg device
-Nb3a l3 nbias m3 vss nmos_lvt l=40n nfin=48 $ band leg 8, 117 uA, stacked as the fixed leg
+Nb3a l3 nbias m3 vss nmos_lvt l=40n nfin=48 $ band leg 8, stacked as the fixed leg
 Nb3b m3 nbias vss vss nmos_lvt l=40n nfin=48 $ lower half
 Ns2 tail b2 l2 vss nmos_lvt l=20n nfin=12 $ band switch
-Nb2a l2 nbias m2 vss nmos_lvt l=40n nfin=24 $ band leg 4, 59 uA
+Nb2a l2 nbias m2 vss nmos_lvt l=40n nfin=24 $ band leg 4
 Nb2b m2 nbias vss vss nmos_lvt l=40n nfin=24 $ lower half
 Ns1 tail b1 l1 vss nmos_lvt l=20n nfin=6 $ band switch
-Nb1a l1 nbias m1 vss nmos_lvt l=40n nfin=12 $ band leg 2, 29 uA
+Nb1a l1 nbias m1 vss nmos_lvt l=40n nfin=12 $ band leg 2
 Nb1b m1 nbias vss vss nmos_lvt l=40n nfin=12 $ lower half
 Ns0 tail b0 l0 vss nmos_lvt l=20n nfin=3 $ band switch
-Nb0a l0 nbias m0 vss nmos_lvt l=40n nfin=6 $ band leg 1, 15 uA
+Nb0a l0 nbias m0 vss nmos_lvt l=40n nfin=6 $ band leg 1
 Nb0b m0 nbias vss vss nmos_lvt l=40n nfin=6 $ lower half
 Nsfine tail en lfine vss nmos_lvt l=20n nfin=36 $ enable switch, four times its leg's fins, as Nsfix
 Nfine lfine vfine vss vss nmos_lvt l=40n nfin=9 $ fine leg, 4.5 times the tune_vi diode: 7 to 37 uA over the window at tt

@@ -36,7 +36,8 @@ the window ends on every reference edge.
 Every figure below comes from the clean-clone CI run at 02b7ac8 (`bash .ci/run`, empty HOME, the
 machine's 8 cores, shared for most of the run with up to five other simulations), which ended
 SIGNOFF OPEN after 65 minutes: every row is met but random_jitter, which stays on the pending list,
-each of the six faults failed its row on a patched copy, and the 513 tests passed. This tree has the
+each of the six faults failed its row on a patched copy, and the 513 tests passed. The clean-clone
+CI run at 70fd78a, which changed only documents and two time-outs, gave the same row figures. This tree has the
 power-down and the start from any state (design review cases 41 to 44): the disabled bench with rows
 disabled_current and disabled_edges and the fault ring_enable_tied_on, the start bench's short
 disables, the logic's minimum off time, and the ring's tail legs stacked two devices deep
@@ -44,7 +45,7 @@ disables, the logic's minimum off time, and the ring's tail legs stacked two dev
 
 The CI run at 4b7ed04, before the stacked legs, failed in the iq bench at tt: the power-down's
 switches left the ring about 0.8% faster in a band, seed 16 moved from band 8 to band 7, where its
-quadrature read 5.24 deg, and at 125 C the same seed found no band within the control window. With
+quadrature read 5.24 deg (schematic, 16 mismatch seeds), and at 125 C the same seed found no band within the control window. With
 the stacked legs the quadrature's spread over the seeds fell from 2.44 to 1.65 deg at tt. Against
 the run at ec41fae the ring now locks the loop bench at tt in band 9 at 0.300 V, 50 mV under v_mid,
 where it locked in band 8 near v_mid, and four margins shrank by more than a tenth of their row:
@@ -306,53 +307,62 @@ make targets are longer runs whose results are recorded in the documents:
 
 ## Bench time
 
-CPU minutes on one core in the clean-clone CI run at 02b7ac8. The spice benches' figures come from
-ngspice's own counts (their spice_cpu_s). The flow's figure is the user and system time of each
-OpenROAD and Yosys step. The logic bench prints no CPU figure, so its figure is cocotb's own real
-time. The benches shared the machine's 8 cores with each other and, for most of the run, with up
-to five simulations of other work, so these figures run high: lock took 39.9 minutes against 37.9
-in the run at ec41fae, and the loop at ff 46.8 against 46.1.
+CPU minutes on one core in the clean-clone CI run at 70fd78a, the last whole run of this tree; its
+row figures equal those of the run at 02b7ac8 in every digit printed above, since 70fd78a changed
+only documents and two time-outs. The spice benches' figures come from ngspice's own counts (their
+spice_cpu_s). The flow's figure is the user and system time of each OpenROAD and Yosys step. The
+logic bench prints no CPU figure, so its figure is cocotb's own real time. The benches shared the
+machine's 8 cores with each other and, for most of the run, with one or two simulations of other
+work, so these figures run high: lock took 44.1 minutes against 39.9 in the run at 02b7ac8 and 37.9
+at ec41fae, and the loop at ff 50.1 against 46.8 and 46.1.
 
 Each bench's time-out is at least seven times its slowest corner in this run, or in the run at
-70339c5 on a slower machine where that is larger. After this run start's was raised from 25 to 30
-minutes (its fault's rerun took 4.2 at ss) and disabled's from 10 to 50, since the fault
-ring_enable_tied_on reruns that bench with the ring running and took 6.9 minutes.
+70339c5 on a slower machine where that is larger. start's time-out is 30 minutes (its fault's rerun
+took 3.7 at ss) and disabled's 50, since the fault ring_enable_tied_on reruns that bench with the
+ring running (5.4 minutes here, 6.9 in the run at 02b7ac8). The model bench at ss, at 17.1 minutes,
+is the closest to its time-out (126, 7.4 times).
 
 | bench | tt | ss | ff | minutes (time-out) |
 |---|---|---|---|---|
-| lock | 39.9 | | | 383 |
-| loop | 30.5 | 27.1 | 46.8 (2.5 ps) | 466 |
-| osc | 5.7 | 4.8 | 6.2 | 57 |
-| model (jitter estimate at ss only) | 9.9 | 13.4 | 10.1 | 126 |
-| iq | 17.9 | 19.0 | 16.8 | 190 |
-| settle | 4.7 | 4.9 | 5.8 | 58 |
-| hold | 3.6 | 3.1 | 3.5 | 47 |
+| lock | 44.1 | | | 383 |
+| loop | 35.0 | 30.9 | 50.1 (2.5 ps) | 466 |
+| osc | 5.9 | 5.2 | 6.5 | 57 |
+| model (jitter estimate at ss only) | 11.0 | 17.1 | 12.0 | 126 |
+| iq | 21.3 | 22.5 | 19.8 | 190 |
+| settle | 5.8 | 5.9 | 6.4 | 58 |
+| hold | 3.2 | 2.9 | 3.5 | 47 |
 | pump_params | 0.2 | 0.1 | 0.2 | 10 |
-| trim | 0.8 | 0.8 | 0.8 | 10 |
-| vc_monitor | 1.4 | 1.2 | 1.7 | 21 |
-| logic | 4.8 | | | 47 |
-| flow | 8.1 | | | 100 |
-| start | 2.8 | 3.7 | 3.2 | 30 |
-| disabled | 1.3 | 1.3 | 1.6 | 50 |
-| fault pump_leg_doubled (pump_params bench) | 0.2 | 0.1 | 0.2 | as pump_params |
-| fault search_keeps_farther (logic bench) | 5.5 | | | as logic |
-| fault flow_fb_clock_in_ns (flow bench) | 7.5 | | | as flow |
-| fault trim_dac_rungs_swapped (trim bench) | 0.9 | 1.0 | 1.0 | as trim |
-| fault bias_wait_quarter (start bench) | 4.1 | 4.2 | 3.9 | as start |
-| fault ring_enable_tied_on (disabled bench) | 6.9 | | | as disabled |
+| trim | 0.8 | 0.8 | 0.7 | 10 |
+| vc_monitor | 1.4 | 1.4 | 1.6 | 21 |
+| logic | 5.2 | | | 47 |
+| flow | 8.0 | | | 100 |
+| start | 2.8 | 3.6 | 3.5 | 30 |
+| disabled | 1.4 | 1.4 | 1.4 | 50 |
+| fault pump_leg_doubled (pump_params bench) | 0.1 | 0.1 | 0.2 | as pump_params |
+| fault search_keeps_farther (logic bench) | 4.2 | | | as logic |
+| fault flow_fb_clock_in_ns (flow bench) | 6.5 | | | as flow |
+| fault trim_dac_rungs_swapped (trim bench) | 0.8 | 0.8 | 0.7 | as trim |
+| fault bias_wait_quarter (start bench) | 3.4 | 3.7 | 3.5 | as start |
+| fault ring_enable_tied_on (disabled bench) | 5.4 | | | as disabled |
 
-- **Totals:** the benches sum to 307.7 CPU minutes and the faults' benches to 35.5, 343.2 in all.
-  The whole CI took 65 minutes on the wall. The run at ec41fae took 321.4 in all and 61 minutes.
+- **Totals:** the benches sum to 343.6 CPU minutes and the faults' benches to 29.4, 373.0 in all.
+  The whole CI took 73 minutes on the wall. The run at 02b7ac8 took 343.2 in all and 65 minutes,
+  the run at ec41fae 321.4 and 61 minutes.
 - **Design review case 39 is not met.**
-  - This run's 343.2 CPU minutes are over its 150.
-  - The loop at ff, at 46.8 minutes, is over the 25 a bench may take, and lock at 39.9 too.
+  - This run's 373.0 CPU minutes are over its 150.
+  - The loop at ff, at 50.1 minutes, is over the 25 a bench may take, and lock at 44.1 too.
   - The lock and loop benches are 47% of the sum.
+  - On a host 2.5 times slower the whole CI would not finish inside CI's 120 minutes.
 - **Time-outs.** At seven times the slowest corner, lock and loop are over CI's 120 minutes, so
   either of them run out to its time-out would stop CI first. comparator, noise_check and
   trim_settling have no figure in this table and keep their time-outs. trim_3g takes trim's.
   noise_corners has 176 minutes, seven times the model bench at ff with the jitter estimate's part
   at ss added.
 - **Two cores.** The whole CI was not run on two cores.
+- **Fresh machine.** `make test` ran in a fresh clone of 70fd78a with a new venv (no project
+  packages) first on PATH and an empty HOME: it installed the pinned packages and 513 tests passed
+  in 83 s. `make signoff` was not run whole that way; one bench (pump_params at tt) ran under that
+  Python and met its row.
 
 ## Plots
 
