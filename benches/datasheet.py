@@ -1,5 +1,6 @@
 import argparse
 import csv
+import math
 import sys
 
 from benches import wire_load_report as figures
@@ -65,13 +66,43 @@ def worst_margin(spec, values):
     return f"{worst:.3g} {unit}".strip() if worst >= 0 else f"missed by {-worst:.3g} {unit}".strip()
 
 
+def settings(label, corner):
+    """The settings in the name of a run folder at a corner (ff_rscale_1.2_temp_-40 gives
+    {"rscale": 1.2, "temp": -40.0}); None for a folder of another corner."""
+    if label == corner:
+        return {}
+    if not label.startswith(corner + "_"):
+        return None
+    parts = label[len(corner) + 1:].split("_")
+    if len(parts) % 2:
+        raise ValueError(f"run folder {label} is not CORNER_NAME_VALUE...")
+    return {name: float(value) for name, value in zip(parts[::2], parts[1::2])}
+
+
+def row_value(spec, table, bench, corner, figure):
+    """A row's figure at a corner; for a row with settings (at), the worst over every combination
+    of them, or None unless each combination was run."""
+    if "at" not in spec:
+        return table.get((bench, corner, figure))
+    wanted = {name: {float(value) for value in (values if isinstance(values, list) else [values])}
+              for name, values in spec["at"].items()}
+    values = {}
+    for (row_bench, label, row_figure), value in table.items():
+        found = settings(label, corner) if (row_bench, row_figure) == (bench, figure) else None
+        if found and found.keys() == wanted.keys() and all(found[name] in wanted[name] for name in found):
+            values[tuple(sorted(found.items()))] = value
+    if len(values) < math.prod(len(options) for options in wanted.values()):
+        return None
+    return max(values.values()) if "max" in spec else min(values.values())
+
+
 def characteristics(table):
     lines = ["| row | limit | tt | ss | ff | worst margin | bench | from |",
              "|---|---|---|---|---|---|---|---|"]
     for spec in figures.spec_rows():
         bench, figure = spec["figure"].split(".")
         corners = spec.get("corners", CORNERS)
-        values = [table.get((bench, corner, figure)) if corner in corners else None for corner in CORNERS]
+        values = [row_value(spec, table, bench, corner, figure) if corner in corners else None for corner in CORNERS]
         cells = ["" if corner not in corners else figures.number(value)
                  for corner, value in zip(CORNERS, values)]
         if bench not in SOURCES:

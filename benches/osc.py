@@ -182,12 +182,22 @@ def overlap_pct(lower, upper):
     return 100.0 * overlap / narrower
 
 
-def plan(band, vctrl_high):
-    guess = guess_ghz(band, vctrl_high) * 1e9
+def plan(band, vctrl_high, guess=None):
+    """Stop time and step of a run; guess in Hz replaces the band plan's."""
+    guess = guess or guess_ghz(band, vctrl_high) * 1e9
     cycles = SETTLE_CYCLES + MEASURE_CYCLES + 2
     fstop = cycles / ((1 - GUESS_SPREAD) * guess)
     step = min(MAX_STEP, 1 / (STEPS_PER_CYCLE * (1 + GUESS_SPREAD) * guess))
     return fstop, step
+
+
+def short_run_frequency(table):
+    """The frequency of a ring that ran too slowly for its run to hold the measured cycles, from the
+    cycles it made; None when the run holds enough of them, or too few to tell."""
+    crossings = rising_crossings(table["time"], table["s1p"] - table["s1n"])
+    if len(crossings) >= SETTLE_CYCLES + MEASURE_CYCLES + 1 or len(crossings) < 3:
+        return None
+    return (len(crossings) - 1) / (crossings[-1] - crossings[0])
 
 
 def finished(folder, run):
@@ -292,6 +302,22 @@ def band_ranges(corner, folder):
             runs.append((name, band, vctrl) + plan(band, high))
     retried, nudged, counts = run_with_retry(vdd, runs, folder, "osc")
 
+    # The band plan's guess holds at the sign-off corners. Where the ring runs slower, as with fast
+    # devices and slow passives at -40 C, a run too short for the measured cycles is run again,
+    # planned from the frequency it showed.
+    longer = []
+    for name, band, vctrl, _, _ in runs:
+        table = spice.read_table(os.path.join(folder, f"{name}.txt"), COLUMNS)
+        frequency = short_run_frequency(table)
+        if frequency:
+            longer.append((name, band, vctrl) + plan(band, vctrl > vdd / 2, frequency))
+    if longer:
+        again, again_nudged, again_counts = run_with_retry(vdd, longer, folder, "osc_longer")
+        retried += again
+        nudged += again_nudged
+        for key, value in again_counts.items():
+            counts[key] += value
+
     ranges = {}
     power = {}
     for name, band, vctrl, _, _ in runs:
@@ -302,11 +328,11 @@ def band_ranges(corner, folder):
             raise spice.SimulationError(f"{name}: {error}") from None
         ranges.setdefault(band, [None, None])[vctrl > vdd / 2] = result["f_ghz"]
         power[name] = result
-    return ranges, power, ends, retried, nudged, counts
+    return ranges, power, ends, len(longer), retried, nudged, counts
 
 
 def report_bands(corner, folder):
-    ranges, power, ends, retried, nudged, counts = band_ranges(corner, folder)
+    ranges, power, ends, longer, retried, nudged, counts = band_ranges(corner, folder)
     kvco = {band: (high - low) / (ends[1] - ends[0]) for band, (low, high) in ranges.items()}
     overlaps = [overlap_pct(ranges[band], ranges[band + 1]) for band in BANDS if band + 1 in ranges]
     top = power[f"band{max(BANDS):02d}_high"]
@@ -327,6 +353,7 @@ def report_bands(corner, folder):
     print(f"converter_power_mw = {top['conv_mw']:.4f}")
     print(f"drift_max_pct = {100 * max(abs(run['drift']) for run in power.values()):.4f}")
     print(f"bias_shift_max_uv = {1e6 * max(run['bias_shift_v'] for run in power.values()):.2f}")
+    print(f"longer_runs = {longer}")
     print(f"retried_runs = {retried}")
     print(f"nudged_runs = {nudged}")
     print(f"spice_timepoints = {counts['timepoints']:.0f}")

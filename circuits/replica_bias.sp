@@ -12,18 +12,18 @@ Nrx rep vdd rtail vss nmos_lvt l=20n nfin=32 $ as the delay-cell cross-coupled d
 Nsfix rtail en lfix vss nmos_lvt l=20n nfin=76 $ as the delay cell
 Nfixa lfix nbias mfix vss nmos_lvt l=40n nfin=38 $ as the delay cell
 Nfixb mfix nbias vss vss nmos_lvt l=40n nfin=38 $ as the delay cell
-Ns3 rtail b3 l3 vss nmos_lvt l=20n nfin=24 $ as the delay cell
-Nb3a l3 nbias m3 vss nmos_lvt l=40n nfin=48 $ as the delay cell
-Nb3b m3 nbias vss vss nmos_lvt l=40n nfin=48 $ as the delay cell
-Ns2 rtail b2 l2 vss nmos_lvt l=20n nfin=12 $ as the delay cell
-Nb2a l2 nbias m2 vss nmos_lvt l=40n nfin=24 $ as the delay cell
-Nb2b m2 nbias vss vss nmos_lvt l=40n nfin=24 $ as the delay cell
-Ns1 rtail b1 l1 vss nmos_lvt l=20n nfin=6 $ as the delay cell
-Nb1a l1 nbias m1 vss nmos_lvt l=40n nfin=12 $ as the delay cell
-Nb1b m1 nbias vss vss nmos_lvt l=40n nfin=12 $ as the delay cell
-Ns0 rtail b0 l0 vss nmos_lvt l=20n nfin=3 $ as the delay cell
-Nb0a l0 nbias m0 vss nmos_lvt l=40n nfin=6 $ as the delay cell
-Nb0b m0 nbias vss vss nmos_lvt l=40n nfin=6 $ as the delay cell
+Ns3 rtail b3 l3 vss nmos_lvt l=20n nfin=28 $ as the delay cell
+Nb3a l3 nbias m3 vss nmos_lvt l=40n nfin=56 $ as the delay cell
+Nb3b m3 nbias vss vss nmos_lvt l=40n nfin=56 $ as the delay cell
+Ns2 rtail b2 l2 vss nmos_lvt l=20n nfin=14 $ as the delay cell
+Nb2a l2 nbias m2 vss nmos_lvt l=40n nfin=28 $ as the delay cell
+Nb2b m2 nbias vss vss nmos_lvt l=40n nfin=28 $ as the delay cell
+Ns1 rtail b1 l1 vss nmos_lvt l=20n nfin=7 $ as the delay cell
+Nb1a l1 nbias m1 vss nmos_lvt l=40n nfin=14 $ as the delay cell
+Nb1b m1 nbias vss vss nmos_lvt l=40n nfin=14 $ as the delay cell
+Ns0 rtail b0 l0 vss nmos_lvt l=20n nfin=4 $ as the delay cell
+Nb0a l0 nbias m0 vss nmos_lvt l=40n nfin=7 $ as the delay cell
+Nb0b m0 nbias vss vss nmos_lvt l=40n nfin=7 $ as the delay cell
 Nsfine rtail en lfine vss nmos_lvt l=20n nfin=36 $ as the delay cell
 Nfine lfine vfine vss vss nmos_lvt l=40n nfin=9 $ as the delay cell
 
@@ -37,9 +37,9 @@ Nat at nbias vss vss nmos_lvt l=40n nfin=100 $ 500 uA, 50 units of nbias
 Cc ao vss {4p*cscale}
 
 * LEVEL SHIFT
-* The loads need vbp down to 0.1 V at ss, below the amplifier's output range.
+* The loads need vbp down to 0.08 V at ss, below the amplifier's output range.
 Nsf vdd ao vbp vss nmos_lvt l=40n nfin=128 $ 128 fins: 30 uA in weak inversion, shifts down about 0.23 V
-Nssb vbp en sb vss nmos_lvt l=20n nfin=24 $ enable switch, four times its leg: vbp comes down to 0.1 V
+Nssb vbp en sb vss nmos_lvt l=20n nfin=24 $ enable switch, four times its leg: vbp comes down to 0.08 V
 Nsb sb nbias vss vss nmos_lvt l=40n nfin=6 $ 30 uA
 
 * WIRE LOAD

@@ -61,3 +61,37 @@ def test_collect_keeps_only_the_benches_named(tmp_path):
         (folder / "command.log").write_text("f_low_ghz = 1.76\n")
     rows = datasheet.collect([f"run={tmp_path}=osc"])
     assert [row[1] for row in rows] == ["osc"]
+
+
+def test_settings_of_a_run_folder():
+    assert datasheet.settings("ff", "ff") == {}
+    assert datasheet.settings("ff_cscale_1.2_rscale_1.2_temp_-40.0_vdd_0.665", "ff") == {
+        "cscale": 1.2, "rscale": 1.2, "temp": -40.0, "vdd": 0.665}
+    assert datasheet.settings("ss_rscale_0.8", "ff") is None
+    with pytest.raises(ValueError):
+        datasheet.settings("ff_rscale", "ff")
+
+
+AT_ROW = {"name": "band_high_slow_passives", "min": 4.2, "corners": ["ff"],
+          "at": {"rscale": 1.2, "temp": [-40, 125]}}
+
+
+def test_a_row_with_settings_takes_the_worst_combination_in_either_order():
+    for first, second in ((4.31, 4.25), (4.25, 4.31)):
+        table = {("osc", "ff", "f_high_ghz"): 6.2,
+                 ("osc", "ff_rscale_1.2_temp_-40", "f_high_ghz"): first,
+                 ("osc", "ff_rscale_1.2_temp_125.0", "f_high_ghz"): second,
+                 ("osc", "ff_rscale_0.8_temp_125", "f_high_ghz"): 3.0}
+        assert datasheet.row_value(AT_ROW, table, "osc", "ff", "f_high_ghz") == 4.25
+    at_max = dict(AT_ROW, at={"rscale": 1.2, "temp": [-40, 125]}, max=2.85)
+    del at_max["min"]
+    table = {("osc", "ff_rscale_1.2_temp_-40", "f_low_ghz"): 1.02,
+             ("osc", "ff_rscale_1.2_temp_125", "f_low_ghz"): 1.34}
+    assert datasheet.row_value(at_max, table, "osc", "ff", "f_low_ghz") == 1.34
+
+
+def test_a_row_with_settings_needs_every_combination():
+    table = {("osc", "ff", "f_high_ghz"): 6.2,
+             ("osc", "ff_rscale_1.2_temp_-40", "f_high_ghz"): 4.3}
+    assert datasheet.row_value(AT_ROW, table, "osc", "ff", "f_high_ghz") is None
+    assert datasheet.row_value({"min": 4.2}, table, "osc", "ff", "f_high_ghz") == 6.2

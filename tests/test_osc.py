@@ -85,6 +85,22 @@ def test_oscillation_rejects_too_few_cycles():
         osc.oscillation(ring_table(4.0e9, cycles=needed - 1), VDD)
 
 
+def test_short_run_frequency_plans_a_slow_ring_again():
+    needed = osc.SETTLE_CYCLES + osc.MEASURE_CYCLES + 1
+    assert osc.short_run_frequency(ring_table(1.2e9, cycles=needed - 2)) == pytest.approx(1.2e9, rel=1e-4)
+    assert osc.short_run_frequency(ring_table(0.6e9, cycles=5)) == pytest.approx(0.6e9, rel=1e-4)
+    assert osc.short_run_frequency(ring_table(1.2e9, cycles=needed + 1)) is None
+    assert osc.short_run_frequency(ring_table(1.2e9, cycles=2)) is None
+
+
+def test_plan_covers_the_given_frequency():
+    fstop, step = osc.plan(0, False, 1.0e9)
+    cycles = osc.SETTLE_CYCLES + osc.MEASURE_CYCLES + 2
+    assert fstop * 1.0e9 == pytest.approx(cycles / (1 - osc.GUESS_SPREAD))
+    assert step == osc.MAX_STEP
+    assert osc.plan(0, False) != (fstop, step)
+
+
 def test_rising_crossings_of_a_differential_sine():
     table = ring_table(2.0e9, cycles=4)
     edges = osc.rising_crossings(table["time"], table["s1p"] - table["s1n"])

@@ -75,10 +75,10 @@ def test_a_search_without_fine_counts_is_refused():
         start.judged_counts(start.count_windows([(8, 1, 64, 63)], TIMING), TIMING)
 
 
-def test_the_schedule_on_the_typical_band_table_ends_at_bands_8_and_9():
+def test_the_schedule_on_the_typical_band_table_ends_at_bands_7_and_8():
     windows = start.search_schedule({"name": "tt"}, TIMING)
     judged = start.judged_counts(windows, TIMING)
-    assert [window[0] for _, window in judged] == [8, 8, 9]
+    assert [window[0] for _, window in judged] == [8, 7, 8]
 
 
 # SHORT DISABLES

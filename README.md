@@ -226,7 +226,10 @@ nothing analog is drawn on ASAP7 and the load stands for the layout.
   with vctrl behind the filter's R into C2 and the reference as strobe, for 16 mismatch seeds.
 - **osc** (every corner) forces vctrl to 0.22 V and vdd - 0.22 V in each of the 16 bands, with bias_gen
   as the bias and the converters, buffers and divider buffer as load. It fails if the frequency drifts
-  within a run or nbias or vswing moves.
+  within a run or nbias or vswing moves. At ff it runs four times more, with every resistor and
+  capacitor at 1.2 times nominal at 0.665 and 0.735 V and at -40 and 125 C (rows
+  band_high_slow_passives, band_low_slow_passives and band_overlap_slow_passives), since fast devices
+  with slow passives run the bands slowest.
 - **pump_params** (every corner) runs the model bench's own pump deck, bias_gen feeding the pump with
   vctrl forced, and compares the up and down currents over the window at N = 12, 14 and 16 and the
   hold levels with the committed parameter set of the corner, in seconds where the model bench takes

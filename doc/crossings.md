@@ -28,6 +28,24 @@ keeps every band tuning across the window there. band_low reads 1.680 GHz, band_
 band_overlap 45.75%, all three rows met; band 8 spans 3.694 to 4.104 GHz at 1.82 GHz/V. It is not in
 the tables below, which hold the block benches.
 
+The osc bench then ran at both passive crossings, at each end of the supply and of the temperature
+range (`signoff sim signoff/lizard_quad.toml osc --corner ff --at rscale=1.2 --at cscale=1.2 --at
+vdd=0.665,0.735 --at temp=-40,125`, and at ss with 0.8). On the circuits of 6ec5a53, band 15 with fast
+devices and slow passives ended at 4.004 to 4.119 GHz, short of band_high's 4.2 GHz at all four
+settings, and the bench itself stopped at -40 C, where band 0 ran near 1.0 GHz, below the reach of
+its run length. The band legs are now larger (doc/notes/vco-band-range-slow-passives.md), and the
+configuration keeps the fast-slow case as rows of its own (band_high_slow_passives,
+band_low_slow_passives, band_overlap_slow_passives). On the circuits of this tree:
+
+| osc figure | fast devices slow passives, worst of four | slow devices fast passives, worst of four |
+|---|---|---|
+| band_low (GHz) | 1.342 (125 C, 0.735 V) | 2.586 (125 C, 0.735 V) |
+| band_high (GHz) | 4.351 (125 C, 0.665 V) | 6.602 (125 C, 0.665 V) |
+| band_overlap (%) | 30.90 (125 C, 0.665 V) | 29.17 (125 C, 0.665 V) |
+
+All three rows are met at all eight settings, and 3.0, 3.5 and 4.0 GHz each lie inside one band or
+two at every one of them.
+
 The start bench ran at the four crossings by hand as well (`signoff sim signoff/lizard_quad.toml
 start --corner ss --at temp=-40` and so on), for design review case 35. On the circuits of 6d38f4e
 it missed start_frequency at slow devices and -40 C (16.69% of a band step) and at fast devices with
