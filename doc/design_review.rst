@@ -5,7 +5,7 @@ The plan was reviewed before circuit design by readers who had only the requirem
 They worked concrete cases by hand and reported faults they could show. A second reading of the plan
 added cases 13 to 16, a reading of the first release, with short runs at one corner, added cases
 17 to 24, the third release's noise estimate and its runs at the doubled wire load added 25 and 26, and the
-fourth release's duty path, vc_monitor and iq bench added 27 to 32 and its CI runs 33 and 34. A review of the fourth release added 35 to 40, and a review of its fast start 41 to 44. The table keeps each failing case, how severe it is, the fix taken and the run or test that
+fourth release's duty path, vc_monitor and iq bench added 27 to 32 and its CI runs 33 and 34. A review of the fourth release added 35 to 40, a review of its fast start 41 to 44, and the osc bench at the passive crossings 45. The table keeps each failing case, how severe it is, the fix taken and the run or test that
 covers it. Status says what has been run in this release: met means the row passed on the schematic,
 or in the model where the row is the model's, in `signoff run`; a row marked open is on the pending
 list.
@@ -348,7 +348,7 @@ list.
      - Band rows at the worst of 16 seeds at every corner.
      - open
    * - 38
-     - random_jitter 11.99 ps at ss against 4 (CI run at 02b7ac8).
+     - random_jitter 11.70 ps at ss against 4 (CI run at dd10d92).
      - high
      - Not in this tree; the redesign's oscillator at 13 times its current gave 3.17 ps at ss (model
        bench, CI run at 5b760be of that branch).
@@ -416,6 +416,12 @@ list.
      - As 41 and 43.
      - As 41 and 43.
      - met, as 41 and 43
+   * - 45
+     - Fast devices, slow passives: band 15 ended at 4.00 to 4.12 GHz.
+     - medium
+     - Band legs 7/14/28/56 fins (doc/notes/vco-band-range-slow-passives.md).
+     - Rows band_high_slow_passives, band_low_slow_passives, band_overlap_slow_passives (osc, ff).
+     - met (CI run at dd10d92: 4.351 GHz, 1.342 GHz, 30.9%)
 
 Changes made during design
 --------------------------

@@ -33,26 +33,24 @@ the window ends on every reference edge.
 
 ## Results
 
-Every figure below comes from the clean-clone CI run at 02b7ac8 (`bash .ci/run`, empty HOME, the
-machine's 8 cores, shared for most of the run with up to five other simulations), which ended
-SIGNOFF OPEN after 65 minutes: every row is met but random_jitter, which stays on the pending list,
-each of the six faults failed its row on a patched copy, and the 513 tests passed. The clean-clone
-CI run at 70fd78a, which changed only documents and two time-outs, gave the same row figures. This tree has the
-power-down and the start from any state (design review cases 41 to 44): the disabled bench with rows
-disabled_current and disabled_edges and the fault ring_enable_tied_on, the start bench's short
-disables, the logic's minimum off time, and the ring's tail legs stacked two devices deep
-(doc/notes/vco-stacked-tail-legs.md).
+Every figure below comes from the clean-clone CI run at dd10d92 (`bash .ci/run`, empty HOME, the
+machine's 8 cores), which ended SIGNOFF OPEN after 57 minutes: every row is met but random_jitter,
+which stays on the pending list, each of the six faults failed its row on a patched copy, and the
+518 tests passed. This tree has the power-down and the start from any state (design review cases 41
+to 44), the ring's tail legs stacked two devices deep (doc/notes/vco-stacked-tail-legs.md), and band
+legs of 7, 14, 28 and 56 fins a stacked device, so that band 15 reaches 4.2 GHz with fast devices and
+slow passives (design review case 45, doc/notes/vco-band-range-slow-passives.md). The rows
+band_high_slow_passives, band_low_slow_passives and band_overlap_slow_passives hold that case: their
+ff column is the worst of four osc runs with every resistor and capacitor at 1.2 times nominal, at
+0.665 and 0.735 V and at -40 and 125 C.
 
-The CI run at 4b7ed04, before the stacked legs, failed in the iq bench at tt: the power-down's
-switches left the ring about 0.8% faster in a band, seed 16 moved from band 8 to band 7, where its
-quadrature read 5.24 deg (schematic, 16 mismatch seeds), and at 125 C the same seed found no band within the control window. With
-the stacked legs the quadrature's spread over the seeds fell from 2.44 to 1.65 deg at tt. Against
-the run at ec41fae the ring now locks the loop bench at tt in band 9 at 0.300 V, 50 mV under v_mid,
-where it locked in band 8 near v_mid, and four margins shrank by more than a tenth of their row:
-loop_window_held (0.988 to 0.515 ps, tt now the worst corner), lock_typical_held (1.52 to 0.98 ps),
-model_agreement (15.9 to 4.8%, 15.2% at tt) and window_margin (55.6 to 27.6 mV at ss). The model's
-jitter estimate at ss moved from 11.73 to 11.99 ps. The fifth release's redesign is not in this tree
-(signoff/pending lists its parts). Every bench ran at 0.3 fF of wire load. The column "from" says
+Against the CI run at 02b7ac8, before the larger band legs, the model's search now picks band 7 at
+0.397 V for 4.0 GHz at tt, where it picked band 9 at 0.298 V, and the loop bench locks there. Three
+margins shrank by more than a tenth of their row: band_overlap (40.63 to 30.50% at ss), lock_all
+(5.63 to 12.42 ps at ss) and lock_all_held (0.241 to 1.298 ps at ss). loop_window_held, lock_typical_held,
+model_agreement and window_margin gained margin, and the model's jitter estimate at ss moved from
+11.99 to 11.70 ps. The fifth release's redesign is not in this tree (signoff/pending lists its
+parts). Every bench ran at 0.3 fF of wire load. The column "from" says
 what was simulated: the schematic (transistors with estimated wire load), the model (the edge and
 linear model on parameters from block simulations at the corner), the settle bench's stand-in
 oscillator and dividers around the transistor PFD, pump, filter and bias, or the routed logic. The
@@ -62,37 +60,40 @@ rows from loop_window_held on are the project's own; stretch rows gate nothing.
 |---|---|---|---|---|---|---|---|
 | lock_count | at most 0 cycles | 0 | 0 | 0 | 0 cycles | loop | schematic |
 | lock_correction | at least 1 | 1 | 1 | 1 | 0 | loop | schematic |
-| reference_spur | at most -33 dBc | -80.32 | -87.28 | -96.11 | 47.3 dBc | loop | schematic |
-| reference_spur_stretch | at most -35 dBc (stretch) | -80.32 | -87.28 | -96.11 | 45.3 dBc | loop | schematic |
-| deterministic_jitter | at most 5 ps pk-pk | 0.026 | 0.029 | 0.039 | 4.96 ps pk-pk | loop | schematic |
-| power | at most 20 mW | 1.747 |  |  | 18.3 mW | loop | schematic |
-| model_agreement | at most 20 % | 15.2 | 5.97 | 6.43 | 4.8 % | loop | schematic |
-| lock_typical | at most 50 ps | 6.232 |  |  | 43.8 ps | lock | schematic |
-| lock_typical_held | at most 2 ps | 1.017 |  |  | 0.983 ps | lock | schematic |
-| duty_trimmed | at most 1.5 % | 0.795 | 0.827 | 0.709 | 0.673 % | iq | schematic, 16 mismatch seeds |
-| duty_untrimmed | printed only (stretch) | 2.337 | 2.609 | 2.153 |  | iq | schematic, 16 mismatch seeds |
-| quadrature | at most 5 deg | 4.547 | 3.845 | 2.472 | 0.453 deg | iq | schematic, 16 mismatch seeds |
-| bandwidth_low | at least 4 MHz | 7.203 | 5.689 | 9.099 | 1.69 MHz | model | model |
-| bandwidth_high | at most 14 MHz | 8.27 | 6.173 | 10.1 | 3.9 MHz | model | model |
-| phase_margin | at least 45 deg | 52.1 | 52.05 | 51.26 | 6.26 deg | model | model |
-| window_margin | at least 20 mV | 78.26 | 47.65 | 136.7 | 27.6 mV | model | model |
-| random_jitter | at most 4 ps rms |  | 11.99 |  | missed by 7.99 ps rms | model | model |
+| reference_spur | at most -33 dBc | -82.74 | -90.81 | -87.27 | 49.7 dBc | loop | schematic |
+| reference_spur_stretch | at most -35 dBc (stretch) | -82.74 | -90.81 | -87.27 | 47.7 dBc | loop | schematic |
+| deterministic_jitter | at most 5 ps pk-pk | 0.11 | 0.099 | 0.02 | 4.89 ps pk-pk | loop | schematic |
+| power | at most 20 mW | 1.748 |  |  | 18.3 mW | loop | schematic |
+| model_agreement | at most 20 % | 3.18 | 3.2 | 8.59 | 11.4 % | loop | schematic |
+| lock_typical | at most 50 ps | 1.141 |  |  | 48.9 ps | lock | schematic |
+| lock_typical_held | at most 2 ps | 0.33 |  |  | 1.67 ps | lock | schematic |
+| duty_trimmed | at most 1.5 % | 0.804 | 0.833 | 0.695 | 0.667 % | iq | schematic, 16 mismatch seeds |
+| duty_untrimmed | printed only (stretch) | 2.31 | 2.568 | 2.132 |  | iq | schematic, 16 mismatch seeds |
+| quadrature | at most 5 deg | 4.553 | 3.318 | 2.391 | 0.447 deg | iq | schematic, 16 mismatch seeds |
+| bandwidth_low | at least 4 MHz | 7.324 | 5.946 | 9.057 | 1.95 MHz | model | model |
+| bandwidth_high | at most 14 MHz | 7.652 | 6.427 | 9.722 | 4.28 MHz | model | model |
+| phase_margin | at least 45 deg | 52.48 | 51.74 | 51.25 | 6.25 deg | model | model |
+| window_margin | at least 20 mV | 66.23 | 91.24 | 86.92 | 46.2 mV | model | model |
+| random_jitter | at most 4 ps rms |  | 11.7 |  | missed by 7.7 ps rms | model | model |
 | reset_to_lock | at most 3 us (stretch) | 8.62 | 8.78 | 9.42 | missed by 6.42 us | model | model |
-| lock_all | at most 50 ps | 5.65 | 5.632 | 4.908 | 44.4 ps | settle | stand-in oscillator and dividers, rest schematic |
-| lock_all_held | at most 2 ps | 0.154 | 0.241 | 0.011 | 1.76 ps | settle | stand-in oscillator and dividers, rest schematic |
-| band_low | at most 2.85 GHz | 1.688 | 1.814 | 1.541 | 1.04 GHz | osc | schematic |
-| band_high | at least 4.2 GHz | 5.521 | 5.167 | 5.727 | 0.967 GHz | osc | schematic |
-| band_overlap | at least 25 % | 50.16 | 40.63 | 56.22 | 15.6 % | osc | schematic |
+| lock_all | at most 50 ps | 6.721 | 12.42 | 5.549 | 37.6 ps | settle | stand-in oscillator and dividers, rest schematic |
+| lock_all_held | at most 2 ps | 0.13 | 1.298 | 0.008 | 0.702 ps | settle | stand-in oscillator and dividers, rest schematic |
+| band_low | at most 2.85 GHz | 1.688 | 1.815 | 1.541 | 1.04 GHz | osc | schematic |
+| band_high | at least 4.2 GHz | 6.003 | 5.552 | 6.221 | 1.35 GHz | osc | schematic |
+| band_overlap | at least 25 % | 41.64 | 30.5 | 48.64 | 5.5 % | osc | schematic |
 | logic_bench | at most 0 | 0 |  |  | 0 | logic | cocotb and Icarus benches |
 | logic_cases | at least 6 | 28 |  |  | 22 | logic | cocotb and Icarus benches |
 | logic_reset | at most 0 | 0 |  |  | 0 | logic | cocotb and Icarus benches |
 | logic_setup_slack | at least 0 ns | 1.699 |  |  | 1.7 ns | flow | routed logic |
 | logic_hold_slack | at least 0 ns | 0.02015 |  |  | 0.0202 ns | flow | routed logic |
 | logic_route | at most 0 | 0 |  |  | 0 | flow | routed logic |
-| loop_window_held | at most 2 ps | 1.485 | 0.723 | 0.213 | 0.515 ps | loop | schematic |
-| start_frequency | at most 10 % of a band step | 1.76 | 2.63 | 1.12 | 7.37 % of a band step | start | schematic |
+| loop_window_held | at most 2 ps | 0.299 | 0.592 | 0.638 | 1.36 ps | loop | schematic |
+| band_high_slow_passives | at least 4.2 GHz |  |  | 4.351 | 0.151 GHz | osc | schematic |
+| band_low_slow_passives | at most 2.85 GHz |  |  | 1.342 | 1.51 GHz | osc | schematic |
+| band_overlap_slow_passives | at least 25 % |  |  | 30.9 | 5.9 % | osc | schematic |
+| start_frequency | at most 10 % of a band step | 1.64 | 2.41 | 1.06 | 7.59 % of a band step | start | schematic |
 | start_vctrl | at most 2 mV | 0.059 | 0.156 | 0.116 | 1.84 mV | start | schematic |
-| disabled_current | at most 50 uA | 19.42 |  |  | 30.6 uA | disabled | schematic |
+| disabled_current | at most 50 uA | 19.43 |  |  | 30.6 uA | disabled | schematic |
 | disabled_edges | at most 0 edges | 0 | 0 | 0 | 0 edges | disabled | schematic |
 | vc_monitor_trip | at most 12 mV | 8.25 | 8.25 | 6.75 | 3.75 mV | vc_monitor | schematic, 16 mismatch seeds |
 | vc_monitor_window | at most 20 mV | 8.03 | 19.21 | 17.48 | 0.79 mV | vc_monitor | schematic, 16 mismatch seeds |
@@ -119,21 +120,22 @@ Random jitter is a model estimate, not a noisy run. The model bench takes the ri
 sensitivity (20 charge kicks through one cycle of one transient, with .noise of a delay cell held at 16
 points of the cycle) and the .noise of pump, bias_gen, tune_vi and the replica, takes each to the
 output through a gain measured on the ring, shapes it by the loop and integrates 10 kHz to 100 MHz at
-4.0 GHz (doc/model.md). The model bench makes the estimate at ss, where the row is judged; the tt and
-ff columns come from the bench noise_corners (`signoff sim` at fc95bb6, same circuits but for
-clk_buf, which is not in the estimate's path). It misses its row by about three times:
+4.0 GHz (doc/model.md). The model bench makes the estimate at ss, where the row is judged, and the ss
+column is that of the CI run at dd10d92. The tt and ff columns come from the bench noise_corners
+(`signoff sim` at fc95bb6, before the ring's tail legs were stacked and its band legs enlarged), which
+was not run again. It misses its row by about three times:
 
 | source | tt | ss | ff |
 |---|---|---|---|
-| ring's own devices | 41.4% (6.17 ps alone) | 52.9% (8.53) | 33.9% (4.90) |
-| replica's half-cell, through vbp | 39.6% (6.04) | 28.8% (6.30) | 46.1% (5.72) |
-| tune_vi, through vfine | 14.7% (3.68) | 14.7% (4.49) | 14.5% (3.21) |
-| nbias | 3.5% (1.79) | 2.8% (1.96) | 4.5% (1.79) |
+| ring's own devices | 41.4% (6.17 ps alone) | 54.0% (8.60) | 33.9% (4.90) |
+| replica's half-cell, through vbp | 39.6% (6.04) | 28.2% (6.22) | 46.1% (5.72) |
+| tune_vi, through vfine | 14.7% (3.68) | 14.0% (4.38) | 14.5% (3.21) |
+| nbias | 3.5% (1.79) | 2.9% (1.99) | 4.5% (1.79) |
 | vswing, pump, filter resistor | under 1% | under 1% | under 1% |
-| **rj, 10 kHz to 100 MHz** | **9.60 ps** | **11.73 ps** | **8.42 ps** |
-| ring's L(1 MHz), free-running | -76.5 dBc/Hz | -74.9 dBc/Hz | -77.6 dBc/Hz |
+| **rj, 10 kHz to 100 MHz** | **9.60 ps** | **11.70 ps** | **8.42 ps** |
+| ring's L(1 MHz), free-running | -76.5 dBc/Hz | -74.8 dBc/Hz | -77.6 dBc/Hz |
 
-Each ring stage runs on about 0.24 mA in band 8 and tune_vi on 10 uA. Three recorded attempts on
+Each ring stage runs on 0.23 mA at 4.0 GHz at tt (band 7 at 0.397 V, operating point of the osc deck at dd10d92) and tune_vi on 10 uA. Three recorded attempts on
 copies of the cells brought the ss figure to 6.35 ps at best, and the row needs about sixteen times
 their current (doc/notes/vco-random-jitter.md). The row stays on the pending list. The noise check
 (`make noise-check`, doc/noise_check.md) runs the ring with seeded white noise sized from the same
@@ -147,17 +149,17 @@ The worst seed judges each row, and the bench prints every seed's codes, duties 
 
 | figure | tt | ss | ff |
 |---|---|---|---|
-| duty error before trim, worst seed (printed) | 2.34% (seed 10) | 2.61% (seed 3) | 2.15% (seed 10) |
-| duty error after trim, worst seed (row at most 1.5%) | 0.80% (seed 16) | 0.83% (seed 9) | 0.71% (seed 8) |
-| quadrature error, worst seed (row at most 5 deg) | 4.55 deg (seed 12) | 3.85 deg (seed 3) | 2.47 deg (seed 12) |
-| quadrature sigma over the seeds (printed) | 1.65 deg | 1.70 deg | 1.28 deg |
+| duty error before trim, worst seed (printed) | 2.31% (seed 10) | 2.57% (seed 3) | 2.13% (seed 10) |
+| duty error after trim, worst seed (row at most 1.5%) | 0.80% (seed 16) | 0.83% (seed 9) | 0.70% (seed 11) |
+| quadrature error, worst seed (row at most 5 deg) | 4.55 deg (seed 12) | 3.32 deg (seed 3) | 2.39 deg (seed 12) |
+| quadrature sigma over the seeds (printed) | 1.67 deg | 1.56 deg | 1.32 deg |
 
 Quadrature is read on rising edges, so it also carries the duty trim's own shift of the rising edge,
 about 1.25 degrees a code. clk_buf now has twice the fins on every device, the first of three
 recorded attempts (doc/notes/vco-quadrature-after-trim.md), which took the ss figure from 5.25 to 4.60
-degrees. At tt seed 16's trim made at -40 C (I and Q at code 9) gives 50.64% (I) and 50.95% (Q) at 125 C
+degrees. At tt seed 16's trim made at -40 C (I and Q at code 9) gives 50.66% (I) and 50.96% (Q) at 125 C
 at those codes; tracking then alternates I between codes 8 and 9 and Q between 7 and 8 (design
-review case 36), at worst 50.64% and 49.65%. The converter's trim steps at most 0.59% a code at every corner (trim
+review case 36), at worst 50.66% and 49.65%. The converter's trim steps at most 0.59% a code at every corner (trim
 bench), the comparators trim their offset to within about 1.3 mV (comparator bench), and vc_monitor
 trips within 8.3 mV of its levels (vc_monitor bench, 16 seeds).
 
@@ -270,11 +272,11 @@ and disabled benches alone start from the disabled state. The six faults planted
 pump group given twice its fins, which pump_params_current catches at every corner (the model's
 bandwidth_high also moves past its limit at ff), a band search that keeps the farther band, which
 the logic bench catches, fb_clk's period written in ns in the flow's constraints, which
-logic_setup_slack catches, the bias wait cut to a quarter, which start_frequency catches (16.5, 54.3 and 11.7% of a band
+logic_setup_slack catches, the bias wait cut to a quarter, which start_frequency catches (15.3, 47.3 and 10.9% of a band
 step at tt, ss and ff), two
 rungs of the converter's trim ladder that take each other's bit, which trim_monotonic catches, and
-the ring's enable tied on, which disabled_current catches (999 uA at tt). The figures are from the
-CI run at 02b7ac8.
+the ring's enable tied on, which disabled_current catches (990 uA at tt). The figures are from the
+CI run at dd10d92.
 
 ## Running it
 
@@ -310,51 +312,51 @@ make targets are longer runs whose results are recorded in the documents:
 
 ## Bench time
 
-CPU minutes on one core in the clean-clone CI run at 70fd78a, the last whole run of this tree; its
-row figures equal those of the run at 02b7ac8 in every digit printed above, since 70fd78a changed
-only documents and two time-outs. The spice benches' figures come from ngspice's own counts (their
-spice_cpu_s). The flow's figure is the user and system time of each OpenROAD and Yosys step. The
-logic bench prints no CPU figure, so its figure is cocotb's own real time. The benches shared the
-machine's 8 cores with each other and, for most of the run, with one or two simulations of other
-work, so these figures run high: lock took 44.1 minutes against 39.9 in the run at 02b7ac8 and 37.9
-at ec41fae, and the loop at ff 50.1 against 46.8 and 46.1.
+CPU minutes on one core in the clean-clone CI run at dd10d92, the last whole run of this tree. The
+spice benches' figures come from ngspice's own counts (their spice_cpu_s). The flow's figure is the
+user and system time of each OpenROAD and Yosys step. The logic bench prints no CPU figure, so its
+figure is cocotb's own real time. The benches shared the machine's 8 cores with each other and
+with nothing else. The osc bench at ff runs five times: once at the corner and four times with slow
+passives (0.665 and 0.735 V, -40 and 125 C, in that order in its row); its slowest run is the one
+at -40 C and 0.665 V, where three band 0 points ran again for longer.
 
 Each bench's time-out is at least seven times its slowest corner in this run, or in the run at
 70339c5 on a slower machine where that is larger. start's time-out is 30 minutes (its fault's rerun
-took 3.7 at ss) and disabled's 50, since the fault ring_enable_tied_on reruns that bench with the
-ring running (5.4 minutes here, 6.9 in the run at 02b7ac8). The model bench at ss, at 17.1 minutes,
-is the closest to its time-out (126, 7.4 times).
+took 3.8 at ss) and disabled's 50, since the fault ring_enable_tied_on reruns that bench with the
+ring running (1.7 minutes here, 6.9 in the run at 02b7ac8). The osc bench's slowest run, at 6.9
+minutes, is the closest to its time-out (57, 8.3 times).
 
 | bench | tt | ss | ff | minutes (time-out) |
 |---|---|---|---|---|
-| lock | 44.1 | | | 383 |
-| loop | 35.0 | 30.9 | 50.1 (2.5 ps) | 466 |
-| osc | 5.9 | 5.2 | 6.5 | 57 |
-| model (jitter estimate at ss only) | 11.0 | 17.1 | 12.0 | 126 |
-| iq | 21.3 | 22.5 | 19.8 | 190 |
-| settle | 5.8 | 5.9 | 6.4 | 58 |
-| hold | 3.2 | 2.9 | 3.5 | 47 |
-| pump_params | 0.2 | 0.1 | 0.2 | 10 |
-| trim | 0.8 | 0.8 | 0.7 | 10 |
-| vc_monitor | 1.4 | 1.4 | 1.6 | 21 |
-| logic | 5.2 | | | 47 |
+| lock | 38.9 | | | 383 |
+| loop | 30.9 | 27.9 | 45.5 (2.5 ps) | 466 |
+| osc | 5.8 | 5.3 | 6.3; slow passives 6.9, 6.3, 5.3, 5.0 | 57 |
+| model (jitter estimate at ss only) | 10.0 | 14.2 | 10.5 | 126 |
+| iq | 19.4 | 18.4 | 17.9 | 190 |
+| settle | 5.2 | 5.0 | 4.9 | 58 |
+| hold | 3.0 | 2.8 | 3.3 | 47 |
+| pump_params | 0.1 | 0.1 | 0.2 | 10 |
+| trim | 0.7 | 0.8 | 0.7 | 10 |
+| vc_monitor | 1.3 | 1.3 | 1.5 | 21 |
+| logic | 5.0 | | | 47 |
 | flow | 8.0 | | | 100 |
-| start | 2.8 | 3.6 | 3.5 | 30 |
-| disabled | 1.4 | 1.4 | 1.4 | 50 |
-| fault pump_leg_doubled (pump_params bench) | 0.1 | 0.1 | 0.2 | as pump_params |
+| start | 2.8 | 3.5 | 3.2 | 30 |
+| disabled | 1.3 | 1.3 | 1.3 | 50 |
+| fault pump_leg_doubled (pump_params bench) | 0.2 | 0.1 | 0.2 | as pump_params |
 | fault search_keeps_farther (logic bench) | 4.2 | | | as logic |
-| fault flow_fb_clock_in_ns (flow bench) | 6.5 | | | as flow |
-| fault trim_dac_rungs_swapped (trim bench) | 0.8 | 0.8 | 0.7 | as trim |
-| fault bias_wait_quarter (start bench) | 3.4 | 3.7 | 3.5 | as start |
-| fault ring_enable_tied_on (disabled bench) | 5.4 | | | as disabled |
+| fault flow_fb_clock_in_ns (flow bench) | 6.8 | | | as flow |
+| fault trim_dac_rungs_swapped (trim bench) | 0.9 | 0.9 | 0.9 | as trim |
+| fault bias_wait_quarter (start bench) | 3.7 | 3.8 | 3.4 | as start |
+| fault ring_enable_tied_on (disabled bench) | 1.7 | | | as disabled |
 
-- **Totals:** the benches sum to 343.6 CPU minutes and the faults' benches to 29.4, 373.0 in all.
-  The whole CI took 73 minutes on the wall. The run at 02b7ac8 took 343.2 in all and 65 minutes,
-  the run at ec41fae 321.4 and 61 minutes.
+- **Totals:** the benches sum to 332.0 CPU minutes (23.6 of them the osc bench's four runs with slow
+  passives) and the faults' benches to 26.8, 358.8 in all. The whole CI took 57 minutes on the
+  wall. The run at 70fd78a took 373.0 in all and 73 minutes, with one or two simulations of other
+  work on the machine for most of it, the run at 02b7ac8 343.2 and 65 minutes.
 - **Design review case 39 is not met.**
-  - This run's 373.0 CPU minutes are over its 150.
-  - The loop at ff, at 50.1 minutes, is over the 25 a bench may take, and lock at 44.1 too.
-  - The lock and loop benches are 47% of the sum.
+  - This run's 358.8 CPU minutes are over its 150.
+  - The loop at ff, at 45.5 minutes, is over the 25 a bench may take, and lock at 38.9 too.
+  - The lock and loop benches are 43% of the sum.
   - On a host 2.5 times slower the whole CI would not finish inside CI's 120 minutes.
 - **Time-outs.** At seven times the slowest corner, lock and loop are over CI's 120 minutes, so
   either of them run out to its time-out would stop CI first. comparator, noise_check and
@@ -362,10 +364,10 @@ is the closest to its time-out (126, 7.4 times).
   noise_corners has 176 minutes, seven times the model bench at ff with the jitter estimate's part
   at ss added.
 - **Two cores.** The whole CI was not run on two cores.
-- **Fresh machine.** `make test` ran in a fresh clone of 70fd78a with a new venv (no project
-  packages) first on PATH and an empty HOME: it installed the pinned packages and 513 tests passed
-  in 83 s. `make signoff` was not run whole that way; one bench (pump_params at tt) ran under that
-  Python and met its row.
+- **Fresh machine.** `make test` ran in a fresh clone of dd10d92 with a new venv (no project
+  packages) first on PATH and an empty HOME: it installed the pinned packages and 518 tests passed,
+  86 s in all. `make signoff` was not run whole that way; one bench (pump_params at tt) ran under
+  that Python and met its row.
 
 ## Plots
 
@@ -375,9 +377,8 @@ Both are generated by `make plots` from the newest run folders under build/signo
 doc/plots/phase_noise.png shows phase noise by source at ss, open and closed loop, with each source's
 share (model estimate, `make phase-noise`). doc/plots/iq.png shows I and Q of the worst seed with
 duty and quadrature over the 16 seeds (iq bench at tt, `make iq-plot`). doc/plots/logic_layout.png
-shows the routed logic (`make logic-layout`). Every plot comes from the clean-clone CI run
-at 70339c5 (its build/signoff/lizard_quad); only the lock transient differs from the run at 835c658,
-since the lock bench now settles for a shorter time.
+shows the routed logic (`make logic-layout`). Every plot comes from the clean-clone CI run at
+dd10d92 (its build/signoff/lizard_quad).
 
 ## Design notes
 

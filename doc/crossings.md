@@ -30,12 +30,14 @@ the tables below, which hold the block benches.
 
 The osc bench then ran at both passive crossings, at each end of the supply and of the temperature
 range (`signoff sim signoff/lizard_quad.toml osc --corner ff --at rscale=1.2 --at cscale=1.2 --at
-vdd=0.665,0.735 --at temp=-40,125`, and at ss with 0.8). On the circuits of 6ec5a53, band 15 with fast
-devices and slow passives ended at 4.004 to 4.119 GHz, short of band_high's 4.2 GHz at all four
-settings, and the bench itself stopped at -40 C, where band 0 ran near 1.0 GHz, below the reach of
-its run length. The band legs are now larger (doc/notes/vco-band-range-slow-passives.md), and the
-configuration keeps the fast-slow case as rows of its own (band_high_slow_passives,
-band_low_slow_passives, band_overlap_slow_passives). On the circuits of this tree:
+vdd=0.665,0.735 --at temp=-40,125`, and at ss with 0.8). On the circuits of 6ec5a53 the bench first
+stopped at -40 C, where band 0 ran near 1.0 GHz, below the reach of its run length. With those runs
+made longer, band 15 with fast devices and slow passives ended at 4.004 to 4.119 GHz, short of
+band_high's 4.2 GHz at all four settings. The band legs are now larger
+(doc/notes/vco-band-range-slow-passives.md), and the configuration keeps the fast-slow case as rows
+of its own (band_high_slow_passives, band_low_slow_passives, band_overlap_slow_passives). On the
+circuits of dd10d92 (fast devices: the clean-clone CI run at dd10d92; slow devices: `signoff sim` by
+hand on the same circuits):
 
 | osc figure | fast devices slow passives, worst of four | slow devices fast passives, worst of four |
 |---|---|---|

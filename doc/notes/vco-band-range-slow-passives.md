@@ -35,7 +35,9 @@ bandwidth and tune_vi's share of the jitter.
 ## Runs
 `signoff sim signoff/lizard_quad.toml osc` with `--at rscale=1.2 --at cscale=1.2 --at vdd=0.665,0.735
 --at temp=-40,125` at ff and the same with 0.8 at ss (schematic, 0.3 fF). Before is the tree of
-6ec5a53 with the bench's longer runs; after is the new band legs.
+6ec5a53 with the bench's longer runs, and the CI run at 02b7ac8 for the sign-off corners. After is
+dd10d92: its clean-clone CI run for the sign-off corners and fast devices with slow passives, and
+`signoff sim` by hand on the same circuits for slow devices with fast passives.
 
 | setting | band_high before | after | band_low before | after | band_overlap before | after |
 |---|---|---|---|---|---|---|
@@ -51,7 +53,7 @@ bandwidth and tune_vi's share of the jitter.
 | ss | 5.167 | 5.552 | 1.814 | 1.815 | 40.63 | 30.50 |
 | ff | 5.727 | 6.221 | 1.541 | 1.541 | 56.22 | 48.64 |
 
-The sign-off corners' before figures are the CI run at 02b7ac8. At the worst fast-slow setting
-(125 C, 0.665 V) 3.0 GHz lies in bands 7 and 8, 3.5 GHz in 10 and 11 and 4.0 GHz in 13 and 14.
-With slow devices and fast passives the three lie in bands 0 to 4. In band 15 at ss, vbp now comes
-down to 0.08 V (0.10 V before), still inside the level shifter's reach.
+At the worst fast-slow setting (125 C, 0.665 V) 3.0 GHz lies in bands 7 and 8, 3.5 GHz in 10 and
+11 and 4.0 GHz in 13 and 14. With slow devices and fast passives the three lie in bands 0 to 4. In
+band 15 at ss and the top of the window, vbp now comes down to 0.08 V (operating point of the osc
+deck), with the replica amplifier's output at 0.25 V, inside its range.
