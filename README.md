@@ -135,7 +135,7 @@ was not run again. It misses its row by about three times:
 | **rj, 10 kHz to 100 MHz** | **9.60 ps** | **11.70 ps** | **8.42 ps** |
 | ring's L(1 MHz), free-running | -76.5 dBc/Hz | -74.8 dBc/Hz | -77.6 dBc/Hz |
 
-Each ring stage runs on 0.23 mA at 4.0 GHz at tt (band 7 at 0.397 V, operating point of the osc deck at dd10d92) and tune_vi on 10 uA. Three recorded attempts on
+Each ring stage runs on 0.23 mA at 4.0 GHz at tt (band 7 at 0.397 V, schematic operating point of the osc deck at dd10d92) and tune_vi on 10 uA. Three recorded attempts on
 copies of the cells brought the ss figure to 6.35 ps at best, and the row needs about sixteen times
 their current (doc/notes/vco-random-jitter.md). The row stays on the pending list. The noise check
 (`make noise-check`, doc/noise_check.md) runs the ring with seeded white noise sized from the same
