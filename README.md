@@ -154,14 +154,18 @@ The worst seed judges each row, and the bench prints every seed's codes, duties 
 | quadrature error, worst seed (row at most 5 deg) | 4.55 deg (seed 12) | 3.32 deg (seed 3) | 2.39 deg (seed 12) |
 | quadrature sigma over the seeds (printed) | 1.67 deg | 1.56 deg | 1.32 deg |
 
-Quadrature is read on rising edges, so it also carries the duty trim's own shift of the rising edge,
-about 1.25 degrees a code. clk_buf now has twice the fins on every device, the first of three
-recorded attempts (doc/notes/vco-quadrature-after-trim.md), which took the ss figure from 5.25 to 4.60
-degrees. At tt seed 16's trim made at -40 C (I and Q at code 9) gives 50.66% (I) and 50.96% (Q) at 125 C
-at those codes; tracking then alternates I between codes 8 and 9 and Q between 7 and 8 (design
-review case 36), at worst 50.66% and 49.65%. The converter's trim steps at most 0.59% a code at every corner (trim
-bench), the comparators trim their offset to within about 1.3 mV (comparator bench), and vc_monitor
-trips within 8.3 mV of its levels (vc_monitor bench, 16 seeds).
+Quadrature is read between the rising edges of clk_i and clk_q, so it also carries the duty trim's own
+shift of the rising edge, about 1.25 degrees a code with the ring driving the converter. Between the
+complements' rising edges, or between falling edges, the difference of the two outputs' duty errors
+adds to it, so 5 degrees is not held there. clk_buf now has twice the fins on every device, the first
+of three recorded attempts (doc/notes/vco-quadrature-after-trim.md), which took the ss figure from 5.25
+to 4.60 degrees. At tt seed 16's trim made at -40 C (I and Q at code 9) gives 50.66% (I) and 50.96% (Q)
+at 125 C at those codes; tracking then alternates I between codes 8 and 9 and Q between 7 and 8 (design
+review case 36), at worst 50.66% and 49.65%. Driven by ring-like trapezoids (trim bench), the
+converter's trim steps at most 0.59% a code at every corner; driven by the ring's own stages (run at tt
+alone, outside the benches) a code moves the output's duty by more. The comparators trim their offset
+to within about 1.3 mV (comparator bench), and vc_monitor trips within 8.3 mV of its levels (vc_monitor
+bench, 16 seeds).
 
 The flow takes the logic, the duty loop included, through the kit's stock OpenROAD flow to a routed
 block of 2008 cells, 236.4 um2 of standard cells in a 382.1 um2 core, with 1.70 ns of

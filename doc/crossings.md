@@ -19,8 +19,8 @@ whose passives sit in the cells), so those read "refused"; their passive crossin
 No block stopped working at a crossing that ran, and no row of our own was missed there. The pump's
 window at the fast devices with slow passives reaches 0.0975 to 0.6625 V, and at fast and hot on
 0.665 V its leakage is 29.8 nA, the largest of the four. vc_monitor's window distance reads 19.23 mV
-against 20 at fast and hot on the low supply, as at ss. The converter's trim step stays within 0.55
-to 0.60% at every crossing.
+against 20 at fast and hot on the low supply, as at ss. The trim bench's converter step stays within
+0.55 to 0.60% at every crossing.
 
 The osc bench ran once more, at slow devices and -40 C alone (`signoff sim signoff/lizard_quad.toml
 osc --corner ss --at temp=-40`, circuits of 6d0cb26), for design review case 6: tune_vi against v_mid

@@ -1,11 +1,14 @@
 # lizard-quad datasheet
 
 lizard-quad is a clock generator IP for a system-on-chip. It multiplies a 250 MHz reference to 3.0,
-3.5 or 4.0 GHz and delivers I and Q clocks 90 degrees apart, each with its complement. The PLL is an
-integer-N charge-pump loop around a four-stage differential ring. Stages 1 and 3 of the ring give I
-and Q, so the quadrature comes from the ring's symmetry and needs no phase trim. Each output is held
-at 50% duty by its own correction loop. Control logic clocked by the reference starts the loop,
-picks the oscillator band, watches lock and runs the duty loops.
+3.5 or 4.0 GHz and delivers I and Q clocks, each with its complement, clk_q rising 90 degrees after
+clk_i. The PLL is an integer-N charge-pump loop around a four-stage differential ring. Stages 1 and 3
+of the ring give I and Q, so the quadrature comes from the ring's symmetry and needs no phase trim.
+Each output is held at 50% duty by its own correction loop. The quadrature row holds between the
+rising edges of clk_i and clk_q only; between the complements' rising edges, or between falling edges,
+each output's remaining duty error adds to the quadrature error (see the notes under the electrical
+characteristics). Control logic clocked by the reference starts the loop, picks the oscillator band,
+watches lock and runs the duty loops.
 
 The design is a pre-layout schematic on the ASAP7 low-threshold FinFET models at 0.7 V plus or minus
 5%, from -40 to 125 C. Nothing analog is drawn, so every local net carries 0.3 fF of estimated wire
@@ -270,6 +273,19 @@ The run behind each figure:
 | vc_monitor | tt | CI run at dd10d92 |
 
 <!-- end of generated tables -->
+
+Notes on the rows:
+
+- **quadrature** is read between the rising edges of clk_i and clk_q, at half supply. Each output's
+  duty error after trim (row duty_trimmed) moves its falling edge by 3.6 degrees a percent, and its
+  complement's rising edge with it. Between clk_ib's and clk_qb's rising edges, or between the
+  falling edges of clk_i and clk_q, the difference of the two outputs' duty errors adds to the
+  quadrature error, and 5 degrees is not held there.
+- **trim_step_max, trim_reach_low and trim_reach_high** come from the trim bench, which drives the
+  converter with ring-like trapezoids (0.25 V swing at 0.7 V, edges of 30% of the period, through
+  1 kOhm). Driven by the ring's own stages, as pll_core wires them, a code moves the output's duty by
+  more than these rows give and the reach on either side of code 8 is wider. That was run at tt
+  alone, with no mismatch, outside the benches.
 
 ## Rows not met
 
