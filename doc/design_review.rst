@@ -363,10 +363,9 @@ list.
        points skip gmin stepping; the loop at ff starts at its 2.5 ps step; the pump fault is judged on
        a short bench of the model's pump (row pump_params_current) (doc/notes/ci-fault-phase.md).
      - README bench time.
-     - open: clean-clone CI at ec41fae in 61 minutes on 8 cores of a faster machine, SIGNOFF OPEN,
-       321.4 CPU minutes there with the start bench and its fault (6d38f4e: 273.6 on the same machine;
-       70339c5: 93 minutes, about 190 CPU minutes at the earlier machine's speed, against 150); the
-       loop at ff 46.1 against 25; not run on two cores
+     - open: clean-clone CI at dd10d92 in 57 minutes on 8 cores, SIGNOFF OPEN, 358.8 CPU minutes
+       against 150; at bffb3b1, same circuits, on a machine about 2.1 times slower, 118 minutes and
+       767.5 CPU minutes, the loop at ff 92.6 against 25; not run on two cores
    * - 40
      - Quadrature has no real margin: the worst of 16 seeds is a draw; seeds 17 to 32 give 6.03 deg at ss.
      - high

@@ -35,14 +35,16 @@ the window ends on every reference edge.
 
 Every figure below comes from the clean-clone CI run at dd10d92 (`bash .ci/run`, empty HOME, the
 machine's 8 cores), which ended SIGNOFF OPEN after 57 minutes: every row is met but random_jitter,
-which stays on the pending list, each of the six faults failed its row on a patched copy, and the
-518 tests passed. This tree has the power-down and the start from any state (design review cases 41
-to 44), the ring's tail legs stacked two devices deep (doc/notes/vco-stacked-tail-legs.md), and band
-legs of 7, 14, 28 and 56 fins a stacked device, so that band 15 reaches 4.2 GHz with fast devices and
-slow passives (design review case 45, doc/notes/vco-band-range-slow-passives.md). The rows
-band_high_slow_passives, band_low_slow_passives and band_overlap_slow_passives hold that case: their
-ff column is the worst of four osc runs with every resistor and capacitor at 1.2 times nominal, at
-0.665 and 0.735 V and at -40 and 125 C.
+which stays on the pending list, each of the six faults failed its row on a patched copy, and the 518
+tests passed. The clean-clone CI run at bffb3b1, whose circuits, benches and logic are those of
+dd10d92, ended the same way after 118 minutes on a machine about 2.1 times slower, and gave every
+figure of the datasheet's electrical characteristics unchanged (bench time below). This tree has the
+power-down and the start from any state (design review cases 41 to 44), the ring's tail legs stacked
+two devices deep (doc/notes/vco-stacked-tail-legs.md), and band legs of 7, 14, 28 and 56 fins a stacked
+device, so that band 15 reaches 4.2 GHz with fast devices and slow passives (design review case 45,
+doc/notes/vco-band-range-slow-passives.md). The rows band_high_slow_passives, band_low_slow_passives
+and band_overlap_slow_passives hold that case: their ff column is the worst of four osc runs with every
+resistor and capacitor at 1.2 times nominal, at 0.665 and 0.735 V and at -40 and 125 C.
 
 Against the CI run at 02b7ac8, before the larger band legs, the model's search now picks band 7 at
 0.397 V for 4.0 GHz at tt, where it picked band 9 at 0.298 V, and the loop bench locks there. Three
@@ -316,57 +318,60 @@ make targets are longer runs whose results are recorded in the documents:
 
 ## Bench time
 
-CPU minutes on one core in the clean-clone CI run at dd10d92, the last whole run of this tree. The
-spice benches' figures come from ngspice's own counts (their spice_cpu_s). The flow's figure is the
-user and system time of each OpenROAD and Yosys step. The logic bench prints no CPU figure, so its
-figure is cocotb's own real time. The benches shared the machine's 8 cores with each other and
-with nothing else. The osc bench at ff runs five times: once at the corner and four times with slow
-passives (0.665 and 0.735 V, -40 and 125 C, in that order in its row); its slowest run is the one
-at -40 C and 0.665 V, where three band 0 points ran again for longer.
+CPU minutes on one core in the clean-clone CI run at bffb3b1, the last whole run of this tree, on a
+machine about 2.1 times slower than the one of the run at dd10d92 (same circuits and benches; every
+figure of the datasheet's table came out the same). The spice benches' figures come from ngspice's
+own counts (their spice_cpu_s). The flow's figure is the user and system time of each OpenROAD and
+Yosys step. The logic bench prints no CPU figure, so its figure is cocotb's own real time. The
+benches shared the machine's 8 cores with each other and with nothing else. The osc bench at ff runs
+five times: once at the corner and four times with slow passives (0.665 and 0.735 V, -40 and 125 C,
+in that order in its row); its slowest run is the one at -40 C and 0.665 V, which ran three
+points again for longer.
 
-Each bench's time-out is at least seven times its slowest corner in this run, or in the run at
-70339c5 on a slower machine where that is larger. start's time-out is 30 minutes (its fault's rerun
-took 3.8 at ss) and disabled's 50, since the fault ring_enable_tied_on reruns that bench with the
-ring running (1.7 minutes here, 6.9 in the run at 02b7ac8). The osc bench's slowest run, at 6.9
-minutes, is the closest to its time-out (57, 8.3 times).
+Each bench's time-out is at least seven times its slowest corner in this run. start's time-out
+is 61 minutes (its fault's rerun took 7.1 at ss) and disabled's 50, since the fault
+ring_enable_tied_on reruns that bench with the ring running (2.8 minutes here, 6.9 in the run at
+02b7ac8). The loop at ff is the closest to its time-out (648 minutes, 7.0 times).
 
 | bench | tt | ss | ff | minutes (time-out) |
 |---|---|---|---|---|
-| lock | 38.9 | | | 383 |
-| loop | 30.9 | 27.9 | 45.5 (2.5 ps) | 466 |
-| osc | 5.8 | 5.3 | 6.3; slow passives 6.9, 6.3, 5.3, 5.0 | 57 |
-| model (jitter estimate at ss only) | 10.0 | 14.2 | 10.5 | 126 |
-| iq | 19.4 | 18.4 | 17.9 | 190 |
-| settle | 5.2 | 5.0 | 4.9 | 58 |
-| hold | 3.0 | 2.8 | 3.3 | 47 |
-| pump_params | 0.1 | 0.1 | 0.2 | 10 |
-| trim | 0.7 | 0.8 | 0.7 | 10 |
-| vc_monitor | 1.3 | 1.3 | 1.5 | 21 |
-| logic | 5.0 | | | 47 |
-| flow | 8.0 | | | 100 |
-| start | 2.8 | 3.5 | 3.2 | 30 |
-| disabled | 1.3 | 1.3 | 1.3 | 50 |
-| fault pump_leg_doubled (pump_params bench) | 0.2 | 0.1 | 0.2 | as pump_params |
-| fault search_keeps_farther (logic bench) | 4.2 | | | as logic |
-| fault flow_fb_clock_in_ns (flow bench) | 6.8 | | | as flow |
-| fault trim_dac_rungs_swapped (trim bench) | 0.9 | 0.9 | 0.9 | as trim |
-| fault bias_wait_quarter (start bench) | 3.7 | 3.8 | 3.4 | as start |
-| fault ring_enable_tied_on (disabled bench) | 1.7 | | | as disabled |
+| lock | 79.9 | | | 560 |
+| loop | 63.0 | 56.6 | 92.6 (2.5 ps) | 648 |
+| osc | 13.7 | 12.8 | 15.5; slow passives 15.6, 13.9, 12.2, 11.1 | 110 |
+| model (jitter estimate at ss only) | 21.2 | 30.8 | 25.0 | 216 |
+| iq | 41.9 | 39.6 | 37.1 | 294 |
+| settle | 11.9 | 12.7 | 12.4 | 90 |
+| hold | 7.0 | 7.1 | 7.7 | 54 |
+| pump_params | 0.4 | 0.3 | 0.4 | 10 |
+| trim | 1.7 | 1.4 | 1.9 | 14 |
+| vc_monitor | 2.8 | 2.8 | 3.2 | 23 |
+| logic | 15.2 | | | 107 |
+| flow | 18.4 | | | 129 |
+| start | 5.7 | 8.6 | 6.9 | 61 |
+| disabled | 2.7 | 2.6 | 2.5 | 50 |
+| fault pump_leg_doubled (pump_params bench) | 0.3 | 0.2 | 0.4 | as pump_params |
+| fault search_keeps_farther (logic bench) | 8.9 | | | as logic |
+| fault flow_fb_clock_in_ns (flow bench) | 12.9 | | | as flow |
+| fault trim_dac_rungs_swapped (trim bench) | 1.2 | 1.5 | 1.1 | as trim |
+| fault bias_wait_quarter (start bench) | 5.8 | 7.1 | 6.9 | as start |
+| fault ring_enable_tied_on (disabled bench) | 2.8 | | | as disabled |
 
-- **Totals:** the benches sum to 332.0 CPU minutes (23.6 of them the osc bench's four runs with slow
-  passives) and the faults' benches to 26.8, 358.8 in all. The whole CI took 57 minutes on the
-  wall. The run at 70fd78a took 373.0 in all and 73 minutes, with one or two simulations of other
-  work on the machine for most of it, the run at 02b7ac8 343.2 and 65 minutes.
+- **Totals:** the benches sum to 718.6 CPU minutes (52.7 of them the osc bench's four runs with slow
+  passives) and the faults' benches to 48.9, 767.5 in all. The whole CI took 118 minutes on the
+  wall. The run at dd10d92 took 358.8 in all and 57 minutes on its faster machine, the run at
+  70fd78a 373.0 and 73 minutes, with one or two simulations of other work on the machine for most of
+  it.
 - **Design review case 39 is not met.**
-  - This run's 358.8 CPU minutes are over its 150.
-  - The loop at ff, at 45.5 minutes, is over the 25 a bench may take, and lock at 38.9 too.
-  - The lock and loop benches are 43% of the sum.
-  - On a host 2.5 times slower the whole CI would not finish inside CI's 120 minutes.
-- **Time-outs.** At seven times the slowest corner, lock and loop are over CI's 120 minutes, so
-  either of them run out to its time-out would stop CI first. comparator, noise_check and
-  trim_settling have no figure in this table and keep their time-outs. trim_3g takes trim's.
-  noise_corners has 176 minutes, seven times the model bench at ff with the jitter estimate's part
-  at ss added.
+  - This run's 767.5 CPU minutes are over its 150 (358.8 on the faster machine).
+  - The loop at ff, at 92.6 minutes, is over the 25 a bench may take, and lock at 79.9 too.
+  - The lock and loop benches are 41% of the sum.
+  - On this machine the whole CI ended 2 minutes inside CI's 120; on a host 2.5 times slower than
+    that of the run at dd10d92 it would not finish.
+- **Time-outs.** At seven times the slowest corner, lock, loop, model, iq, logic and flow are over
+  CI's 120 minutes, so any of them run out to its time-out would stop CI first. comparator,
+  noise_check and trim_settling have no figure in this table and keep their time-outs. trim_3g
+  takes trim's. noise_corners has 339 minutes, seven times the model bench at ff with the jitter
+  estimate's part at ss added.
 - **Two cores.** The whole CI was not run on two cores.
 - **Fresh machine.** `make test` ran in a fresh clone of dd10d92 with a new venv (no project
   packages) first on PATH and an empty HOME: it installed the pinned packages and 518 tests passed,
