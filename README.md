@@ -373,10 +373,10 @@ ring_enable_tied_on reruns that bench with the ring running (2.8 minutes here, 6
   takes trim's. noise_corners has 339 minutes, seven times the model bench at ff with the jitter
   estimate's part at ss added.
 - **Two cores.** The whole CI was not run on two cores.
-- **Fresh machine.** `make test` ran in a fresh clone of dd10d92 with a new venv (no project
-  packages) first on PATH and an empty HOME: it installed the pinned packages and 518 tests passed,
-  86 s in all. `make signoff` was not run whole that way; one bench (pump_params at tt) ran under
-  that Python and met its row.
+- **Fresh machine.** `make test` ran in a fresh clone of 379d1cb with a new venv (no project
+  packages) first on PATH and an empty HOME, on the slower machine: it installed the pinned packages
+  and 518 tests passed, 222 s in all. `make signoff` was not run whole that way; one bench
+  (pump_params at tt) ran under that Python and met its row.
 
 ## Plots
 
