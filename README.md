@@ -319,8 +319,8 @@ make targets are longer runs whose results are recorded in the documents:
 ## Bench time
 
 CPU minutes on one core in the clean-clone CI run at bffb3b1, the last whole run of this tree, on a
-machine about 2.1 times slower than the one of the run at dd10d92 (same circuits and benches; every
-figure of the datasheet's table came out the same). The spice benches' figures come from ngspice's
+machine about 2.1 times slower than the one of the run at dd10d92, whose circuits and benches it
+has. The spice benches' figures come from ngspice's
 own counts (their spice_cpu_s). The flow's figure is the user and system time of each OpenROAD and
 Yosys step. The logic bench prints no CPU figure, so its figure is cocotb's own real time. The
 benches shared the machine's 8 cores with each other and with nothing else. The osc bench at ff runs
