@@ -4,11 +4,9 @@ lizard-quad is a clock generator IP for a system-on-chip. It multiplies a 250 MH
 3.5 or 4.0 GHz and delivers I and Q clocks, each with its complement, clk_q rising 90 degrees after
 clk_i. The PLL is an integer-N charge-pump loop around a four-stage differential ring. Stages 1 and 3
 of the ring give I and Q, so the quadrature comes from the ring's symmetry and needs no phase trim.
-Each output is held at 50% duty by its own correction loop. The quadrature row holds between the
-rising edges of clk_i and clk_q only; between the complements' rising edges, or between falling edges,
-each output's remaining duty error adds to the quadrature error (see the notes under the electrical
-characteristics). Control logic clocked by the reference starts the loop, picks the oscillator band,
-watches lock and runs the duty loops.
+Each output is held at 50% duty by its own correction loop. The quadrature row holds on the rising
+edges of clk_i and clk_q only (notes under the electrical characteristics). Control logic clocked by
+the reference starts the loop, picks the oscillator band, watches lock and runs the duty loops.
 
 The design is a pre-layout schematic on the ASAP7 low-threshold FinFET models at 0.7 V plus or minus
 5%, from -40 to 125 C. Nothing analog is drawn, so every local net carries 0.3 fF of estimated wire
